@@ -11,6 +11,11 @@ What it is: the helpers every test file uses:
   unmet marker     @pytest.mark.unmet("row text"): a case the project does not
                    meet yet.  It runs; a failure is written as a row of the
                    unmet list (build/unmet/tests.txt) and does not fail CI.
+  fault marker     @pytest.mark.fault("name"): the test of one of the
+                   specification's planted faults (names in flow/unmet_rows.txt).
+                   The name goes into the JUnit results (property "fault") that
+                   tests/run.py writes; the unmet list clears a fault's row only
+                   when a test carrying its name ran and passed in that run.
 What it is not: a place for checks; each gate lives in flow/ or char/.
 """
 import os
@@ -102,6 +107,16 @@ def repo_copy(tmp_path):
 
 def pytest_configure(config):
     config.addinivalue_line("markers", "unmet(row): a case not yet met; its failure is a row of the unmet list")
+    config.addinivalue_line("markers", "fault(name): the test of a planted fault of the specification")
+
+
+@pytest.fixture(autouse=True)
+def _fault_property(request, record_property):
+    """Write each fault marker's name into the JUnit results, for the unmet list."""
+    for m in request.node.iter_markers("fault"):
+        if len(m.args) != 1 or not isinstance(m.args[0], str):
+            raise RuntimeError(f"{request.node.nodeid}: fault marker takes one name")
+        record_property("fault", m.args[0])
 
 
 @pytest.hookimpl(hookwrapper=True)
