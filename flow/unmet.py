@@ -13,7 +13,9 @@ line "unmet: N rows".  Its rows come from
   - any cell whose function is reduced-swing, whose stated swing must be met
     (its report build/sim/<cell>.swing.txt, line "swing: PASS");
   - the fixed rows of flow/unmet_rows.txt, each printed while its rule, which
-    looks at the file that would hold the figure, is not met;
+    looks at the file that would hold the figure, at the test results of this
+    run (--tests), at CI's measured wall time (--ci-seconds, --ci-cores) or at
+    the numbers, is not met;
   - every line of build/unmet/*.txt, written by other steps at run time
     (tests marked unmet write build/unmet/tests.txt).
 What it is not: a gate.  It exits 0 whatever the rows; it exits 2 when the
@@ -21,14 +23,21 @@ specification cannot be found or parsed (no cell table in section 2, a table
 row it cannot read, no corner in section 3) or a fixed row is garbled.
 
 usage: python3 flow/unmet.py [--root REPO] [--build B] [--spec FILE] [--rows FILE]
+                             [--tests JUNIT_XML] [--ci-seconds S --ci-cores N]
+--tests is the JUnit file that tests/run.py has pytest write in the same run;
+without it no fault row can clear.  --ci-seconds and --ci-cores are the wall
+time and core count of the CI run so far (tests/run.py passes them under
+.ci/run); without them the row of CI's time stays.
 The specification is --spec, else $VASKEL_SHARED/specification.md, else
 <root>/../shared/specification.md (CI clones the repository next to shared/).
 """
 import argparse
 import glob
+import json
 import os
 import re
 import sys
+import xml.etree.ElementTree as ET
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, HERE)
@@ -142,8 +151,11 @@ def liberty_cells(path):
 
 
 class Tree:
-    def __init__(self, root, build, N):
+    def __init__(self, root, build, N, tests=None, ci=None):
         self.root, self.build, self.N = root, build, N
+        self.tests = tests      # path of this run's JUnit results, or None
+        self.ci = ci            # (wall seconds, cores) of this CI run, or None
+        self._faults = None
         self.corners = {}
         for k in N.l("corners"):
             self.corners[k] = dict(process=N.s(f"corner.{k}.process"), temp=N.f(f"corner.{k}.temp"),
@@ -154,6 +166,12 @@ class Tree:
         if rel.startswith("$B/"):
             return os.path.join(self.build, rel[3:])
         return os.path.join(self.root, rel)
+
+    def fault_results(self):
+        """{fault: [(test, passed)]} of this run's tests; {} without --tests."""
+        if self._faults is None:
+            self._faults = junit_faults(self.tests) if self.tests else {}
+        return self._faults
 
     def lib_path(self, k):
         return self.p(f"lib/{self.corners[k]['lib']}.lib")
@@ -265,6 +283,21 @@ def rule_met(tree, rule, lineno):
         return any(c["temp"] == t and nonempty(tree.lib_path(k)) for k, c in tree.corners.items())
     if kind == "corners_more" and len(parts) == 2:
         return sum(nonempty(tree.lib_path(k)) for k in tree.corners) > int(parts[1])
+    if kind == "fault" and len(parts) == 2:
+        runs = tree.fault_results().get(parts[1], [])
+        return bool(runs) and all(ok for _, ok in runs)
+    if kind == "ci_time" and len(parts) == 1:
+        if tree.ci is None:
+            return False
+        secs, cores = tree.ci
+        return cores <= tree.N.i("limit.ci_cores") and secs <= tree.N.f("limit.ci_minutes") * 60
+    if kind == "number_not" and len(parts) == 2:
+        key, _, value = parts[1].partition(" ")
+        if not value:
+            raise SpecError(f"fixed rows, line {lineno}: number_not takes a key and a value: {rule}")
+        return tree.N.s(key) != value
+    if kind == "compare_report" and len(parts) == 2:
+        return compare_report_met(tree, tree.p(parts[1]))
     if kind == "cell_glob" and len(parts) == 2:
         for d in glob.glob(tree.p(f"cells/{parts[1]}")):
             c = os.path.basename(d)
@@ -272,6 +305,67 @@ def rule_met(tree, rule, lineno):
                 return True
         return False
     raise SpecError(f"fixed rows, line {lineno}: unknown or incomplete rule: {rule}")
+
+
+#---- rules that read this run's results -------------------------------------------
+def junit_faults(path):
+    """{fault name: [(test id, passed)]} of a JUnit file written by pytest, for
+    the tests that carry a `fault` property (tests/conftest.py).  A test that
+    failed, erred or was skipped did not pass."""
+    try:
+        root = ET.parse(path).getroot()
+    except (OSError, ET.ParseError) as e:
+        raise SpecError(f"the test results {path} cannot be read: {e}")
+    out = {}
+    for case in root.iter("testcase"):
+        names = [p.get("value") for p in case.iter("property") if p.get("name") == "fault"]
+        if not names:
+            continue
+        passed = all(case.find(k) is None for k in ("failure", "error", "skipped"))
+        tid = f"{case.get('classname')}::{case.get('name')}"
+        for n in names:
+            out.setdefault(n, []).append((tid, passed))
+    return out
+
+
+def compare_cells(tree):
+    """Cells that have a kit counterpart: every cell of char/cells.json that is
+    not a tap or a filler (cells with area only have no delay or energy)."""
+    path = os.path.join(tree.root, "char", "cells.json")
+    try:
+        with open(path) as f:
+            spec = json.load(f)
+    except (OSError, ValueError) as e:
+        raise SpecError(f"cannot read {path}: {e}")
+    return sorted(c for c, v in spec.items() if not c.startswith("_") and v.get("kind") not in ("tap", "fill"))
+
+
+COMPARE_LINE = (r"^{cell} vs (sky130_fd_sc_{kit}__\w+): area [\d.]+ / [\d.]+ um2, "
+                r"delay [\d.]+ / [\d.]+ ps, energy [\d.]+ / [\d.]+ fJ\b.*\bcommit [0-9a-f]{{7,40}}\b")
+
+
+def compare_report_met(tree, path):
+    """Section 8: a line per cell and kit library with area, delay and energy,
+    ours / the kit's, naming the commit of the run; a mention of the kit's
+    names is not enough."""
+    text = read(path)
+    if text is None:
+        return False
+    for cell in compare_cells(tree):
+        for kit in ("hd", "hs"):
+            if not re.search(COMPARE_LINE.format(cell=re.escape(cell), kit=kit), text, flags=re.M):
+                return False
+    return True
+
+
+def ci_row_note(tree):
+    if tree.ci is None:
+        return "not measured: this run was not given CI's wall time"
+    secs, cores = tree.ci
+    limit = tree.N.f("limit.ci_minutes") * 60
+    if cores > tree.N.i("limit.ci_cores"):
+        return f"this run: {secs} s on {cores} cores, not a measurement on {tree.N.i('limit.ci_cores')} cores"
+    return f"this run: {secs} s on {cores} cores, past {limit:g} s"
 
 
 def fixed_rows(tree, path):
@@ -292,7 +386,10 @@ def fixed_rows(tree, path):
         except re.error as e:
             raise SpecError(f"fixed rows, line {n}: bad regular expression: {e}")
         if not met:
-            rows.append(f"{subst(what, tree.N)} {cite(where)}")
+            text = subst(what, tree.N)
+            if rule.strip() == "ci_time":
+                text += f" ({ci_row_note(tree)})"
+            rows.append(f"{text} {cite(where)}")
     return rows
 
 
@@ -320,14 +417,20 @@ def main(argv=None):
     ap.add_argument("--build")
     ap.add_argument("--spec")
     ap.add_argument("--rows", default=os.path.join(HERE, "unmet_rows.txt"))
+    ap.add_argument("--tests", help="this run's JUnit results (tests/run.py)")
+    ap.add_argument("--ci-seconds", type=int, help="CI's wall time so far")
+    ap.add_argument("--ci-cores", type=int, help="the cores CI ran on")
     args = ap.parse_args(argv)
+    if (args.ci_seconds is None) != (args.ci_cores is None):
+        ap.error("--ci-seconds and --ci-cores go together")
     root = os.path.abspath(args.root)
     build = os.path.abspath(args.build or os.environ.get("VASKEL_BUILD") or os.path.join(root, "build"))
     spec = spec_path(args, root)
     try:
         cells, corners = read_spec(spec)
         N = vnumbers.load(os.path.join(root, "tech", "vaskel.tcl"))
-        tree = Tree(root, build, N)
+        ci = (args.ci_seconds, args.ci_cores) if args.ci_seconds is not None else None
+        tree = Tree(root, build, N, tests=args.tests, ci=ci)
         rows = cell_rows(tree, cells, corners)
         rows += seq_rows(tree, cells, corners)
         rows += swing_rows(tree, cells)

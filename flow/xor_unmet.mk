@@ -27,6 +27,8 @@ xor: $(B)/lib/vaskel.gds flow/klayout/xor.py tech/vaskel.tcl
 	@$(PYTHON) flow/klayout/xor.py --report $(B)/xor/report.txt --cells "$(CELLS)" \
 	    --kit $(XOR_KIT_HD) --kit $(XOR_KIT_HS) $(B)/lib/vaskel.gds
 
-# no prerequisites: the list is printed on every run, whatever else failed
+# no prerequisites: the list is printed on every run, whatever else failed.
+# tests/run.py adds UNMET_ARGS: its JUnit results and CI's wall time and cores
+UNMET_ARGS ?=
 unmet:
-	@$(PYTHON) flow/unmet.py --root $(TOP) --build $(BA)
+	@$(PYTHON) flow/unmet.py --root $(TOP) --build $(BA) $(UNMET_ARGS)

@@ -100,7 +100,8 @@ dict set ::vaskel::N limit lib_abs_ps           0.5    ;# ... or 0.5 ps of the r
 dict set ::vaskel::N limit arc_rel              0.05   ;# one re-simulated arc per cell lies within 5 % ...
 dict set ::vaskel::N limit arc_abs_ps           2.0    ;# ... or 2 ps of its table, whichever is larger
 dict set ::vaskel::N limit drc_errors           0      ;# Magic full DRC and the kit's KLayout deck
-dict set ::vaskel::N limit ci_minutes           60     ;# on a 2-core machine
+dict set ::vaskel::N limit ci_minutes           60     ;# CI ends within this ... (specification section 4)
+dict set ::vaskel::N limit ci_cores             2      ;# ... on a machine of this many cores (specification section 4)
 dict set ::vaskel::N limit puf_bias             {0.40 0.60} ;# fraction of ones per instance
 dict set ::vaskel::N limit puf_uniqueness       {0.40 0.60} ;# mean inter-instance Hamming distance
 dict set ::vaskel::N limit lvs_tolerance_source "netgen setup of the kit (property tolerance of the nfet and pfet); read from there, not restated"

@@ -116,6 +116,9 @@ def _fault_property(request, record_property):
     for m in request.node.iter_markers("fault"):
         if len(m.args) != 1 or not isinstance(m.args[0], str):
             raise RuntimeError(f"{request.node.nodeid}: fault marker takes one name")
+        # an unmet test's failure is reported as a pass: it cannot clear a fault's row
+        if request.node.get_closest_marker("unmet") is not None:
+            raise RuntimeError(f"{request.node.nodeid}: a fault test cannot be marked unmet")
         record_property("fault", m.args[0])
 
 

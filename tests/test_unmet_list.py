@@ -239,12 +239,189 @@ def test_fixed_row_goes_when_its_report_says_met(repo_copy):
     with open(rep, "w") as f:
         f.write("xor: PASS made-up\n")
     assert fixed(ok(*unmet(*args, root=p)), xor_row) == []
-    # a fault row goes when a test carries its marker (spelled in two pieces so this file carries none)
-    fault_row = "planted fault: two inputs of an asymmetric cell swapped"
-    assert len(fixed(ok(*unmet(*args, root=p)), fault_row)) == 1
+
+
+#---- fault rows: cleared only by this run's passing tests (JUnit results) ------------
+FAULT_ROW = "planted fault: a LEF pin moved off its shape"
+
+
+def junit(tmp_path, cases, name="tests.xml"):
+    """A JUnit file as pytest writes it: cases are (test name, fault or None, outcome)."""
+    out = ['<?xml version="1.0" encoding="utf-8"?><testsuites><testsuite name="pytest">']
+    for test, fault, outcome in cases:
+        props = f'<properties><property name="fault" value="{fault}" /></properties>' if fault else ""
+        tail = {"passed": "", "failed": '<failure message="x">x</failure>',
+                "error": '<error message="x">x</error>', "skipped": '<skipped message="x" />'}[outcome]
+        out.append(f'<testcase classname="tests.test_made_up" name="{test}" time="0.1">{props}{tail}</testcase>')
+    out.append("</testsuite></testsuites>")
+    path = tmp_path / name
+    path.write_text("".join(out))
+    return str(path)
+
+
+def fault_rows(tmp_path, *extra):
+    return fixed(ok(*unmet("--build", str(tmp_path / "build"), "--spec", SPEC, *extra)), FAULT_ROW)
+
+
+def test_fault_row_without_results_stays(tmp_path):
+    assert len(fault_rows(tmp_path)) == 1
+
+
+def test_fault_row_goes_only_on_passing_tests(tmp_path):
+    assert fault_rows(tmp_path, "--tests", junit(tmp_path, [("test_a", "lef-pin-moved", "passed"),
+                                                          ("test_b", "lef-pin-moved", "passed")])) == []
+
+
+@pytest.mark.parametrize("outcome", ["failed", "error", "skipped"])
+@pytest.mark.parametrize("first", [True, False])
+def test_fault_row_stays_when_one_test_did_not_pass(tmp_path, outcome, first):
+    cases = [("test_a", "lef-pin-moved", outcome), ("test_b", "lef-pin-moved", "passed")]
+    assert len(fault_rows(tmp_path, "--tests", junit(tmp_path, cases if first else cases[::-1]))) == 1
+
+
+def test_fault_row_stays_when_its_test_did_not_run(tmp_path):
+    # results of other tests, one of another fault and one without a marker, all passed
+    cases = [("test_a", "spacing-cut", "passed"), ("test_b", None, "passed")]
+    assert len(fault_rows(tmp_path, "--tests", junit(tmp_path, cases))) == 1
+
+
+def test_fault_rule_does_not_read_the_tests_text(repo_copy):
+    """A comment naming the fault in a test file clears nothing: only a result does."""
     with open(repo_copy.file("tests/test_made_up.py"), "w") as f:
-        f.write("# fa" + "ult: inputs-swapped\n")
-    assert fixed(ok(*unmet(*args, root=p)), fault_row) == []
+        f.write('import pytest\n# fault: lef-pin-moved\n@pytest.mark.fault("lef-pin-moved")\ndef test_x():\n    pass\n')
+    rows = ok(*unmet("--build", os.path.join(repo_copy.path, "build"), "--spec", SPEC, root=repo_copy.path))
+    assert len(fixed(rows, FAULT_ROW)) == 1
+
+
+@pytest.mark.parametrize("how", ["missing", "garbled", "empty"])
+def test_unreadable_results_fail(tmp_path, how):
+    path = tmp_path / "tests.xml"
+    if how == "garbled":
+        path.write_text('<?xml version="1.0"?><testsuites><testsuite><testcase name="x">')
+    elif how == "empty":
+        path.write_text("")
+    res, rows = unmet("--build", str(tmp_path / "build"), "--spec", SPEC, "--tests", str(path))
+    assert res.returncode == 2 and "test results" in res.stderr, res.stdout + res.stderr
+    assert not any(re.fullmatch(r"\d+ rows", r) for r in rows)
+
+
+def test_marker_reaches_the_results_end_to_end(repo_copy):
+    """pytest, with the project's conftest, writes the marker's name into its JUnit file,
+    and the unmet list reads it: a passing marked test clears the row, a failing one does not."""
+    p = repo_copy.path
+    for body, rows_left in (("pass", 0), ("assert False", 1)):
+        with open(repo_copy.file("tests/test_made_up.py"), "w") as f:
+            f.write(f'import pytest\n\n\n@pytest.mark.fault("lef-pin-moved")\ndef test_x():\n    {body}\n')
+        xml = os.path.join(p, "build", "made_up.xml")
+        res = run(["python3", "-m", "pytest", "-q", "-p", "no:xdist", "tests/test_made_up.py",
+                   f"--junitxml={xml}", "-o", "junit_family=xunit2"], cwd=p, timeout=120)
+        assert res.returncode == (0 if rows_left == 0 else 1), res.stdout + res.stderr
+        rows = ok(*unmet("--build", os.path.join(p, "build"), "--spec", SPEC, "--tests", xml, root=p))
+        assert len(fixed(rows, FAULT_ROW)) == rows_left
+
+
+def test_fault_and_unmet_markers_together_fail(repo_copy):
+    """An unmet test's failure is reported as a pass, so a fault test may not be one."""
+    p = repo_copy.path
+    with open(repo_copy.file("tests/test_made_up.py"), "w") as f:
+        f.write('import pytest\n\n\n@pytest.mark.unmet("x")\n@pytest.mark.fault("lef-pin-moved")\n'
+                'def test_x():\n    assert False\n')
+    xml = os.path.join(p, "build", "made_up.xml")
+    run(["python3", "-m", "pytest", "-q", "-p", "no:xdist", "tests/test_made_up.py",
+         f"--junitxml={xml}", "-o", "junit_family=xunit2"], cwd=p, timeout=120)
+    rows = ok(*unmet("--build", os.path.join(p, "build"), "--spec", SPEC, "--tests", xml, root=p))
+    assert len(fixed(rows, FAULT_ROW)) == 1
+
+
+#---- CI's wall time on the specification's core count -------------------------------
+CI_ROW = f"CI ends within {N.s('limit.ci_minutes')} minutes"
+
+
+def ci_rows(tmp_path, secs=None, cores=None):
+    extra = [] if secs is None else ["--ci-seconds", str(secs), "--ci-cores", str(cores)]
+    return fixed(ok(*unmet("--build", str(tmp_path / "build"), "--spec", SPEC, *extra)), CI_ROW)
+
+
+def test_ci_row_limits(tmp_path):
+    lim = int(N.f("limit.ci_minutes") * 60)
+    cores = N.i("limit.ci_cores")
+    assert ci_rows(tmp_path, lim, cores) == []              # at the limit, on the stated cores
+    assert ci_rows(tmp_path, lim, cores - 1) == []          # fewer cores is a harder run
+    past = ci_rows(tmp_path, lim + 1, cores)                # one second past
+    assert len(past) == 1 and f"{lim + 1} s on {cores} cores, past {lim} s" in past[0]
+    more = ci_rows(tmp_path, 1, cores + 1)                  # fast, but on one core too many
+    assert len(more) == 1 and f"not a measurement on {cores} cores" in more[0]
+    assert len(ci_rows(tmp_path)) == 1                      # not measured
+
+
+def test_ci_arguments_go_together(tmp_path):
+    res, _ = unmet("--build", str(tmp_path / "build"), "--spec", SPEC, "--ci-seconds", "10")
+    assert res.returncode != 0
+
+
+#---- the characterised netlist's known optimism ---------------------------------------
+def test_cap_only_row_follows_the_numbers(repo_copy):
+    p = repo_copy.path
+    args = ("--build", os.path.join(p, "build"), "--spec", SPEC)
+    row = "capacitance-only netlist"
+    assert N.s("char.extraction") == "cap"
+    assert len(fixed(ok(*unmet(*args, root=p)), row)) == 1
+    t = repo_copy.file("tech/vaskel.tcl")
+    text = open(t).read()
+    assert "N char extraction            cap" in text
+    open(t, "w").write(text.replace("N char extraction            cap", "N char extraction            rc"))
+    assert fixed(ok(*unmet(*args, root=p)), row) == []
+
+
+#---- section 8: a figure per cell, not a mention of the kit's names -------------------
+COMPARE_ROW = "comparison with the kit"
+
+
+def compare_lines(cells, skip=None, commit="0123abc"):
+    out = []
+    for c in cells:
+        for kit in ("hd", "hs"):
+            if (c, kit) == skip:
+                continue
+            out.append(f"{c} vs sky130_fd_sc_{kit}__inv_1: area 4.0 / 3.75 um2, delay 70.1 / 60.2 ps, "
+                       f"energy 1.5 / 1.2 fJ at 0.08 ns, 0.009 pF; make compare, commit {commit}")
+    return "\n".join(out) + "\n"
+
+
+def logic_cells():
+    import json
+    d = json.load(open(os.path.join(ROOT, "char", "cells.json")))
+    return sorted(c for c, v in d.items() if not c.startswith("_") and v["kind"] not in ("tap", "fill"))
+
+
+def compare_rows(tmp_path, text):
+    rep = tmp_path / "build" / "compare" / "report.txt"
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(text)
+    return fixed(ok(*unmet("--build", str(tmp_path / "build"), "--spec", SPEC)), COMPARE_ROW)
+
+
+def test_compare_row_goes_on_a_figure_per_cell(tmp_path):
+    cells = logic_cells()
+    assert len(cells) >= 2
+    assert compare_rows(tmp_path, compare_lines(cells)) == []
+
+
+@pytest.mark.parametrize("kit", ["hd", "hs"])
+@pytest.mark.parametrize("which", [0, -1])
+def test_compare_row_stays_with_one_figure_missing(tmp_path, kit, which):
+    cells = logic_cells()
+    assert len(compare_rows(tmp_path, compare_lines(cells, skip=(cells[which], kit)))) == 1
+
+
+def test_compare_row_stays_on_kit_names_alone(tmp_path):
+    text = "".join(f"{c}: compared with sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hs__inv_1\n" for c in logic_cells())
+    assert len(compare_rows(tmp_path, text)) == 1
+
+
+def test_compare_row_stays_without_the_run(tmp_path):
+    text = compare_lines(logic_cells()).replace("commit 0123abc", "")
+    assert len(compare_rows(tmp_path, text)) == 1
 
 
 def test_corner_rows_go_when_the_corner_is_built(repo_copy):
