@@ -1,18 +1,37 @@
 """flow/report.py -- the short sign-off report, reports/signoff.md.
 
-What it is: runs `make -s <gate>` for every gate of the Makefile's GATES on
-the current build, and writes, per gate, what it ran and on what (the text
-below), its summary line as the gate printed it, and the command and the
-commit it ran on.  A CI run's wall time and core count are given with
---ci-seconds/--ci-cores/--ci-commit, read from the line `ci: wall time ...`
-that .ci/run prints.
-What it is not: a gate; it reports what the gates said, and fails if one
-could not be run.
+What it is: two steps, each run by a make target.
+  gates  (make signoff) runs `make -s <gate>` for every gate of the
+         Makefile's GATES on the current build, and writes, per gate, what it
+         ran and on what (the text below), its summary line as the gate
+         printed it, and the command and the commit it ran on.  It refuses a
+         tree with uncommitted changes to any tracked file (the report itself
+         aside): the report names a committed tree, and
+         tests/test_signoff_report.py fails when a file that a gate reads has
+         changed since that commit.
+  ci     (make signoff-ci CI_LOG=... CI_COMMIT=... CI_HOW=...) reads the output
+         of a `.ci/run` on a fresh clone and writes the report's CI section:
+         the commit, the closing line `N passed, N failed`, the wall time and
+         the cores, from the lines `ci: wall time ...` and the count that
+         tests/run.py prints.  The gates' part is kept as it is.
+  check  (make signoff-check) fails when the report is stale: it names no
+         commit, or a tree with uncommitted changes, or a commit that is not
+         in HEAD's history, or a file that a gate reads has changed since the
+         commit it names (in a later commit or uncommitted); the same for the
+         commit of its CI section.  The files a gate reads are every tracked
+         file but those of NOT_READ below; tests/test_signoff_report.py checks
+         that no gate's commands (make -n -B) name one of those.
+What it is not: a gate; it reports what the gates and CI said, and fails if a
+gate could not be run or CI's output has no count or wall time.
 
-usage: python3 flow/report.py --out reports/signoff.md [--ci-seconds S --ci-cores N --ci-commit C]
+usage: python3 flow/report.py gates --out reports/signoff.md
+       python3 flow/report.py ci --out reports/signoff.md --log CI_OUTPUT --commit C [--how TEXT]
+       python3 flow/report.py check --out reports/signoff.md
 """
 import argparse
+import fnmatch
 import os
+import re
 import subprocess
 import sys
 
@@ -40,29 +59,116 @@ WHAT = {
 }
 
 
+# tracked files that no gate reads (fnmatch patterns), each with its reason:
+# a change to one of them does not make the report stale
+NOT_READ = [
+    ("tests/*", "the tests of the gates; tests/run.py runs them, no gate reads them"),
+    ("reports/*", "reports written from the gates' output, this one among them"),
+    (".ci/*", "CI's script: runs the README's test command"),
+    ("tools/*", "set-up: installs packages"),
+    ("*README.md", "prose"),
+    ("char/extraction.md", "prose on the extraction choice"),
+    (".gitignore", "git's own"),
+    ("requirements.txt", "Python packages, installed by tools/setup.sh"),
+    ("pytest.ini", "pytest's options"),
+    ("flow/unmet.py", "the unmet list, not a gate"),
+    ("flow/unmet_rows.txt", "the unmet list's fixed rows"),
+    ("flow/report.py", "this report's writer"),
+    ("char/compare_extraction.py", "the cap/rc comparison (make char-extraction), not a gate"),
+]
+
+
+def not_read(path):
+    return any(fnmatch.fnmatch(path, pat) for pat, _ in NOT_READ)
+
+
+def stale_files(commit, root=ROOT):
+    """Files a gate reads that differ between `commit` and the working tree
+    (later commits and uncommitted changes alike).  Raises on a git error."""
+    r = subprocess.run(["git", "diff", "--name-only", commit, "--"], cwd=root, capture_output=True,
+                       text=True, stdin=subprocess.DEVNULL)
+    if r.returncode != 0:
+        raise RuntimeError(f"git diff against {commit} failed: {r.stderr.strip()}")
+    new = subprocess.run(["git", "ls-files", "--others", "--exclude-standard"], cwd=root, capture_output=True,
+                         text=True, stdin=subprocess.DEVNULL).stdout.split()
+    return sorted(f for f in set(r.stdout.split()) | set(new) if not not_read(f))
+
+
+def check_step(a, root=ROOT):
+    path = os.path.join(root, a.out)
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        print(f"report-check: FAIL no report: {e}")
+        return 1
+    m = re.search(r"^Written by `make signoff`.* on commit ([0-9a-f]{7,40}), a tree with no uncommitted changes",
+                  text, flags=re.M)
+    if not m:
+        print(f"report-check: FAIL {a.out} names no committed tree it was written on")
+        return 1
+    found = [("gates", m.group(1))]
+    ci = re.search(r"^- `bash \.ci/run` on a fresh clone of commit ([0-9a-f]{7,40}) .*closing line "
+                   r"`(\d+) passed, (\d+) failed`", text, flags=re.M)
+    if not ci:
+        print(f"report-check: FAIL {a.out} has no CI section with its commit and closing count")
+        return 1
+    found.append(("CI", ci.group(1)))
+    bad = 0
+    for what, c in found:
+        anc = subprocess.run(["git", "merge-base", "--is-ancestor", c, "HEAD"], cwd=root,
+                             capture_output=True, stdin=subprocess.DEVNULL)
+        if anc.returncode != 0:
+            print(f"report-check: FAIL the {what} commit {c} is not in HEAD's history")
+            bad += 1
+            continue
+        try:
+            changed = stale_files(c, root)
+        except RuntimeError as e:
+            print(f"report-check: FAIL {e}")
+            bad += 1
+            continue
+        if changed:
+            print(f"report-check: FAIL stale: files a gate reads changed since the {what} commit {c}: "
+                  + " ".join(changed[:10]) + (" ..." if len(changed) > 10 else ""))
+            bad += 1
+        else:
+            print(f"report-check: {what} commit {c}: no file a gate reads has changed since")
+    if int(ci.group(3)) != 0:
+        print(f"report-check: FAIL the CI run it reports failed {ci.group(3)} tests")
+        bad += 1
+    print(f"report-check: {'PASS' if not bad else 'FAIL'} {a.out}")
+    return 1 if bad else 0
+
+
 def sh(cmd):
     return subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
-def main(argv):
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--out", required=True)
-    ap.add_argument("--ci-seconds", type=int)
-    ap.add_argument("--ci-cores", type=int)
-    ap.add_argument("--ci-commit")
-    ap.add_argument("--ci-how", default="", help="how the run was confined, e.g. to two cores")
-    a = ap.parse_args(argv)
-    sha = sh(["git", "rev-parse", "--short", "HEAD"]).stdout.strip()
-    # the report itself aside, was the tree the gates ran on the commit's?
-    dirty = any(ln[3:] != a.out for ln in sh(["git", "status", "--porcelain", "--untracked-files=no"]).stdout.splitlines())
+def head_commit():
+    return sh(["git", "rev-parse", "--short", "HEAD"]).stdout.strip()
+
+
+def changed_tracked(out):
+    """Tracked files with uncommitted changes, the report itself aside."""
+    return [ln[3:] for ln in sh(["git", "status", "--porcelain", "--untracked-files=no"]).stdout.splitlines()
+            if ln[3:] != out]
+
+
+def gates_step(a):
+    dirty = changed_tracked(a.out)
+    if dirty:
+        print(f"report: FAIL uncommitted changes to {' '.join(dirty[:8])}: the report names a committed tree")
+        return 1
+    sha = head_commit()
     gates = sh(["make", "-s", "print-gates"]).stdout.split()
     if not gates:
         print("report: FAIL no gate list")
         return 1
     L = ["# Sign-off report", "",
-         f"Written by `python3 flow/report.py --out {a.out}` on commit {sha}"
-         + (" (with uncommitted changes)" if dirty else "")
-         + ": each gate below was run as `make -s <gate>` on that tree's build, and its summary line is quoted as it printed it.",
+         f"Written by `make signoff` (`python3 flow/report.py gates --out {a.out}`) on commit {sha}, "
+         "a tree with no uncommitted changes: each gate below was run as `make -s <gate>` on that tree's "
+         "build, and its summary line is quoted as it printed it.",
          ""]
     bad = 0
     for g in gates:
@@ -78,19 +184,67 @@ def main(argv):
         L.append(f"- command: `make {g}`, commit {sha}")
         L.append(f"- figure: `{last}`")
         L.append("")
-    if a.ci_seconds is not None:
-        L.append("## CI")
-        L.append("")
-        L.append(f"- `bash .ci/run` on a fresh clone of commit {a.ci_commit} with a copy of shared/ beside it and "
-                 f"HOME an empty folder{', ' + a.ci_how if a.ci_how else ''}: {a.ci_seconds} s wall time on "
-                 f"{a.ci_cores} cores (as `nproc` counted them for the run); its closing line and the unmet "
-                 "list are in CI's output.")
-        L.append("")
-    os.makedirs(os.path.dirname(os.path.join(ROOT, a.out)), exist_ok=True)
-    with open(os.path.join(ROOT, a.out), "w") as f:
-        f.write("\n".join(L))
+    write(a.out, "\n".join(L))
     print(f"report: {'PASS' if not bad else 'FAIL'} {len(gates) - bad} of {len(gates)} gates passed; wrote {a.out}")
     return 1 if bad else 0
+
+
+def ci_step(a):
+    try:
+        with open(a.log, errors="replace") as f:
+            log = f.read()
+    except OSError as e:
+        print(f"report: FAIL no CI output: {e}")
+        return 1
+    count = re.findall(r"^(\d+) passed, (\d+) failed$", log, flags=re.M)
+    wall = re.findall(r"^ci: wall time (\d+) s on (\d+) cores$", log, flags=re.M)
+    if not count or not wall:
+        print(f"report: FAIL CI output {a.log} has no {'closing count' if not count else 'wall time line'}")
+        return 1
+    (npass, nfail), (secs, cores) = count[-1], wall[-1]
+    path = os.path.join(ROOT, a.out)
+    try:
+        with open(path) as f:
+            text = f.read()
+    except OSError as e:
+        print(f"report: FAIL no report to add CI's section to: {e}")
+        return 1
+    text = text.split("\n## CI\n")[0].rstrip("\n") + "\n"
+    text += ("\n## CI\n\n"
+             f"- `bash .ci/run` on a fresh clone of commit {a.commit} with a copy of shared/ beside it and HOME "
+             f"an empty folder{', ' + a.how if a.how else ''}: closing line `{npass} passed, {nfail} failed`, "
+             f"{secs} s wall time on {cores} cores (as the run counted them); the unmet list is in CI's output.\n"
+             f"- written by `make signoff-ci` (`python3 flow/report.py ci`) from that run's output.\n")
+    write(a.out, text)
+    print(f"report: PASS CI section written ({npass} passed, {nfail} failed, {secs} s on {cores} cores)")
+    return 0
+
+
+def write(out, text):
+    path = os.path.join(ROOT, out)
+    os.makedirs(os.path.dirname(path), exist_ok=True)
+    with open(path, "w") as f:
+        f.write(text)
+
+
+def main(argv):
+    global ROOT
+    ap = argparse.ArgumentParser()
+    ap.add_argument("step", choices=("gates", "ci", "check"))
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--root", default=ROOT, help="the repository (default: the one holding this script)")
+    ap.add_argument("--log", help="ci: the output of .ci/run")
+    ap.add_argument("--commit", help="ci: the commit the fresh clone was of")
+    ap.add_argument("--how", default="", help="ci: how the run was confined, e.g. to two cores")
+    a = ap.parse_args(argv)
+    ROOT = os.path.abspath(a.root)
+    if a.step == "gates":
+        return gates_step(a)
+    if a.step == "check":
+        return check_step(a, ROOT)
+    if not a.log or not a.commit:
+        ap.error("ci takes --log and --commit")
+    return ci_step(a)
 
 
 if __name__ == "__main__":

@@ -10,13 +10,19 @@
 #   make unmet   the unmet list (specification, section 6), one "unmet: " row
 #                a line; the specification is $(VASKEL_SHARED)/specification.md,
 #                else ../shared/specification.md beside the repository
+#   make signoff the sign-off report, reports/signoff.md: every gate run on a
+#                committed tree, with its summary line and the commit
+#   make signoff-ci CI_LOG=F CI_COMMIT=C [CI_HOW=text]
+#                its CI section, from the output F of `.ci/run` on a fresh
+#                clone of commit C (closing count, wall time, cores)
+#   make signoff-check  fails when the report is stale (flow/report.py check)
 #------------------------------------------------------------------------------
 
 # the kit's hd cells, and the hs cells of the flow's sky130hs platform
 XOR_KIT_HD  = $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
 XOR_KIT_HS  = $(FLOW_HOME)/platforms/sky130hs/gds/sky130_fd_sc_hs.gds
 
-.PHONY: xor unmet
+.PHONY: xor unmet signoff signoff-ci signoff-check
 # a gate of the sign-off: tests/test_gates.py runs every target of GATES
 GATES += xor
 
@@ -32,3 +38,13 @@ xor: $(B)/lib/vaskel.gds flow/klayout/xor.py tech/vaskel.tcl
 UNMET_ARGS ?=
 unmet:
 	@$(PYTHON) flow/unmet.py --root $(TOP) --build $(BA) $(UNMET_ARGS)
+
+# the report is not a gate: it runs them all (flow/report.py)
+signoff:
+	@$(PYTHON) flow/report.py gates --out reports/signoff.md
+
+signoff-ci:
+	@$(PYTHON) flow/report.py ci --out reports/signoff.md --log "$(CI_LOG)" --commit "$(CI_COMMIT)" --how "$(CI_HOW)"
+
+signoff-check:
+	@$(PYTHON) flow/report.py check --out reports/signoff.md

@@ -60,14 +60,15 @@ it with the committed one.
 |---|---|
 | `make` | the library: `.mag`, GDS, LEF, extracted netlists, Liberty, Verilog, merged views in `build/lib` |
 | `make test` | builds what the gates read, then runs `tests/run.py`: every gate and every test of the tests, the unmet list, and the closing count |
-| `make unmet` | the unmet list |
+| `make unmet` | the unmet list; under `tests/run.py` it also reads that run's test results (a planted fault's row clears only when its tests, marked `@pytest.mark.fault`, passed in the same run) and CI's wall time and cores |
+| `make signoff` | `reports/signoff.md`: every gate run on a committed tree, its summary line and the commit; `make signoff-ci CI_LOG=F CI_COMMIT=C` adds the CI section from a `.ci/run` output; `make signoff-check` fails when a file a gate reads changed since either commit (a test runs it) |
 | `make update` | copy regenerated committed views into the tree |
 | `make print-gates` | the gate targets; each is run as a test |
 | `check-mag`, `check-lef`, `check-template`, `drc-magic`, `drc-klayout`, `lvs`, `xor` | the cell gates |
 | `lib-check`, `arc-check` (char/char.mk); `verilog-check`, `sim-check` (sim/sim.mk); `check-datasheet` | the views' gates |
 | `block-sta-read`, `block-flow`, `block-drc`, `block-lvs`, `block-sta`, `block-sdc-check` (block/block.mk) | the routed block's gates |
 
-What each gate ran and its figure on the last run: `reports/signoff.md`.
+What each gate ran and its figure, with the commit it ran on: `reports/signoff.md`.
 
 ## Notes
 
