@@ -9,7 +9,8 @@
 #   make block-lvs        Netgen: Magic's flattened extraction against the routed netlist
 #   make block-sta        setup, hold and limits at every corner (OpenRCX + OpenSTA)
 #   make block-sdc-check  the SDC, derates, limits and corner-RC pairs as OpenSTA applied
-#                         them, against tech/vaskel.tcl
+#                         them, against tech/vaskel.tcl; every port of the routed netlist
+#                         constrained and every output an endpoint at every corner
 #   make block            all six
 # Everything is written under $(B)/block and $(B)/platform/vaskel; each gate
 # prints one summary line (block/gates.py) and fails on a miss.
@@ -43,6 +44,11 @@ BLOCK_GATES := block-sta-read block-flow block-drc block-lvs block-sta block-sdc
 # The Makefile's .SECONDARY keeps make from remaking a report whose input was
 # removed, so each gate first checks that the inputs its reports came from are there
 block_need = for f in $(2); do test -s "$$f" || { echo "block-$(1): FAIL missing input $$f"; exit 1; }; done
+# the library views as prerequisites: those under $(B) as they are (this
+# make builds them); those from elsewhere (a test's finished build) only if
+# present, so a missing one is the gate's own miss (block_need in the
+# recipe) and not make's "No rule to make target"
+block_dep = $(foreach f,$(1),$(if $(filter $(abspath $(B))/%,$(abspath $(f))),$(f),$(wildcard $(f))))
 BLOCK_FINAL = $(BLOCK_RES)/6_final.odb $(BLOCK_RES)/6_final.gds $(BLOCK_RES)/6_final.v
 
 .PHONY: block block-prereqs $(BLOCK_GATES)
@@ -57,7 +63,8 @@ PREREQS += $(BLOCK_REPORTS)
 block-prereqs: $(BLOCK_REPORTS)
 
 #---- sta-read: both Liberty files, every logic cell in each
-$(BB)/sta_read/read.rpt: $(BLOCK_LIBS) block/sta_read.tcl tech/vaskel.tcl
+$(BB)/sta_read/read.rpt: $(call block_dep,$(BLOCK_LIBS)) block/sta_read.tcl tech/vaskel.tcl
+	@$(call block_need,sta-read,$(BLOCK_LIBS))
 	@mkdir -p $(@D)
 	@cd $(@D) && VASKEL_LIBDIR=$(abspath $(BLOCK_LIBDIR)) VASKEL_CELLS="$(LOGIC)" VASKEL_REPORT=$(BB)/sta_read/read.rpt \
 	  sta -no_init -exit $(TOP)/block/sta_read.tcl < /dev/null > read.log 2>&1 || { tail -20 read.log; exit 1; }
@@ -68,8 +75,9 @@ block-sta-read: $(BB)/sta_read/read.rpt
 
 #---- the platform, outside the source tree, from the library's own views
 # the tap step's cell and the fill step's cells are the Makefile's TAP and FILLS
-$(BA)/platform/vaskel/config.mk: $(BLOCK_LEF) $(BLOCK_GDS) $(BLOCK_LIBS) block/platform.tcl block/platform.mk tech/vaskel.tcl \
-    $(foreach c,$(BLOCK_BUF),cells/$(c)/$(c).cdl)
+$(BA)/platform/vaskel/config.mk: $(call block_dep,$(BLOCK_LEF) $(BLOCK_GDS) $(BLOCK_LIBS)) block/platform.tcl \
+    block/platform.mk tech/vaskel.tcl $(foreach c,$(BLOCK_BUF),cells/$(c)/$(c).cdl)
+	@$(call block_need,flow,$(BLOCK_LEF) $(BLOCK_GDS) $(BLOCK_LIBS))
 	@test -n "$(BLOCK_BUF)" || { echo "block-flow: FAIL no buffer cell in LOGIC for the flow"; exit 1; }
 	@FLOW_HOME=$(FLOW_HOME) tclsh block/platform.tcl $(BA)/platform/vaskel $(abspath $(BLOCK_LEF)) \
 	  $(abspath $(BLOCK_GDS)) $(abspath $(BLOCK_LIBDIR)) $(BLOCK_BUF) $(TAP) $(FILLS) < /dev/null
@@ -103,8 +111,8 @@ $(BB)/check/flow.facts: $(BLOCK_RES)/6_final.odb block/flow_facts.tcl
 
 block-flow: $(BB)/check/flow.facts
 	@$(call block_need,flow,$(BLOCK_LEF) $(BLOCK_GDS) $(BLOCK_LIBS) $(BLOCK_FINAL))
-	@$(BLOCK_GATE) flow $< $(BB)/flow/reports/vaskel/chains/base/5_route_drc.rpt "$(CELLS)" \
-	  "$(BLOCK_INV_CELLS)" "$(BLOCK_BUF_CELLS)"
+	@$(BLOCK_GATE) flow $< $(BB)/flow/reports/vaskel/chains/base/5_route_drc.rpt \
+	  $(BB)/flow/logs/vaskel/chains/base/5_2_route.log "$(CELLS)" "$(BLOCK_INV_CELLS)" "$(BLOCK_BUF_CELLS)"
 
 #---- DRC: Magic drc(full) on the GDS as written; the kit's deck on a copy
 # with the pins also on drawing
@@ -158,7 +166,9 @@ $(BB)/sta/rcx.txt: $(BLOCK_RES)/6_final.odb block/rcx.tcl tech/vaskel.tcl
 	@cd $(@D) && VASKEL_ODB=$(BLOCK_RES)/6_final.odb VASKEL_OUT=$(BB)/sta \
 	  $(OPENROAD) $(TOP)/block/rcx.tcl < /dev/null > rcx.log 2>&1 || { tail -20 rcx.log; exit 1; }
 
-$(BB)/sta/readback.txt: $(BB)/sta/rcx.txt $(BLOCK_RES)/6_final.v $(BB)/src/$(BLOCK_TOP).sdc $(BLOCK_LIBS) block/sta.tcl
+$(BB)/sta/readback.txt: $(BB)/sta/rcx.txt $(BLOCK_RES)/6_final.v $(BB)/src/$(BLOCK_TOP).sdc \
+    $(call block_dep,$(BLOCK_LIBS)) block/sta.tcl tech/vaskel.tcl
+	@$(call block_need,sta,$(BLOCK_LIBS))
 	@rm -f $@
 	@cd $(@D) && VASKEL_VERILOG=$(BLOCK_RES)/6_final.v VASKEL_LIBDIR=$(abspath $(BLOCK_LIBDIR)) VASKEL_SPEFDIR=$(BB)/sta \
 	  VASKEL_SDC=$(BB)/src/$(BLOCK_TOP).sdc VASKEL_OUT=$(BB)/sta \
@@ -170,4 +180,4 @@ block-sta: $(BB)/sta/readback.txt
 
 block-sdc-check: $(BB)/sta/readback.txt
 	@$(call block_need,sdc-check,$(BLOCK_FINAL) $(BLOCK_LIBS) $(BB)/src/$(BLOCK_TOP).sdc)
-	@$(BLOCK_GATE) sdc-check $(BB)/sta
+	@$(BLOCK_GATE) sdc-check $(BB)/sta $(BLOCK_RES)/6_final.v

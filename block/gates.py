@@ -8,12 +8,15 @@ miss, never a pass.  Limits come from tech/vaskel.tcl, never from here.
 What it is not: a runner; block/block.mk runs the tools.
 
   sta-read REPORT LOG CELL...        OpenSTA read every corner's Liberty
-  flow     FACTS ROUTE_DRC 'CELL...' 'INV...' 'BUF...'  rows, cells, taps, fill, routing
+  flow     FACTS ROUTE_DRC ROUTE_LOG 'CELL...' 'INV...' 'BUF...'
+                                     rows, cells, taps, fill, routing (the
+                                     router's DRC report against its log)
   drc      MAGIC_REPORT KLAYOUT_XML  Magic full DRC and the kit's KLayout deck
   lvs      REPORT JSON NETLIST CDL... Netgen on the flattened block
   sta      DIR                       slack and limits at every corner
-  sdc-check DIR                      the SDC, derates, limits and corner-RC
-                                     pairs as OpenSTA applied them
+  sdc-check DIR NETLIST              the SDC, derates, limits and corner-RC
+                                     pairs as OpenSTA applied them; every
+                                     port of the routed netlist constrained
 """
 import math
 import os
@@ -25,10 +28,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(HERE), "flow"))
 import vnumbers  # noqa: E402
 from gates import Miss, klayout_count, magic_drc_count, read  # noqa: E402  (flow/gates.py)
 
-# OpenSTA prints times with -digits 4 and capacitances in pF: a difference
-# below this is rounding, not a value of its own
+# floating-point noise of sums and differences of printed figures; not a
+# tolerance of any check (those come from tech/vaskel.tcl)
 EPS = 1e-9
-
 
 
 
@@ -43,7 +45,15 @@ def num(s, what):
 
 
 def numbers():
-    return vnumbers.load(os.environ.get("VASKEL_NUMBERS", vnumbers.DEFAULT))
+    """tech/vaskel.tcl of this tree; a test that needs other numbers edits a copy of the tree."""
+    return vnumbers.load()
+
+
+def rounding(N):
+    """Half a unit of the last digit OpenSTA prints in the block's reports
+    (`block report_digits`, which block/sta.tcl passes to every report and to
+    write_sdc): a difference below it is rounding, not a value of its own."""
+    return 0.5 * 10.0 ** -N.i("block.report_digits")
 
 
 def chains(N):
@@ -77,9 +87,10 @@ def corners(N):
 
 #---- sta-read ----------------------------------------------------------------
 def tool_warnings(log):
-    """Lines where OpenSTA or OpenROAD warned or erred."""
+    """Lines where OpenSTA or OpenROAD warned or erred, or where one of the
+    block's scripts stopped on an error (`<script>.tcl: <error>`)."""
     return [ln for ln in read(log).splitlines()
-            if re.match(r"^\s*(\[?(WARNING|ERROR)|Warning|Error)\b", ln)]
+            if re.match(r"^\s*(\[?(WARNING|ERROR)|Warning|Error)\b", ln) or re.match(r"^\w+\.tcl: ", ln)]
 
 
 def gate_sta_read(args):
@@ -87,10 +98,16 @@ def gate_sta_read(args):
         raise SystemExit("sta-read: REPORT LOG CELL...")
     rpt, log, cells = args[0], args[1], args[2:]
     N = numbers()
+    # the log first: where OpenSTA stopped, the report is empty or cut
+    warns = [f"OpenSTA: {w.strip()}" for w in tool_warnings(log)]
+    try:
+        text = read(rpt)
+    except Miss as e:
+        return [str(e)] + warns, "could not be checked"
     problems = []
     libs = {}
     found = {}
-    for ln in read(rpt).splitlines():
+    for ln in text.splitlines():
         w = ln.split()
         if len(w) == 4 and w[0] == "library":
             libs[w[1]] = w[2]
@@ -110,8 +127,7 @@ def gate_sta_read(args):
                 problems.append(f"corner {c}: {cell} not looked up")
             elif not found[(c, cell)]:
                 problems.append(f"corner {c}: no cell {cell} in {libs[c]}")
-    warns = tool_warnings(log)
-    problems += [f"OpenSTA: {w.strip()}" for w in warns]
+    problems += warns
     what = ", ".join(f"{c} {libs.get(c, '-')}" for c in corners(N))
     return problems, f"{len(cells)} cells in each of {what}"
 
@@ -158,13 +174,57 @@ def parse_facts(path):
     return f
 
 
+# the detailed router's DRC report: one record of three lines per violation
+# (the form ORFS's util/viewDrc.py reads); nothing else may stand in it
+DRC_RECORD = (("violation type", re.compile(r"^\s*violation type: \S.*$")),
+              ("srcs", re.compile(r"^\s*srcs:.*$")),
+              ("bbox", re.compile(r"^\s*bbox = \( (\S+), (\S+) \) - \( (\S+), (\S+) \) on Layer \S+\s*$")))
+
+
 def route_drc_count(path):
-    """Violations in the detailed router's DRC report (empty file: none)."""
+    """Violations in the detailed router's DRC report.  The router writes an
+    empty file when it ends with none, so an empty report is read as 0 here
+    and only the log's own count (route_log_count) can confirm it."""
     if not os.path.isfile(path):
         raise Miss(f"no router DRC report {path}")
     with open(path, errors="replace") as fh:
         text = fh.read()
-    return len(re.findall(r"^\s*violation type", text, re.M))
+    if text and not text.endswith("\n"):
+        raise Miss(f"{path}: last line not ended (cut short)")
+    lines = text.splitlines()
+    for i, ln in enumerate(lines):
+        what, pat = DRC_RECORD[i % 3]
+        m = pat.match(ln)
+        if not m:
+            raise Miss(f"{path}: line {i + 1} is not the {what} line of a violation: {ln!r}")
+        if what == "bbox":
+            for g in m.groups():
+                num(g, f"{path} line {i + 1}")
+    if len(lines) % 3:
+        raise Miss(f"{path}: cut inside a violation ({len(lines)} lines, not a multiple of 3)")
+    return len(lines) // 3
+
+
+def route_log_count(path, report):
+    """The detailed router's own final count, from the flow's log of the
+    route step: the last `detailed_route` command there must write `report`,
+    and after it the last "Number of violations = N." line, followed by
+    "Complete detail routing.", is the count."""
+    text = read(path)
+    runs = list(re.finditer(r"^detailed_route\b(.*)$", text, re.M))
+    if not runs:
+        raise Miss(f"{path}: no detailed_route command (not the route step's log)")
+    args = runs[-1].group(1).split()
+    out = args[args.index("-output_drc") + 1] if "-output_drc" in args[:-1] else None
+    if out is None or os.path.basename(out) != os.path.basename(report):
+        raise Miss(f"{path}: the last detailed_route writes its DRC report to {out}, not {os.path.basename(report)}")
+    tail = text[runs[-1].end():]
+    counts = list(re.finditer(r"^\[INFO DRT-0199\]\s+Number of violations = (\d+)\.\s*$", tail, re.M))
+    if not counts:
+        raise Miss(f"{path}: no 'Number of violations = N.' line after the last detailed_route")
+    if not re.search(r"^\[INFO DRT-0198\] Complete detail routing\.\s*$", tail[counts[-1].end():], re.M):
+        raise Miss(f"{path}: no 'Complete detail routing.' after the last violation count (the router did not finish)")
+    return int(counts[-1].group(1))
 
 
 def tap_gaps(xs):
@@ -174,9 +234,10 @@ def tap_gaps(xs):
 
 
 def gate_flow(args):
-    if len(args) != 5:
-        raise SystemExit("flow: FACTS ROUTE_DRC 'CELL...' 'INV...' 'BUF...'")
-    facts, drc, cells, invs, bufs = args[0], args[1], args[2].split(), args[3].split(), args[4].split()
+    if len(args) != 6:
+        raise SystemExit("flow: FACTS ROUTE_DRC ROUTE_LOG 'CELL...' 'INV...' 'BUF...'")
+    facts, drc, rlog = args[0], args[1], args[2]
+    cells, invs, bufs = args[3].split(), args[4].split(), args[5].split()
     N = numbers()
     f = parse_facts(facts)
     problems = []
@@ -211,15 +272,19 @@ def gate_flow(args):
             if g > limit + EPS:
                 problems.append(f"{r['name']}: taps {g:.3f} um apart (limit {limit})")
         filled = f["filled"].get(r["name"])
-        if filled is None or abs(filled - width) > EPS + 1e-6:
+        if filled is None or abs(filled - width) > EPS:
             problems.append(f"{r['name']}: cells cover {filled} of {width:.3f} um (fill step)")
     if f["placement"] != "ok":
         problems.append(f"placement: {f['placement']}")
     if f["unrouted"][0] != 0:
         problems.append(f"{f['unrouted'][0]} unrouted nets: {' '.join(f['unrouted'][1][:5])}")
-    ndrc = route_drc_count(drc)
-    if ndrc:
-        problems.append(f"router DRC: {ndrc} violations")
+    # the report and the router's log must agree; either above the limit fails
+    ndrc, nlog = route_drc_count(drc), route_log_count(rlog, drc)
+    lim = N.i("limit.drc_errors")
+    if ndrc != nlog:
+        problems.append(f"router DRC: the report holds {ndrc} violations, the router's log says {nlog}")
+    if max(ndrc, nlog) > lim:
+        problems.append(f"router DRC: {max(ndrc, nlog)} violations (limit {lim})")
     # the chains' stages, each as block/chains.tcl wrote it and each linked to
     # the next; besides them only port buffers: a buffer on a port's net, at
     # most one a port (none where `block port_buffers` is 0).  Nothing else
@@ -268,7 +333,8 @@ def gate_flow(args):
     used = " ".join(f"{c} {f['masters'].get(c, 0)}" for c in cells)
     return problems, (f"{len(f['rows'])} rows of {site}; cells {used} ({nstage['inv']} inverter and "
                       f"{nstage['buf']} buffer stages, {npb} port buffers); "
-                      f"largest in-row tap distance {worst:.3f} um (limit {limit}); router DRC {ndrc}")
+                      f"largest in-row tap distance {worst:.3f} um (limit {limit}); router DRC {ndrc}, "
+                      f"its log {nlog} (limit {lim})")
 
 
 #---- drc ---------------------------------------------------------------------
@@ -343,7 +409,9 @@ def gate_lvs(args):
         raise Miss(f"{rpt}: no final result (Netgen did not finish)")
     final = text[text.rindex("Final result:"):]
     if not re.match(r"Final result:\s*Circuits match uniquely\.", final):
-        problems.append("final result is not 'Circuits match uniquely.'")
+        # Netgen's own verdict, quoted: the first words after "Final result:"
+        said = ([ln.strip() for ln in final[len("Final result:"):].splitlines() if ln.strip()] or [""])[0]
+        problems.append(f"final result {said!r}, not 'Circuits match uniquely.'")
     for bad in ("Property errors were found", "do not match", "Netlists do not match",
                 "Circuits do not match", "(no matching pin)", "(no matching net)"):
         if bad in text:
@@ -380,9 +448,10 @@ def gate_lvs(args):
 
 
 #---- sta ---------------------------------------------------------------------
-def parse_endpoints(path, kind):
+def parse_endpoints(path, kind, types=None):
     """Endpoint slacks of `report_checks -format end`; kind 'max' or 'min'.
-    Every line below a section's dashes is an endpoint, or the report is garbled."""
+    Every line below a section's dashes is an endpoint, or the report is garbled.
+    types, a dict, gets each endpoint's type as OpenSTA prints it ('output')."""
     text = read(path)
     head = {"max": "max_delay/setup", "min": "min_delay/hold"}[kind]
     if head not in text:
@@ -401,7 +470,11 @@ def parse_endpoints(path, kind):
         m = re.match(r"^(\S+) \(([a-z ]+)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)\s*$", ln)
         if not m:
             raise Miss(f"{path}: unparsed line {ln!r}")
+        if m.group(1) in ends:
+            raise Miss(f"{path}: endpoint {m.group(1)} twice")
         ends[m.group(1)] = num(m.group(5), f"{path}: {ln}")
+        if types is not None:
+            types[m.group(1)] = m.group(2)
     if not ends:
         raise Miss(f"{path}: no endpoint")
     return ends
@@ -474,7 +547,7 @@ def gate_sta(args):
         for k, rows in lim.items():
             if k in want:
                 for pin, l, _ in rows:
-                    if abs(l - want[k]) > EPS + 1e-4:
+                    if abs(l - want[k]) > rounding(N):
                         problems.append(f"{c} {k}: {pin} has limit {l}, not {want[k]}")
             for pin, l, v in rows:
                 if v > l + EPS:
@@ -531,9 +604,11 @@ def parse_readback_sdc(path):
                 raise Miss(f"{path}: unparsed line {s!r}")
             got[w[0][4:]][m.group(3)] = (num(m.group(1), s), m.group(2))
         elif w[0] == "set_input_transition" and port:
-            got["input_transition"][port] = num(w[1], s)
+            for p in port.split():
+                got["input_transition"][p] = num(w[1], s)
         elif w[0] == "set_load" and w[1] == "-pin_load" and port:
-            got["load"][port] = num(w[2], s)
+            for p in port.split():
+                got["load"][p] = num(w[2], s)
         elif w[0] == "set_timing_derate":
             kinds = [x[1:] for x in w[1:-1] if x in ("-cell_delay", "-net_delay", "-cell_check")]
             sides = [x[1:] for x in w[1:-1] if x in ("-early", "-late")]
@@ -552,8 +627,44 @@ def parse_readback_sdc(path):
     return got
 
 
-def close(a, b):
+def close(a, b, N):
+    """a, as OpenSTA printed it, equals b but for rounding of its last digit."""
+    return abs(a - b) <= rounding(N) + EPS
+
+
+def same_sum(a, b):
+    """Two sums of the same wire capacitances, printed with 9 significant
+    digits (block/sta.tcl) or summed here from the SPEF: equal to 1e-6."""
     return abs(a - b) <= EPS + 1e-6 * abs(b)
+
+
+def netlist_ports(path, top):
+    """Ports of module `top` of a routed Verilog netlist: {name: direction}.
+    The header's port list and the declarations must agree; a bus, an
+    escaped name or an unparsed declaration is a miss."""
+    text = read(path)
+    m = re.search(rf"^\s*module\s+{re.escape(top)}\s*\((.*?)\)\s*;(.*?)^\s*endmodule\b", text, re.M | re.S)
+    if not m:
+        raise Miss(f"{path}: no module {top}")
+    header = [p.strip() for p in m.group(1).split(",") if p.strip()]
+    dirs = {}
+    for ln in m.group(2).splitlines():
+        d = re.match(r"^\s*(input|output|inout)\b(.*)$", ln)
+        if not d:
+            continue
+        decl = re.fullmatch(r"\s+((?:[A-Za-z_]\w*\s*,\s*)*[A-Za-z_]\w*)\s*;\s*", d.group(2))
+        if not decl:
+            raise Miss(f"{path}: unparsed port declaration {ln.strip()!r}")
+        for name in decl.group(1).split(","):
+            dirs[name.strip()] = d.group(1)
+    if not header:
+        raise Miss(f"{path}: module {top} has no port")
+    for p in header:
+        if not re.fullmatch(r"[A-Za-z_]\w*", p):
+            raise Miss(f"{path}: unparsed port {p!r} in the header of {top}")
+    if sorted(header) != sorted(dirs):
+        raise Miss(f"{path}: the header of {top} lists {sorted(header)}, its declarations {sorted(dirs)}")
+    return dirs
 
 
 def spef_total(path):
@@ -568,42 +679,66 @@ def spef_total(path):
 
 
 def gate_sdc(args):
-    if len(args) != 1:
-        raise SystemExit("sdc: DIR")
-    d = args[0]
+    if len(args) != 2:
+        raise SystemExit("sdc-check: DIR NETLIST")
+    d, netlist = args
     N = numbers()
     problems = []
     got = parse_readback_sdc(os.path.join(d, "readback.sdc"))
     clk = N.s("block.clock")
     if not (len(got["clock"]) == 1 and got["clock"][0][0] == clk and got["clock"][0][2] == clk
-            and close(got["clock"][0][1], N.f("block.period"))):
+            and close(got["clock"][0][1], N.f("block.period"), N)):
         problems.append(f"clock {got['clock']}, not {clk} period {N.f('block.period')} on port {clk}")
+    # the ports of the routed netlist, each constrained: every input but the
+    # clock port with an input delay, every output with an output delay (an
+    # unconstrained port is no startpoint or endpoint, so no slack shows it)
+    ports = netlist_ports(netlist, N.s("block.design"))
+    ins = {p for p, dr in ports.items() if dr == "input"}
+    outs = {p for p, dr in ports.items() if dr == "output"}
+    for p in sorted(set(ports) - ins - outs):
+        problems.append(f"port {p} is an {ports[p]}; the block's ports are inputs and outputs")
+    if clk not in ins:
+        problems.append(f"the clock port {clk} is not an input of the routed netlist")
     io = N.f("block.io_delay")
-    if not got["input_delay"] or not got["output_delay"]:
-        problems.append("no input or output delay")
-    for side in ("input_delay", "output_delay"):
-        for port, (v, c) in got[side].items():
-            if not close(v, io) or c != clk:
+    for side, want, what in (("input_delay", ins - {clk}, "input"), ("output_delay", outs, "output")):
+        for port in sorted(want - set(got[side])):
+            problems.append(f"port {port}: no set_{side} (the {what} is unconstrained)")
+        for port in sorted(set(got[side]) - want - ({clk} if what == "input" else set())):
+            problems.append(f"set_{side} on {port}, not an {what} port of the routed netlist")
+        for port, (v, c) in sorted(got[side].items()):
+            if not close(v, io, N) or c != clk:
                 problems.append(f"{side} {port} {v} on {c}, not {io} on {clk}")
     if clk in got["input_delay"]:
         problems.append(f"input delay on the clock port {clk}")
-    inputs = set(got["input_delay"]) | {clk}
-    for port in sorted(inputs):
+    # every output an endpoint of setup and of hold at every corner, and no
+    # port endpoint that is not an output
+    for c in corners(N):
+        for kind, mm in (("setup", "max"), ("hold", "min")):
+            types = {}
+            ends = parse_endpoints(os.path.join(d, f"{c}.{kind}.rpt"), mm, types)
+            at_ports = {e for e, t in types.items() if t == "output"}
+            for port in sorted(outs - at_ports):
+                problems.append(f"corner {c} {kind}: output {port} is not an endpoint")
+            for e in sorted(at_ports - outs):
+                problems.append(f"corner {c} {kind}: endpoint {e} is not an output of the routed netlist")
+            for e in sorted(set(ends) - at_ports):
+                problems.append(f"corner {c} {kind}: endpoint {e} ({types[e]}) is not a port; the block has no register")
+    for port in sorted(ins):
         v = got["input_transition"].get(port)
-        if v is None or not close(v, N.f("block.input_transition")):
+        if v is None or not close(v, N.f("block.input_transition"), N):
             problems.append(f"input transition {port} {v}, not {N.f('block.input_transition')}")
-    for port in sorted(got["output_delay"]):
+    for port in sorted(outs):
         v = got["load"].get(port)
-        if v is None or not close(v, N.f("block.output_load")):
+        if v is None or not close(v, N.f("block.output_load"), N):
             problems.append(f"load {port} {v}, not {N.f('block.output_load')}")
     for side in ("early", "late"):
         want = N.f(f"block.derate_{side}")
         for kind in ("cell_delay", "net_delay"):
             v = got["derate"].get((side, kind))
-            if v is None or not close(v, want):
+            if v is None or not close(v, want, N):
                 problems.append(f"derate {side} {kind} {v}, not {want}")
     for key, num_key in (("max_transition", "block.max_transition"), ("max_fanout", "block.max_fanout")):
-        if got[key] is None or not close(got[key], N.f(num_key)):
+        if got[key] is None or not close(got[key], N.f(num_key), N):
             problems.append(f"{key} {got[key]}, not {N.f(num_key)}")
     if N.s("block.max_capacitance") != "liberty":
         problems.append(f"block max_capacitance is {N.s('block.max_capacitance')!r}; only 'liberty' is known")
@@ -638,7 +773,7 @@ def gate_sdc(args):
         if c not in held:
             problems.append(f"corner {c}: no wire capacitance read back")
             continue
-        match = [o for o in totals if close(held[c], totals[o])]
+        match = [o for o in totals if same_sum(held[c], totals[o])]
         if match != [c]:
             problems.append(f"corner {c}: OpenSTA holds {held[c]:.6g} pF of wire, the SPEF of "
                             f"{', '.join(match) or 'no corner'} (corner {c}'s: {totals[c]:.6g} pF)")
@@ -650,10 +785,12 @@ def gate_sdc(args):
         if ptv is None:
             raise Miss(f"{c}.dcalc.rpt: no 'P = V = T =' line")
         want = (N.f(f"corner.{c}.vdd"), N.f(f"corner.{c}.temp"))
-        if not (close(ptv[0], want[0]) and close(ptv[1], want[1])):
+        if not (close(ptv[0], want[0], N) and close(ptv[1], want[1], N)):
             problems.append(f"corner {c}: delays computed at V {ptv[0]} T {ptv[1]}, not {want[0]} V {want[1]} C")
         parts.append(f"{c}: {ptv[0]:g} V {ptv[1]:g} C, {rc} RC {held[c]:.4g} pF")
-    return problems, (f"clock {clk} {N.f('block.period')} ns, io {io} ns, derates "
+    return problems, (f"clock {clk} {N.f('block.period')} ns, io {io} ns on {len(ins) - (clk in ins)} inputs and "
+                      f"{len(outs)} outputs of the routed netlist (the clock port {clk} aside), outputs against the "
+                      f"endpoints of {', '.join(corners(N))}; derates "
                       f"{N.f('block.derate_early')}/{N.f('block.derate_late')}; " + "; ".join(parts))
 
 

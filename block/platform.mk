@@ -14,8 +14,8 @@ export PROCESS = 130
 
 export TECH_LEF  = $(PLATFORM_DIR)/lef/vaskel_tech.tlef
 export SC_LEF    = $(PLATFORM_DIR)/lef/vaskel.lef
-# the flow runs at the typical corner; sign-off STA (block/sta.tcl) takes both
-export LIB_FILES = $(PLATFORM_DIR)/lib/@lib_tt@.lib
+# the flow runs at `block flow_corner`; sign-off STA (block/sta.tcl) takes every corner
+export LIB_FILES = $(PLATFORM_DIR)/lib/@flow_lib@.lib
 export GDS_FILES = $(PLATFORM_DIR)/gds/vaskel.gds
 
 export PLACE_SITE    = @site@
@@ -45,7 +45,8 @@ export MAX_ROUTING_LAYER = @route_max@
 
 export PLACE_DENSITY ?= @place_density@
 
-export PWR_NETS_VOLTAGES ?= VPWR 1.8
+# the supply of the flow's corner (its vdd in tech/vaskel.tcl)
+export PWR_NETS_VOLTAGES ?= VPWR @flow_vdd@
 export GND_NETS_VOLTAGES ?= VGND 0.0
 # the layer of the flow's IR-drop picture in its final report
 export IR_DROP_LAYER ?= met1

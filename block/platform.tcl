@@ -131,8 +131,11 @@ if {[catch {
 
     #---- config.mk
     lassign [v block io_layers] ioh iov
+    set fc [v block flow_corner]
+    if {$fc ni [v corners]} { error "block flow_corner $fc is not one of the corners [v corners]" }
     set map [list @io_h@ $ioh @io_v@ $iov @route_min@ $rmin @route_max@ $rmax \
-                 @place_density@ [v block place_density] @lib_tt@ [v corner tt lib] \
+                 @place_density@ [v block place_density] \
+                 @flow_lib@ [v corner $fc lib] @flow_vdd@ [v corner $fc vdd] \
                  @tap_cell@ $tap @fill_cells@ $fills @site@ [v template site name] \
                  @buf_cell@ $buf @buf_in@ [lindex $bin 0] @buf_out@ [lindex $bout 0]]
     set cfg [string map $map [slurp $here/platform.mk]]

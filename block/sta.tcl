@@ -37,7 +37,9 @@ if {[catch {
     }
     read_sdc $::env(VASKEL_SDC)
 
-    write_sdc -no_timestamp $out/readback.sdc
+    # every figure printed with the digits the gates take rounding from
+    set dg [v block report_digits]
+    write_sdc -no_timestamp -digits $dg $out/readback.sdc
     # one arc for the delay calculation report: the first input to output of the first cell
     set arc {}
     foreach inst [get_cells *] {
@@ -65,10 +67,10 @@ if {[catch {
     close $fo
     set rb [open $out/readback.txt w]
     foreach c $corners {
-        report_checks -corner $c -path_delay max -format end -group_path_count 100000 -digits 4 > $out/$c.setup.rpt
-        report_checks -corner $c -path_delay min -format end -group_path_count 100000 -digits 4 > $out/$c.hold.rpt
-        report_check_types -corner $c -max_slew -max_fanout -max_capacitance -max_count 100000 -digits 4 > $out/$c.limits.rpt
-        report_dcalc -corner $c -from [lindex $arc 0] -to [lindex $arc 1] -digits 5 > $out/$c.dcalc.rpt
+        report_checks -corner $c -path_delay max -format end -group_path_count 100000 -digits $dg > $out/$c.setup.rpt
+        report_checks -corner $c -path_delay min -format end -group_path_count 100000 -digits $dg > $out/$c.hold.rpt
+        report_check_types -corner $c -max_slew -max_fanout -max_capacitance -max_count 100000 -digits $dg > $out/$c.limits.rpt
+        report_dcalc -corner $c -from [lindex $arc 0] -to [lindex $arc 1] -digits $dg > $out/$c.dcalc.rpt
         set wc 0.0
         foreach net [get_nets *] {
             set wc [expr {$wc + [$net wire_capacitance $c max]}]

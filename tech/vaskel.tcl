@@ -147,6 +147,8 @@ dict set ::vaskel::N block rc_rules_maximum     libs.tech/openlane/rules.openrcx
 dict set ::vaskel::N block seed                 1      ;# the flow's OR_SEED, its only seed (project)
 dict set ::vaskel::N block buffer_chains        {16}   ;# buffers in chain j, after the inverter chains: from port in<n+j> to port out<n+j>, n the number of inverter chains (project)
 dict set ::vaskel::N block port_buffers         1      ;# 1: the flow's buffer_ports may put one buffer on each data port (an input but clk, an output); 0: none, DONT_BUFFER_PORTS (project)
+dict set ::vaskel::N block flow_corner          tt     ;# corner of the flow's own timing: its Liberty (LIB_FILES) and its supply (PWR_NETS_VOLTAGES, the corner's vdd); sign-off STA takes every corner (project)
+dict set ::vaskel::N block report_digits        4      ;# digits OpenSTA prints in the block's reports and write_sdc (block/sta.tcl); a difference below half a unit of the last digit is rounding to the gates (project)
 
 #---- characterisation windows (char/) -----------------------------------------
 dict set ::vaskel::N char edge_window           20     ;# ns, each input edge's window in the characterisation deck; the output must end it within 1 % of a rail (project)

@@ -17,10 +17,9 @@ import shutil
 import pytest
 
 from conftest import BUILD, N, ROOT, run
-from test_block_gates import (CDLS, LOGIC_CELLS, block_built, fails, gate, make,  # noqa: F401
+from test_block_gates import (CDLS, LOGIC_CELLS, RES, block_built, fails, gate, make,  # noqa: F401
                               passes)
 
-RES = os.path.join(BUILD, "block", "flow", "results", "vaskel", "chains", "base")
 TOP = N.s("block.design")
 LIBDIR = os.path.join(BUILD, "lib")
 PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"))
@@ -54,25 +53,30 @@ def root_gate(root, name, *args):
     return gate(name, *args, gates=os.path.join(root, "block", "gates.py"))
 
 
+def sdc_check(root, out):
+    return root_gate(root, "sdc-check", out, os.path.join(RES, "6_final.v"))
+
+
 def test_sta_of_an_unpatched_copy_passes(block_built, repo_copy, tmp_path):
     out = str(tmp_path / "sta")
     assert sta_run(repo_copy.path, out).returncode == 0
     passes(root_gate(repo_copy.path, "sta", out), "sta")
-    passes(root_gate(repo_copy.path, "sdc-check", out), "sdc-check")
+    passes(sdc_check(repo_copy.path, out), "sdc-check")
 
 
 def test_period_just_past_caught_by_sdc_check(block_built, repo_copy, tmp_path):
     repo_copy.patch("70_block_sdc_period_past.patch")
     out = str(tmp_path / "sta")
     assert sta_run(repo_copy.path, out).returncode == 0
-    fails(root_gate(repo_copy.path, "sdc-check", out), "sdc-check", r"clock \[\('clk', 10\.01")
+    period = N.f("block.period") + 0.01
+    fails(sdc_check(repo_copy.path, out), "sdc-check", rf"clock \[\('{N.s('block.clock')}', {period:g}, ")
 
 
 def test_corner_rc_pairs_swapped_caught_by_sdc_check(block_built, repo_copy, tmp_path):
     repo_copy.patch("71_block_sta_rc_swapped.patch")
     out = str(tmp_path / "sta")
     assert sta_run(repo_copy.path, out).returncode == 0
-    out_ = fails(root_gate(repo_copy.path, "sdc-check", out), "sdc-check", "OpenSTA holds")
+    out_ = fails(sdc_check(repo_copy.path, out), "sdc-check", "OpenSTA holds")
     for c in N.l("corners"):
         assert f"corner {c}: OpenSTA holds" in out_
 
@@ -81,7 +85,24 @@ def test_net_derate_dropped_caught_by_sdc_check(block_built, repo_copy, tmp_path
     repo_copy.patch("73_block_sdc_net_derate_dropped.patch")
     out = str(tmp_path / "sta")
     assert sta_run(repo_copy.path, out).returncode == 0
-    fails(root_gate(repo_copy.path, "sdc-check", out), "sdc-check", "derate early net_delay")
+    fails(sdc_check(repo_copy.path, out), "sdc-check", "derate early net_delay")
+
+
+LAST = len(N.l("block.chains")) + len(N.l("block.buffer_chains")) - 1
+
+
+@pytest.mark.parametrize("patch,side,port", [("74_block_sdc_output_delay_dropped.patch", "output", f"out{LAST}"),
+                                             ("75_block_sdc_input_delay_dropped.patch", "input", f"in{LAST}")])
+def test_port_delay_dropped_caught_by_sdc_check(block_built, repo_copy, tmp_path, patch, side, port):
+    # the last port's delay left out by the SDC writer: OpenSTA holds no
+    # constraint for it, and the port's chain ends in no endpoint
+    repo_copy.patch(patch)
+    out = str(tmp_path / "sta")
+    assert sta_run(repo_copy.path, out).returncode == 0
+    assert f"[get_ports {{{port}}}]" not in open(os.path.join(out, "readback.sdc")).read().split("# Environment")[0]
+    res = fails(sdc_check(repo_copy.path, out), "sdc-check", rf"^port {port}: no set_{side}_delay \(the {side} is unconstrained\)$")
+    for c in N.l("corners"):
+        assert f"corner {c} setup: output out{LAST} is not an endpoint" in res
 
 
 #---- Liberty copies: read, limits, one corner slow --------------------------------
@@ -126,7 +147,9 @@ def test_sta_read_of_the_libraries_as_built_passes(tmp_path):
 @pytest.mark.parametrize("corner", N.l("corners"))
 def test_sta_read_fails_on_a_garbled_liberty(tmp_path, corner):
     libdir = lib_copy(tmp_path, lambda t: t[: len(t) // 2], corner)
-    fails(sta_read_run(libdir, str(tmp_path / "r")), "sta-read")
+    lib = re.escape(N.s(f"corner.{corner}.lib"))
+    # OpenSTA stops at the cut; the gate gives the script's error from the log
+    fails(sta_read_run(libdir, str(tmp_path / "r")), "sta-read", rf"^OpenSTA: sta_read\.tcl: Error: .*{lib}\.lib line \d+")
 
 
 @pytest.mark.parametrize("corner", N.l("corners"))
@@ -137,27 +160,29 @@ def test_sta_read_fails_on_a_cell_missing_from_one_liberty(tmp_path, corner):
 
 def test_sta_read_fails_on_a_removed_liberty(tmp_path):
     libdir = lib_copy(tmp_path)
-    os.remove(os.path.join(libdir, N.s(f"corner.{N.l('corners')[-1]}.lib") + ".lib"))
-    fails(sta_read_run(libdir, str(tmp_path / "r")), "sta-read")
+    lib = N.s(f"corner.{N.l('corners')[-1]}.lib")
+    os.remove(os.path.join(libdir, lib + ".lib"))
+    res = fails(sta_read_run(libdir, str(tmp_path / "r")), "sta-read",
+                rf"^OpenSTA: sta_read\.tcl: Error: cannot read file .*{re.escape(lib)}\.lib")
+    assert f"block-sta-read: corner {N.l('corners')[-1]}: no library read" in res
 
 
 def fails_missing(res, name, path):
-    """A missing input stops make before the gate runs; make names the file it lacks."""
-    out = res.stdout + res.stderr
-    assert res.returncode != 0, f"block-{name} passed without {path}:\n{out}"
-    assert f"No rule to make target '{path}'" in out or \
-        f"block-{name}: FAIL missing input {path}" in out, out
+    """A missing input from outside the build: the gate's own line names it (block.mk's block_need)."""
+    fails(res, name, f"^FAIL missing input {re.escape(path)}$")
 
 
 def test_make_sta_read_fails_on_an_empty_library_folder(block_built, tmp_path):
     # B in tmp_path: a failed run must not leave its report in the main build
-    lib = os.path.join(str(tmp_path), N.s("corner.tt.lib") + ".lib")
+    lib = os.path.join(str(tmp_path), N.s(f"corner.{N.l('corners')[0]}.lib") + ".lib")
     fails_missing(make(ROOT, f"B={tmp_path}/build", f"BLOCK_LIBDIR={tmp_path}", "block-sta-read"), "sta-read", lib)
 
 
 def test_make_flow_fails_on_a_removed_library_gds(block_built, tmp_path):
+    # the LEF and Liberty of the finished build, the GDS missing
     gds = f"{tmp_path}/vaskel.gds"
-    fails_missing(make(ROOT, f"B={tmp_path}/build", f"BLOCK_GDS={gds}", "block-flow"), "flow", gds)
+    fails_missing(make(ROOT, f"B={tmp_path}/build", f"BLOCK_GDS={gds}", f"BLOCK_LEF={LIBDIR}/vaskel.lef",
+                       f"BLOCK_LIBDIR={LIBDIR}", "block-flow"), "flow", gds)
 
 
 @pytest.mark.parametrize("corner", N.l("corners"))
@@ -256,8 +281,12 @@ def test_swapped_inputs_caught_by_lvs(block_built, tmp_path):
     env = {"VASKEL_LAYOUT": os.path.join(src, f"{TOP}.lvs.spice"), "VASKEL_VERILOG": net,
            "VASKEL_TOP_CELL": TOP, "VASKEL_CDLS": " ".join(CDLS),
            "VASKEL_SETUP": os.path.join(PDK, "libs.tech", "netgen", "sky130A_setup.tcl"), "VASKEL_REPORT": rpt}
-    tool(["netgen", "-batch", "source", os.path.join(ROOT, "block", "lvs_netgen.tcl")], str(tmp_path), env)
-    fails(gate("lvs", rpt, str(tmp_path / "lvs.json"), net, *CDLS), "lvs")
+    res = tool(["netgen", "-batch", "source", os.path.join(ROOT, "block", "lvs_netgen.tcl")], str(tmp_path), env)
+    # Netgen ran to its verdict (it exits 0 on a mismatch; 1 here is our script's error)
+    assert res.returncode == 0 and "lvs_netgen:" not in res.stderr, res.stdout[-2000:] + res.stderr
+    assert "Final result:" in open(rpt).read(), "Netgen did not finish"
+    fails(gate("lvs", rpt, str(tmp_path / "lvs.json"), net, *CDLS), "lvs",
+          r"final result '(Top level cell failed pin matching|Netlists do not match)\.', not 'Circuits match uniquely\.'")
 
 
 #---- the tap step, through the whole flow ---------------------------------------
@@ -266,4 +295,7 @@ def test_tap_distance_past_caught_by_block_flow(block_built, repo_copy):
     lib = os.path.join(BUILD, "lib")
     res = make(repo_copy.path, f"B={repo_copy.path}/build", f"BLOCK_LEF={lib}/vaskel.lef",
                f"BLOCK_GDS={lib}/vaskel.gds", f"BLOCK_LIBDIR={lib}", "block-flow")
-    fails(res, "flow", r"taps 29\.760 um apart")
+    # the patch's tap distance d is one site past half the limit, rounded down to whole sites
+    sw, lim = N.f("template.site.width"), N.f("well.max_tap_distance")
+    gap = 2 * (int(lim / 2 / sw + 1e-9) + 1) * sw
+    fails(res, "flow", rf"taps {gap:.3f} um apart \(limit {lim:g}\)")

@@ -24,6 +24,17 @@ from conftest import BUILD, N, ROOT, run
 BB = os.path.join(BUILD, "block")
 GATES = os.path.join(ROOT, "block", "gates.py")
 CORNERS = N.l("corners")
+RES = os.path.join(BB, "flow", "results", "vaskel", "chains", "base")
+FLOW_LOGS = os.path.join(BB, "flow", "logs", "vaskel", "chains", "base")
+# one unit of the last digit OpenSTA prints in the block's reports: a value
+# this far from a limit is just past it (the gates take half of it as rounding)
+DIGITS = N.i("block.report_digits")
+UNIT = 10.0 ** -DIGITS
+
+
+def fmt(x):
+    """A figure as OpenSTA prints it in the block's reports."""
+    return f"{x:.{DIGITS}f}"
 
 
 def makefile_cells(name):
@@ -81,12 +92,17 @@ def passes(res, name):
     return out
 
 
-def fails(res, name, why=None):
+def fails(res, name, why):
+    """The gate's own verdict is FAIL, and one of its own lines (the problem
+    lines `  block-<name>: ...` or the summary) gives the reason `why` (a
+    regular expression).  A crash, a make error elsewhere or a gate that never
+    ran has no such line, and fails the test."""
     out = res.stdout + res.stderr
     assert res.returncode != 0, f"block-{name} passed a damaged input:\n{out}"
-    assert f"block-{name}: FAIL" in out, out
-    if why:
-        assert re.search(why, out), f"block-{name} failed, but not for {why!r}:\n{out}"
+    head = f"block-{name}: "
+    own = [ln.strip()[len(head):] for ln in out.splitlines() if ln.strip().startswith(head)]
+    assert any(ln.startswith("FAIL") for ln in own), f"no 'block-{name}: FAIL' line:\n{out}"
+    assert any(re.search(why, ln) for ln in own), f"block-{name} failed, but not for {why!r}:\n{out}"
     return out
 
 
@@ -128,7 +144,7 @@ def test_sta_read_fails_on_removed_report(sta_read):
 
 def test_sta_read_fails_on_garbled_report(sta_read):
     edit(sta_read[0], lambda t: t.replace("found", "fnd", 1))
-    fails(gate("sta-read", *sta_read, *LOGIC), "sta-read", "unparsed")
+    fails(gate("sta-read", *sta_read, *LOGIC), "sta-read", r"read\.rpt: unparsed line 'cell \S+ \S+ fnd'")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -164,11 +180,12 @@ def facts(block_built, tmp_path):
     f = shutil.copy(os.path.join(block_built, "check", "flow.facts"), d / "flow.facts")
     drc = shutil.copy(os.path.join(block_built, "flow", "reports", "vaskel", "chains", "base",
                                    "5_route_drc.rpt"), d / "5_route_drc.rpt")
-    return str(f), str(drc)
+    log = shutil.copy(os.path.join(FLOW_LOGS, "5_2_route.log"), d / "5_2_route.log")
+    return str(f), str(drc), str(log)
 
 
-def flow_gate(facts):
-    return gate("flow", facts[0], facts[1], SPINE_CELLS, INV_CELLS, BUF_CELLS)
+def flow_gate(facts, gates=GATES):
+    return gate("flow", facts[0], facts[1], facts[2], SPINE_CELLS, INV_CELLS, BUF_CELLS, gates=gates)
 
 
 def set_taps(facts, row, xs):
@@ -192,7 +209,7 @@ def test_flow_fails_on_facts_cut_short(facts):
 
 def test_flow_fails_on_a_garbled_line(facts):
     edit(facts[0], lambda t: sub1(r"^placement ok$", "placement", t))
-    fails(flow_gate(facts), "flow")
+    fails(flow_gate(facts), "flow", "unparsed line 'placement'")
 
 
 def test_flow_fails_on_a_row_of_another_site(facts):
@@ -292,14 +309,12 @@ def test_flow_fails_on_a_buffer_count_that_disagrees(facts):
     fails(flow_gate(facts), "flow", "buffers, the chains and port buffers have")
 
 
-def test_flow_fails_on_port_buffers_where_the_numbers_allow_none(facts, tmp_path):
-    # the numbers file with `block port_buffers 0`: the real run's port buffers are then too many
-    nums = tmp_path / "vaskel.tcl"
-    with open(os.path.join(ROOT, "tech", "vaskel.tcl")) as f:
-        text = f.read()
-    nums.write_text(sub1(r"^(dict set ::vaskel::N block port_buffers\s+)1\b", r"\g<1>0", text))
-    res = gate("flow", facts[0], facts[1], SPINE_CELLS, INV_CELLS, BUF_CELLS, env={"VASKEL_NUMBERS": str(nums)})
-    fails(res, "flow", r"port buffers, more than 0 on each of")
+def test_flow_fails_on_port_buffers_where_the_numbers_allow_none(facts, repo_copy):
+    # a copy of the tree whose numbers file has `block port_buffers 0`: the
+    # real run's port buffers are then too many for the copy's gate
+    edit(repo_copy.file("tech/vaskel.tcl"),
+         lambda t: sub1(r"^(dict set ::vaskel::N block port_buffers\s+)1\b", r"\g<1>0", t))
+    fails(flow_gate(facts, gates=repo_copy.file("block/gates.py")), "flow", r"port buffers, more than 0 on each of")
 
 
 def test_flow_fails_on_facts_without_instances(facts):
@@ -308,14 +323,16 @@ def test_flow_fails_on_facts_without_instances(facts):
 
 
 LIMIT = N.f("well.max_tap_distance")
+SITE_W = N.f("template.site.width")
 
 
 def test_flow_tap_distance_at_the_limit_passes(facts):
-    set_taps(facts, "ROW_4", [10.0, 10.0 + LIMIT, 10.0 + 2 * LIMIT - 0.48])
+    set_taps(facts, "ROW_4", [10.0, 10.0 + LIMIT, 10.0 + 2 * LIMIT - SITE_W])
     passes(flow_gate(facts), "flow")
 
 
-@pytest.mark.parametrize("past", [0.005, 0.48])
+# one step of the manufacturing grid, and one site
+@pytest.mark.parametrize("past", [N.f("template.grid"), SITE_W])
 def test_flow_tap_distance_just_past_fails(facts, past):
     set_taps(facts, "ROW_4", [10.0, 10.0 + LIMIT + past])
     fails(flow_gate(facts), "flow", rf"ROW_4: taps {LIMIT + past:.3f} um apart")
@@ -350,15 +367,96 @@ def test_flow_fails_on_an_unrouted_net(facts):
     fails(flow_gate(facts), "flow", "1 unrouted nets: c0_n3")
 
 
+# the router's DRC report, written here in its own form (three lines a
+# violation); the real run's report is empty, its log says 0
+VIOLATION = ("  violation type: Short\n"
+             "    srcs: net:c0_n1 net:c0_n2 \n"
+             "    bbox = ( 10.1, 10.1 ) - ( 10.2, 10.2 ) on Layer met1\n")
+
+
+def set_log_count(facts, n):
+    """The router log's final count made n (its last 'Number of violations' line)."""
+    t = open(facts[2]).read()
+    m = list(re.finditer(r"^(\[INFO DRT-0199\]\s+Number of violations = )\d+\.$", t, re.M))
+    assert m, "the real log has no final count"
+    with open(facts[2], "w") as f:
+        f.write(t[:m[-1].start()] + f"{m[-1].group(1)}{n}." + t[m[-1].end():])
+
+
+def write_report(facts, text):
+    with open(facts[1], "w") as f:
+        f.write(text)
+
+
+def test_flow_real_run_has_an_empty_report_and_a_log_of_0(facts):
+    # the case the gate reads an empty report as 0 in: the router's log says 0
+    assert os.path.getsize(facts[1]) == 0
+    out = passes(flow_gate(facts), "flow")
+    assert f"router DRC 0, its log 0 (limit {N.i('limit.drc_errors')})" in out
+
+
 def test_flow_fails_on_a_router_violation(facts):
-    with open(facts[1], "a") as f:
-        f.write("violation type: Short\n\tsrcs: net c0_n1 net c0_n2\n\tbbox = ( 10, 10 ) - ( 10.1, 10.1 ) on Layer met1\n")
-    fails(flow_gate(facts), "flow", "router DRC: 1 violations")
+    # one violation, in the report and in the log: just past the limit of 0
+    assert N.i("limit.drc_errors") == 0, "the cases below are written for a limit of 0"
+    write_report(facts, VIOLATION)
+    set_log_count(facts, 1)
+    out = fails(flow_gate(facts), "flow", r"router DRC: 1 violations \(limit 0\)")
+    assert "router's log says" not in out
+
+
+@pytest.mark.parametrize("report,log", [(1, 0), (0, 1), (1, 2)])
+def test_flow_fails_when_report_and_log_disagree(facts, report, log):
+    # (0, 1) is the empty report of a run that ended with a violation
+    write_report(facts, VIOLATION * report)
+    set_log_count(facts, log)
+    fails(flow_gate(facts), "flow", rf"the report holds {report} violations, the router's log says {log}")
+
+
+@pytest.mark.parametrize("cut", ["inside_a_record", "inside_a_line"])
+def test_flow_fails_on_a_router_report_cut_in_the_middle(facts, cut):
+    text = VIOLATION * 2
+    text = text[:len(VIOLATION) + VIOLATION.index("    bbox")] if cut == "inside_a_record" else text[:-12]
+    write_report(facts, text)
+    set_log_count(facts, 2)
+    fails(flow_gate(facts), "flow", "cut inside a violation" if cut == "inside_a_record" else "last line not ended")
+
+
+@pytest.mark.parametrize("old,new", [("violation type:", "violation kind:"), ("srcs:", "sources:"),
+                                     ("on Layer met1", "on met1")])
+def test_flow_fails_on_a_reworded_router_report(facts, old, new):
+    write_report(facts, VIOLATION.replace(old, new))
+    set_log_count(facts, 1)
+    fails(flow_gate(facts), "flow", r"line \d+ is not the (violation type|srcs|bbox) line of a violation")
 
 
 def test_flow_fails_on_removed_router_report(facts):
     os.remove(facts[1])
     fails(flow_gate(facts), "flow", "no router DRC report")
+
+
+def test_flow_fails_on_removed_router_log(facts):
+    os.remove(facts[2])
+    fails(flow_gate(facts), "flow", "no report .*5_2_route.log")
+
+
+def test_flow_fails_on_a_router_log_without_its_count(facts):
+    edit(facts[2], lambda t: re.sub(r"Number of violations = ", "Violations: ", t))
+    fails(flow_gate(facts), "flow", "no 'Number of violations = N.' line")
+
+
+def test_flow_fails_on_a_router_log_cut_before_the_router_finished(facts):
+    edit(facts[2], lambda t: t[:t.index("[INFO DRT-0198] Complete detail routing.")])
+    fails(flow_gate(facts), "flow", "the router did not finish")
+
+
+def test_flow_fails_on_a_router_log_of_another_report(facts):
+    edit(facts[2], lambda t: t.replace("5_route_drc.rpt", "5_route_drc_other.rpt"))
+    fails(flow_gate(facts), "flow", "writes its DRC report to .*5_route_drc_other.rpt")
+
+
+def test_flow_fails_on_a_log_not_of_the_route_step(facts):
+    shutil.copy(os.path.join(FLOW_LOGS, "5_1_grt.log"), facts[2])
+    fails(flow_gate(facts), "flow", "no detailed_route command")
 
 
 #---- drc ----------------------------------------------------------------------
@@ -377,7 +475,7 @@ def test_drc_passes_as_built(drc):
 @pytest.mark.parametrize("which", [0, 1])
 def test_drc_fails_on_a_removed_report(drc, which):
     os.remove(drc[which])
-    fails(gate("drc", *drc), "drc", "no report")
+    fails(gate("drc", *drc), "drc", f"no report .*{re.escape(os.path.basename(drc[which]))}")
 
 
 def test_drc_fails_on_a_garbled_magic_report(drc):
@@ -434,10 +532,11 @@ def test_lvs_passes_as_built(lvs):
     passes(lvs_gate(lvs), "lvs")
 
 
-@pytest.mark.parametrize("which", [0, 1, 2])
-def test_lvs_fails_on_a_removed_input(lvs, which):
+@pytest.mark.parametrize("which,why", [(0, "no report .*lvs.rpt"), (1, "lvs.json: not a Netgen JSON report"),
+                                       (2, "no report .*netlist.v")])
+def test_lvs_fails_on_a_removed_input(lvs, which, why):
     os.remove(lvs[which])
-    fails(lvs_gate(lvs), "lvs")
+    fails(lvs_gate(lvs), "lvs", why)
 
 
 def test_lvs_fails_on_a_report_cut_before_its_result(lvs):
@@ -447,7 +546,7 @@ def test_lvs_fails_on_a_report_cut_before_its_result(lvs):
 
 def test_lvs_fails_on_a_mismatch(lvs):
     edit(lvs[0], lambda t: t.replace("Final result: Circuits match uniquely.", "Final result: Netlists do not match."))
-    fails(lvs_gate(lvs), "lvs", "do not match")
+    fails(lvs_gate(lvs), "lvs", r"final result 'Netlists do not match\.', not 'Circuits match uniquely\.'")
 
 
 def test_lvs_fails_on_property_errors_despite_a_unique_match(lvs):
@@ -487,12 +586,28 @@ def test_lvs_fails_when_the_layout_lacks_a_cell_of_the_netlist(lvs):
 #---- sta ----------------------------------------------------------------------
 @pytest.fixture
 def sta(block_built, tmp_path):
-    return copy_dir(os.path.join(block_built, "sta"), tmp_path / "sta")
+    d = copy_dir(os.path.join(block_built, "sta"), tmp_path / "sta")
+    shutil.copy(os.path.join(RES, "6_final.v"), os.path.join(d, "6_final.v"))
+    return d
 
 
 def set_slack(path, endpoint, slack):
     edit(path, lambda t: sub1(rf"^({re.escape(endpoint)} \(output\)\s+\S+\s+\S+\s+)\S+ \((MET|VIOLATED)\)$",
-                              rf"\g<1>{slack:.4f} ({'VIOLATED' if slack < 0 else 'MET'})", t))
+                              rf"\g<1>{fmt(slack)} ({'VIOLATED' if slack < 0 else 'MET'})", t))
+
+
+def summary(out, name):
+    lines = [ln for ln in out.splitlines() if ln.startswith(f"block-{name}: ")]
+    assert len(lines) == 1, out
+    return lines[0]
+
+
+def corner_part(out, corner):
+    """The block-sta summary's part of one corner."""
+    m = re.search(rf"\b{corner} setup (\S+) hold (\S+) ns, slew and capacitance at most (\d+)% and (\d+)%",
+                  summary(out, "sta"))
+    assert m, out
+    return m
 
 
 def test_sta_passes_as_built(sta):
@@ -503,25 +618,25 @@ def test_sta_passes_as_built(sta):
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_fails_on_a_removed_report(sta, corner, f):
     os.remove(os.path.join(sta, f"{corner}.{f}"))
-    fails(gate("sta", sta), "sta", "no report")
+    fails(gate("sta", sta), "sta", f"no report .*{corner}.{f}")
 
 
 def test_sta_fails_on_a_removed_fanout_report(sta):
     os.remove(os.path.join(sta, "fanout.rpt"))
-    fails(gate("sta", sta), "sta", "no report")
+    fails(gate("sta", sta), "sta", "no report .*fanout.rpt")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_fails_on_a_garbled_report(sta, corner):
     edit(os.path.join(sta, f"{corner}.setup.rpt"), lambda t: t.replace("(MET)", "(MT)", 1))
-    fails(gate("sta", sta), "sta", "unparsed")
+    fails(gate("sta", sta), "sta", f"{corner}.setup.rpt: unparsed")
 
 
 @pytest.mark.parametrize("kind", ["setup", "hold"])
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_slack_just_past_zero_at_one_corner_fails(sta, corner, kind):
-    set_slack(os.path.join(sta, f"{corner}.{kind}.rpt"), "out0", -0.0001)
-    out = fails(gate("sta", sta), "sta", rf"{corner}: {kind} slack -0.0001")
+    set_slack(os.path.join(sta, f"{corner}.{kind}.rpt"), "out0", -UNIT)
+    out = fails(gate("sta", sta), "sta", rf"^{corner}: {kind} slack {-UNIT}$")
     other = [c for c in CORNERS if c != corner]
     for c in other:
         assert f"{c}: {kind} slack" not in out
@@ -534,18 +649,35 @@ def test_sta_slack_of_zero_passes(sta, kind):
     passes(gate("sta", sta), "sta")
 
 
-@pytest.mark.parametrize("order", ["negative_first", "negative_last"])
-def test_sta_worst_slack_is_the_least(sta, order):
-    path = os.path.join(sta, f"{CORNERS[0]}.setup.rpt")
-    ends = ["out0", "out1"] if order == "negative_first" else ["out1", "out0"]
-    set_slack(path, ends[0], -0.0002)
+@pytest.mark.parametrize("order", ["least_first", "least_last"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_worst_slack_is_the_least(sta, corner, kind, order):
+    # two endpoints, the lesser slack below every other endpoint's, in both
+    # orders: the least is judged, and reported at its corner
+    path = os.path.join(sta, f"{corner}.{kind}.rpt")
+    ends = ["out0", "out1"] if order == "least_first" else ["out1", "out0"]
+    set_slack(path, ends[0], -2 * UNIT)
     set_slack(path, ends[1], 3.0)
-    fails(gate("sta", sta), "sta", rf"{CORNERS[0]}: setup slack -0.0002")
+    fails(gate("sta", sta), "sta", rf"^{corner}: {kind} slack {-2 * UNIT}$")
+
+
+@pytest.mark.parametrize("order", ["least_first", "least_last"])
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_reported_slack_is_the_least(sta, corner, kind, order):
+    # both slacks met: the one the summary gives at that corner is the lesser
+    path = os.path.join(sta, f"{corner}.{kind}.rpt")
+    ends = ["out0", "out1"] if order == "least_first" else ["out1", "out0"]
+    set_slack(path, ends[0], 100 * UNIT)
+    set_slack(path, ends[1], 3.0)
+    m = corner_part(passes(gate("sta", sta), "sta"), corner)
+    assert float(m.group(1 if kind == "setup" else 2)) == pytest.approx(100 * UNIT), m.group(0)
 
 
 def test_sta_fails_on_an_endpoint_missing_at_one_corner(sta):
     edit(os.path.join(sta, f"{CORNERS[-1]}.hold.rpt"), lambda t: sub1(r"^out2 \(output\).*\n", "", t))
-    fails(gate("sta", sta), "sta", "endpoints")
+    fails(gate("sta", sta), "sta", f"{CORNERS[-1]} hold: endpoints")
 
 
 def set_limit_row(path, section, pin, limit, value):
@@ -553,24 +685,43 @@ def set_limit_row(path, section, pin, limit, value):
         start = t.index(section)
         head, tail = t[:start], t[start:]
         tail = sub1(rf"^{re.escape(pin)}\s+\S+\s+\S+\s+\S+ \((MET|VIOLATED)\)$",
-                    f"{pin:<40}{limit:.4f}{value:10.4f}{limit - value:10.4f} "
+                    f"{pin:<40}{fmt(limit)}{fmt(value):>10}{fmt(limit - value):>10} "
                     f"({'MET' if value <= limit else 'VIOLATED'})", tail)
         return head + tail
     edit(path, fn)
 
 
+def limit_rows(path, section):
+    """(pin, limit, value) of one section of a limits report, in its order."""
+    lines = open(path).read().splitlines()
+    i = lines.index(section)
+    while not lines[i].startswith("---"):
+        i += 1
+    rows = []
+    for ln in lines[i + 1:]:
+        if not ln.strip():
+            continue
+        m = re.match(r"^(\S+)\s+(\S+)\s+(\S+)\s+\S+ \((?:MET|VIOLATED)\)$", ln)
+        if not m:
+            break
+        rows.append((m.group(1), float(m.group(2)), float(m.group(3))))
+    assert rows, f"no rows of {section} in {path}"
+    return rows
+
+
 def first_pin(path, section):
-    t = open(path).read()
-    t = t[t.index(section):]
-    return re.search(r"^(\S+)\s+\S+\s+\S+\s+\S+ \((MET|VIOLATED)\)$", t, re.M).group(1)
+    return limit_rows(path, section)[0][0]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_slew_just_past_its_limit_at_one_corner_fails(sta, corner):
     p = os.path.join(sta, f"{corner}.limits.rpt")
     lim = N.f("block.max_transition")
-    set_limit_row(p, "max slew", first_pin(p, "max slew"), lim, lim + 0.0001)
-    fails(gate("sta", sta), "sta", rf"{corner} max slew: .* over its limit")
+    set_limit_row(p, "max slew", first_pin(p, "max slew"), lim, lim + UNIT)
+    out = fails(gate("sta", sta), "sta", rf"^{corner} max slew: .* over its limit")
+    for c in CORNERS:
+        if c != corner:
+            assert f"{c} max slew:" not in out
 
 
 def test_sta_slew_at_its_limit_passes(sta):
@@ -581,26 +732,48 @@ def test_sta_slew_at_its_limit_passes(sta):
     passes(gate("sta", sta), "sta")
 
 
-@pytest.mark.parametrize("delta", [-0.01, 0.01])
+@pytest.mark.parametrize("delta", [-UNIT, UNIT])
 def test_sta_slew_limit_other_than_the_specification_fails(sta, delta):
     p = os.path.join(sta, f"{CORNERS[0]}.limits.rpt")
     lim = N.f("block.max_transition") + delta
     set_limit_row(p, "max slew", first_pin(p, "max slew"), lim, 0.1)
-    fails(gate("sta", sta), "sta", "has limit")
+    fails(gate("sta", sta), "sta", rf"max slew: \S+ has limit {lim:g}, not {N.f('block.max_transition'):g}")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_capacitance_just_past_its_liberty_limit_fails(sta, corner):
+    # the pin's own limit (its Liberty max_capacitance) as the report gives it
     p = os.path.join(sta, f"{corner}.limits.rpt")
-    pin = first_pin(p, "max capacitance")
-    set_limit_row(p, "max capacitance", pin, 0.12, 0.1201)
-    fails(gate("sta", sta), "sta", rf"{corner} max capacitance: {re.escape(pin)} 0.1201 over")
+    pin, lim, _ = limit_rows(p, "max capacitance")[0]
+    set_limit_row(p, "max capacitance", pin, lim, lim + UNIT)
+    out = fails(gate("sta", sta), "sta", rf"^{corner} max capacitance: {re.escape(pin)} {lim + UNIT:g} over")
+    for c in CORNERS:
+        if c != corner:
+            assert f"{c} max capacitance:" not in out
 
 
 def test_sta_capacitance_at_its_limit_passes(sta):
-    p = os.path.join(sta, f"{CORNERS[0]}.limits.rpt")
-    set_limit_row(p, "max capacitance", first_pin(p, "max capacitance"), 0.12, 0.12)
+    for c in CORNERS:
+        p = os.path.join(sta, f"{c}.limits.rpt")
+        pin, lim, _ = limit_rows(p, "max capacitance")[0]
+        set_limit_row(p, "max capacitance", pin, lim, lim)
     passes(gate("sta", sta), "sta")
+
+
+@pytest.mark.parametrize("order", ["largest_first", "largest_last"])
+@pytest.mark.parametrize("section,group", [("max slew", 3), ("max capacitance", 4)])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_reported_fraction_is_the_largest(sta, corner, section, group, order):
+    # two pins at 20 % and 40 % of their own limits (every other pin lies
+    # lower), in both orders: the summary gives 40 % at that corner
+    p = os.path.join(sta, f"{corner}.limits.rpt")
+    rows = limit_rows(p, section)[:2]
+    assert max(v / l for _, l, v in limit_rows(p, section)) < 0.2, "a real pin lies above 20 %"
+    fr = [0.2, 0.4] if order == "largest_last" else [0.4, 0.2]
+    for (pin, lim, _), f in zip(rows, fr):
+        set_limit_row(p, section, pin, lim, round(f * lim, DIGITS))
+    m = corner_part(passes(gate("sta", sta), "sta"), corner)
+    assert m.group(group) == "40", m.group(0)
 
 
 def test_sta_fails_on_an_output_without_a_capacitance_limit(sta):
@@ -614,15 +787,31 @@ def test_sta_fails_on_an_output_without_a_capacitance_limit(sta):
     fails(gate("sta", sta), "sta", "an output without a Liberty limit")
 
 
-@pytest.mark.parametrize("loads,ok", [(10, True), (11, False)])
+FANOUT = N.i("block.max_fanout")
+
+
+def set_loads(sta, net, n):
+    edit(os.path.join(sta, "fanout.rpt"), lambda t: sub1(rf"^net {net} loads \d+$", f"net {net} loads {n}", t))
+
+
+@pytest.mark.parametrize("loads,ok", [(FANOUT, True), (FANOUT + 1, False)])
 def test_sta_fanout_at_and_just_past_the_limit(sta, loads, ok):
-    assert N.f("block.max_fanout") == 10
-    edit(os.path.join(sta, "fanout.rpt"), lambda t: sub1(r"^net c0_n1 loads \d+$", f"net c0_n1 loads {loads}", t))
+    set_loads(sta, "c0_n1", loads)
     res = gate("sta", sta)
     if ok:
         passes(res, "sta")
     else:
-        fails(res, "sta", "net c0_n1 drives 11 load pins")
+        fails(res, "sta", f"net c0_n1 drives {FANOUT + 1} load pins")
+
+
+@pytest.mark.parametrize("order", ["most_first", "most_last"])
+def test_sta_reported_fanout_is_the_most(sta, order):
+    # two nets, 2 and max_fanout - 1 load pins (every other net has fewer), in both orders
+    nets = ["c0_n1", "c0_n2"] if order == "most_first" else ["c0_n2", "c0_n1"]
+    set_loads(sta, nets[0], FANOUT - 1)
+    set_loads(sta, nets[1], 2)
+    out = passes(gate("sta", sta), "sta")
+    assert f"most load pins on a net {FANOUT - 1} (limit {FANOUT})" in summary(out, "sta"), out
 
 
 def test_sta_fails_on_a_warning_in_the_log(sta):
@@ -636,64 +825,143 @@ def rb(sta):
     return os.path.join(sta, "readback.sdc")
 
 
+def sdc_gate(sta, gates=GATES):
+    return gate("sdc-check", sta, os.path.join(sta, "6_final.v"), gates=gates)
+
+
 def test_sdc_passes_as_built(sta):
-    passes(gate("sdc-check", sta), "sdc-check")
+    out = passes(sdc_gate(sta), "sdc-check")
+    n = len(N.l("block.chains")) + len(N.l("block.buffer_chains"))
+    assert f"on {n} inputs and {n} outputs of the routed netlist (the clock port {N.s('block.clock')} aside)" in out
 
 
-@pytest.mark.parametrize("f", ["readback.sdc", "readback.txt", "rcx.txt"] + [f"{c}.dcalc.rpt" for c in CORNERS])
+@pytest.mark.parametrize("f", ["readback.sdc", "readback.txt", "rcx.txt", "6_final.v"]
+                         + [f"{c}.{r}.rpt" for c in CORNERS for r in ("dcalc", "setup", "hold")])
 def test_sdc_fails_on_a_removed_input(sta, f):
     os.remove(os.path.join(sta, f))
-    fails(gate("sdc-check", sta), "sdc-check", "no report")
+    fails(sdc_gate(sta), "sdc-check", f"no report .*{re.escape(f)}")
 
 
 def test_sdc_fails_on_a_garbled_readback(sta):
     edit(rb(sta), lambda t: sub1(r"^set_input_delay .*$", "set_input_delay 2.0 -clk", t))
-    fails(gate("sdc-check", sta), "sdc-check", "unparsed")
+    fails(sdc_gate(sta), "sdc-check", "readback.sdc: unparsed line 'set_input_delay 2.0 -clk'")
 
 
-@pytest.mark.parametrize("period", ["10.0100", "9.9900"])
-def test_sdc_period_just_past_fails(sta, period):
-    edit(rb(sta), lambda t: sub1(r"-period \S+", f"-period {period}", t))
-    fails(gate("sdc-check", sta), "sdc-check", "clock")
-
-
-@pytest.mark.parametrize("cmd,value,why", [
-    ("set_input_delay", "2.0100", "input_delay"), ("set_input_delay", "1.9900", "input_delay"),
-    ("set_output_delay", "2.0100", "output_delay"), ("set_output_delay", "1.9900", "output_delay"),
-    ("set_input_transition", "0.1100", "input transition"), ("set_input_transition", "0.0900", "input transition"),
-    ("set_load -pin_load", "0.0110", "load"), ("set_load -pin_load", "0.0090", "load"),
-    ("set_max_transition", "1.5100", "max_transition"), ("set_max_transition", "1.4900", "max_transition"),
-    ("set_max_fanout", "11.0000", "max_fanout"), ("set_max_fanout", "9.0000", "max_fanout"),
+@pytest.mark.parametrize("how,why", [
+    ("declaration", "unparsed port declaration 'input in@;'"),
+    ("header", "the header of .* lists"),
+    ("module", "no module"),
 ])
-def test_sdc_value_just_past_fails(sta, cmd, value, why):
-    edit(rb(sta), lambda t: sub1(rf"^({re.escape(cmd)}) \S+", rf"\1 {value}", t))
-    fails(gate("sdc-check", sta), "sdc-check", why)
+def test_sdc_fails_on_a_garbled_netlist(sta, how, why):
+    top = N.s("block.design")
+    fn = {"declaration": lambda t: sub1(r"^ input in1;$", " input in@;", t),
+          "header": lambda t: sub1(r"^    in1,$", "", t),
+          "module": lambda t: sub1(rf"^module {top} ", "module other ", t)}[how]
+    edit(os.path.join(sta, "6_final.v"), fn)
+    fails(sdc_gate(sta), "sdc-check", why)
 
 
-@pytest.mark.parametrize("side,value", [("early", "0.9600"), ("early", "0.9400"), ("late", "1.0600"), ("late", "1.0400")])
+PERIOD = N.f("block.period")
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sdc_period_just_past_fails(sta, sign):
+    edit(rb(sta), lambda t: sub1(r"-period \S+", f"-period {fmt(PERIOD + sign * UNIT)}", t))
+    fails(sdc_gate(sta), "sdc-check", rf"clock \[\('{N.s('block.clock')}', {PERIOD + sign * UNIT:g}")
+
+
+# each value of the read-back SDC, one unit of its last digit past the numbers file's, on each side
+SDC_VALUES = [("set_input_delay", "io_delay", r"input_delay in0 {v:g} on"),
+              ("set_output_delay", "io_delay", r"output_delay out0 {v:g} on"),
+              ("set_input_transition", "input_transition", r"input transition \S+ {v:g}, not"),
+              ("set_load -pin_load", "output_load", r"load out0 {v:g}, not"),
+              ("set_max_transition", "max_transition", r"max_transition {v:g}, not"),
+              ("set_max_fanout", "max_fanout", r"max_fanout {v:g}, not")]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("cmd,key,why", SDC_VALUES)
+def test_sdc_value_just_past_fails(sta, cmd, key, why, sign):
+    v = N.f(f"block.{key}") + sign * UNIT
+    edit(rb(sta), lambda t: sub1(rf"^({re.escape(cmd)}) \S+", rf"\g<1> {fmt(v)}", t))
+    fails(sdc_gate(sta), "sdc-check", why.format(v=v))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("side", ["early", "late"])
 @pytest.mark.parametrize("kind", ["cell_delay", "net_delay"])
-def test_sdc_derate_of_cells_or_nets_just_past_fails(sta, side, value, kind):
+def test_sdc_derate_of_cells_or_nets_just_past_fails(sta, side, sign, kind):
     want = N.f(f"block.derate_{side}")
     other = "net_delay" if kind == "cell_delay" else "cell_delay"
 
     def fn(t):
-        t = re.sub(rf"^set_timing_derate -{side} \S+$",
-                   f"set_timing_derate -{kind} -{side} {value}\nset_timing_derate -{other} -{side} {want:.4f}", t,
-                   flags=re.M)
-        return t
+        return sub1(rf"^set_timing_derate -{side} \S+$",
+                    f"set_timing_derate -{kind} -{side} {fmt(want + sign * UNIT)}\n"
+                    f"set_timing_derate -{other} -{side} {fmt(want)}", t)
     edit(rb(sta), fn)
-    fails(gate("sdc-check", sta), "sdc-check", f"derate {side} {kind}")
+    fails(sdc_gate(sta), "sdc-check", f"derate {side} {kind} {want + sign * UNIT:g}, not {want:g}")
 
 
 def test_sdc_fails_on_a_derate_missing(sta):
     edit(rb(sta), lambda t: sub1(r"^set_timing_derate -late .*\n", "", t))
-    fails(gate("sdc-check", sta), "sdc-check", "derate late")
+    fails(sdc_gate(sta), "sdc-check", "derate late cell_delay None")
 
 
 def test_sdc_fails_on_a_constraint_not_in_the_specification(sta):
     with open(rb(sta), "a") as f:
         f.write("set_max_capacitance 0.0500 [current_design]\n")
-    fails(gate("sdc-check", sta), "sdc-check", "not in the specification")
+    fails(sdc_gate(sta), "sdc-check", "not in the specification")
+
+
+#---- sdc-check: every port of the routed netlist constrained ------------------
+@pytest.mark.parametrize("side,port", [("output", "out2"), ("input", "in1")])
+def test_sdc_fails_on_a_port_without_its_delay(sta, side, port):
+    edit(rb(sta), lambda t: sub1(rf"^set_{side}_delay .*\[get_ports \{{{port}\}}\]\n", "", t))
+    out = fails(sdc_gate(sta), "sdc-check", rf"^port {port}: no set_{side}_delay \(the {side} is unconstrained\)$")
+    assert len([ln for ln in out.splitlines() if "no set_" in ln]) == 1, out
+
+
+@pytest.mark.parametrize("side,port", [("output", "out9"), ("input", "in9")])
+def test_sdc_fails_on_a_delay_on_a_port_the_netlist_lacks(sta, side, port):
+    clk = N.s("block.clock")
+    with open(rb(sta), "a") as f:
+        f.write(f"set_{side}_delay {fmt(N.f('block.io_delay'))} -clock [get_clocks {{{clk}}}] -add_delay "
+                f"[get_ports {{{port}}}]\n")
+    fails(sdc_gate(sta), "sdc-check", rf"set_{side}_delay on {port}, not an {side} port of the routed netlist")
+
+
+def test_sdc_fails_on_an_input_delay_on_the_clock_port(sta):
+    clk = N.s("block.clock")
+    with open(rb(sta), "a") as f:
+        f.write(f"set_input_delay {fmt(N.f('block.io_delay'))} -clock [get_clocks {{{clk}}}] -add_delay "
+                f"[get_ports {{{clk}}}]\n")
+    fails(sdc_gate(sta), "sdc-check", f"input delay on the clock port {clk}")
+
+
+@pytest.mark.parametrize("side", ["input", "output"])
+def test_sdc_fails_on_a_netlist_port_nothing_constrains(sta, side):
+    # one more port in the routed netlist than the SDC and the reports know
+    port = {"input": "in9", "output": "out9"}[side]
+    edit(os.path.join(sta, "6_final.v"),
+         lambda t: sub1(r"^(module \S+ \()", rf"\g<1>{port},\n    ", sub1(r"^ output out0;$", f" {side} {port};\n output out0;", t)))
+    fails(sdc_gate(sta), "sdc-check", rf"^port {port}: no set_{side}_delay")
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sdc_fails_on_an_output_not_an_endpoint_at_one_corner(sta, corner, kind):
+    edit(os.path.join(sta, f"{corner}.{kind}.rpt"), lambda t: sub1(r"^out2 \(output\).*\n", "", t))
+    out = fails(sdc_gate(sta), "sdc-check", rf"^corner {corner} {kind}: output out2 is not an endpoint$")
+    assert len([ln for ln in out.splitlines() if "is not an endpoint" in ln]) == 1, out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sdc_fails_on_an_endpoint_not_an_output(sta, corner):
+    def add(t):
+        line = re.search(r"^out0 \(output\).*$", t, re.M).group(0)
+        return t.replace(line, line + "\n" + line.replace("out0", "out9", 1), 1)
+    edit(os.path.join(sta, f"{corner}.setup.rpt"), add)
+    fails(sdc_gate(sta), "sdc-check", rf"^corner {corner} setup: endpoint out9 is not an output of the routed netlist$")
 
 
 def test_sdc_fails_on_wire_capacitance_of_the_corners_swapped(sta):
@@ -701,13 +969,13 @@ def test_sdc_fails_on_wire_capacitance_of_the_corners_swapped(sta):
     vals = re.findall(r"wire_capacitance_pf (\S+)", open(p).read())
     assert len(vals) == 2 and vals[0] != vals[1]
     edit(p, lambda t: t.replace(vals[0], "@").replace(vals[1], vals[0]).replace("@", vals[1]))
-    fails(gate("sdc-check", sta), "sdc-check", "OpenSTA holds")
+    fails(sdc_gate(sta), "sdc-check", "OpenSTA holds")
 
 
 def test_sdc_fails_on_rc_rules_of_the_corners_swapped(sta):
     p = os.path.join(sta, "rcx.txt")
     edit(p, lambda t: t.replace(".nom.", ".@.").replace(".max.", ".nom.").replace(".@.", ".max."))
-    fails(gate("sdc-check", sta), "sdc-check", "SPEF from")
+    fails(sdc_gate(sta), "sdc-check", "SPEF from")
 
 
 def test_sdc_fails_on_liberty_of_the_corners_swapped(sta):
@@ -715,7 +983,138 @@ def test_sdc_fails_on_liberty_of_the_corners_swapped(sta):
     ta, tb = open(a).read(), open(b).read()
     open(a, "w").write(tb)
     open(b, "w").write(ta)
-    fails(gate("sdc-check", sta), "sdc-check", "delays computed at")
+    fails(sdc_gate(sta), "sdc-check", "delays computed at")
+
+
+#---- the platform: the flow's corner from the numbers file ---------------------
+def platform_config(root, out):
+    """block/platform.tcl of `root` on the finished build's library views; its config.mk."""
+    lib = os.path.join(BUILD, "lib")
+    res = run(["tclsh", os.path.join(root, "block", "platform.tcl"), out, f"{lib}/vaskel.lef", f"{lib}/vaskel.gds",
+               lib, BUF_CELLS.split()[0], *makefile_cells("TAP"), *makefile_cells("FILLS")], cwd=root)
+    assert res.returncode == 0, res.stdout + res.stderr
+    return open(os.path.join(out, "config.mk")).read()
+
+
+def flow_supply(cfg):
+    m = re.search(r"^export PWR_NETS_VOLTAGES \?= VPWR (\S+)$", cfg, re.M)
+    assert m, "no PWR_NETS_VOLTAGES in the platform's config.mk"
+    return m.group(1)
+
+
+def test_platform_supply_and_liberty_are_the_flow_corners(block_built):
+    # the platform the real run used
+    with open(os.path.join(BUILD, "platform", "vaskel", "config.mk")) as f:
+        cfg = f.read()
+    fc = N.s("block.flow_corner")
+    assert float(flow_supply(cfg)) == N.f(f"corner.{fc}.vdd")
+    assert re.search(rf"^export LIB_FILES = \S+/{re.escape(N.s(f'corner.{fc}.lib'))}\.lib$", cfg, re.M), cfg
+
+
+@pytest.mark.parametrize("change", ["vdd", "flow_corner"])
+def test_platform_supply_follows_the_numbers_file(block_built, repo_copy, tmp_path, change):
+    # a copy whose numbers give the flow another supply: the platform carries it
+    fc = N.s("block.flow_corner")
+    if change == "vdd":
+        want = N.f(f"corner.{fc}.vdd") + 0.05
+        edit(repo_copy.file("tech/vaskel.tcl"),
+             lambda t: sub1(rf"^(dict set ::vaskel::N corner {fc} vdd\s+)\S+", rf"\g<1>{want:.2f}", t))
+    else:
+        other = [c for c in CORNERS if c != fc][0]
+        want = N.f(f"corner.{other}.vdd")
+        edit(repo_copy.file("tech/vaskel.tcl"),
+             lambda t: sub1(r"^(dict set ::vaskel::N block flow_corner\s+)\S+", rf"\g<1>{other}", t))
+    assert float(flow_supply(platform_config(repo_copy.path, str(tmp_path / "platform")))) == pytest.approx(want)
+
+
+#---- the numbers file against the specification's section 7 ------------------
+SHARED = os.environ.get("VASKEL_SHARED") or os.path.join(os.path.dirname(ROOT), "shared")
+SPEC = os.path.join(SHARED, "specification.md")
+
+
+def section7(text):
+    """The values of the specification's section 7 table, read here: {key: value}
+    in the numbers file's keys (block ... and each corner's rc)."""
+    s7 = text[text.index("\n## 7."):]
+    s7 = s7[:s7.index("\n## ", 1)]
+    rows = dict(re.findall(r"^\| ([^|]+?) \| ([^|]+?) \|$", s7, re.M))
+    pats = {"clock": r"one clock `(?P<clock>\w+)`, period (?P<period>[\d.]+) ns at both corners",
+            "input and output delay": r"(?P<io_delay>[\d.]+) ns, relative to `(?P<io_clock>\w+)`",
+            "input transition": r"(?P<input_transition>[\d.]+) ns",
+            "output load": r"(?P<output_load>[\d.]+) pF",
+            "derates": r"early (?P<derate_early>[\d.]+), late (?P<derate_late>[\d.]+), on cells and nets",
+            "limits": r"max transition (?P<max_transition>[\d.]+) ns; max fanout (?P<max_fanout>\d+); "
+                      r"max capacitance from each output pin's Liberty value",
+            "corner-RC pairs": r"typical Liberty with (?P<rc_typical>\w+) RC; slow Liberty with (?P<rc_slow>\w+) RC"}
+    got = {}
+    for item, pat in pats.items():
+        assert item in rows, f"section 7 has no row {item!r}"
+        m = re.fullmatch(pat, rows[item])
+        assert m, f"section 7 row {item!r} reads {rows[item]!r}"
+        got.update(m.groupdict())
+    got["max_capacitance"] = "liberty"
+    return got
+
+
+def section7_differences(spec, nums):
+    """Where the numbers file differs from section 7 (empty: none)."""
+    diff = []
+    for key in ("period", "io_delay", "input_transition", "output_load", "derate_early", "derate_late",
+                "max_transition", "max_fanout"):
+        if float(spec[key]) != nums.f(f"block.{key}"):
+            diff.append(f"block {key} {nums.s(f'block.{key}')}, section 7 {spec[key]}")
+    for key in ("clock", "max_capacitance"):
+        if spec[key] != nums.s(f"block.{key}"):
+            diff.append(f"block {key} {nums.s(f'block.{key}')}, section 7 {spec[key]}")
+    if spec["io_clock"] != nums.s("block.clock"):
+        diff.append(f"port delays relative to {spec['io_clock']}, clock {nums.s('block.clock')}")
+    # typical is the tt process corner, slow the ss one
+    for proc, side in (("tt", "typical"), ("ss", "slow")):
+        cs = [c for c in nums.l("corners") if nums.s(f"corner.{c}.process") == proc]
+        if len(cs) != 1:
+            diff.append(f"{len(cs)} corners of process {proc}")
+        elif nums.s(f"corner.{cs[0]}.rc") != spec[f"rc_{side}"]:
+            diff.append(f"corner {cs[0]} rc {nums.s(f'corner.{cs[0]}.rc')}, section 7 {spec[f'rc_{side}']}")
+    return diff
+
+
+def spec_text():
+    assert os.path.isfile(SPEC), f"no specification at {SPEC} (set VASKEL_SHARED)"
+    return open(SPEC).read()
+
+
+def test_numbers_carry_the_specifications_section_7():
+    # the chain: section 7 -> tech/vaskel.tcl (here) -> block/sdc.tcl and the
+    # sdc-check gate, which compares what OpenSTA holds with the numbers file
+    assert section7_differences(section7(spec_text()), N) == []
+
+
+NUMBER_KEYS = ["period", "io_delay", "input_transition", "output_load", "derate_early", "derate_late",
+               "max_transition", "max_fanout"]
+
+
+@pytest.mark.parametrize("key", NUMBER_KEYS + ["clock", "rc"])
+def test_section_7_comparison_fails_on_a_changed_number(tmp_path, key):
+    import vnumbers
+    text = open(os.path.join(ROOT, "tech", "vaskel.tcl")).read()
+    if key == "rc":
+        new = sub1(r"^(dict set ::vaskel::N corner tt rc\s+)nominal\b", r"\g<1>maximum", text)
+    elif key == "clock":
+        new = sub1(r"^(dict set ::vaskel::N block clock\s+)clk\b", r"\g<1>clk2", text)
+    else:
+        new = sub1(rf"^(dict set ::vaskel::N block {key}\s+)(\S+)", lambda m: f"{m.group(1)}{float(m.group(2)) + UNIT:g}", text)
+    p = tmp_path / "vaskel.tcl"
+    p.write_text(new)
+    diff = section7_differences(section7(spec_text()), vnumbers.Numbers(str(p)))
+    assert diff and any((key if key != "rc" else "corner tt rc") in d for d in diff), diff
+
+
+@pytest.mark.parametrize("old,new", [("period 10.0 ns", "period 10.5 ns"), ("late 1.05", "late 1.06"),
+                                     ("with nominal RC", "with maximum RC"), ("max fanout 10", "max fanout 12")])
+def test_section_7_comparison_fails_on_a_changed_specification(old, new):
+    text = spec_text()
+    assert old in text
+    assert section7_differences(section7(text.replace(old, new)), N) != []
 
 
 #---- what the block does not do yet (rows of the unmet list) --------------------
@@ -725,9 +1124,6 @@ def test_sdc_fails_on_liberty_of_the_corners_swapped(sta):
 def test_block_holds_a_register(facts):
     text = open(facts[0]).read()
     assert re.search(r"^master \S*(dff|latch)\S* [1-9]", text, re.M), "no register in the routed block"
-
-
-FLOW_LOGS = os.path.join(BB, "flow", "logs", "vaskel", "chains", "base")
 
 
 def test_flow_runs_its_own_resize_and_cts(block_built):

@@ -43,7 +43,9 @@ take more than -4.0 ns, which any path does.
    horizontally; met2..met5 from `block track_met*`); `make_tracks.tcl` with
    the same tracks; `tapcell.tcl`; `pdn.tcl` (met1 rails of the cells' width,
    met4 straps that are also the power pins); sky130hd's `.lyt`, its paths
-   renamed; `config.mk` from `block/platform.mk`.
+   renamed; `config.mk` from `block/platform.mk`, whose Liberty (`LIB_FILES`)
+   and supply (`PWR_NETS_VOLTAGES`) are those of `block flow_corner` (its
+   `lib` and `vdd` in `tech/vaskel.tcl`).
 2. `block/chains.tcl` and `block/sdc.tcl` write the netlist and the SDC from
    the numbers file.
 3. The flow: `make -f $FLOW_HOME/Makefile DESIGN_CONFIG=block/config.mk` in
@@ -107,16 +109,25 @@ register (`test_block_holds_a_register`).
 ## The gates
 
 Each prints one summary line and exits 1 on a miss; a missing, empty, cut
-or unparsed report is a miss.  Verdicts are in `block/gates.py`.
+or unparsed report is a miss.  Verdicts are in `block/gates.py`; every limit
+and value is read from `tech/vaskel.tcl` (there is no switch to read another
+numbers file: a test that needs other numbers edits a copy of the tree).
+OpenSTA prints the block's reports and its `write_sdc` with `block
+report_digits` digits (4); a difference below half a unit of the last digit
+is rounding to the gates, and the tests put values one unit past each limit.
+A library view from outside the build (`BLOCK_LEF`, `BLOCK_GDS`,
+`BLOCK_LIBDIR` pointed at a finished build) that is missing stops the first
+recipe that reads it with the gate's own line, `block-<gate>: FAIL missing
+input <file>`.
 
 | target | what it checks |
 |---|---|
 | `block-sta-read` | OpenSTA reads each corner's Liberty; the library name is the corner's; every logic cell is in each; any warning in the log fails |
-| `block-flow` | every row's SITE and every cell's SITE is `vaskel_site` (OpenROAD places cells of one SITE on rows of another without a word); 9 rows; every spine cell used, no other cell; every chain stage there, of its kind (inverter or buffer), each sharing a net with the next; besides the stages only port buffers: a `vaskel_buf_*` on one data port's net, at most one a port (none if `block port_buffers` is 0); the inverters' and buffers' counts equal to the stages and port buffers; in-row tap distance <= `well max_tap_distance`; every row filled; placement legal; no unrouted net; no router DRC violation |
+| `block-flow` | every row's SITE and every cell's SITE is `vaskel_site` (OpenROAD places cells of one SITE on rows of another without a word); 9 rows; every spine cell used, no other cell; every chain stage there, of its kind (inverter or buffer), each sharing a net with the next; besides the stages only port buffers: a `vaskel_buf_*` on one data port's net, at most one a port (none if `block port_buffers` is 0); the inverters' and buffers' counts equal to the stages and port buffers; in-row tap distance <= `well max_tap_distance`; every row filled; placement legal; no unrouted net; router DRC violations <= `limit drc_errors` (0), counted twice: in the router's report `5_route_drc.rpt`, read strictly (every line part of a three-line record: `violation type`, `srcs`, `bbox ... on Layer`; a cut or reworded report is a miss), and in the route step's log `5_2_route.log` (the last `detailed_route` there writes that report, and its last `Number of violations = N.` before `Complete detail routing.` is the router's own count); a missing log or count, or the two counts unequal, fails.  The router writes an empty report when it ends with none, so an empty report counts as 0 only when the log says 0 |
 | `block-drc` | Magic `drc(full)` on the flattened merged GDS, and the kit's KLayout deck (feol, beol, offgrid) on a copy with the pins also on drawing (datatype 20): zero errors, and the deck's rule groups seen to run |
 | `block-lvs` | Netgen with the kit's set-up: Magic's flattened extraction of the merged GDS against the routed netlist with power pins (`write_verilog -include_pwr_gnd`, escaped names renamed) and the cells' CDL; a unique match, no property error, no bad net or element, equal pins, and as many devices as the netlist's cells hold (parallel devices counted once, as Netgen merges them: the buffer's two-finger stage is one device of each type) |
-| `block-sta` | at each corner: setup and hold slack >= 0 at every output; every pin's max slew (1.5 ns) and max capacitance (each output pin's Liberty `max_capacitance`: fewer checked pins than the routed netlist's cell outputs, `outputs.txt`, fails); OpenSTA's max fanout check (it sums the Liberty's `default_fanout_load`, one per input pin), and the load pins of each net <= 10 |
-| `block-sdc-check` | the constraints as OpenSTA holds them (`write_sdc`) against section 7 in `tech/vaskel.tcl`: clock, port delays, input transition, load, early/late derates of cells and of nets, max transition and fanout, nothing else; each corner's delays computed at its Liberty's V and T; each corner's wire capacitance equal to the SPEF extracted with its RC corner's rules (tt: nominal, ss: maximum) |
+| `block-sta` | at each corner: setup and hold slack >= 0 at every output; every pin's max slew (1.5 ns) and max capacitance (each output pin's Liberty `max_capacitance`: fewer checked pins than the routed netlist's cell outputs, `outputs.txt`, fails); OpenSTA's max fanout check (it sums the Liberty's `default_fanout_load`, one per input pin), and the load pins of each net <= `block max_fanout` (10); the summary gives each corner's least setup and hold slack, its largest slew and capacitance fraction of their limits, and the most load pins on a net |
+| `block-sdc-check` | the constraints as OpenSTA holds them (`write_sdc`) against section 7 in `tech/vaskel.tcl`: clock, port delays, input transition, load, early/late derates of cells and of nets, max transition and fanout, nothing else; the ports of the routed netlist (`6_final.v`, its module header and declarations read by the gate): every input but the clock port with its input delay, every output with its output delay, no delay on a port the netlist lacks, and at every corner every output an endpoint of the setup and of the hold report and no other endpoint (an unconstrained port is no startpoint or endpoint, so no slack would show it); the clock port `block clock` is the clock's source and has no input delay; each corner's delays computed at its Liberty's V and T; each corner's wire capacitance equal to the SPEF extracted with its RC corner's rules (tt: nominal, ss: maximum) |
 
 RC: `block/rcx.tcl` extracts one SPEF per corner with OpenRCX and the kit's
 `rules.openrcx.sky130A.{nom,max}.calibre` (the machine notes: the
@@ -144,17 +155,35 @@ build, the library already built, 61 s.
 ## Tests
 
 `tests/test_block_gates.py` edits copies of the reports of the one real run
-(each gate on a removed or garbled input, each limit just past on each side,
-each corner alone, worst values in both orders); `tests/test_block_faults.py`
-also edits the flow facts for each way the chains can go wrong (a stage
-removed, made the other kind, cut from the next, a buffer put into a chain,
-an inverter or a second buffer on a port, a buffer on the clock port, port
-buffers where `block port_buffers` is 0, counts that disagree), and reads the
-real run's logs for the flow's own `repair_design`, `buffer_ports` and
-`clock_tree_synthesis` with `vaskel_buf_x2`, and no hook that redefines a flow
-command (`test_flow_runs_its_own_resize_and_cts`).  `tests/test_block_faults.py`
-runs the tools on damaged copies: the patches `tests/cases/70`-`73` (period
-10.01 ns, corner-RC pairs swapped, tap distance one site past, net derate
-dropped), and edited copies of the GDS (taps removed, a met1 sliver), the
-routed netlist (two inputs swapped) and the Liberty (one corner 8 times
-slower, no `max_capacitance`, a cell missing, a file cut in half).
+and runs each gate on them: each gate on a removed or garbled input, each
+limit just past on each side, each corner alone, and worst values in both
+orders (least setup and hold slack at each corner, largest slew and
+capacitance fraction, most load pins on a net); the router's DRC report
+empty, cut, reworded or with one violation, against its log; each port's
+delay left out of the read-back SDC, and each output left out of one
+corner's endpoints.  It also edits the flow facts for each way the chains
+can go wrong (a stage removed, made the other kind, cut from the next, a
+buffer put into a chain, an inverter or a second buffer on a port, a buffer
+on the clock port, port buffers where a copy's `block port_buffers` is 0,
+counts that disagree); reads the real run's logs for the flow's own
+`repair_design`, `buffer_ports` and `clock_tree_synthesis` with
+`vaskel_buf_x2`, and no hook that redefines a flow command
+(`test_flow_runs_its_own_resize_and_cts`); compares `tech/vaskel.tcl` with
+the values of the specification's section 7, read from the specification
+itself (`test_numbers_carry_the_specifications_section_7`; the tests after it
+show the comparison failing on a value changed on either side); and runs
+`block/platform.tcl` on a copy whose numbers give the flow another supply.
+
+`tests/test_block_faults.py` runs the tools on damaged copies: the patches
+`tests/cases/70`-`75` (period 0.01 ns past, corner-RC pairs swapped, tap
+distance one site past, net derate dropped, the last output's and the last
+input's delay left out of the SDC), and edited copies of the GDS (taps
+removed, a met1 sliver), the routed netlist (two inputs swapped: Netgen must
+run to its own final result, and the gate must quote it), and the Liberty
+(one corner 8 times slower, no `max_capacitance`, a cell missing, a file cut
+in half, a file removed).
+
+A test of a damaged input passes only on the named gate's own
+`block-<gate>: FAIL` line together with one of that gate's own lines giving
+the named reason (`fails` in `tests/test_block_gates.py`); a crash, a make
+error elsewhere or a tool that never ran leaves no such line and fails it.
