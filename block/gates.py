@@ -632,10 +632,11 @@ def close(a, b, N):
     return abs(a - b) <= rounding(N) + EPS
 
 
-def same_sum(a, b):
-    """Two sums of the same wire capacitances, printed with 9 significant
-    digits (block/sta.tcl) or summed here from the SPEF: equal to 1e-6."""
-    return abs(a - b) <= EPS + 1e-6 * abs(b)
+def same_sum(a, b, N):
+    """Two sums of the same wire capacitances, one printed by block/sta.tcl
+    (9 significant digits), one summed here from the SPEF: equal within
+    `block wire_cap_rel`."""
+    return abs(a - b) <= EPS + N.f("block.wire_cap_rel") * abs(b)
 
 
 def netlist_ports(path, top):
@@ -773,7 +774,7 @@ def gate_sdc(args):
         if c not in held:
             problems.append(f"corner {c}: no wire capacitance read back")
             continue
-        match = [o for o in totals if same_sum(held[c], totals[o])]
+        match = [o for o in totals if same_sum(held[c], totals[o], N)]
         if match != [c]:
             problems.append(f"corner {c}: OpenSTA holds {held[c]:.6g} pF of wire, the SPEF of "
                             f"{', '.join(match) or 'no corner'} (corner {c}'s: {totals[c]:.6g} pF)")

@@ -149,6 +149,7 @@ dict set ::vaskel::N block buffer_chains        {16}   ;# buffers in chain j, af
 dict set ::vaskel::N block port_buffers         1      ;# 1: the flow's buffer_ports may put one buffer on each data port (an input but clk, an output); 0: none, DONT_BUFFER_PORTS (project)
 dict set ::vaskel::N block flow_corner          tt     ;# corner of the flow's own timing: its Liberty (LIB_FILES) and its supply (PWR_NETS_VOLTAGES, the corner's vdd); sign-off STA takes every corner (project)
 dict set ::vaskel::N block report_digits        4      ;# digits OpenSTA prints in the block's reports and write_sdc (block/sta.tcl); a difference below half a unit of the last digit is rounding to the gates (project)
+dict set ::vaskel::N block wire_cap_rel         1e-6   ;# relative: the wire capacitance OpenSTA holds at a corner equals the sum of that corner's SPEF within this (block-sdc-check); the two corners' sums differ by far more (project)
 
 #---- characterisation windows (char/) -----------------------------------------
 dict set ::vaskel::N char edge_window           20     ;# ns, each input edge's window in the characterisation deck; the output must end it within 1 % of a rail (project)

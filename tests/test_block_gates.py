@@ -972,6 +972,27 @@ def test_sdc_fails_on_wire_capacitance_of_the_corners_swapped(sta):
     fails(sdc_gate(sta), "sdc-check", "OpenSTA holds")
 
 
+WIRE_REL = N.f("block.wire_cap_rel")
+
+
+@pytest.mark.parametrize("k,ok", [(0.5, True), (-0.5, True), (2.0, False), (-2.0, False)])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sdc_wire_capacitance_within_and_just_past_its_tolerance(sta, corner, k, ok):
+    # the held wire capacitance of one corner moved by k times block wire_cap_rel
+    p = os.path.join(sta, "readback.txt")
+
+    def fn(t):
+        return sub1(rf"^(corner {corner} wire_capacitance_pf )(\S+)",
+                    lambda m: f"{m.group(1)}{float(m.group(2)) * (1 + k * WIRE_REL):.12g}", t)
+    edit(p, fn)
+    res = sdc_gate(sta)
+    if ok:
+        passes(res, "sdc-check")
+    else:
+        out = fails(res, "sdc-check", rf"^corner {corner}: OpenSTA holds .* the SPEF of no corner")
+        assert [c for c in CORNERS if f"corner {c}: OpenSTA holds" in out] == [corner], out
+
+
 def test_sdc_fails_on_rc_rules_of_the_corners_swapped(sta):
     p = os.path.join(sta, "rcx.txt")
     edit(p, lambda t: t.replace(".nom.", ".@.").replace(".max.", ".nom.").replace(".@.", ".max."))

@@ -127,7 +127,7 @@ input <file>`.
 | `block-drc` | Magic `drc(full)` on the flattened merged GDS, and the kit's KLayout deck (feol, beol, offgrid) on a copy with the pins also on drawing (datatype 20): zero errors, and the deck's rule groups seen to run |
 | `block-lvs` | Netgen with the kit's set-up: Magic's flattened extraction of the merged GDS against the routed netlist with power pins (`write_verilog -include_pwr_gnd`, escaped names renamed) and the cells' CDL; a unique match, no property error, no bad net or element, equal pins, and as many devices as the netlist's cells hold (parallel devices counted once, as Netgen merges them: the buffer's two-finger stage is one device of each type) |
 | `block-sta` | at each corner: setup and hold slack >= 0 at every output; every pin's max slew (1.5 ns) and max capacitance (each output pin's Liberty `max_capacitance`: fewer checked pins than the routed netlist's cell outputs, `outputs.txt`, fails); OpenSTA's max fanout check (it sums the Liberty's `default_fanout_load`, one per input pin), and the load pins of each net <= `block max_fanout` (10); the summary gives each corner's least setup and hold slack, its largest slew and capacitance fraction of their limits, and the most load pins on a net |
-| `block-sdc-check` | the constraints as OpenSTA holds them (`write_sdc`) against section 7 in `tech/vaskel.tcl`: clock, port delays, input transition, load, early/late derates of cells and of nets, max transition and fanout, nothing else; the ports of the routed netlist (`6_final.v`, its module header and declarations read by the gate): every input but the clock port with its input delay, every output with its output delay, no delay on a port the netlist lacks, and at every corner every output an endpoint of the setup and of the hold report and no other endpoint (an unconstrained port is no startpoint or endpoint, so no slack would show it); the clock port `block clock` is the clock's source and has no input delay; each corner's delays computed at its Liberty's V and T; each corner's wire capacitance equal to the SPEF extracted with its RC corner's rules (tt: nominal, ss: maximum) |
+| `block-sdc-check` | the constraints as OpenSTA holds them (`write_sdc`) against section 7 in `tech/vaskel.tcl`: clock, port delays, input transition, load, early/late derates of cells and of nets, max transition and fanout, nothing else; the ports of the routed netlist (`6_final.v`, its module header and declarations read by the gate): every input but the clock port with its input delay, every output with its output delay, no delay on a port the netlist lacks, and at every corner every output an endpoint of the setup and of the hold report and no other endpoint (an unconstrained port is no startpoint or endpoint, so no slack would show it); the clock port `block clock` is the clock's source and has no input delay; each corner's delays computed at its Liberty's V and T; each corner's wire capacitance equal (within `block wire_cap_rel`) to the SPEF extracted with its RC corner's rules, and to no other corner's (tt: nominal, ss: maximum) |
 
 RC: `block/rcx.tcl` extracts one SPEF per corner with OpenRCX and the kit's
 `rules.openrcx.sky130A.{nom,max}.calibre` (the machine notes: the
@@ -136,21 +136,21 @@ RC: `block/rcx.tcl` extracts one SPEF per corner with OpenRCX and the kit's
 ## Figures of the current run
 
 Command: `rm -rf build/block build/platform && make block BLOCK_CORES=2`,
-on commit `6f9d915` with this folder's files as written for it (and the
-Liberty with `vaskel_buf_x2` of that commit), 8-core machine, flow on 2 cores:
+on commit `961d983` (no uncommitted changes; the library already built by
+`make -j3 prereqs` on the same tree), 8-core machine shared with other runs,
+flow on 2 cores:
 
 ```
 block-sta-read: PASS 2 cells in each of tt vaskel_tt_025C_1v80, ss vaskel_ss_100C_1v60
-block-flow: PASS 9 rows of vaskel_site; cells vaskel_inv_x1 80 vaskel_buf_x2 25 vaskel_tap 22 vaskel_fill1 909 (80 inverter and 16 buffer stages, 9 port buffers); largest in-row tap distance 28.800 um (limit 28.8); router DRC 0
+block-flow: PASS 9 rows of vaskel_site; cells vaskel_inv_x1 80 vaskel_buf_x2 25 vaskel_tap 22 vaskel_fill1 909 (80 inverter and 16 buffer stages, 9 port buffers); largest in-row tap distance 28.800 um (limit 28.8); router DRC 0, its log 0 (limit 0)
 block-drc: PASS Magic drc(full) 0 errors; KLayout 0 errors over 236 rules (limit 0)
 block-lvs: PASS vaskel_chains / vaskel_chains: 260 devices, 137 nets, 13 pins
 block-sta: PASS tt setup +4.6326 hold +4.4098 ns, slew and capacitance at most 7% and 9% of their limits; ss setup +4.0678 hold +4.5773 ns, slew and capacitance at most 7% and 9% of their limits; most load pins on a net 1 (limit 10)
-block-sdc-check: PASS clock clk 10.0 ns, io 2.0 ns, derates 0.95/1.05; tt: 1.8 V 25 C, nominal RC 0.02865 pF; ss: 1.6 V 100 C, maximum RC 0.03081 pF
+block-sdc-check: PASS clock clk 10.0 ns, io 2.0 ns on 5 inputs and 5 outputs of the routed netlist (the clock port clk aside), outputs against the endpoints of tt, ss; derates 0.95/1.05; tt: 1.8 V 25 C, nominal RC 0.02865 pF; ss: 1.6 V 100 C, maximum RC 0.03081 pF
 ```
 
-Wall time: the flow 45 s on 2 cores (`build/block/flow/wall.txt`; 48 s in a
-second clean run, same summary lines); all six targets from a clean block
-build, the library already built, 61 s.
+Wall time: the flow 27 s on 2 cores (`build/block/flow/wall.txt`); all six
+targets from a clean block build, 37 s.
 
 ## Tests
 
