@@ -51,11 +51,11 @@ WHAT = {
     "sim-check": "the same vectors into iverilog on the Verilog model and into ngspice on the extracted netlist, at tt and ss, outputs compared at stated sample times; tap and filler get a DC test",
     "check-datasheet": "regenerates each datasheet from the views and the committed Liberty and compares with the committed one, the line naming the commit set aside",
     "block-sta-read": "OpenSTA reads both Liberty files; each library has its corner's name and holds every logic cell; any warning fails",
-    "block-flow": "OpenROAD-flow-scripts places and routes the block of inverter and buffer chains on a platform written from the library's own LEF, Liberty and GDS; rows' and cells' SITE, every spine cell used, in-row tap distance, router DRC",
     "block-drc": "Magic DRC in style drc(full) on the flattened merged GDS, and the kit's KLayout deck on a copy with the pins also on drawing",
     "block-lvs": "Netgen: Magic's flattened extraction of the merged GDS against the routed netlist written with power pins and the cells' CDL",
     "block-sta": "OpenSTA at tt with nominal RC and at ss with maximum RC (OpenRCX SPEFs), with the SDC written from the specification's values: setup and hold slack, max transition, max capacitance, max fanout",
-    "block-sdc-check": "the constraints as OpenSTA holds them (write_sdc read back), derates, limits and corner-RC pairs against the specification's values in tech/vaskel.tcl",
+    "block-sdc-check": "the constraints as OpenSTA holds them (write_sdc read back), derates, limits and corner-RC pairs against the specification's values in tech/vaskel.tcl; every port of the routed netlist but the clock carries its input or output delay, and every output is a setup and hold endpoint at each corner",
+    "block-flow": "OpenROAD-flow-scripts places and routes the block of inverter and buffer chains on a platform written from the library's own LEF, Liberty and GDS; rows' and cells' SITE, every spine cell used, in-row tap distance, router DRC read strictly from its report and equal to the router's own final count in its log",
 }
 
 
