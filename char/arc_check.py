@@ -7,11 +7,17 @@ What it is, in two steps:
          extracted netlist, temperature, supply, the three points, thresholds),
          runs each cell's bench in its own ngspice session, and writes the
          .meas results to a JSON file (SI units).
-  check  for each such file, reads the committed Liberty of its corner and
-         compares the bench's delays and transitions at the datasheets' point
-         with the table entries there: each within
+  check  requires one such file per corner of tech/vaskel.tcl (no corner
+         missing, none twice, none unknown), each holding every logic cell
+         of char/cells.json; for each, reads the committed Liberty of its
+         corner and compares the bench's delays and transitions with the
+         tables at four points: the datasheets' point (a grid point), the two
+         points of char arc_points (between grid points: the table value is
+         interpolated bilinearly, as OpenSTA does) and the largest slew and
+         load (a grid point); each within
          max(limit arc_rel * table value, limit arc_abs_ps).  One line per
-         figure, then `arc-check: PASS|FAIL ...`.  Exit 0 only on PASS.
+         figure, then `arc-check: PASS|FAIL ...` naming the worst figure
+         (the largest fraction of its allowance).  Exit 0 only on PASS.
 The bench shares no measuring code with char/characterise.py: its crossings,
 integrals and windows are ngspice's .meas, on its own sources and timing.
 What it is not: the lib-check (regenerated against committed Liberty).
@@ -33,9 +39,12 @@ sys.path.insert(0, HERE)
 import vnumbers  # noqa: E402
 import liberty  # noqa: E402
 
-# (bench measurement at the point, Liberty table) compared by the gate
-GATE_FIGURES = [("rise_delay_p", "cell_rise"), ("fall_delay_p", "cell_fall"),
-                ("rise_slew_p", "rise_transition"), ("fall_slew_p", "fall_transition")]
+# (bench measurement, Liberty table) compared by the gate, at each point of POINTS
+GATE_FIGURES = [("rise_delay", "cell_rise"), ("fall_delay", "cell_fall"),
+                ("rise_slew", "rise_transition"), ("fall_slew", "fall_transition")]
+# the bench's points the gate compares (suffix of the .meas names): the datasheets'
+# point, the two points between grid points, the largest slew and load
+POINTS = ("p", "m1", "m2", "h")
 
 
 class ArcError(RuntimeError):
@@ -68,8 +77,18 @@ def run(corner, cells, build, out):
     kind = N.s("char.extraction")
     vdd = N.f(f"corner.{corner}.vdd")
     slews, loads = N.fl("char.slew_index"), N.fl("char.load_index")
+    mids = [[float(x) for x in pt.split()] for pt in N.l("char.arc_points")]
+    if len(mids) != 2 or any(len(m) != 2 for m in mids):
+        raise ArcError(f"char arc_points {N.l('char.arc_points')}: not two points of slew and load")
+    for s, c in mids:
+        if s in slews or c in loads or not (min(slews) < s < max(slews) and min(loads) < c < max(loads)):
+            raise ArcError(f"arc point ({s} ns, {c} pF) does not lie between grid points")
     par = {"vdd": vdd, "slew_p": N.f("char.point_slew") * 1e-9, "load_p": N.f("char.point_load") * 1e-12,
            "slew_l": min(slews) * 1e-9, "load_l": max(loads) * 1e-12, "slew_h": max(slews) * 1e-9,
+           "load_h": max(loads) * 1e-12,
+           "slew_m1": mids[0][0] * 1e-9, "load_m1": mids[0][1] * 1e-12,
+           "slew_m2": mids[1][0] * 1e-9, "load_m2": mids[1][1] * 1e-12,
+           "r_drive": N.f("char.bench_r_drive"),
            "vth": N.f("char.delay_threshold") / 100, "vlo": N.f("char.slew_lower") / 100,
            "vhi": N.f("char.slew_upper") / 100, "tmax": N.f("char.max_step")}
     res = {"corner": corner, "lib": N.s(f"corner.{corner}.lib"), "extraction": kind, "params": par,
@@ -127,29 +146,63 @@ def allowed(table_value_s, rel, abs_s):
     return max(rel * abs(table_value_s), abs_s)
 
 
+def logic_cells():
+    with open(os.path.join(HERE, "cells.json")) as f:
+        d = json.load(f)
+    return sorted(k for k, v in d.items() if not k.startswith("_") and v.get("kind") == "logic")
+
+
+def worst_of(figures):
+    """(fraction of allowance, name) of the figure nearest its limit or past
+    it: the largest fraction; (0.0, "") when there is none."""
+    worst = (0.0, "")
+    for q, name in figures:
+        if q > worst[0]:
+            worst = (q, name)
+    return worst
+
+
 def check(runs, libdir):
     N = vnumbers.load()
     rel, abs_s = N.f("limit.arc_rel"), N.f("limit.arc_abs_ps") * 1e-12
-    st = {"lines": [], "fails": 0, "n": 0, "worst": (0.0, "")}
+    st = {"lines": [], "fails": 0, "n": 0, "figures": []}
     if not runs:
         return ["arc-check: FAIL no bench results given"], 1
+    want_corners, want_cells = N.l("corners"), logic_cells()
+    seen = {}
     for path in runs:
         try:
-            check_one(path, libdir, rel, abs_s, st)
+            r = json.load(open(path))
+            corner = r["corner"]
+            if corner not in want_corners:
+                raise ValueError(f"corner {corner!r} is not one of the numbers' {want_corners}")
+            if corner in seen:
+                raise ValueError(f"corner {corner} given twice ({seen[corner]} and {path})")
+            seen[corner] = path
+            missing = [c for c in want_cells if c not in r["cells"]]
+            if missing:
+                st["lines"].append(f"arc-check: {corner}: FAIL no bench result of the logic cell(s) {missing}")
+                st["fails"] += 1
+            check_one(r, libdir, rel, abs_s, st)
         except (OSError, ValueError, KeyError, TypeError, AttributeError) as e:
             st["lines"].append(f"arc-check: {path}: FAIL not read: {e!r}")
             st["fails"] += 1
-    n, fails, worst = st["n"], st["fails"], st["worst"]
+    for c in want_corners:
+        if c not in seen:
+            st["lines"].append(f"arc-check: {c}: FAIL no bench result at this corner of the numbers")
+            st["fails"] += 1
+    n, fails = st["n"], st["fails"]
+    worst = worst_of(st["figures"])
     verdict = "PASS" if fails == 0 and n > 0 else "FAIL"
     st["lines"].append(f"arc-check: {verdict} {max(n - fails, 0)} of {n} figures within "
-                       f"max({rel * 100:g} %, {abs_s * 1e12:g} ps) at {len(runs)} corner(s); "
+                       f"max({rel * 100:g} %, {abs_s * 1e12:g} ps) at {len(seen)} of {len(want_corners)} "
+                       f"corner(s), {len(want_cells)} logic cell(s) each; "
                        f"worst {worst[1] or '-'} at {worst[0]:.2f} of its allowance; {fails} miss(es)")
     return st["lines"], 0 if verdict == "PASS" else 1
 
 
-def check_one(path, libdir, rel, abs_s, st):
+def check_one(r, libdir, rel, abs_s, st):
     lines = st["lines"]
-    r = json.load(open(path))
     lib = liberty.parse_file(os.path.join(libdir, r["lib"] + ".lib"))
     tu = liberty.time_unit_s(lib)
     if not r["cells"]:
@@ -165,28 +218,30 @@ def check_one(path, libdir, rel, abs_s, st):
                 lines.append(f"arc-check: {r['corner']}: FAIL the Liberty's {a} is {v}, the bench used "
                              f"{r['params'][p] * 100:g}")
                 st["fails"] += 1
-    ps, pl = r["params"]["slew_p"] / tu, r["params"]["load_p"] / 1e-12
     for cell, meas in sorted(r["cells"].items()):
-        for m, tab in GATE_FIGURES:
-            st["n"] += 1
-            try:
-                i1, i2, vals = liberty.table(lib, cell, *_arc(lib, cell), tab)
-                i, j = _index(i1, ps), _index(i2, pl)
-                tv = vals[i][j] * tu
-                bv = float(meas[m])
-            except (liberty.LibertyError, ValueError, KeyError) as e:
-                lines.append(f"arc-check: {cell} {r['corner']} {tab}: FAIL {e!r}")
-                st["fails"] += 1
-                continue
-            lim = allowed(tv, rel, abs_s)
-            ok = abs(bv - tv) <= lim
-            q = abs(bv - tv) / lim
-            if q > st["worst"][0]:
-                st["worst"] = (q, f"{cell} {r['corner']} {tab}")
-            lines.append(f"arc-check: {cell} {r['corner']} {tab} at ({ps:g} ns, {pl:g} pF): table "
-                         f"{tv * 1e12:.2f} ps, bench {bv * 1e12:.2f} ps, off {(bv - tv) * 1e12:+.2f} ps, "
-                         f"allowed {lim * 1e12:.2f} ps: {'ok' if ok else 'FAIL'}")
-            st["fails"] += 0 if ok else 1
+        for pt in POINTS:
+            ps, pl = r["params"][f"slew_{pt}"] / tu, r["params"][f"load_{pt}"] / 1e-12
+            for m, tab in GATE_FIGURES:
+                st["n"] += 1
+                try:
+                    i1, i2, vals = liberty.table(lib, cell, *_arc(lib, cell), tab)
+                    if pt in ("p", "h"):     # grid points: the entry itself
+                        tv = vals[_index(i1, ps)][_index(i2, pl)] * tu
+                    else:
+                        tv = liberty.interpolate(i1, i2, vals, ps, pl) * tu
+                    bv = float(meas[f"{m}_{pt}"])
+                except (liberty.LibertyError, ValueError, KeyError) as e:
+                    lines.append(f"arc-check: {cell} {r['corner']} {tab} {pt}: FAIL {e!r}")
+                    st["fails"] += 1
+                    continue
+                lim = allowed(tv, rel, abs_s)
+                ok = abs(bv - tv) <= lim
+                st["figures"].append((abs(bv - tv) / lim, f"{cell} {r['corner']} {tab} {pt}"))
+                lines.append(f"arc-check: {cell} {r['corner']} {tab} {pt} at ({ps:g} ns, {pl:g} pF): "
+                             f"table{'' if pt in ('p', 'h') else ' (interpolated)'} "
+                             f"{tv * 1e12:.2f} ps, bench {bv * 1e12:.2f} ps, off {(bv - tv) * 1e12:+.2f} ps, "
+                             f"allowed {lim * 1e12:.2f} ps: {'ok' if ok else 'FAIL'}")
+                st["fails"] += 0 if ok else 1
 
 
 def _arc(lib, cell):

@@ -9,12 +9,17 @@
 #   make char-update   copy the regenerated Liberty files into lib/, for a commit
 #   make lib-check     gate: each committed Liberty figure (lib/) within
 #                      limit lib_rel or, for times, limit lib_abs_ps of the
-#                      regenerated one; no group or attribute missing or extra
-#   make arc-check     gate: per cell with an arc, an independent bench
-#                      (char/bench/<cell>.sp, .meas statements) at every corner
-#                      within max(limit arc_rel * value, limit arc_abs_ps) of
-#                      the committed table entry
-#   make char-extraction  the cap/rc comparison behind `char extraction`
+#                      regenerated one; no group or attribute missing or extra;
+#                      every template's variables and indices and every
+#                      table's own indices as the numbers say, in both files
+#   make arc-check     gate: one bench result per corner of the numbers, each
+#                      with every logic cell; an independent bench
+#                      (char/bench/<cell>.sp, .meas statements) at the
+#                      datasheets' point, two points between grid points
+#                      (tables interpolated) and the largest slew and load,
+#                      within max(limit arc_rel * value, limit arc_abs_ps)
+#   make char-extraction  the cap/rc comparison behind `char extraction`;
+#                      char-extraction-update keeps its report in the tree
 # LIB_DIR names the committed Liberty folder the gates read (default lib).
 #------------------------------------------------------------------------------
 LIB_DIR     ?= lib
@@ -26,7 +31,7 @@ ARC_CELLS   := $(shell $(PYTHON) -c 'import json; d=json.load(open("$(TOP)/char/
                  print(" ".join(k for k, v in d.items() if not k.startswith("_") and v["kind"] == "logic"))')
 ARC_RUNS    := $(foreach c,$(CORNERS),$(B)/char/arc/$(c).json)
 
-.PHONY: char char-update lib-check arc-check char-extraction
+.PHONY: char char-update lib-check arc-check char-extraction char-extraction-update
 GATES   += lib-check arc-check
 PREREQS += $(CHAR_LIBS) $(ARC_RUNS)
 
@@ -64,8 +69,12 @@ $(B)/char/arc/%.json: $(ARC_CELLS:%=$(B)/ext/%.$(CHAR_NET).spice) $(ARC_CELLS:%=
 	@mkdir -p $(@D)
 	@$(PYTHON) char/arc_check.py run --corner $* --build $(BA) --out $@ $(ARC_CELLS)
 
-arc-check: $(ARC_RUNS) char/arc_check.py char/liberty.py
+arc-check: $(ARC_RUNS) char/arc_check.py char/liberty.py char/cells.json
 	@$(PYTHON) char/arc_check.py check --libdir $(LIB_DIR) $(ARC_RUNS)
 
 char-extraction: $(B)/ext/vaskel_inv_x1.sim.spice $(B)/ext/vaskel_inv_x1.rc.spice
 	@$(PYTHON) char/compare_extraction.py --cell vaskel_inv_x1 --build $(BA)
+
+# the comparison's report, kept in the tree: char/extraction.md and `char extraction_why` quote it
+char-extraction-update: char-extraction
+	@cp $(B)/char/extraction/report.txt char/extraction_report.txt

@@ -13,7 +13,9 @@ its waveforms, into build/char/<corner>/<cell>.json (SI units):
   - the timing sense, found from which way the output moved on each input
     edge, and checked against the function of char/cells.json;
   - leakage power per input state, by a DC operating point (the settled
-    value), one instance per state with its own supply source;
+    value), one instance per state with its own supply source; the cell's
+    leakage (cell_leakage_power) is the mean over the states (char
+    leakage_rule);
   - area from the cell's LEF SIZE; pins from the LEF and the netlist.
 Tap and fill cells have no arc: they get area and pins only, no ngspice run.
 
@@ -29,9 +31,14 @@ Conventions (written into the Liberty header's comment too):
     the largest input slew is within block max_transition (a table never
     needs extrapolating past it, and a load whose transition is too slow is
     never allowed because a larger one happens to be faster).
-  - input pin capacitance = charge the input source delivers while its ramp
-    lasts (0-100 %, so the Miller charge of that time is in) / VDD, at the
-    stated point; `capacitance` is the larger of the rise and fall figures.
+  - input pin capacitance = charge the input source delivers from char
+    cap_pre before the input's edge to the end of the edge's window, when the
+    input, the output and every internal node of the instance have settled
+    within char settle_frac of a rail (checked), / VDD, at the stated point:
+    the whole charge a driving cell supplies, Miller charge and the charge of
+    the internal nodes' moves included.  Over a whole settled edge the rise
+    and fall charges are equal but for numerical noise (the same two DC
+    states, crossed each way); `capacitance` is the larger of the two.
 What it is not: the Liberty writer (char/write_lib.py) nor a gate.
 
 usage: characterise.py --cell CELL --corner CORNER [--build DIR] [--keep]
@@ -124,11 +131,37 @@ def sense_from(dir_on_in_rise, dir_on_in_fall):
     raise CharError(f"output moved {dir_on_in_rise} on the input's rise and {dir_on_in_fall} on its fall")
 
 
-def worst_leakage(leak):
-    """cell_leakage_power: the largest leakage over the input states."""
+def mean_leakage(leak):
+    """cell_leakage_power: the mean of the leakage over the input states."""
     if not leak:
         raise CharError("no leakage state measured")
-    return max(L["power_W"] for L in leak)
+    return sum(L["power_W"] for L in leak) / len(leak)
+
+
+def internal_nodes(path, cell, ports):
+    """Nets of the .subckt body that are not ports: the cell's internal nodes."""
+    text = open(path).read().replace("\n+", " ")
+    nodes, inside = set(), False
+    for ln in text.splitlines():
+        w = ln.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt":
+            inside = len(w) > 1 and w[1] == cell
+            continue
+        if w[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if w[0][0] in "Xx":
+            nets = [x for x in w[1:] if "=" not in x][:-1]    # the last word is the model
+        elif w[0][0] in "CcRr":
+            nets = w[1:3]
+        else:
+            raise CharError(f"{path}: element {w[0]} of {cell} not read")
+        nodes.update(n for n in nets if n not in ports and n != "0")
+    return sorted(nodes)
 
 
 def max_capacitance(load_index, rise_tran_last, fall_tran_last, limit):
@@ -154,7 +187,7 @@ def ramp_fraction(N):
 
 
 #---- the deck -----------------------------------------------------------------
-def build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist):
+def build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist, inner=()):
     vdd = cnr["vdd"]
     t1 = 0.5e-9                                     # first edge, after the initial operating point
     tw = N.f("char.edge_window") * 1e-9             # one edge's window; the next edge starts at its end
@@ -195,6 +228,7 @@ def build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist)
                           inst(k, conn, f"p_{k}"),
                           f"Cl_{k} out_{k} 0 {c * 1e-12:.6e}"]
                 save += [f"v(in_{k})", f"v(out_{k})", f"i(vdd_{k})", f"i(vin_{k})"]
+                save += [f"v(x{k}.{n})" for n in inner]
     for n, st in enumerate(states):
         k = f"st{n}"
         conn = {p: (f"p_{k}" if v else "0") for p, v in st.items()}
@@ -254,7 +288,14 @@ def characterise(cell, corner_name, build, keep=False):
     work = os.path.join(build, "char", corner_name, cell)
     if os.path.isdir(work):
         shutil.rmtree(work)
-    deck, t1, tw, tstop = build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist)
+    inner = internal_nodes(netlist, cell, ports)
+    deck, t1, tw, tstop = build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist, inner)
+    if N.s("char.leakage_rule") != "mean":
+        raise CharError(f"char leakage_rule {N.s('char.leakage_rule')!r}: this characteriser books the mean")
+    pre = N.f("char.cap_pre") * 1e-9
+    if not 0 < pre < t1:
+        raise CharError(f"char cap_pre {pre} s must lie between 0 and the first edge's time {t1} s")
+    settle = N.f("char.settle_frac") * vdd
     log = common.run_ngspice(deck, work, "char")
     ver = re.search(r"ngspice-(\d+)", log)
 
@@ -280,8 +321,9 @@ def characterise(cell, corner_name, build, keep=False):
                 "ngspice": ver.group(0) if ver else "unknown",
                 "slew_index_ns": slews, "load_index_pF": loads,
                 "point": {"slew_ns": pslew, "load_pF": pload},
-                "window_s": [t1, tw], "leakage": leak,
-                "cell_leakage_power_W": worst_leakage(leak),
+                "window_s": [t1, tw], "cap_window_s": [-pre, tw], "leakage": leak,
+                "cell_leakage_power_W": mean_leakage(leak),
+                "leakage_rule": N.s("char.leakage_rule"), "internal_nodes": inner,
                 "arcs": [], "pin_capacitance_F": {}})
     for a, (pin, out, side, fsense) in enumerate(arcs):
         tabs = {k: [[None] * len(loads) for _ in slews] for k in
@@ -298,11 +340,11 @@ def characterise(cell, corner_name, build, keep=False):
                 for edge, (w0, w1) in (("rise", (t1, t1 + tw)), ("fall", (t1 + tw, t1 + 2 * tw))):
                     v_start = float(np.interp(w0, t, vout))
                     v_end = float(np.interp(w1, t, vout))
-                    hi_end, lo_end = abs(v_end - vdd) < 0.01 * vdd, abs(v_end) < 0.01 * vdd
+                    hi_end, lo_end = abs(v_end - vdd) < settle, abs(v_end) < settle
                     if not (hi_end or lo_end):
                         raise CharError(f"{k}: output at {v_end:.4g} V at the end of the {edge} window")
-                    odir = "rise" if hi_end and v_start < 0.5 * vdd else \
-                        "fall" if lo_end and v_start > 0.5 * vdd else None
+                    odir = "rise" if hi_end and v_start < vth * vdd else \
+                        "fall" if lo_end and v_start > vth * vdd else None
                     if odir is None:
                         raise CharError(f"{k}: output did not switch on the input's {edge}")
                     tin = crossing(t, vin, vth * vdd, edge == "rise", w0, w1)
@@ -313,7 +355,12 @@ def characterise(cell, corner_name, build, keep=False):
                     esup = vdd * -integral(t, isup, w0, w1)
                     settled = {pin: 1 if edge == "rise" else 0, **side}
                     eint = esup - state_leak(settled) * (w1 - w0) - (c * 1e-12 * vdd ** 2 if up else 0.0)
-                    q = -integral(t, iin, w0, w0 + s * 1e-9 / ramp_fraction(N))
+                    for n in [f"v(in_{k})"] + [f"v(x{k}.{m})".lower() for m in inner]:
+                        vn = float(np.interp(w1, t, tr[n]))
+                        if min(abs(vn), abs(vn - vdd)) >= settle:
+                            raise CharError(f"{k}: {n} at {vn:.4g} V at the end of the {edge} window, "
+                                            f"not within {settle:.4g} V of a rail")
+                    q = -integral(t, iin, w0 - pre, w1)
                     got[edge] = (odir, tout - tin, abs(t80 - t20), eint, esup,
                                  q / vdd if edge == "rise" else -q / vdd)
                 sense = sense_from(got["rise"][0], got["fall"][0])
@@ -335,7 +382,6 @@ def characterise(cell, corner_name, build, keep=False):
                "units": {k: ("s" if k.startswith("cell_") or k.endswith("_transition") else
                              "J" if "energy" in k else "F") for k in tabs}}
         arc.update(tabs)
-        arc["point"] = {k: tabs[k][ip][jp] for k in tabs}
         smax = slews.index(max(slews))
         arc["max_capacitance_pF"] = max_capacitance(
             loads, tabs["rise_transition"][smax], tabs["fall_transition"][smax],

@@ -127,7 +127,9 @@ def git_rev():
     rev = r.stdout.strip() if r.returncode == 0 else "unknown"
     d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                        capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    return rev + ("+changes" if d.returncode == 0 and d.stdout.strip() else "")
+    if d.returncode != 0:
+        return rev + " (state of the tree not read)"
+    return rev + (" with uncommitted changes" if d.stdout.strip() else "")
 
 
 # ngspice prints these on a failed analysis while still exiting 0

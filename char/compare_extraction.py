@@ -11,16 +11,28 @@ same plus extresist's resistors and sub-nodes), and prints
   2. for each net of the rc netlist, its ground capacitance (to VNB) set
      against the .sim netlist's ground capacitance plus the net's coupling
      capacitors: the test of whether extresist adds the coupling a second time;
-  3. delays and 20-80 % transitions at tt at a few points, from ONE ngspice
-     session, for three netlists: cap, rc, and "rc-R" (rc's resistors with the
-     capacitors of the cap netlist), which tells what the resistors alone do.
-Writes build/char/extraction/report.txt and .json.
+  3. delays and 20-80 % transitions at tt at every point of the slew and load
+     indices (a few printed one by one), from ONE ngspice session, for three
+     netlists: cap, rc, and "rc-R" (rc's resistors with the capacitors of the
+     cap netlist), which tells what the resistors alone do;
+  4. over all points, each figure's ratio to rc-R, and in one line how far
+     cap's delays and transitions lie below rc-R's (least, mean, largest);
+  5. at the datasheets' point, the input capacitance (the characteriser's
+     rule: charge over the whole edge / VDD) and the internal energy of the
+     output's rise (supply energy less C_load VDD^2) of each netlist, and
+     rc's and rc-R's against cap's.
+Writes build/char/extraction/report.txt and .json; the report's first line
+names the commit it ran on ("with uncommitted changes" when so).
+`make char-extraction-update` copies the report to char/extraction_report.txt,
+whose figures char/extraction.md and `char extraction_why` quote.
 What it is not: a gate; it only informs the choice written in tech/vaskel.tcl.
 
 usage: compare_extraction.py [--cell CELL] [--build DIR]
 """
 import argparse
 import json
+
+import numpy as np
 import os
 import re
 import sys
@@ -28,7 +40,7 @@ from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common  # noqa: E402
-from characterise import crossing, ramp_fraction  # noqa: E402
+from characterise import crossing, integral, ramp_fraction  # noqa: E402
 
 SHOWN = [(0.01, 0.0005), (0.08, 0.009), (0.5, 0.05), (1.5, 0.12)]  # (slew ns, load pF) printed one by one
 
@@ -105,6 +117,14 @@ def main(argv=None):
                      f"{(tr.get(n, 0) / ts[n]) if ts.get(n) else float('nan'):7.3f}")
     out["sum_fF"] = {"cap": sum(c for *_, c in cs) * 1e15, "rc": sum(c for *_, c in cr) * 1e15}
     lines.append(f"   sum of all capacitors: cap {out['sum_fF']['cap']:.4f} fF, rc {out['sum_fF']['rc']:.4f} fF")
+    rs = [(w[1], w[2], float(w[3])) for w in br if w[0][0] in "Rr"]
+    if rs:
+        subs = [r for a_, b_, r in rs if net(a_) == "VNB" or net(b_) == "VNB"]
+        others = [r for a_, b_, r in rs if net(a_) != "VNB" and net(b_) != "VNB"]
+        out["resistors_ohm"] = {"count": len(rs), "least_not_VNB": min(others) if others else None,
+                                "largest_not_VNB": max(others) if others else None, "VNB": subs}
+        lines.append(f"   rc's resistors: {len(rs)}; off the substrate net VNB from {min(others):.4g} to "
+                     f"{max(others):.4g} ohm; on VNB: {', '.join(f'{r:.4g}' for r in subs)} ohm")
     sub = "VNB"
     lines += ["", f"2. ground capacitance (to {sub}) per net, fF: rc against cap's ground + cap's couplings",
               f"   {'net':6s} {'cap gnd':>8s} {'cap cpl':>8s} {'sum':>8s} {'rc gnd':>8s}"]
@@ -129,6 +149,7 @@ def main(argv=None):
         with open(os.path.join(work, f"{cell}_{tag}.spice"), "w") as f:
             f.write(txt)
     POINTS = [(s, c) for s in N.fl("char.slew_index") for c in N.fl("char.load_index")]
+    POINT = (N.f("char.point_slew"), N.f("char.point_load"))
     cnr = common.corner("tt", N)
     vdd = cnr["vdd"]
     vth, vlo, vhi = (N.f(k) / 100 for k in ("char.delay_threshold", "char.slew_lower", "char.slew_upper"))
@@ -148,6 +169,8 @@ def main(argv=None):
                      f"X{nm} {' '.join(conn[p] for p in ports)} {cell}_{tag}",
                      f"C{nm} out_{nm} 0 {c * 1e-12:.6e}"]
             save += [f"v(in_{nm})", f"v(out_{nm})"]
+            if (s, c) == POINT:
+                save += [f"i(vin{nm})", f"i(v{nm})"]
     ms = N.f("char.max_step")
     deck += [".control", "set filetype=binary", f"tran {ms:.3e} {t1 + 2 * tw:.6e} 0 {ms:.3e}",
              "write tran.raw " + " ".join(save), "quit", ".endc", ".end", ""]
@@ -179,6 +202,32 @@ def main(argv=None):
         for tag in ("cap", "rc"):
             q = [r[tag] / r["rcR"] for r in rows]
             lines.append(f"   {name:16s} {tag:4s} {min(q):6.3f} {sum(q) / len(q):6.3f} {max(q):6.3f}")
+    q = []
+    for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        q += [1 - r["cap"] / r["rcR"] for r in out["timing_ps"] if r["figure"] == name]
+    out["cap_below_rcR"] = {"least": min(q), "mean": sum(q) / len(q), "largest": max(q)}
+    lines.append(f"   cap below rc-R, the four figures at all points: least {min(q) * 100:.1f} %, "
+                 f"mean {sum(q) / len(q) * 100:.1f} %, largest {max(q) * 100:.1f} %")
+    k = POINTS.index(POINT)
+    pre = N.f("char.cap_pre") * 1e-9
+    out["point"] = {"slew_ns": POINT[0], "load_pF": POINT[1]}
+    lines += ["", f"5. at the datasheets' point ({POINT[0]} ns, {POINT[1]} pF), tt: input capacitance (charge "
+              "from cap_pre before each edge to its window's end / VDD) and internal energy of the output's "
+              "rise (supply energy of its window less C_load VDD^2)",
+              f"   {'figure':28s} {'cap':>9s} {'rc':>9s} {'rc-R':>9s} {'rc/cap':>7s} {'rcR/cap':>7s}"]
+    fig5 = {}
+    for tag in nets_txt:
+        iin, isup = w[f"i(vin{tag}{k})".lower()], w[f"i(v{tag}{k})".lower()]
+        vo = w[f"v(out_{tag}{k})".lower()]
+        cin_r = -integral(t, iin, t1 - pre, t1 + tw) / vdd
+        cin_f = integral(t, iin, t1 + tw - pre, t1 + 2 * tw) / vdd
+        rise_win = (t1, t1 + tw) if vo[np.searchsorted(t, t1 + tw) - 1] > vdd / 2 else (t1 + tw, t1 + 2 * tw)
+        e_rise = -vdd * integral(t, isup, *rise_win) - POINT[1] * 1e-12 * vdd ** 2
+        fig5[tag] = {"cap_in_rise_fF": cin_r * 1e15, "cap_in_fall_fF": cin_f * 1e15, "rise_energy_fJ": e_rise * 1e15}
+    out["at_point"] = fig5
+    for f in ("cap_in_rise_fF", "cap_in_fall_fF", "rise_energy_fJ"):
+        a, b, r_ = fig5["cap"][f], fig5["rc"][f], fig5["rcR"][f]
+        lines.append(f"   {f:28s} {a:9.4f} {b:9.4f} {r_:9.4f} {b / a:7.3f} {r_ / a:7.3f}")
     os.remove(os.path.join(work, "tran.raw"))
     text = "\n".join(lines) + "\n"
     with open(os.path.join(work, "report.txt"), "w") as f:

@@ -9,7 +9,14 @@ limit lib_rel of the regenerated one, or, for time figures (cell_rise,
 cell_fall, rise_transition, fall_transition), by more than both that and
 limit lib_abs_ps.  A missing file or a line the reader cannot place fails.
 No line is set aside: the writer puts no date or run stamp in the file.
-Prints one line per difference and `lib-check: PASS|FAIL ...`; exit 0 on PASS.
+Both files are also held to the numbers on their own: every template's
+variable_1 and variable_2 must be those of its role (char template_delay,
+template_energy, template_constraint) and its indices, and every table's own
+index_1 and index_2, the index its variable names (char variable_index); a
+table kind it does not know fails.  A regenerated file from a writer with a
+bug fails here, though it equals the committed one.
+Prints one FAIL line per difference or miss, naming its group, template or
+table, and `lib-check: PASS|FAIL ...`; exit 0 on PASS.
 What it is not: a check of the figures against simulation (the arc-check is).
 
 usage: lib_check.py --ref DIR --got DIR
@@ -26,8 +33,18 @@ import vnumbers  # noqa: E402
 import liberty  # noqa: E402
 
 
+def numbers_tables(N):
+    """{role: [variable_1, variable_2]} and {variable: index values} of the numbers."""
+    roles = {r: N.l(f"char.template_{r}") for r in ("delay", "energy", "constraint")}
+    vi = N.l("char.variable_index")
+    if len(vi) % 2:
+        raise ValueError("char variable_index is not pairs of variable and index")
+    return roles, {v: N.fl(f"char.{i}") for v, i in zip(vi[::2], vi[1::2])}
+
+
 def check(ref_dir, got_dir, N=None):
     N = N or vnumbers.load()
+    roles, var_index = numbers_tables(N)
     rel, abs_s = N.f("limit.lib_rel"), N.f("limit.lib_abs_ps") * 1e-12
     corners = N.l("corners")
     lines, misses, files = [], 0, 0
@@ -41,9 +58,9 @@ def check(ref_dir, got_dir, N=None):
             try:
                 trees[side] = liberty.parse_file(p)
             except FileNotFoundError:
-                lines.append(f"lib-check: {c}: {side} {p} missing")
+                lines.append(f"lib-check: {c}: FAIL {side} {p} missing")
             except (liberty.LibertyError, UnicodeDecodeError) as e:
-                lines.append(f"lib-check: {c}: {side} {p} not read: {e}")
+                lines.append(f"lib-check: {c}: FAIL {side} {p} not read: {e}")
         if len(trees) != 2:
             misses += 1
             continue
@@ -52,11 +69,16 @@ def check(ref_dir, got_dir, N=None):
         except liberty.LibertyError as e:
             diffs = [f"{name}: {e}"]
         files += 1
-        lines += [f"lib-check: {c}: {d}" for d in diffs]
+        lines += [f"lib-check: {c}: FAIL {d}" for d in diffs]
         misses += len(diffs)
+        for side in ("regenerated", "committed"):
+            t_miss = liberty.check_tables(trees[side], roles, var_index)
+            lines += [f"lib-check: {c}: FAIL {side} {name}: {m}" for m in t_miss]
+            misses += len(t_miss)
     verdict = "PASS" if misses == 0 and files == len(corners) else "FAIL"
     lines.append(f"lib-check: {verdict} {files} of {len(corners)} Liberty files compared "
-                 f"(within {rel * 100:g} %, or {abs_s * 1e12:g} ps for times); {misses} miss(es)")
+                 f"(within {rel * 100:g} %, or {abs_s * 1e12:g} ps for times; templates and indices "
+                 f"against the numbers); {misses} miss(es)")
     return lines, 0 if verdict == "PASS" else 1
 
 

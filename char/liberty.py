@@ -207,6 +207,107 @@ def table(lib, cell, pin, related, kind):
     return idx["index_1"], idx["index_2"], rows
 
 
+def interpolate(index_1, index_2, rows, x1, x2):
+    """Value of a 2-D table at (x1, x2), bilinear between the grid points around
+    it, as OpenSTA's table model does inside a table (x1 along index_1, the
+    rows; x2 along index_2, the columns).  A point outside the indices raises:
+    the gate compares only inside them."""
+    def cell(idx, x, what):
+        if len(idx) < 2 or any(b <= a for a, b in zip(idx, idx[1:])):
+            raise LibertyError(f"{what} {idx} is not increasing")
+        if not idx[0] - 1e-12 <= x <= idx[-1] + 1e-12:
+            raise LibertyError(f"{x:g} lies outside {what} {idx}")
+        k = max(0, min(len(idx) - 2, sum(1 for v in idx if v <= x) - 1))
+        return k, (x - idx[k]) / (idx[k + 1] - idx[k])
+    i, u = cell(index_1, x1, "index_1")
+    j, v = cell(index_2, x2, "index_2")
+    return ((1 - u) * (1 - v) * rows[i][j] + u * (1 - v) * rows[i + 1][j]
+            + (1 - u) * v * rows[i][j + 1] + u * v * rows[i + 1][j + 1])
+
+
+#---- templates and indices against the numbers ------------------------------------------
+# every table kind the writer may write, with the template kind and the role
+# (char template_<role> in the numbers) its template must have; constraint
+# tables are for the sequential cells to come
+TABLE_ROLE = {"cell_rise": ("lu_table_template", "delay"), "cell_fall": ("lu_table_template", "delay"),
+              "rise_transition": ("lu_table_template", "delay"), "fall_transition": ("lu_table_template", "delay"),
+              "rise_power": ("power_lut_template", "energy"), "fall_power": ("power_lut_template", "energy"),
+              "rise_constraint": ("lu_table_template", "constraint"),
+              "fall_constraint": ("lu_table_template", "constraint")}
+TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
+
+
+def check_tables(lib, roles, variable_index):
+    """Every template's variables and indices, and every table's own indices,
+    against the numbers: `roles` {role: [variable_1, variable_2]} (char
+    template_<role>), `variable_index` {variable: [index values]} (char
+    variable_index and the index it names).  Returns one string per miss,
+    each naming the template or the table; empty = all agree."""
+    out = []
+
+    def same(a, b):
+        return a is not None and len(a) == len(b) and all(abs(x - y) <= 1e-9 * max(1.0, abs(y))
+                                                          for x, y in zip(a, b))
+
+    def idx_of(g):
+        return {n: numbers_of(",".join(v)) for n, v, _ in g.complex if n.startswith("index_")}
+
+    templates = {}
+    for kind in TEMPLATE_KINDS:
+        for g in lib.sub(kind):
+            name = ",".join(g.args)
+            templates[(kind, name)] = g
+            variables = [g.attr(f"variable_{k}") for k in (1, 2, 3) if g.attr(f"variable_{k}") is not None]
+            idx = idx_of(g)
+            if sorted(idx) != [f"index_{k + 1}" for k in range(len(variables))]:
+                out.append(f"template {name} ({kind}): variables {variables}, indices {sorted(idx)}")
+                continue
+            for k, v in enumerate(variables, 1):
+                if v not in variable_index:
+                    out.append(f"template {name} ({kind}): variable_{k} {v} is no variable of char variable_index")
+                elif not same(idx[f"index_{k}"], variable_index[v]):
+                    out.append(f"template {name} ({kind}): index_{k} {idx[f'index_{k}']} is not the index of "
+                               f"its variable_{k} {v}, {variable_index[v]}")
+
+    def walk(g, where):
+        for s in g.groups:
+            here = f"{where}/{s.kind}({','.join(s.args)})" +                 (f"[{s.attr('related_pin')}]" if s.attr("related_pin") else "")
+            if s.kind in TEMPLATE_KINDS and g is lib:
+                continue
+            has_values = any(n == "values" for n, _, _ in s.complex)
+            if s.kind in TABLE_ROLE:
+                tkind, role = TABLE_ROLE[s.kind]
+                name = ",".join(s.args)
+                tg = templates.get((tkind, name))
+                want = roles.get(role)
+                if tg is None:
+                    out.append(f"table {s.kind} of {here}: template {name} ({tkind}) not in the file")
+                    continue
+                variables = [tg.attr(f"variable_{k}") for k in (1, 2, 3) if tg.attr(f"variable_{k}") is not None]
+                if want is None:
+                    out.append(f"table {s.kind} of {here}: no char template_{role} in the numbers")
+                    continue
+                if variables != want:
+                    out.append(f"template {name} ({tkind}) of table {s.kind} of {here}: variables {variables}, "
+                               f"the numbers' char template_{role} says {want}")
+                    continue
+                own = idx_of(s)
+                for k, v in enumerate(variables, 1):
+                    n = f"index_{k}"
+                    if n in own and not same(own[n], variable_index.get(v, [])):
+                        out.append(f"table {s.kind} of {here}: its own {n} {own[n]} is not the index of "
+                                   f"template {name}'s variable_{k} {v}, {variable_index.get(v)}")
+                extra = sorted(n for n in own if int(n.split("_")[1]) > len(variables))
+                if extra:
+                    out.append(f"table {s.kind} of {here}: {extra} beyond its template's variables")
+            elif has_values:
+                out.append(f"table {s.kind} of {here}: a table kind lib-check does not know")
+            walk(s, here)
+
+    walk(lib, f"library({','.join(lib.args)})")
+    return out
+
+
 #---- comparison ---------------------------------------------------------------------
 def compare(ref, got, rel, abs_time_s, where=""):
     """Differences of `got` (committed) from `ref` (regenerated).  A number

@@ -7,7 +7,11 @@ header (units, thresholds, slew derate, nominal and operating conditions,
 voltage map, table templates, all from tech/vaskel.tcl), then per cell its
 area, pg_pins, leakage and, for logic cells, pins with their capacitance and
 NLDM timing and internal-energy tables.  Nothing is measured here and no
-figure is changed except for units (ns, pF, pJ, nW).
+figure is changed except for units (ns, pF, pJ, nW); cell_leakage_power is
+the mean of the per-state leakage (char leakage_rule), as measured.
+Each template's variables come from the numbers (char template_delay,
+template_energy) and each index from the index its variable names (char
+variable_index); lib-check holds the file to the same numbers.
 Tap and fill cells get area and pg_pins only.
 What it is not: the characteriser, nor a gate.
 
@@ -43,6 +47,19 @@ def output_max_capacitance(arcs):
     return min(a["max_capacitance_pF"] for a in arcs)
 
 
+def variable_index(N, variable):
+    """The values of a template variable: the index char variable_index names for it."""
+    vi = N.l("char.variable_index")
+    m = dict(zip(vi[::2], vi[1::2]))
+    if variable not in m:
+        raise CharError(f"template variable {variable} has no index in char variable_index")
+    return N.fl(f"char.{m[variable]}")
+
+
+def index_text(vals):
+    return '"' + ", ".join(fmt(v) for v in vals) + '"'
+
+
 def row_list(vals, scale):
     return ", ".join(fmt(v / scale) for v in vals)
 
@@ -56,8 +73,10 @@ def write(corner_name, cells, build):
     w.open("library", cnr["lib"])
     w.attr("comment", "Vaskel, SKY130 standard cells, corner " + corner_name + ": written by char/write_lib.py "
            "from ngspice runs of char/characterise.py on the Magic-extracted netlists. Internal energy "
-           "excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the input "
-           "ramp's charge / VDD at the datasheet point; cell_leakage_power is the worst input state; "
+           "excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge "
+           "the input's source delivers over the whole edge, from before it until the input, the output and "
+           "every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one "
+           "input state (its when); cell_leakage_power is the mean of those states; "
            "max_capacitance is the largest load index at which, and at every smaller one, both output "
            "transitions at the largest input slew are within the block's max_transition", quote=True)
     w.attr("delay_model", "table_lookup")
@@ -91,12 +110,16 @@ def write(corner_name, cells, build):
     w.attr("default_fanout_load", N.f("char.fanout_load"))
     n1, n2 = len(slews), len(loads)
     tmpl_d, tmpl_e = f"vaskel_delay_{n1}x{n2}", f"vaskel_energy_{n1}x{n2}"
-    for kind, name in (("lu_table_template", tmpl_d), ("power_lut_template", tmpl_e)):
+    for kind, name, role in (("lu_table_template", tmpl_d, "delay"), ("power_lut_template", tmpl_e, "energy")):
+        v1, v2 = N.l(f"char.template_{role}")
+        # the measured tables are rows of input slew, columns of output load
+        if (variable_index(N, v1), variable_index(N, v2)) != (slews, loads):
+            raise CharError(f"char template_{role} {v1} {v2}: not an input slew and an output load")
         w.open(kind, name)
-        w.attr("variable_1", "input_net_transition" if kind == "lu_table_template" else "input_transition_time")
-        w.attr("variable_2", "total_output_net_capacitance")
-        w.cx("index_1", '"' + ", ".join(fmt(s) for s in slews) + '"')
-        w.cx("index_2", '"' + ", ".join(fmt(c) for c in loads) + '"')
+        w.attr("variable_1", v1)
+        w.attr("variable_2", v2)
+        w.cx("index_1", index_text(variable_index(N, v1)))
+        w.cx("index_2", index_text(variable_index(N, v2)))
         w.close()
 
     for cell in cells:
@@ -168,8 +191,8 @@ def write(corner_name, cells, build):
                 w.attr("related_pin", a["related_pin"], quote=True)
                 if a["side"]:
                     w.attr("when", when_of(a["side"]), quote=True)
-                table(w, "rise_power", tmpl_e, slews, loads, a["rise_energy"], PJ)
-                table(w, "fall_power", tmpl_e, slews, loads, a["fall_energy"], PJ)
+                for k in ("rise_power", "fall_power"):
+                    table(w, k, tmpl_e, slews, loads, a[k.replace("_power", "_energy")], PJ)
                 w.close()
             w.close()
         w.close()
@@ -177,12 +200,13 @@ def write(corner_name, cells, build):
     return w.text()
 
 
-def table(w, kind, tmpl, slews, loads, rows, scale):
-    if len(rows) != len(slews) or any(len(r) != len(loads) or None in r for r in rows):
+def table(w, kind, tmpl, index_1, index_2, rows, scale):
+    """One table: rows along index_1 (the input slew), columns along index_2 (the load)."""
+    if len(rows) != len(index_1) or any(len(r) != len(index_2) or None in r for r in rows):
         raise CharError(f"{kind}: table does not fill the indices")
     w.open(kind, tmpl)
-    w.cx("index_1", '"' + ", ".join(fmt(s) for s in slews) + '"')
-    w.cx("index_2", '"' + ", ".join(fmt(c) for c in loads) + '"')
+    w.cx("index_1", index_text(index_1))
+    w.cx("index_2", index_text(index_2))
     w.lines.append("  " * w.depth + "values ( \\")
     for k, r in enumerate(rows):
         w.lines.append("  " * (w.depth + 1) + '"' + row_list(r, scale) + '"'

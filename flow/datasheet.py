@@ -5,8 +5,10 @@ device's W and L (from the CDL), area (from the LEF), the figures of its
 Liberty tables at the stated point (char point_slew, point_load) at every
 corner, the template values the specification leaves to the project (from
 tech/vaskel.tcl), the extraction choice, and the command and commit that made
-it.  `check` regenerates and compares with the committed datasheets, setting
-aside only the line that names the commit.
+it ("with uncommitted changes" after the commit id when the tree differs from
+it).  `check` regenerates and compares with the committed datasheets, setting
+aside only the line that names the commit; tests/test_datasheet.py holds that
+line to the commit it names (the datasheets that commit's tree makes).
 What it is not: a characteriser; every figure is read from lib/*.lib, which
 char/ writes and lib-check holds to the regenerated Liberty.
 
@@ -35,8 +37,16 @@ class Fail(Exception):
 
 
 def commit():
-    r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    return r.stdout.strip() if r.returncode == 0 else "(no commit)"
+    """The commit of the tree, and "with uncommitted changes" when a tracked file differs from it."""
+    r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                       stdin=subprocess.DEVNULL)
+    if r.returncode != 0:
+        return "(no commit)"
+    d = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if d.returncode != 0:
+        return r.stdout.strip() + " (state of the tree not read)"
+    return r.stdout.strip() + (" with uncommitted changes" if d.stdout.strip() else "")
 
 
 def banner(cell):
@@ -131,6 +141,7 @@ def render(cell, N, libs, sha):
     L.append("")
     L.append("| pin | use | layer (LEF) | " + " | ".join(f"capacitance {c} (pF)" for c in corners) + " |")
     L.append("|---|---|---|" + "---|" * len(corners))
+    pins_rows_at = len(L)
     for pn, p in lef["pins"].items():
         layers = sorted({r[0] for r in p["rects"]})
         caps = []
@@ -139,6 +150,12 @@ def render(cell, N, libs, sha):
             v = lp[0].attr("capacitance") if lp else None
             caps.append(fmt(float(v)) if v is not None else "-")
         L.append(f"| {pn} | {(p['use'] or '').lower()} | {', '.join(layers)} | " + " | ".join(caps) + " |")
+    if any(cg[corners[0]].sub("pin", pn) and cg[corners[0]].sub("pin", pn)[0].attr("capacitance")
+           for pn in lef["pins"]):
+        L.insert(pins_rows_at - 2, "An input's capacitance is the charge its driver delivers over a whole edge, "
+                 "from before the edge until the input, the output and every internal node have settled, "
+                 "divided by the supply, at the stated point; the larger of the rise and fall figures.")
+        L.insert(pins_rows_at - 1, "")
     L.append("")
     # devices
     L.append("## Devices (from the CDL)")
@@ -183,8 +200,18 @@ def render(cell, N, libs, sha):
                 vals.append(fmt(float(lp[0].attr("max_capacitance"))))
             L.append(f"| {out} | max_capacitance (pF) | " + " | ".join(vals) + " |")
     leak = [cg[c].attr("cell_leakage_power") for c in corners]
+    states = [g.attr("when") for g in cg[corners[0]].sub("leakage_power")]
+    for w in states:
+        vals = []
+        for c in corners:
+            g = [x for x in cg[c].sub("leakage_power") if x.attr("when") == w]
+            if len(g) != 1:
+                raise Fail(f"{cell}: {len(g)} leakage_power groups when {w} at {c}")
+            vals.append(fmt(float(g[0].attr("value"))))
+        L.append(f"| - | leakage when {w} (nW) | " + " | ".join(vals) + " |")
     if all(v is not None for v in leak):
-        L.append(f"| - | leakage, worst input state (nW) | " + " | ".join(fmt(float(v)) for v in leak) + " |")
+        L.append(f"| - | cell_leakage_power, the mean of the input states (nW) | "
+                 + " | ".join(fmt(float(v)) for v in leak) + " |")
     if not arcs and all(v is None for v in leak):
         L.append("No timing, energy or leakage figures: the cell has no devices (area and power pins only).")
     L.append("")

@@ -1,5 +1,5 @@
 library (vaskel_ss_100C_1v60) {
-  comment : "Vaskel, SKY130 standard cells, corner ss: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the input ramp's charge / VDD at the datasheet point; cell_leakage_power is the worst input state; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
+  comment : "Vaskel, SKY130 standard cells, corner ss: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
   delay_model : table_lookup ;
   technology (cmos) ;
   time_unit : "1ns" ;
@@ -46,7 +46,7 @@ library (vaskel_ss_100C_1v60) {
   }
   cell (vaskel_inv_x1) {
     area : 4.7952 ;
-    cell_leakage_power : 2.822966 ;
+    cell_leakage_power : 1.414917 ;
     leakage_power () {
       when : "!A" ;
       value : 0.006868395 ;
@@ -75,9 +75,9 @@ library (vaskel_ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002339198 ;
-      rise_capacitance : 0.002339198 ;
-      fall_capacitance : 0.002278327 ;
+      capacitance : 0.002620642 ;
+      rise_capacitance : 0.002619058 ;
+      fall_capacitance : 0.002620642 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -179,7 +179,7 @@ library (vaskel_ss_100C_1v60) {
   }
   cell (vaskel_buf_x2) {
     area : 7.992 ;
-    cell_leakage_power : 5.648256 ;
+    cell_leakage_power : 4.240797 ;
     leakage_power () {
       when : "!A" ;
       value : 5.648256 ;
@@ -208,9 +208,9 @@ library (vaskel_ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002516821 ;
-      rise_capacitance : 0.002516821 ;
-      fall_capacitance : 0.002416335 ;
+      capacitance : 0.002795011 ;
+      rise_capacitance : 0.002793528 ;
+      fall_capacitance : 0.002795011 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;

@@ -1,5 +1,5 @@
 library (vaskel_tt_025C_1v80) {
-  comment : "Vaskel, SKY130 standard cells, corner tt: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the input ramp's charge / VDD at the datasheet point; cell_leakage_power is the worst input state; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
+  comment : "Vaskel, SKY130 standard cells, corner tt: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
   delay_model : table_lookup ;
   technology (cmos) ;
   time_unit : "1ns" ;
@@ -46,7 +46,7 @@ library (vaskel_tt_025C_1v80) {
   }
   cell (vaskel_inv_x1) {
     area : 4.7952 ;
-    cell_leakage_power : 0.5044125 ;
+    cell_leakage_power : 0.2523104 ;
     leakage_power () {
       when : "!A" ;
       value : 0.0002083209 ;
@@ -75,9 +75,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002428272 ;
-      rise_capacitance : 0.002428272 ;
-      fall_capacitance : 0.002344116 ;
+      capacitance : 0.002661203 ;
+      rise_capacitance : 0.002659667 ;
+      fall_capacitance : 0.002661203 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -179,7 +179,7 @@ library (vaskel_tt_025C_1v80) {
   }
   cell (vaskel_buf_x2) {
     area : 7.992 ;
-    cell_leakage_power : 1.009031 ;
+    cell_leakage_power : 0.756929 ;
     leakage_power () {
       when : "!A" ;
       value : 1.009031 ;
@@ -208,9 +208,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002700856 ;
-      rise_capacitance : 0.002700856 ;
-      fall_capacitance : 0.00250797 ;
+      capacitance : 0.002835616 ;
+      rise_capacitance : 0.002834104 ;
+      fall_capacitance : 0.002835616 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;

@@ -88,8 +88,14 @@ dict set ::vaskel::N char slew_derate           1.0    ;# slew_derate_from_libra
 dict set ::vaskel::N char gmin                  1e-15  ;# S; the default gmin inflated a 0.2 pW leakage to 3.4 pW
 dict set ::vaskel::N char max_step              2e-12  ;# s; without it 20-80 % times of fast edges moved by up to 12 %
 dict set ::vaskel::N char leak_settle           200e-9 ;# s after the last edge before leakage is read
+dict set ::vaskel::N char leakage_rule          mean   ;# cell_leakage_power is the mean of the per-state leakage_power groups (each with its `when`), as the kit's Liberty books it and OpenSTA uses it when no `when` matches (project)
 dict set ::vaskel::N char point_slew            0.08   ;# ns, the stated point of the datasheets
 dict set ::vaskel::N char point_load            0.009  ;# pF, the stated point of the datasheets
+dict set ::vaskel::N char arc_points            {{0.05 0.006} {0.35 0.035}} ;# {ns pF}: input transition and load of the arc-check's two points between grid points, each inside a cell of the slew and load indices; the table value there is interpolated bilinearly, as OpenSTA does (project)
+dict set ::vaskel::N char template_delay        {input_net_transition total_output_net_capacitance} ;# variable_1 and variable_2 of the template of the delay and transition tables (project)
+dict set ::vaskel::N char template_energy       {input_transition_time total_output_net_capacitance} ;# variable_1 and variable_2 of the template of the internal energy tables (project)
+dict set ::vaskel::N char template_constraint   {related_pin_transition constrained_pin_transition} ;# variable_1 and variable_2 of the template of constraint tables (setup, hold), for the sequential cells to come (project)
+dict set ::vaskel::N char variable_index        {input_net_transition slew_index input_transition_time slew_index total_output_net_capacitance load_index related_pin_transition slew_index constrained_pin_transition slew_index} ;# the index of this section each template variable takes its values from; lib-check holds every template and every table's own indices to it (project)
 dict set ::vaskel::N char fanout_load           1      ;# fanout units of each input pin (Liberty default_fanout_load), so the block's max fanout counts input pins (project)
 dict set ::vaskel::N char extraction            cap    ;# "cap" (build/ext/<cell>.sim.spice) or "rc" (.rc.spice): the netlist characterised; see extraction_why (project)
 dict set ::vaskel::N char extraction_why        "cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9 % on the input capacitance and 13 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 3 to 12 %, mean 5.5 %, below those of a netlist with both; see char/extraction.md"
@@ -149,7 +155,14 @@ dict set ::vaskel::N block buffer_chains        {16}   ;# buffers in chain j, af
 dict set ::vaskel::N block port_buffers         1      ;# 1: the flow's buffer_ports may put one buffer on each data port (an input but clk, an output); 0: none, DONT_BUFFER_PORTS (project)
 
 #---- characterisation windows (char/) -----------------------------------------
-dict set ::vaskel::N char edge_window           20     ;# ns, each input edge's window in the characterisation deck; the output must end it within 1 % of a rail (project)
+dict set ::vaskel::N char edge_window           20     ;# ns, each input edge's window in the characterisation deck; the output must end it within settle_frac of a rail (project)
+dict set ::vaskel::N char settle_frac           0.01   ;# fraction of VDD: at the end of each edge window the output and every internal node of each instance lie within this of a rail, else the characterisation fails (project)
+dict set ::vaskel::N char cap_pre               0.2    ;# ns: an input's charge is integrated from this long before each of its edges to the end of that edge's window (edge_window), when the input, the output and every internal node have settled (settle_frac); capacitance = charge / VDD (project)
+dict set ::vaskel::N char tol_time              0.02   ;# tests: a delay or transition of the Liberty lies within this fraction of the independent bench's (project)
+dict set ::vaskel::N char tol_cap               0.01   ;# tests: a pin capacitance within this fraction of the resistor-driven bench's (project)
+dict set ::vaskel::N char tol_energy            0.03   ;# tests: an internal energy within this fraction of the bench's (project)
+dict set ::vaskel::N char tol_leak              0.01   ;# tests: a leakage power within this fraction of the bench's (project)
+dict set ::vaskel::N char bench_r_drive         2000   ;# ohm: the independent bench drives the input through this resistor when it measures the input's charge (project)
 
 #---- simulation gate, sim-check (project) ------------------------------------
 dict set ::vaskel::N sim high                   0.9    ;# fraction of VDD: a sample the Verilog model gives as 1 lies above this (project)

@@ -7,14 +7,18 @@ What it is:
     rise/fall_capacitance and capacitance, internal_power rise and fall,
     leakage_power per state and cell_leakage_power, max_capacitance) of the
     regenerated Liberty at every corner, set against the separately written
-    bench of the arc-check (char/bench/<cell>.sp, its .meas results at two
-    points), tightly enough to catch a factor of 2, a rise swapped for a fall
-    (the two are shown to differ by more than the tolerance), a sense swapped
-    and a minimum taken for a maximum.  The expected sense and which output
+    bench of the arc-check (char/bench/<cell>.sp, its .meas results at three
+    grid points; the pin's charge from an instance driven through a resistor
+    and read from a charge-integrating capacitor), tightly enough to catch a
+    factor of 2, a rise swapped for a fall (the two are shown to differ by
+    more than the tolerance, where they differ: an input's whole-edge charge
+    is the same on its rise and fall, see below), a sense swapped and a
+    minimum or a mean taken for a maximum, or the reverse.  The expected sense and which output
     edge follows which input edge come from the bench's output levels, not
     from the Liberty nor the characteriser;
-  - the worst/least/greatest rules (cell_leakage_power, capacitance,
-    max_capacitance per arc and per output) on unequal inputs in both orders;
+  - the worst/least/greatest/mean rules (cell_leakage_power, capacitance,
+    max_capacitance per arc and per output, the arc-check's worst figure,
+    bilinear interpolation) on unequal inputs in both orders;
   - area and pg_pins from the LEF; tap and fill cells with area and pg_pins
     only; OpenSTA reads both Liberty files without a warning;
   - the Liberty reader refuses what it cannot place, and reads the kit's own
@@ -23,7 +27,10 @@ Bench conventions (both benches keep them): measurement names follow the
 OUTPUT's edge (rise_delay_p is the output rising); out_before_rise_p,
 out_after_rise_p, out_after_fall_p are the output's levels around the input's
 edges; qsup_inrise_p / qsup_infall_p the supply charge over each 10 ns half;
-ileak_<pin><0|1>... the supply current of an instance held in that state.
+ileak_<pin><0|1>... the supply current of an instance held in that state;
+t_half the length of each half; qin_rise_r / qin_fall_r the charge into the
+resistor-driven input on its rise and fall.  Tolerances are the numbers'
+(char tol_time, tol_cap, tol_energy, tol_leak).
 Slow parts: none of its own; it reads the shared run of tests/test_char_gates.py.
 What it is not: a test of the gates' limits (tests/test_char_gates.py).
 """
@@ -39,6 +46,7 @@ from conftest import BUILD, N, ROOT
 from test_char_gates import CORNERS, LIBNAME, LOGIC_CELLS, SPEC, bench_arc, built  # noqa: F401 -- the shared fixture
 
 sys.path.insert(0, os.path.join(ROOT, "char"))
+import arc_check  # noqa: E402
 import characterise  # noqa: E402
 import common  # noqa: E402
 import liberty  # noqa: E402
@@ -48,10 +56,10 @@ SLEWS, LOADS = N.fl("char.slew_index"), N.fl("char.load_index")
 P = (SLEWS.index(N.f("char.point_slew")), LOADS.index(N.f("char.point_load")))
 L2 = (SLEWS.index(min(SLEWS)), LOADS.index(max(LOADS)))       # the bench's second point
 H = (SLEWS.index(max(SLEWS)), LOADS.index(max(LOADS)))        # its third: where max_capacitance is decided
-TOL_T = 0.02      # delays and transitions: bench and tables agree to well under this
-TOL_C = 0.01      # pin capacitance
-TOL_E = 0.03      # internal energy
-WIN = 10e-9       # each half of the bench's run (input rise at 1 ns, fall at 11 ns, end at 21 ns)
+TOL_T = N.f("char.tol_time")      # delays and transitions
+TOL_C = N.f("char.tol_cap")       # pin capacitance
+TOL_E = N.f("char.tol_energy")    # internal energy
+TOL_L = N.f("char.tol_leak")      # leakage
 
 
 def lib(corner):
@@ -69,7 +77,7 @@ def close(a, b, tol):
 
 def out_edges(m, vdd):
     """(output edge on the input's rise, on its fall), from the bench's levels."""
-    lo, hi = 0.1 * vdd, 0.9 * vdd
+    lo, hi = N.f("sim.low") * vdd, N.f("sim.high") * vdd
     b, r, f = m["out_before_rise_p"], m["out_after_rise_p"], m["out_after_fall_p"]
     if b < lo and r > hi and f < lo:
         return "rise", "fall"
@@ -146,16 +154,26 @@ def test_timing_sense_against_bench(built, cell, corner):
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_pin_capacitance_against_bench(built, cell, corner):
+    """The bench drives the pin through a resistor (char bench_r_drive) and
+    reads the charge from a capacitor that integrates the driver's current,
+    before the rise, before the fall and at the end: the whole charge of each
+    edge, taken by other means than the characteriser's integral of a saved
+    current over its own window.  A factor of 2, or the charge of the ramp's
+    time only (the old rule, 9 to 16 % short), misses by more than TOL_C.
+    Rise and fall: an edge taken until everything has settled moves between
+    the same two DC states either way, so the two charges are equal but for
+    numerical noise (shown here); a swap of the two changes no figure."""
     m, par = bench(corner, cell)
     vdd = par["vdd"]
-    rise, fall = -m["qin_rise_p"] / vdd, m["qin_fall_p"] / vdd
+    rise, fall = m["qin_rise_r"] / vdd, -m["qin_fall_r"] / vdd
     _, inp = bench_arc(cell)
     a = lib(corner).sub("cell", cell)[0].sub("pin", inp)[0]
-    assert close(float(a.attr("rise_capacitance")) * 1e-12, rise, TOL_C)
-    assert close(float(a.attr("fall_capacitance")) * 1e-12, fall, TOL_C)
-    assert close(float(a.attr("capacitance")) * 1e-12, max(rise, fall), TOL_C)
-    # min for max, and rise for fall, would miss: the two differ by more than twice the tolerance
-    assert abs(rise - fall) > 2 * TOL_C * max(rise, fall)
+    r, f, c = (float(a.attr(k)) * 1e-12 for k in ("rise_capacitance", "fall_capacitance", "capacitance"))
+    assert close(r, rise, TOL_C), f"{cell} rise_capacitance {r:.4g} F, bench {rise:.4g} F"
+    assert close(f, fall, TOL_C), f"{cell} fall_capacitance {f:.4g} F, bench {fall:.4g} F"
+    assert close(c, max(rise, fall), TOL_C), f"{cell} capacitance {c:.4g} F, bench {max(rise, fall):.4g} F"
+    assert c == max(r, f)
+    assert abs(rise - fall) <= TOL_C / 10 * max(rise, fall), f"{cell}: rise {rise:.5g} F, fall {fall:.5g} F"
 
 
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
@@ -172,9 +190,10 @@ def test_internal_energy_against_bench(built, cell, corner):
     lk = bench_leakage(m, vdd, inputs_of(cell))
     on_rise, on_fall = out_edges(m, vdd)
     e = {}
+    win = m["t_half"]
     for in_edge, o_edge, q in (("rise", on_rise, m["qsup_inrise_p"]), ("fall", on_fall, m["qsup_infall_p"])):
         settled = when_str({**side, inp: 1 if in_edge == "rise" else 0})
-        e[o_edge] = -q * vdd - lk[settled] * WIN - (c * vdd ** 2 if o_edge == "rise" else 0.0)
+        e[o_edge] = -q * vdd - lk[settled] * win - (c * vdd ** 2 if o_edge == "rise" else 0.0)
     _, _, rp = liberty.table(L, cell, out, inp, "rise_power")
     _, _, fp = liberty.table(L, cell, out, inp, "fall_power")
     r, f = rp[P[0]][P[1]] * 1e-12, fp[P[0]][P[1]] * 1e-12
@@ -188,6 +207,12 @@ def test_internal_energy_against_bench(built, cell, corner):
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_leakage_against_bench(built, cell, corner):
+    """Each leakage_power group (its `when` one input state) against the
+    bench's instance held in that state; cell_leakage_power against the mean
+    of the bench's states (char leakage_rule), which lies apart from both the
+    largest and the smallest state by more than TOL_L, so the worst or the
+    best state taken for it would miss."""
+    assert N.s("char.leakage_rule") == "mean"
     m, par = bench(corner, cell)
     ins = inputs_of(cell)
     st = bench_leakage(m, par["vdd"], ins)
@@ -196,9 +221,11 @@ def test_leakage_against_bench(built, cell, corner):
     got = {g.attr("when"): float(g.attr("value")) * 1e-9 for g in c.sub("leakage_power")}
     assert set(got) == set(st)
     for k in st:
-        assert close(got[k], st[k], 0.01), f"{cell} leakage when {k}: {got[k]:.4g} W, bench {st[k]:.4g} W"
-    assert close(float(c.attr("cell_leakage_power")) * 1e-9, max(st.values()), 0.01)
-    assert max(st.values()) > 1.1 * min(st.values())     # so a minimum taken for it would miss
+        assert close(got[k], st[k], TOL_L), f"{cell} leakage when {k}: {got[k]:.4g} W, bench {st[k]:.4g} W"
+    mean = sum(st.values()) / len(st)
+    cl = float(c.attr("cell_leakage_power")) * 1e-9
+    assert close(cl, mean, TOL_L), f"{cell} cell_leakage_power {cl:.4g} W, bench's mean {mean:.4g} W"
+    assert not close(max(st.values()), mean, 2 * TOL_L) and not close(min(st.values()), mean, 2 * TOL_L)
 
 
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
@@ -259,19 +286,36 @@ def test_header_from_the_numbers(built, corner):
     assert float(L.attr("slew_lower_threshold_pct_fall")) == N.f("char.slew_lower")
     assert float(L.attr("slew_upper_threshold_pct_rise")) == N.f("char.slew_upper")
     assert float(L.attr("slew_derate_from_library")) == N.f("char.slew_derate")
-    t = L.sub("lu_table_template")[0]
-    cx = {n: liberty.numbers_of(v[0]) for n, v, _ in t.complex}
-    assert cx["index_1"] == SLEWS and cx["index_2"] == LOADS
+    for kind, role in (("lu_table_template", "delay"), ("power_lut_template", "energy")):
+        t = L.sub(kind)
+        assert len(t) == 1, f"{len(t)} {kind} groups"
+        t = t[0]
+        cx = {n: liberty.numbers_of(v[0]) for n, v, _ in t.complex}
+        assert [t.attr("variable_1"), t.attr("variable_2")] == N.l(f"char.template_{role}")
+        assert cx["index_1"] == SLEWS and cx["index_2"] == LOADS
+    # the header says how the leakage and the pin capacitance are booked
+    com = L.attr("comment")
+    assert "cell_leakage_power is the mean" in com and "whole edge" in com
 
 
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_raw_figures_at_the_point(built, cell, corner):
+def test_every_internal_node_was_checked_settled(built, cell, corner):
+    """The characteriser found the cell's internal nodes in its netlist (the
+    buffer has one, the inverter none) and held each to char settle_frac at
+    every window's end; a netlist node it did not list would go unchecked."""
     d = json.load(open(os.path.join(BUILD, "char", corner, f"{cell}.json")))
-    assert d["point"] == {"slew_ns": N.f("char.point_slew"), "load_pF": N.f("char.point_load")}
-    for a in d["arcs"]:
-        for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy"):
-            assert a["point"][k] == a[k][P[0]][P[1]]
+    net = os.path.join(BUILD, "ext", f"{cell}.{'sim' if N.s('char.extraction') == 'cap' else 'rc'}.spice")
+    ports = common.subckt_ports(net, cell)
+    nodes = set()
+    for ln in open(net).read().replace("\n+", " ").splitlines():
+        w = [x for x in ln.split() if "=" not in x]
+        if w and w[0][0] in "Xx" and not w[0].lower().startswith(".subckt"):
+            nodes.update(w[1:5])        # a MOSFET: drain, gate, source, bulk
+        elif w and w[0][0] in "CcRr":
+            nodes.update(w[1:3])
+    assert d["internal_nodes"] == sorted(nodes - set(ports) - {"0"})
+    assert d["cap_window_s"] == [-N.f("char.cap_pre") * 1e-9, N.f("char.edge_window") * 1e-9]
 
 
 def test_opensta_reads_both_libraries(built, tmp_path):
@@ -286,9 +330,40 @@ def test_opensta_reads_both_libraries(built, tmp_path):
 
 #---- worst / least / greatest, on unequal inputs in both orders -------------------------
 @pytest.mark.parametrize("order", [0, 1])
-def test_worst_leakage_takes_the_largest(order):
+def test_mean_leakage_is_neither_the_largest_nor_the_least(order):
     leak = [{"state": {"A": 0}, "power_W": 1e-12}, {"state": {"A": 1}, "power_W": 5e-10}]
-    assert characterise.worst_leakage(leak if order == 0 else leak[::-1]) == 5e-10
+    assert characterise.mean_leakage(leak if order == 0 else leak[::-1]) == pytest.approx(2.505e-10, rel=1e-12)
+
+
+def test_mean_leakage_fails_without_a_state():
+    with pytest.raises(common.CharError):
+        characterise.mean_leakage([])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_arc_check_worst_is_the_largest_fraction(order):
+    figs = [(0.3, "a"), (0.9, "b"), (0.6, "c")]
+    assert arc_check.worst_of(figs if order == 0 else figs[::-1]) == (0.9, "b")
+
+
+@pytest.mark.parametrize("transpose", [False, True])
+def test_interpolation_is_bilinear_along_the_right_axes(transpose):
+    """f = 1 + 2x + 30y + 400xy is bilinear, so the interpolation is exact; an
+    interpolation along the wrong axes (or the table read transposed) misses."""
+    i1, i2 = [0.0, 1.0, 3.0], [0.0, 0.5, 2.0]
+    f = (lambda x, y: 1 + 2 * x + 30 * y + 400 * x * y)
+    rows = [[f(x, y) for y in i2] for x in i1]
+    x, y = 2.0, 0.25
+    if transpose:
+        rows_t = [list(r) for r in zip(*rows)]
+        assert liberty.interpolate(i2, i1, rows_t, y, x) == pytest.approx(f(x, y))
+        assert liberty.interpolate(i1, i2, rows, y, x) != pytest.approx(f(x, y))
+    else:
+        assert liberty.interpolate(i1, i2, rows, x, y) == pytest.approx(f(x, y))
+    # at a grid point the entry itself; outside the indices it refuses
+    assert liberty.interpolate(i1, i2, rows, 1.0, 0.5) == rows[1][1]
+    with pytest.raises(liberty.LibertyError):
+        liberty.interpolate(i1, i2, rows, 3.5, 0.1)
 
 
 @pytest.mark.parametrize("rise,fall,want", [(2.4e-15, 2.3e-15, 2.4e-15), (2.3e-15, 2.4e-15, 2.4e-15)])

@@ -13,9 +13,22 @@ inside its limits:
     result, a Liberty missing at one corner and a threshold that is not the
     bench's fail;
   - every logic cell (the Makefile's LOGIC, which must equal char/cells.json's
-    logic cells, each with a bench) is in the arc-check's passing lines, and
-    any one of its four timing entries at the datasheets' point halved at
-    one corner fails both gates.  The limit cases above stay on CELL.
+    logic cells, each with a bench) is in the arc-check's passing lines at
+    its four points, and any one of its four timing entries at the
+    datasheets' point halved at one corner fails both gates.  The limit
+    cases above stay on CELL;
+  - arc-check fails on a corner of the numbers without a bench result, a
+    corner given twice or unknown, and a logic cell missing from one
+    corner's results; at the interpolated points and the largest slew and
+    load, a bench figure just past 5 % (each side, one corner) fails and
+    just inside passes; its summary names the worst figure, in both orders;
+  - lib-check holds every template's variables and indices and every
+    table's own indices to the numbers: the two planted writer bugs
+    (tests/cases/51_*, 52_*: the energy template's variables exchanged, the
+    energy tables' own indices exchanged) each fail it on its own FAIL line
+    naming the template or table, and so does each such exchange made in a
+    committed file, for every table type written; a constraint table (for
+    the cells to come) is held to its template the same way.
 Slow parts: the regenerated Liberty and the bench runs of the main build are
 made once (make char and the bench files, under a lock) and shared; every
 other case changes copies of files and runs only the comparison.
@@ -143,6 +156,7 @@ def test_lib_check_committed_equals_regenerated(built):
     assert res.returncode == 0 and "lib-check: PASS" in res.stdout
 
 
+@pytest.mark.fault("liberty-delay-halved")
 @pytest.mark.xdist_group("main_build")  # runs a gate in the main build: one worker at a time
 def test_damaged_copy_delay_halved_fails_both_gates(built, repo_copy):
     repo_copy.patch("50_liberty_delay_halved.patch")
@@ -150,12 +164,20 @@ def test_damaged_copy_delay_halved_fails_both_gates(built, repo_copy):
     # the patch did halve the entry (guards against a patch that applies to nothing)
     assert get_entry(os.path.join(libdir, LIBNAME["tt"]), "cell_fall", 2, 3) == pytest.approx(
         get_entry(os.path.join(LIB, LIBNAME["tt"]), "cell_fall", 2, 3) / 2, rel=1e-6)
+    # each gate's own FAIL line for this entry, and its FAIL verdict; nothing else fails
     r1 = run(make_cmd("lib-check", f"LIB_DIR={libdir}"), cwd=ROOT)
-    assert r1.returncode != 0 and "lib-check: FAIL" in r1.stdout, r1.stdout
-    assert "cell_fall" in r1.stdout
+    fails = [ln for ln in r1.stdout.splitlines() if "FAIL" in ln]
+    assert r1.returncode != 0 and fails and fails[-1].startswith("lib-check: FAIL 2 of 2 Liberty files compared"), \
+        r1.stdout + r1.stderr
+    assert len(fails) == 2 and re.match(r"^lib-check: tt: FAIL .*cell\(vaskel_inv_x1\)/pin\(Y\)/timing\(\)/"
+                                        r"cell_fall\(.*\): values\[2\]#3 committed 0\.0342", fails[0]), r1.stdout
     r2 = run(make_cmd("arc-check", f"LIB_DIR={libdir}"), cwd=ROOT)
-    assert r2.returncode != 0 and "arc-check: FAIL" in r2.stdout, r2.stdout
-    assert re.search(r"vaskel_inv_x1 tt cell_fall .*FAIL", r2.stdout)
+    fails = [ln for ln in r2.stdout.splitlines() if "FAIL" in ln]
+    assert r2.returncode != 0 and fails and fails[-1].startswith("arc-check: FAIL "), r2.stdout + r2.stderr
+    # the entry is the datasheets' point and a corner of the grid cell around the first interpolated point
+    assert re.match(r"^arc-check: vaskel_inv_x1 tt cell_fall p at .*: FAIL$", fails[0]), r2.stdout
+    assert all(re.match(r"^arc-check: vaskel_inv_x1 tt cell_fall (p|m1) at .*: FAIL$", ln) for ln in fails[:-1]), \
+        r2.stdout
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -163,7 +185,7 @@ def test_lib_check_missing_file_fails(built, tmp_path, corner):
     d = copy_libs(tmp_path)
     os.remove(os.path.join(d, LIBNAME[corner]))
     rc, out = lib_verdict(built, d)
-    assert rc == 1 and "missing" in out and "lib-check: FAIL" in out
+    assert rc == 1 and re.search(r"^lib-check: %s: FAIL committed .* missing$" % corner, out, re.M), out
 
 
 @pytest.mark.parametrize("how", ["junk_line", "cut_off", "unbalanced", "no_semicolon", "empty", "binary"])
@@ -299,12 +321,14 @@ def test_arc_check_passes_on_committed(built):
     rc, out = arc_verdict(LIB, arc_runs())
     print(out)
     assert rc == 0 and "arc-check: PASS" in out
-    # every logic cell is checked, each of its four figures at each corner
+    # every logic cell is checked, each of its four figures at each of the four points at each corner
     for cell in LOGIC_CELLS:
         for c in CORNERS:
             for tab in FIG:
-                assert re.search(r"^arc-check: %s %s %s at .*: ok$" % (cell, c, tab), out, re.M), \
-                    f"no ok line for {cell} {c} {tab}"
+                for pt in arc_check.POINTS:
+                    assert re.search(r"^arc-check: %s %s %s %s at .*: ok$" % (cell, c, tab, pt), out, re.M), \
+                        f"no ok line for {cell} {c} {tab} {pt}"
+    assert f"at {len(CORNERS)} of {len(CORNERS)} corner(s), {len(LOGIC_CELLS)} logic cell(s) each" in out
 
 
 def test_logic_cells_are_the_makefiles_and_each_has_a_bench():
@@ -338,7 +362,7 @@ def test_each_cells_entry_halved_fails_both_gates(built, tmp_path, cell, corner,
     rc, out = lib_verdict(LIB, d)
     assert rc == 1 and table in out, out
     rc, out = arc_verdict(d, arc_runs())
-    assert rc == 1 and re.search(r"^arc-check: %s %s %s .*FAIL$" % (cell, corner, table), out, re.M), out
+    assert rc == 1 and re.search(r"^arc-check: %s %s %s p .*FAIL$" % (cell, corner, table), out, re.M), out
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -351,8 +375,23 @@ def test_arc_check_rel_term_each_side_one_corner(built, tmp_path, corner, table,
     b = json.load(open(os.path.join(BUILD, "char", "arc", f"{corner}.json")))["cells"][CELL][FIG[table]] * 1e9
     t = b / (1 - AREL * past) if side == "above" else b / (1 + AREL * past)
     set_entry(os.path.join(d, LIBNAME[corner]), table, *POINT, t)
-    rc, out = arc_verdict(d, arc_runs())
+    rc, out = arc_verdict(d, runs_following(tmp_path, d, corner, table))
     assert (rc == 1) == fails, out
+
+
+def runs_following(tmp_path, libdir, corner, table):
+    """Bench results in which CELL's figure at the interpolated points of one
+    corner and table equals the (changed) table there: the datasheets' point
+    is a corner of the grid cell around the first interpolated point, so a
+    change of its entry would move that point too; this leaves the point alone
+    under test."""
+    par = json.load(open(arc_runs()[0]))["params"]
+
+    def edit(c, r):
+        if c == corner:
+            for pt in ("m1", "m2"):
+                r["cells"][CELL][FIG[table][:-2] + "_" + pt] = table_at(libdir, c, CELL, table, pt, par)
+    return run_copies(tmp_path, edit)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -362,15 +401,11 @@ def test_arc_check_abs_term_each_side_one_corner(built, tmp_path, corner, side, 
     """A table entry of 20 ps, where 5 % is 1 ps, so 2 ps governs; the bench
     result of that corner is set 2 ps * past away from it."""
     d = copy_libs(tmp_path)
-    runs = []
-    for c in CORNERS:
-        r = json.load(open(os.path.join(BUILD, "char", "arc", f"{c}.json")))
-        if c == corner:
-            set_entry(os.path.join(d, LIBNAME[c]), "cell_fall", *POINT, 0.020)
-            r["cells"][CELL]["fall_delay_p"] = (20 + side * AABS_PS * past) * 1e-12
-        p = tmp_path / f"{c}.json"
-        p.write_text(json.dumps(r))
-        runs.append(str(p))
+    set_entry(os.path.join(d, LIBNAME[corner]), "cell_fall", *POINT, 0.020)
+    runs = runs_following(tmp_path, d, corner, "cell_fall")
+    r = json.load(open(runs[CORNERS.index(corner)]))
+    r["cells"][CELL]["fall_delay_p"] = (20 + side * AABS_PS * past) * 1e-12
+    open(runs[CORNERS.index(corner)], "w").write(json.dumps(r))
     assert 0.020 * AREL < AABS_PS * 1e-3
     rc, out = arc_verdict(d, runs)
     assert (rc == 1) == fails, out
@@ -442,3 +477,239 @@ def test_arc_check_bench_fails_on_wrong_port_order(built, tmp_path):
     res = run([sys.executable, "char/arc_check.py", "run", "--corner", "tt", "--build", str(tmp_path / "build"),
                "--out", str(tmp_path / "tt.json"), CELL], cwd=ROOT)
     assert res.returncode == 1 and "ports" in res.stdout, res.stdout + res.stderr
+
+
+#---- arc-check: every corner of the numbers, every logic cell ----------------------------
+def run_copies(tmp_path, edit=None):
+    """Copies of the main build's bench results, one per corner; edit(corner, dict) may change each."""
+    runs = []
+    for c in CORNERS:
+        r = json.load(open(os.path.join(BUILD, "char", "arc", f"{c}.json")))
+        if edit:
+            edit(c, r)
+        p = tmp_path / f"run_{c}.json"
+        p.write_text(json.dumps(r))
+        runs.append(str(p))
+    return runs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_arc_check_fails_on_a_missing_corner(built, tmp_path, corner):
+    """The results of every other corner pass; the corner left out fails on its own line."""
+    runs = [r for r, c in zip(run_copies(tmp_path), CORNERS) if c != corner]
+    rc, out = arc_verdict(LIB, runs)
+    fails = [ln for ln in out.splitlines() if "FAIL" in ln]
+    assert rc == 1 and fails[0] == f"arc-check: {corner}: FAIL no bench result at this corner of the numbers", out
+    assert len(fails) == 2 and fails[-1].startswith("arc-check: FAIL "), out
+
+
+@pytest.mark.parametrize("how", ["twice", "unknown"])
+def test_arc_check_fails_on_a_corner_twice_or_unknown(built, tmp_path, how):
+    runs = run_copies(tmp_path)
+    if how == "twice":
+        runs = runs + [runs[0]]
+    else:
+        r = json.load(open(runs[-1]))
+        r["corner"] = "nokit"
+        open(runs[-1], "w").write(json.dumps(r))
+    rc, out = arc_verdict(LIB, runs)
+    assert rc == 1, out
+    want = "given twice" if how == "twice" else "is not one of the numbers'"
+    assert re.search(r"^arc-check: .*: FAIL not read: .*%s" % want, out, re.M), out
+
+
+@pytest.mark.parametrize("cell", LOGIC_CELLS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_arc_check_fails_on_a_missing_cell(built, tmp_path, cell, corner):
+    """One logic cell's results left out at one corner: that line fails, every other figure passes."""
+    runs = run_copies(tmp_path, lambda c, r: r["cells"].pop(cell) if c == corner else None)
+    rc, out = arc_verdict(LIB, runs)
+    fails = [ln for ln in out.splitlines() if "FAIL" in ln]
+    assert rc == 1 and fails[0] == f"arc-check: {corner}: FAIL no bench result of the logic cell(s) ['{cell}']", out
+    assert len(fails) == 2, out
+
+
+#---- arc-check between grid points and at the largest slew and load ----------------------
+def table_at(libdir, corner, cell, table, pt, par):
+    L = liberty.parse_file(os.path.join(libdir, LIBNAME[corner]))
+    out, inp = bench_arc(cell)
+    i1, i2, vals = liberty.table(L, cell, out, inp, table)
+    return liberty.interpolate(i1, i2, vals, par[f"slew_{pt}"] * 1e9, par[f"load_{pt}"] * 1e12) * 1e-9
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("pt", ["m1", "m2", "h"])
+@pytest.mark.parametrize("table", ["cell_rise", "fall_transition"])
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("past,fails", [(1.01, True), (0.99, False)])
+def test_arc_check_other_points_each_side_one_corner(built, tmp_path, corner, pt, table, sign, past, fails):
+    """The bench's figure at an interpolated point, or at the largest slew and
+    load, is set past * the allowance away from the (interpolated) table value
+    at one corner; every other figure is as measured."""
+    par = json.load(open(arc_runs()[0]))["params"]
+    tv = table_at(LIB, corner, CELL, table, pt, par)
+    lim = arc_check.allowed(tv, AREL, AABS_PS * 1e-12)
+    key = FIG[table][:-2] + "_" + pt
+
+    def edit(c, r):
+        if c == corner:
+            r["cells"][CELL][key] = tv + sign * lim * past
+    rc, out = arc_verdict(LIB, run_copies(tmp_path, edit))
+    assert (rc == 1) == fails, out
+    line = [ln for ln in out.splitlines() if ln.startswith(f"arc-check: {CELL} {corner} {table} {pt} at")]
+    assert len(line) == 1 and line[0].endswith(": FAIL" if fails else ": ok"), out
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_arc_check_names_the_worst_figure_in_both_orders(built, tmp_path, order):
+    """Two figures set at 0.99 and 0.97 of their allowance (above every measured
+    one), at the first and the last corner, in both orders: the summary names
+    the 0.99 one (the least would name the other, or a measured one)."""
+    par = json.load(open(arc_runs()[0]))["params"]
+    first, last = (CORNERS[0], LOGIC_CELLS[0]), (CORNERS[-1], LOGIC_CELLS[-1])
+    big, small = (first, last) if order == 0 else (last, first)
+    setting = {big: 0.99, small: 0.97}
+
+    def edit(c, r):
+        for (cc, cell), q in setting.items():
+            if cc == c:
+                tv = table_at(LIB, c, cell, "cell_rise", "p", par)
+                r["cells"][cell]["rise_delay_p"] = tv + q * arc_check.allowed(tv, AREL, AABS_PS * 1e-12)
+    rc, out = arc_verdict(LIB, run_copies(tmp_path, edit))
+    assert rc == 0, out
+    assert f"worst {big[1]} {big[0]} cell_rise p at 0.99 of its allowance" in out.splitlines()[-1], out
+
+
+#---- lib-check: templates and table indices against the numbers ---------------------------
+def write_lib_in(copy_root, libdir, corner):
+    """The copy's char/write_lib.py on the main build's measured figures."""
+    cells = [c for c in SPEC]
+    return run([sys.executable, "char/write_lib.py", "--corner", corner, "--build", BUILD,
+                "--out", os.path.join(libdir, LIBNAME[corner])] + cells, cwd=copy_root)
+
+
+@pytest.mark.parametrize("case,named", [
+    ("51_liberty_energy_template_variables_exchanged.patch",
+     r"FAIL (regenerated|committed) \S+: template vaskel_energy_7x7 \(power_lut_template\) of table rise_power "),
+    ("52_liberty_energy_table_indices_exchanged.patch",
+     r"FAIL (regenerated|committed) \S+: table rise_power of .*: its own index_1 ")])
+def test_planted_writer_bug_fails_lib_check_by_name(built, repo_copy, case, named):
+    """The planted bug is in the copy's writer; its Liberty is committed with it
+    (as a real bug would be), so committed and regenerated files agree, and only
+    the check against the numbers can catch it: lib-check's own FAIL lines name
+    the template or the table, at every corner, and the verdict is FAIL."""
+    repo_copy.patch(case)
+    reg = repo_copy.file("build/lib")
+    os.makedirs(reg)
+    for c in CORNERS:
+        for d in (reg, repo_copy.file("lib")):
+            r = write_lib_in(repo_copy.path, d, c)
+            assert r.returncode == 0, r.stdout + r.stderr
+    res = run([sys.executable, "char/lib_check.py", "--ref", reg, "--got", repo_copy.file("lib")], cwd=repo_copy.path)
+    fails = [ln for ln in res.stdout.splitlines() if "FAIL" in ln]
+    assert res.returncode == 1 and fails[-1].startswith("lib-check: FAIL 2 of 2"), res.stdout + res.stderr
+    for c in CORNERS:
+        assert re.search(r"^lib-check: %s: %s" % (c, named), res.stdout, re.M), res.stdout
+    # nothing but the template or the tables (the two files agree with each other)
+    assert all(re.search(r": (template vaskel_energy|table (rise|fall)_power)", ln) for ln in fails[:-1]), res.stdout
+
+
+def test_committed_liberty_templates_and_indices_agree_with_the_numbers():
+    roles, vi = lib_check.numbers_tables(N)
+    for c in CORNERS:
+        assert liberty.check_tables(liberty.parse_file(os.path.join(LIB, LIBNAME[c])), roles, vi) == []
+
+
+def swap_first(text, a, b, start=0):
+    """Exchange the first line holding `a` and the next holding `b` after `start`."""
+    i = text.index(a, start)
+    j = text.index(b, i)
+    la = text[text.rindex("\n", 0, i) + 1:text.index("\n", i)]
+    lb = text[text.rindex("\n", 0, j) + 1:text.index("\n", j)]
+    return text[:text.rindex("\n", 0, i) + 1] + la.replace(a, b) + text[text.index("\n", i):text.rindex("\n", 0, j) + 1] \
+        + lb.replace(b, a) + text[text.index("\n", j):]
+
+
+@pytest.mark.parametrize("what,named", [
+    ("delay_template_variables", r"template vaskel_delay_7x7 \(lu_table_template\)"),
+    ("energy_template_variables", r"template vaskel_energy_7x7 \(power_lut_template\)"),
+    ("delay_template_indices", r"template vaskel_delay_7x7 \(lu_table_template\): index_1"),
+    ("energy_template_indices", r"template vaskel_energy_7x7 \(power_lut_template\): index_1"),
+    ("cell_rise_indices", r"table cell_rise of .*: its own index_1"),
+    ("cell_fall_indices", r"table cell_fall of .*: its own index_1"),
+    ("rise_transition_indices", r"table rise_transition of .*: its own index_1"),
+    ("fall_transition_indices", r"table fall_transition of .*: its own index_1"),
+    ("rise_power_indices", r"table rise_power of .*: its own index_1"),
+    ("fall_power_indices", r"table fall_power of .*: its own index_1")])
+def test_lib_check_exchanged_variables_or_indices_fail_by_name(tmp_path, what, named):
+    """In the committed file of one corner (and in the regenerated one, so that
+    the two still agree): the exchange fails lib-check on its own FAIL line."""
+    (tmp_path / "got").mkdir()
+    (tmp_path / "ref").mkdir()
+    d, r = copy_libs(tmp_path / "got"), copy_libs(tmp_path / "ref")
+    for folder in (d, r):
+        p = os.path.join(folder, LIBNAME["ss"])
+        text = open(p).read()
+        if "_template_" in what:
+            start = text.index("vaskel_delay_7x7" if what.startswith("delay") else "vaskel_energy_7x7")
+            a, b = ("variable_1", "variable_2") if what.endswith("variables") else ("index_1", "index_2")
+        else:
+            start = text.index(what[:-len("_indices")] + " (")
+            a, b = "index_1", "index_2"
+        new = swap_first(text, a, b, start)
+        assert new != text
+        open(p, "w").write(new)
+    rc, out = lib_verdict(r, d)
+    assert rc == 1 and re.search(r"^lib-check: ss: FAIL committed \S+: %s" % named, out, re.M), out
+    assert not re.search(r"^lib-check: tt: FAIL", out, re.M), out
+
+
+CONSTRAINT_LIB = '''library (x) {
+  lu_table_template (vaskel_constraint_2x2) {
+    variable_1 : %s ;
+    variable_2 : %s ;
+    index_1 ("%s") ;
+    index_2 ("%s") ;
+  }
+  cell (c) {
+    pin (D) {
+      timing () {
+        related_pin : "CLK" ;
+        timing_type : setup_rising ;
+        rise_constraint (vaskel_constraint_2x2) {
+          index_1 ("%s") ;
+          index_2 ("%s") ;
+          values ("1, 2", "3, 4") ;
+        }
+      }
+    }
+  }
+}
+'''
+
+
+@pytest.mark.parametrize("case", ["right", "variables_exchanged", "own_index_wrong", "unknown_table"])
+def test_constraint_tables_are_held_to_the_numbers(case):
+    """The path for the constraint tables of the cells to come: a two-point
+    setup table on the numbers' own template variables passes; the variables
+    exchanged, or its own index not its variable's, or a table kind lib-check
+    does not know, fail by name.  The slew index here has two points only, as
+    the check reads the indices from the arguments it is given."""
+    roles, _ = lib_check.numbers_tables(N)
+    v1, v2 = roles["constraint"]
+    vi = {v1: [0.1, 0.5], v2: [0.2, 0.4]}
+    a, b = (v2, v1) if case == "variables_exchanged" else (v1, v2)
+    own1 = "0.2, 0.4" if case == "own_index_wrong" else "0.1, 0.5"
+    text = CONSTRAINT_LIB % (a, b, ", ".join(map(str, vi[a])), ", ".join(map(str, vi[b])), own1, "0.2, 0.4")
+    if case == "unknown_table":
+        text = text.replace("rise_constraint (", "rise_constraintx (")
+    miss = liberty.check_tables(liberty.parse(text), roles, vi)
+    if case == "right":
+        assert miss == []
+    elif case == "variables_exchanged":
+        assert len(miss) == 1 and miss[0].startswith("template vaskel_constraint_2x2 (lu_table_template) of table "
+                                                     "rise_constraint"), miss
+    elif case == "own_index_wrong":
+        assert len(miss) == 1 and miss[0].startswith("table rise_constraint of ") and "own index_1" in miss[0], miss
+    else:
+        assert len(miss) == 1 and "a table kind lib-check does not know" in miss[0], miss

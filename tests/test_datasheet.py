@@ -5,17 +5,102 @@ matches the committed Liberty, a missing datasheet, a garbled Liberty, and a
 stated point that is not a table index point each fail.  Every figure of a
 datasheet is a Liberty value at the stated point; arc-check and
 tests/test_char_figures.py compare those values with independent simulation.
+Each committed datasheet names the commit it was made on; that commit's tree,
+checked out apart (a shared clone in tmp), makes the same datasheet, line for
+line, and the commit is not marked "with uncommitted changes".  A datasheet
+edited after it was made fails that comparison.
 What it is not: a test of the Liberty's figures themselves.
 """
 import os
 import re
+import sys
 
-from conftest import N, run
+import pytest
+
+from conftest import N, ROOT, make_var, run
+
+sys.path.insert(0, os.path.join(ROOT, "flow"))
+from datasheet import MADE_BY  # noqa: E402
+
+CELLS = make_var("CELLS")
+MADE_RX = re.compile(re.escape(MADE_BY) + r" ([0-9a-f]{7,40})( with uncommitted changes)?;")
+
+
+def full_sha(rev, cwd=ROOT):
+    r = run(["git", "rev-parse", "--verify", "--quiet", rev + "^{commit}"], cwd=cwd)
+    return r.stdout.strip() if r.returncode == 0 else None
+
+
+def commit_misses(texts, tmp):
+    """Every way in which the datasheets {cell: text} are not what the commit
+    each names makes: no commit line, a tree with uncommitted changes, a commit
+    not in the history, or a text that differs from the one made there."""
+    misses, by_commit = [], {}
+    for cell, text in texts.items():
+        m = MADE_RX.search(text)
+        if not m:
+            misses.append(f"{cell}: no line naming its commit")
+        elif m.group(2):
+            misses.append(f"{cell}: made on {m.group(1)} with uncommitted changes")
+        elif not full_sha(m.group(1)):
+            misses.append(f"{cell}: commit {m.group(1)} is not in the history")
+        else:
+            by_commit.setdefault(full_sha(m.group(1)), []).append(cell)
+    for sha, cells in sorted(by_commit.items()):
+        tree = os.path.join(str(tmp), sha[:12])
+        for cmd in (["git", "clone", "-q", "--shared", "--no-checkout", ROOT, tree],
+                    ["git", "-C", tree, "checkout", "-q", "--detach", sha]):
+            r = run(cmd)
+            if r.returncode != 0:
+                misses.append(f"{' '.join(cmd[:3])}: {r.stderr.strip()}")
+                return misses
+        out = os.path.join(tree, "build", "datasheet")
+        r = run([sys.executable, "flow/datasheet.py", "gen", "--out", out] + cells, cwd=tree)
+        if r.returncode != 0:
+            misses.append(f"datasheet gen on {sha[:12]} failed: {r.stdout}{r.stderr}")
+            continue
+
+        def norm(text, cwd):
+            # the commit as each tree abbreviates it, resolved to its full id
+            return MADE_RX.sub(lambda m: f"{MADE_BY} {full_sha(m.group(1), cwd)};", text)
+        for cell in cells:
+            made = norm(open(os.path.join(out, f"{cell}.md")).read(), tree)
+            if norm(texts[cell], ROOT) != made:
+                misses.append(f"{cell}: differs from what commit {sha[:12]} makes")
+    return misses
+
+
+def test_each_datasheet_is_what_its_commit_makes(tmp_path):
+    texts = {c: open(os.path.join(ROOT, "cells", c, "datasheet.md")).read() for c in CELLS}
+    assert commit_misses(texts, tmp_path) == []
+
+
+@pytest.mark.parametrize("how", ["figure_edited", "uncommitted", "unknown_commit", "no_line"])
+def test_datasheet_not_what_its_commit_makes_fails(tmp_path, how):
+    cell = CELLS[0]
+    text = open(os.path.join(ROOT, "cells", cell, "datasheet.md")).read()
+    m = MADE_RX.search(text)
+    assert m and not m.group(2)
+    if how == "figure_edited":
+        f = re.search(r"\| cell_rise \(ps\) \| ([0-9.]+) \|", text)
+        text = text.replace(f.group(0), f.group(0).replace(f.group(1), f.group(1) + "1"), 1)
+        want = "differs from what commit"
+    elif how == "uncommitted":
+        text = text.replace(m.group(0), m.group(0)[:-1] + " with uncommitted changes;")
+        want = "with uncommitted changes"
+    elif how == "unknown_commit":
+        text = text.replace(m.group(0), f"{MADE_BY} 0000000;")
+        want = "not in the history"
+    else:
+        text = text.replace(m.group(0), "")
+        want = "no line naming its commit"
+    miss = commit_misses({cell: text}, tmp_path)
+    assert len(miss) == 1 and want in miss[0], miss
 
 
 def check(copy):
-    return run(["python3", "flow/datasheet.py", "check", "--out", copy.file("build/datasheet"),
-                "vaskel_inv_x1", "vaskel_tap", "vaskel_fill1"], cwd=copy.path)
+    return run(["python3", "flow/datasheet.py", "check", "--out", copy.file("build/datasheet")] + CELLS,
+               cwd=copy.path)
 
 
 def test_committed_datasheets_pass(repo_copy):

@@ -8,11 +8,15 @@
 *   vdd                 supply, V
 *   slew_p load_p       the datasheets' point (input 20-80 % time, s; load, F)
 *   slew_l load_l       a second point, fastest input and largest load
-*   slew_h              a third point, with load_l: slowest input and largest load
+*   slew_h load_h       a third point, slowest input and largest load
 *                       (where the output's transition is slowest: max_capacitance)
+*   slew_m1 load_m1     two points between grid points of the tables, where
+*   slew_m2 load_m2     the arc-check interpolates the tables
+*   r_drive             ohm: the resistor through which the charge instance's
+*                       input is driven
 *   vth vlo vhi         delay threshold and slew thresholds, fractions of vdd
 *   tmax                largest time step, s
-* What it is not: a characteriser; it measures three points, not tables.
+* What it is not: a characteriser; it measures five points, not tables.
 *
 * Measurement names follow the OUTPUT's edge (rise_delay = X rising), as the
 * Liberty's cell_rise does; for this buffer X rises on A's rise.
@@ -22,6 +26,7 @@
 * Each switching instance has its own supply source, so that its supply
 * energy can be integrated; the input rises at 1 ns and falls at 11 ns.
 .param tr_p={slew_p/(vhi-vlo)} tr_l={slew_l/(vhi-vlo)} tr_h={slew_h/(vhi-vlo)}
+.param tr_m1={slew_m1/(vhi-vlo)} tr_m2={slew_m2/(vhi-vlo)} cq=1f
 .param t_r=1n t_f=11n t_end=21n t_stop=22n
 
 VSP sup_p 0 {vdd}
@@ -37,7 +42,31 @@ CXL x_l 0 {load_l}
 VSH sup_h 0 {vdd}
 VIH in_h 0 PULSE(0 {vdd} {t_r} {tr_h} {tr_h} {t_f-t_r-tr_h} 100n)
 XBH in_h 0 0 sup_h sup_h x_h vaskel_buf_x2
-CXH x_h 0 {load_l}
+CXH x_h 0 {load_h}
+
+VSM1 sup_m1 0 {vdd}
+VIM1 in_m1 0 PULSE(0 {vdd} {t_r} {tr_m1} {tr_m1} {t_f-t_r-tr_m1} 100n)
+XBM1 in_m1 0 0 sup_m1 sup_m1 x_m1 vaskel_buf_x2
+CXM1 x_m1 0 {load_m1}
+
+VSM2 sup_m2 0 {vdd}
+VIM2 in_m2 0 PULSE(0 {vdd} {t_r} {tr_m2} {tr_m2} {t_f-t_r-tr_m2} 100n)
+XBM2 in_m2 0 0 sup_m2 sup_m2 x_m2 vaskel_buf_x2
+CXM2 x_m2 0 {load_m2}
+
+* the input's charge: A driven through the resistor r_drive from a source with
+* the point's ramp; F_Q copies the current of the ammeter V_MQ into C_Q, whose
+* voltage is then the charge delivered since the start, over cq (R_QL only
+* gives the node a DC path; its time constant is 1 s)
+VSQ sup_q 0 {vdd}
+VIQ src_q 0 PULSE(0 {vdd} {t_r} {tr_p} {tr_p} {t_f-t_r-tr_p} 100n)
+V_MQ src_q drv_q 0
+R_DQ drv_q in_q {r_drive}
+XBQ in_q 0 0 sup_q sup_q x_q vaskel_buf_x2
+CXQ x_q 0 {load_p}
+F_Q 0 chg_q V_MQ 1
+C_Q chg_q 0 {cq}
+R_QL chg_q 0 1e15
 
 * held at A = 0 and A = 1 for the whole run: leakage per input state
 VSA0 sup_a0 0 {vdd}
@@ -53,9 +82,8 @@ XBA1 sup_a1 0 0 sup_a1 sup_a1 x_a1 vaskel_buf_x2
 .meas tran fall_delay_p TRIG v(in_p) VAL={vth*vdd} FALL=1 TARG v(x_p) VAL={vth*vdd} FALL=1
 .meas tran rise_slew_p  TRIG v(x_p) VAL={vlo*vdd} RISE=1 TARG v(x_p) VAL={vhi*vdd} RISE=1
 .meas tran fall_slew_p  TRIG v(x_p) VAL={vhi*vdd} FALL=1 TARG v(x_p) VAL={vlo*vdd} FALL=1
-* charge into A while its ramp lasts, and supply charge over each 10 ns half
-.meas tran qin_rise_p   INTEG i(VIP) FROM={t_r} TO={t_r+tr_p}
-.meas tran qin_fall_p   INTEG i(VIP) FROM={t_f} TO={t_f+tr_p}
+* supply charge over each half (t_half long)
+.meas tran t_half PARAM='t_f-t_r'
 .meas tran qsup_inrise_p INTEG i(VSP) FROM={t_r} TO={t_f}
 .meas tran qsup_infall_p INTEG i(VSP) FROM={t_f} TO={t_end}
 
@@ -70,6 +98,24 @@ XBA1 sup_a1 0 0 sup_a1 sup_a1 x_a1 vaskel_buf_x2
 .meas tran fall_delay_h TRIG v(in_h) VAL={vth*vdd} FALL=1 TARG v(x_h) VAL={vth*vdd} FALL=1
 .meas tran rise_slew_h  TRIG v(x_h) VAL={vlo*vdd} RISE=1 TARG v(x_h) VAL={vhi*vdd} RISE=1
 .meas tran fall_slew_h  TRIG v(x_h) VAL={vhi*vdd} FALL=1 TARG v(x_h) VAL={vlo*vdd} FALL=1
+
+* the two points between grid points
+.meas tran rise_delay_m1 TRIG v(in_m1) VAL={vth*vdd} RISE=1 TARG v(x_m1) VAL={vth*vdd} RISE=1
+.meas tran fall_delay_m1 TRIG v(in_m1) VAL={vth*vdd} FALL=1 TARG v(x_m1) VAL={vth*vdd} FALL=1
+.meas tran rise_slew_m1  TRIG v(x_m1) VAL={vlo*vdd} RISE=1 TARG v(x_m1) VAL={vhi*vdd} RISE=1
+.meas tran fall_slew_m1  TRIG v(x_m1) VAL={vhi*vdd} FALL=1 TARG v(x_m1) VAL={vlo*vdd} FALL=1
+.meas tran rise_delay_m2 TRIG v(in_m2) VAL={vth*vdd} RISE=1 TARG v(x_m2) VAL={vth*vdd} RISE=1
+.meas tran fall_delay_m2 TRIG v(in_m2) VAL={vth*vdd} FALL=1 TARG v(x_m2) VAL={vth*vdd} FALL=1
+.meas tran rise_slew_m2  TRIG v(x_m2) VAL={vlo*vdd} RISE=1 TARG v(x_m2) VAL={vhi*vdd} RISE=1
+.meas tran fall_slew_m2  TRIG v(x_m2) VAL={vhi*vdd} FALL=1 TARG v(x_m2) VAL={vlo*vdd} FALL=1
+
+* the input's charge on its rise and on its fall: C_Q's voltage, read before
+* the rise, before the fall (the rise long settled) and at the end, times cq
+.meas tran chg0 FIND v(chg_q) AT={t_r/2}
+.meas tran chg1 FIND v(chg_q) AT={t_f-0.5n}
+.meas tran chg2 FIND v(chg_q) AT={t_end}
+.meas tran qin_rise_r PARAM='(chg1-chg0)*cq'
+.meas tran qin_fall_r PARAM='(chg2-chg1)*cq'
 
 * which way X goes on each edge of A: its level just before and well after
 .meas tran out_before_rise_p FIND v(x_p) AT={t_r}

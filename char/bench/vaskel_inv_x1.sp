@@ -8,17 +8,22 @@
 *   vdd                 supply, V
 *   slew_p load_p       the datasheets' point (input 20-80 % time, s; load, F)
 *   slew_l load_l       a second point, fastest input and largest load
-*   slew_h              a third point, with load_l: slowest input and largest load
+*   slew_h load_h       a third point, slowest input and largest load
 *                       (where the output's transition is slowest: max_capacitance)
+*   slew_m1 load_m1     two points between grid points of the tables, where
+*   slew_m2 load_m2     the arc-check interpolates the tables
+*   r_drive             ohm: the resistor through which the charge instance's
+*                       input is driven
 *   vth vlo vhi         delay threshold and slew thresholds, fractions of vdd
 *   tmax                largest time step, s
-* What it is not: a characteriser; it measures three points, not tables.
+* What it is not: a characteriser; it measures five points, not tables.
 *
 * ports: A VGND VNB VPB VPWR Y
 *
 * Each switching instance has its own supply source, so that its supply
 * energy can be integrated; the input rises at 1 ns and falls at 11 ns.
 .param tr_p={slew_p/(vhi-vlo)} tr_l={slew_l/(vhi-vlo)} tr_h={slew_h/(vhi-vlo)}
+.param tr_m1={slew_m1/(vhi-vlo)} tr_m2={slew_m2/(vhi-vlo)} cq=1f
 .param t_r=1n t_f=11n t_end=21n t_stop=22n
 
 VPP vpp 0 {vdd}
@@ -34,7 +39,31 @@ CL yl 0 {load_l}
 VPH vph 0 {vdd}
 VAH ah 0 PULSE(0 {vdd} {t_r} {tr_h} {tr_h} {t_f-t_r-tr_h} 100n)
 XH ah 0 0 vph vph yh vaskel_inv_x1
-CH yh 0 {load_l}
+CH yh 0 {load_h}
+
+VPM1 vpm1 0 {vdd}
+VAM1 am1 0 PULSE(0 {vdd} {t_r} {tr_m1} {tr_m1} {t_f-t_r-tr_m1} 100n)
+XM1 am1 0 0 vpm1 vpm1 ym1 vaskel_inv_x1
+CM1 ym1 0 {load_m1}
+
+VPM2 vpm2 0 {vdd}
+VAM2 am2 0 PULSE(0 {vdd} {t_r} {tr_m2} {tr_m2} {t_f-t_r-tr_m2} 100n)
+XM2 am2 0 0 vpm2 vpm2 ym2 vaskel_inv_x1
+CM2 ym2 0 {load_m2}
+
+* the input's charge: A driven through the resistor r_drive from a source with
+* the point's ramp; FQ copies the current of the ammeter VMQ into CQ, whose
+* voltage is then the charge delivered since the start, over cq (RQL only
+* gives the node a DC path; its time constant is 1 s)
+VPQ vpq 0 {vdd}
+VAQ srcq 0 PULSE(0 {vdd} {t_r} {tr_p} {tr_p} {t_f-t_r-tr_p} 100n)
+VMQ srcq drvq 0
+RDQ drvq aq {r_drive}
+XQ aq 0 0 vpq vpq yq vaskel_inv_x1
+CYQ yq 0 {load_p}
+FQ 0 qq VMQ 1
+CQ qq 0 {cq}
+RQL qq 0 1e15
 
 * held at A = 0 and A = 1 for the whole run: leakage per input state
 VS0 vs0 0 {vdd}
@@ -49,9 +78,8 @@ XS1 vs1 0 0 vs1 vs1 ys1 vaskel_inv_x1
 .meas tran rise_delay_p TRIG v(ap) VAL={vth*vdd} FALL=1 TARG v(yp) VAL={vth*vdd} RISE=1
 .meas tran fall_slew_p  TRIG v(yp) VAL={vhi*vdd} FALL=1 TARG v(yp) VAL={vlo*vdd} FALL=1
 .meas tran rise_slew_p  TRIG v(yp) VAL={vlo*vdd} RISE=1 TARG v(yp) VAL={vhi*vdd} RISE=1
-* charge into A while its ramp lasts, and supply charge over each 10 ns half
-.meas tran qin_rise_p   INTEG i(VAP) FROM={t_r} TO={t_r+tr_p}
-.meas tran qin_fall_p   INTEG i(VAP) FROM={t_f} TO={t_f+tr_p}
+* supply charge over each half (t_half long)
+.meas tran t_half PARAM='t_f-t_r'
 .meas tran qsup_inrise_p INTEG i(VPP) FROM={t_r} TO={t_f}
 .meas tran qsup_infall_p INTEG i(VPP) FROM={t_f} TO={t_end}
 
@@ -66,6 +94,24 @@ XS1 vs1 0 0 vs1 vs1 ys1 vaskel_inv_x1
 .meas tran rise_delay_h TRIG v(ah) VAL={vth*vdd} FALL=1 TARG v(yh) VAL={vth*vdd} RISE=1
 .meas tran fall_slew_h  TRIG v(yh) VAL={vhi*vdd} FALL=1 TARG v(yh) VAL={vlo*vdd} FALL=1
 .meas tran rise_slew_h  TRIG v(yh) VAL={vlo*vdd} RISE=1 TARG v(yh) VAL={vhi*vdd} RISE=1
+
+* the two points between grid points
+.meas tran fall_delay_m1 TRIG v(am1) VAL={vth*vdd} RISE=1 TARG v(ym1) VAL={vth*vdd} FALL=1
+.meas tran rise_delay_m1 TRIG v(am1) VAL={vth*vdd} FALL=1 TARG v(ym1) VAL={vth*vdd} RISE=1
+.meas tran fall_slew_m1  TRIG v(ym1) VAL={vhi*vdd} FALL=1 TARG v(ym1) VAL={vlo*vdd} FALL=1
+.meas tran rise_slew_m1  TRIG v(ym1) VAL={vlo*vdd} RISE=1 TARG v(ym1) VAL={vhi*vdd} RISE=1
+.meas tran fall_delay_m2 TRIG v(am2) VAL={vth*vdd} RISE=1 TARG v(ym2) VAL={vth*vdd} FALL=1
+.meas tran rise_delay_m2 TRIG v(am2) VAL={vth*vdd} FALL=1 TARG v(ym2) VAL={vth*vdd} RISE=1
+.meas tran fall_slew_m2  TRIG v(ym2) VAL={vhi*vdd} FALL=1 TARG v(ym2) VAL={vlo*vdd} FALL=1
+.meas tran rise_slew_m2  TRIG v(ym2) VAL={vlo*vdd} RISE=1 TARG v(ym2) VAL={vhi*vdd} RISE=1
+
+* the input's charge on its rise and on its fall: CQ's voltage, read before the
+* rise, before the fall (the rise long settled) and at the end, times cq
+.meas tran qq0 FIND v(qq) AT={t_r/2}
+.meas tran qq1 FIND v(qq) AT={t_f-0.5n}
+.meas tran qq2 FIND v(qq) AT={t_end}
+.meas tran qin_rise_r PARAM='(qq1-qq0)*cq'
+.meas tran qin_fall_r PARAM='(qq2-qq1)*cq'
 
 * which way Y goes on each edge of A: its level just before and well after
 .meas tran out_before_rise_p FIND v(yp) AT={t_r}
