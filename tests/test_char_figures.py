@@ -428,3 +428,29 @@ def test_reader_reads_the_kits_liberty():
     L = liberty.parse_file(p)
     i1, i2, v = liberty.table(L, "sky130_fd_sc_hd__inv_1", "Y", "A", "cell_rise")
     assert len(i1) == len(v) and all(len(r) == len(i2) for r in v)
+
+
+#---- the extraction choice's figures: quoted from the kept report of a named commit -------
+def test_extraction_figures_are_the_reports():
+    """char extraction_why and the extraction notes quote the kept report of
+    `make char-extraction-update` ("extraction comparison of vaskel_inv_x1"):
+    that report names a clean commit of the history, both texts name the same
+    commit, and each figure they quote is the report's, as rounded there.
+    The report is not re-made here (an ngspice run of 90 s)."""
+    rep = open(os.path.join(ROOT, "char", "extraction_report.txt")).read()
+    m = re.match(r"^extraction comparison of vaskel_inv_x1 \(commit ([0-9a-f]{7,40})\)\n", rep)
+    assert m, "the report's first line names no clean commit"
+    sha = m.group(1)
+    assert subprocess.run(["git", "cat-file", "-e", sha + "^{commit}"], cwd=ROOT, stdin=subprocess.DEVNULL).returncode == 0
+    why = N.s("char.extraction_why")
+    notes = open(os.path.join(ROOT, "char", "extraction.md")).read()
+    assert f"commit {sha}" in why and f"commit {sha}," in notes
+    sec5 = {ln.split()[0]: ln.split() for ln in rep.split("\n5. ")[1].splitlines()[2:] if ln.strip()}
+    cin = (float(sec5["cap_in_rise_fF"][4]) - 1) * 100
+    ene = (float(sec5["rise_energy_fJ"][4]) - 1) * 100
+    below = re.search(r"cap below rc-R, .*: least ([0-9.]+) %, mean ([0-9.]+) %, largest ([0-9.]+) %", rep)
+    assert below
+    assert f"puts {cin:.1f} % on the input capacitance and {ene:.1f} % on the rise energy" in why
+    assert f"are {below.group(1)} to {below.group(3)} %, mean {below.group(2)} %, below" in why
+    assert f"+{cin:.1f} %" in notes and f"+{ene:.1f} %" in notes
+    assert f"{below.group(1)} to\n  {below.group(3)} % (mean {below.group(2)} %)" in notes

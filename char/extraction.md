@@ -3,18 +3,20 @@
 The choice is `char extraction cap`: the characteriser and the arc-check
 bench simulate `build/ext/<cell>.sim.spice`, which has the devices and every
 coupling capacitor. The other netlist, `build/ext/<cell>.rc.spice`, adds
-extresist's resistors. The reason is in `char extraction_why` in
-tech/vaskel.tcl. This file gives the figures behind it.
+extresist's resistors. The reason is in `char extraction_why` in the
+numbers file. This file gives the figures behind it.
 
-Command: `make char-extraction` (char/compare_extraction.py on
-vaskel_inv_x1). It ran on commit 99e32ef, with this change's char/ files in
-the tree but not yet committed. The full report is written to
-build/char/extraction/report.txt.
+Every figure below is from one run: `make char-extraction-update`
+(char/compare_extraction.py on vaskel_inv_x1) on commit 7723103, a clean
+tree (its report's first line names the commit and would add "with
+uncommitted changes" if there had been any). The report of that run,
+"extraction comparison of vaskel_inv_x1", is kept in the tree beside this
+file; its section numbers are given with each figure.
 
 ## What rc adds
 
-**Capacitance.** The table gives each net's total capacitance. A coupling
-capacitor counts towards both of its nets.
+**Capacitance** (report, section 1). The table gives each net's total
+capacitance. A coupling capacitor counts towards both of its nets.
 
 | net | cap, fF | rc, fF |
 |---|---|---|
@@ -28,8 +30,8 @@ capacitor counts towards both of its nets.
 Every coupling capacitor (between A, Y, VPWR, VGND and VPB) is in the rc
 netlist unchanged. Each net also gets extra capacitors to VNB on its
 sub-nodes. For every net, rc's total to VNB equals cap's capacitance to VNB
-plus all of that net's coupling capacitors, to within 2 aF. The table shows
-this for Y and A:
+plus all of that net's coupling capacitors, to within 2.1 aF (report,
+section 2). The table shows this for Y and A:
 
 | net | cap: to VNB | cap: couplings | sum | rc: to VNB |
 |---|---|---|---|---|
@@ -42,8 +44,8 @@ rules leave the area and perimeter capacitance of diffusion to the device
 models: those lines are commented out in the kit's tech file, and neither
 netlist has them.
 
-**Resistors.** rc has between 2 and 425 Ω in series with the device
-terminals and rails; the substrate branch to VNB has 1848 Ω.
+**Resistors** (report, section 1). rc has between 2.2 and 425 Ω in series
+with the device terminals and rails; the substrate branch to VNB has 1848 Ω.
 
 ## What this does to the figures (tt)
 
@@ -55,7 +57,7 @@ in one ngspice session:
 - rc-R, with rc's devices and resistors and cap's capacitors. This is what an
   rc netlist with each capacitor counted once would give.
 
-Ratio to rc-R over the 49 points (min / mean / max):
+Ratio to rc-R over the 49 points (min / mean / max; report, section 4):
 
 | figure | cap | rc |
 |---|---|---|
@@ -64,7 +66,8 @@ Ratio to rc-R over the 49 points (min / mean / max):
 | rise_transition | 0.898 / 0.939 / 0.985 | 1.002 / 1.029 / 1.142 |
 | fall_transition | 0.902 / 0.949 / 0.982 | 1.001 / 1.026 / 1.142 |
 
-At the datasheets' point (0.08 ns, 0.009 pF), the figures in ps are:
+At the datasheets' point (0.08 ns, 0.009 pF), the figures in ps are
+(report, section 3):
 
 | figure | cap | rc | rc-R |
 |---|---|---|---|
@@ -73,14 +76,16 @@ At the datasheets' point (0.08 ns, 0.009 pF), the figures in ps are:
 | rise_transition | 87.11 | 97.68 | 95.19 |
 | fall_transition | 49.01 | 53.40 | 52.26 |
 
-Taking rc instead of cap for the whole characterisation at the same point
-changes these figures:
+At the same point, with the characteriser's rules (input capacitance: the
+charge over the whole edge / VDD; internal energy of the output's rise: the
+supply energy of its window less C_load VDD^2), rc against cap gives
+(report, section 5):
 
-- input capacitance of A: +8.7 % (rise) and +8.9 % (fall);
-- rise internal energy: +13 %.
+- input capacitance of A: +9.1 % (rise and fall: 2.903 fF against 2.660 fF);
+- rise internal energy: +13.2 % (8.522 fJ against 7.531 fJ).
 
-Series resistors cannot change either of those figures, so both increases
-come from the duplicated capacitors.
+rc-R gives both within 0.3 % of cap (1.000 and 1.003): the resistors do
+not change them, so both increases come from the duplicated capacitors.
 
 ## The choice
 
@@ -88,11 +93,13 @@ The choice is **cap**.
 
 - Each of its capacitors is counted once, so pin capacitance and internal
   energy are not inflated.
-- Its delays and transitions are too fast by the resistors' share: 3 to 12 %
-  (mean 5.5 %) against rc-R.
-- rc is wrong in every figure that depends on capacitance: +9 % on pin
-  capacitance and +13 % on energy at the point. It also makes delays and
-  transitions too slow by up to 27 % at the smallest load (mean 3 %).
+- Its delays and transitions are too fast by the resistors' share: 1.5 to
+  12.5 % (mean 5.5 %) below rc-R over the four figures at all 49 points
+  (report, section 4).
+- rc is wrong in every figure that depends on capacitance: +9.1 % on pin
+  capacitance and +13.2 % on rise energy at the point. It also makes delays
+  and transitions too slow against rc-R by up to 27 % (mean 2.6 to 3.8 %
+  by figure).
 
 ## What would remove both errors
 
