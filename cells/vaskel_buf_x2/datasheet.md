@@ -2,7 +2,7 @@
 
 The buffer X = A, two inverting stages on one diffusion per half: the first (A -> n1) one nfet W 0.65 L 0.15 and one pfet W 1.00 L 0.15, the second (n1 -> X) two fingers of each, so twice the drive of vaskel_inv_x1; five sites wide.  Along x the diffusion runs n1 | A | VGND or VPWR | n1 | X | n1 | VGND or VPWR.  Every coordinate of its devices and wires is written out in its Magic script (um), none computed; the template parts (rails, wells, implants, bbox) come from tech/vaskel.tcl.
 
-Made by `make datasheets` (flow/datasheet.py) on commit 42ed38c; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9 % on the input capacitance and 13 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 3 to 12 %, mean 5.5 %, below those of a netlist with both; see char/extraction.md).
+Made by `make datasheets` (flow/datasheet.py) on commit 3ec6a27; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 1.5 to 12.5 %, mean 5.5 %, below those of a netlist with both (all from `make char-extraction-update` on commit 7723103, a clean tree; see 'Which extracted netlist the characterisation uses')).
 
 ## Function
 
@@ -10,9 +10,11 @@ X = A
 
 ## Pins
 
+An input's capacitance is the charge its driver delivers over a whole edge, from before the edge until the input, the output and every internal node have settled, divided by the supply, at the stated point; the larger of the rise and fall figures.
+
 | pin | use | layer (LEF) | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|---|
-| A | signal | li1 | 0.002701 | 0.002517 |
+| A | signal | li1 | 0.002836 | 0.002795 |
 | VGND | ground | li1, met1 | - | - |
 | VNB | ground | pwell | - | - |
 | VPB | power | nwell | - | - |
@@ -45,7 +47,9 @@ X = A
 | A -> X (positive_unate) | internal energy, output rise (fJ) | 11.19 | 9.381 |
 | A -> X (positive_unate) | internal energy, output fall (fJ) | 19.96 | 16.07 |
 | X | max_capacitance (pF) | 0.12 | 0.12 |
-| - | leakage, worst input state (nW) | 1.009 | 5.648 |
+| - | leakage when !A (nW) | 1.009 | 5.648 |
+| - | leakage when A (nW) | 0.5048 | 2.833 |
+| - | cell_leakage_power, the mean of the input states (nW) | 0.7569 | 4.241 |
 
 ## Template values (tech/vaskel.tcl, the project's where the specification leaves them)
 

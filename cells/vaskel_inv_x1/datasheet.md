@@ -2,7 +2,7 @@
 
 The inverter Y = !A, one nfet W 0.65 L 0.15 and one pfet W 1.00 L 0.15, three sites wide.  Every coordinate of its devices and wires is written out in its Magic script (um), none computed; the template parts (rails, wells, implants, bbox) come from tech/vaskel.tcl.
 
-Made by `make datasheets` (flow/datasheet.py) on commit 42ed38c; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9 % on the input capacitance and 13 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 3 to 12 %, mean 5.5 %, below those of a netlist with both; see char/extraction.md).
+Made by `make datasheets` (flow/datasheet.py) on commit 3ec6a27; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 1.5 to 12.5 %, mean 5.5 %, below those of a netlist with both (all from `make char-extraction-update` on commit 7723103, a clean tree; see 'Which extracted netlist the characterisation uses')).
 
 ## Function
 
@@ -10,9 +10,11 @@ Y = !A
 
 ## Pins
 
+An input's capacitance is the charge its driver delivers over a whole edge, from before the edge until the input, the output and every internal node have settled, divided by the supply, at the stated point; the larger of the rise and fall figures.
+
 | pin | use | layer (LEF) | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|---|
-| A | signal | li1 | 0.002428 | 0.002339 |
+| A | signal | li1 | 0.002661 | 0.002621 |
 | VGND | ground | li1, met1 | - | - |
 | VNB | ground | pwell | - | - |
 | VPB | power | nwell | - | - |
@@ -41,7 +43,9 @@ Y = !A
 | A -> Y (negative_unate) | internal energy, output rise (fJ) | 7.531 | 6.199 |
 | A -> Y (negative_unate) | internal energy, output fall (fJ) | -0.9937 | -0.5708 |
 | Y | max_capacitance (pF) | 0.12 | 0.12 |
-| - | leakage, worst input state (nW) | 0.5044 | 2.823 |
+| - | leakage when !A (nW) | 0.0002083 | 0.006868 |
+| - | leakage when A (nW) | 0.5044 | 2.823 |
+| - | cell_leakage_power, the mean of the input states (nW) | 0.2523 | 1.415 |
 
 ## Template values (tech/vaskel.tcl, the project's where the specification leaves them)
 
