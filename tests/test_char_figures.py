@@ -159,7 +159,9 @@ def test_pin_capacitance_against_bench(built, cell, corner):
     before the rise, before the fall and at the end: the whole charge of each
     edge, taken by other means than the characteriser's integral of a saved
     current over its own window.  A factor of 2, or the charge of the ramp's
-    time only (the old rule, 9 to 16 % short), misses by more than TOL_C.
+    time only (the old rule: 4.7 to 13.6 % below the whole edge's charge on
+    these cells and corners, the Liberty of commit 0b76350 against that of
+    7723103), misses by more than TOL_C.
     Rise and fall: an edge taken until everything has settled moves between
     the same two DC states either way, so the two charges are equal but for
     numerical noise (shown here); a swap of the two changes no figure."""
