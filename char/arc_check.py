@@ -4,7 +4,8 @@
 What it is, in two steps:
   run    for one corner, wraps each cell's separately written bench (char/bench/
          <cell>.sp, .meas statements) with the corner's lines (models,
-         extracted netlist, temperature, supply, the three points, thresholds),
+         extracted netlist, temperature, supply, the five points, the
+         drive resistor of the charge measurement, thresholds),
          runs each cell's bench in its own ngspice session, and writes the
          .meas results to a JSON file (SI units).
   check  requires one such file per corner of tech/vaskel.tcl (no corner

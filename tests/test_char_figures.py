@@ -456,3 +456,35 @@ def test_extraction_figures_are_the_reports():
     assert f"are {below.group(1)} to {below.group(3)} %, mean {below.group(2)} %, below" in why
     assert f"+{cin:.1f} %" in notes and f"+{ene:.1f} %" in notes
     assert f"{below.group(1)} to\n  {below.group(3)} % (mean {below.group(2)} %)" in notes
+
+
+@pytest.mark.parametrize("cell", LOGIC_CELLS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_interpolation_is_openstas(cell, corner, tmp_path):
+    """At the arc-check's two points between grid points (char arc_points),
+    OpenSTA's own table lookup (report_dcalc's "Table value", the committed
+    Liberty, an input transition and a load set on ports) equals
+    liberty.interpolate on the same tables, for the four timing tables."""
+    out, inp = bench_arc(cell)
+    L = liberty.parse_file(os.path.join(ROOT, "lib", LIBNAME[corner]))
+    for k, pt in enumerate(N.l("char.arc_points")):
+        s, c = (float(x) for x in pt.split())
+        (tmp_path / f"t{k}.v").write_text(f"module top (a, y);\n  input a; output y;\n"
+                                          f"  {cell} u (.{inp}(a), .{out}(y));\nendmodule\n")
+        (tmp_path / f"t{k}.tcl").write_text(
+            f"read_liberty {os.path.join(ROOT, 'lib', LIBNAME[corner])}\nread_verilog {tmp_path / f't{k}.v'}\n"
+            f"link_design top\nset_input_transition {s} [get_ports a]\nset_load {c} [get_ports y]\n"
+            f"report_dcalc -from u/{inp} -to u/{out} -digits 6\n")
+        r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / f"t{k}.tcl")],
+                           capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+        got = {}
+        for blk in re.split(r"\n(?=%s [v^] -> %s [v^]\n)" % (inp, out), r.stdout)[1:]:
+            edge = "rise" if blk.split("\n")[0].endswith("^") else "fall"
+            vals = re.findall(r"^Table value = ([-0-9.e]+)$", blk, re.M)
+            assert len(vals) == 2, blk
+            got[f"cell_{edge}"], got[f"{edge}_transition"] = (float(v) for v in vals)
+        assert sorted(got) == sorted(["cell_rise", "cell_fall", "rise_transition", "fall_transition"]), r.stdout
+        for tab, v in got.items():
+            i1, i2, rows = liberty.table(L, cell, out, inp, tab)
+            mine = liberty.interpolate(i1, i2, rows, s, c)
+            assert abs(mine - v) <= 2e-6, f"{cell} {corner} {tab} at ({s}, {c}): ours {mine:.6f}, OpenSTA {v:.6f} ns"
