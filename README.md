@@ -81,8 +81,11 @@ What each gate ran and its figure, with the commit it ran on: `reports/signoff.m
 - Extraction for characterisation is Magic's capacitance-only netlist
   (`char extraction` in `tech/vaskel.tcl`, reasons in `char/extraction.md`):
   the netlist with extresist's resistors counts every coupling capacitor a
-  second time; the one without resistors puts delays 3 to 12 % on the fast
-  side of a netlist with both.
+  second time; the one without resistors puts delays and transitions 1.5 to
+  12.5 % (mean 5.5 %) on the fast side of a netlist with both (figures of
+  `char/extraction_report.txt`, written by `make char-extraction-update` on
+  commit 7723103, a clean tree).  That optimism is a row of the unmet list
+  while it lasts.
 
 - The package names the specification gives are served as named; no
   substitute was needed.
