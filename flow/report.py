@@ -94,13 +94,19 @@ def stale_files(commit, root=ROOT):
     return sorted(f for f in set(r.stdout.split()) | set(new) if not not_read(f))
 
 
-def check_step(a, root=ROOT):
-    path = os.path.join(root, a.out)
+def read_text(path, fail):
+    """The file's text, or None after printing `fail` and the reason."""
     try:
-        with open(path) as f:
-            text = f.read()
+        with open(path, errors="replace") as f:
+            return f.read()
     except OSError as e:
-        print(f"report-check: FAIL no report: {e}")
+        print(f"{fail}: {e}")
+        return None
+
+
+def check_step(a, root=ROOT):
+    text = read_text(os.path.join(root, a.out), "report-check: FAIL no report")
+    if text is None:
         return 1
     m = re.search(r"^Written by `make signoff`.* on commit ([0-9a-f]{7,40}), a tree with no uncommitted changes",
                   text, flags=re.M)
@@ -190,11 +196,8 @@ def gates_step(a):
 
 
 def ci_step(a):
-    try:
-        with open(a.log, errors="replace") as f:
-            log = f.read()
-    except OSError as e:
-        print(f"report: FAIL no CI output: {e}")
+    log = read_text(a.log, "report: FAIL no CI output")
+    if log is None:
         return 1
     count = re.findall(r"^(\d+) passed, (\d+) failed$", log, flags=re.M)
     wall = re.findall(r"^ci: wall time (\d+) s on (\d+) cores$", log, flags=re.M)
@@ -202,12 +205,8 @@ def ci_step(a):
         print(f"report: FAIL CI output {a.log} has no {'closing count' if not count else 'wall time line'}")
         return 1
     (npass, nfail), (secs, cores) = count[-1], wall[-1]
-    path = os.path.join(ROOT, a.out)
-    try:
-        with open(path) as f:
-            text = f.read()
-    except OSError as e:
-        print(f"report: FAIL no report to add CI's section to: {e}")
+    text = read_text(os.path.join(ROOT, a.out), "report: FAIL no report to add CI's section to")
+    if text is None:
         return 1
     text = text.split("\n## CI\n")[0].rstrip("\n") + "\n"
     text += ("\n## CI\n\n"
