@@ -52,16 +52,50 @@ $(B)/cells/%.gds $(B)/cells/%.lef &: $(B)/mag/%.mag flow/magic/views.tcl
 	@mkdir -p $(@D)
 	@cd $(@D) && VASKEL_CELL=$* VASKEL_SRC=$(BA)/mag $(MAGIC) $(TOP)/flow/magic/views.tcl < /dev/null > $*.views.log 2>&1 || { tail -20 $*.views.log; exit 1; }
 
-#---- 3. netlists extracted from each cell's GDS
-$(B)/ext/%.sim.spice $(B)/ext/%.lvs.spice &: $(B)/cells/%.gds flow/magic/extract.tcl
-	@mkdir -p $(B)/ext/$*
-	@cd $(B)/ext/$* && VASKEL_CELL=$* VASKEL_GDS=$(BA)/cells/$*.gds $(MAGIC) $(TOP)/flow/magic/extract.tcl < /dev/null > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
-	@cp $(B)/ext/$*/$*.sim.spice $(B)/ext/$*/$*.lvs.spice $(B)/ext/
-	@if [ -f $(B)/ext/$*/$*.rc.spice ]; then cp $(B)/ext/$*/$*.rc.spice $(B)/ext/; fi
+#---- 3. netlists extracted from each cell's GDS (flow/magic/extract.tcl), one
+# Magic run per netlist, each in its own folder $(B)/ext/<cell>/<kind>/.
+# The LVS netlist: a failed run stops make here, with the run's log.
+$(B)/ext/%.lvs.spice: $(B)/cells/%.gds flow/magic/extract.tcl
+	@mkdir -p $(B)/ext/$*/lvs
+	@cd $(B)/ext/$*/lvs && VASKEL_CELL=$* VASKEL_GDS=$(BA)/cells/$*.gds VASKEL_NETLISTS=lvs \
+	  $(MAGIC) $(TOP)/flow/magic/extract.tcl < /dev/null > extract.log 2>&1 || { tail -20 extract.log; exit 1; }
+	@cp $(B)/ext/$*/lvs/$*.lvs.spice $@
+
+# The simulation netlists, capacitance (sim) and resistance (rc): each run's
+# outcome is written to $(B)/ext/<cell>.<kind>.status, a line "ok ..." or
+# "FAIL ...", and this rule itself does not fail, so that sim-check (which
+# reads the status files) runs and names a failed extraction in its own
+# verdict.  The netlist is copied to $(B)/ext only after an "ok".
+define EXTRACT_SIM
+$(B)/ext/%.$(1).status: $(B)/cells/%.gds flow/magic/extract.tcl
+	@mkdir -p $(B)/ext/$$*/$(1)
+	@rm -f $(B)/ext/$$*.$(1).spice $(B)/ext/$$*/$(1)/$$*.$(1).spice
+	@cd $(B)/ext/$$*/$(1) && VASKEL_CELL=$$* VASKEL_GDS=$(BA)/cells/$$*.gds VASKEL_NETLISTS=$(1) \
+	  $(MAGIC) $(TOP)/flow/magic/extract.tcl < /dev/null > extract.log 2>&1; rc=$$$$?; \
+	if [ $$$$rc -eq 0 ]; then \
+	  echo "ok $$*: $$*.$(1).spice written by flow/magic/extract.tcl (VASKEL_NETLISTS=$(1))" > $(BA)/ext/$$*.$(1).status \
+	  && cp $$*.$(1).spice $(BA)/ext/; \
+	else \
+	  why=$$$$(grep -m1 '^vaskel: ' extract.log | cut -c1-200); \
+	  echo "FAIL $$*: Magic's $(1) extraction exited $$$$rc$$$${why:+ ($$$$why)}; log $(BA)/ext/$$*/$(1)/extract.log" \
+	    > $(BA)/ext/$$*.$(1).status; \
+	fi
+endef
+$(eval $(call EXTRACT_SIM,sim))
+$(eval $(call EXTRACT_SIM,rc))
+
+# A target that needs the capacitance netlist itself (characterisation) stops
+# here with the extraction's own line when its run failed.  The resistance run
+# is made with it (char/char.mk takes the .rc.spice from beside it); its
+# failure stops only what reads the .rc.spice, and sim-check.
+$(B)/ext/%.sim.spice: $(B)/ext/%.sim.status $(B)/ext/%.rc.status
+	@grep -q '^ok ' $(B)/ext/$*.sim.status || { cat $(B)/ext/$*.sim.status; exit 1; }
+	@test -s $@ || { rm -f $(B)/ext/$*.sim.status; echo "extraction: no $@ although its status said ok; run make again"; exit 1; }
+	@touch $@
 
 cells:   $(CELLS:%=$(B)/mag/%.mag)
 views:   $(CELLS:%=$(B)/cells/%.gds) $(CELLS:%=$(B)/cells/%.lef)
-extract: $(CELLS:%=$(B)/ext/%.sim.spice)
+extract: $(CELLS:%=$(B)/ext/%.sim.spice) $(CELLS:%=$(B)/ext/%.lvs.spice) $(CELLS:%=$(B)/ext/%.lvs.spice)
 
 #---- 4. merged LEF (with the library's SITE) and merged GDS
 $(B)/lib/vaskel.lef: $(CELLS:%=$(B)/cells/%.lef) flow/lef_merge.tcl tech/vaskel.tcl
@@ -120,14 +154,17 @@ $(B)/lvs/%.rpt: $(B)/ext/%.lvs.spice cells/$$*/$$*.cdl
 	@cd $(@D) && netgen -batch lvs "$(BA)/ext/$*.lvs.spice $*" "$(TOP)/cells/$*/$*.cdl $*" \
 	  $(NETGEN_SETUP) $(BA)/lvs/$*.rpt < /dev/null > $*.netgen.log 2>&1 || { tail -20 $*.netgen.log; exit 1; }
 
-lvs: $(CELLS:%=$(B)/lvs/%.rpt) $(CELLS:%=$(B)/mag/%.mag)
+lvs: $(CELLS:%=$(B)/lvs/%.rpt) $(CELLS:%=$(B)/mag/%.mag) $(wildcard $(foreach c,$(CELLS),cells/$(c)/$(c).cdl))
 	@$(GATE) lvs $(foreach c,$(CELLS),$(c) $(B)/lvs/$(c).rpt cells/$(c)/$(c).cdl $(B)/mag/$(c).mag)
 
-#---- committed views equal the regenerated ones
-check-mag: $(CELLS:%=$(B)/mag/%.mag)
+#---- committed views equal the regenerated ones.  The committed files are
+# prerequisites too, through $(wildcard) (a missing one is the gate's own FAIL
+# line, not make's error), so that make's dependency graph names every file a
+# gate reads (tests/conftest.py gates_reading follows it).
+check-mag: $(CELLS:%=$(B)/mag/%.mag) $(wildcard $(foreach c,$(CELLS),cells/$(c)/$(c).mag))
 	@$(GATE) same-mag $(foreach c,$(CELLS),cells/$(c)/$(c).mag $(B)/mag/$(c).mag)
 
-check-lef: $(CELLS:%=$(B)/cells/%.lef) $(B)/lib/vaskel.lef
+check-lef: $(CELLS:%=$(B)/cells/%.lef) $(B)/lib/vaskel.lef $(wildcard $(foreach c,$(CELLS),cells/$(c)/$(c).lef) lib/vaskel.lef)
 	@$(GATE) same-file $(foreach c,$(CELLS),cells/$(c)/$(c).lef $(B)/cells/$(c).lef) lib/vaskel.lef $(B)/lib/vaskel.lef
 
 # GATES: every gate make target; tests/test_gates.py runs each as a test.
@@ -149,7 +186,10 @@ check-template: $(CELLS:%=$(B)/cells/%.lef)
 datasheets:
 	@$(PYTHON) flow/datasheet.py gen --out $(B)/datasheet $(CELLS)
 
-check-datasheet:
+# every file flow/datasheet.py reads, so that make's graph names them (see check-mag)
+DATASHEET_INPUTS := flow/datasheet.py flow/gates.py flow/vnumbers.py char/liberty.py tech/vaskel.tcl \
+    $(wildcard lib/*.lib $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cdl cells/$(c)/$(c).lef cells/$(c)/datasheet.md))
+check-datasheet: $(DATASHEET_INPUTS)
 	@$(PYTHON) flow/datasheet.py check --out $(B)/datasheet $(CELLS)
 
 #---- update: copy the regenerated committed views into the tree, for a commit
@@ -177,7 +217,7 @@ print-gates:
 
 # everything the gates read, built once in parallel before the tests run
 PREREQS     += all $(ARRAYS:%=$(B)/drc/%.magic.rpt) $(ARRAYS:%=$(B)/drc/%.klayout.xml) \
-               $(CELLS:%=$(B)/lvs/%.rpt)
+               $(CELLS:%=$(B)/lvs/%.rpt) $(CELLS:%=$(B)/ext/%.sim.status) $(CELLS:%=$(B)/ext/%.rc.status)
 prereqs: $(PREREQS)
 
 test:

@@ -7,7 +7,9 @@
 #   make verilog-check    gate: committed = regenerated, specify = Liberty,
 #                         iverilog in all four switch combinations
 #   make sim-check        gate: extracted netlist (char extraction) against the
-#                         Verilog model at every corner; DC test of tap and fill
+#                         Verilog model at every corner; DC test of tap and fill;
+#                         the extraction's status files (a failed extraction is
+#                         a line of this gate, not a make error before it)
 #
 # What it is: a fragment that the Makefile includes; it uses B, TOP, PYTHON,
 # CELLS.  What it is not: the rules of the Liberty (char/) or the extraction
@@ -33,15 +35,23 @@ verilog-update: $(VERILOG_OUT)
 	@mkdir -p lib && cp $(B)/lib/vaskel.v lib/vaskel.v
 	@echo "verilog-update: copied $(words $(CELLS)) cell models and lib/vaskel.v"
 
-verilog-check: $(VERILOG_OUT)
+# the committed models are prerequisites too (through $(wildcard), as in the
+# Makefile's check-mag), so that make's graph names every file the gate reads
+verilog-check: $(VERILOG_OUT) $(wildcard $(foreach c,$(CELLS),cells/$c/$c.v) lib/vaskel.v)
 	@mkdir -p $(B)/reports
 	@set -o pipefail; $(PYTHON) flow/verilog.py check --liberty $(VERILOG_TT) --cells-dir cells \
 	    --regen $(B)/verilog --regen-merged $(B)/lib/vaskel.v --merged lib/vaskel.v \
 	    --work $(B)/verilog $(CELLS) | tee $(B)/reports/verilog-check.txt
 
-# the extraction rule writes .sim.spice and .rc.spice together; the gate reads
-# the one that `char extraction` names, and fails if it is missing
-sim-check: $(CELLS:%=$(B)/ext/%.sim.spice)
+# The gate reads the extraction's status file of each cell (the Makefile, step
+# 3), so that it runs even when an extraction failed and names that failure in
+# its own verdict, and then the netlist that `char extraction` names.  Every
+# file its recipe reads is a prerequisite (the committed ones through
+# $(wildcard): a missing one is the gate's own FAIL line, not make's error),
+# so that make's dependency graph tells which changes it must see.
+SIM_INPUTS  := $(CELLS:%=$(B)/ext/%.sim.status) $(CELLS:%=$(B)/ext/%.rc.status) sim/simcheck.py flow/verilog.py flow/vnumbers.py tech/vaskel.tcl \
+               $(wildcard $(foreach c,$(CELLS),cells/$c/$c.cdl cells/$c/$c.v sim/vectors/$c.vec))
+sim-check: $(SIM_INPUTS)
 	@mkdir -p $(B)/reports
-	@set -o pipefail; $(PYTHON) sim/simcheck.py run --ext-dir $(B)/ext --cells-dir cells \
+	@set -o pipefail; $(PYTHON) sim/simcheck.py run --ext-dir $(B)/ext --ext-status --cells-dir cells \
 	    --verilog-dir cells --out $(B)/sim --jobs 2 $(CELLS) | tee $(B)/reports/sim-check.txt

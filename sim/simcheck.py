@@ -14,8 +14,14 @@
 #          For each cell without logic (no signal ports): the extracted ports
 #          must be the schematic's, the netlist must hold no device, and with
 #          every power port at VDD and every ground port at 0 (an operating
-#          point at each corner) no supply port may carry more than
-#          `sim dc_current_max` (sim/README.md says what this can show).
+#          point at each corner, run even when a device was found) no supply
+#          port may carry more than `sim dc_current_max`.  On a netlist of
+#          capacitors only the current is 0: it fails only on a conducting
+#          element (a stray device, a resistor between ports); sim/README.md.
+#          With --ext-status (the Makefile), the status files of the cell's
+#          capacitance and resistance extractions must say ok; a failure of
+#          either is a problem line of this gate, and the cell is still
+#          simulated when the netlist it reads was written.
 #          Then it judges, as `judge` does.
 #   judge  reads the sample files that `run` wrote (or any in that form) and
 #          gives the verdict.  The verdict is code shared by both commands.
@@ -263,8 +269,9 @@ def run_ngspice(rundir, N):
 
 
 #---- one cell ---------------------------------------------------------------------
-def prepare(cell, args, N):
-    """Everything of a cell that does not depend on the corner."""
+def prepare(cell, args, N, later):
+    """Everything of a cell that does not depend on the corner.  Problems that
+    do not keep the cell from being simulated go into `later`; the others raise."""
     pg = N.l("device.pg_pins")
     ports, dirs = read_cdl(os.path.join(args.cells_dir, cell, cell + ".cdl"), cell)
     ins = [p for p in ports if p not in pg and dirs.get(p) == "I"]
@@ -276,6 +283,19 @@ def prepare(cell, args, N):
     if suffix is None:
         raise Fail(f"char extraction is {kind!r}, not cap or rc")
     netlist = os.path.abspath(os.path.join(args.ext_dir, f"{cell}.{suffix}.spice"))
+    if args.ext_status:
+        # the Makefile's extraction rules write one status file per Magic run
+        for kind in ("sim", "rc"):
+            st = os.path.join(args.ext_dir, f"{cell}.{kind}.status")
+            if not os.path.isfile(st):
+                why = f"{cell}: no status of its {kind} extraction ({st})"
+            else:
+                line = (open(st).read().strip().splitlines() or [""])[0]
+                why = None if line.startswith("ok ") else f"{cell}: the {kind} extraction failed: {line or 'empty status file'}"
+            if why and kind == suffix:
+                raise Fail(why)
+            if why:
+                later.append(why)
     sports, devices = read_subckt(netlist, cell)
     if sorted(sports) != sorted(ports):
         raise Fail(f"{cell}: extracted ports {sports} are not the schematic's {ports}")
@@ -283,7 +303,9 @@ def prepare(cell, args, N):
     c = {"cell": cell, "netlist": netlist, "sports": sports, "logic": logic, "vin": [], "vout": [], "rows": []}
     if not logic:
         if devices:
-            raise Fail(f"{cell}: a cell without logic has devices in its extraction: {devices[:4]}")
+            # a problem, and the cell is still simulated: a device across the
+            # supplies then shows in the DC currents too
+            later.append(f"{cell}: a cell without logic has devices in its extraction: {devices[:4]}")
         return c
     ramp = N.f("char.point_slew") / ((N.f("char.slew_upper") - N.f("char.slew_lower")) / 100.0)
     vin, vout, rows = read_vectors(os.path.join(args.vectors, cell + ".vec"), cell, ins, outs, ramp)
@@ -417,8 +439,9 @@ def cmd_run(args, N):
     os.makedirs(args.out, exist_ok=True)
     errs, head, cells = [], [], []
     for cell in args.cells:
+        later = []
         try:
-            c = prepare(cell, args, N)
+            c = prepare(cell, args, N, later)
             cells.append(c)
             if c["logic"]:
                 for t_in, vals, t_s in c["rows"]:
@@ -427,9 +450,11 @@ def cmd_run(args, N):
             else:
                 head.append(f"DC {cell}: ports {' '.join(c['sports'])}; "
                             f"{' '.join(p for p in c['sports'] if p in POWER)} at VDD, "
-                            f"{' '.join(p for p in c['sports'] if p in GROUND)} at 0; no devices extracted")
+                            f"{' '.join(p for p in c['sports'] if p in GROUND)} at 0; "
+                            f"{'see the problems below' if later else 'no devices extracted'}")
         except Fail as e:
             errs.append(str(e))
+        errs += later
     jobs = [(c, k) for c in cells for k in corners]
     paths = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
@@ -455,6 +480,8 @@ def main(argv=None):
     r.add_argument("--cells-dir", required=True, help="folder of <cell>/<cell>.cdl")
     r.add_argument("--verilog-dir", required=True, help="folder of <cell>/<cell>.v (the committed models)")
     r.add_argument("--vectors", default=os.path.join(HERE, "vectors"), help="folder of <cell>.vec")
+    r.add_argument("--ext-status", action="store_true",
+                   help="require <cell>.sim.status and <cell>.rc.status in --ext-dir to say ok (the Makefile's runs)")
     r.add_argument("--out", required=True, help="folder for the run folders and sample files")
     r.add_argument("--corners", nargs="*", default=None, help="default: every corner of the numbers")
     r.add_argument("--jobs", type=int, default=2, help="ngspice sessions at once")

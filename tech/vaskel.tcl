@@ -35,6 +35,7 @@ dict set ::vaskel::N rail layers                {li1 met1} ;# each rail is drawn
 dict set ::vaskel::N rail met1_width            0.48   ;# um, met1 rail, centred on the cell's top and bottom edge (project)
 dict set ::vaskel::N rail li1_width             0.34   ;# um, li1 rail under it, same centre (project)
 dict set ::vaskel::N rail mcon_pitch            0.48   ;# um, one mcon per site, at x = 0.24 + k*0.48 (project)
+dict set ::vaskel::N rail mcon_size             0.17   ;# um, side of the mcon square (the kit's ct.1), in the rails and in the template gate's pin access test (project)
 dict set ::vaskel::N rail bottom                VGND   ;# rail at y = 0 in an unmirrored row
 dict set ::vaskel::N rail top                   VPWR   ;# rail at y = height in an unmirrored row
 

@@ -7,7 +7,12 @@ What it is: the helpers every test file uses:
   make_var, make_cmd, last_line   a Makefile variable as make evaluates it;
                    make -s with a build folder; a run's last non-empty line
   repo_copy        a fixture: a fresh copy of the tracked tree in tmp_path,
-                   with patch(name) to apply a damaged copy from tests/cases/
+                   with patch(name) to apply a damaged copy from tests/cases/,
+                   take_build() to start from the main build (timestamps
+                   kept, so make remakes only what a change reaches),
+                   changed_files() (the tree files that differ from ROOT's)
+                   and gates_reading(files) (the gates whose prerequisites,
+                   followed through make's own database, reach those files)
   unmet marker     @pytest.mark.unmet("row text"): a case the project does not
                    meet yet.  It runs; a failure is written as a row of the
                    unmet list (build/unmet/tests.txt) and does not fail CI.
@@ -92,6 +97,102 @@ class RepoCopy:
         if res.returncode != 0:
             raise RuntimeError(f"patch {name} did not apply: {res.stdout}{res.stderr}")
         return res
+
+    def take_build(self, src=BUILD):
+        """Copy the main build into this copy's build folder, every file's
+        timestamp kept, so that make remakes only what a later change reaches.
+        Text files that name the main tree get the copy's path instead (their
+        timestamps kept too), so no step of the copy reads the main tree's
+        files; a binary file that names it is an error, not a silent leak."""
+        dst = os.path.join(self.path, "build")
+        if os.path.exists(dst):
+            raise RuntimeError(f"{dst} exists: take_build comes before any make in the copy")
+        if not os.path.isdir(src):
+            raise RuntimeError(f"no main build {src} to start from (make prereqs first)")
+        shutil.copytree(src, dst, symlinks=True, copy_function=shutil.copy2)
+        old, new = ROOT.encode(), self.path.encode()
+        for d, _, files in os.walk(dst):
+            for f in files:
+                p = os.path.join(d, f)
+                if os.path.islink(p):
+                    if os.readlink(p).startswith(ROOT):
+                        raise RuntimeError(f"{p}: a link into the main tree")
+                    continue
+                with open(p, "rb") as fh:
+                    data = fh.read()
+                if old not in data:
+                    continue
+                if b"\0" in data:
+                    raise RuntimeError(f"{p}: a binary file that names the main tree {ROOT}")
+                st = os.stat(p)
+                with open(p, "wb") as fh:
+                    fh.write(data.replace(old, new))
+                os.utime(p, ns=(st.st_atime_ns, st.st_mtime_ns))
+        return dst
+
+    def changed_files(self):
+        """Tree files (relative paths) whose content differs from ROOT's, or that
+        exist on one side only; the build folder is not part of the tree."""
+        out = set()
+        for f in tracked_files():
+            a, b = os.path.join(ROOT, f), os.path.join(self.path, f)
+            if not os.path.isfile(a):
+                continue
+            if not os.path.isfile(b) or open(a, "rb").read() != open(b, "rb").read():
+                out.add(f)
+        for d, dirs, files in os.walk(self.path):
+            dirs[:] = [x for x in dirs if not (d == self.path and x in ("build", ".git"))]
+            for f in files:
+                rel = os.path.relpath(os.path.join(d, f), self.path)
+                if not os.path.exists(os.path.join(ROOT, rel)) and not rel.endswith((".orig", ".rej")):
+                    out.add(rel)
+        return out
+
+    def make_database(self, targets):
+        """{file: set(prerequisites)} from make's own database (make -p) of a dry
+        run of the targets in this copy.  $(MAKE) stands for `true`, so that a
+        recipe that calls a sub-make (the block's flow) runs nothing even under
+        -n.  Paths are relative to the copy where they lie inside it."""
+        res = run(["make", "-p", "-n", "MAKE=true", f"B={self.path}/build", *targets], cwd=self.path)
+        if res.returncode != 0:
+            raise RuntimeError(f"make -p -n failed: {res.stdout[-2000:]}{res.stderr[-2000:]}")
+        text = res.stdout
+        if "\n# Files\n" not in text:
+            raise RuntimeError("make -p printed no Files section")
+        files = text.split("\n# Files\n", 1)[1].split("\n# files hash-table stats", 1)[0]
+        pre = self.path + os.sep
+        rel = lambda p: p[len(pre):] if p.startswith(pre) else p  # noqa: E731
+        graph = {}
+        for ln in files.splitlines():
+            if not ln or ln[0] in "#\t " or ":" not in ln or ln.startswith((".", "define ")):
+                continue
+            head, _, deps = ln.partition(":")
+            if deps.startswith("="):       # a variable, not a rule
+                continue
+            deps = deps.lstrip(":&").replace("|", " ")
+            for tgt in head.split():
+                graph.setdefault(rel(tgt), set()).update(rel(d) for d in deps.split())
+        return graph
+
+    def gates_reading(self, files, gates):
+        """The gates (make targets) whose prerequisites, followed transitively
+        through make's database, include one of the files."""
+        graph = self.make_database(gates)
+        files = set(files)
+        out = []
+        for g in gates:
+            if g not in graph:
+                raise RuntimeError(f"make's database has no target {g}")
+            seen, todo = set(), [g]
+            while todo:
+                x = todo.pop()
+                if x in seen:
+                    continue
+                seen.add(x)
+                todo.extend(graph.get(x, ()))
+            if seen & files:
+                out.append(g)
+        return out
 
     def make(self, *targets, env=None, timeout=None):
         return run(["make", "-s", f"B={self.path}/build", *targets], cwd=self.path, env=env, timeout=timeout)

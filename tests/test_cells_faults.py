@@ -3,8 +3,16 @@
 What it is: each test copies the repository, applies one damaged copy from
 tests/cases/ (a patch whose first lines say it is a deliberate test bug) or
 removes or garbles one input, rebuilds in the copy with Magic, KLayout and
-Netgen, and checks that the named gate fails, by name, and where the
-specification says "LVS alone", that the other cell gates still pass.
+Netgen, and passes only on the named gate's own verdict: make stopped at that
+gate's target and nowhere else, the gate printed its FAIL summary, and one of
+its own lines gives the named reason (for LVS Netgen's line, for DRC the
+rule, for sim-check the sample or the problem).  A make error elsewhere, a
+crash of another step or a tool that never ran fails the test.  Where the
+specification says "LVS alone", every other gate that reads a file the
+damage changed runs on the copy and must pass; which gates those are is read
+from make's own database (conftest's RepoCopy.gates_reading), and the copy
+starts from the main build (RepoCopy.take_build), so only what the damage
+reaches is remade.
 What it is not: a test of the characterisation or the block (test_char_*,
 test_block_*), nor of the gates' report parsing (test_cells_gates.py).
 """
@@ -13,31 +21,43 @@ import re
 
 import pytest
 
-from conftest import ROOT
+from conftest import N, ROOT, make_var, run
 
 CELL = "vaskel_inv_x1"
 # make target -> the name its summary line carries
 GATE_NAME = {"drc-magic": "magic-drc", "drc-klayout": "klayout-drc", "check-mag": "same-mag",
              "check-lef": "same-file", "check-template": "template", "lvs": "lvs",
              "sim-check": "sim-check", "lib-check": "lib-check", "arc-check": "arc-check",
-             "verilog-check": "verilog-check", "check-datasheet": "datasheet"}
-# the cell gates that read the layout or the views, besides LVS
-OTHER_GATES = ["drc-magic", "drc-klayout", "check-mag", "check-lef", "check-template"]
-# and those that simulate it: a device just past Netgen's tolerance still works
-SIM_GATES = ["sim-check", "lib-check", "arc-check", "verilog-check", "check-datasheet"]
+             "verilog-check": "verilog-check", "check-datasheet": "datasheet", "xor": "xor",
+             "block-sta-read": "block-sta-read", "block-flow": "block-flow", "block-drc": "block-drc",
+             "block-lvs": "block-lvs", "block-sta": "block-sta", "block-sdc-check": "block-sdc-check"}
+GATES = make_var("GATES")
 
 
-def fails(res, gate, why=None):
+def make_errors(out):
+    """The targets at which make reported an error, in order."""
+    return re.findall(r"^make(?:\[\d+\])?: \*\*\* \[[^\]]*?:\d+: ([^\]]+)\] Error \d+", out, re.M)
+
+
+def fails(res, target, why):
+    """The gate of make target `target` failed by its own verdict: make stopped at
+    that target only, the gate's summary line says FAIL, and a line of its own
+    output matches `why` (a regex over one whole line)."""
     out = res.stdout + res.stderr
-    assert res.returncode != 0, f"{gate} passed a damaged copy:\n{out}"
-    assert f"{gate}: FAIL" in out or "Error" in out, out
-    if why:
-        assert re.search(why, out), f"{gate} failed, but not for {why!r}:\n{out}"
+    name = GATE_NAME[target]
+    assert res.returncode != 0, f"{target} passed a damaged copy:\n{out[-4000:]}"
+    assert make_errors(out) == [target], \
+        f"make stopped at {make_errors(out)}, not at {target}'s own verdict alone:\n{out[-4000:]}"
+    assert re.search(rf"^{re.escape(name)}: FAIL\b", res.stdout, re.M), \
+        f"{target}: no '{name}: FAIL' summary line:\n{out[-4000:]}"
+    assert re.search(why, res.stdout, re.M), f"{target} failed, but no line of its own says {why!r}:\n{out[-4000:]}"
 
 
-def passes(res, gate):
+def passes(res, target):
     out = res.stdout + res.stderr
-    assert res.returncode == 0 and f"{gate}: PASS" in out, f"{gate} failed:\n{out}"
+    name = GATE_NAME[target]
+    assert res.returncode == 0 and re.search(rf"^{re.escape(name)}: PASS\b", res.stdout, re.M), \
+        f"{target} failed:\n{out[-4000:]}"
 
 
 def commit_views(copy):
@@ -46,51 +66,112 @@ def commit_views(copy):
     assert res.returncode == 0, res.stdout + res.stderr
 
 
+def others_pass(copy, failing):
+    """Every gate that reads a file the damage changed (the tree files that
+    differ from the main tree's, after commit_views), other than those of
+    `failing` ({target: reason}, each checked to fail by its own verdict),
+    passes on the copy.  The gates are those whose prerequisites, followed
+    through make's database (make -p), reach a changed file; the others read
+    only what the main build's gates read (tests/test_gates.py).  Returns the
+    gates that ran."""
+    changed = copy.changed_files()
+    reading = copy.gates_reading(changed, GATES)
+    print(f"changed files: {sorted(changed)}\ngates that read them: {reading}")
+    for g in failing:
+        assert g in reading, f"{g} does not read the changed files {sorted(changed)}"
+    for g in reading:
+        if g not in failing:
+            passes(copy.make(g), g)
+    for g, why in failing.items():
+        fails(copy.make(g), g, why)
+    return reading
+
+
 #---- the specification's damaged copies (section 4, item 7) ----------------------
+@pytest.mark.fault("spacing-cut")
 def test_spacing_cut_caught_by_magic_drc(repo_copy):
     repo_copy.patch("10_inv_li_spacing_cut.patch")
-    fails(repo_copy.make("drc-magic"), "magic-drc", r"between_vaskel_inv_x1: [1-9]\d* errors")
+    fails(repo_copy.make("drc-magic"), "drc-magic",
+          rf"^magic-drc between_{CELL}: [1-9]\d* errors listed, Magic's count [1-9]\d* .*FAIL.* li\.3 [1-9]")
 
 
+@pytest.mark.fault("spacing-cut")
 def test_spacing_cut_caught_by_klayout_deck(repo_copy):
     repo_copy.patch("10_inv_li_spacing_cut.patch")
-    fails(repo_copy.make("drc-klayout"), "klayout-drc", r"li\.3")
+    fails(repo_copy.make("drc-klayout"), "drc-klayout", rf"^klayout-drc between_{CELL}\.klayout\.xml: .*FAIL.*\bli\.3 [1-9]")
 
 
+@pytest.mark.fault("contact-removed")
 def test_only_contact_removed_caught_by_lvs(repo_copy):
     repo_copy.patch("20_inv_polycont_removed.patch")
-    fails(repo_copy.make("lvs"), "lvs", rf"lvs {CELL}: FAIL")
+    fails(repo_copy.make("lvs"), "lvs", rf"^lvs {CELL}: FAIL .*Netgen: ")
 
 
+@pytest.mark.fault("inner-node-cut")
 def test_buffer_inner_contact_removed_caught_by_lvs(repo_copy):
-    # fault: inner-node-cut (specification, section 4, item 7): the buffer's inner node n1
-    # loses its only contact to the second stage's gates; sim-check catches it too (test_sim_check.py)
+    # the buffer's inner node n1 loses its only contact to the second stage's
+    # gates; sim-check's test of the same damage is in test_sim_check.py
     repo_copy.patch("61_buf_n1_polycont_removed.patch")
-    fails(repo_copy.make("lvs"), "lvs", r"lvs vaskel_buf_x2: FAIL")
+    fails(repo_copy.make("lvs"), "lvs", r"^lvs vaskel_buf_x2: FAIL .*Netgen: ")
 
 
+@pytest.mark.fault("lef-pin-moved")
 def test_lef_pin_moved_caught(repo_copy):
     repo_copy.patch("30_inv_lef_pin_moved.patch")
-    fails(repo_copy.make("check-lef"), "same-file", rf"same {CELL}\.lef: FAIL")
+    fails(repo_copy.make("check-lef"), "check-lef", rf"^same {CELL}\.lef: FAIL differs")
 
 
+@pytest.mark.fault("w-past-tolerance")
 def test_w_just_past_tolerance_caught_by_lvs_alone(repo_copy):
+    """Damaged copy 40, committed as a real commit would be (make update).  Which
+    gates read a changed file is found at run time from make's database
+    (others_pass); run at the commit that added this test, the changed files were
+    the .tcl and the remade views (.mag, LEF, Liberty, Verilog, datasheets) and
+    the gates every gate of the Makefile's GATES: the .tcl reaches the GDS, LEF
+    and Liberty that all of them read.  Two fail, each by its own line: lvs and
+    block-lvs (the block's inverters against the same CDL; an LVS too).  The
+    other sixteen pass.  The copy starts from the main build, so only the
+    inverter's views, its characterisation, the arrays and the block are remade."""
+    repo_copy.take_build()
     repo_copy.patch("40_inv_nfet_w_past_tolerance.patch")
     commit_views(repo_copy)
-    fails(repo_copy.make("lvs"), "lvs", "property errors")
-    for g in OTHER_GATES + SIM_GATES:
-        passes(repo_copy.make(g), GATE_NAME[g])
+    others_pass(repo_copy, {"lvs": rf"^lvs {CELL}: FAIL .*property errors",
+                            "block-lvs": r"^\s*block-lvs: [1-9]\d* property errors"})
 
 
+@pytest.mark.fault("ports-swapped")
 def test_ports_swapped_caught_by_lvs_alone(repo_copy):
+    """Damaged copy 41, committed as a real commit would be (make update: the
+    Verilog models and datasheets are made from the CDL).  Which gates read a
+    changed file is found at run time from make's database (others_pass); run
+    at the commit that added this test they were lvs, verilog-check, sim-check,
+    check-datasheet, the five block gates after block-sta-read (the block's
+    netlist is written from the CDLs' ports) and check-mag (the committed .mag
+    files remade by make update differ in their timestamp lines only).  Each but
+    lvs passes."""
+    repo_copy.take_build()
     repo_copy.patch("41_inv_cdl_ports_swapped.patch")
-    res = repo_copy.make("lvs")
-    fails(res, "lvs", "port order")
-    # Netgen itself matched: the port-order comparison is what failed it
-    rpt = open(os.path.join(repo_copy.path, "build", "lvs", f"{CELL}.rpt")).read()
+    commit_views(repo_copy)
+    others_pass(repo_copy, {"lvs": rf"^lvs {CELL}: FAIL port order: CDL Y VGND VNB VPB VPWR A / "
+                                   rf"layout A VGND VNB VPB VPWR Y"})
+    # Netgen itself matched (it pairs pins by name): the port-order comparison is what failed it
+    rpt = open(repo_copy.file(f"build/lvs/{CELL}.rpt")).read()
     assert "Final result: Circuits match uniquely." in rpt
-    for g in OTHER_GATES:
-        passes(repo_copy.make(g), GATE_NAME[g])
+
+
+def test_port_label_on_another_net_caught_by_lvs_while_rc_extraction_crashes(repo_copy):
+    """Damaged copy 21: Y's label on VGND's net.  Magic's resistance extraction
+    crashes on it; Netgen still gives its verdict on the LVS netlist of its own
+    run, and sim-check runs and names the failed extraction in its own lines."""
+    repo_copy.patch("21_inv_y_label_on_vgnd.patch")
+    fails(repo_copy.make("lvs"), "lvs",
+          rf"^lvs {CELL}: FAIL Netgen: Final result: Top level cell failed pin matching\..*pin mismatch Y \| VGND")
+    res = repo_copy.make("sim-check")
+    status = open(repo_copy.file(f"build/ext/{CELL}.rc.status")).read()
+    assert status.startswith(f"FAIL {CELL}: Magic's rc extraction exited"), status
+    fails(res, "sim-check", rf"^  problem: {CELL}: the rc extraction failed: FAIL {CELL}: Magic's rc extraction exited")
+    # and the capacitance netlist, extracted in a run of its own, shows the merged ports
+    assert re.search(rf"^  problem: {CELL}: extracted ports .* are not the schematic's", res.stdout, re.M), res.stdout
 
 
 #---- Netgen's W tolerance, from the kit's set-up, on each side -----------------------
@@ -103,32 +184,45 @@ def netgen_w_tolerance():
     return tols.pop()
 
 
+# the schematic's W offset by this fraction of Netgen's tolerance: just past, just inside
 @pytest.mark.parametrize("side,factor,ok", [("wider", 1.01, False), ("narrower", -1.01, False),
                                             ("wider", 0.99, True), ("narrower", -0.99, True)])
 def test_cdl_w_at_tolerance(repo_copy, side, factor, ok):
     tol = netgen_w_tolerance()
-    w = 0.65 * (1 + factor * tol)
     cdl = repo_copy.file(f"cells/{CELL}/{CELL}.cdl")
     text = open(cdl).read()
-    assert "W=0.65 " in text
-    open(cdl, "w").write(text.replace("W=0.65 ", f"W={w:.5f} "))
+    m = re.search(r"^XMN0 .* W=([0-9.]+) ", text, re.M)
+    assert m, "no nfet XMN0 with a W in the inverter's CDL"
+    w = float(m.group(1)) * (1 + factor * tol)
+    open(cdl, "w").write(text[:m.start(1)] + f"{w:.5f}" + text[m.end(1):])
     res = repo_copy.make("lvs")
     if ok:
         passes(res, "lvs")
     else:
-        fails(res, "lvs", "property errors")
+        fails(res, "lvs", rf"^lvs {CELL}: FAIL .*property errors")
 
 
 #---- removed and garbled inputs ----------------------------------------------------
 def test_lvs_without_cdl_fails(repo_copy):
     os.remove(repo_copy.file(f"cells/{CELL}/{CELL}.cdl"))
-    assert repo_copy.make("lvs").returncode != 0
+    res = repo_copy.make("lvs")
+    assert res.returncode != 0
+    assert re.search(rf"No rule to make target 'cells/{CELL}/{CELL}\.cdl'", res.stderr), res.stdout + res.stderr
 
 
 def test_lvs_with_garbled_cdl_fails(repo_copy):
     cdl = repo_copy.file(f"cells/{CELL}/{CELL}.cdl")
     open(cdl, "w").write(open(cdl).read()[:60])
-    fails(repo_copy.make("lvs"), "lvs")
+    fails(repo_copy.make("lvs"), "lvs", rf"^lvs {CELL}: FAIL ")
+
+
+def test_lvs_without_the_lvs_netlist_run_fails(repo_copy):
+    """Netgen never ran (its report missing while the rest was built): the gate fails by its own line."""
+    assert repo_copy.make(repo_copy.file(f"build/lvs/{CELL}.rpt")).returncode == 0
+    os.remove(repo_copy.file(f"build/lvs/{CELL}.rpt"))
+    res = run(["python3", "flow/gates.py", "lvs", CELL, f"build/lvs/{CELL}.rpt", f"cells/{CELL}/{CELL}.cdl",
+               f"build/mag/{CELL}.mag"], cwd=repo_copy.path)
+    assert res.returncode == 1 and f"lvs {CELL}: FAIL no report" in res.stdout, res.stdout
 
 
 def test_drc_without_cell_script_fails(repo_copy):
@@ -152,7 +246,7 @@ def test_klayout_on_garbled_gds_fails(repo_copy):
 
 def test_check_mag_without_committed_mag_fails(repo_copy):
     os.remove(repo_copy.file(f"cells/{CELL}/{CELL}.mag"))
-    fails(repo_copy.make("check-mag"), "same-mag")
+    fails(repo_copy.make("check-mag"), "check-mag", rf"^same cells/{CELL}/{CELL}\.mag: FAIL no report")
 
 
 def test_numbers_file_garbled_fails(repo_copy):

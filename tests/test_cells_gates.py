@@ -9,6 +9,7 @@ What it is not: a test of the tools; tests/test_cells_faults.py runs them on
 damaged copies of the cells.
 """
 import os
+import re
 import sys
 import textwrap
 
@@ -25,10 +26,15 @@ def gate(*args):
 
 
 #---- Magic DRC reports -------------------------------------------------------
-def magic_report(path, cell, n, listed=None):
+def magic_report(path, cell, n, listed=None, witness=None):
+    """A report as ::vaskel::drc_report writes it: n error lines, Magic's own
+    count (witness, default n; None-like -1 leaves the line out), the count line."""
     listed = n if listed is None else listed
+    witness = n if witness is None else witness
     lines = [f"# Magic 8.3 DRC, style drc(full), cell {cell}, from test"]
     lines += [f"error: Metal1 spacing < 0.14um (m1.2) at 0.000 0.000 0.100 0.100 um"] * listed
+    if witness >= 0:
+        lines.append(f"# magic_drc_count {cell} {witness}")
     lines.append(f"magic_drc {cell} style drc(full) errors {n}")
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -42,6 +48,26 @@ def test_magic_drc_clean_passes(tmp_path):
 def test_magic_drc_one_past_limit_fails(tmp_path):
     r = gate("magic-drc", magic_report(tmp_path / "a.rpt", "a", LIM + 1))
     assert r.returncode == 1 and "FAIL" in r.stdout
+    # the rule of the listed errors is on the gate's line
+    assert re.search(rf"^magic-drc a: {LIM + 1} errors listed, .*FAIL.* m1\.2 {LIM + 1}$", r.stdout, re.M), r.stdout
+
+
+@pytest.mark.parametrize("listed,witness", [(LIM, LIM + 1), (LIM + 1, LIM)])
+def test_magic_drc_one_figure_past_limit_fails(tmp_path, listed, witness):
+    # the list or Magic's own count alone past the limit, the other within it
+    r = gate("magic-drc", magic_report(tmp_path / "a.rpt", "a", listed, witness=witness))
+    assert r.returncode == 1 and re.search(r"^magic-drc a: .*FAIL", r.stdout, re.M), r.stdout
+
+
+def test_magic_drc_witness_disagreeing_with_an_empty_list_fails(tmp_path):
+    # Magic's error plane holds errors that the list does not show: a short list must not pass
+    r = gate("magic-drc", magic_report(tmp_path / "a.rpt", "a", 0, witness=1))
+    assert r.returncode == 1 and "the list and Magic's count disagree" in r.stdout, r.stdout
+
+
+def test_magic_drc_without_magic_count_fails(tmp_path):
+    r = gate("magic-drc", magic_report(tmp_path / "a.rpt", "a", 0, witness=-1))
+    assert r.returncode == 1 and "no single '# magic_drc_count a N' line" in r.stdout, r.stdout
 
 
 @pytest.mark.parametrize("which", [0, 1, 2])
@@ -74,8 +100,9 @@ def test_magic_drc_unparsed_line_fails(tmp_path):
 
 
 def test_magic_drc_count_that_disagrees_with_the_list_fails(tmp_path):
-    # a count line of 0 over a listed error must not pass
-    assert gate("magic-drc", magic_report(tmp_path / "a.rpt", "a", 0, listed=1)).returncode == 1
+    # a count line of 0 over a listed error (a cut or edited report) must not pass
+    r = gate("magic-drc", magic_report(tmp_path / "a.rpt", "a", 0, listed=1))
+    assert r.returncode == 1 and "1 error lines but the count says 0" in r.stdout, r.stdout
 
 
 def test_magic_drc_fast_style_fails(tmp_path):
@@ -170,6 +197,40 @@ def lvs_files(tmp_path, rpt=GOOD_RPT, cdl_ports="A VGND Y", mag_ports=("A", "VGN
 def test_lvs_clean_passes(tmp_path):
     r = gate("lvs", *lvs_files(tmp_path))
     assert r.returncode == 0, r.stdout
+
+
+# Netgen's report of a port label moved onto another net (damaged copy 21), as Netgen 1.5 wrote it
+PIN_MISMATCH_RPT = textwrap.dedent("""\
+    Subcircuit summary:
+    Circuit 1: inv                             |Circuit 2: inv
+    Number of devices: 2                       |Number of devices: 2
+    Netlists match uniquely with port errors.
+
+    Subcircuit pins:
+    Circuit 1: inv                             |Circuit 2: inv
+    -------------------------------------------|-------------------------------------------
+    VGND                                       |VGND
+    Y                                          |A **Mismatch**
+    (no pin, node is a_175_72#)                |Y
+    ---------------------------------------------------------------------------------------
+    Cell pin lists for inv and inv altered to match.
+    Device classes inv and inv are equivalent.
+
+    Final result: Top level cell failed pin matching.
+    """)
+
+
+def test_lvs_pin_mismatch_fails_by_netgens_lines(tmp_path):
+    r = gate("lvs", *lvs_files(tmp_path, rpt=PIN_MISMATCH_RPT))
+    assert r.returncode == 1
+    assert re.search(r"^lvs inv: FAIL Netgen: Final result: Top level cell failed pin matching\.; "
+                     r"Netgen: pin mismatch Y \| A \*\*Mismatch\*\*; Netgen: port errors", r.stdout, re.M), r.stdout
+
+
+@pytest.mark.parametrize("final", ["Netlists do not match.", "Top level cell failed pin matching.", ""])
+def test_lvs_final_result_other_than_a_match_fails(tmp_path, final):
+    r = gate("lvs", *lvs_files(tmp_path, rpt=GOOD_RPT.replace("Circuits match uniquely.", final)))
+    assert r.returncode == 1 and "lvs inv: FAIL Netgen: Final result: " in r.stdout, r.stdout
 
 
 def test_lvs_property_error_fails(tmp_path):
@@ -268,15 +329,20 @@ def test_template_damaged_lef_fails(tmp_path, old, new, why):
 
 
 def test_template_pin_access_at_the_limit(tmp_path):
-    # A keeps its vertical strip 1.21..2.12 on x = 0.24: three crossings (y 1.295, 1.665, 2.035).
-    # Cut it to 1.21..1.75 (two crossings, the least allowed) and then to 1.21..1.745 (one).
+    # A keeps its vertical strip 1.21..2.12 on x = 0.24: three crossings (tracks 3, 4, 5).
+    # Cut its top to half an mcon (rail mcon_size) above track 4 (two crossings) and
+    # then one grid step lower (one crossing): the mcon no longer fits at track 4.
     min_access = N.i("pin.min_access")
-    two = lef_variant(tmp_path, "RECT 0.155 1.570 0.325 2.120", "RECT 0.155 1.570 0.325 1.750")
+    y4 = N.f("template.hoffset") + 4 * N.f("template.hpitch")
+    top2 = y4 + N.f("rail.mcon_size") / 2
+    top1 = top2 - N.f("template.grid")
+    two = lef_variant(tmp_path, "RECT 0.155 1.570 0.325 2.120", f"RECT 0.155 1.570 0.325 {top2:.3f}")
     r = gate("template", two)
     assert (r.returncode == 0) == (min_access <= 2), r.stdout
-    one = lef_variant(tmp_path, "RECT 0.155 1.570 0.325 2.120", "RECT 0.155 1.570 0.325 1.745")
+    one = lef_variant(tmp_path, "RECT 0.155 1.570 0.325 2.120", f"RECT 0.155 1.570 0.325 {top1:.3f}")
     r = gate("template", one)
     assert (r.returncode == 1) == (min_access > 1), r.stdout
+    assert "A: 1 track crossings" in r.stdout, r.stdout
 
 
 def test_template_missing_or_garbled_lef_fails(tmp_path):

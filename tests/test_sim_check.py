@@ -22,14 +22,14 @@ import stat
 import pytest
 
 from conftest import BUILD, N, ROOT, last_line, make_cmd, make_var, run
+from test_cells_faults import make_errors
 
 SIMCHECK = os.path.join(ROOT, "sim", "simcheck.py")
 SUFFIX = {"cap": "sim", "rc": "rc"}[N.s("char.extraction")]
 HI, LO, IMAX = N.f("sim.high"), N.f("sim.low"), N.f("sim.dc_current_max")
-EPS = 1e-4   # a fraction of VDD just past a threshold
-
-
-
+EPS = 1e-4   # a step past a threshold (a fraction of VDD, or of the DC limit): the test's own "just past"
+MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
+         os.path.join(os.environ["PDK_ROOT"], os.environ["PDK"], "libs.tech", "magic", os.environ["PDK"] + ".magicrc")]
 
 LOGIC = make_var("LOGIC")
 CELLS = LOGIC + make_var("TAP") + make_var("FILLS")
@@ -61,9 +61,12 @@ def ext_dir():
     return os.path.join(BUILD, "ext")
 
 
-def gate(tmp_path, cells, ext=None, verilog=None, vectors=None, env=None, corners=None, cells_dir=None):
+def gate(tmp_path, cells, ext=None, verilog=None, vectors=None, env=None, corners=None, cells_dir=None,
+         ext_status=False):
     cmd = ["python3", SIMCHECK, "run", "--ext-dir", ext, "--cells-dir", cells_dir or os.path.join(ROOT, "cells"),
            "--verilog-dir", verilog or os.path.join(ROOT, "cells"), "--out", str(tmp_path / "sim"), "--jobs", "2"]
+    if ext_status:
+        cmd.append("--ext-status")
     if vectors:
         cmd += ["--vectors", vectors]
     if corners:
@@ -98,12 +101,20 @@ def test_sim_check_passes_on_the_cells():
         assert re.search(rf"ok   vaskel_fill1 {corner} DC: VPB", res.stdout), corner
 
 
+def sim_check_failed(res):
+    """make stopped at sim-check alone, and its own summary line says FAIL."""
+    out = res.stdout + res.stderr
+    assert res.returncode != 0, out
+    assert make_errors(out) == ["sim-check"], f"make stopped at {make_errors(out)}, not at sim-check alone:\n{out}"
+    assert last_line(res).startswith("sim-check: FAIL"), out
+
+
+@pytest.mark.fault("contact-removed")
 def test_polycont_removed_fails(repo_copy):
     """Damaged copy 20: A no longer reaches the gate; the output floats mid-way."""
     repo_copy.patch("20_inv_polycont_removed.patch")
     res = make_cmd("sim-check", b=repo_copy.file("build"), cwd=repo_copy.path)
-    assert res.returncode != 0
-    assert last_line(res).startswith("sim-check: FAIL"), res.stdout + res.stderr
+    sim_check_failed(res)
     for corner in N.l("corners"):
         assert re.search(rf"FAIL vaskel_inv_x1 {corner} sample", res.stdout), corner
     for cell in CELLS:
@@ -111,13 +122,13 @@ def test_polycont_removed_fails(repo_copy):
             assert f"FAIL {cell} " not in res.stdout, cell
 
 
+@pytest.mark.fault("inner-node-cut")
 def test_buffer_n1_polycont_removed_fails(repo_copy):
     """Damaged copy 61: the buffer's second stage loses its gate contact; X no longer follows A."""
     assert "vaskel_buf_x2" in LOGIC, "the damaged copy is of vaskel_buf_x2, which the Makefile no longer builds"
     repo_copy.patch("61_buf_n1_polycont_removed.patch")
     res = make_cmd("sim-check", b=repo_copy.file("build"), cwd=repo_copy.path)
-    assert res.returncode != 0
-    assert last_line(res).startswith("sim-check: FAIL"), res.stdout + res.stderr
+    sim_check_failed(res)
     for corner in N.l("corners"):
         assert re.search(rf"FAIL vaskel_buf_x2 {corner} sample", res.stdout), corner
     for cell in CELLS:
@@ -247,6 +258,37 @@ def test_device_in_a_cell_without_logic_fails(tmp_path, ext_dir):
     res = gate(tmp_path, ["vaskel_tap"], ext=ext)
     assert res.returncode == 1
     assert "a cell without logic has devices" in res.stdout
+    # the cell is still simulated, and the off nfet's leakage across the supplies shows in the DC test
+    for corner in N.l("corners"):
+        assert re.search(rf"^  FAIL vaskel_tap {corner} DC: VPWR carries", res.stdout, re.M), (corner, res.stdout)
+
+
+def leaky_tap(ext_dir, tmp_path, ohms):
+    """The tap's netlist with a resistor across its supplies (a leaky damaged copy)."""
+    ext = copy_ext(ext_dir, tmp_path / "ext", ["vaskel_tap"])
+    f = os.path.join(ext, f"vaskel_tap.{SUFFIX}.spice")
+    t = open(f).read()
+    open(f, "w").write(t.replace(".ends", f"R_leak VPWR VGND {ohms!r}\n.ends"))
+    return ext
+
+
+@pytest.mark.parametrize("scale,ok", [(1 + EPS, False), (1 - EPS, True)])
+def test_dc_current_of_a_leaky_tap_at_the_limit(tmp_path, ext_dir, scale, ok):
+    """A resistor across the supplies drawing just past (just inside) the DC limit
+    at the corner of the highest VDD: that corner alone fails (passes), a corner of
+    lower VDD passes.  The device and port checks pass on this netlist: the DC
+    test is what fails it."""
+    vdd = {c: N.f(f"corner.{c}.vdd") for c in N.l("corners")}
+    top = max(vdd, key=vdd.get)
+    assert sorted(vdd.values())[-2] < vdd[top], "two corners of the highest VDD: no corner would fail alone"
+    ohms = vdd[top] / (IMAX * scale)
+    res = gate(tmp_path, ["vaskel_tap"], ext=leaky_tap(ext_dir, tmp_path, ohms))
+    assert (res.returncode == 0) == ok, res.stdout
+    for c in vdd:
+        bad = (c == top and not ok)
+        assert bool(re.search(rf"^  FAIL vaskel_tap {c} DC: VPWR carries", res.stdout, re.M)) == bad, (c, res.stdout)
+        assert re.search(rf"^  (ok  |FAIL) vaskel_tap {c} DC: VPWR carries", res.stdout, re.M), (c, res.stdout)
+    assert "problem: vaskel_tap:" not in res.stdout, res.stdout
 
 
 #---- ngspice that crashes or stops ---------------------------------------------------
@@ -303,7 +345,8 @@ def both_corners(tmp_path, tt_rows, ss_rows):
     return judge(samples_file(tmp_path / "tt.txt", "tt", tt_rows), samples_file(tmp_path / "ss.txt", "ss", ss_rows))
 
 
-GOOD = [("1", 0.999), ("0", 0.001)]
+# samples well inside each threshold: half-way between it and its rail
+GOOD = [("1", (1 + HI) / 2), ("0", LO / 2)]
 
 
 def test_judge_passes_good_samples(tmp_path):
@@ -344,17 +387,21 @@ def test_dc_current_limit_at_one_corner(tmp_path, bad_corner, scale, ok):
 
 @pytest.mark.parametrize("order", ["small_first", "large_first"])
 def test_summary_takes_the_least_high_and_greatest_low(tmp_path, order):
-    highs = [("1", 0.95), ("1", 0.97)]
-    lows = [("0", 0.02), ("0", 0.04)]
-    currents = [("VPWR", 2e-15), ("VGND", -5e-15)]
+    # unequal values inside the limits, read from the numbers file
+    h1, h2 = HI + (1 - HI) * 0.5, HI + (1 - HI) * 0.7
+    l1, l2 = LO * 0.2, LO * 0.4
+    i1, i2 = IMAX * 0.2, IMAX * 0.5
+    highs = [("1", h1), ("1", h2)]
+    lows = [("0", l1), ("0", l2)]
+    currents = [("VPWR", i1), ("VGND", -i2)]
     if order == "large_first":
         highs, lows, currents = highs[::-1], lows[::-1], currents[::-1]
     res = judge(samples_file(tmp_path / "tt.txt", "tt", highs + lows, currents))
     assert res.returncode == 0, res.stdout
     line = last_line(res)
-    assert "least high 0.950000 VDD" in line, line
-    assert "greatest low 0.040000 VDD" in line, line
-    assert "greatest DC current 5.000e-15 A" in line, line
+    assert f"least high {h1:.6f} VDD" in line, line
+    assert f"greatest low {l2:.6f} VDD" in line, line
+    assert f"greatest DC current {i2:.3e} A" in line, line
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "no_corner", "empty"])
@@ -383,18 +430,89 @@ def test_missing_threshold_number_fails(tmp_path):
     assert last_line(res).startswith("sim-check: FAIL numbers")
 
 
-def test_tap_rails_shorted_fails(repo_copy, tmp_path):
-    """Damaged copy 60: VPWR and VGND of the tap joined; the extraction has one port."""
+def test_tap_rails_shorted_fails(repo_copy):
+    """Damaged copy 60: VPWR and VGND of the tap joined.  sim-check runs (each
+    extraction has its own Magic run and status) and fails by its own line on
+    the capacitance netlist's merged ports."""
     repo_copy.patch("60_tap_rails_shorted.patch")
     res = make_cmd("sim-check", b=repo_copy.file("build"), cwd=repo_copy.path)
-    assert res.returncode != 0, res.stdout
-    # the gate itself, on the netlist the extraction wrote before its resistance step stopped
-    ext = tmp_path / "ext"
-    ext.mkdir()
-    shutil.copy(repo_copy.file("build/ext/vaskel_tap/vaskel_tap.sim.spice"), ext / f"vaskel_tap.{SUFFIX}.spice")
-    res = gate(tmp_path, ["vaskel_tap"], ext=str(ext))
+    sim_check_failed(res)
+    assert re.search(r"^  problem: vaskel_tap: extracted ports \['VPWR'\] are not the schematic's", res.stdout, re.M), \
+        res.stdout
+    for cell in CELLS:
+        if cell != "vaskel_tap":
+            assert not re.search(rf"^  (FAIL|problem:) {cell}\b", res.stdout, re.M), (cell, res.stdout)
+
+
+#---- the extraction's status files (the Makefile writes one per Magic run) ----------
+def status_dir(ext_dir, tmp_path, cells, sim="ok", rc="ok"):
+    ext = copy_ext(ext_dir, tmp_path / "ext", cells)
+    for c in cells:
+        for kind, st in (("sim", sim), ("rc", rc)):
+            if st is None:
+                continue
+            text = f"ok {c}: written" if st == "ok" else f"FAIL {c}: Magic's {kind} extraction exited 139; log x"
+            open(os.path.join(ext, f"{c}.{kind}.status"), "w").write(text + "\n")
+    return ext
+
+
+@pytest.mark.parametrize("kind", ["sim", "rc"])
+def test_missing_extraction_status_fails(tmp_path, ext_dir, kind):
+    ext = status_dir(ext_dir, tmp_path, ["vaskel_inv_x1"], **{kind: None})
+    res = gate(tmp_path, ["vaskel_inv_x1"], ext=ext, ext_status=True)
     assert res.returncode == 1
-    assert "vaskel_tap: extracted ports ['VPWR'] are not the schematic's" in res.stdout, res.stdout
+    assert f"problem: vaskel_inv_x1: no status of its {kind} extraction" in res.stdout, res.stdout
+
+
+def test_failed_capacitance_extraction_is_named(tmp_path, ext_dir):
+    ext = status_dir(ext_dir, tmp_path, ["vaskel_inv_x1"], sim="FAIL")
+    res = gate(tmp_path, ["vaskel_inv_x1"], ext=ext, ext_status=True)
+    assert res.returncode == 1
+    assert "problem: vaskel_inv_x1: the sim extraction failed: FAIL vaskel_inv_x1: Magic's sim extraction exited" \
+        in res.stdout, res.stdout
+    assert "2 sessions missing" in last_line(res)
+
+
+def test_failed_resistance_extraction_is_named_and_the_cell_still_simulated(tmp_path, ext_dir):
+    ext = status_dir(ext_dir, tmp_path, ["vaskel_inv_x1"], rc="FAIL")
+    res = gate(tmp_path, ["vaskel_inv_x1"], ext=ext, ext_status=True)
+    assert res.returncode == 1
+    assert "problem: vaskel_inv_x1: the rc extraction failed: FAIL" in res.stdout, res.stdout
+    assert "sessions missing" not in last_line(res)
+    for corner in N.l("corners"):
+        assert re.search(rf"ok   vaskel_inv_x1 {corner} sample 1 ", res.stdout), corner
+
+
+def test_good_status_passes(tmp_path, ext_dir):
+    ext = status_dir(ext_dir, tmp_path, ["vaskel_tap"])
+    res = gate(tmp_path, ["vaskel_tap"], ext=ext, ext_status=True)
+    assert res.returncode == 0, res.stdout
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_capacitance_netlist_is_the_one_of_a_single_run(tmp_path, ext_dir, cell):
+    """The .sim.spice of its own Magic run holds the same elements as the one
+    written in the same run as the LVS netlist (VASKEL_NETLISTS unset), the
+    extraction as it was before the runs were split.  Element order is set
+    aside: Magic writes the capacitors in an order that differs from run to run."""
+    env = dict(os.environ, VASKEL_CELL=cell, VASKEL_GDS=os.path.join(BUILD, "cells", f"{cell}.gds"))
+    env.pop("VASKEL_NETLISTS", None)
+    res = run(MAGIC + [os.path.join(ROOT, "flow", "magic", "extract.tcl")], cwd=str(tmp_path), env=env)
+    assert res.returncode == 0 and (tmp_path / f"{cell}.sim.spice").is_file(), res.stdout + res.stderr
+
+    def elements(path):
+        out = []
+        for ln in re.sub(r"\n\+", " ", open(path).read()).splitlines():
+            w = ln.split()
+            if not w or w[0].startswith("*"):
+                continue
+            if w[0][0] in "Cc" and len(w) == 4:      # a capacitor: its two nodes in either order
+                w = ["C"] + sorted(w[1:3]) + [w[3]]
+            out.append(tuple(w))
+        return sorted(out)
+    one = elements(tmp_path / f"{cell}.sim.spice")
+    own = elements(os.path.join(ext_dir, f"{cell}.sim.spice"))
+    assert one == own, f"{cell}: the capacitance netlists differ"
 
 
 def test_dc_limit_lies_below_one_off_device(tmp_path):

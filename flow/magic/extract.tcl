@@ -1,17 +1,29 @@
 #------------------------------------------------------------------------------
 # flow/magic/extract.tcl -- netlists of one layout, extracted from its GDS.
 # env: VASKEL_CELL (top cell), VASKEL_GDS (GDS file), VASKEL_FLAT (1: flatten
-# first, for a block).  Writes into the current folder (run from there):
-#   <cell>.lvs.spice  devices only, for Netgen
-#   <cell>.sim.spice  devices and every coupling capacitance (cthresh 0), for ngspice
-#   <cell>.rc.spice   as .sim.spice plus extresist's resistors (cells only)
+# first, for a block), VASKEL_NETLISTS (the netlists this run writes):
+#   lvs   <cell>.lvs.spice  devices only, for Netgen
+#   sim   <cell>.sim.spice  devices and every coupling capacitance (cthresh 0),
+#                           for ngspice
+#   rc    <cell>.rc.spice   as .sim.spice plus extresist's resistors (not with
+#                           VASKEL_FLAT: extresist crashed on a hierarchical cell)
+#   unset .lvs.spice and .sim.spice (the block's use, flat)
+# The Makefile runs each cell's three in three Magic runs (step 3), so that a
+# crash of the resistance extraction (Magic's extresist segfaults on some
+# damaged layouts) keeps neither Netgen nor sim-check from giving its verdict.
+# Each run ends with an error if a netlist it names is missing or empty.
 # Extraction reads the GDS, not the .mag, so that what the GDS writer dropped
-# is missing here too.  Not an LVS: Netgen compares (flow/netgen/lvs.tcl).
+# is missing here too.  Not an LVS: Netgen compares (the Makefile).
 #------------------------------------------------------------------------------
 source [file join [file dirname [info script]] vaskel.tcl]
 ::vaskel::run {
     set cell $::env(VASKEL_CELL)
     set flat [expr {[info exists ::env(VASKEL_FLAT)] && $::env(VASKEL_FLAT)}]
+    set which [expr {[info exists ::env(VASKEL_NETLISTS)] ? $::env(VASKEL_NETLISTS) : "lvs sim"}]
+    foreach w $which {
+        if {$w ni {lvs sim rc}} { error "VASKEL_NETLISTS holds $w; lvs, sim or rc" }
+    }
+    if {$flat && "rc" in $which} { error "no rc netlist of a flattened layout" }
     drc off
     gds noduplicates true
     gds read $::env(VASKEL_GDS)
@@ -26,11 +38,17 @@ source [file join [file dirname [info script]] vaskel.tcl]
     extract do local
     extract all
     ext2spice lvs
-    ext2spice -o $cell.lvs.spice
+    set want {}
+    if {"lvs" in $which} {
+        ext2spice -o $cell.lvs.spice
+        lappend want $cell.lvs.spice
+    }
     ext2spice cthresh 0
-    ext2spice -o $cell.sim.spice
-    if {!$flat} {
-        # extresist works on flat cells only (it crashed on a hierarchical one)
+    if {"sim" in $which} {
+        ext2spice -o $cell.sim.spice
+        lappend want $cell.sim.spice
+    }
+    if {"rc" in $which} {
         extract do resistance
         extract all
         ext2spice lvs
@@ -39,8 +57,9 @@ source [file join [file dirname [info script]] vaskel.tcl]
         extresist all
         ext2spice extresist on
         ext2spice -o $cell.rc.spice
+        lappend want $cell.rc.spice
     }
-    foreach f [list $cell.lvs.spice $cell.sim.spice] {
+    foreach f $want {
         if {![file exists $f] || [file size $f] == 0} { error "ext2spice wrote no $f" }
     }
 }

@@ -47,7 +47,8 @@ proc ::vaskel::rails {w} {
         rect metal1 0 [expr {$yc - $m1}] $w [expr {$yc + $m1}]
         rect locali 0 [expr {$yc - $li}] $w [expr {$yc + $li}]
         for {set x [v template voffset]} {$x < $w} {set x [expr {$x + [v rail mcon_pitch]}]} {
-            rect viali [expr {$x - 0.085}] [expr {$yc - 0.085}] [expr {$x + 0.085}] [expr {$yc + 0.085}]
+            set hv [expr {[v rail mcon_size] / 2.0}]
+            rect viali [expr {$x - $hv}] [expr {$yc - $hv}] [expr {$x + $hv}] [expr {$yc + $hv}]
         }
     }
 }
@@ -107,8 +108,12 @@ proc ::vaskel::finish {cell w {class CORE}} {
 }
 
 #---- drc_report: full-style DRC of the loaded cell, every error box written out --
-# The report's last line is "magic_drc <name> style drc(full) errors N";
-# flow/gates.py reads it.  Magic's exit code says nothing, so nothing relies on it.
+# The report's last line is "magic_drc <name> style drc(full) errors N", N the
+# error boxes listed above it (drc listall why, one line each); the line before
+# it, "# magic_drc_count <name> N2", is Magic's own count of the cell's error
+# areas (drc list count total), a figure from the error plane and not from the
+# list, so that flow/gates.py has a witness that the list is not short.
+# Magic's exit code says nothing, so nothing relies on it.
 proc ::vaskel::drc_report {name report from} {
     select top cell
     drc style drc(full)
@@ -124,6 +129,9 @@ proc ::vaskel::drc_report {name report from} {
             puts $out "error: $why at [lmap c $b {format %.3f [expr {$c * 0.005}]}] um"
         }
     }
+    set total [drc list count total]
+    if {![string is integer -strict $total]} { error "drc list count total gave no number: $total" }
+    puts $out "# magic_drc_count $name $total"
     puts $out "magic_drc $name style [drc list style] errors $n"
     close $out
 }

@@ -90,7 +90,17 @@ Damaged copies that sim-check must fail: `tests/cases/20_inv_polycont_removed.pa
 (the inverter's gate loses its input) and `tests/cases/61_buf_n1_polycont_removed.patch`
 (the buffer's second stage loses its gate contact, so X no longer follows A).
 
-The gate fails, and never skips, on: a missing or garbled netlist, schematic,
+The netlists come from the Makefile's extraction (step 3): one Magic run per
+netlist (LVS, capacitance, resistance), each writing a status file
+`$(B)/ext/<cell>.<sim|rc>.status` that says `ok` or `FAIL` with Magic's exit
+code.  The extraction rule does not stop make, so the gate always runs and
+names a failed extraction in its own `problem:` line; a failed resistance
+extraction fails the gate while the capacitance netlist is still simulated
+(damaged copy `tests/cases/21_inv_y_label_on_vgnd.patch`, on which Magic's
+extresist crashes).
+
+The gate fails, and never skips, on: a missing or failed extraction status,
+a missing or garbled netlist, schematic,
 Verilog model, vector file or sample file; extracted ports that are not the
 schematic's; an ngspice that exits non-zero, prints an `Error` line, runs past
 `sim guard_s` (a safety net only), or does not reach the end of its deck; a
@@ -112,10 +122,20 @@ A cell with no signal ports gets, at every corner:
 What this can honestly show: that the layout, as extracted, has no device and no
 conducting path between any two supply ports, so the cell adds no static current
 to a row; a short between supplies shows as merged ports (damaged copy
-`tests/cases/60_tap_rails_shorted.patch`) and a stray device as an element in the
-netlist or as current. The limit `sim dc_current_max` lies below the leakage of one
-off minimum-size nfet (W 0.42, L 0.15, the kit's least) at every corner, so a device
-across the supplies would show in the current even if it were not listed; the test
+`tests/cases/60_tap_rails_shorted.patch`, failed by point 1).
+
+What the DC current of point 3 adds, plainly: once points 1 and 2 pass, the
+capacitance netlist holds only capacitors, which carry no DC current, so on any
+netlist that Magic writes for these cells the current is exactly 0 and point 3
+cannot fail there.  It fails only on a conducting element in the netlist: a
+stray device (point 2 fails it too; the cell is still simulated, so its leakage
+shows as current) or a resistor between two ports (the `rc` netlist, or a
+damaged one).  The tests show both: an off nfet across the supplies
+(`test_device_in_a_cell_without_logic_fails`) and a resistor drawing just past
+and just inside the limit at the corner of the highest VDD, where that corner
+alone fails (`test_dc_current_of_a_leaky_tap_at_the_limit`).  The limit
+`sim dc_current_max` lies below the leakage of one off minimum-size nfet
+(W 0.42, L 0.15, the kit's least) at every corner; the test
 `test_dc_limit_lies_below_one_off_device` simulates that device and checks it.
 
 What it cannot show: the leakage of the well-to-substrate junctions, latch-up
