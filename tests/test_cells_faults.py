@@ -12,7 +12,8 @@ specification says "LVS alone", every other gate that reads a file the
 damage changed runs on the copy and must pass; which gates those are is read
 from make's own database (conftest's RepoCopy.gates_reading), and the copy
 starts from the main build (RepoCopy.take_build), so only what the damage
-reaches is remade.
+reaches is remade (most tests here start from it; those that remove a
+source or garble the numbers file build from scratch).
 What it is not: a test of the characterisation or the block (test_char_*,
 test_block_*), nor of the gates' report parsing (test_cells_gates.py).
 """
@@ -103,6 +104,7 @@ def test_spacing_cut_caught_by_klayout_deck(repo_copy):
 
 @pytest.mark.fault("contact-removed")
 def test_only_contact_removed_caught_by_lvs(repo_copy):
+    repo_copy.take_build()
     repo_copy.patch("20_inv_polycont_removed.patch")
     fails(repo_copy.make("lvs"), "lvs", rf"^lvs {CELL}: FAIL .*Netgen: ")
 
@@ -111,12 +113,14 @@ def test_only_contact_removed_caught_by_lvs(repo_copy):
 def test_buffer_inner_contact_removed_caught_by_lvs(repo_copy):
     # the buffer's inner node n1 loses its only contact to the second stage's
     # gates; sim-check's test of the same damage is in test_sim_check.py
+    repo_copy.take_build()
     repo_copy.patch("61_buf_n1_polycont_removed.patch")
     fails(repo_copy.make("lvs"), "lvs", r"^lvs vaskel_buf_x2: FAIL .*Netgen: ")
 
 
 @pytest.mark.fault("lef-pin-moved")
 def test_lef_pin_moved_caught(repo_copy):
+    repo_copy.take_build()
     repo_copy.patch("30_inv_lef_pin_moved.patch")
     fails(repo_copy.make("check-lef"), "check-lef", rf"^same {CELL}\.lef: FAIL differs")
 
@@ -163,6 +167,7 @@ def test_port_label_on_another_net_caught_by_lvs_while_rc_extraction_crashes(rep
     """Damaged copy 21: Y's label on VGND's net.  Magic's resistance extraction
     crashes on it; Netgen still gives its verdict on the LVS netlist of its own
     run, and sim-check runs and names the failed extraction in its own lines."""
+    repo_copy.take_build()
     repo_copy.patch("21_inv_y_label_on_vgnd.patch")
     fails(repo_copy.make("lvs"), "lvs",
           rf"^lvs {CELL}: FAIL Netgen: Final result: Top level cell failed pin matching\..*pin mismatch Y \| VGND")
@@ -189,6 +194,7 @@ def netgen_w_tolerance():
                                             ("wider", 0.99, True), ("narrower", -0.99, True)])
 def test_cdl_w_at_tolerance(repo_copy, side, factor, ok):
     tol = netgen_w_tolerance()
+    repo_copy.take_build()
     cdl = repo_copy.file(f"cells/{CELL}/{CELL}.cdl")
     text = open(cdl).read()
     m = re.search(r"^XMN0 .* W=([0-9.]+) ", text, re.M)
@@ -211,6 +217,7 @@ def test_lvs_without_cdl_fails(repo_copy):
 
 
 def test_lvs_with_garbled_cdl_fails(repo_copy):
+    repo_copy.take_build()
     cdl = repo_copy.file(f"cells/{CELL}/{CELL}.cdl")
     open(cdl, "w").write(open(cdl).read()[:60])
     fails(repo_copy.make("lvs"), "lvs", rf"^lvs {CELL}: FAIL ")
@@ -237,7 +244,8 @@ def test_cell_script_with_tcl_error_fails(repo_copy):
 
 
 def test_klayout_on_garbled_gds_fails(repo_copy):
-    assert repo_copy.make(repo_copy.file("build/arrays/abut.gds")).returncode == 0
+    # from the main build: only the garbled array's deck run is remade
+    repo_copy.take_build()
     gds = repo_copy.file("build/arrays/abut.gds")
     data = open(gds, "rb").read()
     open(gds, "wb").write(data[: len(data) // 3])

@@ -2,10 +2,13 @@
 
 What it is: one test per gate make target (the list is the Makefile's GATES,
 printed by `make print-gates`); each runs `make <gate>` on the main build and
-passes only if the gate printed its PASS line and exited 0.
+passes only if it exited 0, its last line is a gate's summary `<name>: PASS`
+and no line is a summary `<name>: FAIL`.
 What it is not: a test of the gates themselves (test_cells_gates.py,
 test_cells_faults.py and the other areas' tests do that).
 """
+import re
+
 import pytest
 
 from conftest import ROOT, run
@@ -28,4 +31,6 @@ def test_gate(target):
     out = res.stdout + res.stderr
     print(out)
     assert res.returncode == 0, f"make {target} failed:\n{out[-4000:]}"
-    assert ": PASS" in out, f"make {target} printed no PASS line:\n{out[-4000:]}"
+    lines = [ln for ln in res.stdout.splitlines() if ln.strip()]
+    assert lines and re.match(r"[\w-]+: PASS\b", lines[-1]), f"make {target}: its last line is no PASS summary:\n{out[-4000:]}"
+    assert not re.search(r"^[\w-]+: FAIL\b", out, re.M), f"make {target} printed a FAIL summary:\n{out[-4000:]}"
