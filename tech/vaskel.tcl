@@ -156,4 +156,5 @@ dict set ::vaskel::N char edge_window           20     ;# ns, each input edge's 
 dict set ::vaskel::N sim high                   0.9    ;# fraction of VDD: a sample the Verilog model gives as 1 lies above this (project)
 dict set ::vaskel::N sim low                    0.1    ;# fraction of VDD: a sample the Verilog model gives as 0 lies below this (project)
 dict set ::vaskel::N sim dc_current_max         1e-14  ;# A, largest DC current into any supply port of a cell without devices; below the leakage of one off minimum nfet (W 0.42 L 0.15) at every corner, as a test of sim-check shows (project)
+dict set ::vaskel::N sim dc_probe_wl            {0.42 0.15} ;# um, W and L of that off nfet: the kit's least nfet, which the test of dc_current_max simulates (project)
 dict set ::vaskel::N sim guard_s                600    ;# s, wall-clock guard per ngspice session: a safety net that fails, never a limit (project)

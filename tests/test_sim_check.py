@@ -27,6 +27,7 @@ from test_cells_faults import make_errors
 SIMCHECK = os.path.join(ROOT, "sim", "simcheck.py")
 SUFFIX = {"cap": "sim", "rc": "rc"}[N.s("char.extraction")]
 HI, LO, IMAX = N.f("sim.high"), N.f("sim.low"), N.f("sim.dc_current_max")
+PW, PL = (float(x) for x in N.l("sim.dc_probe_wl"))   # the off nfet the DC limit must see
 EPS = 1e-4   # a step past a threshold (a fraction of VDD, or of the DC limit): the test's own "just past"
 MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
          os.path.join(os.environ["PDK_ROOT"], os.environ["PDK"], "libs.tech", "magic", os.environ["PDK"] + ".magicrc")]
@@ -254,7 +255,7 @@ def test_device_in_a_cell_without_logic_fails(tmp_path, ext_dir):
     ext = copy_ext(ext_dir, tmp_path / "ext", ["vaskel_tap"])
     f = os.path.join(ext, f"vaskel_tap.{SUFFIX}.spice")
     t = open(f).read()
-    open(f, "w").write(t.replace(".ends", "X0 VPWR VGND VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends"))
+    open(f, "w").write(t.replace(".ends", f"X0 VPWR VGND VGND VGND {N.s('device.nfet')} w={PW} l={PL}\n.ends"))
     res = gate(tmp_path, ["vaskel_tap"], ext=ext)
     assert res.returncode == 1
     assert "a cell without logic has devices" in res.stdout
@@ -527,7 +528,7 @@ def test_dc_limit_lies_below_one_off_device(tmp_path):
 .temp {N.s(f'corner.{corner}.temp')}
 .options gmin={N.s('char.gmin')}
 V_VPWR p 0 {N.s(f'corner.{corner}.vdd')}
-X0 p 0 0 0 {N.s('device.nfet')} w=0.42 l=0.15
+X0 p 0 0 0 {N.s('device.nfet')} w={PW} l={PL}
 .control
 op
 let c = v_vpwr#branch
