@@ -451,7 +451,9 @@ def cmd_run(args, N):
                 head.append(f"DC {cell}: ports {' '.join(c['sports'])}; "
                             f"{' '.join(p for p in c['sports'] if p in POWER)} at VDD, "
                             f"{' '.join(p for p in c['sports'] if p in GROUND)} at 0; "
-                            f"{'see the problems below' if later else 'no devices extracted'}")
+                            f"{'see the problems below' if later else 'no devices extracted'} (a netlist of "
+                            f"capacitors only carries no DC current: the current shows a stray device or a "
+                            f"resistor between ports)")
         except Fail as e:
             errs.append(str(e))
         errs += later
