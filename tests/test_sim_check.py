@@ -3,7 +3,15 @@
 What it is: the gate passes on the built cells (every cell of the Makefile's
 LOGIC, TAP and FILLS) and fails on each damage: the inverter's only poly
 contact removed and the buffer's contact to its second stage removed (damaged
-copies 20 and 61, built and run in full); for every logic cell, a missing or
+copies 20 and 61, built and run in full, each failing by its own sample lines
+with make stopped at sim-check alone); the tap's rails shorted (60, its own
+port line); the inverter's capacitance extraction failing (62: sim-check names
+it and judges the other cells; characterisation stops at the netlist with the
+extraction's line; LVS still passes); a missing or failed status of either
+extraction; the capacitance netlist of its own Magic run against one written
+in the same run as the LVS netlist; a leaky tap (a resistor across the
+supplies just past and just inside the DC limit, failing at the corner of the
+highest VDD alone) and an off nfet in the tap; for every logic cell, a missing or
 garbled extracted netlist, a missing schematic or Verilog model, a model of
 the complementary function (an inverter written as a buffer, a buffer as an
 inverter), a missing or garbled vector file; an ngspice that crashes or stops
@@ -446,6 +454,33 @@ def test_tap_rails_shorted_fails(repo_copy):
 
 
 #---- the extraction's status files (the Makefile writes one per Magic run) ----------
+def test_failed_capacitance_extraction_named_by_sim_check_and_stopping_characterisation(repo_copy):
+    """Damaged copy 62: the inverter's capacitance extraction stops with a Tcl error."""
+    repo_copy.take_build()
+    repo_copy.patch("62_extract_inv_sim_fails.patch")
+    b = repo_copy.file("build")
+    res = make_cmd("sim-check", b=b, cwd=repo_copy.path)
+    sim_check_failed(res)
+    assert re.search(r"^  problem: vaskel_inv_x1: the sim extraction failed: FAIL vaskel_inv_x1: Magic's sim "
+                     r"extraction exited 1 \(vaskel: deliberate test bug", res.stdout, re.M), res.stdout
+    # the other cells are still judged, and pass
+    for cell in CELLS:
+        if cell != "vaskel_inv_x1":
+            for corner in N.l("corners"):
+                assert re.search(rf"^  ok   {cell} {corner} ", res.stdout, re.M), (cell, corner, res.stdout)
+            assert not re.search(rf"^  (FAIL|problem:) {cell}\b", res.stdout, re.M), (cell, res.stdout)
+    # characterisation, which needs the netlist itself, stops at it with the extraction's own line
+    net = os.path.join(b, "ext", "vaskel_inv_x1.sim.spice")
+    res = make_cmd(os.path.join(b, "char", N.l("corners")[0], "vaskel_inv_x1.json"), b=b, cwd=repo_copy.path)
+    assert res.returncode != 0
+    assert make_errors(res.stdout + res.stderr) == [net], res.stdout + res.stderr
+    assert "FAIL vaskel_inv_x1: Magic's sim extraction exited 1" in res.stdout, res.stdout
+    # the LVS netlist comes from a run of its own: LVS passes
+    res = make_cmd("lvs", b=b, cwd=repo_copy.path)
+    assert res.returncode == 0 and last_line(res).startswith("lvs: PASS"), res.stdout + res.stderr
+
+
+
 def status_dir(ext_dir, tmp_path, cells, sim="ok", rc="ok"):
     ext = copy_ext(ext_dir, tmp_path / "ext", cells)
     for c in cells:

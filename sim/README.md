@@ -97,7 +97,9 @@ code.  The extraction rule does not stop make, so the gate always runs and
 names a failed extraction in its own `problem:` line; a failed resistance
 extraction fails the gate while the capacitance netlist is still simulated
 (damaged copy `tests/cases/21_inv_y_label_on_vgnd.patch`, on which Magic's
-extresist crashes).
+extresist crashes); a failed capacitance extraction is named, the other cells
+are judged, and characterisation, which needs that netlist, stops at it with
+the extraction's status line (`tests/cases/62_extract_inv_sim_fails.patch`).
 
 The gate fails, and never skips, on: a missing or failed extraction status,
 a missing or garbled netlist, schematic,
