@@ -139,8 +139,11 @@ def test_w_just_past_tolerance_caught_by_lvs_alone(repo_copy):
     repo_copy.take_build()
     repo_copy.patch("40_inv_nfet_w_past_tolerance.patch")
     commit_views(repo_copy)
-    others_pass(repo_copy, {"lvs": rf"^lvs {CELL}: FAIL .*property errors",
-                            "block-lvs": r"^\s*block-lvs: [1-9]\d* property errors"})
+    ran = others_pass(repo_copy, {"lvs": rf"^lvs {CELL}: FAIL .*property errors",
+                                  "block-lvs": r"^\s*block-lvs: [1-9]\d* property errors"})
+    # the gates the issue names as readers of the damaged file are among them (a check of the graph's reading)
+    for g in ("sim-check", "lib-check", "arc-check", "verilog-check", "check-datasheet", "block-lvs"):
+        assert g in ran, (g, ran)
 
 
 @pytest.mark.fault("ports-swapped")
@@ -156,8 +159,10 @@ def test_ports_swapped_caught_by_lvs_alone(repo_copy):
     repo_copy.take_build()
     repo_copy.patch("41_inv_cdl_ports_swapped.patch")
     commit_views(repo_copy)
-    others_pass(repo_copy, {"lvs": rf"^lvs {CELL}: FAIL port order: CDL Y VGND VNB VPB VPWR A / "
-                                   rf"layout A VGND VNB VPB VPWR Y"})
+    ran = others_pass(repo_copy, {"lvs": rf"^lvs {CELL}: FAIL port order: CDL Y VGND VNB VPB VPWR A / "
+                                         rf"layout A VGND VNB VPB VPWR Y"})
+    for g in ("sim-check", "verilog-check", "check-datasheet", "block-lvs"):
+        assert g in ran, (g, ran)
     # Netgen itself matched (it pairs pins by name): the port-order comparison is what failed it
     rpt = open(repo_copy.file(f"build/lvs/{CELL}.rpt")).read()
     assert "Final result: Circuits match uniquely." in rpt
@@ -177,6 +182,29 @@ def test_port_label_on_another_net_caught_by_lvs_while_rc_extraction_crashes(rep
     fails(res, "sim-check", rf"^  problem: {CELL}: the rc extraction failed: FAIL {CELL}: Magic's rc extraction exited")
     # and the capacitance netlist, extracted in a run of its own, shows the merged ports
     assert re.search(rf"^  problem: {CELL}: extracted ports .* are not the schematic's", res.stdout, re.M), res.stdout
+
+
+#---- the copy from the main build, and make's graph of the gates' inputs ---------------
+def test_take_build_is_up_to_date_and_names_no_main_path(repo_copy):
+    build = repo_copy.take_build()
+    res = run(["make", "-n", f"B={build}", "prereqs"], cwd=repo_copy.path)
+    assert res.returncode == 0 and res.stdout.strip() == "make: Nothing to be done for 'prereqs'.", \
+        f"the main build is not up to date, or the copy remakes it:\n{res.stdout[-3000:]}{res.stderr[-2000:]}"
+    res = run(["grep", "-rlF", ROOT + "/", build])
+    assert res.returncode == 1 and not res.stdout, f"files of the copy's build name the main tree:\n{res.stdout}"
+
+
+def test_gates_reading_follows_makes_graph(repo_copy):
+    repo_copy.take_build()
+    assert repo_copy.changed_files() == set()
+    assert repo_copy.gates_reading({"README.md"}, GATES) == []
+    assert repo_copy.gates_reading({"tech/vaskel.tcl"}, GATES) == GATES
+    # the CDL: the cell LVS and the gates that read files made from it, not the DRC
+    cdl = repo_copy.gates_reading({f"cells/{CELL}/{CELL}.cdl"}, GATES)
+    assert "lvs" in cdl and "verilog-check" in cdl and "drc-magic" not in cdl, cdl
+    with open(repo_copy.file("README.md"), "a") as f:
+        f.write("\n")
+    assert repo_copy.changed_files() == {"README.md"}
 
 
 #---- Netgen's W tolerance, from the kit's set-up, on each side -----------------------
