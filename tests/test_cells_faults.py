@@ -251,7 +251,7 @@ def test_lvs_with_garbled_cdl_fails(repo_copy):
     fails(repo_copy.make("lvs"), "lvs", rf"^lvs {CELL}: FAIL ")
 
 
-def test_lvs_without_the_lvs_netlist_run_fails(repo_copy):
+def test_lvs_without_netgens_report_fails(repo_copy):
     """Netgen never ran (its report missing while the rest was built): the gate fails by its own line."""
     assert repo_copy.make(repo_copy.file(f"build/lvs/{CELL}.rpt")).returncode == 0
     os.remove(repo_copy.file(f"build/lvs/{CELL}.rpt"))
@@ -262,13 +262,19 @@ def test_lvs_without_the_lvs_netlist_run_fails(repo_copy):
 
 def test_drc_without_cell_script_fails(repo_copy):
     os.remove(repo_copy.file(f"cells/{CELL}/{CELL}.tcl"))
-    assert repo_copy.make("drc-magic").returncode != 0
+    res = repo_copy.make("drc-magic")
+    assert res.returncode != 0
+    assert re.search(rf"No rule to make target '[^']*/build/mag/{CELL}\.mag'", res.stderr), res.stdout + res.stderr
 
 
 def test_cell_script_with_tcl_error_fails(repo_copy):
     p = repo_copy.file(f"cells/{CELL}/{CELL}.tcl")
-    open(p, "w").write(open(p).read().replace("rect poly   0.725", "rect poly   0.725 oops"))
-    assert repo_copy.make("check-mag").returncode != 0
+    t = open(p).read()
+    open(p, "w").write(t.replace("rect poly   0.725", "rect poly   0.725 oops"))
+    res = repo_copy.make("check-mag")
+    assert res.returncode != 0
+    assert make_errors(res.stdout + res.stderr) == [repo_copy.file(f"build/mag/{CELL}.mag")], res.stdout + res.stderr
+    assert 'vaskel: wrong # args: should be "rect layer x1 y1 x2 y2"' in res.stdout, res.stdout
 
 
 def test_klayout_on_garbled_gds_fails(repo_copy):
@@ -277,7 +283,10 @@ def test_klayout_on_garbled_gds_fails(repo_copy):
     gds = repo_copy.file("build/arrays/abut.gds")
     data = open(gds, "rb").read()
     open(gds, "wb").write(data[: len(data) // 3])
-    assert repo_copy.make("drc-klayout").returncode != 0
+    res = repo_copy.make("drc-klayout")
+    assert res.returncode != 0
+    assert make_errors(res.stdout + res.stderr) == [repo_copy.file("build/drc/abut.klayout.xml")], res.stdout + res.stderr
+    assert "Unexpected end-of-file" in res.stdout, res.stdout
 
 
 def test_check_mag_without_committed_mag_fails(repo_copy):
@@ -288,4 +297,7 @@ def test_check_mag_without_committed_mag_fails(repo_copy):
 def test_numbers_file_garbled_fails(repo_copy):
     p = repo_copy.file("tech/vaskel.tcl")
     open(p, "a").write("dict set ::vaskel::N template {\n")
-    assert repo_copy.make("check-mag").returncode != 0
+    res = repo_copy.make("check-mag")
+    assert res.returncode != 0
+    assert "numbers_get: missing close-brace" in res.stderr + res.stdout, res.stdout + res.stderr
+    assert make_errors(res.stdout + res.stderr) == [repo_copy.file(f"build/mag/{CELL}.mag")], res.stdout + res.stderr

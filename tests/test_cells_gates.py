@@ -320,8 +320,10 @@ def test_template_committed_lef_passes():
     ("SITE vaskel_site", "SITE unit", "SITE"),
     ("RECT 0.000 -0.240 1.440 0.240", "RECT 0.000 -0.235 1.440 0.240", "VGND: no met1 rail"),
     ("RECT 0.000 3.090 1.440 3.570", "RECT 0.000 3.090 1.440 3.565", "VPWR: no met1 rail"),
-    # Y narrowed so its li1 no longer holds an mcon on the x = 1.20 track: no crossing left
-    ("RECT 0.930 0.340 1.285 2.970", "RECT 0.930 0.340 1.280 2.970", "Y: 0 track crossings"),
+    # Y narrowed one grid step, so its li1 no longer holds an mcon (rail mcon_size) on the x = 1.20 track
+    ("RECT 0.930 0.340 1.285 2.970",
+     f"RECT 0.930 0.340 {N.f('template.voffset') + 2 * N.f('template.vpitch') + N.f('rail.mcon_size') / 2 - N.f('template.grid'):.3f} 2.970",
+     "Y: 0 track crossings"),
 ])
 def test_template_damaged_lef_fails(tmp_path, old, new, why):
     r = gate("template", lef_variant(tmp_path, old, new))
