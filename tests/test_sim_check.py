@@ -3,7 +3,7 @@
 What it is: the gate passes on the built cells (every cell of the Makefile's
 LOGIC, TAP and FILLS) and fails on each damage: the inverter's only poly
 contact removed and the buffer's contact to its second stage removed (damaged
-copies 20 and 61, built and run in full, each failing by its own sample lines
+copies 20 and 61, each failing by its own sample lines
 with make stopped at sim-check alone); the tap's rails shorted (60, its own
 port line); the inverter's capacitance extraction failing (62: sim-check names
 it and judges the other cells; characterisation stops at the netlist with the
@@ -121,6 +121,7 @@ def sim_check_failed(res):
 @pytest.mark.fault("contact-removed")
 def test_polycont_removed_fails(repo_copy):
     """Damaged copy 20: A no longer reaches the gate; the output floats mid-way."""
+    repo_copy.take_build()   # from the main build: only what the damage reaches is remade
     repo_copy.patch("20_inv_polycont_removed.patch")
     res = make_cmd("sim-check", b=repo_copy.file("build"), cwd=repo_copy.path)
     sim_check_failed(res)
@@ -135,6 +136,7 @@ def test_polycont_removed_fails(repo_copy):
 def test_buffer_n1_polycont_removed_fails(repo_copy):
     """Damaged copy 61: the buffer's second stage loses its gate contact; X no longer follows A."""
     assert "vaskel_buf_x2" in LOGIC, "the damaged copy is of vaskel_buf_x2, which the Makefile no longer builds"
+    repo_copy.take_build()   # from the main build: only what the damage reaches is remade
     repo_copy.patch("61_buf_n1_polycont_removed.patch")
     res = make_cmd("sim-check", b=repo_copy.file("build"), cwd=repo_copy.path)
     sim_check_failed(res)
@@ -443,6 +445,7 @@ def test_tap_rails_shorted_fails(repo_copy):
     """Damaged copy 60: VPWR and VGND of the tap joined.  sim-check runs (each
     extraction has its own Magic run and status) and fails by its own line on
     the capacitance netlist's merged ports."""
+    repo_copy.take_build()   # from the main build: only what the damage reaches is remade
     repo_copy.patch("60_tap_rails_shorted.patch")
     res = make_cmd("sim-check", b=repo_copy.file("build"), cwd=repo_copy.path)
     sim_check_failed(res)
