@@ -187,8 +187,9 @@ def test_port_label_on_another_net_caught_by_lvs_while_rc_extraction_crashes(rep
 #---- the copy from the main build, and make's graph of the gates' inputs ---------------
 def test_take_build_is_up_to_date_and_names_no_main_path(repo_copy):
     build = repo_copy.take_build()
-    res = run(["make", "-n", f"B={build}", "prereqs"], cwd=repo_copy.path)
-    assert res.returncode == 0 and res.stdout.strip() == "make: Nothing to be done for 'prereqs'.", \
+    # -s -n prints the commands make would run and nothing else (at any MAKELEVEL)
+    res = run(["make", "-s", "-n", "--no-print-directory", f"B={build}", "prereqs"], cwd=repo_copy.path)
+    assert res.returncode == 0 and res.stdout.strip() == "", \
         f"the main build is not up to date, or the copy remakes it:\n{res.stdout[-3000:]}{res.stderr[-2000:]}"
     res = run(["grep", "-rlF", ROOT + "/", build])
     assert res.returncode == 1 and not res.stdout, f"files of the copy's build name the main tree:\n{res.stdout}"
