@@ -95,7 +95,7 @@ $(B)/ext/%.sim.spice: $(B)/ext/%.sim.status $(B)/ext/%.rc.status
 
 cells:   $(CELLS:%=$(B)/mag/%.mag)
 views:   $(CELLS:%=$(B)/cells/%.gds) $(CELLS:%=$(B)/cells/%.lef)
-extract: $(CELLS:%=$(B)/ext/%.sim.spice) $(CELLS:%=$(B)/ext/%.lvs.spice) $(CELLS:%=$(B)/ext/%.lvs.spice)
+extract: $(CELLS:%=$(B)/ext/%.sim.spice) $(CELLS:%=$(B)/ext/%.lvs.spice)
 
 #---- 4. merged LEF (with the library's SITE) and merged GDS
 $(B)/lib/vaskel.lef: $(CELLS:%=$(B)/cells/%.lef) flow/lef_merge.tcl tech/vaskel.tcl
@@ -186,7 +186,7 @@ check-template: $(CELLS:%=$(B)/cells/%.lef)
 datasheets:
 	@$(PYTHON) flow/datasheet.py gen --out $(B)/datasheet $(CELLS)
 
-# every file flow/datasheet.py reads, so that make's graph names them (see check-mag)
+# the tree files flow/datasheet.py opens or imports, so that make's graph names them (see check-mag)
 DATASHEET_INPUTS := flow/datasheet.py flow/gates.py flow/vnumbers.py char/liberty.py tech/vaskel.tcl \
     $(wildcard lib/*.lib $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cdl cells/$(c)/$(c).lef cells/$(c)/datasheet.md))
 check-datasheet: $(DATASHEET_INPUTS)

@@ -45,8 +45,8 @@ verilog-check: $(VERILOG_OUT) $(wildcard $(foreach c,$(CELLS),cells/$c/$c.v) lib
 
 # The gate reads the extraction's status file of each cell (the Makefile, step
 # 3), so that it runs even when an extraction failed and names that failure in
-# its own verdict, and then the netlist that `char extraction` names.  Every
-# file its recipe reads is a prerequisite (the committed ones through
+# its own verdict, and then the netlist that `char extraction` names.  The
+# tree files its recipe reads are prerequisites (the committed ones through
 # $(wildcard): a missing one is the gate's own FAIL line, not make's error),
 # so that make's dependency graph tells which changes it must see.
 SIM_INPUTS  := $(CELLS:%=$(B)/ext/%.sim.status) $(CELLS:%=$(B)/ext/%.rc.status) sim/simcheck.py flow/verilog.py flow/vnumbers.py tech/vaskel.tcl \
