@@ -35,6 +35,7 @@ dict set ::vaskel::N rail layers                {li1 met1} ;# each rail is drawn
 dict set ::vaskel::N rail met1_width            0.48   ;# um, met1 rail, centred on the cell's top and bottom edge (project)
 dict set ::vaskel::N rail li1_width             0.34   ;# um, li1 rail under it, same centre (project)
 dict set ::vaskel::N rail mcon_pitch            0.48   ;# um, one mcon per site, at x = 0.24 + k*0.48 (project)
+dict set ::vaskel::N rail mcon_size             0.17   ;# um, side of the mcon square (the kit's ct.1), in the rails and in the template gate's pin access test (project)
 dict set ::vaskel::N rail bottom                VGND   ;# rail at y = 0 in an unmirrored row
 dict set ::vaskel::N rail top                   VPWR   ;# rail at y = height in an unmirrored row
 
@@ -172,4 +173,5 @@ dict set ::vaskel::N char bench_r_drive         2000   ;# ohm: the independent b
 dict set ::vaskel::N sim high                   0.9    ;# fraction of VDD: a sample the Verilog model gives as 1 lies above this (project)
 dict set ::vaskel::N sim low                    0.1    ;# fraction of VDD: a sample the Verilog model gives as 0 lies below this (project)
 dict set ::vaskel::N sim dc_current_max         1e-14  ;# A, largest DC current into any supply port of a cell without devices; below the leakage of one off minimum nfet (W 0.42 L 0.15) at every corner, as a test of sim-check shows (project)
+dict set ::vaskel::N sim dc_probe_wl            {0.42 0.15} ;# um, W and L of that off nfet: the kit's least nfet, which the test of dc_current_max simulates (project)
 dict set ::vaskel::N sim guard_s                600    ;# s, wall-clock guard per ngspice session: a safety net that fails, never a limit (project)
