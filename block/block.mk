@@ -116,7 +116,7 @@ block-flow: $(BB)/check/flow.facts
 
 #---- DRC: Magic drc(full) on the GDS as written; the kit's deck on a copy
 # with the pins also on drawing
-$(BB)/drc/magic.rpt: $(BLOCK_RES)/6_final.gds block/drc_magic.tcl
+$(BB)/drc/magic.rpt: $(BLOCK_RES)/6_final.gds block/drc_magic.tcl flow/magic/vaskel.tcl
 	@mkdir -p $(@D)
 	@cd $(@D) && VASKEL_TOP_CELL=$(BLOCK_TOP) VASKEL_GDS=$(BLOCK_RES)/6_final.gds VASKEL_REPORT=$(BB)/drc/magic.rpt \
 	  $(MAGIC) $(TOP)/block/drc_magic.tcl < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }

@@ -26,7 +26,7 @@ import sys
 HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(os.path.dirname(HERE), "flow"))
 import vnumbers  # noqa: E402
-from gates import Miss, klayout_count, magic_drc_count, read  # noqa: E402  (flow/gates.py)
+from gates import Miss, klayout_count, magic_drc_count, magic_drc_witness, read  # noqa: E402  (flow/gates.py)
 
 # floating-point noise of sums and differences of printed figures; not a
 # tolerance of any check (those come from tech/vaskel.tcl)
@@ -345,13 +345,18 @@ def gate_drc(args):
     lim = N.i("limit.drc_errors")
     problems = []
     cell, nm = magic_drc_count(args[0])
-    if nm > lim:
-        problems.append(f"Magic drc(full): {nm} errors on {cell}")
+    # Magic's own count of the error areas: the witness that the list is not short
+    nw = magic_drc_witness(args[0], cell)
+    if nm > lim or nw > lim:
+        problems.append(f"Magic drc(full): {nm} errors on {cell}, Magic's count {nw}")
+    if (nm == 0) != (nw == 0):
+        problems.append(f"Magic drc(full): the list ({nm}) and Magic's count ({nw}) disagree")
     ncat, found = klayout_count(args[1])
     nk = sum(found.values())
     if nk > lim:
         problems.append("KLayout: " + ", ".join(f"{k} {v}" for k, v in sorted(found.items())))
-    return problems, f"Magic drc(full) {nm} errors; KLayout {nk} errors over {ncat} rules (limit {lim})"
+    return problems, (f"Magic drc(full) {nm} errors, Magic's count {nw}; KLayout {nk} errors over {ncat} rules "
+                      f"(limit {lim})")
 
 
 #---- lvs ---------------------------------------------------------------------

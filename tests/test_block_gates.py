@@ -495,6 +495,23 @@ def test_drc_fails_on_a_magic_count_that_disagrees(drc):
     fails(gate("drc", *drc), "drc", "error lines but the count says")
 
 
+def test_drc_fails_without_magics_own_count(drc):
+    edit(drc[0], lambda t: sub1(r"^# magic_drc_count .*\n", "", t))
+    fails(gate("drc", *drc), "drc", "no single '# magic_drc_count")
+
+
+@pytest.mark.parametrize("listed,counted", [(0, 1), (1, 0)])
+def test_drc_fails_when_the_list_and_magics_count_disagree(drc, listed, counted):
+    """One error in the list and none in Magic's own count, or the other way round:
+    each figure alone is just past the limit of 0, and they disagree."""
+    assert N.i("limit.drc_errors") == 0, "the cases below are written for a limit of 0"
+    top = N.s("block.design")
+    err = "error: Metal1 width < 0.14um (met1.1) at 2.000 2.000 2.100 2.100 um\n" * listed
+    edit(drc[0], lambda t: sub1(r"^# magic_drc_count .*\n(magic_drc .*)$",
+                                f"# magic_drc_count {top} {counted}\n{err}magic_drc {top} style drc(full) errors {listed}", t))
+    fails(gate("drc", *drc), "drc", rf"the list \({listed}\) and Magic's count \({counted}\) disagree")
+
+
 def test_drc_fails_on_one_klayout_item(drc):
     item = ("<item><tags/><category>'m1.1'</category><cell>vaskel_chains</cell><visited>false</visited>"
             "<multiplicity>1</multiplicity><values><value>polygon: (0,0;0,0.1;0.1,0.1;0.1,0)</value></values></item>")

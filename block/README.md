@@ -124,7 +124,7 @@ input <file>`.
 |---|---|
 | `block-sta-read` | OpenSTA reads each corner's Liberty; the library name is the corner's; every logic cell is in each; any warning in the log fails |
 | `block-flow` | every row's SITE and every cell's SITE is `vaskel_site` (OpenROAD places cells of one SITE on rows of another without a word); 9 rows; every spine cell used, no other cell; every chain stage there, of its kind (inverter or buffer), each sharing a net with the next; besides the stages only port buffers: a `vaskel_buf_*` on one data port's net, at most one a port (none if `block port_buffers` is 0); the inverters' and buffers' counts equal to the stages and port buffers; in-row tap distance <= `well max_tap_distance`; every row filled; placement legal; no unrouted net; router DRC violations <= `limit drc_errors` (0), counted twice: in the router's report `5_route_drc.rpt`, read strictly (every line part of a three-line record: `violation type`, `srcs`, `bbox ... on Layer`; a cut or reworded report is a miss), and in the route step's log `5_2_route.log` (the last `detailed_route` there writes that report, and its last `Number of violations = N.` before `Complete detail routing.` is the router's own count); a missing log or count, or the two counts unequal, fails.  The router writes an empty report when it ends with none, so an empty report counts as 0 only when the log says 0 |
-| `block-drc` | Magic `drc(full)` on the flattened merged GDS, and the kit's KLayout deck (feol, beol, offgrid) on a copy with the pins also on drawing (datatype 20): zero errors, and the deck's rule groups seen to run |
+| `block-drc` | Magic `drc(full)` on the flattened merged GDS, and the kit's KLayout deck (feol, beol, offgrid) on a copy with the pins also on drawing (datatype 20): zero errors in Magic's list and in Magic's own count of error areas (`drc list count total`, the list's witness; the two must agree on whether there are errors), and the deck's rule groups seen to run |
 | `block-lvs` | Netgen with the kit's set-up: Magic's flattened extraction of the merged GDS against the routed netlist with power pins (`write_verilog -include_pwr_gnd`, escaped names renamed) and the cells' CDL; a unique match, no property error, no bad net or element, equal pins, and as many devices as the netlist's cells hold (parallel devices counted once, as Netgen merges them: the buffer's two-finger stage is one device of each type) |
 | `block-sta` | at each corner: setup and hold slack >= 0 at every output; every pin's max slew (1.5 ns) and max capacitance (each output pin's Liberty `max_capacitance`: fewer checked pins than the routed netlist's cell outputs, `outputs.txt`, fails); OpenSTA's max fanout check (it sums the Liberty's `default_fanout_load`, one per input pin), and the load pins of each net <= `block max_fanout` (10); the summary gives each corner's least setup and hold slack, its largest slew and capacitance fraction of their limits, and the most load pins on a net |
 | `block-sdc-check` | the constraints as OpenSTA holds them (`write_sdc`) against section 7 in `tech/vaskel.tcl`: clock, port delays, input transition, load, early/late derates of cells and of nets, max transition and fanout, nothing else; the ports of the routed netlist (`6_final.v`, its module header and declarations read by the gate): every input but the clock port with its input delay, every output with its output delay, no delay on a port the netlist lacks, and at every corner every output an endpoint of the setup and of the hold report and no other endpoint (an unconstrained port is no startpoint or endpoint, so no slack would show it); the clock port `block clock` is the clock's source and has no input delay; each corner's delays computed at its Liberty's V and T; each corner's wire capacitance equal (within `block wire_cap_rel`) to the SPEF extracted with its RC corner's rules, and to no other corner's (tt: nominal, ss: maximum) |
@@ -133,9 +133,12 @@ RC: `block/rcx.tcl` extracts one SPEF per corner with OpenRCX and the kit's
 `rules.openrcx.sky130A.{nom,max}.calibre` (the machine notes: the
 `*.spef_extractor` rules gave half the capacitance).
 
-## Figures of the current run
+## Figures of one run
 
-Command: `rm -rf build/block build/platform && make block BLOCK_CORES=2`,
+The figures of the latest sign-off, with the commit they ran on, are in
+`reports/signoff.md`; those below are of an earlier run, before the Liberty's
+input capacitance and leakage were re-measured (issue 5) and before
+`block-drc` also read Magic's own error count.  Command: `rm -rf build/block build/platform && make block BLOCK_CORES=2`,
 on commit `961d983` (no uncommitted changes; the library already built by
 `make -j3 prereqs` on the same tree), 8-core machine shared with other runs,
 flow on 2 cores:
