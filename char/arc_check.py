@@ -7,7 +7,10 @@ What it is, in two steps:
          extracted netlist, temperature, supply, the five points, the
          drive resistor of the charge measurement, thresholds),
          runs each cell's bench in its own ngspice session, and writes the
-         .meas results to a JSON file (SI units).
+         .meas results to a JSON file (SI units).  A cell whose extraction
+         failed (the Makefile's status file of the run that writes the
+         netlist does not say ok) is not benched: the file names it under
+         "failed", with the status line, and the check fails on it.
   check  requires one such file per corner of tech/vaskel.tcl (no corner
          missing, none twice, none unknown), each holding every logic cell
          of char/cells.json; for each, reads the committed Liberty of its
@@ -18,7 +21,9 @@ What it is, in two steps:
          load (a grid point); each within
          max(limit arc_rel * table value, limit arc_abs_ps).  One line per
          figure, then `arc-check: PASS|FAIL ...` naming the worst figure
-         (the largest fraction of its allowance).  Exit 0 only on PASS.
+         (the largest fraction of its allowance).  A cell named "failed"
+         in a run gets its own FAIL line quoting the extraction's status
+         line; the other cells are still compared.  Exit 0 only on PASS.
 The bench shares no measuring code with char/characterise.py: its crossings,
 integrals and windows are ngspice's .meas, on its own sources and timing.
 What it is not: the lib-check (regenerated against committed Liberty).
@@ -39,6 +44,7 @@ sys.path.insert(0, os.path.join(ROOT, "flow"))
 sys.path.insert(0, HERE)
 import vnumbers  # noqa: E402
 import liberty  # noqa: E402
+from common import CharError, extraction_status  # noqa: E402 -- the status file's reading only, no measuring code
 
 # (bench measurement, Liberty table) compared by the gate, at each point of POINTS
 GATE_FIGURES = [("rise_delay", "cell_rise"), ("fall_delay", "cell_fall"),
@@ -93,9 +99,18 @@ def run(corner, cells, build, out):
            "vth": N.f("char.delay_threshold") / 100, "vlo": N.f("char.slew_lower") / 100,
            "vhi": N.f("char.slew_upper") / 100, "tmax": N.f("char.max_step")}
     res = {"corner": corner, "lib": N.s(f"corner.{corner}.lib"), "extraction": kind, "params": par,
-           "cells": {}}
+           "cells": {}, "failed": {}}
+    suffix = "sim" if kind == "cap" else "rc"
     for cell in cells:
-        net = os.path.join(build, "ext", f"{cell}.{'sim' if kind == 'cap' else 'rc'}.spice")
+        try:
+            ok, line = extraction_status(os.path.join(build, "ext", f"{cell}.{suffix}.status"))
+        except CharError as e:
+            raise ArcError(f"{cell}: {e}")
+        if not ok:
+            res["failed"][cell] = line
+            print(f"arc_check.py run {corner}: {cell} not benched, its extraction failed: {line}", file=sys.stderr)
+            continue
+        net = os.path.join(build, "ext", f"{cell}.{suffix}.spice")
         bench = os.path.join(HERE, "bench", f"{cell}.sp")
         for f in (net, bench):
             if not os.path.isfile(f):
@@ -166,7 +181,7 @@ def worst_of(figures):
 def check(runs, libdir):
     N = vnumbers.load()
     rel, abs_s = N.f("limit.arc_rel"), N.f("limit.arc_abs_ps") * 1e-12
-    st = {"lines": [], "fails": 0, "n": 0, "figures": []}
+    st = {"lines": [], "fails": 0, "n": 0, "figures": [], "gone": set()}
     if not runs:
         return ["arc-check: FAIL no bench results given"], 1
     want_corners, want_cells = N.l("corners"), logic_cells()
@@ -180,7 +195,14 @@ def check(runs, libdir):
             if corner in seen:
                 raise ValueError(f"corner {corner} given twice ({seen[corner]} and {path})")
             seen[corner] = path
-            missing = [c for c in want_cells if c not in r["cells"]]
+            failed = r.get("failed", {})
+            if not isinstance(failed, dict):
+                raise ValueError(f"its 'failed' is not a mapping of cell to status line: {failed!r}")
+            for cell, why in sorted(failed.items()):
+                st["lines"].append(f"arc-check: {corner}: FAIL {cell}: not benched, its extraction failed: {why}")
+                st["fails"] += 1
+                st["gone"].add(cell)
+            missing = [c for c in want_cells if c not in r["cells"] and c not in failed]
             if missing:
                 st["lines"].append(f"arc-check: {corner}: FAIL no bench result of the logic cell(s) {missing}")
                 st["fails"] += 1
@@ -198,7 +220,9 @@ def check(runs, libdir):
     st["lines"].append(f"arc-check: {verdict} {max(n - fails, 0)} of {n} figures within "
                        f"max({rel * 100:g} %, {abs_s * 1e12:g} ps) at {len(seen)} of {len(want_corners)} "
                        f"corner(s), {len(want_cells)} logic cell(s) each; "
-                       f"worst {worst[1] or '-'} at {worst[0]:.2f} of its allowance; {fails} miss(es)")
+                       f"worst {worst[1] or '-'} at {worst[0]:.2f} of its allowance; {fails} miss(es)"
+                       + (f"; not benched (extraction failed): {', '.join(sorted(st['gone']))}"
+                          if st["gone"] else ""))
     return st["lines"], 0 if verdict == "PASS" else 1
 
 

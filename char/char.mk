@@ -5,8 +5,10 @@
 #
 #   make char          $(B)/char/<corner>/<cell>.json (measured figures, one
 #                      ngspice session per logic cell and corner) and
-#                      $(B)/lib/<corner's lib>.lib for every corner
+#                      $(B)/lib/<corner's lib>.lib for every corner; stops at a
+#                      failed extraction with the extraction's status line
 #   make char-update   copy the regenerated Liberty files into lib/, for a commit
+#                      (stops as `make char` does)
 #   make lib-check     gate: each committed Liberty figure (lib/) within
 #                      limit lib_rel or, for times, limit lib_abs_ps of the
 #                      regenerated one; no group or attribute missing or extra;
@@ -21,6 +23,13 @@
 #   make char-extraction  the cap/rc comparison behind `char extraction`;
 #                      char-extraction-update keeps its report in the tree
 # LIB_DIR names the committed Liberty folder the gates read (default lib).
+# When the extraction of a logic cell's netlist (char extraction) failed, both
+# gates still run: each prints its own FAIL line naming the cell and quoting
+# the extraction's status line ($(B)/ext/<cell>.<kind>.status, written by the
+# Makefile's step 3), judges the other cells, and fails.  For that, what the
+# gates read is made from the status files, never from a rule that stops at
+# the failed netlist: <cell>.outcome.json (the figures, or the record of the
+# failed extraction) and the bench results (which name a cell not benched).
 #------------------------------------------------------------------------------
 LIB_DIR     ?= lib
 NUMGET      := tclsh $(TOP)/flow/numbers_get.tcl
@@ -30,16 +39,34 @@ CHAR_LIBS   := $(foreach c,$(CORNERS),$(B)/lib/$(shell $(NUMGET) corner $(c) lib
 ARC_CELLS   := $(shell $(PYTHON) -c 'import json; d=json.load(open("$(TOP)/char/cells.json")); \
                  print(" ".join(k for k, v in d.items() if not k.startswith("_") and v["kind"] == "logic"))')
 ARC_RUNS    := $(foreach c,$(CORNERS),$(B)/char/arc/$(c).json)
+CHAR_OUTCOMES := $(foreach c,$(CORNERS),$(CELLS:%=$(B)/char/$(c)/%.outcome.json))
+CHAR_JSONS  := $(CHAR_OUTCOMES:.outcome.json=.json)
+# the committed Liberty files the gates read (through $(wildcard): a missing one
+# is the gate's own FAIL line, not make's error; listed so that make's graph
+# names them, see check-mag in the Makefile)
+LIB_FILES   := $(wildcard $(foreach c,$(CORNERS),$(LIB_DIR)/$(shell $(NUMGET) corner $(c) lib).lib))
 
 .PHONY: char char-update lib-check arc-check char-extraction char-extraction-update
 GATES   += lib-check arc-check
 PREREQS += $(CHAR_LIBS) $(ARC_RUNS)
 
 #---- measured figures of one cell at one corner (stem: <corner>/<cell>)
-$(B)/char/%.json: $$(if $$(filter $(ARC_CELLS),$$(notdir $$*)),$(B)/ext/$$(notdir $$*).$(CHAR_NET).spice) \
-                  $(B)/cells/$$(notdir $$*).lef $(CHAR_SRC)
+# <cell>.outcome.json, from the status of the cell's extraction: its measured
+# figures when the status says ok, else a record of the failed extraction
+# (its status line).  The Liberty files are written from these, so they and
+# the gates are made, and name a failed extraction, when one failed.
+$(B)/char/%.outcome.json: $$(if $$(filter $(ARC_CELLS),$$(notdir $$*)),$(B)/ext/$$(notdir $$*).$(CHAR_NET).status) \
+                          $(B)/cells/$$(notdir $$*).lef $(CHAR_SRC)
 	@mkdir -p $(@D)
-	@$(PYTHON) char/characterise.py --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --build $(BA)
+	@$(PYTHON) char/characterise.py --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --build $(BA) \
+	  $(if $(filter $(ARC_CELLS),$(notdir $*)),--status $(BA)/ext/$(notdir $*).$(CHAR_NET).status) --out $@
+
+# <cell>.json, the measured figures themselves: needs the netlist, so it stops
+# at a failed extraction with the extraction's status line (the Makefile's
+# $(B)/ext/%.sim.spice rule); a copy of the outcome otherwise.
+$(B)/char/%.json: $$(if $$(filter $(ARC_CELLS),$$(notdir $$*)),$(B)/ext/$$(notdir $$*).$(CHAR_NET).spice) \
+                  $(B)/char/%.outcome.json
+	@$(PYTHON) char/characterise.py --figures-of $(B)/char/$*.outcome.json --out $@
 
 # extraction writes the rc netlist beside the sim one (Makefile, step 3)
 $(B)/ext/%.rc.spice: $(B)/ext/%.sim.spice
@@ -47,29 +74,35 @@ $(B)/ext/%.rc.spice: $(B)/ext/%.sim.spice
 
 #---- one Liberty file per corner
 define CHAR_CORNER
-$(B)/lib/$(shell $(NUMGET) corner $(1) lib).lib: $(CELLS:%=$(B)/char/$(1)/%.json) char/write_lib.py char/liberty.py
+# (a cell whose outcome is a failed extraction is left out, with a comment
+# saying so; `char` and `char-update` stop at it, lib-check names it)
+$(B)/lib/$(shell $(NUMGET) corner $(1) lib).lib: $(CELLS:%=$(B)/char/$(1)/%.outcome.json) char/write_lib.py \
+    char/liberty.py $(CHAR_SRC)
 	@mkdir -p $$(@D)
 	@$(PYTHON) char/write_lib.py --corner $(1) --build $(BA) --out $$@ $(CELLS)
 endef
 $(foreach c,$(CORNERS),$(eval $(call CHAR_CORNER,$(c))))
 
-char: $(CHAR_LIBS)
+char: $(CHAR_LIBS) $(CHAR_JSONS)
 
-char-update: $(CHAR_LIBS)
+char-update: $(CHAR_LIBS) $(CHAR_JSONS)
 	@mkdir -p lib
 	@for f in $(CHAR_LIBS); do cp $$f lib/; done
 
 #---- the gates
-lib-check: $(CHAR_LIBS) char/lib_check.py char/liberty.py
-	@$(PYTHON) char/lib_check.py --ref $(B)/lib --got $(LIB_DIR)
+lib-check: $(CHAR_LIBS) $(CHAR_OUTCOMES) $(LIB_FILES) char/lib_check.py char/liberty.py tech/vaskel.tcl \
+           flow/vnumbers.py
+	@$(PYTHON) char/lib_check.py --ref $(B)/lib --got $(LIB_DIR) $(CHAR_OUTCOMES)
 
-# the bench's measurements at one corner, one ngspice session per cell
-$(B)/char/arc/%.json: $(ARC_CELLS:%=$(B)/ext/%.$(CHAR_NET).spice) $(ARC_CELLS:%=char/bench/%.sp) \
-                      char/arc_check.py tech/vaskel.tcl
+# the bench's measurements at one corner, one ngspice session per cell; a
+# cell whose extraction failed (its status file) is named in the results, not benched
+$(B)/char/arc/%.json: $(ARC_CELLS:%=$(B)/ext/%.$(CHAR_NET).status) $(ARC_CELLS:%=char/bench/%.sp) \
+                      char/arc_check.py char/liberty.py char/common.py tech/vaskel.tcl flow/vnumbers.py
 	@mkdir -p $(@D)
 	@$(PYTHON) char/arc_check.py run --corner $* --build $(BA) --out $@ $(ARC_CELLS)
 
-arc-check: $(ARC_RUNS) char/arc_check.py char/liberty.py char/cells.json
+arc-check: $(ARC_RUNS) $(LIB_FILES) char/arc_check.py char/liberty.py char/common.py char/cells.json \
+           tech/vaskel.tcl flow/vnumbers.py
 	@$(PYTHON) char/arc_check.py check --libdir $(LIB_DIR) $(ARC_RUNS)
 
 char-extraction: $(B)/ext/vaskel_inv_x1.sim.spice $(B)/ext/vaskel_inv_x1.rc.spice

@@ -18,6 +18,12 @@ its waveforms, into build/char/<corner>/<cell>.json (SI units):
     leakage_rule);
   - area from the cell's LEF SIZE; pins from the LEF and the netlist.
 Tap and fill cells have no arc: they get area and pins only, no ngspice run.
+With --status (the Makefile's status file of the extraction that wrote the
+netlist), a status that is not "ok" is not measured: the output is then a
+record of the failed extraction ("extraction_failed": its status line), which
+char/write_lib.py leaves out of the Liberty (with a comment) and lib-check
+names in its own FAIL line.  --figures-of copies such an output to another
+file only when it holds figures, and fails naming the failed extraction when not.
 
 Conventions (written into the Liberty header's comment too):
   - internal energy of a transition = supply energy drawn in the edge's window
@@ -41,7 +47,8 @@ Conventions (written into the Liberty header's comment too):
     states, crossed each way); `capacitance` is the larger of the two.
 What it is not: the Liberty writer (char/write_lib.py) nor a gate.
 
-usage: characterise.py --cell CELL --corner CORNER [--build DIR] [--keep]
+usage: characterise.py --cell CELL --corner CORNER [--build DIR] [--status FILE] [--out FILE] [--keep]
+       characterise.py --figures-of OUTCOME --out FILE
 """
 import argparse
 import itertools
@@ -400,23 +407,69 @@ def characterise(cell, corner_name, build, keep=False):
     return res
 
 
+def failed_extraction(cell, corner_name, status_path, line):
+    """The record written instead of figures when the cell's extraction failed."""
+    spec = common.cells_spec().get(cell, {})
+    return {"cell": cell, "corner": corner_name, "kind": spec.get("kind"),
+            "extraction_failed": line, "status_file": status_path, "commit": common.git_rev()}
+
+
+def write_json(res, out):
+    os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
+    with open(out + ".tmp", "w") as f:
+        json.dump(res, f, indent=1, sort_keys=True)
+    os.replace(out + ".tmp", out)
+
+
+def figures_of(outcome, out):
+    """Copy an outcome to `out` when it holds measured figures; 1 when it is a failed extraction."""
+    try:
+        d = json.load(open(outcome))
+    except (OSError, ValueError) as e:
+        print(f"characterise: FAIL outcome {outcome} not read: {e}")
+        return 1
+    if not isinstance(d, dict) or "extraction_failed" in d or "cell" not in d:
+        why = d.get("extraction_failed") if isinstance(d, dict) else None
+        print(f"characterise: FAIL {outcome}: no figures"
+              + (f": the extraction failed: {why}" if why else ": not an outcome of char/characterise.py"))
+        return 1
+    write_json(d, out)
+    return 0
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--corner", required=True)
+    ap.add_argument("--cell")
+    ap.add_argument("--corner")
     ap.add_argument("--build", default=os.path.join(common.ROOT, "build"))
+    ap.add_argument("--status", help="status file of the extraction run that wrote the cell's netlist")
+    ap.add_argument("--out", help="output file (default <build>/char/<corner>/<cell>.json)")
+    ap.add_argument("--figures-of", help="copy this outcome to --out if it holds figures; fail if not")
     ap.add_argument("--keep", action="store_true", help="keep the raw waveform files")
     a = ap.parse_args(argv)
+    if a.figures_of:
+        if not a.out:
+            ap.error("--figures-of needs --out")
+        return figures_of(a.figures_of, a.out)
+    if not a.cell or not a.corner:
+        ap.error("--cell and --corner are required")
+    out = a.out or os.path.join(a.build, "char", a.corner, f"{a.cell}.json")
+    if a.status:
+        try:
+            ok, line = common.extraction_status(a.status)
+        except CharError as e:
+            print(f"characterise {a.cell} {a.corner}: FAIL {e}", file=sys.stderr)
+            return 1
+        if not ok:
+            print(f"characterise {a.cell} {a.corner}: not measured, the extraction failed: {line}", file=sys.stderr)
+            write_json(failed_extraction(a.cell, a.corner, a.status, line), out)
+            return 0
     try:
         res = characterise(a.cell, a.corner, os.path.abspath(a.build), a.keep)
     except CharError as e:
         print(f"characterise {a.cell} {a.corner}: FAIL {e}", file=sys.stderr)
         return 1
-    out = os.path.join(a.build, "char", a.corner, f"{a.cell}.json")
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    with open(out + ".tmp", "w") as f:
-        json.dump(res, f, indent=1, sort_keys=True)
-    os.replace(out + ".tmp", out)
+    write_json(res, out)
     return 0
 
 

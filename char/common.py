@@ -81,6 +81,20 @@ def netlist_path(build, cell, kind):
     return os.path.join(build, "ext", f"{cell}.{'sim' if kind == 'cap' else 'rc'}.spice")
 
 
+def extraction_status(path):
+    """(ok, line) of one extraction run's status file (the Makefile's step 3
+    writes "ok ..." or "FAIL ..."): ok only on a first line that starts
+    with "ok "; an empty file is not ok.  A file that cannot be read raises
+    CharError: the Makefile always writes one, so its absence is a broken
+    build, not a failed extraction."""
+    try:
+        with open(path) as f:
+            line = f.readline().strip()
+    except OSError as e:
+        raise CharError(f"no status file {path} ({e.strerror})")
+    return line.startswith("ok "), line or f"empty status file {path}"
+
+
 def subckt_ports(path, cell):
     """Port names of `.subckt <cell> ...` in an extracted netlist, in order."""
     if not os.path.isfile(path):

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """char/write_lib.py -- the Liberty file of one corner, from the measured figures.
 
-What it is: reads build/char/<corner>/<cell>.json (written by
+What it is: reads build/char/<corner>/<cell>.outcome.json (written by
 char/characterise.py) for each cell named, and writes one Liberty file:
 header (units, thresholds, slew derate, nominal and operating conditions,
 voltage map, table templates, all from tech/vaskel.tcl), then per cell its
@@ -13,6 +13,10 @@ Each template's variables come from the numbers (char template_delay,
 template_energy) and each index from the index its variable names (char
 variable_index); lib-check holds the file to the same numbers.
 Tap and fill cells get area and pg_pins only.
+A cell whose outcome is a failed extraction (no figures) is left out, and a
+comment in its place quotes the extraction's status line; the file is still
+written, so that lib-check runs, names the cell by its own FAIL line and
+judges the rest.  `make char` and `make char-update` stop at such a cell.
 What it is not: the characteriser, nor a gate.
 
 usage: write_lib.py --corner CORNER --out FILE [--build DIR] CELL...
@@ -122,13 +126,19 @@ def write(corner_name, cells, build):
         w.cx("index_2", index_text(variable_index(N, v2)))
         w.close()
 
+    left_out = []
     for cell in cells:
-        path = os.path.join(build, "char", corner_name, f"{cell}.json")
+        path = os.path.join(build, "char", corner_name, f"{cell}.outcome.json")
         if not os.path.isfile(path):
             raise CharError(f"no measured figures {path}")
         d = json.load(open(path))
         if d.get("cell") != cell or d.get("corner") != corner_name:
             raise CharError(f"{path} is not {cell} at {corner_name}")
+        if "extraction_failed" in d:
+            why = str(d["extraction_failed"]).replace("*/", "* /")
+            w.comment(f"cell {cell} left out: not characterised, its extraction failed: {why}")
+            left_out.append((cell, d["extraction_failed"]))
+            continue
         if d["kind"] == "logic" and (d["slew_index_ns"] != slews or d["load_index_pF"] != loads):
             raise CharError(f"{path}: measured on other slew or load indices than tech/vaskel.tcl's")
         w.open("cell", cell)
@@ -197,7 +207,7 @@ def write(corner_name, cells, build):
             w.close()
         w.close()
     w.close()
-    return w.text()
+    return w.text(), left_out
 
 
 def table(w, kind, tmpl, index_1, index_2, rows, scale):
@@ -223,10 +233,12 @@ def main(argv=None):
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
     try:
-        text = write(a.corner, a.cells, os.path.abspath(a.build))
+        text, left_out = write(a.corner, a.cells, os.path.abspath(a.build))
     except (CharError, KeyError) as e:
         print(f"write_lib {a.corner}: FAIL {e!r}", file=sys.stderr)
         return 1
+    for cell, why in left_out:
+        print(f"write_lib {a.corner}: {cell} left out of {a.out}, its extraction failed: {why}", file=sys.stderr)
     os.makedirs(os.path.dirname(os.path.abspath(a.out)), exist_ok=True)
     with open(a.out + ".tmp", "w") as f:
         f.write(text)

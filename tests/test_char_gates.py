@@ -28,10 +28,26 @@ inside its limits:
     energy tables' own indices exchanged) each fail it on its own FAIL line
     naming the template or table, and so does each such exchange made in a
     committed file, for every table type written; a constraint table (for
-    the cells to come) is held to its template the same way.
+    the cells to come) is held to its template the same way;
+  - a failed extraction of a logic cell (damaged copy tests/cases/62_*:
+    the inverter's capacitance extraction stops): make runs lib-check's and
+    arc-check's recipes on the copy (make stops at each gate's own target and
+    nowhere else), each gate names the cell by its own FAIL line quoting the
+    extraction's status line at every corner, still judges the other cells
+    (which pass), and fails; `make char` and `make char-update` stop at the
+    netlist and the committed Liberty is not touched.  The same by the gates'
+    functions on copies of the main build's files: a failure at one corner
+    only, a regenerated file that still holds the cell, a garbled outcome or
+    bench record;
+  - make's graph (conftest's gates_reading): the committed Liberty files
+    (damaged copy 50) and each tree file the two gates read reach both, or
+    the one that reads it.
 Slow parts: the regenerated Liberty and the bench runs of the main build are
 made once (make char and the bench files, under a lock) and shared; every
-other case changes copies of files and runs only the comparison.
+other case changes copies of files and runs only the comparison, but for the
+damaged copy 62, which starts from the main build (conftest's take_build) so
+that make remakes only what the changed extraction script reaches: the
+extractions, and the buffer's characterisation and bench at each corner.
 What it is not: a test of the figures themselves (tests/test_char_figures.py).
 """
 import fcntl
@@ -474,6 +490,7 @@ def test_arc_check_bench_fails_on_wrong_port_order(built, tmp_path):
     text = open(os.path.join(BUILD, "ext", f"{CELL}.{kind}.spice")).read()
     text = re.sub(r"(\.subckt %s) A VGND" % CELL, r"\1 VGND A", text)
     (ext / f"{CELL}.{kind}.spice").write_text(text)
+    (ext / f"{CELL}.{kind}.status").write_text(f"ok {CELL}: written by the test\n")
     res = run([sys.executable, "char/arc_check.py", "run", "--corner", "tt", "--build", str(tmp_path / "build"),
                "--out", str(tmp_path / "tt.json"), CELL], cwd=ROOT)
     assert res.returncode == 1 and "ports" in res.stdout, res.stdout + res.stderr
@@ -713,3 +730,260 @@ def test_constraint_tables_are_held_to_the_numbers(case):
         assert len(miss) == 1 and miss[0].startswith("table rise_constraint of ") and "own index_1" in miss[0], miss
     else:
         assert len(miss) == 1 and "a table kind lib-check does not know" in miss[0], miss
+
+
+#---- a failed extraction: each gate's own verdict ----------------------------------------
+NET_KIND = {"cap": "sim", "rc": "rc"}[N.s("char.extraction")]
+INV = "vaskel_inv_x1"
+
+
+def gate_lines(out, name):
+    return [ln for ln in out.splitlines() if ln.startswith(f"{name}: ")]
+
+
+def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
+    """Damaged copy 62: the inverter's capacitance extraction stops with a Tcl
+    error.  Each gate's recipe runs (make's only errors are the two gates' own
+    targets, so no step before them stopped make), prints its own FAIL line naming the
+    inverter and quoting the extraction's status line at every corner, judges
+    the buffer (its lines pass) and fails.  Neither `make char` nor `make
+    char-update` passes: each stops at the netlist with the status line."""
+    from test_cells_faults import make_errors
+    assert NET_KIND == "sim", "damaged copy 62 breaks the capacitance run; char extraction is not cap"
+    repo_copy.take_build()
+    repo_copy.patch("62_extract_inv_sim_fails.patch")
+    # both gates in one make, -k so that the second runs after the first failed,
+    # two jobs (the buffer's characterisation at each corner takes most of the time),
+    # output kept together per target
+    res = repo_copy.make("-k", "-j2", "-Otarget", "lib-check", "arc-check")
+    out = res.stdout + res.stderr
+    assert res.returncode != 0, out
+    assert sorted(make_errors(out)) == ["arc-check", "lib-check"], \
+        f"make stopped at {make_errors(out)}, not at the two gates alone:\n{out}"
+    outs = {t: "\n".join(gate_lines(res.stdout, t)) for t in ("lib-check", "arc-check")}
+    for target, lines in outs.items():
+        assert lines.splitlines()[-1].startswith(f"{target}: FAIL ") and INV in lines.splitlines()[-1], out
+    status = open(repo_copy.file(f"build/ext/{INV}.sim.status")).read().strip()
+    assert status.startswith(f"FAIL {INV}: Magic's sim extraction exited 1 (vaskel: deliberate test bug"), status
+    lib_out, arc_out = outs["lib-check"], outs["arc-check"]
+    for c in CORNERS:
+        assert f"lib-check: {c}: FAIL {INV}: not characterised, its extraction failed: {status}; " \
+               f"its committed figures are not compared" in lib_out.splitlines(), lib_out
+        assert f"arc-check: {c}: FAIL {INV}: not benched, its extraction failed: {status}" in arc_out.splitlines(), \
+            arc_out
+    # the rest is judged and passes: lib-check compared both files with no other miss
+    fails = [ln for ln in gate_lines(lib_out, "lib-check") if "FAIL" in ln]
+    assert len(fails) == len(CORNERS) + 1 and fails[-1].startswith(
+        f"lib-check: FAIL {len(CORNERS)} of {len(CORNERS)} Liberty files compared") \
+        and fails[-1].endswith(f"{len(CORNERS)} miss(es); not characterised (extraction failed): {INV}"), lib_out
+    fails = [ln for ln in gate_lines(arc_out, "arc-check") if "FAIL" in ln]
+    assert len(fails) == len(CORNERS) + 1, arc_out
+    for cell in LOGIC_CELLS:
+        if cell == INV:
+            continue
+        for c in CORNERS:
+            for tab in FIG:
+                for pt in arc_check.POINTS:
+                    assert re.search(r"^arc-check: %s %s %s %s at .*: ok$" % (cell, c, tab, pt), arc_out, re.M), \
+                        (cell, c, tab, pt, arc_out)
+    # the regenerated Liberty leaves the inverter out, saying why
+    for c in CORNERS:
+        text = open(repo_copy.file(f"build/lib/{LIBNAME[c]}")).read()
+        assert f"cell ({INV})" not in text and f"/* cell {INV} left out: not characterised" in text
+    # `make char` and `make char-update` stop at the netlist, with the status line; lib/ is not touched
+    net = repo_copy.file(f"build/ext/{INV}.sim.spice")
+    for target in ("char", "char-update"):
+        res = repo_copy.make(target)
+        out = res.stdout + res.stderr
+        assert res.returncode != 0 and make_errors(out) == [net], out
+        assert status in res.stdout.splitlines(), out
+    assert repo_copy.changed_files() == {"flow/magic/extract.tcl"}
+
+
+def outcome_copies(tmp_path, failed=None):
+    """A build folder with copies of the main build's outcome files; the
+    outcome of (corner, cell) in `failed` is a failed extraction's record."""
+    b = tmp_path / "build"
+    for c in CORNERS:
+        (b / "char" / c).mkdir(parents=True)
+        for cell in SPEC:
+            dst = b / "char" / c / f"{cell}.outcome.json"
+            if failed and (c, cell) in failed:
+                dst.write_text(json.dumps({"cell": cell, "corner": c, "kind": "logic",
+                                           "extraction_failed": failed[(c, cell)]}))
+            else:
+                shutil.copy(os.path.join(BUILD, "char", c, f"{cell}.outcome.json"), dst)
+    return str(b), [str(b / "char" / c / f"{cell}.outcome.json") for c in CORNERS for cell in SPEC]
+
+
+def regenerate(build, libdir):
+    os.makedirs(libdir, exist_ok=True)
+    for c in CORNERS:
+        r = run([sys.executable, "char/write_lib.py", "--corner", c, "--build", build,
+                 "--out", os.path.join(libdir, LIBNAME[c])] + list(SPEC), cwd=ROOT)
+        assert r.returncode == 0, r.stdout + r.stderr
+    return libdir
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_lib_check_names_a_failed_extraction_at_one_corner(built, tmp_path, corner):
+    """The outcome of CELL at one corner is a failed extraction: the writer
+    leaves it out of that corner's file only, and lib-check fails on one line
+    naming it and quoting the status line; every other figure is compared and
+    equal (no other miss)."""
+    why = f"FAIL {CELL}: Magic's sim extraction exited 1; log x"
+    b, outcomes = outcome_copies(tmp_path, {(corner, CELL): why})
+    reg = regenerate(b, str(tmp_path / "reg"))
+    rc, out = lib_verdict_outcomes(reg, LIB, outcomes)
+    fails = [ln for ln in out.splitlines() if "FAIL" in ln]
+    assert rc == 1 and fails == [
+        f"lib-check: {corner}: FAIL {CELL}: not characterised, its extraction failed: {why}; "
+        f"its committed figures are not compared", fails[-1]], out
+    assert fails[-1].endswith(f"1 miss(es); not characterised (extraction failed): {CELL}"), out
+    for c in CORNERS:
+        assert (f"cell ({CELL})" in open(os.path.join(reg, LIBNAME[c])).read()) == (c != corner)
+    # the same files with every outcome good: the gate passes (what the failure alone changes)
+    b2, good = outcome_copies(tmp_path / "good")
+    rc, out = lib_verdict_outcomes(regenerate(b2, str(tmp_path / "reg2")), LIB, good)
+    assert rc == 0, out
+
+
+def lib_verdict_outcomes(ref, got, outcomes):
+    lines, rc = lib_check.check(ref, got, outcomes=outcomes)
+    return rc, "\n".join(lines)
+
+
+def test_lib_check_fails_when_a_failed_cell_is_still_in_the_regenerated_file(built, tmp_path):
+    b, outcomes = outcome_copies(tmp_path, {("tt", CELL): f"FAIL {CELL}: x"})
+    rc, out = lib_verdict_outcomes(built, LIB, outcomes)
+    assert rc == 1 and re.search(rf"^lib-check: tt: FAIL regenerated \S+ holds \['{CELL}'\], whose extraction failed$",
+                                 out, re.M), out
+
+
+@pytest.mark.parametrize("how", ["garbled", "missing", "unknown_corner"])
+def test_lib_check_bad_outcome_file_fails(built, tmp_path, how):
+    b, outcomes = outcome_copies(tmp_path)
+    p = outcomes[0]
+    if how == "garbled":
+        open(p, "w").write('{"cell": ')
+    elif how == "missing":
+        os.remove(p)
+    else:
+        d = json.load(open(p))
+        d["corner"] = "nokit"
+        open(p, "w").write(json.dumps(d))
+    rc, out = lib_verdict_outcomes(built, LIB, outcomes)
+    assert rc == 1 and re.search(rf"^lib-check: FAIL outcome {re.escape(p)} not read: ", out, re.M), out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_arc_check_names_a_failed_extraction_at_one_corner(built, tmp_path, corner):
+    """CELL's bench result at one corner replaced by its failed extraction (as
+    `arc_check.py run` records it): one FAIL line naming it with the status
+    line, every other figure still compared and within its allowance."""
+    why = f"FAIL {CELL}: Magic's sim extraction exited 1; log x"
+
+    def edit(c, r):
+        if c == corner:
+            del r["cells"][CELL]
+            r["failed"] = {CELL: why}
+    rc, out = arc_verdict(LIB, run_copies(tmp_path, edit))
+    fails = [ln for ln in out.splitlines() if "FAIL" in ln]
+    assert rc == 1 and fails == [f"arc-check: {corner}: FAIL {CELL}: not benched, its extraction failed: {why}",
+                                 fails[-1]], out
+    assert fails[-1].endswith(f"1 miss(es); not benched (extraction failed): {CELL}"), out
+    n_ok = len(re.findall(r"^arc-check: .*: ok$", out, re.M))
+    assert n_ok == (len(LOGIC_CELLS) * len(CORNERS) - 1) * len(FIG) * len(arc_check.POINTS), out
+
+
+def test_arc_check_garbled_failed_record_fails(built, tmp_path):
+    def edit(c, r):
+        r["failed"] = ["not a mapping"]
+    rc, out = arc_verdict(LIB, run_copies(tmp_path, edit))
+    assert rc == 1 and re.search(r"^arc-check: \S+: FAIL not read: ValueError", out, re.M), out
+
+
+def test_arc_check_bench_names_a_failed_extraction(built, tmp_path):
+    """`arc_check.py run` on a build whose CELL status says FAIL: exit 0, CELL
+    under "failed" with the status line, and no ngspice run for it; without a
+    status file the run fails and writes nothing."""
+    ext = tmp_path / "build" / "ext"
+    ext.mkdir(parents=True)
+    why = f"FAIL {CELL}: Magic's {NET_KIND} extraction exited 1; log x"
+    (ext / f"{CELL}.{NET_KIND}.status").write_text(why + "\n")
+    out = tmp_path / "tt.json"
+    res = run([sys.executable, "char/arc_check.py", "run", "--corner", "tt", "--build", str(tmp_path / "build"),
+               "--out", str(out), CELL], cwd=ROOT)
+    assert res.returncode == 0, res.stdout + res.stderr
+    r = json.load(open(out))
+    assert r["failed"] == {CELL: why} and r["cells"] == {}
+    assert not (tmp_path / "build" / "char" / "arc" / "tt" / CELL).exists()
+    os.remove(ext / f"{CELL}.{NET_KIND}.status")
+    os.remove(out)
+    res = run([sys.executable, "char/arc_check.py", "run", "--corner", "tt", "--build", str(tmp_path / "build"),
+               "--out", str(out), CELL], cwd=ROOT)
+    assert res.returncode == 1 and re.search(rf"^arc-check: FAIL bench at tt: {CELL}: no status file ", res.stdout,
+                                             re.M) and not out.exists(), res.stdout + res.stderr
+
+
+def test_characteriser_records_a_failed_extraction_and_copies_only_figures(tmp_path):
+    """characterise.py --status on a FAIL status writes the record, not
+    figures, and runs no ngspice; --figures-of refuses to copy that record
+    (naming the extraction) and copies an outcome with figures; without its
+    status file it fails and writes nothing."""
+    st = tmp_path / "x.status"
+    why = f"FAIL {CELL}: Magic's sim extraction exited 1; log x"
+    st.write_text(why + "\n")
+    out = tmp_path / "o.json"
+    res = run([sys.executable, "char/characterise.py", "--cell", CELL, "--corner", "tt", "--build",
+               str(tmp_path), "--status", str(st), "--out", str(out)], cwd=ROOT)
+    assert res.returncode == 0, res.stdout + res.stderr
+    d = json.load(open(out))
+    assert d["extraction_failed"] == why and d["cell"] == CELL and "arcs" not in d
+    assert not (tmp_path / "char").exists()
+    res = run([sys.executable, "char/characterise.py", "--figures-of", str(out), "--out", str(tmp_path / "f.json")],
+              cwd=ROOT)
+    assert res.returncode == 1 and f"the extraction failed: {why}" in res.stdout
+    assert not (tmp_path / "f.json").exists()
+    good = os.path.join(BUILD, "char", "tt", f"{CELL}.outcome.json")
+    res = run([sys.executable, "char/characterise.py", "--figures-of", good, "--out", str(tmp_path / "f.json")],
+              cwd=ROOT)
+    assert res.returncode == 0 and json.load(open(tmp_path / "f.json")) == json.load(open(good))
+    # without its status file nothing is written
+    os.remove(st)
+    os.remove(out)
+    res = run([sys.executable, "char/characterise.py", "--cell", CELL, "--corner", "tt", "--build",
+               str(tmp_path), "--status", str(st), "--out", str(out)], cwd=ROOT)
+    assert res.returncode == 1 and "FAIL no status file" in res.stderr and not out.exists(), res.stderr
+
+
+#---- make's graph: what the two gates read ---------------------------------------------
+def reached(graph, target):
+    seen, todo = set(), [target]
+    while todo:
+        x = todo.pop()
+        if x not in seen:
+            seen.add(x)
+            todo.extend(graph.get(x, ()))
+    return seen
+
+
+def test_gates_graph_names_what_lib_check_and_arc_check_read(repo_copy):
+    """The committed Liberty (damaged copy 50 changes one) reaches both gates in
+    make's database (conftest's gates_reading), and so does each tree file both
+    gates' scripts open or import; the characteriser, the writer and lib-check's
+    script reach lib-check alone, the bench files and arc-check's script
+    arc-check alone (make's database read once, followed as gates_reading does)."""
+    gates = ["lib-check", "arc-check"]
+    repo_copy.patch("50_liberty_delay_halved.patch")
+    changed = repo_copy.changed_files()
+    assert changed == {f"lib/{LIBNAME['tt']}"}, changed
+    assert repo_copy.gates_reading(changed, gates) == gates
+    graph = repo_copy.make_database(gates)
+    seen = {g: reached(graph, g) for g in gates}
+    want = {f: gates for f in [f"lib/{LIBNAME[c]}" for c in CORNERS] + [
+        "char/liberty.py", "char/cells.json", "char/common.py", "tech/vaskel.tcl", "flow/vnumbers.py"]}
+    want.update({f: ["lib-check"] for f in ("char/lib_check.py", "char/characterise.py", "char/write_lib.py")})
+    want.update({f: ["arc-check"] for f in ["char/arc_check.py"] + [f"char/bench/{c}.sp" for c in LOGIC_CELLS]})
+    for f, g in want.items():
+        assert [x for x in gates if f in seen[x]] == g, (f, g)
