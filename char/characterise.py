@@ -3,7 +3,9 @@
 
 What it is: builds ONE ngspice deck for the cell and corner (model loading
 costs seconds, a transient a fraction of one), runs it once, and measures from
-its waveforms, into build/char/<corner>/<cell>.json (SI units):
+its waveforms, into build/char/<corner>/<cell>.json or --out (SI units; the
+Makefile writes <cell>.outcome.json, the Liberty's input, and copies it to
+<cell>.json):
   - per timing arc (input pin -> output pin, the other inputs held where the
     output follows this one), a grid of slew_index x load_index instances,
     each driven by its own linear ramp source (20-80 % time = the slew, so
