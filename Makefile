@@ -84,8 +84,10 @@ endef
 $(eval $(call EXTRACT_SIM,sim))
 $(eval $(call EXTRACT_SIM,rc))
 
-# A target that needs the capacitance netlist itself (characterisation) stops
-# here with the extraction's own line when its run failed.  The resistance run
+# A target that needs the capacitance netlist itself (a cell's figures,
+# make char, make char-update) stops here with the extraction's own line when
+# its run failed; lib-check and arc-check read the status files instead
+# (char/char.mk) and name a failed extraction in their own verdict.  The resistance run
 # is made with it (char/char.mk takes the .rc.spice from beside it); its
 # failure stops only what reads the .rc.spice, and sim-check.
 $(B)/ext/%.sim.spice: $(B)/ext/%.sim.status $(B)/ext/%.rc.status
