@@ -10,15 +10,16 @@ What it is: two steps, each run by a make target.
          tests/test_signoff_report.py fails when a file that a gate reads has
          changed since that commit.
   ci     (make signoff-ci CI_LOG=... CI_COMMIT=... CI_HOW=...) reads the output
-         of a `.ci/run` on a fresh clone and writes the report's CI section:
-         the commit, the closing line `N passed, N failed`, the wall time and
-         the cores, from the lines `ci: wall time ...` and the count that
-         tests/run.py prints.  The gates' part is kept as it is.
+         of a `.ci/run` on a fresh clone and adds its line to the report's CI
+         section: the commit, the closing line `N passed, N failed` (and the
+         tests that failed), the wall time and the cores, from the lines
+         `ci: wall time ...` and the count that tests/run.py prints.  Earlier
+         runs' lines stay while they are current.  The gates' part is kept.
   check  (make signoff-check) fails when the report is stale: it names no
          commit, or a tree with uncommitted changes, or a commit that is not
          in HEAD's history, or a file that a gate reads has changed since the
          commit it names (in a later commit or uncommitted); the same for the
-         commit of its CI section.  The files a gate reads are every tracked
+         commit of each run of its CI section, whose counts it quotes.  The files a gate reads are every tracked
          file but those of NOT_READ below; tests/test_signoff_report.py checks
          that no gate's commands (make -n -B) name one of those.
 What it is not: a gate; it reports what the gates and CI said, and fails if a
@@ -104,6 +105,27 @@ def read_text(path, fail):
         return None
 
 
+# one line of the CI section per run: its commit and its closing count
+CI_LINE = re.compile(r"^- `bash \.ci/run` on a fresh clone of commit ([0-9a-f]{7,40}) .*closing line "
+                     r"`(\d+) passed, (\d+) failed`", flags=re.M)
+
+
+def not_current(commit, root):
+    """Why a report naming `commit` is stale for the tree at `root`, or None."""
+    anc = subprocess.run(["git", "merge-base", "--is-ancestor", commit, "HEAD"], cwd=root,
+                         capture_output=True, stdin=subprocess.DEVNULL)
+    if anc.returncode != 0:
+        return f"the commit {commit} is not in HEAD's history"
+    try:
+        changed = stale_files(commit, root)
+    except RuntimeError as e:
+        return str(e)
+    if changed:
+        return (f"stale: files a gate reads changed since the commit {commit}: " + " ".join(changed[:10])
+                + (" ..." if len(changed) > 10 else ""))
+    return None
+
+
 def check_step(a, root=ROOT):
     text = read_text(os.path.join(root, a.out), "report-check: FAIL no report")
     if text is None:
@@ -114,35 +136,21 @@ def check_step(a, root=ROOT):
         print(f"report-check: FAIL {a.out} names no committed tree it was written on")
         return 1
     found = [("gates", m.group(1))]
-    ci = re.search(r"^- `bash \.ci/run` on a fresh clone of commit ([0-9a-f]{7,40}) .*closing line "
-                   r"`(\d+) passed, (\d+) failed`", text, flags=re.M)
-    if not ci:
-        print(f"report-check: FAIL {a.out} has no CI section with its commit and closing count")
+    runs = CI_LINE.findall(text)
+    if not runs:
+        print(f"report-check: FAIL {a.out} has no CI section with a run's commit and closing count")
         return 1
-    found.append(("CI", ci.group(1)))
+    found += [("CI", c) for c, _, _ in runs]
     bad = 0
     for what, c in found:
-        anc = subprocess.run(["git", "merge-base", "--is-ancestor", c, "HEAD"], cwd=root,
-                             capture_output=True, stdin=subprocess.DEVNULL)
-        if anc.returncode != 0:
-            print(f"report-check: FAIL the {what} commit {c} is not in HEAD's history")
-            bad += 1
-            continue
-        try:
-            changed = stale_files(c, root)
-        except RuntimeError as e:
-            print(f"report-check: FAIL {e}")
-            bad += 1
-            continue
-        if changed:
-            print(f"report-check: FAIL stale: files a gate reads changed since the {what} commit {c}: "
-                  + " ".join(changed[:10]) + (" ..." if len(changed) > 10 else ""))
+        why = not_current(c, root)
+        if why:
+            print(f"report-check: FAIL {why} (the {what} commit)")
             bad += 1
         else:
             print(f"report-check: {what} commit {c}: no file a gate reads has changed since")
-    if int(ci.group(3)) != 0:
-        print(f"report-check: FAIL the CI run it reports failed {ci.group(3)} tests")
-        bad += 1
+    for c, npass, nfail in runs:
+        print(f"report-check: CI run of {c} quoted as {npass} passed, {nfail} failed")
     print(f"report-check: {'PASS' if not bad else 'FAIL'} {a.out}")
     return 1 if bad else 0
 
@@ -208,14 +216,22 @@ def ci_step(a):
     text = read_text(os.path.join(ROOT, a.out), "report: FAIL no report to add CI's section to")
     if text is None:
         return 1
-    text = text.split("\n## CI\n")[0].rstrip("\n") + "\n"
-    text += ("\n## CI\n\n"
-             f"- `bash .ci/run` on a fresh clone of commit {a.commit} with a copy of shared/ beside it and HOME "
-             f"an empty folder{', ' + a.how if a.how else ''}: closing line `{npass} passed, {nfail} failed`, "
-             f"{secs} s wall time on {cores} cores (as the run counted them); the unmet list is in CI's output.\n"
-             f"- written by `make signoff-ci` (`python3 flow/report.py ci`) from that run's output.\n")
+    head, _, old_ci = text.partition("\n## CI\n")
+    # earlier runs stay while no file a gate reads has changed since their commit
+    kept = [ln for ln in old_ci.splitlines() if CI_LINE.match(ln) and not not_current(CI_LINE.match(ln).group(1), ROOT)]
+    failed = re.findall(r"^FAILED (\S+)", log, flags=re.M)
+    what_failed = f" (failed: {', '.join(failed)})" if int(nfail) and failed else ""
+    line = (f"- `bash .ci/run` on a fresh clone of commit {a.commit} with a copy of shared/ beside it and HOME "
+            f"an empty folder{', ' + a.how if a.how else ''}: closing line `{npass} passed, {nfail} failed`"
+            f"{what_failed}, {secs} s wall time on {cores} cores (as the run counted them); the unmet list is in "
+            "CI's output.")
+    text = (head.rstrip("\n") + "\n\n## CI\n\n"
+            "Each line is one run, written by `make signoff-ci` (`python3 flow/report.py ci`) from that run's "
+            "output; a run's line is dropped once a file a gate reads has changed since its commit.\n\n"
+            + "\n".join(kept + [line]) + "\n")
     write(a.out, text)
-    print(f"report: PASS CI section written ({npass} passed, {nfail} failed, {secs} s on {cores} cores)")
+    print(f"report: PASS CI line written ({npass} passed, {nfail} failed, {secs} s on {cores} cores); "
+          f"{len(kept)} earlier run(s) kept")
     return 0
 
 

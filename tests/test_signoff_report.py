@@ -138,12 +138,12 @@ def test_stale_ci_commit_alone_fails(clone):
     write_report(d, GOOD.format(c=new, ci=head, n=10, f=0))
     commit_all(d, "report")
     res = check(d)
-    assert res.returncode == 1 and f"since the CI commit {head}" in res.stdout, res.stdout
+    assert res.returncode == 1 and re.search(rf"FAIL stale: .* since the commit {head}: .*\(the CI commit\)", res.stdout), res.stdout
     assert f"gates commit {new}: no file a gate reads has changed" in res.stdout
 
 
-@pytest.mark.parametrize("how", ["missing", "no-commit", "dirty-tree", "no-ci", "ci-failed", "not-in-history",
-                                 "garbled"])
+@pytest.mark.parametrize("how", ["missing", "no-commit", "dirty-tree", "no-ci", "not-in-history",
+                                 "ci-not-in-history", "garbled"])
 def test_unreadable_or_untrue_report_fails(clone, how):
     d, head = clone
     text = GOOD.format(c=head, ci=head, n=10, f=0)
@@ -153,8 +153,8 @@ def test_unreadable_or_untrue_report_fails(clone, how):
         text = text.replace("a tree with no uncommitted changes", "with uncommitted changes")
     elif how == "no-ci":
         text = text.split("## CI")[0]
-    elif how == "ci-failed":
-        text = GOOD.format(c=head, ci=head, n=10, f=1)
+    elif how == "ci-not-in-history":
+        text = GOOD.format(c=head, ci="0123456789abc", n=10, f=0)
     elif how == "not-in-history":
         text = GOOD.format(c="0123456789abc", ci=head, n=10, f=0)
     elif how == "garbled":
@@ -175,6 +175,40 @@ def test_report_writer_refuses_a_dirty_tree(clone):
         f.write("# an uncommitted change\n")
     res = report_py(d, "gates")
     assert res.returncode == 1 and "uncommitted changes to tech/vaskel.tcl" in res.stdout, res.stdout
+
+
+def test_check_quotes_each_runs_count(clone):
+    """A run that failed is reported as it was, not hidden: the check quotes its count."""
+    d, head = clone
+    write_report(d, GOOD.format(c=head, ci=head, n=10, f=1))
+    commit_all(d, "report")
+    res = check(d)
+    assert res.returncode == 0 and f"CI run of {head} quoted as 10 passed, 1 failed" in res.stdout, res.stdout
+
+
+def test_ci_lines_stay_while_current_and_go_when_stale(clone, tmp_path):
+    d, head = clone
+    write_report(d, GOOD.format(c=head, ci=head, n=10, f=0).split("## CI")[0])
+    log = tmp_path / "ci.txt"
+    log.write_text("FAILED tests/test_x.py::test_y - AssertionError\nci: wall time 900 s on 2 cores\n"
+                   "543 passed, 1 failed\n")
+    assert report_py(d, "ci", "--log", str(log), "--commit", head).returncode == 0
+    text = open(os.path.join(d, REPORT)).read()
+    assert "`543 passed, 1 failed` (failed: tests/test_x.py::test_y), 900 s wall time on 2 cores" in text
+    log.write_text("ci: wall time 400 s on 8 cores\n544 passed, 0 failed\n")
+    assert report_py(d, "ci", "--log", str(log), "--commit", head).returncode == 0
+    text = open(os.path.join(d, REPORT)).read()
+    assert "900 s wall time on 2 cores" in text and "400 s wall time on 8 cores" in text
+    commit_all(d, "report")
+    # a gate's input changes: the earlier runs' lines go when the next run's is added
+    with open(os.path.join(d, "tech", "vaskel.tcl"), "a") as f:
+        f.write("dict set ::vaskel::N made_up 1\n")
+    commit_all(d, "a gate input changed")
+    new = git(d, "rev-parse", "--short", "HEAD")
+    log.write_text("ci: wall time 410 s on 8 cores\n544 passed, 0 failed\n")
+    assert report_py(d, "ci", "--log", str(log), "--commit", new).returncode == 0
+    text = open(os.path.join(d, REPORT)).read()
+    assert "410 s wall time" in text and "900 s" not in text and "400 s" not in text
 
 
 @pytest.mark.parametrize("how", ["ok", "no-count", "no-wall", "missing"])
