@@ -43,8 +43,13 @@ unmet:
 signoff:
 	@$(PYTHON) flow/report.py gates --out reports/signoff.md
 
+# the three values reach the script through the environment, never through the
+# shell's parsing of the recipe (a backtick in CI_HOW would run as a command)
+signoff-ci: export CI_LOG := $(CI_LOG)
+signoff-ci: export CI_COMMIT := $(CI_COMMIT)
+signoff-ci: export CI_HOW := $(CI_HOW)
 signoff-ci:
-	@$(PYTHON) flow/report.py ci --out reports/signoff.md --log "$(CI_LOG)" --commit "$(CI_COMMIT)" --how "$(CI_HOW)"
+	@$(PYTHON) flow/report.py ci --out reports/signoff.md --log "$$CI_LOG" --commit "$$CI_COMMIT" --how "$$CI_HOW"
 
 signoff-check:
 	@$(PYTHON) flow/report.py check --out reports/signoff.md
