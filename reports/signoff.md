@@ -109,3 +109,9 @@ Written by `make signoff` (`python3 flow/report.py gates --out reports/signoff.m
 - ran: the constraints as OpenSTA holds them (write_sdc read back), derates, limits and corner-RC pairs against the specification's values in tech/vaskel.tcl; every port of the routed netlist but the clock carries its input or output delay, and every output is a setup and hold endpoint at each corner
 - command: `make block-sdc-check`, commit d3b01ba
 - figure: `block-sdc-check: PASS clock clk 10.0 ns, io 2.0 ns on 5 inputs and 5 outputs of the routed netlist (the clock port clk aside), outputs against the endpoints of tt, ss; derates 0.95/1.05; tt: 1.8 V 25 C, nominal RC 0.02769 pF; ss: 1.6 V 100 C, maximum RC 0.02993 pF`
+
+## CI
+
+Each line is one run, written by `make signoff-ci` (`python3 flow/report.py ci`) from that run's output; a run's line is dropped once a file a gate reads has changed since its commit.
+
+- `bash .ci/run` on a fresh clone of commit 0e1dfb4 with a copy of shared/ beside it and HOME an empty folder, run as 'taskset -c 0,1 bash .ci/run' on this 8-core machine, when the report did not yet hold a CI line (the one failure is that check): closing line `805 passed, 1 failed` (failed: tests/test_signoff_report.py::test_committed_report_is_current), 777 s wall time on 2 cores (as the run counted them); the unmet list is in CI's output.
