@@ -115,3 +115,4 @@ Written by `make signoff` (`python3 flow/report.py gates --out reports/signoff.m
 Each line is one run, written by `make signoff-ci` (`python3 flow/report.py ci`) from that run's output; a run's line is dropped once a file a gate reads has changed since its commit.
 
 - `bash .ci/run` on a fresh clone of commit 0e1dfb4 with a copy of shared/ beside it and HOME an empty folder, run as 'taskset -c 0,1 bash .ci/run' on this 8-core machine, when the report did not yet hold a CI line (the one failure is that check): closing line `805 passed, 1 failed` (failed: tests/test_signoff_report.py::test_committed_report_is_current), 777 s wall time on 2 cores (as the run counted them); the unmet list is in CI's output.
+- `bash .ci/run` on a fresh clone of commit 5f39e40 with a copy of shared/ beside it and HOME an empty folder, on all 8 cores of this machine, the report holding the 2-core run's line: closing line `806 passed, 0 failed`, 431 s wall time on 8 cores (as the run counted them); the unmet list is in CI's output.
