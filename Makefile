@@ -95,6 +95,26 @@ $(B)/ext/%.sim.spice: $(B)/ext/%.sim.status $(B)/ext/%.rc.status
 	@test -s $@ || { rm -f $(B)/ext/$*.sim.status; echo "extraction: no $@ although its status said ok; run make again"; exit 1; }
 	@touch $@
 
+# The rc1 netlist (flow/rc_once.py): the rc netlist's devices and resistors
+# with the sim netlist's capacitors, each once.  As for sim and rc, the outcome
+# is $(B)/ext/<cell>.rc1.status ("ok ..." or "FAIL ..." naming a failed sim or
+# rc extraction, or the writer's own line) and the rule itself does not fail;
+# what needs the netlist ($(B)/ext/<cell>.rc1.spice) stops at a FAIL with that line.
+$(B)/ext/%.rc1.status: $(B)/ext/%.sim.status $(B)/ext/%.rc.status flow/rc_once.py
+	@rm -f $(B)/ext/$*.rc1.spice
+	@s=$$(head -n1 $(B)/ext/$*.sim.status); r=$$(head -n1 $(B)/ext/$*.rc.status); \
+	if [ "$${s#ok }" = "$$s" ]; then echo "FAIL $*: no rc1 netlist, the sim extraction failed: $$s" > $@; \
+	elif [ "$${r#ok }" = "$$r" ]; then echo "FAIL $*: no rc1 netlist, the rc extraction failed: $$r" > $@; \
+	elif out=$$($(PYTHON) flow/rc_once.py write --cell $* --sim $(BA)/ext/$*.sim.spice --rc $(BA)/ext/$*.rc.spice \
+	    --out $(BA)/ext/$*.rc1.spice 2>&1); then \
+	  echo "ok $*: $*.rc1.spice written by flow/rc_once.py from $*.sim.spice and $*.rc.spice" > $@; \
+	else echo "FAIL $*: flow/rc_once.py wrote no rc1 netlist: $$(echo "$$out" | tail -n1 | cut -c1-300)" > $@; fi
+
+$(B)/ext/%.rc1.spice: $(B)/ext/%.rc1.status
+	@grep -q '^ok ' $< || { cat $<; exit 1; }
+	@test -s $@ || { rm -f $<; echo "extraction: no $@ although its status said ok; run make again"; exit 1; }
+	@touch $@
+
 cells:   $(CELLS:%=$(B)/mag/%.mag)
 views:   $(CELLS:%=$(B)/cells/%.gds) $(CELLS:%=$(B)/cells/%.lef)
 extract: $(CELLS:%=$(B)/ext/%.sim.spice) $(CELLS:%=$(B)/ext/%.lvs.spice)
@@ -169,9 +189,18 @@ check-mag: $(CELLS:%=$(B)/mag/%.mag) $(wildcard $(foreach c,$(CELLS),cells/$(c)/
 check-lef: $(CELLS:%=$(B)/cells/%.lef) $(B)/lib/vaskel.lef $(wildcard $(foreach c,$(CELLS),cells/$(c)/$(c).lef) lib/vaskel.lef)
 	@$(GATE) same-file $(foreach c,$(CELLS),cells/$(c)/$(c).lef $(B)/cells/$(c).lef) lib/vaskel.lef $(B)/lib/vaskel.lef
 
+#---- the rc1 netlist of every logic cell against its sim netlist: each net's
+# and each net pair's capacitance within limit rc1_rel or rc1_abs_fF
+# (flow/rc1_check.py); a cell whose rc1 netlist was not written (its status
+# file) is named in the gate's own FAIL line
+.PHONY: rc1-check
+rc1-check: $(LOGIC:%=$(B)/ext/%.rc1.status) flow/rc1_check.py flow/vnumbers.py tech/vaskel.tcl
+	@mkdir -p $(B)/reports
+	@set -o pipefail; $(PYTHON) flow/rc_once.py gate --ext-dir $(B)/ext $(LOGIC) | tee $(B)/reports/rc1-check.txt
+
 # GATES: every gate make target; tests/test_gates.py runs each as a test.
 # Each fragment below adds its own.
-GATES       := check-mag check-lef check-template drc-magic drc-klayout lvs
+GATES       := check-mag check-lef check-template drc-magic drc-klayout lvs rc1-check
 include flow/xor_unmet.mk
 include char/char.mk
 include sim/sim.mk
@@ -219,7 +248,8 @@ print-gates:
 
 # everything the gates read, built once in parallel before the tests run
 PREREQS     += all $(ARRAYS:%=$(B)/drc/%.magic.rpt) $(ARRAYS:%=$(B)/drc/%.klayout.xml) \
-               $(CELLS:%=$(B)/lvs/%.rpt) $(CELLS:%=$(B)/ext/%.sim.status) $(CELLS:%=$(B)/ext/%.rc.status)
+               $(CELLS:%=$(B)/lvs/%.rpt) $(CELLS:%=$(B)/ext/%.sim.status) $(CELLS:%=$(B)/ext/%.rc.status) \
+               $(CELLS:%=$(B)/ext/%.rc1.status)
 prereqs: $(PREREQS)
 
 test:

@@ -44,7 +44,7 @@ sys.path.insert(0, os.path.join(ROOT, "flow"))
 sys.path.insert(0, HERE)
 import vnumbers  # noqa: E402
 import liberty  # noqa: E402
-from common import CharError, extraction_status  # noqa: E402 -- the status file's reading only, no measuring code
+from common import NETLIST_OF, CharError, extraction_status  # noqa: E402 -- the status file's reading only, no measuring code
 
 # (bench measurement, Liberty table) compared by the gate, at each point of POINTS
 GATE_FIGURES = [("rise_delay", "cell_rise"), ("fall_delay", "cell_fall"),
@@ -100,7 +100,9 @@ def run(corner, cells, build, out):
            "vhi": N.f("char.slew_upper") / 100, "tmax": N.f("char.max_step")}
     res = {"corner": corner, "lib": N.s(f"corner.{corner}.lib"), "extraction": kind, "params": par,
            "cells": {}, "failed": {}}
-    suffix = "sim" if kind == "cap" else "rc"
+    if kind not in NETLIST_OF:
+        raise ArcError(f"char extraction is {kind!r}; it must be one of {', '.join(NETLIST_OF)}")
+    suffix = NETLIST_OF[kind]
     for cell in cells:
         try:
             ok, line = extraction_status(os.path.join(build, "ext", f"{cell}.{suffix}.status"))

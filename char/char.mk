@@ -33,7 +33,9 @@
 #------------------------------------------------------------------------------
 LIB_DIR     ?= lib
 NUMGET      := tclsh $(TOP)/flow/numbers_get.tcl
-CHAR_NET    := $(if $(filter rc,$(shell $(NUMGET) char extraction)),rc,sim)
+# the netlist of `char extraction`: cap -> <cell>.sim.spice, rc -> .rc.spice, rc1 -> .rc1.spice
+CHAR_KIND   := $(shell $(NUMGET) char extraction)
+CHAR_NET    := $(if $(filter cap,$(CHAR_KIND)),sim,$(filter rc rc1,$(CHAR_KIND)))
 CHAR_SRC    := char/common.py char/characterise.py char/cells.json tech/vaskel.tcl flow/vnumbers.py
 CHAR_LIBS   := $(foreach c,$(CORNERS),$(B)/lib/$(shell $(NUMGET) corner $(c) lib).lib)
 ARC_CELLS   := $(shell $(PYTHON) -c 'import json; d=json.load(open("$(TOP)/char/cells.json")); \

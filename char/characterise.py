@@ -148,9 +148,19 @@ def mean_leakage(leak):
 
 
 def internal_nodes(path, cell, ports):
-    """Nets of the .subckt body that are not ports: the cell's internal nodes."""
+    """The cell's internal nets, one node each: the nodes of the .subckt body
+    joined into nets by its resistors (a netlist with extresist's sub-nodes),
+    the nets without a port kept, each by its first device terminal in name
+    order (else its first node).  A net's sub-nodes settle with it, so one
+    node per net is checked and saved, not every sub-node."""
     text = open(path).read().replace("\n+", " ")
     nodes, inside = set(), False
+    up, terminals = {}, set()
+
+    def root(x):
+        while up.setdefault(x, x) != x:
+            x = up[x]
+        return x
     for ln in text.splitlines():
         w = ln.split()
         if not w or w[0].startswith("*"):
@@ -165,12 +175,23 @@ def internal_nodes(path, cell, ports):
             continue
         if w[0][0] in "Xx":
             nets = [x for x in w[1:] if "=" not in x][:-1]    # the last word is the model
+            terminals.update(nets)
         elif w[0][0] in "CcRr":
             nets = w[1:3]
+            if w[0][0] in "Rr":
+                up[root(nets[0])] = root(nets[1])
         else:
             raise CharError(f"{path}: element {w[0]} of {cell} not read")
-        nodes.update(n for n in nets if n not in ports and n != "0")
-    return sorted(nodes)
+        nodes.update(nets)
+    groups = {}
+    for n in sorted(nodes):
+        groups.setdefault(root(n), []).append(n)
+    inner = []
+    for g in groups.values():
+        if any(n in ports or n == "0" for n in g):
+            continue
+        inner.append(next((n for n in g if n in terminals), g[0]))
+    return sorted(inner)
 
 
 def max_capacitance(load_index, rise_tran_last, fall_tran_last, limit):

@@ -72,13 +72,17 @@ def cells_spec():
 def extraction_kind(N=None):
     N = N or numbers()
     kind = N.s("char.extraction")
-    if kind not in ("cap", "rc"):
-        raise CharError(f"char extraction is {kind!r}; it must be cap or rc")
+    if kind not in NETLIST_OF:
+        raise CharError(f"char extraction is {kind!r}; it must be one of {', '.join(NETLIST_OF)}")
     return kind
 
 
+# the netlist of each `char extraction` kind: build/ext/<cell>.<this>.spice
+NETLIST_OF = {"cap": "sim", "rc": "rc", "rc1": "rc1"}
+
+
 def netlist_path(build, cell, kind):
-    return os.path.join(build, "ext", f"{cell}.{'sim' if kind == 'cap' else 'rc'}.spice")
+    return os.path.join(build, "ext", f"{cell}.{NETLIST_OF[kind]}.spice")
 
 
 def extraction_status(path):

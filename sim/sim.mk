@@ -49,7 +49,7 @@ verilog-check: $(VERILOG_OUT) $(wildcard $(foreach c,$(CELLS),cells/$c/$c.v) lib
 # tree files its recipe reads are prerequisites (the committed ones through
 # $(wildcard): a missing one is the gate's own FAIL line, not make's error),
 # so that make's dependency graph tells which changes it must see.
-SIM_INPUTS  := $(CELLS:%=$(B)/ext/%.sim.status) $(CELLS:%=$(B)/ext/%.rc.status) sim/simcheck.py flow/verilog.py flow/vnumbers.py tech/vaskel.tcl \
+SIM_INPUTS  := $(CELLS:%=$(B)/ext/%.sim.status) $(CELLS:%=$(B)/ext/%.rc.status) $(CELLS:%=$(B)/ext/%.rc1.status) sim/simcheck.py flow/verilog.py flow/vnumbers.py tech/vaskel.tcl \
                $(wildcard $(foreach c,$(CELLS),cells/$c/$c.cdl cells/$c/$c.v sim/vectors/$c.vec))
 sim-check: $(SIM_INPUTS)
 	@mkdir -p $(B)/reports

@@ -19,9 +19,10 @@
 #          capacitors only the current is 0: it fails only on a conducting
 #          element (a stray device, a resistor between ports); sim/README.md.
 #          With --ext-status (the Makefile), the status files of the cell's
-#          capacitance and resistance extractions must say ok; a failure of
-#          either is a problem line of this gate, and the cell is still
-#          simulated when the netlist it reads was written.
+#          capacitance and resistance extractions and of its rc1 netlist
+#          (flow/rc_once.py) must say ok; a failure of any is a problem line
+#          of this gate, and the cell is still simulated when the netlist it
+#          reads was written.
 #          Then it judges, as `judge` does.
 #   judge  reads the sample files that `run` wrote (or any in that form) and
 #          gives the verdict.  The verdict is code shared by both commands.
@@ -279,13 +280,13 @@ def prepare(cell, args, N, later):
     if [p for p in ports if p not in pg and p not in ins + outs]:
         raise Fail(f"{cell}: a signal port is neither input nor output in its schematic")
     kind = N.s("char.extraction")
-    suffix = {"cap": "sim", "rc": "rc"}.get(kind)
+    suffix = {"cap": "sim", "rc": "rc", "rc1": "rc1"}.get(kind)
     if suffix is None:
-        raise Fail(f"char extraction is {kind!r}, not cap or rc")
+        raise Fail(f"char extraction is {kind!r}, not cap, rc or rc1")
     netlist = os.path.abspath(os.path.join(args.ext_dir, f"{cell}.{suffix}.spice"))
     if args.ext_status:
         # the Makefile's extraction rules write one status file per Magic run
-        for kind in ("sim", "rc"):
+        for kind in ("sim", "rc", "rc1"):
             st = os.path.join(args.ext_dir, f"{cell}.{kind}.status")
             if not os.path.isfile(st):
                 why = f"{cell}: no status of its {kind} extraction ({st})"
@@ -483,7 +484,8 @@ def main(argv=None):
     r.add_argument("--verilog-dir", required=True, help="folder of <cell>/<cell>.v (the committed models)")
     r.add_argument("--vectors", default=os.path.join(HERE, "vectors"), help="folder of <cell>.vec")
     r.add_argument("--ext-status", action="store_true",
-                   help="require <cell>.sim.status and <cell>.rc.status in --ext-dir to say ok (the Makefile's runs)")
+                   help="require <cell>.sim.status, <cell>.rc.status and <cell>.rc1.status in --ext-dir to say ok "
+                        "(the Makefile's runs)")
     r.add_argument("--out", required=True, help="folder for the run folders and sample files")
     r.add_argument("--corners", nargs="*", default=None, help="default: every corner of the numbers")
     r.add_argument("--jobs", type=int, default=2, help="ngspice sessions at once")

@@ -106,6 +106,8 @@ dict set ::vaskel::N limit lib_rel              0.01   ;# a committed Liberty fi
 dict set ::vaskel::N limit lib_abs_ps           0.5    ;# ... or 0.5 ps of the regenerated one
 dict set ::vaskel::N limit arc_rel              0.05   ;# one re-simulated arc per cell lies within 5 % ...
 dict set ::vaskel::N limit arc_abs_ps           2.0    ;# ... or 2 ps of its table, whichever is larger
+dict set ::vaskel::N limit rc1_rel              0.01   ;# each net's and each net pair's capacitance in the rc1 netlist (flow/rc_once.py) lies within 1 % ... (project)
+dict set ::vaskel::N limit rc1_abs_fF           0.01   ;# ... or 0.01 fF of the sim netlist's, whichever is larger (project)
 dict set ::vaskel::N limit drc_errors           0      ;# Magic full DRC and the kit's KLayout deck
 dict set ::vaskel::N limit ci_minutes           60     ;# CI ends within this ... (specification section 4)
 dict set ::vaskel::N limit ci_cores             2      ;# ... on a machine of this many cores (specification section 4)

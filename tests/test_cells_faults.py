@@ -30,6 +30,7 @@ GATE_NAME = {"drc-magic": "magic-drc", "drc-klayout": "klayout-drc", "check-mag"
              "check-lef": "same-file", "check-template": "template", "lvs": "lvs",
              "sim-check": "sim-check", "lib-check": "lib-check", "arc-check": "arc-check",
              "verilog-check": "verilog-check", "check-datasheet": "datasheet", "xor": "xor",
+             "rc1-check": "rc1-check",
              "block-sta-read": "block-sta-read", "block-flow": "block-flow", "block-drc": "block-drc",
              "block-lvs": "block-lvs", "block-sta": "block-sta", "block-sdc-check": "block-sdc-check"}
 GATES = make_var("GATES")
@@ -171,7 +172,10 @@ def test_ports_swapped_caught_by_lvs_alone(repo_copy):
 def test_port_label_on_another_net_caught_by_lvs_while_rc_extraction_crashes(repo_copy):
     """Damaged copy 21: Y's label on VGND's net.  Magic's resistance extraction
     crashes on it; Netgen still gives its verdict on the LVS netlist of its own
-    run, and sim-check runs and names the failed extraction in its own lines."""
+    run, and sim-check and rc1-check run and name the failed extraction in
+    their own lines.  The capacitance netlist, extracted in a run of its own,
+    shows the merged ports (sim-check's own port line when it simulates that
+    netlist, char extraction cap; else read from the netlist here)."""
     repo_copy.take_build()
     repo_copy.patch("21_inv_y_label_on_vgnd.patch")
     fails(repo_copy.make("lvs"), "lvs",
@@ -180,8 +184,15 @@ def test_port_label_on_another_net_caught_by_lvs_while_rc_extraction_crashes(rep
     status = open(repo_copy.file(f"build/ext/{CELL}.rc.status")).read()
     assert status.startswith(f"FAIL {CELL}: Magic's rc extraction exited"), status
     fails(res, "sim-check", rf"^  problem: {CELL}: the rc extraction failed: FAIL {CELL}: Magic's rc extraction exited")
+    fails(repo_copy.make("rc1-check"), "rc1-check",
+          rf"^rc1-check {CELL}: FAIL the rc1 netlist was not written: FAIL {CELL}: no rc1 netlist, "
+          rf"the rc extraction failed: FAIL {CELL}: Magic's rc extraction exited")
     # and the capacitance netlist, extracted in a run of its own, shows the merged ports
-    assert re.search(rf"^  problem: {CELL}: extracted ports .* are not the schematic's", res.stdout, re.M), res.stdout
+    if N.s("char.extraction") == "cap":
+        assert re.search(rf"^  problem: {CELL}: extracted ports .* are not the schematic's", res.stdout, re.M), res.stdout
+    else:
+        sub = [ln.split() for ln in open(repo_copy.file(f"build/ext/{CELL}.sim.spice")) if ln.startswith(".subckt")]
+        assert len(sub) == 1 and "Y" not in sub[0][2:], sub
 
 
 #---- the copy from the main build, and make's graph of the gates' inputs ---------------

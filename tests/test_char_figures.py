@@ -303,20 +303,34 @@ def test_header_from_the_numbers(built, corner):
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_internal_node_was_checked_settled(built, cell, corner):
-    """The characteriser found the cell's internal nodes in its netlist (the
-    buffer has one, the inverter none) and held each to char settle_frac at
-    every window's end; a netlist node it did not list would go unchecked."""
+    """The characteriser found the cell's internal nets in its netlist (the
+    buffer has one, the inverter none), one node of each (the sub-nodes of a
+    net with resistors settle with it), and held each to char settle_frac at
+    every window's end; a net it did not list would go unchecked.  The nets
+    are found here by the resistors' connectivity, a net being internal when
+    none of its nodes is a port."""
     d = json.load(open(os.path.join(BUILD, "char", corner, f"{cell}.json")))
-    net = os.path.join(BUILD, "ext", f"{cell}.{'sim' if N.s('char.extraction') == 'cap' else 'rc'}.spice")
+    net = common.netlist_path(BUILD, cell, N.s("char.extraction"))
     ports = common.subckt_ports(net, cell)
-    nodes = set()
+    nets = {}                   # node -> the set of nodes of its net
     for ln in open(net).read().replace("\n+", " ").splitlines():
         w = [x for x in ln.split() if "=" not in x]
         if w and w[0][0] in "Xx" and not w[0].lower().startswith(".subckt"):
-            nodes.update(w[1:5])        # a MOSFET: drain, gate, source, bulk
+            found = w[1:5]          # a MOSFET: drain, gate, source, bulk
         elif w and w[0][0] in "CcRr":
-            nodes.update(w[1:3])
-    assert d["internal_nodes"] == sorted(nodes - set(ports) - {"0"})
+            found = w[1:3]
+        else:
+            continue
+        for n in found:
+            nets.setdefault(n, {n})
+        if w[0][0] in "Rr":
+            joined = nets[found[0]] | nets[found[1]]
+            for n in joined:
+                nets[n] = joined
+    inner = {frozenset(s) for s in nets.values() if not s & (set(ports) | {"0"})}
+    assert len(d["internal_nodes"]) == len(inner), (d["internal_nodes"], inner)
+    for s in inner:
+        assert len(s & set(d["internal_nodes"])) == 1, (sorted(s), d["internal_nodes"])
     assert d["cap_window_s"] == [-N.f("char.cap_pre") * 1e-9, N.f("char.edge_window") * 1e-9]
 
 

@@ -63,6 +63,7 @@ from conftest import BUILD, N, ROOT, run
 
 sys.path.insert(0, os.path.join(ROOT, "char"))
 import arc_check  # noqa: E402
+import common  # noqa: E402
 import lib_check  # noqa: E402
 import liberty  # noqa: E402
 
@@ -486,7 +487,7 @@ def test_arc_check_bench_fails_on_wrong_port_order(built, tmp_path):
     """The bench states its port order; a netlist with two ports swapped is refused."""
     ext = tmp_path / "build" / "ext"
     ext.mkdir(parents=True)
-    kind = "sim" if N.s("char.extraction") == "cap" else "rc"
+    kind = common.NETLIST_OF[N.s("char.extraction")]
     text = open(os.path.join(BUILD, "ext", f"{CELL}.{kind}.spice")).read()
     text = re.sub(r"(\.subckt %s) A VGND" % CELL, r"\1 VGND A", text)
     (ext / f"{CELL}.{kind}.spice").write_text(text)
@@ -733,7 +734,7 @@ def test_constraint_tables_are_held_to_the_numbers(case):
 
 
 #---- a failed extraction: each gate's own verdict ----------------------------------------
-NET_KIND = {"cap": "sim", "rc": "rc"}[N.s("char.extraction")]
+NET_KIND = {"cap": "sim", "rc": "rc", "rc1": "rc1"}[N.s("char.extraction")]
 INV = "vaskel_inv_x1"
 
 
@@ -749,7 +750,7 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
     the buffer (its lines pass) and fails.  Neither `make char` nor `make
     char-update` passes: each stops at the netlist with the status line."""
     from test_cells_faults import make_errors
-    assert NET_KIND == "sim", "damaged copy 62 breaks the capacitance run; char extraction is not cap"
+    assert NET_KIND in ("sim", "rc1"), "damaged copy 62 breaks the capacitance run; char extraction reads no sim netlist"
     repo_copy.take_build()
     repo_copy.patch("62_extract_inv_sim_fails.patch")
     # both gates in one make, -k so that the second runs after the first failed,
@@ -763,8 +764,11 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
     outs = {t: "\n".join(gate_lines(res.stdout, t)) for t in ("lib-check", "arc-check")}
     for target, lines in outs.items():
         assert lines.splitlines()[-1].startswith(f"{target}: FAIL ") and INV in lines.splitlines()[-1], out
-    status = open(repo_copy.file(f"build/ext/{INV}.sim.status")).read().strip()
-    assert status.startswith(f"FAIL {INV}: Magic's sim extraction exited 1 (vaskel: deliberate test bug"), status
+    sim_status = open(repo_copy.file(f"build/ext/{INV}.sim.status")).read().strip()
+    assert sim_status.startswith(f"FAIL {INV}: Magic's sim extraction exited 1 (vaskel: deliberate test bug"), sim_status
+    # the status the gates quote: that of the characterised netlist, which names the failed sim run
+    status = open(repo_copy.file(f"build/ext/{INV}.{NET_KIND}.status")).read().strip()
+    assert status == sim_status or status == f"FAIL {INV}: no rc1 netlist, the sim extraction failed: {sim_status}", status
     lib_out, arc_out = outs["lib-check"], outs["arc-check"]
     for c in CORNERS:
         assert f"lib-check: {c}: FAIL {INV}: not characterised, its extraction failed: {status}; " \
@@ -791,7 +795,7 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
         text = open(repo_copy.file(f"build/lib/{LIBNAME[c]}")).read()
         assert f"cell ({INV})" not in text and f"/* cell {INV} left out: not characterised" in text
     # `make char` and `make char-update` stop at the netlist, with the status line; lib/ is not touched
-    net = repo_copy.file(f"build/ext/{INV}.sim.spice")
+    net = repo_copy.file(f"build/ext/{INV}.{NET_KIND}.spice")
     for target in ("char", "char-update"):
         res = repo_copy.make(target)
         out = res.stdout + res.stderr

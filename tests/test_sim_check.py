@@ -33,7 +33,7 @@ from conftest import BUILD, N, ROOT, last_line, make_cmd, make_var, run
 from test_cells_faults import make_errors
 
 SIMCHECK = os.path.join(ROOT, "sim", "simcheck.py")
-SUFFIX = {"cap": "sim", "rc": "rc"}[N.s("char.extraction")]
+SUFFIX = {"cap": "sim", "rc": "rc", "rc1": "rc1"}[N.s("char.extraction")]
 HI, LO, IMAX = N.f("sim.high"), N.f("sim.low"), N.f("sim.dc_current_max")
 PW, PL = (float(x) for x in N.l("sim.dc_probe_wl"))   # the off nfet the DC limit must see
 EPS = 1e-4   # a step past a threshold (a fraction of VDD, or of the DC limit): the test's own "just past"
@@ -473,7 +473,7 @@ def test_failed_capacitance_extraction_named_by_sim_check_and_stopping_character
                 assert re.search(rf"^  ok   {cell} {corner} ", res.stdout, re.M), (cell, corner, res.stdout)
             assert not re.search(rf"^  (FAIL|problem:) {cell}\b", res.stdout, re.M), (cell, res.stdout)
     # characterisation, which needs the netlist itself, stops at it with the extraction's own line
-    net = os.path.join(b, "ext", "vaskel_inv_x1.sim.spice")
+    net = os.path.join(b, "ext", f"vaskel_inv_x1.{SUFFIX}.spice")
     res = make_cmd(os.path.join(b, "char", N.l("corners")[0], "vaskel_inv_x1.json"), b=b, cwd=repo_copy.path)
     assert res.returncode != 0
     assert make_errors(res.stdout + res.stderr) == [net], res.stdout + res.stderr
@@ -484,10 +484,14 @@ def test_failed_capacitance_extraction_named_by_sim_check_and_stopping_character
 
 
 
-def status_dir(ext_dir, tmp_path, cells, sim="ok", rc="ok"):
+def status_dir(ext_dir, tmp_path, cells, sim="ok", rc="ok", rc1="derived"):
+    """Status files as the Makefile writes them; the rc1 netlist's, unless
+    given, fails when the sim or the rc extraction failed (the Makefile's rule)."""
     ext = copy_ext(ext_dir, tmp_path / "ext", cells)
+    if rc1 == "derived":
+        rc1 = "ok" if sim == "ok" and rc == "ok" else "FAIL"
     for c in cells:
-        for kind, st in (("sim", sim), ("rc", rc)):
+        for kind, st in (("sim", sim), ("rc", rc), ("rc1", rc1)):
             if st is None:
                 continue
             text = f"ok {c}: written" if st == "ok" else f"FAIL {c}: Magic's {kind} extraction exited 139; log x"
@@ -495,7 +499,7 @@ def status_dir(ext_dir, tmp_path, cells, sim="ok", rc="ok"):
     return ext
 
 
-@pytest.mark.parametrize("kind", ["sim", "rc"])
+@pytest.mark.parametrize("kind", ["sim", "rc", "rc1"])
 def test_missing_extraction_status_fails(tmp_path, ext_dir, kind):
     ext = status_dir(ext_dir, tmp_path, ["vaskel_inv_x1"], **{kind: None})
     res = gate(tmp_path, ["vaskel_inv_x1"], ext=ext, ext_status=True)

@@ -5,8 +5,12 @@
 #   lvs   <cell>.lvs.spice  devices only, for Netgen
 #   sim   <cell>.sim.spice  devices and every coupling capacitance (cthresh 0),
 #                           for ngspice
-#   rc    <cell>.rc.spice   as .sim.spice plus extresist's resistors (not with
-#                           VASKEL_FLAT: extresist crashed on a hierarchical cell)
+#   rc    <cell>.rc.spice   as .sim.spice plus extresist's resistors; with
+#                           VASKEL_FLAT on the flattened copy (extresist crashed
+#                           on a hierarchical cell, not on a flat one).  It
+#                           counts each coupling a second time to the substrate:
+#                           flow/rc_once.py makes <cell>.rc1.spice from it and
+#                           .sim.spice
 #   unset .lvs.spice and .sim.spice (the block's use, flat)
 # The Makefile runs each cell's three in three Magic runs (step 3), so that a
 # crash of the resistance extraction (Magic's extresist segfaults on some
@@ -23,7 +27,6 @@ source [file join [file dirname [info script]] vaskel.tcl]
     foreach w $which {
         if {$w ni {lvs sim rc}} { error "VASKEL_NETLISTS holds $w; lvs, sim or rc" }
     }
-    if {$flat && "rc" in $which} { error "no rc netlist of a flattened layout" }
     drc off
     gds noduplicates true
     gds read $::env(VASKEL_GDS)
