@@ -20,7 +20,7 @@
 #                      datasheets' point, two points between grid points
 #                      (tables interpolated) and the largest slew and load,
 #                      within max(limit arc_rel * value, limit arc_abs_ps)
-#   make char-extraction  the cap/rc comparison behind `char extraction`;
+#   make char-extraction  the cap/rc/rc1 comparison behind `char extraction`;
 #                      char-extraction-update keeps its report in the tree
 # LIB_DIR names the committed Liberty folder the gates read (default lib).
 # When the extraction of a logic cell's netlist (char extraction) failed, both
@@ -107,8 +107,9 @@ arc-check: $(ARC_RUNS) $(LIB_FILES) char/arc_check.py char/liberty.py char/commo
            tech/vaskel.tcl flow/vnumbers.py
 	@$(PYTHON) char/arc_check.py check --libdir $(LIB_DIR) $(ARC_RUNS)
 
-char-extraction: $(B)/ext/vaskel_inv_x1.sim.spice $(B)/ext/vaskel_inv_x1.rc.spice
-	@$(PYTHON) char/compare_extraction.py --cell vaskel_inv_x1 --build $(BA)
+EXTRACTION_CELLS := vaskel_inv_x1 vaskel_buf_x2
+char-extraction: $(foreach c,$(EXTRACTION_CELLS),$(B)/ext/$(c).sim.spice $(B)/ext/$(c).rc.spice $(B)/ext/$(c).rc1.spice)
+	@$(PYTHON) char/compare_extraction.py $(EXTRACTION_CELLS:%=--cell %) --build $(BA)
 
 # the comparison's report, kept in the tree: char/extraction.md and `char extraction_why` quote it
 char-extraction-update: char-extraction

@@ -1,33 +1,36 @@
 #!/usr/bin/env python3
-"""char/compare_extraction.py -- capacitance-only against extresist netlists of one cell.
+"""char/compare_extraction.py -- the three extracted netlists of a cell, side by side.
 
 What it is: the comparison behind `char extraction` in tech/vaskel.tcl.  For
-one cell (vaskel_inv_x1 by default) it reads build/ext/<cell>.sim.spice
-(devices and every coupling capacitance) and build/ext/<cell>.rc.spice (the
-same plus extresist's resistors and sub-nodes), and prints
+each cell given (vaskel_inv_x1 if none; `make char-extraction` gives the
+inverter and the buffer) it reads build/ext/<cell>.sim.spice ("cap": devices
+and every capacitor), build/ext/<cell>.rc.spice ("rc": extresist's, with
+resistors and sub-nodes) and build/ext/<cell>.rc1.spice ("rc1": rc's devices
+and resistors with cap's capacitors, each once; flow/rc_once.py), and prints
   1. each net's total capacitance (every capacitor touching the net or one of
      its sub-nodes, a coupling capacitor counted in both nets) and the sum of
      all capacitors, in each netlist;
-  2. for each net of the rc netlist, its ground capacitance (to VNB) set
-     against the .sim netlist's ground capacitance plus the net's coupling
-     capacitors: the test of whether extresist adds the coupling a second time;
+  2. each net's ground capacitance (to VNB) in each netlist, set against the
+     cap netlist's ground capacitance plus the net's coupling capacitors: the
+     test of whether extresist adds the coupling a second time;
   3. delays and 20-80 % transitions at tt at every point of the slew and load
-     indices (a few printed one by one), from ONE ngspice session, for three
-     netlists: cap, rc, and "rc-R" (rc's resistors with the capacitors of the
-     cap netlist), which tells what the resistors alone do;
-  4. over all points, each figure's ratio to rc-R, and in one line how far
-     cap's delays and transitions lie below rc-R's (least, mean, largest);
+     indices (a few printed one by one), from ONE ngspice session per cell,
+     for the three netlists;
+  4. over all points, cap's and rc's ratio to rc1 for each figure, and in one
+     line how far cap's delays and transitions lie below rc1's (least, mean,
+     largest);
   5. at the datasheets' point, the input capacitance (the characteriser's
      rule: charge over the whole edge / VDD) and the internal energy of the
      output's rise (supply energy less C_load VDD^2) of each netlist, and
-     rc's and rc-R's against cap's.
-Writes build/char/extraction/report.txt and .json; the report's first line
-names the commit it ran on ("with uncommitted changes" when so).
+     rc's and rc1's against cap's.
+The cells must have one input and one output (char/cells.json).
+Writes build/char/extraction/report.txt and .json; each cell's part starts
+with a line naming the commit it ran on ("with uncommitted changes" when so).
 `make char-extraction-update` copies the report to char/extraction_report.txt,
 whose figures char/extraction.md and `char extraction_why` quote.
 What it is not: a gate; it only informs the choice written in tech/vaskel.tcl.
 
-usage: compare_extraction.py [--cell CELL] [--build DIR]
+usage: compare_extraction.py [--cell CELL]... [--build DIR]
 """
 import argparse
 import json
@@ -71,7 +74,8 @@ def cap_value(s):
 
 
 def net(n):
-    return n.split(".")[0]
+    """The net of a node: a sub-node's `.t<n>`/`.n<n>` and a name's trailing '#' dropped."""
+    return n.split(".")[0].rstrip("#")
 
 
 def caps(body):
@@ -92,62 +96,63 @@ def renamed(path, cell, new):
     return text
 
 
-def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cell", default="vaskel_inv_x1")
-    ap.add_argument("--build", default=os.path.join(common.ROOT, "build"))
-    a = ap.parse_args(argv)
-    build, cell = os.path.abspath(a.build), a.cell
-    N = common.numbers()
-    sim = os.path.join(build, "ext", f"{cell}.sim.spice")
-    rc = os.path.join(build, "ext", f"{cell}.rc.spice")
-    ports = common.subckt_ports(sim, cell)
-    if common.subckt_ports(rc, cell) != ports:
-        raise common.CharError("the two netlists' ports differ")
-    bs, br = read_elems(sim, cell), read_elems(rc, cell)
-    cs, cr = caps(bs), caps(br)
-    ts, tr = totals(cs), totals(cr)
-    out = {"cell": cell, "commit": common.git_rev(), "nets": {}, "sum_fF": {}}
-    lines = [f"extraction comparison of {cell} (commit {out['commit']})", "",
-             "1. total capacitance per net, fF (a coupling capacitor counts in both nets)",
-             f"   {'net':6s} {'cap':>8s} {'rc':>8s} {'rc/cap':>7s}"]
-    for n in ports:
-        out["nets"][n] = {"cap_fF": ts.get(n, 0) * 1e15, "rc_fF": tr.get(n, 0) * 1e15}
-        lines.append(f"   {n:6s} {ts.get(n, 0) * 1e15:8.4f} {tr.get(n, 0) * 1e15:8.4f} "
-                     f"{(tr.get(n, 0) / ts[n]) if ts.get(n) else float('nan'):7.3f}")
-    out["sum_fF"] = {"cap": sum(c for *_, c in cs) * 1e15, "rc": sum(c for *_, c in cr) * 1e15}
-    lines.append(f"   sum of all capacitors: cap {out['sum_fF']['cap']:.4f} fF, rc {out['sum_fF']['rc']:.4f} fF")
-    rs = [(w[1], w[2], float(w[3])) for w in br if w[0][0] in "Rr"]
+TAGS = ("cap", "rc", "rc1")
+KIND_FILE = {"cap": "sim", "rc": "rc", "rc1": "rc1"}
+
+
+def compare(cell, build, N):
+    """The report's lines and figures of one cell."""
+    paths = {tag: os.path.join(build, "ext", f"{cell}.{KIND_FILE[tag]}.spice") for tag in TAGS}
+    ports = common.subckt_ports(paths["cap"], cell)
+    for tag in TAGS[1:]:
+        if common.subckt_ports(paths[tag], cell) != ports:
+            raise common.CharError(f"the {tag} netlist's ports differ from the cap netlist's")
+    spec = common.cells_spec()[cell]
+    (outp, expr), = spec["functions"].items()
+    inp, = re.findall(r"[A-Za-z_][A-Za-z0-9_]*", expr)
+    body = {tag: read_elems(paths[tag], cell) for tag in TAGS}
+    cs = {tag: caps(body[tag]) for tag in TAGS}
+    tot = {tag: totals(cs[tag]) for tag in TAGS}
+    nets = sorted(set().union(*tot.values()))
+    out = {"cell": cell, "nets": {}, "sum_fF": {}}
+    lines = [f"extraction comparison of {cell} (commit {common.git_rev()})", "",
+             "1. total capacitance per net, fF (a coupling capacitor counts in both nets; a net's sub-nodes "
+             "and its name's '#' are one net)",
+             f"   {'net':9s} {'cap':>8s} {'rc':>8s} {'rc1':>8s} {'rc/cap':>7s} {'rc1/cap':>7s}"]
+    for n in nets:
+        v = {tag: tot[tag].get(n, 0) * 1e15 for tag in TAGS}
+        out["nets"][n] = {f"{tag}_fF": v[tag] for tag in TAGS}
+        r = {tag: (v[tag] / v["cap"]) if v["cap"] else float("nan") for tag in TAGS}
+        lines.append(f"   {n:9s} {v['cap']:8.4f} {v['rc']:8.4f} {v['rc1']:8.4f} {r['rc']:7.3f} {r['rc1']:7.3f}")
+    out["sum_fF"] = {tag: sum(c for *_, c in cs[tag]) * 1e15 for tag in TAGS}
+    lines.append("   sum of all capacitors: " + ", ".join(f"{tag} {out['sum_fF'][tag]:.4f} fF" for tag in TAGS)
+                 + f"; elements: " + ", ".join(f"{tag} {len(cs[tag])}" for tag in TAGS))
+    rs = [(w[1], w[2], float(w[3])) for w in body["rc"] if w[0][0] in "Rr"]
     if rs:
         subs = [r for a_, b_, r in rs if net(a_) == "VNB" or net(b_) == "VNB"]
         others = [r for a_, b_, r in rs if net(a_) != "VNB" and net(b_) != "VNB"]
         out["resistors_ohm"] = {"count": len(rs), "least_not_VNB": min(others) if others else None,
                                 "largest_not_VNB": max(others) if others else None, "VNB": subs}
-        lines.append(f"   rc's resistors: {len(rs)}; off the substrate net VNB from {min(others):.4g} to "
-                     f"{max(others):.4g} ohm; on VNB: {', '.join(f'{r:.4g}' for r in subs)} ohm")
+        lines.append(f"   rc's resistors (rc1 has the same): {len(rs)}; off the substrate net VNB from "
+                     f"{min(others):.4g} to {max(others):.4g} ohm; on VNB: {', '.join(f'{r:.4g}' for r in subs)} ohm")
     sub = "VNB"
-    lines += ["", f"2. ground capacitance (to {sub}) per net, fF: rc against cap's ground + cap's couplings",
-              f"   {'net':6s} {'cap gnd':>8s} {'cap cpl':>8s} {'sum':>8s} {'rc gnd':>8s}"]
-    for n in ports:
+    lines += ["", f"2. ground capacitance (to {sub}) per net, fF: rc and rc1 against cap's ground + cap's couplings",
+              f"   {'net':9s} {'cap gnd':>8s} {'cap cpl':>8s} {'sum':>8s} {'rc gnd':>8s} {'rc1 gnd':>8s}"]
+    for n in nets:
         if n == sub:
             continue
-        g_s = sum(c for x, y, c in cs if {net(x), net(y)} == {n, sub})
-        c_s = sum(c for x, y, c in cs if n in (net(x), net(y)) and sub not in (net(x), net(y)))
-        g_r = sum(c for x, y, c in cr if {net(x), net(y)} == {n, sub})
-        out["nets"][n].update({"cap_gnd_fF": g_s * 1e15, "cap_coupling_fF": c_s * 1e15, "rc_gnd_fF": g_r * 1e15})
-        lines.append(f"   {n:6s} {g_s * 1e15:8.4f} {c_s * 1e15:8.4f} {(g_s + c_s) * 1e15:8.4f} {g_r * 1e15:8.4f}")
+        g = {tag: sum(c for x, y, c in cs[tag] if {net(x), net(y)} == {n, sub}) for tag in TAGS}
+        c_s = sum(c for x, y, c in cs["cap"] if n in (net(x), net(y)) and sub not in (net(x), net(y)))
+        out["nets"][n].update({"cap_gnd_fF": g["cap"] * 1e15, "cap_coupling_fF": c_s * 1e15,
+                               "rc_gnd_fF": g["rc"] * 1e15, "rc1_gnd_fF": g["rc1"] * 1e15})
+        lines.append(f"   {n:9s} {g['cap'] * 1e15:8.4f} {c_s * 1e15:8.4f} {(g['cap'] + c_s) * 1e15:8.4f} "
+                     f"{g['rc'] * 1e15:8.4f} {g['rc1'] * 1e15:8.4f}")
 
-    # rc-R: rc's devices and resistors, cap's capacitors (on the nets' own names)
-    work = os.path.join(build, "char", "extraction")
+    work = os.path.join(build, "char", "extraction", cell)
     os.makedirs(work, exist_ok=True)
-    nets_txt = {}
-    for tag, path in (("cap", sim), ("rc", rc)):
-        nets_txt[tag] = renamed(path, cell, f"{cell}_{tag}")
-    rr = [" ".join(w) for w in br if w[0][0] not in "Cc"] + [" ".join(w) for w in bs if w[0][0] in "Cc"]
-    nets_txt["rcR"] = "\n".join([f".subckt {cell}_rcR {' '.join(ports)}"] + rr + [".ends", ""])
-    for tag, txt in nets_txt.items():
+    for tag in TAGS:
         with open(os.path.join(work, f"{cell}_{tag}.spice"), "w") as f:
-            f.write(txt)
+            f.write(renamed(paths[tag], cell, f"{cell}_{tag}"))
     POINTS = [(s, c) for s in N.fl("char.slew_index") for c in N.fl("char.load_index")]
     POINT = (N.f("char.point_slew"), N.f("char.point_load"))
     cnr = common.corner("tt", N)
@@ -156,14 +161,14 @@ def main(argv=None):
     t1, tw = 0.5e-9, N.f("char.edge_window") * 1e-9
     deck = [f"* extraction comparison of {cell}", f'.lib "{common.models(N)}" {cnr["process"]}',
             f".option gmin={N.s('char.gmin')}", f".temp {cnr['temp']}"]
-    for tag in nets_txt:
+    for tag in TAGS:
         deck.append(f'.include "{os.path.join(work, cell + "_" + tag + ".spice")}"')
     save = []
-    for tag in nets_txt:
+    for tag in TAGS:
         for k, (s, c) in enumerate(POINTS):
             ramp = s * 1e-9 / ramp_fraction(N)
             nm = f"{tag}{k}"
-            conn = {"VPWR": f"p_{nm}", "VPB": f"p_{nm}", "VGND": "0", "VNB": "0", "A": f"in_{nm}", "Y": f"out_{nm}"}
+            conn = {"VPWR": f"p_{nm}", "VPB": f"p_{nm}", "VGND": "0", "VNB": "0", inp: f"in_{nm}", outp: f"out_{nm}"}
             deck += [f"V{nm} p_{nm} 0 {vdd}",
                      f"Vin{nm} in_{nm} 0 PULSE(0 {vdd} {t1:.6e} {ramp:.6e} {ramp:.6e} {tw - ramp:.6e} {4 * tw:.6e})",
                      f"X{nm} {' '.join(conn[p] for p in ports)} {cell}_{tag}",
@@ -177,15 +182,19 @@ def main(argv=None):
     common.run_ngspice("\n".join(deck), work, "compare")
     w = common.read_raw(os.path.join(work, "tran.raw"))
     t = w["time"]
-    lines += ["", "3. at tt: delay and 20-80 % transition, ps (cell_fall/fall_transition: input rising)",
-              f"   {'slew ns':>7s} {'load pF':>7s} {'figure':16s} {'cap':>8s} {'rc':>8s} {'rc-R':>8s} {'rc/cap':>7s} {'rcR/cap':>7s}"]
+    lines += ["", f"3. at tt: delay and 20-80 % transition, ps (input {inp}, output {outp}; the figure named by "
+              "the output's edge)",
+              f"   {'slew ns':>7s} {'load pF':>7s} {'figure':16s} {'cap':>8s} {'rc':>8s} {'rc1':>8s} {'rc/cap':>7s} "
+              f"{'rc1/cap':>7s}"]
     out["timing_ps"] = []
     for k, (s, c) in enumerate(POINTS):
-        for edge, (w0, w1), odir in (("rise", (t1, t1 + tw), "fall"), ("fall", (t1 + tw, t1 + 2 * tw), "rise")):
+        for edge, (w0, w1) in (("rise", (t1, t1 + tw)), ("fall", (t1 + tw, t1 + 2 * tw))):
             fig = {}
-            for tag in nets_txt:
+            vo_cap = w[f"v(out_cap{k})"]
+            odir = "rise" if float(np.interp(w1, t, vo_cap)) > vdd / 2 else "fall"
+            up = odir == "rise"
+            for tag in TAGS:
                 vin, vo = w[f"v(in_{tag}{k})".lower()], w[f"v(out_{tag}{k})".lower()]
-                up = odir == "rise"
                 d = crossing(t, vo, vth * vdd, up, w0, w1) - crossing(t, vin, vth * vdd, edge == "rise", w0, w1)
                 tr_ = abs(crossing(t, vo, vhi * vdd, up, w0, w1) - crossing(t, vo, vlo * vdd, up, w0, w1))
                 fig[tag] = (d * 1e12, tr_ * 1e12)
@@ -194,19 +203,20 @@ def main(argv=None):
                 out["timing_ps"].append(row)
                 if (s, c) in SHOWN:
                     lines.append(f"   {s:7.3g} {c:7.4g} {name:16s} {fig['cap'][i]:8.2f} {fig['rc'][i]:8.2f} "
-                                 f"{fig['rcR'][i]:8.2f} {fig['rc'][i] / fig['cap'][i]:7.3f} {fig['rcR'][i] / fig['cap'][i]:7.3f}")
-    lines += ["", f"4. over all {len(POINTS)} points of the slew and load indices: ratio to rc-R "
-              "(rc's resistors, cap's capacitors), min / mean / max"]
+                                 f"{fig['rc1'][i]:8.2f} {fig['rc'][i] / fig['cap'][i]:7.3f} "
+                                 f"{fig['rc1'][i] / fig['cap'][i]:7.3f}")
+    lines += ["", f"4. over all {len(POINTS)} points of the slew and load indices: ratio to rc1 "
+              "(rc's resistors, cap's capacitors each once), min / mean / max"]
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
         rows = [r for r in out["timing_ps"] if r["figure"] == name]
         for tag in ("cap", "rc"):
-            q = [r[tag] / r["rcR"] for r in rows]
+            q = [r[tag] / r["rc1"] for r in rows]
             lines.append(f"   {name:16s} {tag:4s} {min(q):6.3f} {sum(q) / len(q):6.3f} {max(q):6.3f}")
     q = []
     for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-        q += [1 - r["cap"] / r["rcR"] for r in out["timing_ps"] if r["figure"] == name]
-    out["cap_below_rcR"] = {"least": min(q), "mean": sum(q) / len(q), "largest": max(q)}
-    lines.append(f"   cap below rc-R, the four figures at all points: least {min(q) * 100:.1f} %, "
+        q += [1 - r["cap"] / r["rc1"] for r in out["timing_ps"] if r["figure"] == name]
+    out["cap_below_rc1"] = {"least": min(q), "mean": sum(q) / len(q), "largest": max(q)}
+    lines.append(f"   cap below rc1, the four figures at all points: least {min(q) * 100:.1f} %, "
                  f"mean {sum(q) / len(q) * 100:.1f} %, largest {max(q) * 100:.1f} %")
     k = POINTS.index(POINT)
     pre = N.f("char.cap_pre") * 1e-9
@@ -214,9 +224,9 @@ def main(argv=None):
     lines += ["", f"5. at the datasheets' point ({POINT[0]} ns, {POINT[1]} pF), tt: input capacitance (charge "
               "from cap_pre before each edge to its window's end / VDD) and internal energy of the output's "
               "rise (supply energy of its window less C_load VDD^2)",
-              f"   {'figure':28s} {'cap':>9s} {'rc':>9s} {'rc-R':>9s} {'rc/cap':>7s} {'rcR/cap':>7s}"]
+              f"   {'figure':28s} {'cap':>9s} {'rc':>9s} {'rc1':>9s} {'rc/cap':>7s} {'rc1/cap':>7s}"]
     fig5 = {}
-    for tag in nets_txt:
+    for tag in TAGS:
         iin, isup = w[f"i(vin{tag}{k})".lower()], w[f"i(v{tag}{k})".lower()]
         vo = w[f"v(out_{tag}{k})".lower()]
         cin_r = -integral(t, iin, t1 - pre, t1 + tw) / vdd
@@ -226,14 +236,30 @@ def main(argv=None):
         fig5[tag] = {"cap_in_rise_fF": cin_r * 1e15, "cap_in_fall_fF": cin_f * 1e15, "rise_energy_fJ": e_rise * 1e15}
     out["at_point"] = fig5
     for f in ("cap_in_rise_fF", "cap_in_fall_fF", "rise_energy_fJ"):
-        a, b, r_ = fig5["cap"][f], fig5["rc"][f], fig5["rcR"][f]
+        a, b, r_ = fig5["cap"][f], fig5["rc"][f], fig5["rc1"][f]
         lines.append(f"   {f:28s} {a:9.4f} {b:9.4f} {r_:9.4f} {b / a:7.3f} {r_ / a:7.3f}")
     os.remove(os.path.join(work, "tran.raw"))
+    return lines, out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cell", action="append", help="a cell to compare (again for more); vaskel_inv_x1 if none")
+    ap.add_argument("--build", default=os.path.join(common.ROOT, "build"))
+    a = ap.parse_args(argv)
+    build = os.path.abspath(a.build)
+    N = common.numbers()
+    lines, outs = [], []
+    for cell in a.cell or ["vaskel_inv_x1"]:
+        ls, o = compare(cell, build, N)
+        lines += ([""] if lines else []) + ls
+        outs.append(o)
+    work = os.path.join(build, "char", "extraction")
     text = "\n".join(lines) + "\n"
     with open(os.path.join(work, "report.txt"), "w") as f:
         f.write(text)
     with open(os.path.join(work, "report.json"), "w") as f:
-        json.dump(out, f, indent=1)
+        json.dump({"commit": common.git_rev(), "cells": outs}, f, indent=1)
     print(text, end="")
     return 0
 

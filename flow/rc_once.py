@@ -30,8 +30,11 @@ once, spread over the sub-nodes of their nets:
     spread half over N's nodes to M's heaviest node and half over M's nodes
     to N's heaviest node: the totals per net and per pair are the sim
     netlist's, with (nodes of N + nodes of M) elements per coupling, not
-    their product; capacitors between the same two nodes are summed, and
-    zero ones dropped.
+    their product.  A net of more nodes than `char rc1_spread_max` takes
+    its half of each coupling at its heaviest node instead (the numbers
+    file says why it is 0: every coupling at the two heaviest nodes, its
+    ground capacitors spread); capacitors between the same two nodes are
+    summed, and zero ones dropped.
 The check subcommand is flow/rc1_check.py (its own reading of the netlists,
 nothing shared with this writer): `rc_once.py check` runs it.
 
@@ -161,7 +164,7 @@ def same_params(a, b):
 
 
 #---- the writer -----------------------------------------------------------------
-def write(cell, sim_path, rc_path, out):
+def write(cell, sim_path, rc_path, out, spread_max):
     sports, sdev, sres, scaps, _, _ = read_netlist(sim_path, cell, "sim")
     rports, rdev, rres, rcaps, head, tail = read_netlist(rc_path, cell, "rc")
     if sres:
@@ -291,6 +294,7 @@ def write(cell, sim_path, rc_path, out):
         return max(ns, key=lambda n: (weight[n], n == m, n))
 
     spreads = {sn: spread(sn) for sn in net_nodes}
+    lumped = {sn: [(heaviest(sn), 1.0)] for sn in net_nodes if len(net_nodes[sn]) > spread_max}
     anchor = {sn: (main_node(sn) or heaviest(sn)) if sn == subst else heaviest(sn) for sn in net_nodes}
     out_caps = defaultdict(float)
 
@@ -309,7 +313,7 @@ def write(cell, sim_path, rc_path, out):
                 add(node, anchor[subst], v * f)
         else:
             for n, m in ((a, b), (b, a)):
-                for node, f in spreads[n]:
+                for node, f in lumped.get(n) or spreads[n]:
                     add(node, anchor[m], v * f / 2)
 
     with open(out + ".tmp", "w") as f:
@@ -352,7 +356,10 @@ def main(argv=None):
         ap.error(f"unrecognised arguments: {' '.join(rest)}")
     t0 = time.time()
     try:
-        s = write(a.cell, a.sim, a.rc, a.out)
+        sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+        import vnumbers
+        spread_max = int(vnumbers.load().f("char.rc1_spread_max"))
+        s = write(a.cell, a.sim, a.rc, a.out, spread_max)
     except Fail as e:
         print(f"rc_once: FAIL {a.cell}: {e}")
         return 1

@@ -181,13 +181,20 @@ def scale(factor):
     return f
 
 
+def base(node):
+    """The net name of an rc1 node of the buffer (a sub-node's suffix dropped)."""
+    return re.sub(r"\.[tn][0-9]+$", "", node)
+
+
 def plant(pair, delta):
-    """Change the rc1 capacitance of `pair` (two rc1 nodes) by delta fF: an
-    element added (more) or the pair's largest element made smaller (less)."""
+    """Change the rc1 capacitance between the nets of `pair` (two rc1 nodes)
+    by delta fF: an element added (more) or the pair's largest element made
+    smaller (less)."""
     def f(t):
         if delta > 0:
             return t.replace(".ends", f"Cplant {pair[0]} {pair[1]} {delta:.9g}f\n.ends")
-        ln = max((x for x in caps(t) if set(x.split()[1:3]) == set(pair)), key=fval)
+        nets = {base(n) for n in pair}
+        ln = max((x for x in caps(t) if {base(n) for n in x.split()[1:3]} == nets), key=fval)
         assert fval(ln) > -delta
         w = ln.split()
         return t.replace(ln + "\n", f"{w[0]} {w[1]} {w[2]} {fval(ln) + delta:.9g}f\n")
