@@ -112,6 +112,10 @@ def cell_group(lib, cell):
     return g[0]
 
 
+# the netlist file of each `char extraction` kind (char/common.py's NETLIST_OF)
+NETLIST_FILE = {"cap": "sim", "rc": "rc", "rc1": "rc1"}
+
+
 def render(cell, N, libs, sha):
     slew, load = N.f("char.point_slew"), N.f("char.point_load")
     corners = N.l("corners")
@@ -126,8 +130,9 @@ def render(cell, N, libs, sha):
     L.append("")
     L.append(f"{MADE_BY} {sha}; every figure is read from the committed Liberty "
              + ", ".join(f"`lib/{N.s(f'corner.{c}.lib')}.lib`" for c in corners)
-             + ", which `make char` wrote from ngspice runs on the Magic-extracted netlist "
-             f"(the extraction chosen in `char extraction`, {N.s('char.extraction_why')}).")
+             + ", which `make char` wrote from ngspice runs on the cell's extracted netlist "
+             f"`{N.s('char.extraction')}` (`build/ext/{cell}.{NETLIST_FILE.get(N.s('char.extraction'), '?')}.spice`, "
+             f"the one `char extraction` names; why: {N.s('char.extraction_why')}).")
     L.append("")
     cg = {c: cell_group(libs[c], cell) for c in corners}
     # function

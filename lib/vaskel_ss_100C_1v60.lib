@@ -46,14 +46,14 @@ library (vaskel_ss_100C_1v60) {
   }
   cell (vaskel_inv_x1) {
     area : 4.7952 ;
-    cell_leakage_power : 1.414917 ;
+    cell_leakage_power : 1.4149 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.006868395 ;
+      value : 0.006868409 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 2.822966 ;
+      value : 2.822932 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -75,9 +75,9 @@ library (vaskel_ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002620642 ;
-      rise_capacitance : 0.002619058 ;
-      fall_capacitance : 0.002620642 ;
+      capacitance : 0.002619839 ;
+      rise_capacitance : 0.002619242 ;
+      fall_capacitance : 0.002619839 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -97,52 +97,52 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02583114, 0.03342589, 0.05522273, 0.0872099, 0.1648365, 0.3760447, 0.8686142", \
-            "0.03321612, 0.04072976, 0.06269607, 0.09492603, 0.1728044, 0.384189, 0.8768384", \
-            "0.05057275, 0.06036006, 0.08269139, 0.1148573, 0.1929154, 0.4045557, 0.8973579", \
-            "0.0726422, 0.08945947, 0.125999, 0.1644938, 0.2421637, 0.4537633, 0.9467049", \
-            "0.09788889, 0.1253607, 0.1870569, 0.2529033, 0.3634391, 0.5783322, 1.070701", \
-            "0.1170265, 0.1545864, 0.2419318, 0.3386552, 0.5041894, 0.7868085, 1.278988", \
-            "0.1267864, 0.1712344, 0.2760233, 0.3946767, 0.6022986, 0.9603773, 1.488775" \
+            "0.02795409, 0.03621696, 0.05967467, 0.09400397, 0.1772603, 0.4037506, 0.9319442", \
+            "0.0351134, 0.04329025, 0.06695989, 0.1015541, 0.1850759, 0.4117474, 0.9400227", \
+            "0.05265776, 0.06286208, 0.08655763, 0.121123, 0.204861, 0.4318069, 0.960241", \
+            "0.07513734, 0.09244852, 0.1301716, 0.1700491, 0.253339, 0.4802898, 1.008882", \
+            "0.1010327, 0.1291026, 0.1923128, 0.2600169, 0.3742499, 0.6030463, 1.131111", \
+            "0.1209633, 0.1591871, 0.2483224, 0.3473356, 0.5174287, 0.8097446, 1.33645", \
+            "0.1313675, 0.1765314, 0.2832726, 0.4044881, 0.6172932, 0.9862781, 1.543291" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02233661, 0.03274198, 0.06394921, 0.1107675, 0.2251928, 0.5372543, 1.265396", \
-            "0.02258849, 0.03274194, 0.06395285, 0.1107639, 0.2251905, 0.5372544, 1.265396", \
-            "0.03465471, 0.04107506, 0.06630005, 0.1107675, 0.2251914, 0.5372543, 1.265396", \
-            "0.05999843, 0.07085528, 0.09456597, 0.1271871, 0.2274023, 0.5372544, 1.265396", \
-            "0.1033698, 0.122583, 0.1632703, 0.2051956, 0.282788, 0.5456899, 1.265396", \
-            "0.1551394, 0.1832734, 0.2457191, 0.3102092, 0.415556, 0.631537, 1.272467", \
-            "0.198736, 0.2325838, 0.3104666, 0.3935867, 0.5289786, 0.7592331, 1.326272" \
+            "0.02445718, 0.03563789, 0.06927865, 0.1198207, 0.2434042, 0.5804605, 1.366933", \
+            "0.02441389, 0.03560819, 0.0692781, 0.119823, 0.2434035, 0.5804596, 1.366933", \
+            "0.03589658, 0.04319205, 0.07111255, 0.1198192, 0.2434045, 0.5804599, 1.366933", \
+            "0.06167308, 0.07309091, 0.0981759, 0.1347273, 0.2449026, 0.5804595, 1.366933", \
+            "0.1053128, 0.1251156, 0.1674919, 0.2118345, 0.2970675, 0.5868268, 1.366931", \
+            "0.1574831, 0.186252, 0.2505322, 0.3175605, 0.4287218, 0.6672332, 1.37128", \
+            "0.201411, 0.2359296, 0.3157582, 0.401567, 0.5429437, 0.7903435, 1.419048" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02076095, 0.02599042, 0.04103547, 0.06318924, 0.1170242, 0.2635791, 0.6054087", \
-            "0.02850306, 0.03382143, 0.04913509, 0.07147975, 0.1254762, 0.2721312, 0.6140038", \
-            "0.04458745, 0.05251435, 0.07002242, 0.09247117, 0.1466614, 0.2934837, 0.6354405", \
-            "0.06743491, 0.08064244, 0.1099505, 0.1414239, 0.1980378, 0.3449075, 0.6869446", \
-            "0.1010514, 0.1227285, 0.1711568, 0.2234651, 0.3131885, 0.4744716, 0.8161169", \
-            "0.1360889, 0.1671586, 0.2370922, 0.3132456, 0.4446546, 0.6748986, 1.032579", \
-            "0.1614611, 0.1995044, 0.2856692, 0.3800439, 0.5437697, 0.8315695, 1.250286" \
+            "0.02214383, 0.02774223, 0.04367601, 0.06704952, 0.1237996, 0.278249, 0.6384748", \
+            "0.02977974, 0.03549072, 0.05171373, 0.07528806, 0.132201, 0.2867495, 0.6470173", \
+            "0.04626158, 0.05441904, 0.07244022, 0.09614799, 0.1532741, 0.3079979, 0.6683515", \
+            "0.06960193, 0.08312188, 0.11313, 0.1453872, 0.2043649, 0.359169, 0.7196133", \
+            "0.1038856, 0.1259688, 0.175395, 0.2288877, 0.3208115, 0.4880539, 0.8481633", \
+            "0.1395883, 0.1711574, 0.2423616, 0.3200812, 0.454486, 0.6905187, 1.063529", \
+            "0.1654255, 0.2040428, 0.2916724, 0.387868, 0.5551355, 0.8498803, 1.280063" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01373247, 0.02018985, 0.0396888, 0.06898355, 0.1406096, 0.3359534, 0.7917669", \
-            "0.01425718, 0.02025614, 0.03970236, 0.06898162, 0.1406054, 0.3359522, 0.7917664", \
-            "0.02368596, 0.02882067, 0.04326657, 0.06957609, 0.1406094, 0.3359531, 0.7917669", \
-            "0.04208976, 0.05015811, 0.06821092, 0.08872811, 0.1463617, 0.3359531, 0.7917669", \
-            "0.07725757, 0.09019451, 0.1188524, 0.1500802, 0.2056827, 0.3547784, 0.7917661", \
-            "0.1250067, 0.1435473, 0.1845246, 0.2289386, 0.3066567, 0.4505525, 0.8168939", \
-            "0.1671914, 0.1900805, 0.2407322, 0.2954754, 0.3908946, 0.5641817, 0.8887105" \
+            "0.01488547, 0.02174101, 0.04245255, 0.07356449, 0.1496167, 0.3570413, 0.8410417", \
+            "0.01514786, 0.02171218, 0.04246458, 0.07355776, 0.1496146, 0.3570416, 0.8410419", \
+            "0.02452266, 0.02975119, 0.04555238, 0.07393103, 0.149617, 0.3570415, 0.8410414", \
+            "0.04326068, 0.0515102, 0.07024825, 0.09205209, 0.1545279, 0.3570414, 0.841042", \
+            "0.07895501, 0.09215853, 0.1215717, 0.1538618, 0.2120305, 0.3736677, 0.8410415", \
+            "0.1273161, 0.146188, 0.1880955, 0.2337405, 0.3141593, 0.4659902, 0.8624222", \
+            "0.1699671, 0.1932493, 0.2449603, 0.3010816, 0.3994318, 0.5798453, 0.9304167" \
           ) ;
         }
       }
@@ -152,26 +152,26 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.006237302, 0.006337649, 0.006454213, 0.006507342, 0.006543922, 0.006564077, 0.006571986", \
-            "0.005997162, 0.006096635, 0.006267827, 0.006377679, 0.006469413, 0.00652668, 0.006551293", \
-            "0.005911406, 0.005957041, 0.006077049, 0.006199252, 0.006344188, 0.006461417, 0.006519825", \
-            "0.006077059, 0.006063802, 0.006066996, 0.006108111, 0.006213821, 0.006363078, 0.006466077", \
-            "0.00680814, 0.006719764, 0.006563625, 0.006447462, 0.00634842, 0.006345334, 0.006420448", \
-            "0.008272685, 0.008092839, 0.007754268, 0.007457962, 0.007079093, 0.006718377, 0.006557261", \
-            "0.009855269, 0.009599198, 0.009106471, 0.008663753, 0.008055851, 0.007356581, 0.006885348" \
+            "0.006226952, 0.00633402, 0.006453238, 0.006505634, 0.006540978, 0.006560164, 0.006567548", \
+            "0.005999427, 0.006103339, 0.006278113, 0.006386995, 0.006475844, 0.006530347, 0.006553467", \
+            "0.005911786, 0.005960446, 0.006087046, 0.006212541, 0.006356831, 0.006470304, 0.006525797", \
+            "0.006073531, 0.00606078, 0.006067685, 0.006114381, 0.006226351, 0.006376165, 0.006475872", \
+            "0.006794805, 0.006705562, 0.00655023, 0.006437356, 0.006346559, 0.006354558, 0.006432681", \
+            "0.008239782, 0.008058994, 0.007720467, 0.007426329, 0.007054333, 0.006709161, 0.006562718", \
+            "0.009800184, 0.00954383, 0.009051741, 0.008611267, 0.008009366, 0.007326783, 0.006877672" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "-0.00051057, -0.0004279853, -0.000336985, -0.000298064, -0.0002725938, -0.0002593511, -0.0002551393", \
-            "-0.0007888761, -0.0006693109, -0.0004932904, -0.0003967127, -0.000324479, -0.0002830951, -0.0002668725", \
-            "-0.001017363, -0.0009212624, -0.0007230715, -0.0005707899, -0.0004278355, -0.0003312337, -0.000288565", \
-            "-0.001032766, -0.001006176, -0.0009024318, -0.0007702081, -0.000586494, -0.0004190867, -0.0003306212", \
-            "-0.0005134609, -0.0006089714, -0.0007209879, -0.0007434602, -0.0006768131, -0.0005189889, -0.0003903188", \
-            "0.0008004344, 0.0005497295, 0.0001265901, -0.000153275, -0.0003756398, -0.0004374438, -0.0003786308", \
-            "0.002309109, 0.001942894, 0.00125779, 0.0007279292, 0.0001970105, -0.0001586776, -0.0002600841" \
+            "-0.0005139591, -0.0004283725, -0.0003380833, -0.0003008023, -0.0002767366, -0.0002643845, -0.0002606697", \
+            "-0.0007810039, -0.0006592935, -0.0004847612, -0.0003918135, -0.0003233774, -0.0002845806, -0.0002696414", \
+            "-0.00100915, -0.0009099757, -0.0007094135, -0.0005592539, -0.0004210145, -0.0003294041, -0.0002894483", \
+            "-0.001030367, -0.001001813, -0.0008926514, -0.0007569947, -0.0005742266, -0.0004124263, -0.0003285701", \
+            "-0.0005246968, -0.0006181498, -0.0007248623, -0.0007412801, -0.0006671278, -0.0005080148, -0.0003838424", \
+            "0.0007640004, 0.000516674, 0.0001010539, -0.0001708258, -0.000381251, -0.0004310149, -0.0003703455", \
+            "0.00224659, 0.001884869, 0.001209181, 0.0006894352, 0.0001741143, -0.0001626824, -0.0002544583" \
           ) ;
         }
       }
@@ -179,14 +179,14 @@ library (vaskel_ss_100C_1v60) {
   }
   cell (vaskel_buf_x2) {
     area : 7.992 ;
-    cell_leakage_power : 4.240797 ;
+    cell_leakage_power : 4.240761 ;
     leakage_power () {
       when : "!A" ;
-      value : 5.648256 ;
+      value : 5.64822 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 2.833339 ;
+      value : 2.833302 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -208,9 +208,9 @@ library (vaskel_ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002795011 ;
-      rise_capacitance : 0.002793528 ;
-      fall_capacitance : 0.002795011 ;
+      capacitance : 0.002794156 ;
+      rise_capacitance : 0.002793628 ;
+      fall_capacitance : 0.002794156 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -230,52 +230,52 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.07035489, 0.07561321, 0.08896524, 0.1065112, 0.146459, 0.2526631, 0.4991925", \
-            "0.07831957, 0.08357132, 0.09690736, 0.1144442, 0.154414, 0.2606479, 0.5071766", \
-            "0.09901029, 0.1042148, 0.1174242, 0.1348681, 0.1748275, 0.2811971, 0.5278333", \
-            "0.1431087, 0.1487651, 0.1625927, 0.1803098, 0.2202585, 0.3266992, 0.5735176", \
-            "0.2119839, 0.219507, 0.2362874, 0.2557334, 0.2967742, 0.4036096, 0.6504649", \
-            "0.2848231, 0.2946307, 0.3161924, 0.3392219, 0.3828196, 0.4898162, 0.7370312", \
-            "0.3380299, 0.349412, 0.374724, 0.4014395, 0.4485761, 0.5566418, 0.8037192" \
+            "0.07536239, 0.08122472, 0.09597099, 0.1151716, 0.1585663, 0.2737623, 0.5414295", \
+            "0.08326135, 0.0891197, 0.1038469, 0.1230483, 0.1664852, 0.2817189, 0.5493845", \
+            "0.1038451, 0.1096548, 0.124267, 0.1433869, 0.1868499, 0.302232, 0.5699893", \
+            "0.1483205, 0.1544857, 0.1696104, 0.1889408, 0.2324444, 0.3479615, 0.6159031", \
+            "0.2182973, 0.2262092, 0.2440223, 0.2649893, 0.3096114, 0.4257059, 0.6936479", \
+            "0.2922765, 0.3024484, 0.3249195, 0.349195, 0.3961057, 0.5122824, 0.7807521", \
+            "0.3462897, 0.3580044, 0.3841854, 0.4120158, 0.4620823, 0.5790804, 0.8472778" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02024221, 0.02508945, 0.03938448, 0.06140425, 0.1172301, 0.2727329, 0.6368003", \
-            "0.02026145, 0.02508845, 0.03939852, 0.0613972, 0.1172344, 0.2727333, 0.6367995", \
-            "0.02027048, 0.02515172, 0.03947731, 0.06146707, 0.117252, 0.2727333, 0.6367994", \
-            "0.02392616, 0.02844217, 0.04192816, 0.0629649, 0.1177026, 0.2727528, 0.6367995", \
-            "0.03403684, 0.03863819, 0.05083218, 0.06972654, 0.1213679, 0.2740116, 0.6370844", \
-            "0.04603501, 0.05188542, 0.06491069, 0.08193469, 0.1284137, 0.2761803, 0.6383219", \
-            "0.05511736, 0.06210733, 0.07708762, 0.094161, 0.1371368, 0.2792462, 0.6394407" \
+            "0.02276701, 0.02816868, 0.04427937, 0.06885872, 0.1308116, 0.3034237, 0.7079673", \
+            "0.02276053, 0.02819554, 0.04429585, 0.068858, 0.1308073, 0.3034253, 0.707967", \
+            "0.02277591, 0.02824293, 0.04436079, 0.06890995, 0.1308209, 0.3034258, 0.7079667", \
+            "0.02597708, 0.03119285, 0.04650417, 0.07021875, 0.1312099, 0.3034491, 0.7079668", \
+            "0.03599361, 0.04101605, 0.05491817, 0.07658591, 0.1347984, 0.3047041, 0.7081817", \
+            "0.04794239, 0.05415108, 0.06855236, 0.08811227, 0.1412418, 0.3067172, 0.7094205", \
+            "0.05695181, 0.06430415, 0.08051985, 0.09980173, 0.1492251, 0.30931, 0.7104137" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.0885729, 0.09389073, 0.1066835, 0.1219757, 0.1530743, 0.2285974, 0.3999822", \
-            "0.09588289, 0.1011914, 0.1139686, 0.1292671, 0.1603814, 0.2359168, 0.4073044", \
-            "0.1157113, 0.1209765, 0.1336683, 0.148931, 0.1800853, 0.2557, 0.4271382", \
-            "0.1624035, 0.1679439, 0.181011, 0.1965112, 0.2279456, 0.3038137, 0.475393", \
-            "0.234468, 0.2415148, 0.257644, 0.2759009, 0.3107888, 0.3895615, 0.5617651", \
-            "0.3008952, 0.3097142, 0.3298096, 0.3518426, 0.3914162, 0.4742329, 0.6480314", \
-            "0.3430383, 0.3530311, 0.3759107, 0.4009929, 0.4448552, 0.5317047, 0.706615" \
+            "0.09534378, 0.1010854, 0.1148045, 0.1311368, 0.1642495, 0.2442269, 0.4251143", \
+            "0.1025349, 0.1082639, 0.1219673, 0.1383127, 0.1714491, 0.2514421, 0.432333", \
+            "0.1220758, 0.1277595, 0.1413797, 0.1577044, 0.1908893, 0.2709555, 0.4518856", \
+            "0.1687509, 0.1746138, 0.1884452, 0.2049436, 0.238389, 0.3187048, 0.4997632", \
+            "0.241927, 0.2492019, 0.2659678, 0.2851057, 0.3219023, 0.4052087, 0.5868314", \
+            "0.3098266, 0.3188455, 0.3394708, 0.3622247, 0.4035001, 0.4906686, 0.6741421", \
+            "0.3530492, 0.3632244, 0.3866243, 0.4123907, 0.4577863, 0.5487906, 0.7332397" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01896679, 0.02282321, 0.0330408, 0.04713772, 0.08068517, 0.1746791, 0.4009142", \
-            "0.01896843, 0.02284756, 0.03306854, 0.04714653, 0.08068387, 0.1746791, 0.4009141", \
-            "0.01900349, 0.02288898, 0.03314117, 0.04723664, 0.08072297, 0.1746893, 0.4009139", \
-            "0.02127801, 0.02502812, 0.03487313, 0.04846467, 0.08135655, 0.1748465, 0.4009251", \
-            "0.03069418, 0.03487869, 0.04510874, 0.05852113, 0.09001245, 0.1799134, 0.4022326", \
-            "0.04256003, 0.04751124, 0.058979, 0.0725509, 0.1025242, 0.1879172, 0.4067862", \
-            "0.05147026, 0.0570153, 0.06980011, 0.08429627, 0.1138732, 0.1957475, 0.4096943" \
+            "0.02130412, 0.02544205, 0.03644183, 0.05164854, 0.08763885, 0.1879375, 0.4294803", \
+            "0.02129463, 0.02544731, 0.03644655, 0.05165024, 0.08763423, 0.187936, 0.4294802", \
+            "0.02132915, 0.02547515, 0.03651786, 0.05169617, 0.08766674, 0.1879389, 0.4294796", \
+            "0.02324592, 0.02725392, 0.03787411, 0.05265093, 0.08815144, 0.1880669, 0.4294903", \
+            "0.03275109, 0.03706484, 0.04792336, 0.06243189, 0.09654317, 0.1930485, 0.430735", \
+            "0.04494023, 0.04994479, 0.06177505, 0.07618649, 0.1086281, 0.2009058, 0.4354492", \
+            "0.05410463, 0.05967787, 0.07274505, 0.08788076, 0.1196607, 0.2083828, 0.4382524" \
           ) ;
         }
       }
@@ -285,26 +285,26 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.009271555, 0.00939677, 0.009702942, 0.009994577, 0.01030445, 0.01051111, 0.01059472", \
-            "0.009076307, 0.009199973, 0.009497836, 0.009785257, 0.01010554, 0.01032484, 0.01040815", \
-            "0.008791103, 0.008893228, 0.009135749, 0.009381089, 0.009700713, 0.009979772, 0.01010767", \
-            "0.008608131, 0.008660133, 0.008806781, 0.008985247, 0.009271096, 0.00960727, 0.0098207", \
-            "0.008972971, 0.008975297, 0.009016642, 0.009102375, 0.009293293, 0.009603937, 0.00987795", \
-            "0.01015883, 0.01011844, 0.01007098, 0.01007029, 0.01014906, 0.01037132, 0.01064216", \
-            "0.01161828, 0.01154461, 0.01143595, 0.01137649, 0.01137162, 0.01150866, 0.01174602" \
+            "0.00917418, 0.009288636, 0.009561952, 0.009806259, 0.01003645, 0.01016244, 0.01020177", \
+            "0.008998918, 0.009111932, 0.009378819, 0.009622439, 0.00986747, 0.01000659, 0.01004501", \
+            "0.008741751, 0.008838194, 0.009059498, 0.009272277, 0.009528654, 0.009724269, 0.009796241", \
+            "0.008580536, 0.008627404, 0.008760402, 0.008918908, 0.009160761, 0.009421718, 0.009567697", \
+            "0.008947743, 0.008943486, 0.008972733, 0.009045156, 0.00920745, 0.009457633, 0.009658966", \
+            "0.01011049, 0.01005965, 0.009992951, 0.009973803, 0.01002198, 0.01018867, 0.01038428", \
+            "0.01153721, 0.01145013, 0.01131397, 0.01122527, 0.01117151, 0.01123448, 0.01138696" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01576627, 0.01592667, 0.01630595, 0.01663954, 0.01697267, 0.01719408, 0.01728802", \
-            "0.01554178, 0.01569827, 0.01607064, 0.01640447, 0.01674491, 0.0169723, 0.01706728", \
-            "0.01530117, 0.01543586, 0.01575933, 0.01606736, 0.01642248, 0.01669494, 0.01681972", \
-            "0.01518024, 0.0152644, 0.01549595, 0.01575762, 0.01612951, 0.01650007, 0.01670958", \
-            "0.01578201, 0.015786, 0.01588039, 0.01604698, 0.0163586, 0.01677223, 0.01707285", \
-            "0.01732151, 0.01723185, 0.01716993, 0.01722669, 0.01743406, 0.01780874, 0.01814906", \
-            "0.01903513, 0.01887633, 0.01868837, 0.01865638, 0.01877538, 0.01909317, 0.01943227" \
+            "0.01563311, 0.01577242, 0.01609779, 0.01636757, 0.01661681, 0.01676939, 0.01683045", \
+            "0.01544472, 0.01558013, 0.01590086, 0.01617418, 0.01643298, 0.01659179, 0.01665348", \
+            "0.01523461, 0.01535297, 0.01563582, 0.01589553, 0.01617449, 0.01637003, 0.01645226", \
+            "0.01513955, 0.01521266, 0.01541825, 0.01564651, 0.0159551, 0.01623895, 0.01638675", \
+            "0.01574881, 0.01574541, 0.01582283, 0.01596845, 0.01623463, 0.01656378, 0.01678227", \
+            "0.01726977, 0.01717591, 0.01710285, 0.01714487, 0.01731832, 0.01761587, 0.01785961", \
+            "0.0189529, 0.01879187, 0.01859597, 0.01855166, 0.01864094, 0.01888579, 0.0191203" \
           ) ;
         }
       }

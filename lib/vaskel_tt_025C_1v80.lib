@@ -46,14 +46,14 @@ library (vaskel_tt_025C_1v80) {
   }
   cell (vaskel_inv_x1) {
     area : 4.7952 ;
-    cell_leakage_power : 0.2523104 ;
+    cell_leakage_power : 0.2523098 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.0002083209 ;
+      value : 0.0002083927 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.5044125 ;
+      value : 0.5044111 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -75,9 +75,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002661203 ;
-      rise_capacitance : 0.002659667 ;
-      fall_capacitance : 0.002661203 ;
+      capacitance : 0.002660394 ;
+      rise_capacitance : 0.002659799 ;
+      fall_capacitance : 0.002660394 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -97,52 +97,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01967641, 0.02570177, 0.04294897, 0.06811097, 0.1289326, 0.2941639, 0.679367", \
-            "0.02719638, 0.03293234, 0.05004006, 0.07534329, 0.1364186, 0.3018732, 0.6871888", \
-            "0.04105907, 0.05003588, 0.06970315, 0.09462208, 0.1556079, 0.3212453, 0.706734", \
-            "0.05909362, 0.073598, 0.1058775, 0.1405425, 0.2033681, 0.368438, 0.7538833", \
-            "0.08567839, 0.1070994, 0.1574036, 0.2136631, 0.3112995, 0.4891558, 0.8730453", \
-            "0.1170012, 0.1447308, 0.2112198, 0.2886627, 0.4285499, 0.6783281, 1.074624", \
-            "0.1428421, 0.1749006, 0.2523177, 0.3436067, 0.5128671, 0.8225996, 1.278645" \
+            "0.02163793, 0.0282989, 0.04712785, 0.07449722, 0.1406316, 0.320283, 0.7391058", \
+            "0.02892739, 0.03527158, 0.05400686, 0.08156101, 0.1479724, 0.3278537, 0.7467892", \
+            "0.04321114, 0.05260753, 0.07324751, 0.1004432, 0.1668238, 0.3469245, 0.7660421", \
+            "0.06171873, 0.07673676, 0.1102702, 0.1464494, 0.2137763, 0.3933819, 0.8124966", \
+            "0.08906234, 0.111097, 0.1630315, 0.2213138, 0.3228965, 0.5122503, 0.9298916", \
+            "0.1213104, 0.1497483, 0.2181421, 0.2980846, 0.442966, 0.7030408, 1.128496", \
+            "0.1478473, 0.1807238, 0.2602575, 0.3543132, 0.5292745, 0.8508186, 1.329536" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01650806, 0.02468977, 0.04918312, 0.08592998, 0.1757617, 0.4207517, 0.9923937", \
-            "0.0182499, 0.02524213, 0.04918418, 0.08592359, 0.1757618, 0.4207507, 0.9923939", \
-            "0.03072454, 0.03709311, 0.05467935, 0.08711108, 0.17576, 0.4207518, 0.9923933", \
-            "0.05125579, 0.06179776, 0.08461813, 0.1102192, 0.1831647, 0.42075, 0.9923939", \
-            "0.08582874, 0.10279, 0.1410984, 0.1814071, 0.2504188, 0.4426857, 0.9923941", \
-            "0.1323086, 0.1539809, 0.2069257, 0.2666423, 0.3675806, 0.5491157, 1.020804", \
-            "0.1754032, 0.199572, 0.2607743, 0.3333237, 0.4607854, 0.6794199, 1.100939" \
+            "0.0183697, 0.02727189, 0.05412869, 0.09444107, 0.1930022, 0.4618039, 1.089009", \
+            "0.01962051, 0.02752843, 0.05412095, 0.09444268, 0.1930022, 0.4618037, 1.08901", \
+            "0.032223, 0.03875365, 0.05885273, 0.09517317, 0.1930001, 0.4618025, 1.089009", \
+            "0.05284836, 0.06396362, 0.08839702, 0.1167931, 0.1989899, 0.4618033, 1.089009", \
+            "0.08777668, 0.1053676, 0.1454293, 0.1881308, 0.2628991, 0.4800772, 1.089008", \
+            "0.134691, 0.1570562, 0.2119838, 0.2743583, 0.381062, 0.5808094, 1.111215", \
+            "0.1780546, 0.2030174, 0.2663519, 0.3417948, 0.4753928, 0.7091822, 1.184897" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01415186, 0.01761284, 0.02755566, 0.04214879, 0.07757223, 0.1739601, 0.3987606", \
-            "0.02068402, 0.0247794, 0.0348407, 0.04954762, 0.08508131, 0.1815435, 0.4063769", \
-            "0.02931563, 0.03631507, 0.05175908, 0.06843521, 0.1039801, 0.200509, 0.4253853", \
-            "0.0382698, 0.04948942, 0.07461253, 0.1018742, 0.1490663, 0.2463524, 0.4711283", \
-            "0.04434017, 0.06192092, 0.1016513, 0.1454248, 0.2220154, 0.3584225, 0.586273", \
-            "0.04038367, 0.06474332, 0.120271, 0.1818944, 0.2909498, 0.4873031, 0.778513", \
-            "0.03019365, 0.05937613, 0.1265274, 0.2014917, 0.3347647, 0.5768166, 0.9370468" \
+            "0.01534577, 0.01914096, 0.02985434, 0.04550171, 0.08343712, 0.1866347, 0.4273012", \
+            "0.02204679, 0.02625789, 0.03707981, 0.05285076, 0.09090071, 0.1941721, 0.4348709", \
+            "0.031141, 0.03838012, 0.05433824, 0.07160485, 0.1096974, 0.2130482, 0.4537936", \
+            "0.04063492, 0.05218719, 0.07809985, 0.10624, 0.1550246, 0.2586583, 0.4993286", \
+            "0.04745837, 0.06548357, 0.1063301, 0.1514583, 0.2305489, 0.3716417, 0.6138919", \
+            "0.04423484, 0.06917989, 0.1261628, 0.1895595, 0.3020286, 0.5049273, 0.8063628", \
+            "0.03453064, 0.06441841, 0.1332901, 0.2103327, 0.3476204, 0.5975778, 0.9701933" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.008538854, 0.01273392, 0.02533963, 0.04434839, 0.09079346, 0.2175128, 0.5132", \
-            "0.01128113, 0.01440989, 0.02558802, 0.04434666, 0.09079521, 0.2175141, 0.5132002", \
-            "0.02029138, 0.02477012, 0.03482682, 0.049005, 0.0911417, 0.2175155, 0.5131998", \
-            "0.03615262, 0.04318961, 0.05888332, 0.0761105, 0.1091405, 0.2193698, 0.5132002", \
-            "0.06748744, 0.07817796, 0.1024202, 0.1293962, 0.1771036, 0.2687426, 0.5204321", \
-            "0.1124858, 0.1270125, 0.1602318, 0.1973788, 0.2641887, 0.3866786, 0.5975727", \
-            "0.1543419, 0.171401, 0.2112443, 0.2559443, 0.3365444, 0.4859161, 0.7151625" \
+            "0.009463769, 0.01399348, 0.02767187, 0.04826048, 0.09855952, 0.2357605, 0.5559069", \
+            "0.01181672, 0.01530189, 0.02774826, 0.04825873, 0.09856027, 0.2357595, 0.555907", \
+            "0.02112192, 0.0257298, 0.03636768, 0.052261, 0.09869304, 0.2357613, 0.5559064", \
+            "0.03732991, 0.04458352, 0.06090088, 0.07903372, 0.1152628, 0.2369261, 0.5559069", \
+            "0.06925352, 0.08024615, 0.1052956, 0.1333242, 0.18331, 0.2829918, 0.5610661", \
+            "0.1148662, 0.129816, 0.1640646, 0.2025162, 0.2720159, 0.4007124, 0.6326901", \
+            "0.1571122, 0.1747262, 0.2158209, 0.2620099, 0.3456531, 0.5016868, 0.7457457" \
           ) ;
         }
       }
@@ -152,26 +152,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.007514815, 0.007676542, 0.007900121, 0.008016651, 0.008102478, 0.008152101, 0.008172887", \
-            "0.007260967, 0.007361716, 0.007582266, 0.007763983, 0.007944704, 0.008072496, 0.008131893", \
-            "0.007329577, 0.007342192, 0.007414371, 0.007530835, 0.007727343, 0.007938608, 0.008063593", \
-            "0.007922443, 0.007847019, 0.007729137, 0.007667515, 0.007674266, 0.007810608, 0.007969715", \
-            "0.00986591, 0.009650052, 0.009254987, 0.008915744, 0.008498183, 0.008145059, 0.008042216", \
-            "0.01352758, 0.01312578, 0.01237006, 0.01169933, 0.01076336, 0.009631611, 0.008806132", \
-            "0.01739129, 0.01684614, 0.0157774, 0.01481661, 0.01345426, 0.01165554, 0.01007126" \
+            "0.007515491, 0.007687208, 0.007913359, 0.008026205, 0.008107151, 0.008153046, 0.00817205", \
+            "0.007266681, 0.007376674, 0.007610305, 0.00779376, 0.007968425, 0.008087676, 0.00814199", \
+            "0.007324478, 0.007340917, 0.00742621, 0.007555587, 0.007759982, 0.007965938, 0.008082707", \
+            "0.007899926, 0.007824421, 0.007711959, 0.007661072, 0.007688139, 0.00784057, 0.007997809", \
+            "0.009794948, 0.00957787, 0.009184529, 0.008851609, 0.00845209, 0.008135858, 0.008061931", \
+            "0.01336139, 0.0129618, 0.01221132, 0.01154743, 0.01062748, 0.009536628, 0.008770745", \
+            "0.01712155, 0.01658219, 0.01552476, 0.01457454, 0.01323068, 0.0114736, 0.009963201" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "-0.0009288386, -0.0008090703, -0.0006691553, -0.0006065207, -0.0005646671, -0.0005421884, -0.0005332785", \
-            "-0.001280467, -0.001133342, -0.0008965243, -0.0007563627, -0.0006456694, -0.0005792653, -0.0005511395", \
-            "-0.001488575, -0.001398928, -0.001183461, -0.0009937273, -0.000796057, -0.0006520396, -0.0005842219", \
-            "-0.001255309, -0.001308014, -0.001289158, -0.001183856, -0.0009861449, -0.0007701458, -0.0006431425", \
-            "0.0003649245, 8.610630e-06, -0.0005302307, -0.0007956844, -0.000904551, -0.0008226711, -0.000693059", \
-            "0.003872737, 0.003211076, 0.001934627, 0.0009437815, 5.652772e-05, -0.0004233262, -0.0005405279", \
-            "0.007678246, 0.006821089, 0.005028833, 0.003422076, 0.001623896, 0.0003652803, -0.0001645847" \
+            "-0.0009284087, -0.0008046012, -0.0006671958, -0.0006083261, -0.0005696597, -0.0005490046, -0.0005408413", \
+            "-0.001263625, -0.001114029, -0.0008797518, -0.000745, -0.0006411937, -0.000580109, -0.0005545193", \
+            "-0.001476676, -0.001382277, -0.001160602, -0.0009718246, -0.0007816601, -0.0006466665, -0.0005841005", \
+            "-0.001265754, -0.001311896, -0.00128031, -0.001165774, -0.000964813, -0.0007562009, -0.0006372897", \
+            "0.0002874756, -5.818242e-05, -0.0005721979, -0.0008151993, -0.0009011147, -0.0008070155, -0.0006806541", \
+            "0.003681707, 0.00303446, 0.001790057, 0.0008363623, 2.671555e-06, -0.0004332963, -0.0005329689", \
+            "0.007373957, 0.006533536, 0.004778529, 0.003214056, 0.001492458, 0.0003140039, -0.0001741965" \
           ) ;
         }
       }
@@ -179,14 +179,14 @@ library (vaskel_tt_025C_1v80) {
   }
   cell (vaskel_buf_x2) {
     area : 7.992 ;
-    cell_leakage_power : 0.756929 ;
+    cell_leakage_power : 0.7569278 ;
     leakage_power () {
       when : "!A" ;
-      value : 1.009031 ;
+      value : 1.009029 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.504827 ;
+      value : 0.5048261 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -208,9 +208,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002835616 ;
-      rise_capacitance : 0.002834104 ;
-      fall_capacitance : 0.002835616 ;
+      capacitance : 0.002834712 ;
+      rise_capacitance : 0.002834191 ;
+      fall_capacitance : 0.002834712 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -230,52 +230,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.04790077, 0.05170558, 0.06157372, 0.07494545, 0.1060647, 0.1891784, 0.3819997", \
-            "0.05510672, 0.05890462, 0.06873719, 0.08206655, 0.1131809, 0.1963464, 0.3891963", \
-            "0.07319779, 0.07697596, 0.08670035, 0.09990917, 0.1309481, 0.2142286, 0.4072304", \
-            "0.1009789, 0.1055492, 0.1162905, 0.1299022, 0.1610425, 0.2442921, 0.4373776", \
-            "0.134794, 0.141011, 0.1547801, 0.1701088, 0.2018112, 0.2849177, 0.4782219", \
-            "0.1605862, 0.1683608, 0.185999, 0.2049995, 0.2395656, 0.322948, 0.5160109", \
-            "0.172558, 0.1812704, 0.2016195, 0.2238137, 0.2624562, 0.3473573, 0.5407897" \
+            "0.05242857, 0.05680712, 0.06801141, 0.08294029, 0.1172784, 0.208987, 0.4222017", \
+            "0.05957789, 0.06394914, 0.07512679, 0.09002904, 0.1243969, 0.216162, 0.4293948", \
+            "0.07775459, 0.08207026, 0.09311089, 0.1079274, 0.1422935, 0.2342151, 0.4475758", \
+            "0.1064189, 0.1113798, 0.1232578, 0.1384667, 0.1730988, 0.2650373, 0.4784952", \
+            "0.1416227, 0.1481827, 0.1628156, 0.179468, 0.2145748, 0.3065728, 0.5202981", \
+            "0.1687591, 0.1768387, 0.1952679, 0.2152803, 0.252684, 0.3446915, 0.5581285", \
+            "0.181682, 0.1906576, 0.211742, 0.2348499, 0.2757347, 0.3687453, 0.5821149" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01407384, 0.01777742, 0.02896838, 0.0464705, 0.09072954, 0.2130743, 0.4989054", \
-            "0.01410011, 0.01778261, 0.02897673, 0.04646372, 0.09072983, 0.2130739, 0.4989051", \
-            "0.01476393, 0.0183242, 0.02928606, 0.04663355, 0.09075698, 0.2130731, 0.4989053", \
-            "0.01954773, 0.02284118, 0.03268927, 0.04884263, 0.09171092, 0.2132595, 0.498905", \
-            "0.02779703, 0.03186918, 0.04142347, 0.05535235, 0.09464002, 0.2142723, 0.4994662", \
-            "0.03694334, 0.0422899, 0.05395644, 0.06747713, 0.1023406, 0.2164316, 0.5004034", \
-            "0.04411308, 0.05029963, 0.06415594, 0.07904769, 0.1119463, 0.2205902, 0.5019207" \
+            "0.0162764, 0.02060448, 0.03359683, 0.05354656, 0.1037258, 0.2427154, 0.5678244", \
+            "0.01625498, 0.02060631, 0.03359527, 0.05354638, 0.1037243, 0.2427149, 0.5678242", \
+            "0.01669087, 0.02091778, 0.03382787, 0.05367804, 0.1037562, 0.2427174, 0.567824", \
+            "0.02121727, 0.0250987, 0.03690087, 0.05579899, 0.1047412, 0.2428837, 0.5678248", \
+            "0.02955005, 0.034026, 0.04506126, 0.06167501, 0.1074493, 0.2439953, 0.5683938", \
+            "0.03861565, 0.04430424, 0.05720939, 0.07290871, 0.1141231, 0.2456049, 0.5691961", \
+            "0.04571944, 0.05223281, 0.06716271, 0.08385159, 0.1226476, 0.2488213, 0.5700904" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.06317649, 0.06698815, 0.07598564, 0.08656651, 0.1076794, 0.1578482, 0.2706156", \
-            "0.07015948, 0.07395327, 0.08291896, 0.09348986, 0.1146133, 0.1647978, 0.2775723", \
-            "0.08965436, 0.09340995, 0.1023115, 0.1128619, 0.1340269, 0.1842887, 0.2971145", \
-            "0.1290924, 0.1334568, 0.1434731, 0.154922, 0.177116, 0.2278505, 0.3407227", \
-            "0.1859244, 0.1915824, 0.2045589, 0.218848, 0.2444555, 0.298315, 0.4124347", \
-            "0.2444945, 0.2512791, 0.267032, 0.2845825, 0.3152474, 0.3738124, 0.4890155", \
-            "0.2888581, 0.296374, 0.3139315, 0.3336611, 0.368304, 0.4316869, 0.5487739" \
+            "0.06906618, 0.07322727, 0.08303593, 0.09453805, 0.1174644, 0.1716374, 0.2927234", \
+            "0.07596917, 0.0801091, 0.08988631, 0.1013856, 0.1243311, 0.1785203, 0.2996136", \
+            "0.09516736, 0.09927076, 0.1089819, 0.1204718, 0.1434655, 0.1977234, 0.3188578", \
+            "0.1352658, 0.1398638, 0.1505114, 0.1628114, 0.186691, 0.2413641, 0.3625537", \
+            "0.1936418, 0.199484, 0.2129731, 0.2279265, 0.2550681, 0.3128423, 0.4354636", \
+            "0.2538322, 0.2607801, 0.2770231, 0.2952245, 0.3272144, 0.3893501, 0.5128989", \
+            "0.2993801, 0.3070281, 0.3250242, 0.3453597, 0.381212, 0.4477108, 0.5728128" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01338195, 0.01599088, 0.0228749, 0.03210854, 0.05374463, 0.1140536, 0.260231", \
-            "0.01338314, 0.01603602, 0.02288432, 0.03211579, 0.05374607, 0.1140578, 0.2602315", \
-            "0.01345878, 0.01615812, 0.02302778, 0.03225757, 0.05381325, 0.1140713, 0.2602304", \
-            "0.01741235, 0.0201641, 0.02683482, 0.03565434, 0.05619186, 0.1148483, 0.2603074", \
-            "0.02603195, 0.02934019, 0.03701326, 0.04591888, 0.06529978, 0.120822, 0.2627845", \
-            "0.03546714, 0.03927619, 0.04840214, 0.05877974, 0.07836225, 0.1297497, 0.2664428", \
-            "0.04275732, 0.04684579, 0.05684818, 0.06841496, 0.08938472, 0.1387963, 0.2703228" \
+            "0.0152801, 0.01822357, 0.02578248, 0.03600976, 0.0598713, 0.1257783, 0.2852719", \
+            "0.01529073, 0.01822707, 0.02577525, 0.03601369, 0.05988219, 0.125774, 0.2852715", \
+            "0.01535752, 0.01825104, 0.02585036, 0.03609428, 0.05991089, 0.1257823, 0.2852704", \
+            "0.01906296, 0.02194712, 0.02933419, 0.03913524, 0.06192583, 0.1264309, 0.2853495", \
+            "0.02801698, 0.031366, 0.03941481, 0.04907538, 0.07070623, 0.1323796, 0.2878835", \
+            "0.03777819, 0.04164438, 0.05104753, 0.06194716, 0.08329755, 0.1407418, 0.2914917", \
+            "0.0452065, 0.04933768, 0.05956126, 0.07155793, 0.09392962, 0.1490327, 0.294892" \
           ) ;
         }
       }
@@ -285,26 +285,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01118806, 0.01133587, 0.01171872, 0.01211539, 0.01257839, 0.01291601, 0.01306058", \
-            "0.01090941, 0.01105255, 0.01140972, 0.01177764, 0.01224004, 0.01261385, 0.01277785", \
-            "0.01058616, 0.01067188, 0.01090853, 0.0111873, 0.01161655, 0.01208389, 0.0123527", \
-            "0.01063403, 0.01065409, 0.01074945, 0.0109085, 0.01122837, 0.01170102, 0.01207374", \
-            "0.01187143, 0.01182269, 0.01176969, 0.01178167, 0.01191482, 0.01225931, 0.01265802", \
-            "0.01508153, 0.01495696, 0.01476931, 0.0146491, 0.01458642, 0.01472451, 0.01504219", \
-            "0.01889625, 0.01869836, 0.01839943, 0.01818547, 0.01797722, 0.01793495, 0.01814121" \
+            "0.01104629, 0.01117497, 0.01149691, 0.01179875, 0.0120915, 0.01224949, 0.012295", \
+            "0.01080548, 0.01093178, 0.01123622, 0.01152329, 0.01183287, 0.01202455, 0.01208013", \
+            "0.0105289, 0.01060498, 0.0108093, 0.01103697, 0.01135396, 0.01164494, 0.01177639", \
+            "0.010593, 0.01060321, 0.01067753, 0.01080757, 0.01105708, 0.01138534, 0.01160506", \
+            "0.01178145, 0.01171587, 0.01163356, 0.01161904, 0.01170435, 0.0119406, 0.01218443", \
+            "0.01483785, 0.01468348, 0.01443022, 0.01423699, 0.01406006, 0.01405168, 0.01420131", \
+            "0.01849929, 0.01826796, 0.01788644, 0.01756501, 0.01715125, 0.01680913, 0.01677074" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01976362, 0.01994591, 0.0203951, 0.02079815, 0.02120546, 0.02148009, 0.02159895", \
-            "0.01940067, 0.01957058, 0.01999576, 0.02038891, 0.02080589, 0.02109736, 0.02122485", \
-            "0.01912904, 0.01926007, 0.01960261, 0.01995845, 0.02040332, 0.02078122, 0.02097007", \
-            "0.01945106, 0.0194863, 0.01968227, 0.0199536, 0.02038597, 0.02086414, 0.02115872", \
-            "0.02148403, 0.02132706, 0.02124553, 0.02135735, 0.02166859, 0.02214896, 0.02253164", \
-            "0.02551541, 0.02516868, 0.02471443, 0.0246021, 0.02473112, 0.02511625, 0.02551986", \
-            "0.02975435, 0.02929382, 0.02856161, 0.02823439, 0.02819336, 0.02847204, 0.0288551" \
+            "0.01957527, 0.01972348, 0.02008752, 0.02038816, 0.02066121, 0.02082689, 0.02089256", \
+            "0.01928434, 0.01942344, 0.01977017, 0.02007054, 0.02035862, 0.02053827, 0.02060994", \
+            "0.01905391, 0.01916085, 0.01944796, 0.01973172, 0.02005859, 0.02030602, 0.0204181", \
+            "0.01938249, 0.01940448, 0.01956524, 0.01979013, 0.02012767, 0.02046426, 0.02065071", \
+            "0.0213627, 0.02120397, 0.0211089, 0.0211931, 0.02143535, 0.02177497, 0.02201163", \
+            "0.02526443, 0.02492016, 0.02446769, 0.02434178, 0.02441811, 0.02466807, 0.0248909", \
+            "0.02934646, 0.02888771, 0.02815893, 0.02782372, 0.0277291, 0.02786542, 0.02804033" \
           ) ;
         }
       }

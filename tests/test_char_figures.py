@@ -449,10 +449,12 @@ def test_reader_reads_the_kits_liberty():
 #---- the extraction choice's figures: quoted from the kept report of a named commit -------
 def test_extraction_figures_are_the_reports():
     """char extraction_why and the extraction notes quote the kept report of
-    `make char-extraction-update` ("extraction comparison of vaskel_inv_x1"):
-    that report names a clean commit of the history, both texts name the same
-    commit, and each figure they quote is the report's, as rounded there.
-    The report is not re-made here (an ngspice run of 90 s)."""
+    `make char-extraction-update` ("extraction comparison of vaskel_inv_x1",
+    then of vaskel_buf_x2): that report names a clean commit of the history,
+    both texts name the same commit, and each figure they quote is the
+    inverter's in the report, as rounded there: how far cap lies below rc1
+    (section 4) and what rc adds to the input capacitance and rise energy
+    (section 5).  The report is not re-made here (ngspice runs of minutes)."""
     rep = open(os.path.join(ROOT, "char", "extraction_report.txt")).read()
     m = re.match(r"^extraction comparison of vaskel_inv_x1 \(commit ([0-9a-f]{7,40})\)\n", rep)
     assert m, "the report's first line names no clean commit"
@@ -461,15 +463,17 @@ def test_extraction_figures_are_the_reports():
     why = N.s("char.extraction_why")
     notes = open(os.path.join(ROOT, "char", "extraction.md")).read()
     assert f"commit {sha}" in why and f"commit {sha}," in notes
-    sec5 = {ln.split()[0]: ln.split() for ln in rep.split("\n5. ")[1].splitlines()[2:] if ln.strip()}
+    inv = rep.split("\nextraction comparison of ")[0]
+    sec5 = {ln.split()[0]: ln.split() for ln in inv.split("\n5. ")[1].splitlines()[2:] if ln.strip()}
+    assert sec5["figure"][1:4] == ["cap", "rc", "rc1"], sec5["figure"]
     cin = (float(sec5["cap_in_rise_fF"][4]) - 1) * 100
     ene = (float(sec5["rise_energy_fJ"][4]) - 1) * 100
-    below = re.search(r"cap below rc-R, .*: least ([0-9.]+) %, mean ([0-9.]+) %, largest ([0-9.]+) %", rep)
+    below = re.search(r"cap below rc1, .*: least ([0-9.]+) %, mean ([0-9.]+) %, largest ([0-9.]+) %", inv)
     assert below
     assert f"puts {cin:.1f} % on the input capacitance and {ene:.1f} % on the rise energy" in why
     assert f"are {below.group(1)} to {below.group(3)} %, mean {below.group(2)} %, below" in why
     assert f"+{cin:.1f} %" in notes and f"+{ene:.1f} %" in notes
-    assert f"{below.group(1)} to\n  {below.group(3)} % (mean {below.group(2)} %)" in notes
+    assert f"{below.group(1)} to {below.group(3)} % (mean {below.group(2)} %)" in " ".join(notes.split())
 
 
 @pytest.mark.parametrize("cell", LOGIC_CELLS)

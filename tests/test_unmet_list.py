@@ -360,17 +360,20 @@ def test_ci_arguments_go_together(tmp_path):
 
 
 #---- the characterised netlist's known optimism ---------------------------------------
-def test_cap_only_row_follows_the_numbers(repo_copy):
+def test_characterised_netlist_row_follows_the_numbers(repo_copy):
+    """The row is met on the rc1 netlist alone: cap (no resistors) and rc
+    (couplings counted twice) each bring it back."""
     p = repo_copy.path
     args = ("--build", os.path.join(p, "build"), "--spec", SPEC)
-    row = "capacitance-only netlist"
-    assert N.s("char.extraction") == "cap"
-    assert len(fixed(ok(*unmet(*args, root=p)), row)) == 1
+    row = "the Liberty is not characterised on the rc1 netlist"
+    assert N.s("char.extraction") == "rc1"
+    assert fixed(ok(*unmet(*args, root=p)), row) == []
     t = repo_copy.file("tech/vaskel.tcl")
     text = open(t).read()
-    assert "N char extraction            cap" in text
-    open(t, "w").write(text.replace("N char extraction            cap", "N char extraction            rc"))
-    assert fixed(ok(*unmet(*args, root=p)), row) == []
+    assert "N char extraction            rc1 " in text
+    for kind in ("cap", "rc"):
+        open(t, "w").write(text.replace("N char extraction            rc1 ", f"N char extraction            {kind} "))
+        assert len(fixed(ok(*unmet(*args, root=p)), row)) == 1, kind
 
 
 #---- section 8: a figure per cell, not a mention of the kit's names -------------------
