@@ -167,7 +167,7 @@ def compare(cell, build, N):
     for tag in TAGS:
         for k, (s, c) in enumerate(POINTS):
             ramp = s * 1e-9 / ramp_fraction(N)
-            nm = f"{tag}{k}"
+            nm = f"{tag}_{k}"
             conn = {"VPWR": f"p_{nm}", "VPB": f"p_{nm}", "VGND": "0", "VNB": "0", inp: f"in_{nm}", outp: f"out_{nm}"}
             deck += [f"V{nm} p_{nm} 0 {vdd}",
                      f"Vin{nm} in_{nm} 0 PULSE(0 {vdd} {t1:.6e} {ramp:.6e} {ramp:.6e} {tw - ramp:.6e} {4 * tw:.6e})",
@@ -190,11 +190,11 @@ def compare(cell, build, N):
     for k, (s, c) in enumerate(POINTS):
         for edge, (w0, w1) in (("rise", (t1, t1 + tw)), ("fall", (t1 + tw, t1 + 2 * tw))):
             fig = {}
-            vo_cap = w[f"v(out_cap{k})"]
+            vo_cap = w[f"v(out_cap_{k})"]
             odir = "rise" if float(np.interp(w1, t, vo_cap)) > vdd / 2 else "fall"
             up = odir == "rise"
             for tag in TAGS:
-                vin, vo = w[f"v(in_{tag}{k})".lower()], w[f"v(out_{tag}{k})".lower()]
+                vin, vo = w[f"v(in_{tag}_{k})".lower()], w[f"v(out_{tag}_{k})".lower()]
                 d = crossing(t, vo, vth * vdd, up, w0, w1) - crossing(t, vin, vth * vdd, edge == "rise", w0, w1)
                 tr_ = abs(crossing(t, vo, vhi * vdd, up, w0, w1) - crossing(t, vo, vlo * vdd, up, w0, w1))
                 fig[tag] = (d * 1e12, tr_ * 1e12)
@@ -227,8 +227,8 @@ def compare(cell, build, N):
               f"   {'figure':28s} {'cap':>9s} {'rc':>9s} {'rc1':>9s} {'rc/cap':>7s} {'rc1/cap':>7s}"]
     fig5 = {}
     for tag in TAGS:
-        iin, isup = w[f"i(vin{tag}{k})".lower()], w[f"i(v{tag}{k})".lower()]
-        vo = w[f"v(out_{tag}{k})".lower()]
+        iin, isup = w[f"i(vin{tag}_{k})".lower()], w[f"i(v{tag}_{k})".lower()]
+        vo = w[f"v(out_{tag}_{k})".lower()]
         cin_r = -integral(t, iin, t1 - pre, t1 + tw) / vdd
         cin_f = integral(t, iin, t1 + tw - pre, t1 + 2 * tw) / vdd
         rise_win = (t1, t1 + tw) if vo[np.searchsorted(t, t1 + tw) - 1] > vdd / 2 else (t1 + tw, t1 + 2 * tw)

@@ -73,7 +73,7 @@ For each logic cell, `sim/vectors/<cell>.vec` states the vectors and sample time
 - the committed Verilog model, run with Icarus and `-DFUNCTIONAL`; the inputs switch
   at the 50 % point of their ramp;
 - the extracted netlist named by `char extraction` (`cap`: `<cell>.sim.spice`, `rc`:
-  `<cell>.rc.spice`), at every corner of `corners`, one ngspice session per cell and
+  `<cell>.rc.spice`, `rc1`: `<cell>.rc1.spice`), at every corner of `corners`, one ngspice session per cell and
   corner in its own folder with one thread (`.spiceinit`), the kit's combined model
   library (`char models`) at the corner's section, the corner's temperature and VDD,
   `char gmin` and `char max_step`. Each input ramps 0-100 % over `char point_slew`
@@ -93,13 +93,17 @@ Damaged copies that sim-check must fail: `tests/cases/20_inv_polycont_removed.pa
 The netlists come from the Makefile's extraction (step 3): one Magic run per
 netlist (LVS, capacitance, resistance), each writing a status file
 `$(B)/ext/<cell>.<sim|rc>.status` that says `ok` or `FAIL` with Magic's exit
-code.  The extraction rule does not stop make, so the gate always runs and
-names a failed extraction in its own `problem:` line; a failed resistance
-extraction fails the gate while the capacitance netlist is still simulated
-(damaged copy `tests/cases/21_inv_y_label_on_vgnd.patch`, on which Magic's
-extresist crashes); a failed capacitance extraction is named, the other cells
-are judged, and characterisation, which needs that netlist, stops at it with
-the extraction's status line (`tests/cases/62_extract_inv_sim_fails.patch`).
+code, and the rc1 netlist written from the other two by `flow/rc_once.py`,
+with its own status file `$(B)/ext/<cell>.rc1.status` (a `FAIL` naming the
+failed extraction or the writer's line).  The rules do not stop make, so the
+gate always runs and names a failed extraction in its own `problem:` line.
+A failed resistance extraction (damaged copy
+`tests/cases/21_inv_y_label_on_vgnd.patch`, on which Magic's extresist
+crashes) fails the gate; the cell is still simulated when the netlist that
+`char extraction` names was written (with `cap`; with `rc1` it was not, and
+the gate names that too).  A failed capacitance extraction is named, the
+other cells are judged, and characterisation, which needs the netlist, stops
+at it with the status line (`tests/cases/62_extract_inv_sim_fails.patch`).
 
 The gate fails, and never skips, on: a missing or failed extraction status,
 a missing or garbled netlist, schematic,
