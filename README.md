@@ -78,14 +78,15 @@ What each gate ran and its figure, with the commit it ran on: `reports/signoff.m
   (a row of the unmet list).  The flow's resize step and CTS run with
   `vaskel_buf_x2`.  With no diode cell, the flow's antenna repair can only
   warn; it found no violation.
-- Extraction for characterisation is Magic's capacitance-only netlist
-  (`char extraction` in `tech/vaskel.tcl`, reasons in `char/extraction.md`):
-  the netlist with extresist's resistors counts every coupling capacitor a
-  second time; the one without resistors puts delays and transitions 1.5 to
-  12.5 % (mean 5.5 %) on the fast side of a netlist with both (figures of
-  `char/extraction_report.txt`, written by `make char-extraction-update` on
-  commit 7723103, a clean tree).  That optimism is a row of the unmet list
-  while it lasts.
+- The characterised netlist is rc1 (`char extraction` in `tech/vaskel.tcl`,
+  reasons in `char/extraction.md`): extresist's resistors with each
+  capacitor of Magic's capacitance-only netlist once, written by
+  `flow/rc_once.py`, each net's and net pair's capacitance held to the
+  capacitance-only netlist's by the gate `rc1-check`.  extresist's own
+  netlist counts every coupling capacitor a second time; the one without
+  resistors puts delays and transitions 1.5 to 12.6 % (mean 5.5 %) on the
+  fast side of rc1 on vaskel_inv_x1 (figures of `char/extraction_report.txt`,
+  written by `make char-extraction-update` on commit da6b63b, a clean tree).
 
 - The package names the specification gives are served as named; no
   substitute was needed.

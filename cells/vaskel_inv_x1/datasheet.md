@@ -2,7 +2,7 @@
 
 The inverter Y = !A, one nfet W 0.65 L 0.15 and one pfet W 1.00 L 0.15, three sites wide.  Every coordinate of its devices and wires is written out in its Magic script (um), none computed; the template parts (rails, wells, implants, bbox) come from tech/vaskel.tcl.
 
-Made by `make datasheets` (flow/datasheet.py) on commit 3ec6a27; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 1.5 to 12.5 %, mean 5.5 %, below those of a netlist with both (all from `make char-extraction-update` on commit 7723103, a clean tree; see 'Which extracted netlist the characterisation uses')).
+Made by `make datasheets` (flow/datasheet.py) on commit da6b63b with uncommitted changes; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the cell's extracted netlist `rc1` (`build/ext/vaskel_inv_x1.rc1.spice`, the one `char extraction` names; why: rc1: extresist's resistors with each capacitor of the cap netlist once (flow/rc_once.py; every net's and net pair's capacitance within limit rc1_rel or rc1_abs_fF of cap's, gate rc1-check). On vaskel_inv_x1 at tt, cap's delays and transitions are 1.5 to 12.6 %, mean 5.5 %, below rc1's, for want of the resistors; rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point, where rc1 is within 0.3 % of cap; on vaskel_buf_x2, cap is 3.4 to 13.8 %, mean 7.9 %, below rc1, and rc, which also drops the couplings of the internal net, has mean delays 1.9 % (rise) and 2.5 % (fall) below rc1's (all from `make char-extraction-update` on commit da6b63b, a clean tree; see 'Which extracted netlist the characterisation uses')).
 
 ## Function
 
@@ -14,7 +14,7 @@ An input's capacitance is the charge its driver delivers over a whole edge, from
 
 | pin | use | layer (LEF) | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|---|
-| A | signal | li1 | 0.002661 | 0.002621 |
+| A | signal | li1 | 0.00266 | 0.00262 |
 | VGND | ground | li1, met1 | - | - |
 | VNB | ground | pwell | - | - |
 | VPB | power | nwell | - | - |
@@ -36,14 +36,14 @@ An input's capacitance is the charge its driver delivers over a whole edge, from
 
 | arc | figure | tt | ss |
 |---|---|---|---|
-| A -> Y (negative_unate) | cell_rise (ps) | 94.62 | 114.9 |
-| A -> Y (negative_unate) | cell_fall (ps) | 68.44 | 92.47 |
-| A -> Y (negative_unate) | rise_transition (ps) | 87.11 | 110.8 |
-| A -> Y (negative_unate) | fall_transition (ps) | 49.01 | 69.58 |
-| A -> Y (negative_unate) | internal energy, output rise (fJ) | 7.531 | 6.199 |
-| A -> Y (negative_unate) | internal energy, output fall (fJ) | -0.9937 | -0.5708 |
+| A -> Y (negative_unate) | cell_rise (ps) | 100.4 | 121.1 |
+| A -> Y (negative_unate) | cell_fall (ps) | 71.6 | 96.15 |
+| A -> Y (negative_unate) | rise_transition (ps) | 95.17 | 119.8 |
+| A -> Y (negative_unate) | fall_transition (ps) | 52.26 | 73.93 |
+| A -> Y (negative_unate) | internal energy, output rise (fJ) | 7.556 | 6.213 |
+| A -> Y (negative_unate) | internal energy, output fall (fJ) | -0.9718 | -0.5593 |
 | Y | max_capacitance (pF) | 0.12 | 0.12 |
-| - | leakage when !A (nW) | 0.0002083 | 0.006868 |
+| - | leakage when !A (nW) | 0.0002084 | 0.006868 |
 | - | leakage when A (nW) | 0.5044 | 2.823 |
 | - | cell_leakage_power, the mean of the input states (nW) | 0.2523 | 1.415 |
 
