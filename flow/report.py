@@ -45,6 +45,7 @@ WHAT = {
     "drc-magic": "Magic DRC in style drc(full) on each cell placed between two tap cells and on the abutment array (three rows, the middle one mirrored, every pair of cells side by side upright and flipped)",
     "drc-klayout": "the kit's KLayout deck (sky130A_mr.drc, feol, beol and offgrid groups on) on the GDS that Magic wrote of the same placements",
     "lvs": "Netgen, with the kit's set-up, on the netlist Magic extracted from each cell's GDS against the cell's CDL; and the CDL's port order against the .mag's port indices",
+    "rc1-check": "the rc1 netlist of each logic cell (extresist's resistors with each capacitor of the capacitance-only netlist once, flow/rc_once.py), read its own way by flow/rc1_check.py: sub-nodes joined into nets by the resistors and matched device terminal by device terminal; every net's and every net pair's capacitance within 1 % or 0.01 fF of the capacitance-only netlist's",
     "xor": "a KLayout XOR of diffusion, poly and met1 of each cell, in four orientations, against every cell of sky130_fd_sc_hd and sky130_fd_sc_hs",
     "arc-check": "re-simulates one arc per logic cell with a separately written SPICE bench at every corner of the numbers file, at the datasheets' point, two points between grid points (the tables interpolated bilinearly) and the largest slew and load, and compares with the tables (5 % or 2 ps, the larger); a corner or a cell missing fails",
     "lib-check": "regenerates both Liberty files from ngspice runs on the extracted netlists and compares every figure with the committed ones (1 %, or 0.5 ps for times); every template's variables and indices and every table's own indices, in both files, against the numbers file",
@@ -75,7 +76,7 @@ NOT_READ = [
     ("flow/unmet.py", "the unmet list, not a gate"),
     ("flow/unmet_rows.txt", "the unmet list's fixed rows"),
     ("flow/report.py", "this report's writer"),
-    ("char/compare_extraction.py", "the cap/rc comparison (make char-extraction), not a gate"),
+    ("char/compare_extraction.py", "the cap/rc/rc1 comparison (make char-extraction), not a gate"),
 ]
 
 

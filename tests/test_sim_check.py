@@ -65,7 +65,7 @@ def pins(cell):
 @pytest.fixture(scope="module")
 def ext_dir():
     """The extracted netlists of the tree, built by make."""
-    res = make_cmd(*[os.path.join(BUILD, "ext", f"{c}.sim.spice") for c in CELLS])
+    res = make_cmd(*[os.path.join(BUILD, "ext", f"{c}.{k}.spice") for c in CELLS for k in sorted({"sim", SUFFIX})])
     assert res.returncode == 0, res.stdout + res.stderr
     return os.path.join(BUILD, "ext")
 
