@@ -464,7 +464,7 @@ def test_extraction_figures_are_the_reports():
     notes = open(os.path.join(ROOT, "char", "extraction.md")).read()
     assert f"commit {sha}" in why and f"commit {sha}," in notes
     inv = rep.split("\nextraction comparison of ")[0]
-    sec5 = {ln.split()[0]: ln.split() for ln in inv.split("\n5. ")[1].splitlines()[2:] if ln.strip()}
+    sec5 = {ln.split()[0]: ln.split() for ln in inv.split("\n5. ")[1].splitlines()[1:] if ln.strip()}
     assert sec5["figure"][1:4] == ["cap", "rc", "rc1"], sec5["figure"]
     cin = (float(sec5["cap_in_rise_fF"][4]) - 1) * 100
     ene = (float(sec5["rise_energy_fJ"][4]) - 1) * 100

@@ -26,8 +26,8 @@ The reason for the choice is in `char extraction_why` in the numbers file.
 This file gives the figures behind it.
 
 Every figure below is from one run: `make char-extraction-update`
-(char/compare_extraction.py on vaskel_inv_x1 and vaskel_buf_x2) on commit
-da6b63b, a clean tree (the report's first line names the commit and would add
+(char/compare_extraction.py on vaskel_inv_x1 and vaskel_buf_x2) on
+commit da6b63b, a clean tree (the report's first line names the commit and would add
 "with uncommitted changes" if there had been any). The report of that run,
 "extraction comparison of vaskel_inv_x1" followed by that of vaskel_buf_x2,
 is kept in the tree beside this file; its section numbers are given with
