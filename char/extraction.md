@@ -147,3 +147,21 @@ The buffer's deck at tt alone (the characteriser's `char.sp` of commit
 0b29546 with each netlist included, `ngspice -b char.sp`, one after another)
 ran 45.0 s on cap, 89.1 s on rc and 90.5 s on rc1: the resistors cost the
 time, not the way rc1 places the capacitors.
+
+## On the routed block
+
+`flow/magic/extract.tcl` writes the rc netlist of a flattened layout too
+(`VASKEL_FLAT=1 VASKEL_NETLISTS=rc`), and `flow/rc_once.py` finds the
+substrate by where extresist's sub-node capacitors go (VGND in the block,
+whose nets are named like `vaskel_inv_x1_58.A`). Run on the block's merged
+GDS (`build/block/flow/results/vaskel/chains/base/6_final.gds`, made by the
+Makefile's block flow on the tree of commit ccaa1bb; extraction with
+`VASKEL_CELL=vaskel_chains VASKEL_FLAT=1`, once with `VASKEL_NETLISTS=sim`
+and once with `rc`, then `flow/rc_once.py write` and `check` on the tree of
+commit 606e453): the rc run took 4.8 s, the sim run 0.7 s; the writer 0.3 s
+(310 devices, 9218 resistors, 138 nets, the sim netlist's 605 non-zero
+capacitors as 4067, against rc's 4138); the check 0.3 s, passing all 138
+nets and 873 pairs, the largest difference +0.00001 fF (VGND to VPWR,
+164.0 fF). The rc netlist itself fails the same check on 357 of the 1011
+nets and pairs (VGND +139.5 fF, VPWR +44.7 fF, each internal net of a
+buffer about −0.33 fF).
