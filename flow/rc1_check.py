@@ -8,8 +8,8 @@ own way (it shares no code with the writer):
   - each collapsed net is matched to a sim net through the device terminals,
     device by device (the same device names in both netlists, the same
     count, model, w and l, and each terminal on one net in both); a net
-    without a device is matched by name (the sim net's trailing `#` and a
-    node's `.t<n>`/`.n<n>` dropped); a net split in two, two nets joined, a
+    without a device is matched by name (a trailing `#` and a node's
+    `.t<n>`/`.n<n>` dropped); a net split in two, two nets joined, a
     node or device without its match is a failure;
   - the capacitance of each net (every capacitor touching it, a coupling in
     both of its nets) and of each pair of nets is summed in both netlists;
@@ -100,8 +100,10 @@ def parse(path, cell, what):
 
 
 def strip_sub(node):
+    """A node's net name: a sub-node's `.t<n>`/`.n<n>` and a trailing '#' dropped."""
     m = re.fullmatch(r"(.+)\.[tn][0-9]+", node)
-    return m.group(1) if m else node
+    name = m.group(1) if m else node
+    return name[:-1] if name.endswith("#") else name
 
 
 def collapse(sim, rc1):

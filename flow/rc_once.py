@@ -14,8 +14,8 @@ drops all of its capacitors and puts back the sim netlist's capacitors, each
 once, spread over the sub-nodes of their nets:
   - a net's nodes are the rc nodes that its resistors join (a component of the
     resistor network); the component is matched to a sim net through the
-    device terminals, device by device, and through its name (a sim net's
-    trailing `#` dropped, a node's `.t<n>`/`.n<n>` suffix dropped): the two
+    device terminals, device by device, and through its name (a trailing
+    `#` dropped, a node's `.t<n>`/`.n<n>` suffix dropped): the two
     must agree.  Every device must be in both netlists with the same model,
     parameters and terminals on the same nets; every net with a device must
     be one component; a mismatch is an error (exit 1), never a guess;
@@ -140,8 +140,10 @@ def read_netlist(path, cell, kind):
 
 
 def base_rc(node):
+    """The net name of an rc node: a sub-node's suffix and a trailing '#' dropped
+    (extresist keeps the '#' of a net it left without sub-nodes)."""
     m = SUBNODE.match(node)
-    return m.group(1) if m else node
+    return base_sim(m.group(1) if m else node)
 
 
 def base_sim(net):
@@ -260,7 +262,7 @@ def write(cell, sim_path, rc_path, out, spread_max):
     sub_targets = set()
     for a, b, v in rcaps:
         for x, y in ((a, b), (b, a)):
-            if x in node_net and x != base_rc(x) and y in node_net:
+            if x in node_net and SUBNODE.match(x) and y in node_net:
                 sub_targets.add(node_net[y])
     if len(sub_targets) > 1:
         raise Fail(f"extresist's sub-node capacitors go to {len(sub_targets)} nets "

@@ -294,6 +294,13 @@ def prepare(cell, args, N, later):
                 line = (open(st).read().strip().splitlines() or [""])[0]
                 why = None if line.startswith("ok ") else f"{cell}: the {kind} extraction failed: {line or 'empty status file'}"
             if why and kind == suffix:
+                # the netlist simulated was not written; the capacitance
+                # netlist's ports are still held to the schematic's when it was
+                sim = os.path.join(args.ext_dir, f"{cell}.sim.spice")
+                if suffix != "sim" and os.path.isfile(sim):
+                    sports = read_subckt(sim, cell)[0]
+                    if sorted(sports) != sorted(ports):
+                        later.append(f"{cell}: extracted ports {sports} are not the schematic's {ports}")
                 raise Fail(why)
             if why:
                 later.append(why)

@@ -323,3 +323,16 @@ def test_rc_netlist_missing_fails_the_gate_by_its_line(repo_copy):
     assert res.returncode != 0 and last_line(res) == f"rc1-check: FAIL 1 of {len(LOGIC)} cells: {BUF}", out
     assert re.search(rf"^rc1-check {BUF}: FAIL the rc1 netlist was not written: FAIL {BUF}: flow/rc_once.py wrote "
                      rf"no rc1 netlist: rc_once: FAIL {BUF}: no rc netlist ", res.stdout, re.M), out
+
+
+def test_writer_takes_a_net_extresist_left_whole(ext, tmp_path):
+    """extresist leaves some nets without sub-nodes, under their '#' name (the
+    inverter's gate cut off in damaged copy 20): the buffer's internal net as
+    one node `a_112_72#`, its resistors gone.  The rc1 netlist passes the check."""
+    rc = open(os.path.join(ext, f"{BUF}.rc.spice")).read()
+    lines = [ln for ln in rc.splitlines() if not (ln[:1] == "R" and "a_112_72." in ln)]
+    rc = re.sub(r"\ba_112_72\.[tn][0-9]+", "a_112_72#", "\n".join(lines) + "\n")
+    res, line = write(tmp_path, rc, ext=ext)
+    assert res.returncode == 0, line
+    res, line = check(BUF, tmp_path / "in.sim.spice", tmp_path / "o.spice")
+    assert res.returncode == 0 and line.startswith(f"rc1-check {BUF}: PASS"), res.stdout

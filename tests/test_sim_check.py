@@ -516,14 +516,21 @@ def test_failed_capacitance_extraction_is_named(tmp_path, ext_dir):
     assert "2 sessions missing" in last_line(res)
 
 
-def test_failed_resistance_extraction_is_named_and_the_cell_still_simulated(tmp_path, ext_dir):
+def test_failed_resistance_extraction_is_named(tmp_path, ext_dir):
+    """A failed rc extraction is named.  With `char extraction cap` the cell is
+    still simulated; with rc1 (written from the rc netlist, so not written
+    then) its sessions are missing and the rc1 netlist's failure is named too."""
     ext = status_dir(ext_dir, tmp_path, ["vaskel_inv_x1"], rc="FAIL")
     res = gate(tmp_path, ["vaskel_inv_x1"], ext=ext, ext_status=True)
     assert res.returncode == 1
     assert "problem: vaskel_inv_x1: the rc extraction failed: FAIL" in res.stdout, res.stdout
-    assert "sessions missing" not in last_line(res)
-    for corner in N.l("corners"):
-        assert re.search(rf"ok   vaskel_inv_x1 {corner} sample 1 ", res.stdout), corner
+    if SUFFIX == "sim":
+        assert "sessions missing" not in last_line(res)
+        for corner in N.l("corners"):
+            assert re.search(rf"ok   vaskel_inv_x1 {corner} sample 1 ", res.stdout), corner
+    else:
+        assert f"problem: vaskel_inv_x1: the {SUFFIX} extraction failed: FAIL" in res.stdout, res.stdout
+        assert f"{len(N.l('corners'))} sessions missing" in last_line(res), last_line(res)
 
 
 def test_good_status_passes(tmp_path, ext_dir):
