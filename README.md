@@ -39,6 +39,8 @@ cells/<cell>/         <cell>.tcl (draws) <cell>.mag (written by it) <cell>.cdl (
                       written from the circuit) <cell>.lef <cell>.v datasheet.md
 flow/magic/           Magic scripts: shared drawing procs, views, extraction, arrays, DRC
 flow/gates.py         verdicts of the cell gates, read from the tools' reports
+flow/rc_once.py       the rc1 netlist: extresist's resistors, each capacitor once;
+                      flow/rc1_check.py checks it per net and pair (gate rc1-check)
 flow/klayout/         the kit-equality XOR
 char/                 ngspice characterisation and the Liberty writer
 sim/                  the extracted-netlist simulation against the Verilog models
@@ -65,6 +67,7 @@ it with the committed one.
 | `make update` | copy regenerated committed views into the tree |
 | `make print-gates` | the gate targets; each is run as a test |
 | `check-mag`, `check-lef`, `check-template`, `drc-magic`, `drc-klayout`, `lvs`, `xor` | the cell gates |
+| `rc1-check` | each logic cell's rc1 netlist (the one characterised) against its capacitance-only netlist, per net and per net pair |
 | `lib-check`, `arc-check` (char/char.mk); `verilog-check`, `sim-check` (sim/sim.mk); `check-datasheet` | the views' gates |
 | `block-sta-read`, `block-flow`, `block-drc`, `block-lvs`, `block-sta`, `block-sdc-check` (block/block.mk) | the routed block's gates |
 
