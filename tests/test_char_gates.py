@@ -186,8 +186,9 @@ def test_damaged_copy_delay_halved_fails_both_gates(built, repo_copy):
     fails = [ln for ln in r1.stdout.splitlines() if "FAIL" in ln]
     assert r1.returncode != 0 and fails and fails[-1].startswith("lib-check: FAIL 2 of 2 Liberty files compared"), \
         r1.stdout + r1.stderr
+    half = f"{get_entry(os.path.join(LIB, LIBNAME['tt']), 'cell_fall', 2, 3) / 2:.6f}"[:6]   # its first digits
     assert len(fails) == 2 and re.match(r"^lib-check: tt: FAIL .*cell\(vaskel_inv_x1\)/pin\(Y\)/timing\(\)/"
-                                        r"cell_fall\(.*\): values\[2\]#3 committed 0\.0342", fails[0]), r1.stdout
+                                        r"cell_fall\(.*\): values\[2\]#3 committed " + re.escape(half), fails[0]), r1.stdout
     r2 = run(make_cmd("arc-check", f"LIB_DIR={libdir}"), cwd=ROOT)
     fails = [ln for ln in r2.stdout.splitlines() if "FAIL" in ln]
     assert r2.returncode != 0 and fails and fails[-1].startswith("arc-check: FAIL "), r2.stdout + r2.stderr
