@@ -174,8 +174,9 @@ def test_port_label_on_another_net_caught_by_lvs_while_rc_extraction_crashes(rep
     crashes on it; Netgen still gives its verdict on the LVS netlist of its own
     run, and sim-check and rc1-check run and name the failed extraction in
     their own lines.  The capacitance netlist, extracted in a run of its own,
-    shows the merged ports (sim-check's own port line when it simulates that
-    netlist, char extraction cap; else read from the netlist here)."""
+    shows the merged ports: sim-check's own port line, whether it simulates
+    that netlist (char extraction cap) or holds its ports to the schematic's
+    when the rc1 netlist was not written."""
     repo_copy.take_build()
     repo_copy.patch("21_inv_y_label_on_vgnd.patch")
     fails(repo_copy.make("lvs"), "lvs",
@@ -188,11 +189,7 @@ def test_port_label_on_another_net_caught_by_lvs_while_rc_extraction_crashes(rep
           rf"^rc1-check {CELL}: FAIL the rc1 netlist was not written: FAIL {CELL}: no rc1 netlist, "
           rf"the rc extraction failed: FAIL {CELL}: Magic's rc extraction exited")
     # and the capacitance netlist, extracted in a run of its own, shows the merged ports
-    if N.s("char.extraction") == "cap":
-        assert re.search(rf"^  problem: {CELL}: extracted ports .* are not the schematic's", res.stdout, re.M), res.stdout
-    else:
-        sub = [ln.split() for ln in open(repo_copy.file(f"build/ext/{CELL}.sim.spice")) if ln.startswith(".subckt")]
-        assert len(sub) == 1 and "Y" not in sub[0][2:], sub
+    assert re.search(rf"^  problem: {CELL}: extracted ports .* are not the schematic's", res.stdout, re.M), res.stdout
 
 
 #---- the copy from the main build, and make's graph of the gates' inputs ---------------
