@@ -17,6 +17,8 @@ that is missing, whose resistors join two nets' names, or whose device
 differs from the sim netlist's.  The gate's form names a cell whose rc1
 netlist was not written (its status file) in its own FAIL line, and the
 Makefile's rule writes that status when the rc netlist is missing.
+The routed block's merged GDS, extracted flat (sim and rc): its rc1 netlist
+passes, extresist's fails.
 What it is not: the gate's run on the build (tests/test_gates.py runs
 `make rc1-check`).
 """
@@ -336,3 +338,32 @@ def test_writer_takes_a_net_extresist_left_whole(ext, tmp_path):
     assert res.returncode == 0, line
     res, line = check(BUF, tmp_path / "in.sim.spice", tmp_path / "o.spice")
     assert res.returncode == 0 and line.startswith(f"rc1-check {BUF}: PASS"), res.stdout
+
+
+#---- the routed block, flattened (the block-sim gate's use) ------------------------------------
+def test_flat_block_rc1_passes(tmp_path):
+    """The block's merged GDS, extracted flat by flow/magic/extract.tcl (sim and
+    rc, VASKEL_FLAT=1, one Magic run each as the Makefile runs them): the writer's
+    rc1 netlist passes the check (the substrate is VGND there) and extresist's
+    own netlist fails it.  The flow's GDS comes from make (built by prereqs)."""
+    top = N.s("block.design")
+    gds = os.path.join(BUILD, "block", "flow", "results", "vaskel", "chains", "base", "6_final.gds")
+    res = run(["make", "-s", gds])
+    assert res.returncode == 0 and os.path.isfile(gds), res.stdout + res.stderr
+    magic = ["magic", "-dnull", "-noconsole", "-rcfile",
+             os.path.join(os.environ["PDK_ROOT"], os.environ["PDK"], "libs.tech", "magic", os.environ["PDK"] + ".magicrc")]
+    for kind in ("sim", "rc"):
+        d = tmp_path / kind
+        d.mkdir()
+        res = run(magic + [os.path.join(ROOT, "flow", "magic", "extract.tcl")], cwd=str(d),
+                  env={"VASKEL_CELL": top, "VASKEL_GDS": gds, "VASKEL_FLAT": "1", "VASKEL_NETLISTS": kind})
+        assert res.returncode == 0 and (d / f"{top}.{kind}.spice").is_file(), res.stdout[-2000:] + res.stderr[-2000:]
+    sim, rc, rc1 = tmp_path / "sim" / f"{top}.sim.spice", tmp_path / "rc" / f"{top}.rc.spice", tmp_path / f"{top}.rc1.spice"
+    res = run(RC_ONCE + ["write", "--cell", top, "--sim", str(sim), "--rc", str(rc), "--out", str(rc1)])
+    assert res.returncode == 0 and ", substrate VGND," in last_line(res), res.stdout + res.stderr
+    print(last_line(res))
+    res, line = check(top, sim, rc1)
+    print(line)
+    assert res.returncode == 0 and line.startswith(f"rc1-check {top}: PASS "), res.stdout[-3000:]
+    res, line = check(top, sim, rc)
+    assert res.returncode == 1 and " net VGND +" in line, line
