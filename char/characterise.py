@@ -41,8 +41,9 @@ Conventions (written into the Liberty header's comment too):
     never allowed because a larger one happens to be faster).
   - input pin capacitance = charge the input source delivers from char
     cap_pre before the input's edge to the end of the edge's window, when the
-    input, the output and every internal node of the instance have settled
-    within char settle_frac of a rail (checked), / VDD, at the stated point:
+    input, the output and every internal net of the instance (one node of
+    each, internal_nodes) have settled within char settle_frac of a rail
+    (checked), / VDD, at the stated point:
     the whole charge a driving cell supplies, Miller charge and the charge of
     the internal nodes' moves included.  Over a whole settled edge the rise
     and fall charges are equal but for numerical noise (the same two DC
