@@ -20,7 +20,7 @@
 #                      datasheets' point, two points between grid points
 #                      (tables interpolated) and the largest slew and load,
 #                      within max(limit arc_rel * value, limit arc_abs_ps)
-#   make char-extraction  the cap/rc comparison behind `char extraction`;
+#   make char-extraction  the cap/rc/rc1 comparison behind `char extraction`;
 #                      char-extraction-update keeps its report in the tree
 # LIB_DIR names the committed Liberty folder the gates read (default lib).
 # When the extraction of a logic cell's netlist (char extraction) failed, both
@@ -33,7 +33,9 @@
 #------------------------------------------------------------------------------
 LIB_DIR     ?= lib
 NUMGET      := tclsh $(TOP)/flow/numbers_get.tcl
-CHAR_NET    := $(if $(filter rc,$(shell $(NUMGET) char extraction)),rc,sim)
+# the netlist of `char extraction`: cap -> <cell>.sim.spice, rc -> .rc.spice, rc1 -> .rc1.spice
+CHAR_KIND   := $(shell $(NUMGET) char extraction)
+CHAR_NET    := $(if $(filter cap,$(CHAR_KIND)),sim,$(filter rc rc1,$(CHAR_KIND)))
 CHAR_SRC    := char/common.py char/characterise.py char/cells.json tech/vaskel.tcl flow/vnumbers.py
 CHAR_LIBS   := $(foreach c,$(CORNERS),$(B)/lib/$(shell $(NUMGET) corner $(c) lib).lib)
 ARC_CELLS   := $(shell $(PYTHON) -c 'import json; d=json.load(open("$(TOP)/char/cells.json")); \
@@ -105,8 +107,9 @@ arc-check: $(ARC_RUNS) $(LIB_FILES) char/arc_check.py char/liberty.py char/commo
            tech/vaskel.tcl flow/vnumbers.py
 	@$(PYTHON) char/arc_check.py check --libdir $(LIB_DIR) $(ARC_RUNS)
 
-char-extraction: $(B)/ext/vaskel_inv_x1.sim.spice $(B)/ext/vaskel_inv_x1.rc.spice
-	@$(PYTHON) char/compare_extraction.py --cell vaskel_inv_x1 --build $(BA)
+EXTRACTION_CELLS := vaskel_inv_x1 vaskel_buf_x2
+char-extraction: $(foreach c,$(EXTRACTION_CELLS),$(B)/ext/$(c).sim.spice $(B)/ext/$(c).rc.spice $(B)/ext/$(c).rc1.spice)
+	@$(PYTHON) char/compare_extraction.py $(EXTRACTION_CELLS:%=--cell %) --build $(BA)
 
 # the comparison's report, kept in the tree: char/extraction.md and `char extraction_why` quote it
 char-extraction-update: char-extraction

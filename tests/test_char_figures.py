@@ -303,20 +303,34 @@ def test_header_from_the_numbers(built, corner):
 @pytest.mark.parametrize("cell", LOGIC_CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_every_internal_node_was_checked_settled(built, cell, corner):
-    """The characteriser found the cell's internal nodes in its netlist (the
-    buffer has one, the inverter none) and held each to char settle_frac at
-    every window's end; a netlist node it did not list would go unchecked."""
+    """The characteriser found the cell's internal nets in its netlist (the
+    buffer has one, the inverter none), one node of each (the sub-nodes of a
+    net with resistors settle with it), and held each to char settle_frac at
+    every window's end; a net it did not list would go unchecked.  The nets
+    are found here by the resistors' connectivity, a net being internal when
+    none of its nodes is a port."""
     d = json.load(open(os.path.join(BUILD, "char", corner, f"{cell}.json")))
-    net = os.path.join(BUILD, "ext", f"{cell}.{'sim' if N.s('char.extraction') == 'cap' else 'rc'}.spice")
+    net = common.netlist_path(BUILD, cell, N.s("char.extraction"))
     ports = common.subckt_ports(net, cell)
-    nodes = set()
+    nets = {}                   # node -> the set of nodes of its net
     for ln in open(net).read().replace("\n+", " ").splitlines():
         w = [x for x in ln.split() if "=" not in x]
         if w and w[0][0] in "Xx" and not w[0].lower().startswith(".subckt"):
-            nodes.update(w[1:5])        # a MOSFET: drain, gate, source, bulk
+            found = w[1:5]          # a MOSFET: drain, gate, source, bulk
         elif w and w[0][0] in "CcRr":
-            nodes.update(w[1:3])
-    assert d["internal_nodes"] == sorted(nodes - set(ports) - {"0"})
+            found = w[1:3]
+        else:
+            continue
+        for n in found:
+            nets.setdefault(n, {n})
+        if w[0][0] in "Rr":
+            joined = nets[found[0]] | nets[found[1]]
+            for n in joined:
+                nets[n] = joined
+    inner = {frozenset(s) for s in nets.values() if not s & (set(ports) | {"0"})}
+    assert len(d["internal_nodes"]) == len(inner), (d["internal_nodes"], inner)
+    for s in inner:
+        assert len(s & set(d["internal_nodes"])) == 1, (sorted(s), d["internal_nodes"])
     assert d["cap_window_s"] == [-N.f("char.cap_pre") * 1e-9, N.f("char.edge_window") * 1e-9]
 
 
@@ -435,10 +449,12 @@ def test_reader_reads_the_kits_liberty():
 #---- the extraction choice's figures: quoted from the kept report of a named commit -------
 def test_extraction_figures_are_the_reports():
     """char extraction_why and the extraction notes quote the kept report of
-    `make char-extraction-update` ("extraction comparison of vaskel_inv_x1"):
-    that report names a clean commit of the history, both texts name the same
-    commit, and each figure they quote is the report's, as rounded there.
-    The report is not re-made here (an ngspice run of 90 s)."""
+    `make char-extraction-update` ("extraction comparison of vaskel_inv_x1",
+    then of vaskel_buf_x2): that report names a clean commit of the history,
+    both texts name the same commit, and each figure they quote is the
+    inverter's in the report, as rounded there: how far cap lies below rc1
+    (section 4) and what rc adds to the input capacitance and rise energy
+    (section 5).  The report is not re-made here (ngspice runs of minutes)."""
     rep = open(os.path.join(ROOT, "char", "extraction_report.txt")).read()
     m = re.match(r"^extraction comparison of vaskel_inv_x1 \(commit ([0-9a-f]{7,40})\)\n", rep)
     assert m, "the report's first line names no clean commit"
@@ -447,15 +463,17 @@ def test_extraction_figures_are_the_reports():
     why = N.s("char.extraction_why")
     notes = open(os.path.join(ROOT, "char", "extraction.md")).read()
     assert f"commit {sha}" in why and f"commit {sha}," in notes
-    sec5 = {ln.split()[0]: ln.split() for ln in rep.split("\n5. ")[1].splitlines()[2:] if ln.strip()}
+    inv = rep.split("\nextraction comparison of ")[0]
+    sec5 = {ln.split()[0]: ln.split() for ln in inv.split("\n5. ")[1].splitlines()[1:] if ln.strip()}
+    assert sec5["figure"][1:4] == ["cap", "rc", "rc1"], sec5["figure"]
     cin = (float(sec5["cap_in_rise_fF"][4]) - 1) * 100
     ene = (float(sec5["rise_energy_fJ"][4]) - 1) * 100
-    below = re.search(r"cap below rc-R, .*: least ([0-9.]+) %, mean ([0-9.]+) %, largest ([0-9.]+) %", rep)
+    below = re.search(r"cap below rc1, .*: least ([0-9.]+) %, mean ([0-9.]+) %, largest ([0-9.]+) %", inv)
     assert below
     assert f"puts {cin:.1f} % on the input capacitance and {ene:.1f} % on the rise energy" in why
     assert f"are {below.group(1)} to {below.group(3)} %, mean {below.group(2)} %, below" in why
     assert f"+{cin:.1f} %" in notes and f"+{ene:.1f} %" in notes
-    assert f"{below.group(1)} to\n  {below.group(3)} % (mean {below.group(2)} %)" in notes
+    assert f"{below.group(1)} to {below.group(3)} % (mean {below.group(2)} %)" in " ".join(notes.split())
 
 
 @pytest.mark.parametrize("cell", LOGIC_CELLS)

@@ -63,6 +63,7 @@ from conftest import BUILD, N, ROOT, run
 
 sys.path.insert(0, os.path.join(ROOT, "char"))
 import arc_check  # noqa: E402
+import common  # noqa: E402
 import lib_check  # noqa: E402
 import liberty  # noqa: E402
 
@@ -185,8 +186,9 @@ def test_damaged_copy_delay_halved_fails_both_gates(built, repo_copy):
     fails = [ln for ln in r1.stdout.splitlines() if "FAIL" in ln]
     assert r1.returncode != 0 and fails and fails[-1].startswith("lib-check: FAIL 2 of 2 Liberty files compared"), \
         r1.stdout + r1.stderr
+    half = f"{get_entry(os.path.join(LIB, LIBNAME['tt']), 'cell_fall', 2, 3) / 2:.6f}"[:6]   # its first digits
     assert len(fails) == 2 and re.match(r"^lib-check: tt: FAIL .*cell\(vaskel_inv_x1\)/pin\(Y\)/timing\(\)/"
-                                        r"cell_fall\(.*\): values\[2\]#3 committed 0\.0342", fails[0]), r1.stdout
+                                        r"cell_fall\(.*\): values\[2\]#3 committed " + re.escape(half), fails[0]), r1.stdout
     r2 = run(make_cmd("arc-check", f"LIB_DIR={libdir}"), cwd=ROOT)
     fails = [ln for ln in r2.stdout.splitlines() if "FAIL" in ln]
     assert r2.returncode != 0 and fails and fails[-1].startswith("arc-check: FAIL "), r2.stdout + r2.stderr
@@ -486,7 +488,7 @@ def test_arc_check_bench_fails_on_wrong_port_order(built, tmp_path):
     """The bench states its port order; a netlist with two ports swapped is refused."""
     ext = tmp_path / "build" / "ext"
     ext.mkdir(parents=True)
-    kind = "sim" if N.s("char.extraction") == "cap" else "rc"
+    kind = common.NETLIST_OF[N.s("char.extraction")]
     text = open(os.path.join(BUILD, "ext", f"{CELL}.{kind}.spice")).read()
     text = re.sub(r"(\.subckt %s) A VGND" % CELL, r"\1 VGND A", text)
     (ext / f"{CELL}.{kind}.spice").write_text(text)
@@ -733,7 +735,7 @@ def test_constraint_tables_are_held_to_the_numbers(case):
 
 
 #---- a failed extraction: each gate's own verdict ----------------------------------------
-NET_KIND = {"cap": "sim", "rc": "rc"}[N.s("char.extraction")]
+NET_KIND = {"cap": "sim", "rc": "rc", "rc1": "rc1"}[N.s("char.extraction")]
 INV = "vaskel_inv_x1"
 
 
@@ -749,7 +751,7 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
     the buffer (its lines pass) and fails.  Neither `make char` nor `make
     char-update` passes: each stops at the netlist with the status line."""
     from test_cells_faults import make_errors
-    assert NET_KIND == "sim", "damaged copy 62 breaks the capacitance run; char extraction is not cap"
+    assert NET_KIND in ("sim", "rc1"), "damaged copy 62 breaks the capacitance run; char extraction reads no sim netlist"
     repo_copy.take_build()
     repo_copy.patch("62_extract_inv_sim_fails.patch")
     # both gates in one make, -k so that the second runs after the first failed,
@@ -763,8 +765,11 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
     outs = {t: "\n".join(gate_lines(res.stdout, t)) for t in ("lib-check", "arc-check")}
     for target, lines in outs.items():
         assert lines.splitlines()[-1].startswith(f"{target}: FAIL ") and INV in lines.splitlines()[-1], out
-    status = open(repo_copy.file(f"build/ext/{INV}.sim.status")).read().strip()
-    assert status.startswith(f"FAIL {INV}: Magic's sim extraction exited 1 (vaskel: deliberate test bug"), status
+    sim_status = open(repo_copy.file(f"build/ext/{INV}.sim.status")).read().strip()
+    assert sim_status.startswith(f"FAIL {INV}: Magic's sim extraction exited 1 (vaskel: deliberate test bug"), sim_status
+    # the status the gates quote: that of the characterised netlist, which names the failed sim run
+    status = open(repo_copy.file(f"build/ext/{INV}.{NET_KIND}.status")).read().strip()
+    assert status == sim_status or status == f"FAIL {INV}: no rc1 netlist, the sim extraction failed: {sim_status}", status
     lib_out, arc_out = outs["lib-check"], outs["arc-check"]
     for c in CORNERS:
         assert f"lib-check: {c}: FAIL {INV}: not characterised, its extraction failed: {status}; " \
@@ -791,7 +796,7 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
         text = open(repo_copy.file(f"build/lib/{LIBNAME[c]}")).read()
         assert f"cell ({INV})" not in text and f"/* cell {INV} left out: not characterised" in text
     # `make char` and `make char-update` stop at the netlist, with the status line; lib/ is not touched
-    net = repo_copy.file(f"build/ext/{INV}.sim.spice")
+    net = repo_copy.file(f"build/ext/{INV}.{NET_KIND}.spice")
     for target in ("char", "char-update"):
         res = repo_copy.make(target)
         out = res.stdout + res.stderr

@@ -39,6 +39,8 @@ cells/<cell>/         <cell>.tcl (draws) <cell>.mag (written by it) <cell>.cdl (
                       written from the circuit) <cell>.lef <cell>.v datasheet.md
 flow/magic/           Magic scripts: shared drawing procs, views, extraction, arrays, DRC
 flow/gates.py         verdicts of the cell gates, read from the tools' reports
+flow/rc_once.py       the rc1 netlist: extresist's resistors, each capacitor once;
+                      flow/rc1_check.py checks it per net and pair (gate rc1-check)
 flow/klayout/         the kit-equality XOR
 char/                 ngspice characterisation and the Liberty writer
 sim/                  the extracted-netlist simulation against the Verilog models
@@ -65,6 +67,7 @@ it with the committed one.
 | `make update` | copy regenerated committed views into the tree |
 | `make print-gates` | the gate targets; each is run as a test |
 | `check-mag`, `check-lef`, `check-template`, `drc-magic`, `drc-klayout`, `lvs`, `xor` | the cell gates |
+| `rc1-check` | each logic cell's rc1 netlist (the one characterised) against its capacitance-only netlist, per net and per net pair |
 | `lib-check`, `arc-check` (char/char.mk); `verilog-check`, `sim-check` (sim/sim.mk); `check-datasheet` | the views' gates |
 | `block-sta-read`, `block-flow`, `block-drc`, `block-lvs`, `block-sta`, `block-sdc-check` (block/block.mk) | the routed block's gates |
 
@@ -78,14 +81,15 @@ What each gate ran and its figure, with the commit it ran on: `reports/signoff.m
   (a row of the unmet list).  The flow's resize step and CTS run with
   `vaskel_buf_x2`.  With no diode cell, the flow's antenna repair can only
   warn; it found no violation.
-- Extraction for characterisation is Magic's capacitance-only netlist
-  (`char extraction` in `tech/vaskel.tcl`, reasons in `char/extraction.md`):
-  the netlist with extresist's resistors counts every coupling capacitor a
-  second time; the one without resistors puts delays and transitions 1.5 to
-  12.5 % (mean 5.5 %) on the fast side of a netlist with both (figures of
-  `char/extraction_report.txt`, written by `make char-extraction-update` on
-  commit 7723103, a clean tree).  That optimism is a row of the unmet list
-  while it lasts.
+- The characterised netlist is rc1 (`char extraction` in `tech/vaskel.tcl`,
+  reasons in `char/extraction.md`): extresist's resistors with each
+  capacitor of Magic's capacitance-only netlist once, written by
+  `flow/rc_once.py`, each net's and net pair's capacitance held to the
+  capacitance-only netlist's by the gate `rc1-check`.  extresist's own
+  netlist counts every coupling capacitor a second time; the one without
+  resistors puts delays and transitions 1.5 to 12.6 % (mean 5.5 %) on the
+  fast side of rc1 on vaskel_inv_x1 (figures of `char/extraction_report.txt`,
+  written by `make char-extraction-update` on commit da6b63b, a clean tree).
 
 - The package names the specification gives are served as named; no
   substitute was needed.
