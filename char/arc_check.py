@@ -5,7 +5,17 @@ What it is, in two steps:
   run    for one corner, wraps each cell's separately written bench (char/bench/
          <cell>.sp, .meas statements) with the corner's lines (models,
          extracted netlist, temperature, supply, the five points, the
-         drive resistor of the charge measurement, thresholds),
+         drive resistor of the charge measurement, thresholds) and with the
+         input sources: for each point a two-terminal subcircuit
+         vaskel_drive_<point> (out, ground) holding a PWL source of the
+         driver's waveform (build/char/<corner>/drive.json, char
+         drive_method), written here from the file's points by this
+         script's own scaling (not char/drive.py's): its 20-80 % time the
+         point's slew, its rise crossing 50 % at the bench's t_r and its fall
+         at t_f.  A drive file that is missing or garbled stops the run (it
+         is read when the first cell is benched); one that records a failed
+         extraction of the driver cell names every cell under "failed" with
+         that line;
          runs each cell's bench in its own ngspice session, and writes the
          .meas results to a JSON file (SI units).  A cell whose extraction
          failed (the Makefile's status file of the run that writes the
@@ -59,6 +69,87 @@ class ArcError(RuntimeError):
 
 
 #---- run ------------------------------------------------------------------------
+def read_drive(path, corner, vdd):
+    """The driver's waveform file, read and checked here: {edge: [(t, v)]},
+    t in units of the edge's 20-80 % time from its 50 % crossing, v a fraction
+    of VDD; or the string of a failed recording."""
+    try:
+        d = json.load(open(path))
+    except OSError as e:
+        raise ArcError(f"drive waveform {path} not read ({e.strerror})")
+    except ValueError as e:
+        raise ArcError(f"drive waveform {path} is not JSON ({e})")
+    if not isinstance(d, dict):
+        raise ArcError(f"drive waveform {path}: not a record")
+    if isinstance(d.get("failed"), str):
+        return d["failed"]
+    if d.get("corner") != corner or not isinstance(d.get("vdd"), (int, float)) or abs(d["vdd"] - vdd) > 1e-9:
+        raise ArcError(f"drive waveform {path}: of corner {d.get('corner')!r} at {d.get('vdd')!r} V, "
+                       f"not {corner} at {vdd} V")
+    out = {}
+    for edge in ("rise", "fall"):
+        try:
+            t = [float(x) for x in d[edge]["t"]]
+            v = [float(x) for x in d[edge]["v"]]
+        except (KeyError, TypeError, ValueError) as e:
+            raise ArcError(f"drive waveform {path}: {edge} not read ({e!r})")
+        if len(t) < 5 or len(t) != len(v) or any(b <= a for a, b in zip(t, t[1:])):
+            raise ArcError(f"drive waveform {path}: {edge}: not points in increasing time")
+        k50 = [k for k, x in enumerate(v) if x == 0.5]
+        k20 = [k for k, x in enumerate(v) if x == 0.2]
+        k80 = [k for k, x in enumerate(v) if x == 0.8]
+        if len(k50) != 1 or t[k50[0]] != 0.0 or len(k20) != 1 or len(k80) != 1 \
+                or abs(abs(t[k80[0]] - t[k20[0]]) - 1) > 1e-6:
+            raise ArcError(f"drive waveform {path}: {edge}: no single 50 % point at time 0 with the 20 and "
+                           f"80 % points one unit apart")
+        if (v[0] < v[-1]) != (edge == "rise"):
+            raise ArcError(f"drive waveform {path}: {edge} runs the other way")
+        out[edge] = list(zip(t, v))
+    return out
+
+
+def drive_subckts(wave, vdd, points, timing, smax):
+    """The wrapper's input sources: .subckt vaskel_drive_<point> out, a PWL of
+    the rise (50 % at t_r) and the fall (50 % at t_f) scaled to slew_<point>,
+    from the rail and back to it.  timing: the bench's t_r, t_f and the
+    bounds of its two halves t_a, t_b, t_c (s); the slowest rise must lie
+    within [t_a, t_b] and the slowest fall within [t_b, t_c]."""
+    t_r, t_f, t_a, t_b, t_c = timing
+    for edge, t50, a, b in (("rise", t_r, t_a, t_b), ("fall", t_f, t_b, t_c)):
+        w = wave[edge]
+        if not (t50 + w[0][0] * smax > a and t50 + w[-1][0] * smax < b):
+            raise ArcError(f"the {edge} at the slowest slew ({smax:g} s) spills out of the bench's window "
+                           f"[{a:g}, {b:g}] s")
+    lines = []
+    for pt in points:
+        words = []
+        for edge, t50 in (("rise", "t_r"), ("fall", "t_f")):
+            w = wave[edge]
+            for k, (t, v) in enumerate(w):
+                if k == 0:
+                    v = 0.0 if edge == "rise" else 1.0       # from the rail ...
+                elif k == len(w) - 1:
+                    v = 1.0 if edge == "rise" else 0.0       # ... to the other
+                words.append(f"{{{t50}+({t!r})*slew_{pt}}} {v * vdd:.12g}")
+        lines.append(f".subckt vaskel_drive_{pt} out")
+        lines.append("VD out 0 PWL(")
+        lines += ["+ " + " ".join(words[k:k + 4]) for k in range(0, len(words), 4)]
+        lines += ["+ )", ".ends"]
+    return lines
+
+
+def bench_timing(path):
+    """The bench's t_r, t_f, t_a, t_b, t_c (s), from its .param lines."""
+    text = open(path).read()
+    got = {}
+    for name in ("t_r", "t_f", "t_a", "t_b", "t_c"):
+        m = re.search(r"(?im)^\.param\b.*\b%s=([0-9.]+)(n?)\b" % name, text)
+        if not m:
+            raise ArcError(f"{path}: no .param {name}")
+        got[name] = float(m.group(1)) * (1e-9 if m.group(2) else 1.0)
+    return got["t_r"], got["t_f"], got["t_a"], got["t_b"], got["t_c"]
+
+
 def bench_ports(path):
     m = re.search(r"^\*\s*ports:\s*(.+)$", open(path).read(), re.M)
     if not m:
@@ -101,6 +192,9 @@ def run(corner, cells, build, out):
     res = {"corner": corner, "lib": N.s(f"corner.{corner}.lib"), "extraction": kind, "params": par,
            "cells": {}, "failed": {}}
     suffix = "sim" if kind == "cap" else "rc"
+    dpath = os.path.join(build, "char", corner, "drive.json")
+    wave = None             # read when the first cell is benched (a cell not benched needs none)
+    res["drive"] = dpath
     for cell in cells:
         try:
             ok, line = extraction_status(os.path.join(build, "ext", f"{cell}.{suffix}.status"))
@@ -117,11 +211,18 @@ def run(corner, cells, build, out):
                 raise ArcError(f"{cell}: {f} not found")
         if bench_ports(bench) != netlist_ports(net, cell):
             raise ArcError(f"{cell}: bench ports {bench_ports(bench)}, netlist ports {netlist_ports(net, cell)}")
+        if wave is None:
+            wave = read_drive(dpath, corner, vdd)
+        if isinstance(wave, str):
+            res["failed"][cell] = f"{wave} (its input waveform, {dpath}, is recorded on that cell)"
+            print(f"arc_check.py run {corner}: {cell} not benched, {res['failed'][cell]}", file=sys.stderr)
+            continue
         lines = [f"* arc-check bench of {cell} at corner {corner}: the wrapper of char/arc_check.py",
                  f'.lib "{models}" {N.s(f"corner.{corner}.process")}',
                  f".temp {N.s(f'corner.{corner}.temp')}",
                  f".options gmin={N.s('char.gmin')}"]
         lines += [f".param {k}={v!r}" for k, v in par.items()]
+        lines += drive_subckts(wave, vdd, ("p", "l", "h", "m1", "m2"), bench_timing(bench), max(slews) * 1e-9)
         lines += [f'.include "{net}"', f'.include "{bench}"', ".end", ""]
         work = os.path.join(build, "char", "arc", corner, cell)
         os.makedirs(work, exist_ok=True)
@@ -206,7 +307,8 @@ def check(runs, libdir):
             if missing:
                 st["lines"].append(f"arc-check: {corner}: FAIL no bench result of the logic cell(s) {missing}")
                 st["fails"] += 1
-            check_one(r, libdir, rel, abs_s, st)
+            if r["cells"] or not failed:     # a run whose every cell failed has said so above
+                check_one(r, libdir, rel, abs_s, st)
         except (OSError, ValueError, KeyError, TypeError, AttributeError) as e:
             st["lines"].append(f"arc-check: {path}: FAIL not read: {e!r}")
             st["fails"] += 1

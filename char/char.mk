@@ -22,6 +22,14 @@
 #                      within max(limit arc_rel * value, limit arc_abs_ps)
 #   make char-extraction  the cap/rc comparison behind `char extraction`;
 #                      char-extraction-update keeps its report in the tree
+#   make char-drive-compare  vaskel_inv_x1 characterised at tt and ss with the
+#                      driver's waveform (as the Liberty is) and with a linear
+#                      ramp (characterise.py --input ramp, used here only),
+#                      side by side in char/drive_report.txt
+# Every characterisation and bench drives its inputs with the waveform of
+# $(B)/char/<corner>/drive.json (char/drive.py record: a chain of the driver
+# cell on its extracted netlist; char drive_*); a failed extraction of the
+# driver cell is recorded there and named by every cell it drives.
 # LIB_DIR names the committed Liberty folder the gates read (default lib).
 # When the extraction of a logic cell's netlist (char extraction) failed, both
 # gates still run: each prints its own FAIL line naming the cell and quoting
@@ -34,7 +42,8 @@
 LIB_DIR     ?= lib
 NUMGET      := tclsh $(TOP)/flow/numbers_get.tcl
 CHAR_NET    := $(if $(filter rc,$(shell $(NUMGET) char extraction)),rc,sim)
-CHAR_SRC    := char/common.py char/characterise.py char/cells.json tech/vaskel.tcl flow/vnumbers.py
+CHAR_SRC    := char/common.py char/characterise.py char/drive.py char/cells.json tech/vaskel.tcl flow/vnumbers.py
+DRIVE_CELL  := $(shell $(NUMGET) char drive_cell)
 CHAR_LIBS   := $(foreach c,$(CORNERS),$(B)/lib/$(shell $(NUMGET) corner $(c) lib).lib)
 ARC_CELLS   := $(shell $(PYTHON) -c 'import json; d=json.load(open("$(TOP)/char/cells.json")); \
                  print(" ".join(k for k, v in d.items() if not k.startswith("_") and v["kind"] == "logic"))')
@@ -55,7 +64,8 @@ PREREQS += $(CHAR_LIBS) $(ARC_RUNS)
 # figures when the status says ok, else a record of the failed extraction
 # (its status line).  The Liberty files are written from these, so they and
 # the gates are made, and name a failed extraction, when one failed.
-$(B)/char/%.outcome.json: $$(if $$(filter $(ARC_CELLS),$$(notdir $$*)),$(B)/ext/$$(notdir $$*).$(CHAR_NET).status) \
+$(B)/char/%.outcome.json: $$(if $$(filter $(ARC_CELLS),$$(notdir $$*)),$(B)/ext/$$(notdir $$*).$(CHAR_NET).status \
+                          $(B)/char/$$(firstword $$(subst /, ,$$*))/drive.json) \
                           $(B)/cells/$$(notdir $$*).lef $(CHAR_SRC)
 	@mkdir -p $(@D)
 	@$(PYTHON) char/characterise.py --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --build $(BA) \
@@ -71,6 +81,17 @@ $(B)/char/%.json: $$(if $$(filter $(ARC_CELLS),$$(notdir $$*)),$(B)/ext/$$(notdi
 # extraction writes the rc netlist beside the sim one (Makefile, step 3)
 $(B)/ext/%.rc.spice: $(B)/ext/%.sim.spice
 	@test -f $@ || { echo "char: extraction wrote no $@"; exit 1; }
+
+#---- the driver's waveform at one corner (char/drive.py): made from the
+# driver cell's status file, so that a failed extraction of it is recorded
+# (and named by each cell's characterisation and bench), not a stop here
+define DRIVE_CORNER
+$(B)/char/$(1)/drive.json: $(B)/ext/$(DRIVE_CELL).$(CHAR_NET).status char/drive.py char/common.py char/cells.json \
+    tech/vaskel.tcl flow/vnumbers.py
+	@mkdir -p $$(@D)
+	@$(PYTHON) char/drive.py record --corner $(1) --build $(BA) --status $(BA)/ext/$(DRIVE_CELL).$(CHAR_NET).status --out $$@
+endef
+$(foreach c,$(CORNERS),$(eval $(call DRIVE_CORNER,$(c))))
 
 #---- one Liberty file per corner
 define CHAR_CORNER
@@ -97,6 +118,7 @@ lib-check: $(CHAR_LIBS) $(CHAR_OUTCOMES) $(LIB_FILES) char/lib_check.py char/lib
 # the bench's measurements at one corner, one ngspice session per cell; a
 # cell whose extraction failed (its status file) is named in the results, not benched
 $(B)/char/arc/%.json: $(ARC_CELLS:%=$(B)/ext/%.$(CHAR_NET).status) $(ARC_CELLS:%=char/bench/%.sp) \
+                      $(B)/char/%/drive.json \
                       char/arc_check.py char/liberty.py char/common.py tech/vaskel.tcl flow/vnumbers.py
 	@mkdir -p $(@D)
 	@$(PYTHON) char/arc_check.py run --corner $* --build $(BA) --out $@ $(ARC_CELLS)
@@ -111,3 +133,19 @@ char-extraction: $(B)/ext/vaskel_inv_x1.sim.spice $(B)/ext/vaskel_inv_x1.rc.spic
 # the comparison's report, kept in the tree: char/extraction.md and `char extraction_why` quote it
 char-extraction-update: char-extraction
 	@cp $(B)/char/extraction/report.txt char/extraction_report.txt
+
+#---- the driver's waveform against the old ramp, on vaskel_inv_x1 at tt and ss
+# (characterise.py --input ramp is used here and nowhere else); the report is
+# kept in the tree, with the command and the commit at its top
+DRIVE_CMP_CORNERS := tt ss
+DRIVE_CMP := $(foreach c,$(DRIVE_CMP_CORNERS),$(foreach i,driver ramp,$(B)/char/drive-compare/$(i)/$(c)/vaskel_inv_x1.json))
+.PHONY: char-drive-compare
+$(B)/char/drive-compare/%/vaskel_inv_x1.json: $(B)/ext/vaskel_inv_x1.$(CHAR_NET).spice $(B)/cells/vaskel_inv_x1.lef \
+    $$(B)/char/$$(notdir $$*)/drive.json $(CHAR_SRC)
+	@mkdir -p $(@D)
+	@$(PYTHON) char/characterise.py --cell vaskel_inv_x1 --corner $(notdir $*) --build $(BA) \
+	  --input $(patsubst %/,%,$(dir $*)) --out $@
+
+char-drive-compare: $(DRIVE_CMP) char/drive.py
+	@$(PYTHON) char/drive.py report --build $(BA) --out char/drive_report.txt \
+	  --command "make char-drive-compare" $(DRIVE_CMP_CORNERS)

@@ -8,10 +8,17 @@ Makefile writes <cell>.outcome.json, the Liberty's input, and copies it to
 <cell>.json):
   - per timing arc (input pin -> output pin, the other inputs held where the
     output follows this one), a grid of slew_index x load_index instances,
-    each driven by its own linear ramp source (20-80 % time = the slew, so
-    the 0-100 % ramp is slew / 0.6) and loaded by its own capacitor, with its
-    own supply source: delay (50 % to 50 %), output 20-80 % transition,
-    internal energy, input pin charge;
+    each driven by its own PWL source and loaded by its own capacitor, with
+    its own supply source: delay (50 % to 50 %), output 20-80 % transition,
+    internal energy, input pin charge.  The PWL is the waveform a real driver
+    makes (char/drive.py: the input of a stage of a chain of library
+    inverters, recorded per corner in build/char/<corner>/drive.json, char
+    drive_method), scaled so that its 20-80 % time is the index's slew and
+    its 50 % crossing lies at the edge's time; the input's source is the
+    driver, so its energy is not the cell's.  A missing, garbled or failed
+    drive record stops the characterisation with its own line: there is no
+    fall-back to a ramp.  Each cell's json records the shape used ("drive":
+    the record's parameters and commit);
   - the timing sense, found from which way the output moved on each input
     edge, and checked against the function of char/cells.json;
   - leakage power per input state, by a DC operating point (the settled
@@ -49,7 +56,14 @@ Conventions (written into the Liberty header's comment too):
     states, crossed each way); `capacitance` is the larger of the two.
 What it is not: the Liberty writer (char/write_lib.py) nor a gate.
 
+--input ramp drives every input by a linear ramp of the index's 20-80 % time
+instead (the old method): it is used only by `make char-drive-compare`, which
+sets the two side by side for char/drive_report.txt.  The product's Liberty is
+always made with the driver's waveform (the default; the Makefile's char rules
+never pass --input).
+
 usage: characterise.py --cell CELL --corner CORNER [--build DIR] [--status FILE] [--out FILE] [--keep]
+                       [--input driver|ramp]
        characterise.py --figures-of OUTCOME --out FILE
 """
 import argparse
@@ -64,6 +78,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common  # noqa: E402
+import drive  # noqa: E402
 from common import CharError  # noqa: E402
 
 POWER_PINS = ("VPWR", "VPB")   # tied to the supply source of each instance
@@ -196,11 +211,48 @@ def ramp_fraction(N):
 
 
 #---- the deck -----------------------------------------------------------------
-def build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist, inner=()):
+def edge_times(slews, N, rec):
+    """(w0, t1, tw): the rise window starts at w0 (0.5 ns after the initial
+    operating point) and lasts tw (char edge_window), the fall window follows
+    it; the input's rise crosses 50 % at t1 and its fall at t1 + tw, t1 lying
+    after w0 by as much as the slowest input leaves its rail before its 50 %
+    point.  rec is the drive record, None for the ramp."""
+    tw = N.f("char.edge_window") * 1e-9
+    smax = max(slews) * 1e-9
+    if rec is None:
+        lead, tail = 0.5 / ramp_fraction(N), 0.5 / ramp_fraction(N)
+    else:
+        lead, tail = drive.extent(rec)
+    w0 = 0.5e-9
+    t1 = w0 + lead * smax + 0.05e-9
+    if t1 - w0 + tail * smax >= tw:
+        raise CharError(f"the slowest input edge ({lead:.3g} + {tail:.3g} times {smax:.3g} s) does not fit its "
+                        f"window of {tw:.3g} s (char edge_window)")
+    return w0, t1, tw
+
+
+def input_source(name, node, rec, s, t1, tw, vdd, N):
+    """The source of one instance's input: low, rising with its 50 % crossing
+    at t1, high, falling with its 50 % crossing at t1 + tw; its 20-80 % time is
+    the slew s (ns).  The driver's waveform (char/drive.py), or a linear ramp
+    when rec is None (--input ramp)."""
+    if rec is None:
+        ramp = s * 1e-9 / ramp_fraction(N)
+        return [f"{name} {node} 0 PULSE(0 {vdd} {t1 - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} "
+                f"{tw - ramp:.6e} {4 * tw:.6e})"]
+    pts = drive.pwl(rec, "rise", t1, s * 1e-9, vdd) + drive.pwl(rec, "fall", t1 + tw, s * 1e-9, vdd)
+    words = [f"{t:.9e} {v:.6g}" for t, v in pts]
+    out = [f"{name} {node} 0 PWL("]
+    for k in range(0, len(words), 6):
+        out.append("+ " + " ".join(words[k:k + 6]))
+    out.append("+ )")
+    return out
+
+
+def build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist, inner=(), rec=None):
     vdd = cnr["vdd"]
-    t1 = 0.5e-9                                     # first edge, after the initial operating point
-    tw = N.f("char.edge_window") * 1e-9             # one edge's window; the next edge starts at its end
-    tstop = t1 + 2 * tw
+    w0, t1, tw = edge_times(slews, N, rec)
+    tstop = w0 + 2 * tw
     maxstep = N.f("char.max_step")
     lines = [f"* {cell} at corner {cnr['name']}: characterisation deck written by char/characterise.py",
              f'.lib "{common.models(N)}" {cnr["process"]}',
@@ -224,17 +276,15 @@ def build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist,
 
     for a, (pin, out, side, _) in enumerate(arcs):
         for i, s in enumerate(slews):
-            ramp = s * 1e-9 / ramp_fraction(N)
             for j, c in enumerate(loads):
                 k = f"a{a}s{i}l{j}"
                 conn = {pin: f"in_{k}", out: f"out_{k}"}
                 for sp, sv in side.items():
                     conn[sp] = f"p_{k}" if sv else "0"
-                lines += [f"Vdd_{k} p_{k} 0 {vdd}",
-                          # low, rise at t1, high for tw - ramp, fall at t1 + tw
-                          f"Vin_{k} in_{k} 0 PULSE(0 {vdd} {t1:.6e} {ramp:.6e} {ramp:.6e} "
-                          f"{tw - ramp:.6e} {4 * tw:.6e})",
-                          inst(k, conn, f"p_{k}"),
+                lines += [f"Vdd_{k} p_{k} 0 {vdd}"]
+                # low, rise through 50 % at t1, high, fall through 50 % at t1 + tw
+                lines += input_source(f"Vin_{k}", f"in_{k}", rec, s, t1, tw, vdd, N)
+                lines += [inst(k, conn, f"p_{k}"),
                           f"Cl_{k} out_{k} 0 {c * 1e-12:.6e}"]
                 save += [f"v(in_{k})", f"v(out_{k})", f"i(vdd_{k})", f"i(vin_{k})"]
                 save += [f"v(x{k}.{n})" for n in inner]
@@ -251,11 +301,11 @@ def build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist,
               "quit",
               ".endc",
               ".end", ""]
-    return "\n".join(lines), t1, tw, tstop
+    return "\n".join(lines), w0, tw, tstop
 
 
 #---- one cell, one corner -------------------------------------------------------
-def characterise(cell, corner_name, build, keep=False):
+def characterise(cell, corner_name, build, keep=False, input_kind="driver"):
     N = common.numbers()
     spec = common.cells_spec().get(cell)
     if spec is None:
@@ -272,6 +322,18 @@ def characterise(cell, corner_name, build, keep=False):
     if spec["kind"] != "logic":
         raise CharError(f"{cell}: kind {spec['kind']!r} unknown")
 
+    if input_kind == "driver":
+        rec = drive.load(build, corner_name)
+        if abs(rec["vdd"] - cnr["vdd"]) > 1e-9:
+            raise CharError(f"drive waveform of {corner_name}: recorded at {rec['vdd']} V, the corner's VDD is "
+                            f"{cnr['vdd']} V")
+        res["drive"] = {"params": rec["params"], "commit": rec["commit"], "method": rec.get("method"),
+                        "file": os.path.relpath(os.path.join(build, "char", corner_name, "drive.json"), build)}
+    elif input_kind == "ramp":
+        rec = None
+        res["drive"] = {"ramp": "linear ramp of the index's 20-80 % time (--input ramp, for comparison only)"}
+    else:
+        raise CharError(f"--input {input_kind!r}: driver or ramp")
     kind = common.extraction_kind(N)
     netlist = os.path.abspath(common.netlist_path(build, cell, kind))
     ports = common.subckt_ports(netlist, cell)
@@ -298,12 +360,12 @@ def characterise(cell, corner_name, build, keep=False):
     if os.path.isdir(work):
         shutil.rmtree(work)
     inner = internal_nodes(netlist, cell, ports)
-    deck, t1, tw, tstop = build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist, inner)
+    deck, ws, tw, tstop = build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist, inner, rec)
     if N.s("char.leakage_rule") != "mean":
         raise CharError(f"char leakage_rule {N.s('char.leakage_rule')!r}: this characteriser books the mean")
     pre = N.f("char.cap_pre") * 1e-9
-    if not 0 < pre < t1:
-        raise CharError(f"char cap_pre {pre} s must lie between 0 and the first edge's time {t1} s")
+    if not 0 < pre < ws:
+        raise CharError(f"char cap_pre {pre} s must lie between 0 and the first edge window's start {ws} s")
     settle = N.f("char.settle_frac") * vdd
     log = common.run_ngspice(deck, work, "char")
     ver = re.search(r"ngspice-(\d+)", log)
@@ -330,7 +392,7 @@ def characterise(cell, corner_name, build, keep=False):
                 "ngspice": ver.group(0) if ver else "unknown",
                 "slew_index_ns": slews, "load_index_pF": loads,
                 "point": {"slew_ns": pslew, "load_pF": pload},
-                "window_s": [t1, tw], "cap_window_s": [-pre, tw], "leakage": leak,
+                "window_s": [ws, tw], "cap_window_s": [-pre, tw], "leakage": leak,
                 "cell_leakage_power_W": mean_leakage(leak),
                 "leakage_rule": N.s("char.leakage_rule"), "internal_nodes": inner,
                 "arcs": [], "pin_capacitance_F": {}})
@@ -346,7 +408,7 @@ def characterise(cell, corner_name, build, keep=False):
                 vin, vout = tr[f"v(in_{k})"], tr[f"v(out_{k})"]
                 isup, iin = tr[f"i(vdd_{k})"], tr[f"i(vin_{k})"]
                 got = {}
-                for edge, (w0, w1) in (("rise", (t1, t1 + tw)), ("fall", (t1 + tw, t1 + 2 * tw))):
+                for edge, (w0, w1) in (("rise", (ws, ws + tw)), ("fall", (ws + tw, ws + 2 * tw))):
                     v_start = float(np.interp(w0, t, vout))
                     v_end = float(np.interp(w1, t, vout))
                     hi_end, lo_end = abs(v_end - vdd) < settle, abs(v_end) < settle
@@ -448,6 +510,9 @@ def main(argv=None):
     ap.add_argument("--out", help="output file (default <build>/char/<corner>/<cell>.json)")
     ap.add_argument("--figures-of", help="copy this outcome to --out if it holds figures; fail if not")
     ap.add_argument("--keep", action="store_true", help="keep the raw waveform files")
+    ap.add_argument("--input", choices=("driver", "ramp"), default="driver",
+                    help="the inputs' waveform: the driver's (the default, the Liberty's) or a linear ramp "
+                         "(only for the comparison of `make char-drive-compare`)")
     a = ap.parse_args(argv)
     if a.figures_of:
         if not a.out:
@@ -466,8 +531,22 @@ def main(argv=None):
             print(f"characterise {a.cell} {a.corner}: not measured, the extraction failed: {line}", file=sys.stderr)
             write_json(failed_extraction(a.cell, a.corner, a.status, line), out)
             return 0
+        # the driver's waveform is made from the driver cell's own extraction:
+        # when that failed, this cell is not measured either, and its record
+        # quotes the driver's status line (anything else wrong with the drive
+        # record stops below, with its own line)
+        dpath = os.path.join(os.path.abspath(a.build), "char", a.corner, "drive.json")
+        try:
+            d = json.load(open(dpath))
+        except (OSError, ValueError):
+            d = None
+        if a.input == "driver" and isinstance(d, dict) and isinstance(d.get("failed"), str):
+            line = f"{d['failed']} (its input waveform, {dpath}, is recorded on that cell)"
+            print(f"characterise {a.cell} {a.corner}: not measured, {line}", file=sys.stderr)
+            write_json(failed_extraction(a.cell, a.corner, a.status, line), out)
+            return 0
     try:
-        res = characterise(a.cell, a.corner, os.path.abspath(a.build), a.keep)
+        res = characterise(a.cell, a.corner, os.path.abspath(a.build), a.keep, a.input)
     except CharError as e:
         print(f"characterise {a.cell} {a.corner}: FAIL {e}", file=sys.stderr)
         return 1

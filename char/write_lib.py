@@ -13,6 +13,10 @@ Each template's variables come from the numbers (char template_delay,
 template_energy) and each index from the index its variable names (char
 variable_index); lib-check holds the file to the same numbers.
 Tap and fill cells get area and pg_pins only.
+The header's comment says which input waveform the tables are for (char
+drive_*: the driver's waveform of char/drive.py, scaled to each slew); a
+logic cell whose figures were measured with other inputs (another drive
+record's parameters, or the comparison's --input ramp) is refused.
 A cell whose outcome is a failed extraction (no figures) is left out, and a
 comment in its place quotes the extraction's status line; the file is still
 written, so that lib-check runs, names the cell by its own FAIL line and
@@ -28,6 +32,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import common  # noqa: E402
+import drive  # noqa: E402
 from common import CharError  # noqa: E402
 from liberty import Writer, fmt  # noqa: E402
 
@@ -75,8 +80,11 @@ def write(corner_name, cells, build):
     opc = cnr["lib"].split("_", 1)[1] if "_" in cnr["lib"] else cnr["lib"]
     w = Writer()
     w.open("library", cnr["lib"])
+    dp = drive.params(N)
     w.attr("comment", "Vaskel, SKY130 standard cells, corner " + corner_name + ": written by char/write_lib.py "
-           "from ngspice runs of char/characterise.py on the Magic-extracted netlists. Internal energy "
+           "from ngspice runs of char/characterise.py on the Magic-extracted netlists. Every table holds "
+           "delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: "
+           + drive.summary({"params": dp}) + " (char/drive.py); delay from the input's 50 % crossing. Internal energy "
            "excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge "
            "the input's source delivers over the whole edge, from before it until the input, the output and "
            "every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one "
@@ -141,6 +149,9 @@ def write(corner_name, cells, build):
             continue
         if d["kind"] == "logic" and (d["slew_index_ns"] != slews or d["load_index_pF"] != loads):
             raise CharError(f"{path}: measured on other slew or load indices than tech/vaskel.tcl's")
+        if d["kind"] == "logic" and d.get("drive", {}).get("params") != dp:
+            raise CharError(f"{path}: its inputs were not driven by the waveform of char drive_* "
+                            f"({d.get('drive')!r}); the tables would not be for the header's input shape")
         w.open("cell", cell)
         w.attr("area", round(d["area_um2"], 6))
         pins = d["pins"]

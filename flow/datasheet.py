@@ -182,6 +182,12 @@ def render(cell, N, libs, sha):
     L.append(f"## Figures at input transition {slew} ns and load {load} pF")
     L.append("")
     if arcs:
+        L.append(f"The input transition is the 20-80 % time of an input of the shape a real driver makes, not "
+                 f"of a ramp: the waveform at the input of stage {N.s('char.drive_stage')} of a chain of "
+                 f"{N.s('char.drive_stages')} `{N.s('char.drive_cell')}`, each loaded by the next and "
+                 f"{N.s('char.drive_load')} pF, scaled to that time (`char drive_method`); delays are from "
+                 f"its 50 % crossing.")
+        L.append("")
         L.append("| arc | figure | " + " | ".join(corners) + " |")
         L.append("|---|---|" + "---|" * len(corners))
         for out, rel, sense in arcs:

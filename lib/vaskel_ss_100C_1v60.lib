@@ -1,5 +1,5 @@
 library (vaskel_ss_100C_1v60) {
-  comment : "Vaskel, SKY130 standard cells, corner ss: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
+  comment : "Vaskel, SKY130 standard cells, corner ss: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Every table holds delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: the input waveform of a vaskel_inv_x1 stage: stage 5 of a chain of 7, each loaded by the next and 0.006 pF, the first driven by a 0.08 ns ramp; normalised to its 20-80 % time and scaled to the index's slew, trimmed within 0.002 of VDD of the rails, 48 points per edge (char/drive.py); delay from the input's 50 % crossing. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
   delay_model : table_lookup ;
   technology (cmos) ;
   time_unit : "1ns" ;
@@ -75,9 +75,9 @@ library (vaskel_ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002620642 ;
-      rise_capacitance : 0.002619058 ;
-      fall_capacitance : 0.002620642 ;
+      capacitance : 0.002618886 ;
+      rise_capacitance : 0.00261857 ;
+      fall_capacitance : 0.002618886 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -97,52 +97,52 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02583114, 0.03342589, 0.05522273, 0.0872099, 0.1648365, 0.3760447, 0.8686142", \
-            "0.03321612, 0.04072976, 0.06269607, 0.09492603, 0.1728044, 0.384189, 0.8768384", \
-            "0.05057275, 0.06036006, 0.08269139, 0.1148573, 0.1929154, 0.4045557, 0.8973579", \
-            "0.0726422, 0.08945947, 0.125999, 0.1644938, 0.2421637, 0.4537633, 0.9467049", \
-            "0.09788889, 0.1253607, 0.1870569, 0.2529033, 0.3634391, 0.5783322, 1.070701", \
-            "0.1170265, 0.1545864, 0.2419318, 0.3386552, 0.5041894, 0.7868085, 1.278988", \
-            "0.1267864, 0.1712344, 0.2760233, 0.3946767, 0.6022986, 0.9603773, 1.488775" \
+            "0.02666695, 0.03430159, 0.05609577, 0.08809661, 0.1657384, 0.3769584, 0.8695321", \
+            "0.0345918, 0.04263701, 0.06507659, 0.09753934, 0.1754265, 0.3868242, 0.8794827", \
+            "0.04974996, 0.06022309, 0.08617839, 0.1203488, 0.1996535, 0.4115827, 0.9043902", \
+            "0.07095759, 0.08734957, 0.1243575, 0.1671673, 0.2541829, 0.4704597, 0.964329", \
+            "0.09597553, 0.1225926, 0.1824439, 0.2473729, 0.3640482, 0.6070778, 1.111892", \
+            "0.115152, 0.1516943, 0.236438, 0.3302511, 0.4931432, 0.7971554, 1.343407", \
+            "0.1251184, 0.1684169, 0.2703062, 0.3853375, 0.5871787, 0.9509269, 1.554367" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02233661, 0.03274198, 0.06394921, 0.1107675, 0.2251928, 0.5372543, 1.265396", \
-            "0.02258849, 0.03274194, 0.06395285, 0.1107639, 0.2251905, 0.5372544, 1.265396", \
-            "0.03465471, 0.04107506, 0.06630005, 0.1107675, 0.2251914, 0.5372543, 1.265396", \
-            "0.05999843, 0.07085528, 0.09456597, 0.1271871, 0.2274023, 0.5372544, 1.265396", \
-            "0.1033698, 0.122583, 0.1632703, 0.2051956, 0.282788, 0.5456899, 1.265396", \
-            "0.1551394, 0.1832734, 0.2457191, 0.3102092, 0.415556, 0.631537, 1.272467", \
-            "0.198736, 0.2325838, 0.3104666, 0.3935867, 0.5289786, 0.7592331, 1.326272" \
+            "0.02252857, 0.03286405, 0.06397155, 0.110767, 0.2251928, 0.5372543, 1.265397", \
+            "0.02493182, 0.03465552, 0.06499296, 0.1112558, 0.2252686, 0.5372541, 1.265397", \
+            "0.0351792, 0.04452298, 0.07237221, 0.116042, 0.227462, 0.537688, 1.265397", \
+            "0.0581231, 0.06953239, 0.09846184, 0.1393301, 0.2426312, 0.543741, 1.266801", \
+            "0.09973969, 0.1183892, 0.1590528, 0.2056711, 0.3061101, 0.5843269, 1.283551", \
+            "0.1496199, 0.1768568, 0.2373869, 0.3012891, 0.4172726, 0.6892231, 1.347454", \
+            "0.1914498, 0.2243196, 0.2997062, 0.3805197, 0.5184706, 0.8030875, 1.439871" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02076095, 0.02599042, 0.04103547, 0.06318924, 0.1170242, 0.2635791, 0.6054087", \
-            "0.02850306, 0.03382143, 0.04913509, 0.07147975, 0.1254762, 0.2721312, 0.6140038", \
-            "0.04458745, 0.05251435, 0.07002242, 0.09247117, 0.1466614, 0.2934837, 0.6354405", \
-            "0.06743491, 0.08064244, 0.1099505, 0.1414239, 0.1980378, 0.3449075, 0.6869446", \
-            "0.1010514, 0.1227285, 0.1711568, 0.2234651, 0.3131885, 0.4744716, 0.8161169", \
-            "0.1360889, 0.1671586, 0.2370922, 0.3132456, 0.4446546, 0.6748986, 1.032579", \
-            "0.1614611, 0.1995044, 0.2856692, 0.3800439, 0.5437697, 0.8315695, 1.250286" \
+            "0.0227089, 0.02802708, 0.04307224, 0.0652153, 0.1190449, 0.2655961, 0.6074243", \
+            "0.03116301, 0.03760126, 0.05444746, 0.07743149, 0.1314623, 0.2780866, 0.6199463", \
+            "0.04530721, 0.05434458, 0.07616692, 0.1032356, 0.161601, 0.3094183, 0.6512937", \
+            "0.06647214, 0.0801625, 0.1118543, 0.1484732, 0.2197323, 0.3814508, 0.7267767", \
+            "0.09826945, 0.1197121, 0.1687155, 0.2235588, 0.3236554, 0.5248449, 0.9053536", \
+            "0.1317606, 0.1619915, 0.2309019, 0.3075316, 0.4446899, 0.7049635, 1.150518", \
+            "0.1560567, 0.1929639, 0.2770786, 0.3705595, 0.5372555, 0.8476722, 1.356184" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01373247, 0.02018985, 0.0396888, 0.06898355, 0.1406096, 0.3359534, 0.7917669", \
-            "0.01425718, 0.02025614, 0.03970236, 0.06898162, 0.1406054, 0.3359522, 0.7917664", \
-            "0.02368596, 0.02882067, 0.04326657, 0.06957609, 0.1406094, 0.3359531, 0.7917669", \
-            "0.04208976, 0.05015811, 0.06821092, 0.08872811, 0.1463617, 0.3359531, 0.7917669", \
-            "0.07725757, 0.09019451, 0.1188524, 0.1500802, 0.2056827, 0.3547784, 0.7917661", \
-            "0.1250067, 0.1435473, 0.1845246, 0.2289386, 0.3066567, 0.4505525, 0.8168939", \
-            "0.1671914, 0.1900805, 0.2407322, 0.2954754, 0.3908946, 0.5641817, 0.8887105" \
+            "0.01415572, 0.02046262, 0.03974909, 0.06899039, 0.1406052, 0.3359538, 0.7917672", \
+            "0.01740048, 0.02376716, 0.04246958, 0.07053436, 0.1408894, 0.3359534, 0.7917666", \
+            "0.02584541, 0.03300879, 0.052456, 0.08031538, 0.1477813, 0.3374149, 0.7917672", \
+            "0.04248457, 0.05193329, 0.07524213, 0.105392, 0.1734853, 0.3562126, 0.7965276", \
+            "0.07473309, 0.08853512, 0.1208125, 0.1590181, 0.236331, 0.422388, 0.8469394", \
+            "0.1186868, 0.1376927, 0.1810305, 0.2306949, 0.3251229, 0.5301535, 0.9584886", \
+            "0.1575884, 0.1805383, 0.2328273, 0.2917158, 0.4013188, 0.6278166, 1.070456" \
           ) ;
         }
       }
@@ -152,26 +152,26 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.006237302, 0.006337649, 0.006454213, 0.006507342, 0.006543922, 0.006564077, 0.006571986", \
-            "0.005997162, 0.006096635, 0.006267827, 0.006377679, 0.006469413, 0.00652668, 0.006551293", \
-            "0.005911406, 0.005957041, 0.006077049, 0.006199252, 0.006344188, 0.006461417, 0.006519825", \
-            "0.006077059, 0.006063802, 0.006066996, 0.006108111, 0.006213821, 0.006363078, 0.006466077", \
-            "0.00680814, 0.006719764, 0.006563625, 0.006447462, 0.00634842, 0.006345334, 0.006420448", \
-            "0.008272685, 0.008092839, 0.007754268, 0.007457962, 0.007079093, 0.006718377, 0.006557261", \
-            "0.009855269, 0.009599198, 0.009106471, 0.008663753, 0.008055851, 0.007356581, 0.006885348" \
+            "0.006216552, 0.006315886, 0.006435327, 0.006492141, 0.006532337, 0.006554894, 0.0065638", \
+            "0.0059929, 0.006087695, 0.006253304, 0.006363941, 0.006459981, 0.006521925, 0.00654902", \
+            "0.005912175, 0.005957037, 0.006070753, 0.006186925, 0.006330578, 0.006453175, 0.006516596", \
+            "0.006069382, 0.006058196, 0.006063356, 0.006102159, 0.006200874, 0.006348561, 0.006457459", \
+            "0.006768327, 0.006684748, 0.006536999, 0.006427276, 0.006332707, 0.00632634, 0.006402357", \
+            "0.008170689, 0.007999672, 0.007677157, 0.007394193, 0.007032304, 0.006685733, 0.006528177", \
+            "0.009687133, 0.009442796, 0.008973109, 0.008549957, 0.007967793, 0.007297775, 0.00684257" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "-0.00051057, -0.0004279853, -0.000336985, -0.000298064, -0.0002725938, -0.0002593511, -0.0002551393", \
-            "-0.0007888761, -0.0006693109, -0.0004932904, -0.0003967127, -0.000324479, -0.0002830951, -0.0002668725", \
-            "-0.001017363, -0.0009212624, -0.0007230715, -0.0005707899, -0.0004278355, -0.0003312337, -0.000288565", \
-            "-0.001032766, -0.001006176, -0.0009024318, -0.0007702081, -0.000586494, -0.0004190867, -0.0003306212", \
-            "-0.0005134609, -0.0006089714, -0.0007209879, -0.0007434602, -0.0006768131, -0.0005189889, -0.0003903188", \
-            "0.0008004344, 0.0005497295, 0.0001265901, -0.000153275, -0.0003756398, -0.0004374438, -0.0003786308", \
-            "0.002309109, 0.001942894, 0.00125779, 0.0007279292, 0.0001970105, -0.0001586776, -0.0002600841" \
+            "-0.0005113419, -0.0004300029, -0.0003416568, -0.0003043572, -0.0002799886, -0.0002673545, -0.0002634044", \
+            "-0.0007723618, -0.0006548217, -0.0004854687, -0.000394029, -0.0003256922, -0.0002865896, -0.0002712978", \
+            "-0.0009988, -0.000899688, -0.000703694, -0.0005574336, -0.0004215887, -0.0003305098, -0.0002904335", \
+            "-0.001030221, -0.0009968607, -0.0008836591, -0.0007500442, -0.0005718684, -0.0004127495, -0.0003294309", \
+            "-0.0005529898, -0.0006377763, -0.000731194, -0.0007395573, -0.0006625431, -0.0005062043, -0.0003833397", \
+            "0.0006792252, 0.0004468004, 5.719130e-05, -0.0001971762, -0.0003906861, -0.0004318871, -0.0003696199", \
+            "0.002100402, 0.001757255, 0.001119283, 0.0006281835, 0.0001408747, -0.0001738688, -0.0002568913" \
           ) ;
         }
       }
@@ -208,9 +208,9 @@ library (vaskel_ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002795011 ;
-      rise_capacitance : 0.002793528 ;
-      fall_capacitance : 0.002795011 ;
+      capacitance : 0.002793295 ;
+      rise_capacitance : 0.002792978 ;
+      fall_capacitance : 0.002793295 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -230,52 +230,52 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.07035489, 0.07561321, 0.08896524, 0.1065112, 0.146459, 0.2526631, 0.4991925", \
-            "0.07831957, 0.08357132, 0.09690736, 0.1144442, 0.154414, 0.2606479, 0.5071766", \
-            "0.09901029, 0.1042148, 0.1174242, 0.1348681, 0.1748275, 0.2811971, 0.5278333", \
-            "0.1431087, 0.1487651, 0.1625927, 0.1803098, 0.2202585, 0.3266992, 0.5735176", \
-            "0.2119839, 0.219507, 0.2362874, 0.2557334, 0.2967742, 0.4036096, 0.6504649", \
-            "0.2848231, 0.2946307, 0.3161924, 0.3392219, 0.3828196, 0.4898162, 0.7370312", \
-            "0.3380299, 0.349412, 0.374724, 0.4014395, 0.4485761, 0.5566418, 0.8037192" \
+            "0.07238526, 0.07763858, 0.09098562, 0.1085293, 0.14848, 0.2546947, 0.5012295", \
+            "0.08394572, 0.08920216, 0.1025299, 0.1200549, 0.1600466, 0.2663361, 0.5129046", \
+            "0.1072211, 0.1126534, 0.126215, 0.143868, 0.1839851, 0.2904389, 0.5371034", \
+            "0.1467459, 0.1527949, 0.1672739, 0.1854256, 0.2257924, 0.3324332, 0.5793261", \
+            "0.2100126, 0.2177532, 0.2349941, 0.2547921, 0.2961041, 0.4028322, 0.6499369", \
+            "0.2784165, 0.2882178, 0.3098085, 0.3329385, 0.3767164, 0.4838168, 0.7309117", \
+            "0.3289108, 0.3401673, 0.3651936, 0.391683, 0.4386918, 0.5468343, 0.793994" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02024221, 0.02508945, 0.03938448, 0.06140425, 0.1172301, 0.2727329, 0.6368003", \
-            "0.02026145, 0.02508845, 0.03939852, 0.0613972, 0.1172344, 0.2727333, 0.6367995", \
-            "0.02027048, 0.02515172, 0.03947731, 0.06146707, 0.117252, 0.2727333, 0.6367994", \
-            "0.02392616, 0.02844217, 0.04192816, 0.0629649, 0.1177026, 0.2727528, 0.6367995", \
-            "0.03403684, 0.03863819, 0.05083218, 0.06972654, 0.1213679, 0.2740116, 0.6370844", \
-            "0.04603501, 0.05188542, 0.06491069, 0.08193469, 0.1284137, 0.2761803, 0.6383219", \
-            "0.05511736, 0.06210733, 0.07708762, 0.094161, 0.1371368, 0.2792462, 0.6394407" \
+            "0.02018522, 0.02507464, 0.03937281, 0.06140774, 0.117233, 0.2727329, 0.6368011", \
+            "0.02046528, 0.02531145, 0.03954635, 0.06149359, 0.1172563, 0.2727339, 0.636801", \
+            "0.02189644, 0.02662092, 0.04063864, 0.06227433, 0.1176367, 0.2728191, 0.6368018", \
+            "0.02596047, 0.03047543, 0.04374812, 0.06451447, 0.1187363, 0.2732348, 0.6369863", \
+            "0.03490793, 0.03968361, 0.05203731, 0.07079746, 0.1219765, 0.2742568, 0.6375792", \
+            "0.04579034, 0.05171351, 0.06492572, 0.08213433, 0.1287173, 0.2763272, 0.6384432", \
+            "0.05421235, 0.06113961, 0.07610003, 0.09331448, 0.1367201, 0.2792871, 0.6394885" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.0885729, 0.09389073, 0.1066835, 0.1219757, 0.1530743, 0.2285974, 0.3999822", \
-            "0.09588289, 0.1011914, 0.1139686, 0.1292671, 0.1603814, 0.2359168, 0.4073044", \
-            "0.1157113, 0.1209765, 0.1336683, 0.148931, 0.1800853, 0.2557, 0.4271382", \
-            "0.1624035, 0.1679439, 0.181011, 0.1965112, 0.2279456, 0.3038137, 0.475393", \
-            "0.234468, 0.2415148, 0.257644, 0.2759009, 0.3107888, 0.3895615, 0.5617651", \
-            "0.3008952, 0.3097142, 0.3298096, 0.3518426, 0.3914162, 0.4742329, 0.6480314", \
-            "0.3430383, 0.3530311, 0.3759107, 0.4009929, 0.4448552, 0.5317047, 0.706615" \
+            "0.08943236, 0.09475104, 0.1075427, 0.1228379, 0.153939, 0.2294653, 0.4008516", \
+            "0.09835776, 0.1036724, 0.1164528, 0.1317611, 0.1628986, 0.2384558, 0.4098539", \
+            "0.1200587, 0.1254101, 0.1382681, 0.1536835, 0.1850126, 0.2607646, 0.4322331", \
+            "0.1619681, 0.167718, 0.1813445, 0.1974725, 0.2297226, 0.306199, 0.4778685", \
+            "0.2292862, 0.2362671, 0.252302, 0.2705116, 0.3053804, 0.3840664, 0.5565692", \
+            "0.2943068, 0.3029707, 0.3227, 0.3443584, 0.3834583, 0.4658621, 0.6393741", \
+            "0.335986, 0.3457988, 0.3682378, 0.3928263, 0.4359576, 0.5221222, 0.6967613" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01896679, 0.02282321, 0.0330408, 0.04713772, 0.08068517, 0.1746791, 0.4009142", \
-            "0.01896843, 0.02284756, 0.03306854, 0.04714653, 0.08068387, 0.1746791, 0.4009141", \
-            "0.01900349, 0.02288898, 0.03314117, 0.04723664, 0.08072297, 0.1746893, 0.4009139", \
-            "0.02127801, 0.02502812, 0.03487313, 0.04846467, 0.08135655, 0.1748465, 0.4009251", \
-            "0.03069418, 0.03487869, 0.04510874, 0.05852113, 0.09001245, 0.1799134, 0.4022326", \
-            "0.04256003, 0.04751124, 0.058979, 0.0725509, 0.1025242, 0.1879172, 0.4067862", \
-            "0.05147026, 0.0570153, 0.06980011, 0.08429627, 0.1138732, 0.1957475, 0.4096943" \
+            "0.01890061, 0.02279103, 0.03303676, 0.04712122, 0.0806735, 0.1746801, 0.4009155", \
+            "0.01898704, 0.02287457, 0.0331104, 0.04718294, 0.08071098, 0.1746854, 0.400916", \
+            "0.01954931, 0.02346075, 0.03366166, 0.04769683, 0.08105526, 0.1748502, 0.4009496", \
+            "0.02232728, 0.02627153, 0.03650462, 0.05036549, 0.08317655, 0.1758667, 0.4012246", \
+            "0.03022, 0.03442473, 0.04472827, 0.05827733, 0.0899192, 0.1799193, 0.4029063", \
+            "0.04140161, 0.04629387, 0.0576002, 0.07113594, 0.1012643, 0.1870815, 0.4059607", \
+            "0.04999614, 0.05544036, 0.06801172, 0.0823223, 0.1119444, 0.1943978, 0.4089795" \
           ) ;
         }
       }
@@ -285,26 +285,26 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.009271555, 0.00939677, 0.009702942, 0.009994577, 0.01030445, 0.01051111, 0.01059472", \
-            "0.009076307, 0.009199973, 0.009497836, 0.009785257, 0.01010554, 0.01032484, 0.01040815", \
-            "0.008791103, 0.008893228, 0.009135749, 0.009381089, 0.009700713, 0.009979772, 0.01010767", \
-            "0.008608131, 0.008660133, 0.008806781, 0.008985247, 0.009271096, 0.00960727, 0.0098207", \
-            "0.008972971, 0.008975297, 0.009016642, 0.009102375, 0.009293293, 0.009603937, 0.00987795", \
-            "0.01015883, 0.01011844, 0.01007098, 0.01007029, 0.01014906, 0.01037132, 0.01064216", \
-            "0.01161828, 0.01154461, 0.01143595, 0.01137649, 0.01137162, 0.01150866, 0.01174602" \
+            "0.00927606, 0.009400269, 0.009701725, 0.009990561, 0.01030223, 0.01051289, 0.01059845", \
+            "0.009082685, 0.009193271, 0.009465055, 0.00974013, 0.01006902, 0.01031255, 0.01041234", \
+            "0.008812896, 0.008895596, 0.009108461, 0.009343235, 0.009671099, 0.009974409, 0.01012065", \
+            "0.008648877, 0.008693864, 0.008828623, 0.009000583, 0.009285612, 0.009627408, 0.009844608", \
+            "0.008970801, 0.0089722, 0.009012392, 0.009098484, 0.009292069, 0.009607028, 0.009880808", \
+            "0.01006578, 0.01002749, 0.009985181, 0.009990228, 0.01007825, 0.01031132, 0.01058608", \
+            "0.01142622, 0.01135687, 0.01125677, 0.01120625, 0.01121533, 0.01136927, 0.01161592" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01576627, 0.01592667, 0.01630595, 0.01663954, 0.01697267, 0.01719408, 0.01728802", \
-            "0.01554178, 0.01569827, 0.01607064, 0.01640447, 0.01674491, 0.0169723, 0.01706728", \
-            "0.01530117, 0.01543586, 0.01575933, 0.01606736, 0.01642248, 0.01669494, 0.01681972", \
-            "0.01518024, 0.0152644, 0.01549595, 0.01575762, 0.01612951, 0.01650007, 0.01670958", \
-            "0.01578201, 0.015786, 0.01588039, 0.01604698, 0.0163586, 0.01677223, 0.01707285", \
-            "0.01732151, 0.01723185, 0.01716993, 0.01722669, 0.01743406, 0.01780874, 0.01814906", \
-            "0.01903513, 0.01887633, 0.01868837, 0.01865638, 0.01877538, 0.01909317, 0.01943227" \
+            "0.01573189, 0.01589189, 0.01627053, 0.01660423, 0.01693857, 0.01716129, 0.01725585", \
+            "0.01550477, 0.01565568, 0.01601954, 0.01635182, 0.01669823, 0.01693555, 0.01703636", \
+            "0.01525096, 0.01537578, 0.01568806, 0.01599891, 0.01636787, 0.01665877, 0.01679456", \
+            "0.01517846, 0.01525901, 0.01548785, 0.01574994, 0.01612292, 0.01649253, 0.01670024", \
+            "0.01573848, 0.01574707, 0.01584958, 0.01602257, 0.01633962, 0.01675248, 0.0170479", \
+            "0.01719822, 0.01711775, 0.01707184, 0.01713979, 0.01735818, 0.01773844, 0.01807636", \
+            "0.01883426, 0.01868684, 0.01852036, 0.01850354, 0.0186375, 0.01896523, 0.01930712" \
           ) ;
         }
       }

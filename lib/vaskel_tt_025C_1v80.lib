@@ -1,5 +1,5 @@
 library (vaskel_tt_025C_1v80) {
-  comment : "Vaskel, SKY130 standard cells, corner tt: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
+  comment : "Vaskel, SKY130 standard cells, corner tt: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Every table holds delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: the input waveform of a vaskel_inv_x1 stage: stage 5 of a chain of 7, each loaded by the next and 0.006 pF, the first driven by a 0.08 ns ramp; normalised to its 20-80 % time and scaled to the index's slew, trimmed within 0.002 of VDD of the rails, 48 points per edge (char/drive.py); delay from the input's 50 % crossing. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
   delay_model : table_lookup ;
   technology (cmos) ;
   time_unit : "1ns" ;
@@ -75,9 +75,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002661203 ;
-      rise_capacitance : 0.002659667 ;
-      fall_capacitance : 0.002661203 ;
+      capacitance : 0.002659428 ;
+      rise_capacitance : 0.00265894 ;
+      fall_capacitance : 0.002659428 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -97,52 +97,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01967641, 0.02570177, 0.04294897, 0.06811097, 0.1289326, 0.2941639, 0.679367", \
-            "0.02719638, 0.03293234, 0.05004006, 0.07534329, 0.1364186, 0.3018732, 0.6871888", \
-            "0.04105907, 0.05003588, 0.06970315, 0.09462208, 0.1556079, 0.3212453, 0.706734", \
-            "0.05909362, 0.073598, 0.1058775, 0.1405425, 0.2033681, 0.368438, 0.7538833", \
-            "0.08567839, 0.1070994, 0.1574036, 0.2136631, 0.3112995, 0.4891558, 0.8730453", \
-            "0.1170012, 0.1447308, 0.2112198, 0.2886627, 0.4285499, 0.6783281, 1.074624", \
-            "0.1428421, 0.1749006, 0.2523177, 0.3436067, 0.5128671, 0.8225996, 1.278645" \
+            "0.02016434, 0.02622403, 0.04351387, 0.06868278, 0.1295235, 0.2947704, 0.6799812", \
+            "0.02729852, 0.03375362, 0.05143811, 0.07694892, 0.1381324, 0.3036018, 0.6889302", \
+            "0.04005178, 0.04896147, 0.07025674, 0.09747942, 0.1596324, 0.3258775, 0.7113682", \
+            "0.05771739, 0.0717648, 0.1032558, 0.1387242, 0.2087327, 0.378418, 0.7655389", \
+            "0.08365506, 0.1045457, 0.1534195, 0.2079989, 0.3051885, 0.5013467, 0.897623", \
+            "0.114047, 0.1411674, 0.2060324, 0.281328, 0.4170775, 0.6687223, 1.106506", \
+            "0.1389876, 0.1704246, 0.2460712, 0.3350451, 0.4993755, 0.8027647, 1.293856" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01650806, 0.02468977, 0.04918312, 0.08592998, 0.1757617, 0.4207517, 0.9923937", \
-            "0.0182499, 0.02524213, 0.04918418, 0.08592359, 0.1757618, 0.4207507, 0.9923939", \
-            "0.03072454, 0.03709311, 0.05467935, 0.08711108, 0.17576, 0.4207518, 0.9923933", \
-            "0.05125579, 0.06179776, 0.08461813, 0.1102192, 0.1831647, 0.42075, 0.9923939", \
-            "0.08582874, 0.10279, 0.1410984, 0.1814071, 0.2504188, 0.4426857, 0.9923941", \
-            "0.1323086, 0.1539809, 0.2069257, 0.2666423, 0.3675806, 0.5491157, 1.020804", \
-            "0.1754032, 0.199572, 0.2607743, 0.3333237, 0.4607854, 0.6794199, 1.100939" \
+            "0.01674183, 0.02485084, 0.04924882, 0.08592923, 0.1757624, 0.4207518, 0.9923946", \
+            "0.01966445, 0.02703293, 0.05033158, 0.08652507, 0.1759787, 0.4207529, 0.9923941", \
+            "0.02985549, 0.03719376, 0.05843642, 0.09173426, 0.1783656, 0.421503, 0.9923945", \
+            "0.04950993, 0.05981301, 0.08380304, 0.1155003, 0.1944032, 0.4279713, 0.9944953", \
+            "0.08297043, 0.09940846, 0.1364962, 0.1769858, 0.2570557, 0.4702078, 1.012187", \
+            "0.1275655, 0.1487294, 0.2001272, 0.2578949, 0.3590261, 0.5740213, 1.078218", \
+            "0.1687502, 0.1924296, 0.2520984, 0.3223576, 0.4464274, 0.6819249, 1.172409" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01415186, 0.01761284, 0.02755566, 0.04214879, 0.07757223, 0.1739601, 0.3987606", \
-            "0.02068402, 0.0247794, 0.0348407, 0.04954762, 0.08508131, 0.1815435, 0.4063769", \
-            "0.02931563, 0.03631507, 0.05175908, 0.06843521, 0.1039801, 0.200509, 0.4253853", \
-            "0.0382698, 0.04948942, 0.07461253, 0.1018742, 0.1490663, 0.2463524, 0.4711283", \
-            "0.04434017, 0.06192092, 0.1016513, 0.1454248, 0.2220154, 0.3584225, 0.586273", \
-            "0.04038367, 0.06474332, 0.120271, 0.1818944, 0.2909498, 0.4873031, 0.778513", \
-            "0.03019365, 0.05937613, 0.1265274, 0.2014917, 0.3347647, 0.5768166, 0.9370468" \
+            "0.01558321, 0.01927716, 0.02936921, 0.04394932, 0.07935832, 0.1757406, 0.4005384", \
+            "0.02142868, 0.0263019, 0.03845628, 0.0543865, 0.09040498, 0.1868132, 0.4116235", \
+            "0.02935012, 0.03661442, 0.05359736, 0.07376581, 0.1150861, 0.2146476, 0.4394194", \
+            "0.03804502, 0.04918249, 0.07464038, 0.1034477, 0.1575109, 0.2729182, 0.5062862", \
+            "0.0446389, 0.0617331, 0.1007757, 0.1445233, 0.2235989, 0.3770125, 0.6495315", \
+            "0.04236208, 0.06589547, 0.1197677, 0.1801878, 0.2890108, 0.4934756, 0.8294171", \
+            "0.03405318, 0.06225361, 0.1271418, 0.2001365, 0.3316076, 0.5771079, 0.9694234" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.008538854, 0.01273392, 0.02533963, 0.04434839, 0.09079346, 0.2175128, 0.5132", \
-            "0.01128113, 0.01440989, 0.02558802, 0.04434666, 0.09079521, 0.2175141, 0.5132002", \
-            "0.02029138, 0.02477012, 0.03482682, 0.049005, 0.0911417, 0.2175155, 0.5131998", \
-            "0.03615262, 0.04318961, 0.05888332, 0.0761105, 0.1091405, 0.2193698, 0.5132002", \
-            "0.06748744, 0.07817796, 0.1024202, 0.1293962, 0.1771036, 0.2687426, 0.5204321", \
-            "0.1124858, 0.1270125, 0.1602318, 0.1973788, 0.2641887, 0.3866786, 0.5975727", \
-            "0.1543419, 0.171401, 0.2112443, 0.2559443, 0.3365444, 0.4859161, 0.7151625" \
+            "0.009309029, 0.01335539, 0.02561803, 0.04438688, 0.09079911, 0.2175142, 0.5131994", \
+            "0.01274352, 0.01703382, 0.02926271, 0.04715003, 0.09176901, 0.2175158, 0.5132002", \
+            "0.02049997, 0.02581525, 0.03941291, 0.05786901, 0.1013019, 0.2213018, 0.5133503", \
+            "0.035023, 0.0424881, 0.06020344, 0.08186136, 0.1279556, 0.2459272, 0.5242989", \
+            "0.0637518, 0.07464775, 0.09998599, 0.129405, 0.1863384, 0.3135763, 0.5882129", \
+            "0.1047268, 0.1193413, 0.1531289, 0.1918519, 0.2645389, 0.4140358, 0.7026548", \
+            "0.1427786, 0.1597417, 0.1999329, 0.2457388, 0.3308624, 0.5012973, 0.8109224" \
           ) ;
         }
       }
@@ -152,26 +152,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.007514815, 0.007676542, 0.007900121, 0.008016651, 0.008102478, 0.008152101, 0.008172887", \
-            "0.007260967, 0.007361716, 0.007582266, 0.007763983, 0.007944704, 0.008072496, 0.008131893", \
-            "0.007329577, 0.007342192, 0.007414371, 0.007530835, 0.007727343, 0.007938608, 0.008063593", \
-            "0.007922443, 0.007847019, 0.007729137, 0.007667515, 0.007674266, 0.007810608, 0.007969715", \
-            "0.00986591, 0.009650052, 0.009254987, 0.008915744, 0.008498183, 0.008145059, 0.008042216", \
-            "0.01352758, 0.01312578, 0.01237006, 0.01169933, 0.01076336, 0.009631611, 0.008806132", \
-            "0.01739129, 0.01684614, 0.0157774, 0.01481661, 0.01345426, 0.01165554, 0.01007126" \
+            "0.007482459, 0.007638647, 0.007861581, 0.007983496, 0.008076637, 0.008131869, 0.008155221", \
+            "0.00725429, 0.007351046, 0.007559872, 0.007736451, 0.007920443, 0.008056743, 0.008121908", \
+            "0.007320999, 0.007334986, 0.007405255, 0.007513881, 0.007700771, 0.007914743, 0.008048639", \
+            "0.007891891, 0.007820692, 0.007709366, 0.007650863, 0.007653911, 0.007781093, 0.007944319", \
+            "0.009762899, 0.009557432, 0.009179731, 0.008853991, 0.008452059, 0.008107419, 0.008003308", \
+            "0.01328825, 0.0129038, 0.01218211, 0.01153899, 0.01063743, 0.009544279, 0.008741328", \
+            "0.01701156, 0.01648667, 0.01546411, 0.01454489, 0.01323461, 0.01149771, 0.009963943" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "-0.0009288386, -0.0008090703, -0.0006691553, -0.0006065207, -0.0005646671, -0.0005421884, -0.0005332785", \
-            "-0.001280467, -0.001133342, -0.0008965243, -0.0007563627, -0.0006456694, -0.0005792653, -0.0005511395", \
-            "-0.001488575, -0.001398928, -0.001183461, -0.0009937273, -0.000796057, -0.0006520396, -0.0005842219", \
-            "-0.001255309, -0.001308014, -0.001289158, -0.001183856, -0.0009861449, -0.0007701458, -0.0006431425", \
-            "0.0003649245, 8.610630e-06, -0.0005302307, -0.0007956844, -0.000904551, -0.0008226711, -0.000693059", \
-            "0.003872737, 0.003211076, 0.001934627, 0.0009437815, 5.652772e-05, -0.0004233262, -0.0005405279", \
-            "0.007678246, 0.006821089, 0.005028833, 0.003422076, 0.001623896, 0.0003652803, -0.0001645847" \
+            "-0.0009153392, -0.0007980836, -0.0006643083, -0.0006060723, -0.0005674841, -0.0005467397, -0.0005385026", \
+            "-0.001246049, -0.001099553, -0.0008716086, -0.000739527, -0.0006368346, -0.0005758935, -0.0005502236", \
+            "-0.001467512, -0.001369393, -0.00114817, -0.0009628171, -0.0007757485, -0.0006419872, -0.0005796287", \
+            "-0.001284816, -0.001322777, -0.001280188, -0.001161536, -0.0009610378, -0.0007536968, -0.0006348236", \
+            "0.0001877272, -0.0001390056, -0.0006244536, -0.000853039, -0.0009234875, -0.0008185809, -0.000686477", \
+            "0.003429184, 0.00280783, 0.001621621, 0.0007116953, -9.077332e-05, -0.0004924496, -0.0005661783", \
+            "0.006964489, 0.006151762, 0.004469073, 0.002976711, 0.001321707, 0.0001903713, -0.0002488344" \
           ) ;
         }
       }
@@ -208,9 +208,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002835616 ;
-      rise_capacitance : 0.002834104 ;
-      fall_capacitance : 0.002835616 ;
+      capacitance : 0.00283385 ;
+      rise_capacitance : 0.002833354 ;
+      fall_capacitance : 0.00283385 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -230,52 +230,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.04790077, 0.05170558, 0.06157372, 0.07494545, 0.1060647, 0.1891784, 0.3819997", \
-            "0.05510672, 0.05890462, 0.06873719, 0.08206655, 0.1131809, 0.1963464, 0.3891963", \
-            "0.07319779, 0.07697596, 0.08670035, 0.09990917, 0.1309481, 0.2142286, 0.4072304", \
-            "0.1009789, 0.1055492, 0.1162905, 0.1299022, 0.1610425, 0.2442921, 0.4373776", \
-            "0.134794, 0.141011, 0.1547801, 0.1701088, 0.2018112, 0.2849177, 0.4782219", \
-            "0.1605862, 0.1683608, 0.185999, 0.2049995, 0.2395656, 0.322948, 0.5160109", \
-            "0.172558, 0.1812704, 0.2016195, 0.2238137, 0.2624562, 0.3473573, 0.5407897" \
+            "0.04970509, 0.05350202, 0.06335471, 0.07671968, 0.1078415, 0.1909736, 0.3838082", \
+            "0.05936859, 0.06319121, 0.07304572, 0.08637951, 0.1175085, 0.2007195, 0.3936103", \
+            "0.07647949, 0.08050432, 0.09058648, 0.103978, 0.1351061, 0.218441, 0.4114449", \
+            "0.1014554, 0.1061703, 0.1171676, 0.1309217, 0.1620709, 0.245411, 0.4386005", \
+            "0.1336918, 0.1398872, 0.1536347, 0.1689764, 0.2007279, 0.2838226, 0.4770463", \
+            "0.1593178, 0.1669737, 0.1843128, 0.2030316, 0.237377, 0.3207775, 0.5138822", \
+            "0.1719888, 0.1805547, 0.2004715, 0.2221611, 0.2601265, 0.3448361, 0.5383498" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01407384, 0.01777742, 0.02896838, 0.0464705, 0.09072954, 0.2130743, 0.4989054", \
-            "0.01410011, 0.01778261, 0.02897673, 0.04646372, 0.09072983, 0.2130739, 0.4989051", \
-            "0.01476393, 0.0183242, 0.02928606, 0.04663355, 0.09075698, 0.2130731, 0.4989053", \
-            "0.01954773, 0.02284118, 0.03268927, 0.04884263, 0.09171092, 0.2132595, 0.498905", \
-            "0.02779703, 0.03186918, 0.04142347, 0.05535235, 0.09464002, 0.2142723, 0.4994662", \
-            "0.03694334, 0.0422899, 0.05395644, 0.06747713, 0.1023406, 0.2164316, 0.5004034", \
-            "0.04411308, 0.05029963, 0.06415594, 0.07904769, 0.1119463, 0.2205902, 0.5019207" \
+            "0.01404233, 0.0177056, 0.02894305, 0.04646485, 0.09073127, 0.2130754, 0.4989069", \
+            "0.01442681, 0.01810638, 0.02920882, 0.04661209, 0.09077584, 0.2130771, 0.4989062", \
+            "0.01609777, 0.01957878, 0.03027761, 0.04730016, 0.09108211, 0.2131843, 0.4989215", \
+            "0.02011553, 0.0235296, 0.03333006, 0.04927286, 0.09190592, 0.2135016, 0.4991081", \
+            "0.02760687, 0.03165994, 0.04128331, 0.05530773, 0.0946562, 0.2141845, 0.499551", \
+            "0.03604614, 0.0413093, 0.05289011, 0.06646249, 0.1017038, 0.2163138, 0.5003179", \
+            "0.04275307, 0.04884771, 0.06237715, 0.07707704, 0.1103173, 0.2200155, 0.5018596" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.06317649, 0.06698815, 0.07598564, 0.08656651, 0.1076794, 0.1578482, 0.2706156", \
-            "0.07015948, 0.07395327, 0.08291896, 0.09348986, 0.1146133, 0.1647978, 0.2775723", \
-            "0.08965436, 0.09340995, 0.1023115, 0.1128619, 0.1340269, 0.1842887, 0.2971145", \
-            "0.1290924, 0.1334568, 0.1434731, 0.154922, 0.177116, 0.2278505, 0.3407227", \
-            "0.1859244, 0.1915824, 0.2045589, 0.218848, 0.2444555, 0.298315, 0.4124347", \
-            "0.2444945, 0.2512791, 0.267032, 0.2845825, 0.3152474, 0.3738124, 0.4890155", \
-            "0.2888581, 0.296374, 0.3139315, 0.3336611, 0.368304, 0.4316869, 0.5487739" \
+            "0.06372977, 0.06753809, 0.07653494, 0.08711165, 0.1082289, 0.1584022, 0.271171", \
+            "0.07159631, 0.07539276, 0.08438572, 0.09498126, 0.1161449, 0.166353, 0.2791345", \
+            "0.09097476, 0.09486027, 0.1039985, 0.1147331, 0.1360958, 0.1864733, 0.2993293", \
+            "0.1264802, 0.1308684, 0.1409745, 0.152521, 0.174881, 0.2260853, 0.3391624", \
+            "0.181548, 0.1871055, 0.1998614, 0.2139046, 0.2392146, 0.2928282, 0.4066235", \
+            "0.2388489, 0.2455224, 0.2610137, 0.2782484, 0.3083507, 0.3663319, 0.4813257", \
+            "0.2820968, 0.289491, 0.3067647, 0.3261437, 0.3601212, 0.4226153, 0.5393024" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01338195, 0.01599088, 0.0228749, 0.03210854, 0.05374463, 0.1140536, 0.260231", \
-            "0.01338314, 0.01603602, 0.02288432, 0.03211579, 0.05374607, 0.1140578, 0.2602315", \
-            "0.01345878, 0.01615812, 0.02302778, 0.03225757, 0.05381325, 0.1140713, 0.2602304", \
-            "0.01741235, 0.0201641, 0.02683482, 0.03565434, 0.05619186, 0.1148483, 0.2603074", \
-            "0.02603195, 0.02934019, 0.03701326, 0.04591888, 0.06529978, 0.120822, 0.2627845", \
-            "0.03546714, 0.03927619, 0.04840214, 0.05877974, 0.07836225, 0.1297497, 0.2664428", \
-            "0.04275732, 0.04684579, 0.05684818, 0.06841496, 0.08938472, 0.1387963, 0.2703228" \
+            "0.01328573, 0.01599633, 0.02286309, 0.03207869, 0.05372903, 0.1140572, 0.2602315", \
+            "0.0133883, 0.01607561, 0.02296582, 0.03220614, 0.05380133, 0.1140751, 0.2602319", \
+            "0.01415308, 0.01684083, 0.02369686, 0.03284603, 0.05426008, 0.1142676, 0.2602878", \
+            "0.01745639, 0.02021278, 0.0270317, 0.035955, 0.05677771, 0.1156427, 0.2606808", \
+            "0.02532689, 0.02858588, 0.03616212, 0.04503659, 0.06452758, 0.1202938, 0.2626037", \
+            "0.03449796, 0.03824025, 0.04722709, 0.05744283, 0.07689258, 0.1286427, 0.2659045", \
+            "0.04154956, 0.04558753, 0.05545352, 0.06680707, 0.08749052, 0.1371302, 0.2695306" \
           ) ;
         }
       }
@@ -285,26 +285,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01118806, 0.01133587, 0.01171872, 0.01211539, 0.01257839, 0.01291601, 0.01306058", \
-            "0.01090941, 0.01105255, 0.01140972, 0.01177764, 0.01224004, 0.01261385, 0.01277785", \
-            "0.01058616, 0.01067188, 0.01090853, 0.0111873, 0.01161655, 0.01208389, 0.0123527", \
-            "0.01063403, 0.01065409, 0.01074945, 0.0109085, 0.01122837, 0.01170102, 0.01207374", \
-            "0.01187143, 0.01182269, 0.01176969, 0.01178167, 0.01191482, 0.01225931, 0.01265802", \
-            "0.01508153, 0.01495696, 0.01476931, 0.0146491, 0.01458642, 0.01472451, 0.01504219", \
-            "0.01889625, 0.01869836, 0.01839943, 0.01818547, 0.01797722, 0.01793495, 0.01814121" \
+            "0.01119297, 0.0113373, 0.0117082, 0.01209546, 0.0125596, 0.0129083, 0.01306095", \
+            "0.01093093, 0.01104883, 0.0113601, 0.0117061, 0.01217694, 0.01258767, 0.01278048", \
+            "0.01064399, 0.01071639, 0.01092913, 0.0111958, 0.01162401, 0.01210306, 0.01238168", \
+            "0.01065214, 0.01066985, 0.01076218, 0.01092031, 0.01124247, 0.01171986, 0.01209108", \
+            "0.01174317, 0.01169725, 0.01165119, 0.01167123, 0.01181748, 0.0121768, 0.01257896", \
+            "0.01466667, 0.01455068, 0.01437816, 0.01427282, 0.01423423, 0.01440303, 0.01473844", \
+            "0.01816539, 0.01798271, 0.01770771, 0.01751428, 0.0173385, 0.01734007, 0.01757826" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01976362, 0.01994591, 0.0203951, 0.02079815, 0.02120546, 0.02148009, 0.02159895", \
-            "0.01940067, 0.01957058, 0.01999576, 0.02038891, 0.02080589, 0.02109736, 0.02122485", \
-            "0.01912904, 0.01926007, 0.01960261, 0.01995845, 0.02040332, 0.02078122, 0.02097007", \
-            "0.01945106, 0.0194863, 0.01968227, 0.0199536, 0.02038597, 0.02086414, 0.02115872", \
-            "0.02148403, 0.02132706, 0.02124553, 0.02135735, 0.02166859, 0.02214896, 0.02253164", \
-            "0.02551541, 0.02516868, 0.02471443, 0.0246021, 0.02473112, 0.02511625, 0.02551986", \
-            "0.02975435, 0.02929382, 0.02856161, 0.02823439, 0.02819336, 0.02847204, 0.0288551" \
+            "0.01971386, 0.01989403, 0.02034126, 0.02074378, 0.02115354, 0.02143117, 0.02155147", \
+            "0.01935577, 0.019519, 0.019933, 0.02032523, 0.02075132, 0.02105598, 0.02119132", \
+            "0.01911846, 0.01923833, 0.0195722, 0.01992733, 0.02037807, 0.02076257, 0.02095547", \
+            "0.01943354, 0.01947028, 0.01967156, 0.01994811, 0.02038254, 0.02085597, 0.02114463", \
+            "0.02135113, 0.02121012, 0.02115378, 0.0212795, 0.02160194, 0.02208528, 0.02246378", \
+            "0.02522147, 0.02489207, 0.02447687, 0.02439043, 0.02453923, 0.0249362, 0.02533899", \
+            "0.02929784, 0.02885441, 0.02816632, 0.02787637, 0.02786446, 0.02816135, 0.02854766" \
           ) ;
         }
       }

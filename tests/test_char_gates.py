@@ -33,9 +33,12 @@ inside its limits:
     the inverter's capacitance extraction stops): make runs lib-check's and
     arc-check's recipes on the copy (make stops at each gate's own target and
     nowhere else), each gate names the cell by its own FAIL line quoting the
-    extraction's status line at every corner, still judges the other cells
-    (which pass), and fails; `make char` and `make char-update` stop at the
-    netlist and the committed Liberty is not touched.  The same by the gates'
+    extraction's status line at every corner, and fails; the inverter drives
+    every cell's input waveform (char drive_cell), so each other logic cell
+    is named too, quoting the inverter's status line, and the rest of the
+    files (headers, templates, tap and fill cells) is still compared;
+    `make char` and `make char-update` stop at the netlist and the committed
+    Liberty is not touched.  The same by the gates'
     functions on copies of the main build's files: a failure at one corner
     only, a regenerated file that still holds the cell, a garbled outcome or
     bench record;
@@ -47,7 +50,8 @@ made once (make char and the bench files, under a lock) and shared; every
 other case changes copies of files and runs only the comparison, but for the
 damaged copy 62, which starts from the main build (conftest's take_build) so
 that make remakes only what the changed extraction script reaches: the
-extractions, and the buffer's characterisation and bench at each corner.
+extractions, the drive records (each a record of the failed extraction) and
+the other cells' outcome and bench records at each corner.
 What it is not: a test of the figures themselves (tests/test_char_figures.py).
 """
 import fcntl
@@ -178,15 +182,16 @@ def test_damaged_copy_delay_halved_fails_both_gates(built, repo_copy):
     repo_copy.patch("50_liberty_delay_halved.patch")
     libdir = repo_copy.file("lib")
     # the patch did halve the entry (guards against a patch that applies to nothing)
-    assert get_entry(os.path.join(libdir, LIBNAME["tt"]), "cell_fall", 2, 3) == pytest.approx(
-        get_entry(os.path.join(LIB, LIBNAME["tt"]), "cell_fall", 2, 3) / 2, rel=1e-6)
+    halved = get_entry(os.path.join(libdir, LIBNAME["tt"]), "cell_fall", 2, 3)
+    assert halved == pytest.approx(get_entry(os.path.join(LIB, LIBNAME["tt"]), "cell_fall", 2, 3) / 2, rel=1e-6)
     # each gate's own FAIL line for this entry, and its FAIL verdict; nothing else fails
     r1 = run(make_cmd("lib-check", f"LIB_DIR={libdir}"), cwd=ROOT)
     fails = [ln for ln in r1.stdout.splitlines() if "FAIL" in ln]
     assert r1.returncode != 0 and fails and fails[-1].startswith("lib-check: FAIL 2 of 2 Liberty files compared"), \
         r1.stdout + r1.stderr
     assert len(fails) == 2 and re.match(r"^lib-check: tt: FAIL .*cell\(vaskel_inv_x1\)/pin\(Y\)/timing\(\)/"
-                                        r"cell_fall\(.*\): values\[2\]#3 committed 0\.0342", fails[0]), r1.stdout
+                                        r"cell_fall\(.*\): values\[2\]#3 committed " + re.escape(format(halved, ".4g")),
+                                        fails[0]), r1.stdout
     r2 = run(make_cmd("arc-check", f"LIB_DIR={libdir}"), cwd=ROOT)
     fails = [ln for ln in r2.stdout.splitlines() if "FAIL" in ln]
     assert r2.returncode != 0 and fails and fails[-1].startswith("arc-check: FAIL "), r2.stdout + r2.stderr
@@ -745,9 +750,13 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
     """Damaged copy 62: the inverter's capacitance extraction stops with a Tcl
     error.  Each gate's recipe runs (make's only errors are the two gates' own
     targets, so no step before them stopped make), prints its own FAIL line naming the
-    inverter and quoting the extraction's status line at every corner, judges
-    the buffer (its lines pass) and fails.  Neither `make char` nor `make
-    char-update` passes: each stops at the netlist with the status line."""
+    inverter and quoting the extraction's status line at every corner, and fails.
+    The inverter is also the driver of every cell's input waveform (char
+    drive_cell, char/drive.py): its failed extraction is recorded in
+    drive.json, so no other logic cell is characterised or benched either
+    (there is no fall-back to a ramp); each gate names each of them by its
+    own FAIL line quoting the inverter's status line.  Neither `make char`
+    nor `make char-update` passes: each stops at the netlist with the status line."""
     from test_cells_faults import make_errors
     assert NET_KIND == "sim", "damaged copy 62 breaks the capacitance run; char extraction is not cap"
     repo_copy.take_build()
@@ -766,30 +775,36 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
     status = open(repo_copy.file(f"build/ext/{INV}.sim.status")).read().strip()
     assert status.startswith(f"FAIL {INV}: Magic's sim extraction exited 1 (vaskel: deliberate test bug"), status
     lib_out, arc_out = outs["lib-check"], outs["arc-check"]
+    assert N.s("char.drive_cell") == INV, "damaged copy 62 breaks the driver's extraction; char drive_cell is not it"
+    others = [cell for cell in LOGIC_CELLS if cell != INV]
     for c in CORNERS:
         assert f"lib-check: {c}: FAIL {INV}: not characterised, its extraction failed: {status}; " \
                f"its committed figures are not compared" in lib_out.splitlines(), lib_out
         assert f"arc-check: {c}: FAIL {INV}: not benched, its extraction failed: {status}" in arc_out.splitlines(), \
             arc_out
-    # the rest is judged and passes: lib-check compared both files with no other miss
+        drv = os.path.join(repo_copy.file("build"), "char", c, "drive.json")
+        why = f"the extraction of the driver cell {INV} failed: {status} (its input waveform, {drv}, " \
+              f"is recorded on that cell)"
+        for cell in others:
+            assert f"lib-check: {c}: FAIL {cell}: not characterised, its extraction failed: {why}; " \
+                   f"its committed figures are not compared" in lib_out.splitlines(), lib_out
+            assert f"arc-check: {c}: FAIL {cell}: not benched, its extraction failed: {why}" \
+                in arc_out.splitlines(), arc_out
+    # nothing else is a miss: lib-check compared both files (headers, templates, tap and fill cells)
+    n_fail = len(CORNERS) * len(LOGIC_CELLS)
+    gone = ", ".join(sorted(LOGIC_CELLS))
     fails = [ln for ln in gate_lines(lib_out, "lib-check") if "FAIL" in ln]
-    assert len(fails) == len(CORNERS) + 1 and fails[-1].startswith(
+    assert len(fails) == n_fail + 1 and fails[-1].startswith(
         f"lib-check: FAIL {len(CORNERS)} of {len(CORNERS)} Liberty files compared") \
-        and fails[-1].endswith(f"{len(CORNERS)} miss(es); not characterised (extraction failed): {INV}"), lib_out
+        and fails[-1].endswith(f"{n_fail} miss(es); not characterised (extraction failed): {gone}"), lib_out
     fails = [ln for ln in gate_lines(arc_out, "arc-check") if "FAIL" in ln]
-    assert len(fails) == len(CORNERS) + 1, arc_out
-    for cell in LOGIC_CELLS:
-        if cell == INV:
-            continue
-        for c in CORNERS:
-            for tab in FIG:
-                for pt in arc_check.POINTS:
-                    assert re.search(r"^arc-check: %s %s %s %s at .*: ok$" % (cell, c, tab, pt), arc_out, re.M), \
-                        (cell, c, tab, pt, arc_out)
-    # the regenerated Liberty leaves the inverter out, saying why
+    assert len(fails) == n_fail + 1 and fails[-1].endswith(f"not benched (extraction failed): {gone}"), arc_out
+    assert not re.search(r"^arc-check: \S+ \S+ \S+ \S+ at .*: ok$", arc_out, re.M), arc_out
+    # the regenerated Liberty leaves every logic cell out, saying why
     for c in CORNERS:
         text = open(repo_copy.file(f"build/lib/{LIBNAME[c]}")).read()
-        assert f"cell ({INV})" not in text and f"/* cell {INV} left out: not characterised" in text
+        for cell in LOGIC_CELLS:
+            assert f"cell ({cell})" not in text and f"/* cell {cell} left out: not characterised" in text
     # `make char` and `make char-update` stop at the netlist, with the status line; lib/ is not touched
     net = repo_copy.file(f"build/ext/{INV}.sim.spice")
     for target in ("char", "char-update"):
@@ -982,7 +997,8 @@ def test_gates_graph_names_what_lib_check_and_arc_check_read(repo_copy):
     graph = repo_copy.make_database(gates)
     seen = {g: reached(graph, g) for g in gates}
     want = {f: gates for f in [f"lib/{LIBNAME[c]}" for c in CORNERS] + [
-        "char/liberty.py", "char/cells.json", "char/common.py", "tech/vaskel.tcl", "flow/vnumbers.py"]}
+        "char/liberty.py", "char/cells.json", "char/common.py", "char/drive.py", "tech/vaskel.tcl",
+        "flow/vnumbers.py"]}
     want.update({f: ["lib-check"] for f in ("char/lib_check.py", "char/characterise.py", "char/write_lib.py")})
     want.update({f: ["arc-check"] for f in ["char/arc_check.py"] + [f"char/bench/{c}.sp" for c in LOGIC_CELLS]})
     for f, g in want.items():

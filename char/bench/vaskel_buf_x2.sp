@@ -14,6 +14,13 @@
 *   slew_m2 load_m2     the arc-check interpolates the tables
 *   r_drive             ohm: the resistor through which the charge instance's
 *                       input is driven
+* and with the input sources, one subcircuit per point, vaskel_drive_<point>
+* (out, ground): a PWL of the driver's waveform (the characterisation's,
+* char drive_method), rising through 50 % at t_r and falling through 50 % at
+* t_f, its 20-80 % time slew_<point>, which the wrapper writes from
+* build/char/<corner>/drive.json.  The soft start of the slowest edge begins
+* well before t_r (about 1.6 ns at the largest slew), so each half is measured
+* from t_a, before t_r, to t_b, before t_f, and from t_b to t_c.
 *   vth vlo vhi         delay threshold and slew thresholds, fractions of vdd
 *   tmax                largest time step, s
 * What it is not: a characteriser; it measures five points, not tables.
@@ -24,33 +31,33 @@
 * ports: A VGND VNB VPB VPWR X
 *
 * Each switching instance has its own supply source, so that its supply
-* energy can be integrated; the input rises at 1 ns and falls at 11 ns.
-.param tr_p={slew_p/(vhi-vlo)} tr_l={slew_l/(vhi-vlo)} tr_h={slew_h/(vhi-vlo)}
-.param tr_m1={slew_m1/(vhi-vlo)} tr_m2={slew_m2/(vhi-vlo)} cq=1f
-.param t_r=1n t_f=11n t_end=21n t_stop=22n
+* energy can be integrated; the input crosses 50 % rising at t_r = 5 ns and
+* falling at t_f = 15 ns; the halves are [t_a, t_b] and [t_b, t_c].
+.param cq=1f
+.param t_r=5n t_f=15n t_end=25n t_stop=26n t_a=3n t_b=13n t_c=23n
 
 VSP sup_p 0 {vdd}
-VIP in_p 0 PULSE(0 {vdd} {t_r} {tr_p} {tr_p} {t_f-t_r-tr_p} 100n)
+XVIP in_p vaskel_drive_p
 XBP in_p 0 0 sup_p sup_p x_p vaskel_buf_x2
 CXP x_p 0 {load_p}
 
 VSL sup_l 0 {vdd}
-VIL in_l 0 PULSE(0 {vdd} {t_r} {tr_l} {tr_l} {t_f-t_r-tr_l} 100n)
+XVIL in_l vaskel_drive_l
 XBL in_l 0 0 sup_l sup_l x_l vaskel_buf_x2
 CXL x_l 0 {load_l}
 
 VSH sup_h 0 {vdd}
-VIH in_h 0 PULSE(0 {vdd} {t_r} {tr_h} {tr_h} {t_f-t_r-tr_h} 100n)
+XVIH in_h vaskel_drive_h
 XBH in_h 0 0 sup_h sup_h x_h vaskel_buf_x2
 CXH x_h 0 {load_h}
 
 VSM1 sup_m1 0 {vdd}
-VIM1 in_m1 0 PULSE(0 {vdd} {t_r} {tr_m1} {tr_m1} {t_f-t_r-tr_m1} 100n)
+XVIM1 in_m1 vaskel_drive_m1
 XBM1 in_m1 0 0 sup_m1 sup_m1 x_m1 vaskel_buf_x2
 CXM1 x_m1 0 {load_m1}
 
 VSM2 sup_m2 0 {vdd}
-VIM2 in_m2 0 PULSE(0 {vdd} {t_r} {tr_m2} {tr_m2} {t_f-t_r-tr_m2} 100n)
+XVIM2 in_m2 vaskel_drive_m2
 XBM2 in_m2 0 0 sup_m2 sup_m2 x_m2 vaskel_buf_x2
 CXM2 x_m2 0 {load_m2}
 
@@ -59,7 +66,7 @@ CXM2 x_m2 0 {load_m2}
 * voltage is then the charge delivered since the start, over cq (R_QL only
 * gives the node a DC path; its time constant is 1 s)
 VSQ sup_q 0 {vdd}
-VIQ src_q 0 PULSE(0 {vdd} {t_r} {tr_p} {tr_p} {t_f-t_r-tr_p} 100n)
+XVIQ src_q vaskel_drive_p
 V_MQ src_q drv_q 0
 R_DQ drv_q in_q {r_drive}
 XBQ in_q 0 0 sup_q sup_q x_q vaskel_buf_x2
@@ -83,9 +90,9 @@ XBA1 sup_a1 0 0 sup_a1 sup_a1 x_a1 vaskel_buf_x2
 .meas tran rise_slew_p  TRIG v(x_p) VAL={vlo*vdd} RISE=1 TARG v(x_p) VAL={vhi*vdd} RISE=1
 .meas tran fall_slew_p  TRIG v(x_p) VAL={vhi*vdd} FALL=1 TARG v(x_p) VAL={vlo*vdd} FALL=1
 * supply charge over each half (t_half long)
-.meas tran t_half PARAM='t_f-t_r'
-.meas tran qsup_inrise_p INTEG i(VSP) FROM={t_r} TO={t_f}
-.meas tran qsup_infall_p INTEG i(VSP) FROM={t_f} TO={t_end}
+.meas tran t_half PARAM='t_b-t_a'
+.meas tran qsup_inrise_p INTEG i(VSP) FROM={t_a} TO={t_b}
+.meas tran qsup_infall_p INTEG i(VSP) FROM={t_b} TO={t_c}
 
 * the second point
 .meas tran rise_delay_l TRIG v(in_l) VAL={vth*vdd} RISE=1 TARG v(x_l) VAL={vth*vdd} RISE=1
@@ -109,18 +116,18 @@ XBA1 sup_a1 0 0 sup_a1 sup_a1 x_a1 vaskel_buf_x2
 .meas tran rise_slew_m2  TRIG v(x_m2) VAL={vlo*vdd} RISE=1 TARG v(x_m2) VAL={vhi*vdd} RISE=1
 .meas tran fall_slew_m2  TRIG v(x_m2) VAL={vhi*vdd} FALL=1 TARG v(x_m2) VAL={vlo*vdd} FALL=1
 
-* the input's charge on its rise and on its fall: C_Q's voltage, read before
-* the rise, before the fall (the rise long settled) and at the end, times cq
-.meas tran chg0 FIND v(chg_q) AT={t_r/2}
-.meas tran chg1 FIND v(chg_q) AT={t_f-0.5n}
-.meas tran chg2 FIND v(chg_q) AT={t_end}
+* the input's charge on its rise and on its fall: C_Q's voltage, read at t_a
+* (before the rise), at t_b (the rise long settled, before the fall) and at t_c, times cq
+.meas tran chg0 FIND v(chg_q) AT={t_a}
+.meas tran chg1 FIND v(chg_q) AT={t_b}
+.meas tran chg2 FIND v(chg_q) AT={t_c}
 .meas tran qin_rise_r PARAM='(chg1-chg0)*cq'
 .meas tran qin_fall_r PARAM='(chg2-chg1)*cq'
 
 * which way X goes on each edge of A: its level just before and well after
-.meas tran out_before_rise_p FIND v(x_p) AT={t_r}
-.meas tran out_after_rise_p  FIND v(x_p) AT={t_f}
-.meas tran out_after_fall_p  FIND v(x_p) AT={t_end}
+.meas tran out_before_rise_p FIND v(x_p) AT={t_a}
+.meas tran out_after_rise_p  FIND v(x_p) AT={t_b}
+.meas tran out_after_fall_p  FIND v(x_p) AT={t_c}
 
 * leakage supply currents, read at the end
 .meas tran ileak_a0 FIND i(VSA0) AT={t_end}

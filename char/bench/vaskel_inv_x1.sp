@@ -14,6 +14,13 @@
 *   slew_m2 load_m2     the arc-check interpolates the tables
 *   r_drive             ohm: the resistor through which the charge instance's
 *                       input is driven
+* and with the input sources, one subcircuit per point, vaskel_drive_<point>
+* (out, ground): a PWL of the driver's waveform (the characterisation's,
+* char drive_method), rising through 50 % at t_r and falling through 50 % at
+* t_f, its 20-80 % time slew_<point>, which the wrapper writes from
+* build/char/<corner>/drive.json.  The soft start of the slowest edge begins
+* well before t_r (about 1.6 ns at the largest slew), so each half is measured
+* from t_a, before t_r, to t_b, before t_f, and from t_b to t_c.
 *   vth vlo vhi         delay threshold and slew thresholds, fractions of vdd
 *   tmax                largest time step, s
 * What it is not: a characteriser; it measures five points, not tables.
@@ -21,33 +28,33 @@
 * ports: A VGND VNB VPB VPWR Y
 *
 * Each switching instance has its own supply source, so that its supply
-* energy can be integrated; the input rises at 1 ns and falls at 11 ns.
-.param tr_p={slew_p/(vhi-vlo)} tr_l={slew_l/(vhi-vlo)} tr_h={slew_h/(vhi-vlo)}
-.param tr_m1={slew_m1/(vhi-vlo)} tr_m2={slew_m2/(vhi-vlo)} cq=1f
-.param t_r=1n t_f=11n t_end=21n t_stop=22n
+* energy can be integrated; the input crosses 50 % rising at t_r = 5 ns and
+* falling at t_f = 15 ns; the halves are [t_a, t_b] and [t_b, t_c].
+.param cq=1f
+.param t_r=5n t_f=15n t_end=25n t_stop=26n t_a=3n t_b=13n t_c=23n
 
 VPP vpp 0 {vdd}
-VAP ap 0 PULSE(0 {vdd} {t_r} {tr_p} {tr_p} {t_f-t_r-tr_p} 100n)
+XVAP ap vaskel_drive_p
 XP ap 0 0 vpp vpp yp vaskel_inv_x1
 CP yp 0 {load_p}
 
 VPL vpl 0 {vdd}
-VAL al 0 PULSE(0 {vdd} {t_r} {tr_l} {tr_l} {t_f-t_r-tr_l} 100n)
+XVAL al vaskel_drive_l
 XL al 0 0 vpl vpl yl vaskel_inv_x1
 CL yl 0 {load_l}
 
 VPH vph 0 {vdd}
-VAH ah 0 PULSE(0 {vdd} {t_r} {tr_h} {tr_h} {t_f-t_r-tr_h} 100n)
+XVAH ah vaskel_drive_h
 XH ah 0 0 vph vph yh vaskel_inv_x1
 CH yh 0 {load_h}
 
 VPM1 vpm1 0 {vdd}
-VAM1 am1 0 PULSE(0 {vdd} {t_r} {tr_m1} {tr_m1} {t_f-t_r-tr_m1} 100n)
+XVAM1 am1 vaskel_drive_m1
 XM1 am1 0 0 vpm1 vpm1 ym1 vaskel_inv_x1
 CM1 ym1 0 {load_m1}
 
 VPM2 vpm2 0 {vdd}
-VAM2 am2 0 PULSE(0 {vdd} {t_r} {tr_m2} {tr_m2} {t_f-t_r-tr_m2} 100n)
+XVAM2 am2 vaskel_drive_m2
 XM2 am2 0 0 vpm2 vpm2 ym2 vaskel_inv_x1
 CM2 ym2 0 {load_m2}
 
@@ -56,7 +63,7 @@ CM2 ym2 0 {load_m2}
 * voltage is then the charge delivered since the start, over cq (RQL only
 * gives the node a DC path; its time constant is 1 s)
 VPQ vpq 0 {vdd}
-VAQ srcq 0 PULSE(0 {vdd} {t_r} {tr_p} {tr_p} {t_f-t_r-tr_p} 100n)
+XVAQ srcq vaskel_drive_p
 VMQ srcq drvq 0
 RDQ drvq aq {r_drive}
 XQ aq 0 0 vpq vpq yq vaskel_inv_x1
@@ -79,9 +86,9 @@ XS1 vs1 0 0 vs1 vs1 ys1 vaskel_inv_x1
 .meas tran fall_slew_p  TRIG v(yp) VAL={vhi*vdd} FALL=1 TARG v(yp) VAL={vlo*vdd} FALL=1
 .meas tran rise_slew_p  TRIG v(yp) VAL={vlo*vdd} RISE=1 TARG v(yp) VAL={vhi*vdd} RISE=1
 * supply charge over each half (t_half long)
-.meas tran t_half PARAM='t_f-t_r'
-.meas tran qsup_inrise_p INTEG i(VPP) FROM={t_r} TO={t_f}
-.meas tran qsup_infall_p INTEG i(VPP) FROM={t_f} TO={t_end}
+.meas tran t_half PARAM='t_b-t_a'
+.meas tran qsup_inrise_p INTEG i(VPP) FROM={t_a} TO={t_b}
+.meas tran qsup_infall_p INTEG i(VPP) FROM={t_b} TO={t_c}
 
 * the second point
 .meas tran fall_delay_l TRIG v(al) VAL={vth*vdd} RISE=1 TARG v(yl) VAL={vth*vdd} FALL=1
@@ -105,18 +112,18 @@ XS1 vs1 0 0 vs1 vs1 ys1 vaskel_inv_x1
 .meas tran fall_slew_m2  TRIG v(ym2) VAL={vhi*vdd} FALL=1 TARG v(ym2) VAL={vlo*vdd} FALL=1
 .meas tran rise_slew_m2  TRIG v(ym2) VAL={vlo*vdd} RISE=1 TARG v(ym2) VAL={vhi*vdd} RISE=1
 
-* the input's charge on its rise and on its fall: CQ's voltage, read before the
-* rise, before the fall (the rise long settled) and at the end, times cq
-.meas tran qq0 FIND v(qq) AT={t_r/2}
-.meas tran qq1 FIND v(qq) AT={t_f-0.5n}
-.meas tran qq2 FIND v(qq) AT={t_end}
+* the input's charge on its rise and on its fall: CQ's voltage, read at t_a
+* (before the rise), at t_b (the rise long settled, before the fall) and at t_c, times cq
+.meas tran qq0 FIND v(qq) AT={t_a}
+.meas tran qq1 FIND v(qq) AT={t_b}
+.meas tran qq2 FIND v(qq) AT={t_c}
 .meas tran qin_rise_r PARAM='(qq1-qq0)*cq'
 .meas tran qin_fall_r PARAM='(qq2-qq1)*cq'
 
 * which way Y goes on each edge of A: its level just before and well after
-.meas tran out_before_rise_p FIND v(yp) AT={t_r}
-.meas tran out_after_rise_p  FIND v(yp) AT={t_f}
-.meas tran out_after_fall_p  FIND v(yp) AT={t_end}
+.meas tran out_before_rise_p FIND v(yp) AT={t_a}
+.meas tran out_after_rise_p  FIND v(yp) AT={t_b}
+.meas tran out_after_fall_p  FIND v(yp) AT={t_c}
 
 * leakage supply currents, read at the end
 .meas tran ileak_a0 FIND i(VS0) AT={t_end}
