@@ -144,7 +144,7 @@ $(B)/char/drive-compare/%/vaskel_inv_x1.json: $(B)/ext/vaskel_inv_x1.$(CHAR_NET)
     $$(B)/char/$$(notdir $$*)/drive.json $(CHAR_SRC)
 	@mkdir -p $(@D)
 	@$(PYTHON) char/characterise.py --cell vaskel_inv_x1 --corner $(notdir $*) --build $(BA) \
-	  --input $(patsubst %/,%,$(dir $*)) --out $@
+	  --input $(patsubst %/,%,$(dir $*)) --work $(basename $(abspath $@)) --out $@
 
 char-drive-compare: $(DRIVE_CMP) char/drive.py
 	@$(PYTHON) char/drive.py report --build $(BA) --out char/drive_report.txt \

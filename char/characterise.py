@@ -63,7 +63,7 @@ always made with the driver's waveform (the default; the Makefile's char rules
 never pass --input).
 
 usage: characterise.py --cell CELL --corner CORNER [--build DIR] [--status FILE] [--out FILE] [--keep]
-                       [--input driver|ramp]
+                       [--input driver|ramp] [--work DIR]
        characterise.py --figures-of OUTCOME --out FILE
 """
 import argparse
@@ -305,7 +305,7 @@ def build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist,
 
 
 #---- one cell, one corner -------------------------------------------------------
-def characterise(cell, corner_name, build, keep=False, input_kind="driver"):
+def characterise(cell, corner_name, build, keep=False, input_kind="driver", work=None):
     N = common.numbers()
     spec = common.cells_spec().get(cell)
     if spec is None:
@@ -356,7 +356,7 @@ def characterise(cell, corner_name, build, keep=False, input_kind="driver"):
     vdd = cnr["vdd"]
     vth = N.f("char.delay_threshold") / 100
 
-    work = os.path.join(build, "char", corner_name, cell)
+    work = work or os.path.join(build, "char", corner_name, cell)
     if os.path.isdir(work):
         shutil.rmtree(work)
     inner = internal_nodes(netlist, cell, ports)
@@ -510,6 +510,7 @@ def main(argv=None):
     ap.add_argument("--out", help="output file (default <build>/char/<corner>/<cell>.json)")
     ap.add_argument("--figures-of", help="copy this outcome to --out if it holds figures; fail if not")
     ap.add_argument("--keep", action="store_true", help="keep the raw waveform files")
+    ap.add_argument("--work", help="the run's folder (default <build>/char/<corner>/<cell>)")
     ap.add_argument("--input", choices=("driver", "ramp"), default="driver",
                     help="the inputs' waveform: the driver's (the default, the Liberty's) or a linear ramp "
                          "(only for the comparison of `make char-drive-compare`)")
@@ -546,7 +547,8 @@ def main(argv=None):
             write_json(failed_extraction(a.cell, a.corner, a.status, line), out)
             return 0
     try:
-        res = characterise(a.cell, a.corner, os.path.abspath(a.build), a.keep, a.input)
+        res = characterise(a.cell, a.corner, os.path.abspath(a.build), a.keep, a.input,
+                           os.path.abspath(a.work) if a.work else None)
     except CharError as e:
         print(f"characterise {a.cell} {a.corner}: FAIL {e}", file=sys.stderr)
         return 1

@@ -301,7 +301,7 @@ def test_figures_and_liberty_name_the_input_shape(built, corner):
 def test_makefile_uses_the_ramp_only_for_the_comparison():
     mk = open(os.path.join(ROOT, "char", "char.mk")).read() + open(os.path.join(ROOT, "Makefile")).read()
     uses = [ln for ln in mk.splitlines() if "--input" in ln and not ln.lstrip().startswith("#")]
-    assert uses == ["\t  --input $(patsubst %/,%,$(dir $*)) --out $@"], uses
+    assert uses == ["\t  --input $(patsubst %/,%,$(dir $*)) --work $(basename $(abspath $@)) --out $@"], uses
     rule = mk[mk.index("$(B)/char/drive-compare/%/vaskel_inv_x1.json:"):]
     assert rule.index("--input") < rule.index("char-drive-compare:")
 
