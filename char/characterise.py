@@ -46,8 +46,12 @@ Conventions (written into the Liberty header's comment too):
     the largest input slew is within block max_transition (a table never
     needs extrapolating past it, and a load whose transition is too slow is
     never allowed because a larger one happens to be faster).
+  - each edge's window starts before the slowest input leaves its rail (the
+    driver's waveform starts before its 50 % point: its rise crosses 50 % at
+    t1, its fall at t1 + char edge_window) and lasts char edge_window; energy
+    and charge are taken over the whole window.
   - input pin capacitance = charge the input source delivers from char
-    cap_pre before the input's edge to the end of the edge's window, when the
+    cap_pre before the edge's window to the end of that window, when the
     input, the output and every internal node of the instance have settled
     within char settle_frac of a rail (checked), / VDD, at the stated point:
     the whole charge a driving cell supplies, Miller charge and the charge of

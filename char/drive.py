@@ -25,8 +25,9 @@ What it is:
           record of the failed extraction instead ("failed"), which load()
           refuses with that line.
   load(build, corner)      -> the record; raises DriveError (a CharError) on a
-          missing, garbled or failed one: characterisation never falls back to
-          a ramp.
+          missing, garbled or failed one, or one recorded with other
+          parameters or another netlist kind than the numbers': the
+          characterisation never falls back to a ramp.
   pwl(record, edge, t50, slew_s, vdd) -> [(t, v)]: the edge ('rise' or 'fall')
           scaled so that its 20-80 % time is slew_s and its 50 % crossing lies
           at t50 (both exactly: they are points of the record); it starts and
@@ -313,6 +314,10 @@ def load(build, corner):
     check(rec, f"drive waveform {path}")
     if rec.get("corner") != corner:
         raise DriveError(f"drive waveform {path} is of corner {rec.get('corner')!r}, not {corner}")
+    N = common.numbers()
+    if rec["params"] != params(N) or rec.get("extraction") != common.extraction_kind(N):
+        raise DriveError(f"drive waveform {path} was recorded with other parameters or netlist than char drive_* "
+                         f"and char extraction say; make it again")
     return rec
 
 

@@ -15,13 +15,18 @@ What it is:
     record's own figures (interpolation error below a tenth of that, the
     change from the stage before below it) too;
   - a drive.json that is missing, not JSON, missing an edge, with its times out
-    of order, not normalised, or the record of a failed recording stops the
+    of order, not normalised, recorded with other parameters than the
+    numbers', or the record of a failed recording stops the
     characterisation with its own FAIL line (no output written, no fall-back
     to a ramp), and stops the arc-check's bench run the same way;
   - the characterised figures and the Liberty say which input shape they are
-    for; the Makefile never passes --input ramp but in char-drive-compare.
-Slow parts: the chain simulations (two ngspice runs, about 10 s each) and the
-shared run of tests/test_char_gates.py (make char and the benches).
+    for; the Makefile never passes --input ramp but in char-drive-compare;
+  - the comparison report (char/drive_report.txt): it names a commit of the
+    history and its command, says that its chain-delay half is not made; its
+    driver column is the Liberty of that commit, its ramp column a bench
+    written here with linear ramps (ngspice .meas) within char tol_time.
+Slow parts: the chain simulations (two ngspice runs, about 12 s each), the
+ramp benches (two runs of a few seconds) and the shared run of tests/test_char_gates.py (make char and the benches).
 What it is not: a test of the tables against the bench (tests/test_char_figures.py).
 """
 import json
@@ -40,10 +45,12 @@ sys.path.insert(0, os.path.join(ROOT, "char"))
 import arc_check  # noqa: E402
 import common  # noqa: E402
 import drive  # noqa: E402
+import liberty  # noqa: E402
 
 SLEWS = N.fl("char.slew_index")
 TOL_PWL = N.f("char.tol_drive_pwl")
 TOL_SHAPE = N.f("char.tol_drive_shape")
+TOL_T = N.f("char.tol_time")
 LO, HI = N.f("char.slew_lower") / 100, N.f("char.slew_upper") / 100
 
 
@@ -218,14 +225,17 @@ def damaged(rec, how):
         r["rise"]["t"][3], r["rise"]["t"][4] = r["rise"]["t"][4], r["rise"]["t"][3]
     elif how == "not_normalised":
         r["fall"]["t"] = [x * 1.2 for x in r["fall"]["t"]]
+    elif how == "other_parameters":
+        r["params"]["points"] += 1
     elif how == "failed":
         r = {"corner": r["corner"], "failed": "the extraction of the driver cell vaskel_inv_x1 failed: FAIL test"}
     return json.dumps(r)
 
 
-HOWS = ["missing", "not_json", "no_fall", "times_out_of_order", "not_normalised", "failed"]
+HOWS = ["missing", "not_json", "no_fall", "times_out_of_order", "not_normalised", "other_parameters", "failed"]
 WHY = {"missing": "not read", "not_json": "is not JSON", "no_fall": "no 'fall'",
        "times_out_of_order": "times not in increasing order", "not_normalised": "not normalised",
+       "other_parameters": "recorded with other parameters or netlist than char drive_*",
        "failed": "no waveform recorded: the extraction of the driver cell"}
 
 
@@ -325,3 +335,84 @@ def test_write_lib_refuses_figures_of_the_ramp(built, tmp_path):
              str(tmp_path / "x.lib")] + cells, cwd=ROOT)
     assert r.returncode != 0 and "its inputs were not driven by the waveform of char drive_*" in r.stdout + r.stderr, \
         r.stdout + r.stderr
+
+
+#---- the comparison report (make char-drive-compare) ----------------------------------------
+FIG_NAMES = {"delay, output rising": "cell_rise", "delay, output falling": "cell_fall",
+             "transition, output rising": "rise_transition", "transition, output falling": "fall_transition"}
+
+
+def report_rows():
+    text = open(os.path.join(ROOT, "char", "drive_report.txt")).read()
+    m = re.match(r"^drive comparison of vaskel_inv_x1 \(commit ([0-9a-f]{7,40})\)\ncommand: make char-drive-compare\n",
+                 text)
+    assert m, "the report's first lines name no clean commit or no command"
+    rows = []
+    for ln in text.split("\n1. Table points\n")[1].split("\n\n")[0].splitlines()[1:]:
+        w = ln.split()
+        c, s, l_, fig, a, b, d = w[0], float(w[1]), float(w[2]), " ".join(w[3:6]), *map(float, w[6:9])
+        rows.append((c, s, l_, FIG_NAMES[fig], a, b, d))
+    return m.group(1), text, rows
+
+
+def test_drive_report_names_its_run_and_the_place_of_the_chain_delays():
+    sha, text, rows = report_rows()
+    assert run(["git", "cat-file", "-e", sha + "^{commit}"]).returncode == 0, f"commit {sha} not in the history"
+    assert "\n2. Chain delay in STA against the block's simulation, with each Liberty\n   not made: " in text
+    corners = sorted({r[0] for r in rows})
+    assert corners == sorted(["tt", "ss"]) and len(rows) == 2 * 3 * 4, rows
+    for r in rows:
+        assert r[6] == pytest.approx(r[4] - r[5], abs=0.011), r
+
+
+def test_drive_report_driver_column_is_the_liberty_of_its_commit(tmp_path):
+    """The driver column: the committed Liberty of the report's own commit (git
+    show), entry for entry, to the report's rounding."""
+    sha, _, rows = report_rows()
+    for corner in ("tt", "ss"):
+        name = N.s(f"corner.{corner}.lib") + ".lib"
+        r = run(["git", "show", f"{sha}:lib/{name}"])
+        assert r.returncode == 0, r.stderr
+        (tmp_path / name).write_text(r.stdout)
+        L = liberty.parse_file(str(tmp_path / name))
+        for c, s, l_, tab, a, _, _ in rows:
+            if c != corner:
+                continue
+            i1, i2, vals = liberty.table(L, "vaskel_inv_x1", "Y", "A", tab)
+            assert vals[i1.index(s)][i2.index(l_)] * 1e3 == pytest.approx(a, abs=0.006), (c, s, l_, tab)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_drive_report_ramp_column_against_a_bench(built, corner, tmp_path):
+    """The ramp column against a bench written here: vaskel_inv_x1 on the
+    characterised netlist, one instance per point, driven by a linear PULSE
+    ramp of the point's 20-80 % time, its delays and transitions by .meas;
+    within char tol_time.  At the datasheets' point the driver's and the
+    ramp's fall transitions differ by more than twice that, so columns taken
+    for each other would miss."""
+    _, _, rows = report_rows()
+    cnr = common.corner(corner)
+    vdd = cnr["vdd"]
+    pts = sorted({(s, l_) for c, s, l_, *_ in rows if c == corner})
+    net = common.netlist_path(BUILD, "vaskel_inv_x1", common.extraction_kind(N))
+    lines = ["* vaskel_inv_x1 driven by ramps, written by tests/test_char_drive.py",
+             f'.lib "{common.models(N)}" {cnr["process"]}', f'.include "{net}"',
+             f".option gmin={N.s('char.gmin')}", f".temp {cnr['temp']}"]
+    for k, (s, l_) in enumerate(pts):
+        full = s * 1e-9 / (HI - LO)
+        lines += [f"VS{k} p{k} 0 {vdd}",
+                  f"VI{k} a{k} 0 PULSE(0 {vdd} 2n {full:.6e} {full:.6e} {10e-9 - full:.6e} 40n)",
+                  f"XI{k} a{k} 0 0 p{k} p{k} y{k} vaskel_inv_x1", f"CL{k} y{k} 0 {l_}p",
+                  f".meas tran cell_fall_{k} TRIG v(a{k}) VAL={vdd / 2} RISE=1 TARG v(y{k}) VAL={vdd / 2} FALL=1",
+                  f".meas tran cell_rise_{k} TRIG v(a{k}) VAL={vdd / 2} FALL=1 TARG v(y{k}) VAL={vdd / 2} RISE=1",
+                  f".meas tran fall_transition_{k} TRIG v(y{k}) VAL={HI * vdd} FALL=1 TARG v(y{k}) VAL={LO * vdd} FALL=1",
+                  f".meas tran rise_transition_{k} TRIG v(y{k}) VAL={LO * vdd} RISE=1 TARG v(y{k}) VAL={HI * vdd} RISE=1"]
+    lines += [f".tran 1p 22n 0 {N.f('char.max_step')}", ".end", ""]
+    got, _ = ngspice_meas(str(tmp_path / "ramp"), "\n".join(lines))
+    for c, s, l_, tab, a, b, _ in rows:
+        if c != corner:
+            continue
+        bench = got[f"{tab}_{pts.index((s, l_))}"] * 1e12
+        assert b == pytest.approx(bench, rel=TOL_T), f"{corner} ({s}, {l_}) {tab}: report's ramp {b} ps, bench {bench:.2f}"
+        if (s, l_) == (N.f("char.point_slew"), N.f("char.point_load")) and tab == "fall_transition":
+            assert abs(a - b) > 2 * TOL_T * b, f"{corner}: driver and ramp too alike to tell apart at the point"

@@ -89,5 +89,14 @@ What each gate ran and its figure, with the commit it ran on: `reports/signoff.m
 
 - The package names the specification gives are served as named; no
   substitute was needed.
+- Every table of the Liberty is for inputs of the shape a real driver
+  makes, not ramps: the characterisation and the arc-check's benches drive
+  each input with the waveform recorded at a stage of a chain of
+  `vaskel_inv_x1` (`char/drive.py`, `char drive_method` in
+  `tech/vaskel.tcl`), scaled to the index's 20-80 % time.
+  `make char-drive-compare` sets it beside the old ramp on `vaskel_inv_x1`
+  (`char/drive_report.txt`, with its command and commit); the chain-delay
+  half of that comparison (STA against the block's simulation) is not made
+  yet, as the report says.
 - Magic, KLayout and Netgen exit 0 after a finding; every gate reads and
   counts their reports and fails on a missing or unparsed one.
