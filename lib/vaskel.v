@@ -38,7 +38,7 @@ module vaskel_inv_x1 (Y, A);
     buf buf0 (Y, not0_out_Y);
 `ifndef FUNCTIONAL
     specify
-        (A -=> Y) = (0.09462208, 0.06843521);
+        (A -=> Y) = (0.09747942, 0.07376581);
     endspecify
 `endif
 endmodule
@@ -80,7 +80,7 @@ module vaskel_buf_x2 (X, A);
     buf buf1 (X, buf0_out_X);
 `ifndef FUNCTIONAL
     specify
-        (A +=> X) = (0.09990917, 0.1128619);
+        (A +=> X) = (0.103978, 0.1147331);
     endspecify
 `endif
 endmodule

@@ -33,7 +33,7 @@ module vaskel_inv_x1 (Y, A);
     buf buf0 (Y, not0_out_Y);
 `ifndef FUNCTIONAL
     specify
-        (A -=> Y) = (0.09462208, 0.06843521);
+        (A -=> Y) = (0.09747942, 0.07376581);
     endspecify
 `endif
 endmodule
