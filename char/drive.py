@@ -114,7 +114,7 @@ def chain_deck(p, cnr, N, netlist, ports):
     return "\n".join(lines), tstop
 
 
-def _cross(t, v, level, k0, k1, up):
+def _cross(t, v, level, k0, k1):
     """Interpolated time of the crossing of `level` between samples k0 and k1 = k0 + 1."""
     return t[k0] + (level - v[k0]) * (t[k1] - t[k0]) / (v[k1] - v[k0])
 
@@ -150,18 +150,18 @@ def normalise(t, v, vdd, edge, trim, lo=0.2, hi=0.8):
 
     lv_lo, lv_hi = (lo, hi) if edge == "rise" else (hi, lo)
     tr_lo, tr_hi = (trim, 1 - trim) if edge == "rise" else (1 - trim, trim)
-    t50 = _cross(t, x, 0.5, k, k + 1, True)
+    t50 = _cross(t, x, 0.5, k, k + 1)
     j_lo = before(lv_lo)
     j_hi = after(lv_hi)
-    t_lo = _cross(t, x, lv_lo, j_lo, j_lo + 1, True)
-    t_hi = _cross(t, x, lv_hi, j_hi, j_hi + 1, True)
+    t_lo = _cross(t, x, lv_lo, j_lo, j_lo + 1)
+    t_hi = _cross(t, x, lv_hi, j_hi, j_hi + 1)
     slew = t_hi - t_lo
     if not slew > 0:
         raise DriveError(f"{edge}: 20-80 % time {slew} s")
     a = before(tr_lo)
     b = after(tr_hi)
-    ta = _cross(t, x, tr_lo, a, a + 1, True)
-    tb = _cross(t, x, tr_hi, b, b + 1, True)
+    ta = _cross(t, x, tr_lo, a, a + 1)
+    tb = _cross(t, x, tr_hi, b, b + 1)
     inner = [(t[i], x[i]) for i in range(a + 1, b + 1)]
     extra = [(ta, tr_lo), (t_lo, lv_lo), (t50, 0.5), (t_hi, lv_hi), (tb, tr_hi)]
     pts = sorted(set(inner + extra))
