@@ -1,5 +1,5 @@
 library (vaskel_tt_025C_1v80) {
-  comment : "Vaskel, SKY130 standard cells, corner tt: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Every table holds delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: the input waveform of a vaskel_inv_x1 stage: stage 5 of a chain of 7, each loaded by the next and 0.006 pF, the first driven by a 0.08 ns ramp; normalised to its 20-80 % time and scaled to the index's slew, trimmed within 0.002 of VDD of the rails, 48 points per edge (char/drive.py); delay from the input's 50 % crossing. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
+  comment : "Vaskel, SKY130 standard cells, corner tt: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Every table holds delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: the input waveform of a vaskel_inv_x1 stage: stage 5 of a chain of 7, each loaded by the next and 0.006 pF, the first driven by a 0.08 ns ramp; normalised to its 20-80 % time and scaled to the index's slew, trimmed within 0.002 of VDD of the rails, 96 points per edge (char/drive.py); delay from the input's 50 % crossing. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
   delay_model : table_lookup ;
   technology (cmos) ;
   time_unit : "1ns" ;
@@ -75,9 +75,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002659428 ;
-      rise_capacitance : 0.00265894 ;
-      fall_capacitance : 0.002659428 ;
+      capacitance : 0.002659514 ;
+      rise_capacitance : 0.002659232 ;
+      fall_capacitance : 0.002659514 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -97,52 +97,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02016434, 0.02622403, 0.04351387, 0.06868278, 0.1295235, 0.2947704, 0.6799812", \
-            "0.02729852, 0.03375362, 0.05143811, 0.07694892, 0.1381324, 0.3036018, 0.6889302", \
-            "0.04005178, 0.04896147, 0.07025674, 0.09747942, 0.1596324, 0.3258775, 0.7113682", \
-            "0.05771739, 0.0717648, 0.1032558, 0.1387242, 0.2087327, 0.378418, 0.7655389", \
-            "0.08365506, 0.1045457, 0.1534195, 0.2079989, 0.3051885, 0.5013467, 0.897623", \
-            "0.114047, 0.1411674, 0.2060324, 0.281328, 0.4170775, 0.6687223, 1.106506", \
-            "0.1389876, 0.1704246, 0.2460712, 0.3350451, 0.4993755, 0.8027647, 1.293856" \
+            "0.02016358, 0.02622358, 0.04351137, 0.06868045, 0.129521, 0.2947693, 0.6799796", \
+            "0.02729624, 0.03375087, 0.05143079, 0.07693968, 0.1381227, 0.303593, 0.6889216", \
+            "0.04005155, 0.04895842, 0.07024931, 0.09746989, 0.1596069, 0.3258525, 0.7113434", \
+            "0.05773562, 0.07177505, 0.103247, 0.1387097, 0.2087089, 0.3783548, 0.765475", \
+            "0.08370096, 0.1045941, 0.153459, 0.2080049, 0.3051579, 0.5012885, 0.8974821", \
+            "0.1141343, 0.1412512, 0.2061289, 0.281412, 0.4170879, 0.6686503, 1.106377", \
+            "0.1391514, 0.1705549, 0.2462088, 0.3351873, 0.4994573, 0.8026881, 1.293702" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01674183, 0.02485084, 0.04924882, 0.08592923, 0.1757624, 0.4207518, 0.9923946", \
-            "0.01966445, 0.02703293, 0.05033158, 0.08652507, 0.1759787, 0.4207529, 0.9923941", \
-            "0.02985549, 0.03719376, 0.05843642, 0.09173426, 0.1783656, 0.421503, 0.9923945", \
-            "0.04950993, 0.05981301, 0.08380304, 0.1155003, 0.1944032, 0.4279713, 0.9944953", \
-            "0.08297043, 0.09940846, 0.1364962, 0.1769858, 0.2570557, 0.4702078, 1.012187", \
-            "0.1275655, 0.1487294, 0.2001272, 0.2578949, 0.3590261, 0.5740213, 1.078218", \
-            "0.1687502, 0.1924296, 0.2520984, 0.3223576, 0.4464274, 0.6819249, 1.172409" \
+            "0.01673776, 0.02483152, 0.049249, 0.08592589, 0.1757604, 0.4207526, 0.992395", \
+            "0.01965812, 0.02702022, 0.05032309, 0.08651913, 0.175979, 0.4207535, 0.9923945", \
+            "0.02983066, 0.03717581, 0.05842497, 0.09171852, 0.178349, 0.4215009, 0.992395", \
+            "0.0494948, 0.05978343, 0.08376952, 0.1154711, 0.1943732, 0.4279282, 0.994484", \
+            "0.08295601, 0.09939491, 0.1364554, 0.1769073, 0.2569799, 0.4701297, 1.012078", \
+            "0.1275746, 0.1487151, 0.2001038, 0.2578298, 0.3588719, 0.57387, 1.078035", \
+            "0.1687667, 0.1924378, 0.2520659, 0.3223109, 0.4462424, 0.6816846, 1.172225" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01558321, 0.01927716, 0.02936921, 0.04394932, 0.07935832, 0.1757406, 0.4005384", \
-            "0.02142868, 0.0263019, 0.03845628, 0.0543865, 0.09040498, 0.1868132, 0.4116235", \
-            "0.02935012, 0.03661442, 0.05359736, 0.07376581, 0.1150861, 0.2146476, 0.4394194", \
-            "0.03804502, 0.04918249, 0.07464038, 0.1034477, 0.1575109, 0.2729182, 0.5062862", \
-            "0.0446389, 0.0617331, 0.1007757, 0.1445233, 0.2235989, 0.3770125, 0.6495315", \
-            "0.04236208, 0.06589547, 0.1197677, 0.1801878, 0.2890108, 0.4934756, 0.8294171", \
-            "0.03405318, 0.06225361, 0.1271418, 0.2001365, 0.3316076, 0.5771079, 0.9694234" \
+            "0.01558076, 0.01927361, 0.02936664, 0.04394501, 0.07935576, 0.175738, 0.4005358", \
+            "0.02142189, 0.02629493, 0.03844801, 0.05437393, 0.09039477, 0.1868033, 0.4116136", \
+            "0.02933395, 0.03659805, 0.05357765, 0.0737464, 0.1150587, 0.2146043, 0.4393921", \
+            "0.03800758, 0.04914019, 0.07460043, 0.1034, 0.1574614, 0.2728509, 0.5061703", \
+            "0.044553, 0.06163402, 0.1006676, 0.1444333, 0.2234874, 0.3768863, 0.6493647", \
+            "0.04218872, 0.06569542, 0.119571, 0.1799951, 0.2888313, 0.4932263, 0.8291637", \
+            "0.03385805, 0.06199234, 0.1268803, 0.1998311, 0.3312737, 0.5768078, 0.9690323" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.009309029, 0.01335539, 0.02561803, 0.04438688, 0.09079911, 0.2175142, 0.5131994", \
-            "0.01274352, 0.01703382, 0.02926271, 0.04715003, 0.09176901, 0.2175158, 0.5132002", \
-            "0.02049997, 0.02581525, 0.03941291, 0.05786901, 0.1013019, 0.2213018, 0.5133503", \
-            "0.035023, 0.0424881, 0.06020344, 0.08186136, 0.1279556, 0.2459272, 0.5242989", \
-            "0.0637518, 0.07464775, 0.09998599, 0.129405, 0.1863384, 0.3135763, 0.5882129", \
-            "0.1047268, 0.1193413, 0.1531289, 0.1918519, 0.2645389, 0.4140358, 0.7026548", \
-            "0.1427786, 0.1597417, 0.1999329, 0.2457388, 0.3308624, 0.5012973, 0.8109224" \
+            "0.00930147, 0.0133497, 0.02559521, 0.04438441, 0.09079213, 0.2175154, 0.5132001", \
+            "0.01274102, 0.01702805, 0.02925406, 0.04713673, 0.09176759, 0.2175161, 0.5131995", \
+            "0.0204977, 0.02579816, 0.0393989, 0.05785407, 0.1012805, 0.2213003, 0.5133668", \
+            "0.0350169, 0.0424898, 0.06019326, 0.08184336, 0.1279427, 0.2458815, 0.5242926", \
+            "0.06371037, 0.07462082, 0.09998263, 0.129397, 0.1863087, 0.3135586, 0.5881129", \
+            "0.1047249, 0.1192899, 0.1530743, 0.1918457, 0.2645244, 0.4139679, 0.7025878", \
+            "0.1426869, 0.159741, 0.1998237, 0.2456468, 0.3308697, 0.5012354, 0.8108433" \
           ) ;
         }
       }
@@ -152,26 +152,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.007482459, 0.007638647, 0.007861581, 0.007983496, 0.008076637, 0.008131869, 0.008155221", \
-            "0.00725429, 0.007351046, 0.007559872, 0.007736451, 0.007920443, 0.008056743, 0.008121908", \
-            "0.007320999, 0.007334986, 0.007405255, 0.007513881, 0.007700771, 0.007914743, 0.008048639", \
-            "0.007891891, 0.007820692, 0.007709366, 0.007650863, 0.007653911, 0.007781093, 0.007944319", \
-            "0.009762899, 0.009557432, 0.009179731, 0.008853991, 0.008452059, 0.008107419, 0.008003308", \
-            "0.01328825, 0.0129038, 0.01218211, 0.01153899, 0.01063743, 0.009544279, 0.008741328", \
-            "0.01701156, 0.01648667, 0.01546411, 0.01454489, 0.01323461, 0.01149771, 0.009963943" \
+            "0.007483118, 0.00763929, 0.007862087, 0.007983986, 0.0080772, 0.008132437, 0.008155673", \
+            "0.007254181, 0.007350906, 0.007559767, 0.0077365, 0.007920648, 0.008056977, 0.008122031", \
+            "0.007320983, 0.007335013, 0.007405449, 0.007514203, 0.007701238, 0.007915217, 0.008048993", \
+            "0.007891798, 0.007820672, 0.007709397, 0.007651027, 0.007654167, 0.007781352, 0.007944442", \
+            "0.009762761, 0.009557338, 0.009179717, 0.008853983, 0.008452091, 0.008107419, 0.008003219", \
+            "0.01328811, 0.01290369, 0.01218205, 0.01153899, 0.0106374, 0.009544185, 0.008741194", \
+            "0.01701134, 0.01648646, 0.01546396, 0.0145448, 0.01323454, 0.01149754, 0.009963723" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "-0.0009153392, -0.0007980836, -0.0006643083, -0.0006060723, -0.0005674841, -0.0005467397, -0.0005385026", \
-            "-0.001246049, -0.001099553, -0.0008716086, -0.000739527, -0.0006368346, -0.0005758935, -0.0005502236", \
-            "-0.001467512, -0.001369393, -0.00114817, -0.0009628171, -0.0007757485, -0.0006419872, -0.0005796287", \
-            "-0.001284816, -0.001322777, -0.001280188, -0.001161536, -0.0009610378, -0.0007536968, -0.0006348236", \
-            "0.0001877272, -0.0001390056, -0.0006244536, -0.000853039, -0.0009234875, -0.0008185809, -0.000686477", \
-            "0.003429184, 0.00280783, 0.001621621, 0.0007116953, -9.077332e-05, -0.0004924496, -0.0005661783", \
-            "0.006964489, 0.006151762, 0.004469073, 0.002976711, 0.001321707, 0.0001903713, -0.0002488344" \
+            "-0.0009156586, -0.0007983308, -0.0006645916, -0.0006063342, -0.0005677379, -0.0005469866, -0.0005387533", \
+            "-0.00124655, -0.00110002, -0.0008719753, -0.0007398555, -0.000637213, -0.0005763122, -0.0005506471", \
+            "-0.001468076, -0.001369879, -0.001148527, -0.0009631851, -0.0007761469, -0.0006424375, -0.0005801086", \
+            "-0.001284844, -0.001322732, -0.00128002, -0.001161282, -0.0009607493, -0.0007534617, -0.0006346455", \
+            "0.000187631, -0.0001390071, -0.0006245152, -0.0008529937, -0.0009232526, -0.0008182891, -0.0006862343", \
+            "0.003428521, 0.002807371, 0.001621504, 0.0007115258, -9.085991e-05, -0.0004923016, -0.0005660028", \
+            "0.00696339, 0.006150792, 0.004468574, 0.002976643, 0.001321412, 0.0001904083, -0.0002486969" \
           ) ;
         }
       }
@@ -208,9 +208,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.00283385 ;
-      rise_capacitance : 0.002833354 ;
-      fall_capacitance : 0.00283385 ;
+      capacitance : 0.002833962 ;
+      rise_capacitance : 0.002833662 ;
+      fall_capacitance : 0.002833962 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -230,52 +230,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.04970509, 0.05350202, 0.06335471, 0.07671968, 0.1078415, 0.1909736, 0.3838082", \
-            "0.05936859, 0.06319121, 0.07304572, 0.08637951, 0.1175085, 0.2007195, 0.3936103", \
-            "0.07647949, 0.08050432, 0.09058648, 0.103978, 0.1351061, 0.218441, 0.4114449", \
-            "0.1014554, 0.1061703, 0.1171676, 0.1309217, 0.1620709, 0.245411, 0.4386005", \
-            "0.1336918, 0.1398872, 0.1536347, 0.1689764, 0.2007279, 0.2838226, 0.4770463", \
-            "0.1593178, 0.1669737, 0.1843128, 0.2030316, 0.237377, 0.3207775, 0.5138822", \
-            "0.1719888, 0.1805547, 0.2004715, 0.2221611, 0.2601265, 0.3448361, 0.5383498" \
+            "0.04969804, 0.05349584, 0.06334902, 0.07671441, 0.1078363, 0.1909681, 0.3838038", \
+            "0.05935727, 0.06317979, 0.07303141, 0.08636634, 0.1174954, 0.2007063, 0.3935983", \
+            "0.07645832, 0.08048218, 0.0905637, 0.103953, 0.1350851, 0.2184197, 0.4114241", \
+            "0.1014134, 0.1061293, 0.117121, 0.1308739, 0.1620212, 0.2453649, 0.4385546", \
+            "0.1335854, 0.1397829, 0.153535, 0.1688793, 0.2006288, 0.2837251, 0.4769498", \
+            "0.1591194, 0.1667779, 0.1841226, 0.2028344, 0.2371713, 0.3205746, 0.5136793", \
+            "0.1717234, 0.180285, 0.2001904, 0.221869, 0.2598362, 0.3445426, 0.5380584" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01404233, 0.0177056, 0.02894305, 0.04646485, 0.09073127, 0.2130754, 0.4989069", \
-            "0.01442681, 0.01810638, 0.02920882, 0.04661209, 0.09077584, 0.2130771, 0.4989062", \
-            "0.01609777, 0.01957878, 0.03027761, 0.04730016, 0.09108211, 0.2131843, 0.4989215", \
-            "0.02011553, 0.0235296, 0.03333006, 0.04927286, 0.09190592, 0.2135016, 0.4991081", \
-            "0.02760687, 0.03165994, 0.04128331, 0.05530773, 0.0946562, 0.2141845, 0.499551", \
-            "0.03604614, 0.0413093, 0.05289011, 0.06646249, 0.1017038, 0.2163138, 0.5003179", \
-            "0.04275307, 0.04884771, 0.06237715, 0.07707704, 0.1103173, 0.2200155, 0.5018596" \
+            "0.013989, 0.0177009, 0.02893935, 0.04646116, 0.0907306, 0.2130755, 0.4989068", \
+            "0.01441274, 0.01808303, 0.0292019, 0.04661013, 0.09076747, 0.2130756, 0.4989073", \
+            "0.01603616, 0.0195751, 0.03027637, 0.04729574, 0.09108175, 0.2131823, 0.4989209", \
+            "0.02011883, 0.02346507, 0.03330966, 0.04926533, 0.09190437, 0.2135019, 0.4991085", \
+            "0.02758127, 0.03166639, 0.041293, 0.05531837, 0.09465372, 0.2141846, 0.4995512", \
+            "0.03604752, 0.04130974, 0.05287836, 0.06643848, 0.1016845, 0.2163143, 0.5003186", \
+            "0.04271925, 0.04881556, 0.0623516, 0.07704887, 0.1103047, 0.2200143, 0.5018612" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.06372977, 0.06753809, 0.07653494, 0.08711165, 0.1082289, 0.1584022, 0.271171", \
-            "0.07159631, 0.07539276, 0.08438572, 0.09498126, 0.1161449, 0.166353, 0.2791345", \
-            "0.09097476, 0.09486027, 0.1039985, 0.1147331, 0.1360958, 0.1864733, 0.2993293", \
-            "0.1264802, 0.1308684, 0.1409745, 0.152521, 0.174881, 0.2260853, 0.3391624", \
-            "0.181548, 0.1871055, 0.1998614, 0.2139046, 0.2392146, 0.2928282, 0.4066235", \
-            "0.2388489, 0.2455224, 0.2610137, 0.2782484, 0.3083507, 0.3663319, 0.4813257", \
-            "0.2820968, 0.289491, 0.3067647, 0.3261437, 0.3601212, 0.4226153, 0.5393024" \
+            "0.06373013, 0.06753907, 0.07653418, 0.08711236, 0.1082282, 0.1584017, 0.2711706", \
+            "0.07158713, 0.07538826, 0.08437646, 0.09497224, 0.1161359, 0.1663441, 0.2791259", \
+            "0.09097139, 0.09485151, 0.1039904, 0.1147242, 0.1360861, 0.1864622, 0.2993189", \
+            "0.1264696, 0.1308589, 0.1409636, 0.1525108, 0.174868, 0.2260718, 0.3391493", \
+            "0.1815737, 0.1871395, 0.1998896, 0.2139267, 0.2392302, 0.2928384, 0.4066337", \
+            "0.2389438, 0.2456187, 0.2611071, 0.2783396, 0.3084394, 0.3664128, 0.4814047", \
+            "0.2822353, 0.289635, 0.3069059, 0.3262854, 0.3602646, 0.422754, 0.5394379" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01328573, 0.01599633, 0.02286309, 0.03207869, 0.05372903, 0.1140572, 0.2602315", \
-            "0.0133883, 0.01607561, 0.02296582, 0.03220614, 0.05380133, 0.1140751, 0.2602319", \
-            "0.01415308, 0.01684083, 0.02369686, 0.03284603, 0.05426008, 0.1142676, 0.2602878", \
-            "0.01745639, 0.02021278, 0.0270317, 0.035955, 0.05677771, 0.1156427, 0.2606808", \
-            "0.02532689, 0.02858588, 0.03616212, 0.04503659, 0.06452758, 0.1202938, 0.2626037", \
-            "0.03449796, 0.03824025, 0.04722709, 0.05744283, 0.07689258, 0.1286427, 0.2659045", \
-            "0.04154956, 0.04558753, 0.05545352, 0.06680707, 0.08749052, 0.1371302, 0.2695306" \
+            "0.01328372, 0.01596381, 0.02282815, 0.03208053, 0.05373162, 0.1140515, 0.2602304", \
+            "0.01336643, 0.0160629, 0.02296103, 0.03219562, 0.05379983, 0.1140748, 0.2602321", \
+            "0.01414151, 0.01684805, 0.0236909, 0.03282591, 0.05425336, 0.114269, 0.2602866", \
+            "0.0174211, 0.02021312, 0.02701495, 0.03593718, 0.05676638, 0.1156409, 0.2606815", \
+            "0.02531372, 0.02855806, 0.03613611, 0.04500628, 0.06450957, 0.1202833, 0.2626012", \
+            "0.03447951, 0.03823461, 0.04722318, 0.05743593, 0.07686728, 0.1286315, 0.2658967", \
+            "0.04155475, 0.04559093, 0.05544989, 0.06680644, 0.08749177, 0.1371201, 0.269524" \
           ) ;
         }
       }
@@ -285,26 +285,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01119297, 0.0113373, 0.0117082, 0.01209546, 0.0125596, 0.0129083, 0.01306095", \
-            "0.01093093, 0.01104883, 0.0113601, 0.0117061, 0.01217694, 0.01258767, 0.01278048", \
-            "0.01064399, 0.01071639, 0.01092913, 0.0111958, 0.01162401, 0.01210306, 0.01238168", \
-            "0.01065214, 0.01066985, 0.01076218, 0.01092031, 0.01124247, 0.01171986, 0.01209108", \
-            "0.01174317, 0.01169725, 0.01165119, 0.01167123, 0.01181748, 0.0121768, 0.01257896", \
-            "0.01466667, 0.01455068, 0.01437816, 0.01427282, 0.01423423, 0.01440303, 0.01473844", \
-            "0.01816539, 0.01798271, 0.01770771, 0.01751428, 0.0173385, 0.01734007, 0.01757826" \
+            "0.01119265, 0.01133748, 0.01170842, 0.01209554, 0.01255984, 0.01290905, 0.0130618", \
+            "0.01093119, 0.01104947, 0.0113606, 0.01170655, 0.01217732, 0.01258819, 0.01278094", \
+            "0.01064347, 0.01071577, 0.01092863, 0.01119539, 0.01162401, 0.01210358, 0.01238227", \
+            "0.0106522, 0.01067003, 0.01076218, 0.01092045, 0.01124312, 0.0117209, 0.01209214", \
+            "0.01174235, 0.01169664, 0.0116509, 0.01167136, 0.01181798, 0.01217776, 0.01257993", \
+            "0.0146656, 0.01454979, 0.01437761, 0.01427233, 0.01423422, 0.01440351, 0.01473893", \
+            "0.0181655, 0.01798292, 0.01770779, 0.01751437, 0.01733857, 0.01734035, 0.01757838" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01971386, 0.01989403, 0.02034126, 0.02074378, 0.02115354, 0.02143117, 0.02155147", \
-            "0.01935577, 0.019519, 0.019933, 0.02032523, 0.02075132, 0.02105598, 0.02119132", \
-            "0.01911846, 0.01923833, 0.0195722, 0.01992733, 0.02037807, 0.02076257, 0.02095547", \
-            "0.01943354, 0.01947028, 0.01967156, 0.01994811, 0.02038254, 0.02085597, 0.02114463", \
-            "0.02135113, 0.02121012, 0.02115378, 0.0212795, 0.02160194, 0.02208528, 0.02246378", \
-            "0.02522147, 0.02489207, 0.02447687, 0.02439043, 0.02453923, 0.0249362, 0.02533899", \
-            "0.02929784, 0.02885441, 0.02816632, 0.02787637, 0.02786446, 0.02816135, 0.02854766" \
+            "0.01971437, 0.01989465, 0.02034174, 0.02074434, 0.0211542, 0.02143179, 0.0215521", \
+            "0.01935526, 0.0195187, 0.01993269, 0.02032519, 0.02075123, 0.02105596, 0.02119126", \
+            "0.01911837, 0.01923874, 0.01957261, 0.01992787, 0.02037844, 0.02076295, 0.02095581", \
+            "0.01943306, 0.01947024, 0.0196718, 0.01994834, 0.02038284, 0.02085618, 0.02114475", \
+            "0.02135057, 0.02120943, 0.02115349, 0.02127932, 0.02160181, 0.02208527, 0.02246369", \
+            "0.02522108, 0.02489183, 0.02447657, 0.02439023, 0.02453916, 0.02493611, 0.02533868", \
+            "0.02929808, 0.02885469, 0.02816641, 0.02787645, 0.02786445, 0.02816126, 0.02854742" \
           ) ;
         }
       }
