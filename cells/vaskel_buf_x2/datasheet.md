@@ -2,7 +2,7 @@
 
 The buffer X = A, two inverting stages on one diffusion per half: the first (A -> n1) one nfet W 0.65 L 0.15 and one pfet W 1.00 L 0.15, the second (n1 -> X) two fingers of each, so twice the drive of vaskel_inv_x1; five sites wide.  Along x the diffusion runs n1 | A | VGND or VPWR | n1 | X | n1 | VGND or VPWR.  Every coordinate of its devices and wires is written out in its Magic script (um), none computed; the template parts (rails, wells, implants, bbox) come from tech/vaskel.tcl.
 
-Made by `make datasheets` (flow/datasheet.py) on commit d0c3756; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 1.5 to 12.5 %, mean 5.5 %, below those of a netlist with both (all from `make char-extraction-update` on commit 7723103, a clean tree; see 'Which extracted netlist the characterisation uses')).
+Made by `make datasheets` (flow/datasheet.py) on commit e213a63; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 1.5 to 12.5 %, mean 5.5 %, below those of a netlist with both (all from `make char-extraction-update` on commit 7723103, a clean tree; see 'Which extracted netlist the characterisation uses')).
 
 ## Function
 
@@ -42,10 +42,10 @@ The input transition is the 20-80 % time of an input of the shape a real driver 
 
 | arc | figure | tt | ss |
 |---|---|---|---|
-| A -> X (positive_unate) | cell_rise (ps) | 104 | 143.9 |
+| A -> X (positive_unate) | cell_rise (ps) | 104 | 143.8 |
 | A -> X (positive_unate) | cell_fall (ps) | 114.7 | 153.7 |
 | A -> X (positive_unate) | rise_transition (ps) | 47.3 | 62.27 |
-| A -> X (positive_unate) | fall_transition (ps) | 32.85 | 47.7 |
+| A -> X (positive_unate) | fall_transition (ps) | 32.83 | 47.67 |
 | A -> X (positive_unate) | internal energy, output rise (fJ) | 11.2 | 9.343 |
 | A -> X (positive_unate) | internal energy, output fall (fJ) | 19.93 | 16 |
 | X | max_capacitance (pF) | 0.12 | 0.12 |

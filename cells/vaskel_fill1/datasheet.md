@@ -2,7 +2,7 @@
 
 The one-site filler: rails, nwell, pwell marker and implants, so that a row stays continuous where no logic cell sits.  No devices.
 
-Made by `make datasheets` (flow/datasheet.py) on commit d0c3756; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 1.5 to 12.5 %, mean 5.5 %, below those of a netlist with both (all from `make char-extraction-update` on commit 7723103, a clean tree; see 'Which extracted netlist the characterisation uses')).
+Made by `make datasheets` (flow/datasheet.py) on commit e213a63; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 1.5 to 12.5 %, mean 5.5 %, below those of a netlist with both (all from `make char-extraction-update` on commit 7723103, a clean tree; see 'Which extracted netlist the characterisation uses')).
 
 ## Function
 

@@ -2,7 +2,7 @@
 
 The inverter Y = !A, one nfet W 0.65 L 0.15 and one pfet W 1.00 L 0.15, three sites wide.  Every coordinate of its devices and wires is written out in its Magic script (um), none computed; the template parts (rails, wells, implants, bbox) come from tech/vaskel.tcl.
 
-Made by `make datasheets` (flow/datasheet.py) on commit d0c3756; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 1.5 to 12.5 %, mean 5.5 %, below those of a netlist with both (all from `make char-extraction-update` on commit 7723103, a clean tree; see 'Which extracted netlist the characterisation uses')).
+Made by `make datasheets` (flow/datasheet.py) on commit e213a63; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 1.5 to 12.5 %, mean 5.5 %, below those of a netlist with both (all from `make char-extraction-update` on commit 7723103, a clean tree; see 'Which extracted netlist the characterisation uses')).
 
 ## Function
 
@@ -14,7 +14,7 @@ An input's capacitance is the charge its driver delivers over a whole edge, from
 
 | pin | use | layer (LEF) | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|---|
-| A | signal | li1 | 0.002659 | 0.002619 |
+| A | signal | li1 | 0.00266 | 0.002619 |
 | VGND | ground | li1, met1 | - | - |
 | VNB | ground | pwell | - | - |
 | VPB | power | nwell | - | - |
@@ -38,12 +38,12 @@ The input transition is the 20-80 % time of an input of the shape a real driver 
 
 | arc | figure | tt | ss |
 |---|---|---|---|
-| A -> Y (negative_unate) | cell_rise (ps) | 97.48 | 120.3 |
-| A -> Y (negative_unate) | cell_fall (ps) | 73.77 | 103.2 |
-| A -> Y (negative_unate) | rise_transition (ps) | 91.73 | 116 |
-| A -> Y (negative_unate) | fall_transition (ps) | 57.87 | 80.32 |
+| A -> Y (negative_unate) | cell_rise (ps) | 97.47 | 120.3 |
+| A -> Y (negative_unate) | cell_fall (ps) | 73.75 | 103.2 |
+| A -> Y (negative_unate) | rise_transition (ps) | 91.72 | 116 |
+| A -> Y (negative_unate) | fall_transition (ps) | 57.85 | 80.29 |
 | A -> Y (negative_unate) | internal energy, output rise (fJ) | 7.514 | 6.187 |
-| A -> Y (negative_unate) | internal energy, output fall (fJ) | -0.9628 | -0.5574 |
+| A -> Y (negative_unate) | internal energy, output fall (fJ) | -0.9632 | -0.5577 |
 | Y | max_capacitance (pF) | 0.12 | 0.12 |
 | - | leakage when !A (nW) | 0.0002083 | 0.006868 |
 | - | leakage when A (nW) | 0.5044 | 2.823 |
