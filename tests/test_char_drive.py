@@ -21,6 +21,8 @@ What it is:
     to a ramp), and stops the arc-check's bench run the same way;
   - the characterised figures and the Liberty say which input shape they are
     for; the Makefile never passes --input ramp but in char-drive-compare;
+  - the record's greatest figures (change_from_previous_stage, interp_error)
+    are the largest, on unequal inputs in both orders;
   - the comparison report (char/drive_report.txt): it names a commit of the
     history and its command, says that its chain-delay half is not made; its
     driver column is the Liberty of that commit, its ramp column a bench
@@ -416,3 +418,32 @@ def test_drive_report_ramp_column_against_a_bench(built, corner, tmp_path):
         assert b == pytest.approx(bench, rel=TOL_T), f"{corner} ({s}, {l_}) {tab}: report's ramp {b} ps, bench {bench:.2f}"
         if (s, l_) == (N.f("char.point_slew"), N.f("char.point_load")) and tab == "fall_transition":
             assert abs(a - b) > 2 * TOL_T * b, f"{corner}: driver and ramp too alike to tell apart at the point"
+
+
+#---- the record's greatest differences, on unequal inputs in both orders -------------------
+@pytest.mark.parametrize("order", [0, 1])
+def test_shape_difference_is_the_largest(order):
+    """change_from_previous_stage is the largest difference of two shapes: one
+    point off by 0.05, the others by 0.001 or less, in either order of the
+    two shapes and of the points; the least or the mean would miss."""
+    t = np.linspace(-1, 3, 41)
+    a = np.clip((t + 1) / 4, 0, 1)
+    b = a + np.where(np.arange(41) % 2 == 0, 0.001, -0.0005)
+    b[20] = a[20] + 0.05
+    if order:
+        t, a, b = t, b, a
+    assert drive.shape_difference((t, a), (t, b), "rise") == pytest.approx(0.05)
+    assert drive.shape_difference((t, b), (t, a), "rise") == pytest.approx(0.05)
+
+
+@pytest.mark.parametrize("bump_at", [5, 35])
+def test_interpolation_error_is_the_largest_left(bump_at):
+    """select()'s error is the largest distance of any sample from the line
+    through the kept points: with room for the endpoints only, a bump of 0.04
+    at either end of a ramp of samples off by at most 0.001 is what it reports."""
+    t = np.linspace(0, 1, 41)
+    v = t + np.where(np.arange(41) % 2 == 0, 0.001, 0.0)
+    v[0], v[-1] = 0.0, 1.0
+    v[bump_at] += 0.04
+    keep, err = drive.select(t, v, 2, [])
+    assert keep == [0, 40] and err == pytest.approx(0.04 + (0.001 if bump_at % 2 == 0 else 0.0))
