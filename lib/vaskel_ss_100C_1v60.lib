@@ -1,5 +1,5 @@
 library (vaskel_ss_100C_1v60) {
-  comment : "Vaskel, SKY130 standard cells, corner ss: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
+  comment : "Vaskel, SKY130 standard cells, corner ss: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Every table holds delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: the input waveform of a vaskel_inv_x1 stage: stage 5 of a chain of 7, each loaded by the next and 0.006 pF, the first driven by a 0.08 ns ramp; normalised to its 20-80 % time and scaled to the index's slew, trimmed within 0.002 of VDD of the rails, 96 points per edge (char/drive.py); delay from the input's 50 % crossing. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
   delay_model : table_lookup ;
   technology (cmos) ;
   time_unit : "1ns" ;
@@ -46,14 +46,14 @@ library (vaskel_ss_100C_1v60) {
   }
   cell (vaskel_inv_x1) {
     area : 4.7952 ;
-    cell_leakage_power : 1.4149 ;
+    cell_leakage_power : 1.414917 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.006868409 ;
+      value : 0.006868395 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 2.822932 ;
+      value : 2.822966 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -75,9 +75,9 @@ library (vaskel_ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002619839 ;
-      rise_capacitance : 0.002619242 ;
-      fall_capacitance : 0.002619839 ;
+      capacitance : 0.002618831 ;
+      rise_capacitance : 0.002618831 ;
+      fall_capacitance : 0.002618802 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -97,52 +97,52 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02795409, 0.03621696, 0.05967467, 0.09400397, 0.1772603, 0.4037506, 0.9319442", \
-            "0.0351134, 0.04329025, 0.06695989, 0.1015541, 0.1850759, 0.4117474, 0.9400227", \
-            "0.05265776, 0.06286208, 0.08655763, 0.121123, 0.204861, 0.4318069, 0.960241", \
-            "0.07513734, 0.09244852, 0.1301716, 0.1700491, 0.253339, 0.4802898, 1.008882", \
-            "0.1010327, 0.1291026, 0.1923128, 0.2600169, 0.3742499, 0.6030463, 1.131111", \
-            "0.1209633, 0.1591871, 0.2483224, 0.3473356, 0.5174287, 0.8097446, 1.33645", \
-            "0.1313675, 0.1765314, 0.2832726, 0.4044881, 0.6172932, 0.9862781, 1.543291" \
+            "0.02666998, 0.03431604, 0.05610998, 0.08811024, 0.1657517, 0.3769716, 0.8695454", \
+            "0.03458878, 0.04263252, 0.06506594, 0.09757175, 0.1754583, 0.3868567, 0.8795152", \
+            "0.04974676, 0.06021766, 0.08616768, 0.1203319, 0.1996688, 0.4116677, 0.9044747", \
+            "0.07095906, 0.08734583, 0.1243456, 0.1671479, 0.2541516, 0.4704522, 0.9645388", \
+            "0.09603664, 0.122645, 0.182434, 0.2473505, 0.3640033, 0.6070031, 1.111791", \
+            "0.1152803, 0.1518232, 0.2365416, 0.3302392, 0.4930987, 0.7970558, 1.343221", \
+            "0.125294, 0.1686092, 0.2704883, 0.3854629, 0.587147, 0.9508154, 1.554172" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02445718, 0.03563789, 0.06927865, 0.1198207, 0.2434042, 0.5804605, 1.366933", \
-            "0.02441389, 0.03560819, 0.0692781, 0.119823, 0.2434035, 0.5804596, 1.366933", \
-            "0.03589658, 0.04319205, 0.07111255, 0.1198192, 0.2434045, 0.5804599, 1.366933", \
-            "0.06167308, 0.07309091, 0.0981759, 0.1347273, 0.2449026, 0.5804595, 1.366933", \
-            "0.1053128, 0.1251156, 0.1674919, 0.2118345, 0.2970675, 0.5868268, 1.366931", \
-            "0.1574831, 0.186252, 0.2505322, 0.3175605, 0.4287218, 0.6672332, 1.37128", \
-            "0.201411, 0.2359296, 0.3157582, 0.401567, 0.5429437, 0.7903435, 1.419048" \
+            "0.02254143, 0.03287736, 0.06397286, 0.1107667, 0.2251922, 0.5372549, 1.265397", \
+            "0.02492615, 0.03463959, 0.06501163, 0.1112941, 0.2252859, 0.5372553, 1.265397", \
+            "0.03516339, 0.04451058, 0.07234849, 0.1160203, 0.2275522, 0.5377836, 1.265397", \
+            "0.05808492, 0.06948193, 0.09843965, 0.1393151, 0.2425865, 0.5439554, 1.267068", \
+            "0.09972271, 0.118315, 0.1589648, 0.2055922, 0.3060618, 0.584224, 1.284063", \
+            "0.1496842, 0.1768865, 0.2372556, 0.3011301, 0.4171193, 0.689119, 1.34724", \
+            "0.1915606, 0.2244132, 0.2996707, 0.3803059, 0.5182206, 0.8029432, 1.439623" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02214383, 0.02774223, 0.04367601, 0.06704952, 0.1237996, 0.278249, 0.6384748", \
-            "0.02977974, 0.03549072, 0.05171373, 0.07528806, 0.132201, 0.2867495, 0.6470173", \
-            "0.04626158, 0.05441904, 0.07244022, 0.09614799, 0.1532741, 0.3079979, 0.6683515", \
-            "0.06960193, 0.08312188, 0.11313, 0.1453872, 0.2043649, 0.359169, 0.7196133", \
-            "0.1038856, 0.1259688, 0.175395, 0.2288877, 0.3208115, 0.4880539, 0.8481633", \
-            "0.1395883, 0.1711574, 0.2423616, 0.3200812, 0.454486, 0.6905187, 1.063529", \
-            "0.1654255, 0.2040428, 0.2916724, 0.387868, 0.5551355, 0.8498803, 1.280063" \
+            "0.02270425, 0.02801864, 0.04306852, 0.06521285, 0.1190424, 0.265594, 0.6074223", \
+            "0.03115737, 0.03759238, 0.05443159, 0.07741138, 0.1314495, 0.2780739, 0.6199337", \
+            "0.04528213, 0.05432268, 0.07614573, 0.103205, 0.1615531, 0.3093824, 0.6512578", \
+            "0.06642545, 0.0801118, 0.1117914, 0.1484166, 0.2196694, 0.3813371, 0.7266853", \
+            "0.09815511, 0.1195985, 0.1685896, 0.2234218, 0.3235038, 0.5246964, 0.9050727", \
+            "0.1315227, 0.1617769, 0.230667, 0.3072987, 0.4444122, 0.704667, 1.150173", \
+            "0.1557646, 0.1926097, 0.27675, 0.370215, 0.5368652, 0.847193, 1.355755" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01488547, 0.02174101, 0.04245255, 0.07356449, 0.1496167, 0.3570413, 0.8410417", \
-            "0.01514786, 0.02171218, 0.04246458, 0.07355776, 0.1496146, 0.3570416, 0.8410419", \
-            "0.02452266, 0.02975119, 0.04555238, 0.07393103, 0.149617, 0.3570415, 0.8410414", \
-            "0.04326068, 0.0515102, 0.07024825, 0.09205209, 0.1545279, 0.3570414, 0.841042", \
-            "0.07895501, 0.09215853, 0.1215717, 0.1538618, 0.2120305, 0.3736677, 0.8410415", \
-            "0.1273161, 0.146188, 0.1880955, 0.2337405, 0.3141593, 0.4659902, 0.8624222", \
-            "0.1699671, 0.1932493, 0.2449603, 0.3010816, 0.3994318, 0.5798453, 0.9304167" \
+            "0.01415522, 0.02045883, 0.03974232, 0.06898202, 0.1406037, 0.3359525, 0.7917675", \
+            "0.01739394, 0.02375732, 0.04245583, 0.07053282, 0.1408944, 0.3359538, 0.7917667", \
+            "0.02583459, 0.03299432, 0.05244455, 0.08029132, 0.1477641, 0.3374217, 0.7917672", \
+            "0.04246454, 0.0519191, 0.0752315, 0.1053795, 0.1734504, 0.3561463, 0.7965463", \
+            "0.07471107, 0.08853115, 0.1207875, 0.1589773, 0.236318, 0.4223113, 0.8467189", \
+            "0.1187195, 0.1376623, 0.1810213, 0.230618, 0.3250406, 0.5301557, 0.9582825", \
+            "0.1575661, 0.1805937, 0.2327771, 0.2916804, 0.4012235, 0.6277575, 1.07037" \
           ) ;
         }
       }
@@ -152,26 +152,26 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.006226952, 0.00633402, 0.006453238, 0.006505634, 0.006540978, 0.006560164, 0.006567548", \
-            "0.005999427, 0.006103339, 0.006278113, 0.006386995, 0.006475844, 0.006530347, 0.006553467", \
-            "0.005911786, 0.005960446, 0.006087046, 0.006212541, 0.006356831, 0.006470304, 0.006525797", \
-            "0.006073531, 0.00606078, 0.006067685, 0.006114381, 0.006226351, 0.006376165, 0.006475872", \
-            "0.006794805, 0.006705562, 0.00655023, 0.006437356, 0.006346559, 0.006354558, 0.006432681", \
-            "0.008239782, 0.008058994, 0.007720467, 0.007426329, 0.007054333, 0.006709161, 0.006562718", \
-            "0.009800184, 0.00954383, 0.009051741, 0.008611267, 0.008009366, 0.007326783, 0.006877672" \
+            "0.006216325, 0.006315696, 0.006435089, 0.006491925, 0.006532141, 0.006554612, 0.006563447", \
+            "0.005992664, 0.006087399, 0.006253077, 0.006363824, 0.006459925, 0.006521805, 0.006548838", \
+            "0.00591202, 0.005956948, 0.006070806, 0.006187064, 0.006330736, 0.006453256, 0.006516612", \
+            "0.006069293, 0.006058134, 0.006063389, 0.006102265, 0.006200959, 0.006348565, 0.006457383", \
+            "0.006768312, 0.00668477, 0.006537068, 0.00642732, 0.006332715, 0.006326298, 0.006402249", \
+            "0.008170755, 0.007999735, 0.007677219, 0.007394267, 0.007032349, 0.006685742, 0.006528129", \
+            "0.009687317, 0.009442902, 0.008973175, 0.008550033, 0.007967888, 0.007297823, 0.006842544" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "-0.0005139591, -0.0004283725, -0.0003380833, -0.0003008023, -0.0002767366, -0.0002643845, -0.0002606697", \
-            "-0.0007810039, -0.0006592935, -0.0004847612, -0.0003918135, -0.0003233774, -0.0002845806, -0.0002696414", \
-            "-0.00100915, -0.0009099757, -0.0007094135, -0.0005592539, -0.0004210145, -0.0003294041, -0.0002894483", \
-            "-0.001030367, -0.001001813, -0.0008926514, -0.0007569947, -0.0005742266, -0.0004124263, -0.0003285701", \
-            "-0.0005246968, -0.0006181498, -0.0007248623, -0.0007412801, -0.0006671278, -0.0005080148, -0.0003838424", \
-            "0.0007640004, 0.000516674, 0.0001010539, -0.0001708258, -0.000381251, -0.0004310149, -0.0003703455", \
-            "0.00224659, 0.001884869, 0.001209181, 0.0006894352, 0.0001741143, -0.0001626824, -0.0002544583" \
+            "-0.0005112032, -0.0004299457, -0.0003415927, -0.0003042907, -0.0002798714, -0.0002672331, -0.0002632738", \
+            "-0.0007726004, -0.0006550485, -0.0004856877, -0.0003942288, -0.0003259619, -0.0002868253, -0.0002715609", \
+            "-0.0009990533, -0.0008999519, -0.0007039047, -0.0005576763, -0.0004218757, -0.0003308337, -0.0002907736", \
+            "-0.001030078, -0.0009966482, -0.0008833795, -0.0007497725, -0.0005716351, -0.000412575, -0.0003292888", \
+            "-0.0005533973, -0.0006381159, -0.0007313413, -0.0007395674, -0.0006624689, -0.0005061243, -0.0003832834", \
+            "0.0006781118, 0.0004457777, 5.639862e-05, -0.0001977182, -0.0003909318, -0.0004319491, -0.0003696248", \
+            "0.002098685, 0.001755558, 0.001117796, 0.000626998, 0.0001401478, -0.000174197, -0.0002570404" \
           ) ;
         }
       }
@@ -179,14 +179,14 @@ library (vaskel_ss_100C_1v60) {
   }
   cell (vaskel_buf_x2) {
     area : 7.992 ;
-    cell_leakage_power : 4.240761 ;
+    cell_leakage_power : 4.240797 ;
     leakage_power () {
       when : "!A" ;
-      value : 5.64822 ;
+      value : 5.648256 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 2.833302 ;
+      value : 2.833339 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -208,9 +208,9 @@ library (vaskel_ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002794156 ;
-      rise_capacitance : 0.002793628 ;
-      fall_capacitance : 0.002794156 ;
+      capacitance : 0.002793254 ;
+      rise_capacitance : 0.002793254 ;
+      fall_capacitance : 0.002793237 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -230,52 +230,52 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.07536239, 0.08122472, 0.09597099, 0.1151716, 0.1585663, 0.2737623, 0.5414295", \
-            "0.08326135, 0.0891197, 0.1038469, 0.1230483, 0.1664852, 0.2817189, 0.5493845", \
-            "0.1038451, 0.1096548, 0.124267, 0.1433869, 0.1868499, 0.302232, 0.5699893", \
-            "0.1483205, 0.1544857, 0.1696104, 0.1889408, 0.2324444, 0.3479615, 0.6159031", \
-            "0.2182973, 0.2262092, 0.2440223, 0.2649893, 0.3096114, 0.4257059, 0.6936479", \
-            "0.2922765, 0.3024484, 0.3249195, 0.349195, 0.3961057, 0.5122824, 0.7807521", \
-            "0.3462897, 0.3580044, 0.3841854, 0.4120158, 0.4620823, 0.5790804, 0.8472778" \
+            "0.07238105, 0.07763509, 0.09097964, 0.1085226, 0.1484761, 0.2546909, 0.5012266", \
+            "0.0839277, 0.08918239, 0.102508, 0.1200364, 0.1600283, 0.2663179, 0.5128871", \
+            "0.107195, 0.112624, 0.1261841, 0.1438384, 0.1839558, 0.2904097, 0.5370746", \
+            "0.1466858, 0.1527351, 0.1672129, 0.1853638, 0.2257333, 0.3323742, 0.5792655", \
+            "0.209888, 0.2176226, 0.2348608, 0.2546548, 0.2959649, 0.402695, 0.6498002", \
+            "0.2781795, 0.2879781, 0.3095704, 0.3326986, 0.3764718, 0.4835719, 0.7306661", \
+            "0.3285558, 0.3398091, 0.3648368, 0.3913296, 0.4383317, 0.5464743, 0.7936338" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02276701, 0.02816868, 0.04427937, 0.06885872, 0.1308116, 0.3034237, 0.7079673", \
-            "0.02276053, 0.02819554, 0.04429585, 0.068858, 0.1308073, 0.3034253, 0.707967", \
-            "0.02277591, 0.02824293, 0.04436079, 0.06890995, 0.1308209, 0.3034258, 0.7079667", \
-            "0.02597708, 0.03119285, 0.04650417, 0.07021875, 0.1312099, 0.3034491, 0.7079668", \
-            "0.03599361, 0.04101605, 0.05491817, 0.07658591, 0.1347984, 0.3047041, 0.7081817", \
-            "0.04794239, 0.05415108, 0.06855236, 0.08811227, 0.1412418, 0.3067172, 0.7094205", \
-            "0.05695181, 0.06430415, 0.08051985, 0.09980173, 0.1492251, 0.30931, 0.7104137" \
+            "0.02018008, 0.02504418, 0.0393706, 0.06140458, 0.1172331, 0.2727338, 0.6368008", \
+            "0.02044231, 0.02529058, 0.03953814, 0.06149004, 0.117256, 0.272734, 0.6368006", \
+            "0.02185535, 0.02661969, 0.0406263, 0.06226889, 0.117629, 0.2728218, 0.6368019", \
+            "0.02592646, 0.03046117, 0.0437419, 0.06451471, 0.1187369, 0.2732353, 0.6369865", \
+            "0.03488763, 0.03967352, 0.05200777, 0.07078749, 0.12197, 0.2742568, 0.6375801", \
+            "0.04579091, 0.05168535, 0.0649211, 0.08212933, 0.1287151, 0.2763242, 0.6384428", \
+            "0.05417428, 0.06111328, 0.07608286, 0.09330717, 0.1367102, 0.2792851, 0.6394866" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.09534378, 0.1010854, 0.1148045, 0.1311368, 0.1642495, 0.2442269, 0.4251143", \
-            "0.1025349, 0.1082639, 0.1219673, 0.1383127, 0.1714491, 0.2514421, 0.432333", \
-            "0.1220758, 0.1277595, 0.1413797, 0.1577044, 0.1908893, 0.2709555, 0.4518856", \
-            "0.1687509, 0.1746138, 0.1884452, 0.2049436, 0.238389, 0.3187048, 0.4997632", \
-            "0.241927, 0.2492019, 0.2659678, 0.2851057, 0.3219023, 0.4052087, 0.5868314", \
-            "0.3098266, 0.3188455, 0.3394708, 0.3622247, 0.4035001, 0.4906686, 0.6741421", \
-            "0.3530492, 0.3632244, 0.3866243, 0.4123907, 0.4577863, 0.5487906, 0.7332397" \
+            "0.08944572, 0.09476794, 0.1075557, 0.1228512, 0.1539525, 0.2294796, 0.4008662", \
+            "0.09836502, 0.103683, 0.1164664, 0.1317766, 0.1629154, 0.2384735, 0.4098719", \
+            "0.1200476, 0.1254006, 0.1382544, 0.1536698, 0.1849946, 0.2607485, 0.4322202", \
+            "0.1619515, 0.1677022, 0.1813285, 0.1974538, 0.2297044, 0.3061807, 0.4778433", \
+            "0.2292731, 0.2362583, 0.25229, 0.270494, 0.3053607, 0.3840458, 0.5565476", \
+            "0.2943773, 0.3030334, 0.322743, 0.3443885, 0.3834768, 0.4658746, 0.6393868", \
+            "0.3361591, 0.3459678, 0.3684053, 0.3929826, 0.4360969, 0.5222334, 0.6968671" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02130412, 0.02544205, 0.03644183, 0.05164854, 0.08763885, 0.1879375, 0.4294803", \
-            "0.02129463, 0.02544731, 0.03644655, 0.05165024, 0.08763423, 0.187936, 0.4294802", \
-            "0.02132915, 0.02547515, 0.03651786, 0.05169617, 0.08766674, 0.1879389, 0.4294796", \
-            "0.02324592, 0.02725392, 0.03787411, 0.05265093, 0.08815144, 0.1880669, 0.4294903", \
-            "0.03275109, 0.03706484, 0.04792336, 0.06243189, 0.09654317, 0.1930485, 0.430735", \
-            "0.04494023, 0.04994479, 0.06177505, 0.07618649, 0.1086281, 0.2009058, 0.4354492", \
-            "0.05410463, 0.05967787, 0.07274505, 0.08788076, 0.1196607, 0.2083828, 0.4382524" \
+            "0.01889571, 0.02278026, 0.03302466, 0.04711765, 0.08067547, 0.1746833, 0.4009159", \
+            "0.01899502, 0.02287875, 0.033103, 0.04718315, 0.0807044, 0.1746862, 0.4009146", \
+            "0.01953613, 0.02344013, 0.03365194, 0.04767491, 0.0810483, 0.1748543, 0.4009546", \
+            "0.02230761, 0.02625392, 0.03649166, 0.05035897, 0.08317269, 0.1758656, 0.4012237", \
+            "0.03021472, 0.03442215, 0.04472007, 0.05825957, 0.08991312, 0.1799178, 0.4029066", \
+            "0.04135304, 0.04623529, 0.05754616, 0.07108713, 0.1012327, 0.1870683, 0.4059571", \
+            "0.04997956, 0.0554212, 0.0679797, 0.08228845, 0.1118963, 0.1943547, 0.408966" \
           ) ;
         }
       }
@@ -285,26 +285,26 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.00917418, 0.009288636, 0.009561952, 0.009806259, 0.01003645, 0.01016244, 0.01020177", \
-            "0.008998918, 0.009111932, 0.009378819, 0.009622439, 0.00986747, 0.01000659, 0.01004501", \
-            "0.008741751, 0.008838194, 0.009059498, 0.009272277, 0.009528654, 0.009724269, 0.009796241", \
-            "0.008580536, 0.008627404, 0.008760402, 0.008918908, 0.009160761, 0.009421718, 0.009567697", \
-            "0.008947743, 0.008943486, 0.008972733, 0.009045156, 0.00920745, 0.009457633, 0.009658966", \
-            "0.01011049, 0.01005965, 0.009992951, 0.009973803, 0.01002198, 0.01018867, 0.01038428", \
-            "0.01153721, 0.01145013, 0.01131397, 0.01122527, 0.01117151, 0.01123448, 0.01138696" \
+            "0.009276107, 0.009400291, 0.009702057, 0.009990997, 0.01030281, 0.01051367, 0.0105991", \
+            "0.009082664, 0.009193274, 0.009465035, 0.009740294, 0.01006917, 0.01031277, 0.01041238", \
+            "0.008812599, 0.008895299, 0.009108338, 0.009343251, 0.009671272, 0.009974758, 0.01012087", \
+            "0.008649232, 0.008694203, 0.008828844, 0.009001006, 0.009286335, 0.009628228, 0.009845243", \
+            "0.008970558, 0.008971972, 0.009012492, 0.009098647, 0.009292381, 0.009607326, 0.009880954", \
+            "0.01006478, 0.01002654, 0.009984366, 0.009989497, 0.01007755, 0.01031056, 0.01058518", \
+            "0.01142463, 0.01135533, 0.01125526, 0.0112047, 0.01121372, 0.01136758, 0.01161412" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01563311, 0.01577242, 0.01609779, 0.01636757, 0.01661681, 0.01676939, 0.01683045", \
-            "0.01544472, 0.01558013, 0.01590086, 0.01617418, 0.01643298, 0.01659179, 0.01665348", \
-            "0.01523461, 0.01535297, 0.01563582, 0.01589553, 0.01617449, 0.01637003, 0.01645226", \
-            "0.01513955, 0.01521266, 0.01541825, 0.01564651, 0.0159551, 0.01623895, 0.01638675", \
-            "0.01574881, 0.01574541, 0.01582283, 0.01596845, 0.01623463, 0.01656378, 0.01678227", \
-            "0.01726977, 0.01717591, 0.01710285, 0.01714487, 0.01731832, 0.01761587, 0.01785961", \
-            "0.0189529, 0.01879187, 0.01859597, 0.01855166, 0.01864094, 0.01888579, 0.0191203" \
+            "0.01573166, 0.01589132, 0.01627014, 0.0166039, 0.01693819, 0.01716092, 0.01725549", \
+            "0.01550464, 0.01565585, 0.0160194, 0.0163515, 0.0166982, 0.01693532, 0.01703612", \
+            "0.01525074, 0.01537574, 0.01568816, 0.01599911, 0.01636806, 0.01665891, 0.01679465", \
+            "0.01517862, 0.01525917, 0.01548797, 0.01575012, 0.01612315, 0.01649265, 0.01670035", \
+            "0.01573856, 0.01574716, 0.01584973, 0.01602281, 0.01633994, 0.01675274, 0.01704808", \
+            "0.01719706, 0.01711689, 0.01707135, 0.0171395, 0.017358, 0.01773838, 0.01807634", \
+            "0.01883369, 0.01868639, 0.01852009, 0.01850334, 0.01863735, 0.01896511, 0.01930703" \
           ) ;
         }
       }

@@ -1,5 +1,5 @@
 library (vaskel_tt_025C_1v80) {
-  comment : "Vaskel, SKY130 standard cells, corner tt: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
+  comment : "Vaskel, SKY130 standard cells, corner tt: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Every table holds delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: the input waveform of a vaskel_inv_x1 stage: stage 5 of a chain of 7, each loaded by the next and 0.006 pF, the first driven by a 0.08 ns ramp; normalised to its 20-80 % time and scaled to the index's slew, trimmed within 0.002 of VDD of the rails, 96 points per edge (char/drive.py); delay from the input's 50 % crossing. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
   delay_model : table_lookup ;
   technology (cmos) ;
   time_unit : "1ns" ;
@@ -46,14 +46,14 @@ library (vaskel_tt_025C_1v80) {
   }
   cell (vaskel_inv_x1) {
     area : 4.7952 ;
-    cell_leakage_power : 0.2523098 ;
+    cell_leakage_power : 0.2523104 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.0002083927 ;
+      value : 0.0002083209 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.5044111 ;
+      value : 0.5044125 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -75,9 +75,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002660394 ;
-      rise_capacitance : 0.002659799 ;
-      fall_capacitance : 0.002660394 ;
+      capacitance : 0.002659514 ;
+      rise_capacitance : 0.002659232 ;
+      fall_capacitance : 0.002659514 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -97,52 +97,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02163793, 0.0282989, 0.04712785, 0.07449722, 0.1406316, 0.320283, 0.7391058", \
-            "0.02892739, 0.03527158, 0.05400686, 0.08156101, 0.1479724, 0.3278537, 0.7467892", \
-            "0.04321114, 0.05260753, 0.07324751, 0.1004432, 0.1668238, 0.3469245, 0.7660421", \
-            "0.06171873, 0.07673676, 0.1102702, 0.1464494, 0.2137763, 0.3933819, 0.8124966", \
-            "0.08906234, 0.111097, 0.1630315, 0.2213138, 0.3228965, 0.5122503, 0.9298916", \
-            "0.1213104, 0.1497483, 0.2181421, 0.2980846, 0.442966, 0.7030408, 1.128496", \
-            "0.1478473, 0.1807238, 0.2602575, 0.3543132, 0.5292745, 0.8508186, 1.329536" \
+            "0.02016358, 0.02622358, 0.04351137, 0.06868045, 0.129521, 0.2947693, 0.6799796", \
+            "0.02729624, 0.03375087, 0.05143079, 0.07693968, 0.1381227, 0.303593, 0.6889216", \
+            "0.04005155, 0.04895842, 0.07024931, 0.09746989, 0.1596069, 0.3258525, 0.7113434", \
+            "0.05773562, 0.07177505, 0.103247, 0.1387097, 0.2087089, 0.3783548, 0.765475", \
+            "0.08370096, 0.1045941, 0.153459, 0.2080049, 0.3051579, 0.5012885, 0.8974821", \
+            "0.1141343, 0.1412512, 0.2061289, 0.281412, 0.4170879, 0.6686503, 1.106377", \
+            "0.1391514, 0.1705549, 0.2462088, 0.3351873, 0.4994573, 0.8026881, 1.293702" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.0183697, 0.02727189, 0.05412869, 0.09444107, 0.1930022, 0.4618039, 1.089009", \
-            "0.01962051, 0.02752843, 0.05412095, 0.09444268, 0.1930022, 0.4618037, 1.08901", \
-            "0.032223, 0.03875365, 0.05885273, 0.09517317, 0.1930001, 0.4618025, 1.089009", \
-            "0.05284836, 0.06396362, 0.08839702, 0.1167931, 0.1989899, 0.4618033, 1.089009", \
-            "0.08777668, 0.1053676, 0.1454293, 0.1881308, 0.2628991, 0.4800772, 1.089008", \
-            "0.134691, 0.1570562, 0.2119838, 0.2743583, 0.381062, 0.5808094, 1.111215", \
-            "0.1780546, 0.2030174, 0.2663519, 0.3417948, 0.4753928, 0.7091822, 1.184897" \
+            "0.01673776, 0.02483152, 0.049249, 0.08592589, 0.1757604, 0.4207526, 0.992395", \
+            "0.01965812, 0.02702022, 0.05032309, 0.08651913, 0.175979, 0.4207535, 0.9923945", \
+            "0.02983066, 0.03717581, 0.05842497, 0.09171852, 0.178349, 0.4215009, 0.992395", \
+            "0.0494948, 0.05978343, 0.08376952, 0.1154711, 0.1943732, 0.4279282, 0.994484", \
+            "0.08295601, 0.09939491, 0.1364554, 0.1769073, 0.2569799, 0.4701297, 1.012078", \
+            "0.1275746, 0.1487151, 0.2001038, 0.2578298, 0.3588719, 0.57387, 1.078035", \
+            "0.1687667, 0.1924378, 0.2520659, 0.3223109, 0.4462424, 0.6816846, 1.172225" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01534577, 0.01914096, 0.02985434, 0.04550171, 0.08343712, 0.1866347, 0.4273012", \
-            "0.02204679, 0.02625789, 0.03707981, 0.05285076, 0.09090071, 0.1941721, 0.4348709", \
-            "0.031141, 0.03838012, 0.05433824, 0.07160485, 0.1096974, 0.2130482, 0.4537936", \
-            "0.04063492, 0.05218719, 0.07809985, 0.10624, 0.1550246, 0.2586583, 0.4993286", \
-            "0.04745837, 0.06548357, 0.1063301, 0.1514583, 0.2305489, 0.3716417, 0.6138919", \
-            "0.04423484, 0.06917989, 0.1261628, 0.1895595, 0.3020286, 0.5049273, 0.8063628", \
-            "0.03453064, 0.06441841, 0.1332901, 0.2103327, 0.3476204, 0.5975778, 0.9701933" \
+            "0.01558076, 0.01927361, 0.02936664, 0.04394501, 0.07935576, 0.175738, 0.4005358", \
+            "0.02142189, 0.02629493, 0.03844801, 0.05437393, 0.09039477, 0.1868033, 0.4116136", \
+            "0.02933395, 0.03659805, 0.05357765, 0.0737464, 0.1150587, 0.2146043, 0.4393921", \
+            "0.03800758, 0.04914019, 0.07460043, 0.1034, 0.1574614, 0.2728509, 0.5061703", \
+            "0.044553, 0.06163402, 0.1006676, 0.1444333, 0.2234874, 0.3768863, 0.6493647", \
+            "0.04218872, 0.06569542, 0.119571, 0.1799951, 0.2888313, 0.4932263, 0.8291637", \
+            "0.03385805, 0.06199234, 0.1268803, 0.1998311, 0.3312737, 0.5768078, 0.9690323" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.009463769, 0.01399348, 0.02767187, 0.04826048, 0.09855952, 0.2357605, 0.5559069", \
-            "0.01181672, 0.01530189, 0.02774826, 0.04825873, 0.09856027, 0.2357595, 0.555907", \
-            "0.02112192, 0.0257298, 0.03636768, 0.052261, 0.09869304, 0.2357613, 0.5559064", \
-            "0.03732991, 0.04458352, 0.06090088, 0.07903372, 0.1152628, 0.2369261, 0.5559069", \
-            "0.06925352, 0.08024615, 0.1052956, 0.1333242, 0.18331, 0.2829918, 0.5610661", \
-            "0.1148662, 0.129816, 0.1640646, 0.2025162, 0.2720159, 0.4007124, 0.6326901", \
-            "0.1571122, 0.1747262, 0.2158209, 0.2620099, 0.3456531, 0.5016868, 0.7457457" \
+            "0.00930147, 0.0133497, 0.02559521, 0.04438441, 0.09079213, 0.2175154, 0.5132001", \
+            "0.01274102, 0.01702805, 0.02925406, 0.04713673, 0.09176759, 0.2175161, 0.5131995", \
+            "0.0204977, 0.02579816, 0.0393989, 0.05785407, 0.1012805, 0.2213003, 0.5133668", \
+            "0.0350169, 0.0424898, 0.06019326, 0.08184336, 0.1279427, 0.2458815, 0.5242926", \
+            "0.06371037, 0.07462082, 0.09998263, 0.129397, 0.1863087, 0.3135586, 0.5881129", \
+            "0.1047249, 0.1192899, 0.1530743, 0.1918457, 0.2645244, 0.4139679, 0.7025878", \
+            "0.1426869, 0.159741, 0.1998237, 0.2456468, 0.3308697, 0.5012354, 0.8108433" \
           ) ;
         }
       }
@@ -152,26 +152,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.007515491, 0.007687208, 0.007913359, 0.008026205, 0.008107151, 0.008153046, 0.00817205", \
-            "0.007266681, 0.007376674, 0.007610305, 0.00779376, 0.007968425, 0.008087676, 0.00814199", \
-            "0.007324478, 0.007340917, 0.00742621, 0.007555587, 0.007759982, 0.007965938, 0.008082707", \
-            "0.007899926, 0.007824421, 0.007711959, 0.007661072, 0.007688139, 0.00784057, 0.007997809", \
-            "0.009794948, 0.00957787, 0.009184529, 0.008851609, 0.00845209, 0.008135858, 0.008061931", \
-            "0.01336139, 0.0129618, 0.01221132, 0.01154743, 0.01062748, 0.009536628, 0.008770745", \
-            "0.01712155, 0.01658219, 0.01552476, 0.01457454, 0.01323068, 0.0114736, 0.009963201" \
+            "0.007483118, 0.00763929, 0.007862087, 0.007983986, 0.0080772, 0.008132437, 0.008155673", \
+            "0.007254181, 0.007350906, 0.007559767, 0.0077365, 0.007920648, 0.008056977, 0.008122031", \
+            "0.007320983, 0.007335013, 0.007405449, 0.007514203, 0.007701238, 0.007915217, 0.008048993", \
+            "0.007891798, 0.007820672, 0.007709397, 0.007651027, 0.007654167, 0.007781352, 0.007944442", \
+            "0.009762761, 0.009557338, 0.009179717, 0.008853983, 0.008452091, 0.008107419, 0.008003219", \
+            "0.01328811, 0.01290369, 0.01218205, 0.01153899, 0.0106374, 0.009544185, 0.008741194", \
+            "0.01701134, 0.01648646, 0.01546396, 0.0145448, 0.01323454, 0.01149754, 0.009963723" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "-0.0009284087, -0.0008046012, -0.0006671958, -0.0006083261, -0.0005696597, -0.0005490046, -0.0005408413", \
-            "-0.001263625, -0.001114029, -0.0008797518, -0.000745, -0.0006411937, -0.000580109, -0.0005545193", \
-            "-0.001476676, -0.001382277, -0.001160602, -0.0009718246, -0.0007816601, -0.0006466665, -0.0005841005", \
-            "-0.001265754, -0.001311896, -0.00128031, -0.001165774, -0.000964813, -0.0007562009, -0.0006372897", \
-            "0.0002874756, -5.818242e-05, -0.0005721979, -0.0008151993, -0.0009011147, -0.0008070155, -0.0006806541", \
-            "0.003681707, 0.00303446, 0.001790057, 0.0008363623, 2.671555e-06, -0.0004332963, -0.0005329689", \
-            "0.007373957, 0.006533536, 0.004778529, 0.003214056, 0.001492458, 0.0003140039, -0.0001741965" \
+            "-0.0009156586, -0.0007983308, -0.0006645916, -0.0006063342, -0.0005677379, -0.0005469866, -0.0005387533", \
+            "-0.00124655, -0.00110002, -0.0008719753, -0.0007398555, -0.000637213, -0.0005763122, -0.0005506471", \
+            "-0.001468076, -0.001369879, -0.001148527, -0.0009631851, -0.0007761469, -0.0006424375, -0.0005801086", \
+            "-0.001284844, -0.001322732, -0.00128002, -0.001161282, -0.0009607493, -0.0007534617, -0.0006346455", \
+            "0.000187631, -0.0001390071, -0.0006245152, -0.0008529937, -0.0009232526, -0.0008182891, -0.0006862343", \
+            "0.003428521, 0.002807371, 0.001621504, 0.0007115258, -9.085991e-05, -0.0004923016, -0.0005660028", \
+            "0.00696339, 0.006150792, 0.004468574, 0.002976643, 0.001321412, 0.0001904083, -0.0002486969" \
           ) ;
         }
       }
@@ -179,14 +179,14 @@ library (vaskel_tt_025C_1v80) {
   }
   cell (vaskel_buf_x2) {
     area : 7.992 ;
-    cell_leakage_power : 0.7569278 ;
+    cell_leakage_power : 0.756929 ;
     leakage_power () {
       when : "!A" ;
-      value : 1.009029 ;
+      value : 1.009031 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.5048261 ;
+      value : 0.504827 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -208,9 +208,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002834712 ;
-      rise_capacitance : 0.002834191 ;
-      fall_capacitance : 0.002834712 ;
+      capacitance : 0.002833962 ;
+      rise_capacitance : 0.002833662 ;
+      fall_capacitance : 0.002833962 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -230,52 +230,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.05242857, 0.05680712, 0.06801141, 0.08294029, 0.1172784, 0.208987, 0.4222017", \
-            "0.05957789, 0.06394914, 0.07512679, 0.09002904, 0.1243969, 0.216162, 0.4293948", \
-            "0.07775459, 0.08207026, 0.09311089, 0.1079274, 0.1422935, 0.2342151, 0.4475758", \
-            "0.1064189, 0.1113798, 0.1232578, 0.1384667, 0.1730988, 0.2650373, 0.4784952", \
-            "0.1416227, 0.1481827, 0.1628156, 0.179468, 0.2145748, 0.3065728, 0.5202981", \
-            "0.1687591, 0.1768387, 0.1952679, 0.2152803, 0.252684, 0.3446915, 0.5581285", \
-            "0.181682, 0.1906576, 0.211742, 0.2348499, 0.2757347, 0.3687453, 0.5821149" \
+            "0.04969804, 0.05349584, 0.06334902, 0.07671441, 0.1078363, 0.1909681, 0.3838038", \
+            "0.05935727, 0.06317979, 0.07303141, 0.08636634, 0.1174954, 0.2007063, 0.3935983", \
+            "0.07645832, 0.08048218, 0.0905637, 0.103953, 0.1350851, 0.2184197, 0.4114241", \
+            "0.1014134, 0.1061293, 0.117121, 0.1308739, 0.1620212, 0.2453649, 0.4385546", \
+            "0.1335854, 0.1397829, 0.153535, 0.1688793, 0.2006288, 0.2837251, 0.4769498", \
+            "0.1591194, 0.1667779, 0.1841226, 0.2028344, 0.2371713, 0.3205746, 0.5136793", \
+            "0.1717234, 0.180285, 0.2001904, 0.221869, 0.2598362, 0.3445426, 0.5380584" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.0162764, 0.02060448, 0.03359683, 0.05354656, 0.1037258, 0.2427154, 0.5678244", \
-            "0.01625498, 0.02060631, 0.03359527, 0.05354638, 0.1037243, 0.2427149, 0.5678242", \
-            "0.01669087, 0.02091778, 0.03382787, 0.05367804, 0.1037562, 0.2427174, 0.567824", \
-            "0.02121727, 0.0250987, 0.03690087, 0.05579899, 0.1047412, 0.2428837, 0.5678248", \
-            "0.02955005, 0.034026, 0.04506126, 0.06167501, 0.1074493, 0.2439953, 0.5683938", \
-            "0.03861565, 0.04430424, 0.05720939, 0.07290871, 0.1141231, 0.2456049, 0.5691961", \
-            "0.04571944, 0.05223281, 0.06716271, 0.08385159, 0.1226476, 0.2488213, 0.5700904" \
+            "0.013989, 0.0177009, 0.02893935, 0.04646116, 0.0907306, 0.2130755, 0.4989068", \
+            "0.01441274, 0.01808303, 0.0292019, 0.04661013, 0.09076747, 0.2130756, 0.4989073", \
+            "0.01603616, 0.0195751, 0.03027637, 0.04729574, 0.09108175, 0.2131823, 0.4989209", \
+            "0.02011883, 0.02346507, 0.03330966, 0.04926533, 0.09190437, 0.2135019, 0.4991085", \
+            "0.02758127, 0.03166639, 0.041293, 0.05531837, 0.09465372, 0.2141846, 0.4995512", \
+            "0.03604752, 0.04130974, 0.05287836, 0.06643848, 0.1016845, 0.2163143, 0.5003186", \
+            "0.04271925, 0.04881556, 0.0623516, 0.07704887, 0.1103047, 0.2200143, 0.5018612" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.06906618, 0.07322727, 0.08303593, 0.09453805, 0.1174644, 0.1716374, 0.2927234", \
-            "0.07596917, 0.0801091, 0.08988631, 0.1013856, 0.1243311, 0.1785203, 0.2996136", \
-            "0.09516736, 0.09927076, 0.1089819, 0.1204718, 0.1434655, 0.1977234, 0.3188578", \
-            "0.1352658, 0.1398638, 0.1505114, 0.1628114, 0.186691, 0.2413641, 0.3625537", \
-            "0.1936418, 0.199484, 0.2129731, 0.2279265, 0.2550681, 0.3128423, 0.4354636", \
-            "0.2538322, 0.2607801, 0.2770231, 0.2952245, 0.3272144, 0.3893501, 0.5128989", \
-            "0.2993801, 0.3070281, 0.3250242, 0.3453597, 0.381212, 0.4477108, 0.5728128" \
+            "0.06373013, 0.06753907, 0.07653418, 0.08711236, 0.1082282, 0.1584017, 0.2711706", \
+            "0.07158713, 0.07538826, 0.08437646, 0.09497224, 0.1161359, 0.1663441, 0.2791259", \
+            "0.09097139, 0.09485151, 0.1039904, 0.1147242, 0.1360861, 0.1864622, 0.2993189", \
+            "0.1264696, 0.1308589, 0.1409636, 0.1525108, 0.174868, 0.2260718, 0.3391493", \
+            "0.1815737, 0.1871395, 0.1998896, 0.2139267, 0.2392302, 0.2928384, 0.4066337", \
+            "0.2389438, 0.2456187, 0.2611071, 0.2783396, 0.3084394, 0.3664128, 0.4814047", \
+            "0.2822353, 0.289635, 0.3069059, 0.3262854, 0.3602646, 0.422754, 0.5394379" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.0152801, 0.01822357, 0.02578248, 0.03600976, 0.0598713, 0.1257783, 0.2852719", \
-            "0.01529073, 0.01822707, 0.02577525, 0.03601369, 0.05988219, 0.125774, 0.2852715", \
-            "0.01535752, 0.01825104, 0.02585036, 0.03609428, 0.05991089, 0.1257823, 0.2852704", \
-            "0.01906296, 0.02194712, 0.02933419, 0.03913524, 0.06192583, 0.1264309, 0.2853495", \
-            "0.02801698, 0.031366, 0.03941481, 0.04907538, 0.07070623, 0.1323796, 0.2878835", \
-            "0.03777819, 0.04164438, 0.05104753, 0.06194716, 0.08329755, 0.1407418, 0.2914917", \
-            "0.0452065, 0.04933768, 0.05956126, 0.07155793, 0.09392962, 0.1490327, 0.294892" \
+            "0.01328372, 0.01596381, 0.02282815, 0.03208053, 0.05373162, 0.1140515, 0.2602304", \
+            "0.01336643, 0.0160629, 0.02296103, 0.03219562, 0.05379983, 0.1140748, 0.2602321", \
+            "0.01414151, 0.01684805, 0.0236909, 0.03282591, 0.05425336, 0.114269, 0.2602866", \
+            "0.0174211, 0.02021312, 0.02701495, 0.03593718, 0.05676638, 0.1156409, 0.2606815", \
+            "0.02531372, 0.02855806, 0.03613611, 0.04500628, 0.06450957, 0.1202833, 0.2626012", \
+            "0.03447951, 0.03823461, 0.04722318, 0.05743593, 0.07686728, 0.1286315, 0.2658967", \
+            "0.04155475, 0.04559093, 0.05544989, 0.06680644, 0.08749177, 0.1371201, 0.269524" \
           ) ;
         }
       }
@@ -285,26 +285,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01104629, 0.01117497, 0.01149691, 0.01179875, 0.0120915, 0.01224949, 0.012295", \
-            "0.01080548, 0.01093178, 0.01123622, 0.01152329, 0.01183287, 0.01202455, 0.01208013", \
-            "0.0105289, 0.01060498, 0.0108093, 0.01103697, 0.01135396, 0.01164494, 0.01177639", \
-            "0.010593, 0.01060321, 0.01067753, 0.01080757, 0.01105708, 0.01138534, 0.01160506", \
-            "0.01178145, 0.01171587, 0.01163356, 0.01161904, 0.01170435, 0.0119406, 0.01218443", \
-            "0.01483785, 0.01468348, 0.01443022, 0.01423699, 0.01406006, 0.01405168, 0.01420131", \
-            "0.01849929, 0.01826796, 0.01788644, 0.01756501, 0.01715125, 0.01680913, 0.01677074" \
+            "0.01119265, 0.01133748, 0.01170842, 0.01209554, 0.01255984, 0.01290905, 0.0130618", \
+            "0.01093119, 0.01104947, 0.0113606, 0.01170655, 0.01217732, 0.01258819, 0.01278094", \
+            "0.01064347, 0.01071577, 0.01092863, 0.01119539, 0.01162401, 0.01210358, 0.01238227", \
+            "0.0106522, 0.01067003, 0.01076218, 0.01092045, 0.01124312, 0.0117209, 0.01209214", \
+            "0.01174235, 0.01169664, 0.0116509, 0.01167136, 0.01181798, 0.01217776, 0.01257993", \
+            "0.0146656, 0.01454979, 0.01437761, 0.01427233, 0.01423422, 0.01440351, 0.01473893", \
+            "0.0181655, 0.01798292, 0.01770779, 0.01751437, 0.01733857, 0.01734035, 0.01757838" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01957527, 0.01972348, 0.02008752, 0.02038816, 0.02066121, 0.02082689, 0.02089256", \
-            "0.01928434, 0.01942344, 0.01977017, 0.02007054, 0.02035862, 0.02053827, 0.02060994", \
-            "0.01905391, 0.01916085, 0.01944796, 0.01973172, 0.02005859, 0.02030602, 0.0204181", \
-            "0.01938249, 0.01940448, 0.01956524, 0.01979013, 0.02012767, 0.02046426, 0.02065071", \
-            "0.0213627, 0.02120397, 0.0211089, 0.0211931, 0.02143535, 0.02177497, 0.02201163", \
-            "0.02526443, 0.02492016, 0.02446769, 0.02434178, 0.02441811, 0.02466807, 0.0248909", \
-            "0.02934646, 0.02888771, 0.02815893, 0.02782372, 0.0277291, 0.02786542, 0.02804033" \
+            "0.01971437, 0.01989465, 0.02034174, 0.02074434, 0.0211542, 0.02143179, 0.0215521", \
+            "0.01935526, 0.0195187, 0.01993269, 0.02032519, 0.02075123, 0.02105596, 0.02119126", \
+            "0.01911837, 0.01923874, 0.01957261, 0.01992787, 0.02037844, 0.02076295, 0.02095581", \
+            "0.01943306, 0.01947024, 0.0196718, 0.01994834, 0.02038284, 0.02085618, 0.02114475", \
+            "0.02135057, 0.02120943, 0.02115349, 0.02127932, 0.02160181, 0.02208527, 0.02246369", \
+            "0.02522108, 0.02489183, 0.02447657, 0.02439023, 0.02453916, 0.02493611, 0.02533868", \
+            "0.02929808, 0.02885469, 0.02816641, 0.02787645, 0.02786445, 0.02816126, 0.02854742" \
           ) ;
         }
       }
