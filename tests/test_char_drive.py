@@ -274,7 +274,7 @@ def test_damaged_drive_record_stops_the_bench(built, tmp_path, how):
     corner = CORNERS[0]
     cell = LOGIC_CELLS[0]
     b = build_with(tmp_path, cell, corner, damaged(record_of(corner), how))
-    shutil.copy(os.path.join(BUILD, "ext", f"{cell}.{'sim' if common.extraction_kind(N) == 'cap' else 'rc'}.status"),
+    shutil.copy(os.path.join(BUILD, "ext", f"{cell}.{common.NETLIST_OF[common.extraction_kind(N)]}.status"),
                 b / "ext")
     r = run([sys.executable, "char/arc_check.py", "run", "--corner", corner, "--build", str(b),
              "--out", str(tmp_path / "arc.json"), cell], cwd=ROOT)
@@ -289,7 +289,7 @@ def test_failed_drive_record_names_the_cell_in_the_bench(built, tmp_path):
     corner = CORNERS[0]
     cell = LOGIC_CELLS[-1]
     b = build_with(tmp_path, cell, corner, damaged(record_of(corner), "failed"))
-    shutil.copy(os.path.join(BUILD, "ext", f"{cell}.{'sim' if common.extraction_kind(N) == 'cap' else 'rc'}.status"),
+    shutil.copy(os.path.join(BUILD, "ext", f"{cell}.{common.NETLIST_OF[common.extraction_kind(N)]}.status"),
                 b / "ext")
     r = run([sys.executable, "char/arc_check.py", "run", "--corner", corner, "--build", str(b),
              "--out", str(tmp_path / "arc.json"), cell], cwd=ROOT)
