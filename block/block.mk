@@ -11,7 +11,10 @@
 #   make block-sdc-check  the SDC, derates, limits and corner-RC pairs as OpenSTA applied
 #                         them, against tech/vaskel.tcl; every port of the routed netlist
 #                         constrained and every output an endpoint at every corner
-#   make block            all six
+#   make block-sim        every chain's port-to-port delay, rise and fall, at every
+#                         corner: OpenSTA (Magic's parasitics, derates 1) against
+#                         ngspice on Magic's flattened extraction (block/blocksim.py)
+#   make block            all seven
 # Everything is written under $(B)/block and $(B)/platform/vaskel; each gate
 # prints one summary line (block/gates.py) and fails on a miss.
 # What it is not: the cells' own sign-off (the Makefile's drc/lvs targets).
@@ -40,7 +43,7 @@ OPENROAD    := openroad -no_init -exit
 NETGEN_SETUP_KIT := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl
 KLAYOUT_DECK_KIT := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/drc/$(PDK)_mr.drc
 
-BLOCK_GATES := block-sta-read block-flow block-drc block-lvs block-sta block-sdc-check
+BLOCK_GATES := block-sta-read block-flow block-drc block-lvs block-sta block-sdc-check block-sim
 # The Makefile's .SECONDARY keeps make from remaking a report whose input was
 # removed, so each gate first checks that the inputs its reports came from are there
 block_need = for f in $(2); do test -s "$$f" || { echo "block-$(1): FAIL missing input $$f"; exit 1; }; done
@@ -181,3 +184,81 @@ block-sta: $(BB)/sta/readback.txt
 block-sdc-check: $(BB)/sta/readback.txt
 	@$(call block_need,sdc-check,$(BLOCK_FINAL) $(BLOCK_LIBS) $(BB)/src/$(BLOCK_TOP).sdc)
 	@$(BLOCK_GATE) sdc-check $(BB)/sta $(BLOCK_RES)/6_final.v
+
+#---- block-sim: the chains simulated on Magic's flattened extraction of the
+# merged GDS against OpenSTA with the same parasitics and derates of 1
+# (block/blocksim.py).  The netlist simulated: rc1 (extresist's resistors,
+# each capacitor once: flow/rc_once.py) or sim (capacitance only).  The
+# SPEF is made from the capacitance-only netlist either way (rc_once keeps
+# each net's capacitance).
+BLOCK_SIM_NETLIST ?= rc1
+BS          := $(BB)/sim
+BLOCK_SIM_IDS := $(shell n=$$(echo $$(tclsh flow/numbers_get.tcl block chains) $$(tclsh flow/numbers_get.tcl block buffer_chains) | wc -w); seq 0 $$((n - 1)))
+BLOCK_SIM_NET := $(BS)/ext/$(BLOCK_TOP).$(BLOCK_SIM_NETLIST).spice
+BLOCK_SIM_RUNS := $(foreach c,$(CORNERS),$(foreach i,$(BLOCK_SIM_IDS),$(BS)/$(BLOCK_SIM_NETLIST)/$(c).$(i).txt))
+BLOCK_SIM_REPORTS = $(BLOCK_SIM_RUNS) $(BS)/sta/annotation.rpt
+BLOCK_SIM_GATE := $(PYTHON) block/blocksim.py
+PREREQS += $(BLOCK_SIM_REPORTS)
+# the block's reports for tests/test_block_sim.py (block-prereqs stays without them)
+.PHONY: block-sim-prereqs
+block-sim-prereqs: $(BLOCK_SIM_REPORTS)
+
+# Magic's flattened extraction: capacitances (sim), and in a run of its own
+# (extresist may crash where the other netlists are fine) the resistors (rc)
+$(BS)/ext/$(BLOCK_TOP).sim.spice: $(BLOCK_RES)/6_final.gds flow/magic/extract.tcl
+	@mkdir -p $(@D)
+	@cd $(@D) && VASKEL_CELL=$(BLOCK_TOP) VASKEL_GDS=$(BLOCK_RES)/6_final.gds VASKEL_FLAT=1 VASKEL_NETLISTS=sim \
+	  $(MAGIC) $(TOP)/flow/magic/extract.tcl < /dev/null > extract.log 2>&1 \
+	  || { tail -20 extract.log; echo "block-sim: FAIL Magic's flattened extraction (sim) stopped"; exit 1; }
+
+$(BS)/ext/rc/$(BLOCK_TOP).rc.spice: $(BLOCK_RES)/6_final.gds flow/magic/extract.tcl
+	@mkdir -p $(@D)
+	@cd $(@D) && VASKEL_CELL=$(BLOCK_TOP) VASKEL_GDS=$(BLOCK_RES)/6_final.gds VASKEL_FLAT=1 VASKEL_NETLISTS=rc \
+	  $(MAGIC) $(TOP)/flow/magic/extract.tcl < /dev/null > extract.log 2>&1 \
+	  || { tail -20 extract.log; echo "block-sim: FAIL Magic's flattened extraction (rc) stopped"; exit 1; }
+
+# resistors and each capacitor once (flow/rc_once.py), and its check
+$(BS)/ext/$(BLOCK_TOP).rc1.spice: $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)/ext/rc/$(BLOCK_TOP).rc.spice
+	@test -f flow/rc_once.py || { echo "block-sim: FAIL no flow/rc_once.py to write the rc1 netlist"; exit 1; }
+	@$(PYTHON) flow/rc_once.py write --cell $(BLOCK_TOP) --sim $(BS)/ext/$(BLOCK_TOP).sim.spice \
+	  --rc $(BS)/ext/rc/$(BLOCK_TOP).rc.spice --out $@.tmp > $(BS)/ext/rc1.log 2>&1 \
+	  || { cat $(BS)/ext/rc1.log; echo "block-sim: FAIL rc_once write"; exit 1; }
+	@$(PYTHON) flow/rc_once.py check --cell $(BLOCK_TOP) --sim $(BS)/ext/$(BLOCK_TOP).sim.spice --rc1 $@.tmp \
+	  >> $(BS)/ext/rc1.log 2>&1 || { cat $(BS)/ext/rc1.log; echo "block-sim: FAIL rc_once check"; exit 1; }
+	@mv $@.tmp $@
+
+# Magic's hierarchical extraction: the instances' ids and transforms
+$(BS)/hier/$(BLOCK_TOP).hier.spice: $(BLOCK_RES)/6_final.gds block/sim_hier.tcl
+	@mkdir -p $(@D)
+	@cd $(@D) && VASKEL_CELL=$(BLOCK_TOP) VASKEL_GDS=$(BLOCK_RES)/6_final.gds \
+	  $(MAGIC) $(TOP)/block/sim_hier.tcl < /dev/null > extract.log 2>&1 \
+	  || { tail -20 extract.log; echo "block-sim: FAIL Magic's hierarchical extraction stopped"; exit 1; }
+
+# Magic's instances and nets mapped to the routed netlist's; the SPEF
+$(BS)/map/map.txt $(BS)/map/magic.spef &: $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)/hier/$(BLOCK_TOP).hier.spice \
+    $(BLOCK_RES)/6_final.odb $(call block_dep,$(BLOCK_LEF)) $(foreach c,$(LOGIC),$(B)/ext/$(c).sim.spice) block/blocksim.py
+	@$(call block_need,sim,$(BLOCK_LEF) $(BLOCK_RES)/6_final.def)
+	@$(BLOCK_SIM_GATE) map $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)/hier/$(BLOCK_TOP).hier.spice \
+	  $(BS)/hier/$(BLOCK_TOP).ext $(BLOCK_RES)/6_final.def $(BLOCK_LEF) $(B)/ext $(BS)/map
+
+# one ngspice run per corner and chain
+define block_sim_run
+$(BS)/$(BLOCK_SIM_NETLIST)/$(1).$(2).txt: $(BLOCK_SIM_NET) $(BS)/map/map.txt block/blocksim.py tech/vaskel.tcl
+	@mkdir -p $$(@D)
+	@$(BLOCK_SIM_GATE) sim $(1) $(2) $(BLOCK_SIM_NET) $(BS)/map/map.txt $$@.tmp && mv $$@.tmp $$@
+endef
+$(foreach c,$(CORNERS),$(foreach i,$(BLOCK_SIM_IDS),$(eval $(call block_sim_run,$(c),$(i)))))
+
+# OpenSTA with the SPEF at every corner, derates 1
+$(BS)/sta/annotation.rpt: $(BS)/map/magic.spef $(BLOCK_RES)/6_final.v $(BB)/src/$(BLOCK_TOP).sdc \
+    $(call block_dep,$(BLOCK_LIBS)) block/sim_sta.tcl tech/vaskel.tcl
+	@$(call block_need,sim,$(BLOCK_LIBS))
+	@rm -f $@ && mkdir -p $(@D)
+	@cd $(@D) && VASKEL_VERILOG=$(BLOCK_RES)/6_final.v VASKEL_LIBDIR=$(abspath $(BLOCK_LIBDIR)) \
+	  VASKEL_SPEF=$(BS)/map/magic.spef VASKEL_SDC=$(BB)/src/$(BLOCK_TOP).sdc VASKEL_OUT=$(BS)/sta \
+	  sta -no_init -exit $(TOP)/block/sim_sta.tcl < /dev/null > sta.log 2>&1 \
+	  || { tail -20 sta.log; echo "block-sim: FAIL OpenSTA stopped"; exit 1; }
+
+block-sim: $(BLOCK_SIM_REPORTS)
+	@$(call block_need,sim,$(BLOCK_FINAL) $(BLOCK_LIBS) $(BLOCK_SIM_NET) $(BS)/map/map.txt)
+	@$(BLOCK_SIM_GATE) gate $(BLOCK_SIM_NET) $(BS)/map/map.txt $(BS)/$(BLOCK_SIM_NETLIST) $(BS)/sta $(BS)/report.txt

@@ -106,6 +106,7 @@ dict set ::vaskel::N limit lib_rel              0.01   ;# a committed Liberty fi
 dict set ::vaskel::N limit lib_abs_ps           0.5    ;# ... or 0.5 ps of the regenerated one
 dict set ::vaskel::N limit arc_rel              0.05   ;# one re-simulated arc per cell lies within 5 % ...
 dict set ::vaskel::N limit arc_abs_ps           2.0    ;# ... or 2 ps of its table, whichever is larger
+dict set ::vaskel::N limit block_sim_rel        0.05   ;# block-sim: OpenSTA's port-to-port delay of every chain of the routed block, at every corner and edge, lies within 5 % of the transistor-level simulation of the block's own extracted layout; the arc-check's 5 % for one arc, as the chains are made of the cells' arcs and both sides see the same parasitics (project)
 dict set ::vaskel::N limit drc_errors           0      ;# Magic full DRC and the kit's KLayout deck
 dict set ::vaskel::N limit ci_minutes           60     ;# CI ends within this ... (specification section 4)
 dict set ::vaskel::N limit ci_cores             2      ;# ... on a machine of this many cores (specification section 4)
@@ -158,6 +159,8 @@ dict set ::vaskel::N block port_buffers         1      ;# 1: the flow's buffer_p
 dict set ::vaskel::N block flow_corner          tt     ;# corner of the flow's own timing: its Liberty (LIB_FILES) and its supply (PWR_NETS_VOLTAGES, the corner's vdd); sign-off STA takes every corner (project)
 dict set ::vaskel::N block report_digits        4      ;# digits OpenSTA prints in the block's reports and write_sdc (block/sta.tcl); a difference below half a unit of the last digit is rounding to the gates (project)
 dict set ::vaskel::N block wire_cap_rel         1e-6   ;# relative: the wire capacitance OpenSTA holds at a corner equals the sum of that corner's SPEF within this (block-sdc-check); the two corners' sums differ by far more (project)
+dict set ::vaskel::N block sim_first_edge       0.5    ;# ns, block-sim: the input's first (rising) edge, after the start of the transient (project)
+dict set ::vaskel::N block sim_window           3.0    ;# ns, block-sim: each edge's window, the falling edge this long after the rising one; every node of the chain must lie within char settle_frac of a rail at its end (project)
 
 #---- characterisation windows (char/) -----------------------------------------
 dict set ::vaskel::N char edge_window           20     ;# ns, each input edge's window in the characterisation deck; the output must end it within settle_frac of a rail (project)
