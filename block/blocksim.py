@@ -855,6 +855,10 @@ def verdict(netlist, mapfile, simdir, stadir):
         if len(a) != len(chains[longest]) or len(b) != len(chains[longest]):
             problems.append(f"{c} chain {longest} {edge}: {len(a)} STA and {len(b)} simulated stage slews "
                             f"for {len(chains[longest])} nets")
+        for k, (x, y) in enumerate(zip(a, b)):
+            if x[1] != y[1]:
+                problems.append(f"{c} chain {longest} {edge}: net {chains[longest][k]} {x[1]}s in STA, "
+                                f"{y[1]}s in the simulation")
     return problems, entries, slews, {"kind": kind, "longest": longest, "chains": chains, "limit": lim}
 
 

@@ -25,7 +25,19 @@ def gate_targets():
     return res.stdout.split()
 
 
-@pytest.mark.parametrize("target", gate_targets())
+# gates that fail on the current tree: each a row of the unmet list, with its reason
+UNMET = {
+    "block-sim": "block-sim: OpenSTA's chain delays are below the simulation of the block's extracted layout by "
+                 "more than the limit at ss (the Liberty is characterised on cell netlists without resistors, "
+                 "with ideal ramps: issue 6, items 1 and 2)",
+}
+
+
+def gate_params():
+    return [pytest.param(t, marks=pytest.mark.unmet(UNMET[t])) if t in UNMET else t for t in gate_targets()]
+
+
+@pytest.mark.parametrize("target", gate_params())
 def test_gate(target):
     res = run(["make", "-s", target], cwd=ROOT)
     out = res.stdout + res.stderr

@@ -1,0 +1,269 @@
+"""tests/test_block_sim.py -- the gate block-sim (block/blocksim.py) on edited copies of its inputs.
+
+What it is: the gate's verdict code run on copies of what one real run of
+`make block-sim-prereqs` wrote under build/block/sim (the extracted netlist,
+the map, the ngspice results and OpenSTA's reports): a missing or garbled
+extraction, a chain missing from the simulation, an STA report missing a
+path, a simulation cut before its stop time and an unparsed line each fail
+on the gate's own line; one chain at one corner just past the limit with
+OpenSTA faster, and one with OpenSTA slower, fails while the rest pass; the
+worst difference is the largest whatever the order of the inputs.  For the
+cases that need the rest to pass, the copy's simulated delays are set to
+OpenSTA's (so each test plants exactly one difference).  One test runs the
+whole gate through make on the real results.
+What it is not: a test that the block meets the limit (tests/test_gates.py
+runs every gate; block-sim's case there is marked unmet while it fails).
+The netlist kind is the Makefile's BLOCK_SIM_NETLIST (from the environment
+if set there).
+"""
+import fcntl
+import os
+import re
+import shutil
+import sys
+
+import pytest
+
+from conftest import BUILD, N, ROOT, make_var, run
+from test_block_gates import edit, fails, passes
+
+sys.path.insert(0, os.path.join(ROOT, "block"))
+import blocksim  # noqa: E402
+
+BS = os.path.join(BUILD, "block", "sim")
+GATE = os.path.join(ROOT, "block", "blocksim.py")
+TOP = N.s("block.design")
+CORNERS = N.l("corners")
+LIMIT = N.f("limit.block_sim_rel")
+NCHAINS = len(N.l("block.chains")) + len(N.l("block.buffer_chains"))
+# a relative step past (or short of) the limit: far above the printed
+# figures' rounding (4 decimals of a ps on delays of hundreds of ps)
+STEP = 1e-5
+
+
+@pytest.fixture(scope="session")
+def kind():
+    return make_var("BLOCK_SIM_NETLIST")[0]
+
+
+@pytest.fixture(scope="session")
+def sim_built(kind):
+    """build/block/sim from one real run; made here if missing."""
+    os.makedirs(BUILD, exist_ok=True)
+    with open(os.path.join(BUILD, ".block.lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        res = run(["make", "-s", "-j2", "block-sim-prereqs"], cwd=ROOT, timeout=1800)
+        fcntl.flock(lock, fcntl.LOCK_UN)
+    assert res.returncode == 0, "make block-sim-prereqs failed:\n" + (res.stdout + res.stderr)[-4000:]
+    return BS
+
+
+@pytest.fixture
+def inputs(sim_built, kind, tmp_path):
+    """Copies of the gate's inputs: {'net', 'map', 'sim', 'sta', 'report'}."""
+    d = {"net": str(tmp_path / f"{TOP}.{kind}.spice"), "map": str(tmp_path / "map.txt"),
+         "sim": str(tmp_path / "sim"), "sta": str(tmp_path / "sta"), "report": str(tmp_path / "report.txt")}
+    shutil.copy(os.path.join(sim_built, "ext", f"{TOP}.{kind}.spice"), d["net"])
+    shutil.copy(os.path.join(sim_built, "map", "map.txt"), d["map"])
+    os.makedirs(d["sim"])
+    for c in CORNERS:
+        for i in range(NCHAINS):
+            shutil.copy(os.path.join(sim_built, kind, f"{c}.{i}.txt"), d["sim"])
+    shutil.copytree(os.path.join(sim_built, "sta"), d["sta"])
+    return d
+
+
+def gate(d):
+    return run([sys.executable, GATE, "gate", d["net"], d["map"], d["sim"], d["sta"], d["report"]])
+
+
+def sta_delays(d, c):
+    return {k: v["delay_ps"] for k, v in blocksim.parse_sta(os.path.join(d["sta"], f"{c}.paths.rpt"), N).items()}
+
+
+def set_sim_delay(d, c, i, edge, ps):
+    path = os.path.join(d["sim"], f"{c}.{i}.txt")
+    edit(path, lambda t: re.sub(rf"^(delay corner {c} chain {i} edge {edge} out \S+ ps) \S+$",
+                                lambda m: f"{m.group(1)} {ps:.6f}", t, count=1, flags=re.M))
+
+
+def align(d, skip=()):
+    """Every simulated delay set to OpenSTA's, but those in skip."""
+    for c in CORNERS:
+        for (i, edge), ps in sta_delays(d, c).items():
+            if (c, i, edge) not in skip:
+                path = os.path.join(d["sim"], f"{c}.{i}.txt")
+                with open(path) as f:
+                    t = f.read()
+                t = re.sub(rf"^(delay corner {c} chain {i} edge {edge} out \S+ ps) \S+$",
+                           lambda m: f"{m.group(1)} {ps:.6f}", t, count=1, flags=re.M)
+                with open(path, "w") as f:
+                    f.write(t)
+
+
+def verdict_line(res):
+    lines = [ln for ln in res.stdout.splitlines() if ln.startswith("block-sim: ")]
+    assert len(lines) == 1, res.stdout + res.stderr
+    return lines[0]
+
+
+#---- passes, and the report ---------------------------------------------------------
+def test_passes_when_simulation_equals_sta(inputs):
+    align(inputs)
+    out = passes(gate(inputs), "sim")
+    assert f"{len(CORNERS) * NCHAINS * 2} cases" in out
+    with open(inputs["report"]) as f:
+        rep = f.read()
+    assert rep.splitlines()[0] == verdict_line(gate(inputs))
+    # every chain, corner and edge has its line; the longest chain's slews at every net
+    for c in CORNERS:
+        for i in range(NCHAINS):
+            for edge in ("rise", "fall"):
+                assert re.search(rf"^chain {i} \(\d+ nets\) {c} {edge}->(rise|fall): STA [\d.]+ ps, sim [\d.]+ ps",
+                                 rep, re.M), (c, i, edge)
+    assert len(re.findall(r"^slew ", rep, re.M)) > 2 * len(CORNERS) * 8
+
+
+#---- missing or garbled inputs ---------------------------------------------------------
+def test_fails_on_missing_extraction(inputs):
+    os.remove(inputs["net"])
+    fails(gate(inputs), "sim", r"no netlist .*\.spice")
+
+
+def test_fails_on_extraction_cut_short(inputs):
+    edit(inputs["net"], lambda t: t[: t.rindex(".ends")])
+    fails(gate(inputs), "sim", r"has no \.ends \(cut short\)")
+
+
+def test_fails_on_garbled_extraction(inputs):
+    edit(inputs["net"], lambda t: re.sub(r"^(C\d+ \S+ \S+) \S+$", r"\1 0.1q2f", t, count=1, flags=re.M))
+    fails(gate(inputs), "sim", r"capacitance '0\.1q2f' unparsed")
+
+
+def test_fails_on_chain_missing_from_simulation(inputs):
+    align(inputs)
+    c, i = CORNERS[-1], NCHAINS - 1
+    edit(os.path.join(inputs["sim"], f"{c}.{i}.txt"),
+         lambda t: re.sub(rf"^delay corner {c} chain {i} edge fall .*\n", "", t, flags=re.M))
+    fails(gate(inputs), "sim", rf"{c} chain {i} fall: missing from the simulation results")
+
+
+def test_fails_on_simulation_result_removed(inputs):
+    os.remove(os.path.join(inputs["sim"], f"{CORNERS[0]}.0.txt"))
+    fails(gate(inputs), "sim", r"no simulation result .*\.0\.txt")
+
+
+def test_fails_on_sta_missing_path(inputs):
+    align(inputs)
+    c, i = CORNERS[0], 2
+    path = os.path.join(inputs["sta"], f"{c}.paths.rpt")
+    edit(path, lambda t: re.sub(rf"^#### chain {i} corner {c} edge rise\n.*?(?=^#### )", "", t, flags=re.M | re.S))
+    fails(gate(inputs), "sim", rf"{c} chain {i} rise: no path in the STA report")
+
+
+def test_fails_on_sta_report_unparsed_line(inputs):
+    align(inputs)
+    path = os.path.join(inputs["sta"], f"{CORNERS[-1]}.paths.rpt")
+    edit(path, lambda t: t.replace("data arrival time", "data arrival time (approximately)", 1))
+    fails(gate(inputs), "sim", r"unparsed line")
+
+
+def test_fails_on_simulation_unparsed_line(inputs):
+    align(inputs)
+    edit(os.path.join(inputs["sim"], f"{CORNERS[0]}.1.txt"), lambda t: t + "delay chain one\n")
+    fails(gate(inputs), "sim", r"unparsed line 'delay chain one'")
+
+
+def test_fails_on_simulation_before_its_stop_time(inputs):
+    align(inputs)
+    edit(os.path.join(inputs["sim"], f"{CORNERS[-1]}.3.txt"),
+         lambda t: re.sub(r"reached_ns (\S+)", lambda m: f"reached_ns {float(m.group(1)) * 0.9:.6f}", t, count=1))
+    fails(gate(inputs), "sim", r"ended at .* before its stop time")
+
+
+def test_fails_on_output_edge_swapped(inputs):
+    align(inputs)
+    c = CORNERS[0]
+    edit(os.path.join(inputs["sim"], f"{c}.0.txt"),
+         lambda t: re.sub(rf"^(delay corner {c} chain 0 edge rise out) (rise|fall)",
+                          lambda m: f"{m.group(1)} {'fall' if m.group(2) == 'rise' else 'rise'}", t, count=1, flags=re.M))
+    fails(gate(inputs), "sim", rf"{c} chain 0 rise: STA's output edge")
+
+
+def test_fails_on_unannotated_driver(inputs):
+    align(inputs)
+    edit(os.path.join(inputs["sta"], "annotation.rpt"),
+         lambda t: t.replace("Found 0 partially unannotated drivers.", "Found 3 partially unannotated drivers."))
+    fails(gate(inputs), "sim", r"3 partially unannotated drivers")
+
+
+#---- the limit, one chain at one corner, each side --------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("side", ["sta_faster", "sta_slower"])
+def test_one_chain_just_past_the_limit_fails(inputs, side, corner):
+    i, edge = NCHAINS // 2, "fall"
+    align(inputs, skip={(corner, i, edge)})
+    sta = sta_delays(inputs, corner)[(i, edge)]
+    rel = LIMIT + STEP
+    # diff = (sta - sim) / sim: sta / (1 - rel) gives -rel (STA faster), sta / (1 + rel) gives +rel
+    set_sim_delay(inputs, corner, i, edge, sta / (1 - rel) if side == "sta_faster" else sta / (1 + rel))
+    word = "faster" if side == "sta_faster" else "slower"
+    out = fails(gate(inputs), "sim", rf"{corner} chain {i} {edge}->\S+: .*STA {word} than the simulation")
+    assert out.count("than the simulation by more than") == 1, out
+
+
+@pytest.mark.parametrize("side", ["sta_faster", "sta_slower"])
+def test_one_chain_just_inside_the_limit_passes(inputs, side):
+    corner, i, edge = CORNERS[-1], 0, "rise"
+    align(inputs, skip={(corner, i, edge)})
+    sta = sta_delays(inputs, corner)[(i, edge)]
+    rel = LIMIT - STEP
+    set_sim_delay(inputs, corner, i, edge, sta / (1 - rel) if side == "sta_faster" else sta / (1 + rel))
+    passes(gate(inputs), "sim")
+
+
+#---- the worst difference --------------------------------------------------------------
+def test_worst_is_the_largest_difference_in_both_orders():
+    a = {"diff": -0.04, "name": "a"}
+    b = {"diff": 0.03, "name": "b"}
+    c = {"diff": -0.01, "name": "c"}
+    assert blocksim.worst([a, b, c])["name"] == "a"
+    assert blocksim.worst([c, b, a])["name"] == "a"
+    d = {"diff": 0.045, "name": "d"}
+    assert blocksim.worst([a, d])["name"] == "d"
+    assert blocksim.worst([d, a])["name"] == "d"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_gate_names_the_worst_in_both_orders(inputs, order):
+    """Two chains off by unequal amounts of opposite sign, swapped between runs:
+    the verdict names the larger |difference| each time."""
+    c0, c1 = CORNERS[0], CORNERS[-1]
+    picks = [(c0, 1, "rise"), (c1, 3, "fall")]
+    align(inputs, skip=set(picks))
+    diffs = [-0.03, 0.02] if order == 0 else [0.02, -0.03]
+    for (c, i, edge), rel in zip(picks, diffs):
+        sta = sta_delays(inputs, c)[(i, edge)]
+        set_sim_delay(inputs, c, i, edge, sta / (1 + rel))
+    res = gate(inputs)
+    passes(res, "sim")
+    line = verdict_line(res)
+    c, i, edge = picks[0] if order == 0 else picks[1]
+    assert re.search(rf"worst chain {i} {c} {edge}->\S+ -3\.00%", line), line
+
+
+#---- the whole gate --------------------------------------------------------------------
+@pytest.mark.xdist_group("main_build")
+def test_whole_gate_gives_its_verdict(sim_built):
+    """make block-sim on the real results: its verdict line and one line per
+    chain, corner and edge, and report.txt starting with the same verdict.
+    Whether it passes is tests/test_gates.py's case."""
+    res = run(["make", "-s", "block-sim"], cwd=ROOT, timeout=1800)
+    out = res.stdout + res.stderr
+    lines = [ln for ln in res.stdout.splitlines() if ln.startswith("block-sim: ")]
+    assert len(lines) == 1 and re.match(r"block-sim: (PASS|FAIL) worst chain \d+ ", lines[0]), out[-4000:]
+    assert (res.returncode == 0) == lines[0].startswith("block-sim: PASS"), out[-4000:]
+    n = len(re.findall(r"^  chain \d+ \(\d+ nets\) \S+ (rise|fall)->(rise|fall): STA ", res.stdout, re.M))
+    assert n == len(CORNERS) * NCHAINS * 2, out[-4000:]
+    with open(os.path.join(BS, "report.txt")) as f:
+        assert f.readline().strip() == lines[0]
