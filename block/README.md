@@ -128,10 +128,122 @@ input <file>`.
 | `block-lvs` | Netgen with the kit's set-up: Magic's flattened extraction of the merged GDS against the routed netlist with power pins (`write_verilog -include_pwr_gnd`, escaped names renamed) and the cells' CDL; a unique match, no property error, no bad net or element, equal pins, and as many devices as the netlist's cells hold (parallel devices counted once, as Netgen merges them: the buffer's two-finger stage is one device of each type) |
 | `block-sta` | at each corner: setup and hold slack >= 0 at every output; every pin's max slew (1.5 ns) and max capacitance (each output pin's Liberty `max_capacitance`: fewer checked pins than the routed netlist's cell outputs, `outputs.txt`, fails); OpenSTA's max fanout check (it sums the Liberty's `default_fanout_load`, one per input pin), and the load pins of each net <= `block max_fanout` (10); the summary gives each corner's least setup and hold slack, its largest slew and capacitance fraction of their limits, and the most load pins on a net |
 | `block-sdc-check` | the constraints as OpenSTA holds them (`write_sdc`) against section 7 in `tech/vaskel.tcl`: clock, port delays, input transition, load, early/late derates of cells and of nets, max transition and fanout, nothing else; the ports of the routed netlist (`6_final.v`, its module header and declarations read by the gate): every input but the clock port with its input delay, every output with its output delay, no delay on a port the netlist lacks, and at every corner every output an endpoint of the setup and of the hold report and no other endpoint (an unconstrained port is no startpoint or endpoint, so no slack would show it); the clock port `block clock` is the clock's source and has no input delay; each corner's delays computed at its Liberty's V and T; each corner's wire capacitance equal (within `block wire_cap_rel`) to the SPEF extracted with its RC corner's rules, and to no other corner's (tt: nominal, ss: maximum) |
+| `block-sim` | every chain's port-to-port delay (50 % to 50 %), rising and falling input, at every corner: OpenSTA (Magic's parasitics, derates 1) against ngspice on Magic's flattened extraction of the merged GDS, within `limit block_sim_rel` (5 %) of the simulation; a missing or garbled netlist, map, simulation result or STA report, a chain or edge missing from either side, an output edge that differs, a simulation ended before its stop time or not settled, an unannotated driver, a derate left in OpenSTA or an unparsed line fails.  Details below |
 
 RC: `block/rcx.tcl` extracts one SPEF per corner with OpenRCX and the kit's
 `rules.openrcx.sky130A.{nom,max}.calibre` (the machine notes: the
 `*.spef_extractor` rules gave half the capacitance).
+
+
+## The gate block-sim
+
+What it compares: the simulation of the block's own extracted layout and
+OpenSTA's delays of the same chains, with the same parasitics and derates
+of 1 (issue 6, item 3; the specification's section 4, item 4).  Run by
+`make block-sim`; the verdict and the report are `block/blocksim.py gate`'s,
+under `build/block/sim/`.
+
+1. Extraction.  Magic's flattened extraction of `6_final.gds`
+   (`flow/magic/extract.tcl`, `VASKEL_FLAT=1`): the capacitance netlist
+   (`VASKEL_NETLISTS=sim`) and, in a run of its own, the resistance netlist
+   (`rc`); `flow/rc_once.py write` makes the `rc1` netlist from the two
+   (extresist's resistors, each capacitor once) and `flow/rc_once.py check`
+   checks it.  The make variable `BLOCK_SIM_NETLIST` chooses the netlist
+   simulated: `rc1` (the default) or `sim`.  Until `flow/rc_once.py` is in
+   the tree and `extract.tcl` writes a flattened `rc` netlist, the default
+   stops with `block-sim: FAIL no flow/rc_once.py to write the rc1 netlist`.
+2. Map.  Magic's hierarchical extraction of the same GDS
+   (`block/sim_hier.tcl`) gives each instance's Magic id and transform (the
+   top cell's `use` lines) and the nets it connects.  `blocksim.py map`
+   maps every Magic instance to the routed netlist's instance of the same
+   cell at the same placement and orientation (`6_final.def` COMPONENTS, the
+   LEF's SIZE), every net to the DEF net that connects the same (instance,
+   pin) pairs, and each net to its node in the flattened netlist (which
+   names nodes by the same ids); any instance or net that does not map one
+   to one fails.  The nodes inside one buffer that the top level couples to
+   (its middle node) are no net of the routed netlist and are left out.
+3. SPEF.  Per net: the flattened capacitance netlist's capacitance on the
+   net (every capacitor on it; a coupling counted on both of its nets, that
+   is grounded) less the capacitance of the cell pins on it in the cells'
+   own extracted netlists (`build/ext/<cell>.sim.spice`, which the Liberty
+   was characterised on and whose pin capacitance the Liberty holds),
+   lumped on the net's driver; the net's pins are joined by 1 milliohm
+   resistors only so that OpenSTA takes them as annotated.  The SPEF is made
+   from the capacitance netlist for either `BLOCK_SIM_NETLIST`, as `rc1`
+   keeps each net's capacitance.  Why lumped: the wires' resistance is
+   small against the cells' drive; in OpenRCX's nominal SPEF the largest
+   net resistance on the longest chain is 30 ohm, and the sum over its 34
+   nets of R times (wire plus pin capacitance) is 2.3 ps, 0.2 % of its
+   delay at tt.  Why not Magic's hierarchical capacitances: the top level's
+   capacitance plus the cells' own fell short of the flattened netlist's by
+   0.14 to 0.35 fF per net (10 to 25 %), so OpenSTA would not see the
+   capacitance the simulation sees.
+4. Simulation.  `blocksim.py sim`, one ngspice run per corner and chain (one
+   thread, the kit's spinit, `char/common.py`'s runner; `.option gmin` =
+   `char gmin`, `tran` step and maximum step `char max_step`): the corner's
+   process, temperature and supply (VPWR at its vdd, VGND at 0), the chain's
+   input port driven, every other input and `clk` held at 0, every output
+   loaded with the SDC's `block output_load`; a rising edge at `block
+   sim_first_edge` and a falling edge `block sim_window` later, each edge's
+   window its own, so no other chain moves and the chains do not disturb
+   each other.  The input edge is made in one function (`source_pwl`): for
+   now a linear ramp whose 20-80 % time is the SDC's `block
+   input_transition`.  Measured: the delay from in<i> to out<i> at 50 % of
+   the supply, named by the input's edge and the output's, and the 20-80 %
+   time at every net of the chain; every net must be within `char
+   settle_frac` of a rail at the end of each window.
+5. OpenSTA (`block/sim_sta.tcl`): both corners' Liberty, `6_final.v`, the
+   SPEF for every corner (Magic's extraction has one set of parasitics), the
+   block's SDC with `unset_timing_derate` after it; for every chain and input
+   edge the worst path from in<i> to out<i> with slew, capacitance and input
+   pins (`report_checks -format full -fields {slew cap input_pins}`); the
+   port-to-port delay is the arrival at out<i> less that at in<i>.
+6. Verdict: each chain at each corner and edge, difference = (STA - sim) /
+   sim; a |difference| past `limit block_sim_rel` fails.  One line per
+   chain, corner and edge, then `block-sim: PASS|FAIL worst ...` naming the
+   largest |difference|.  `build/block/sim/report.txt` starts with the same
+   verdict line (the unmet list's row reads it), then the command and
+   commit, the lines per case and the 20-80 % times of OpenSTA and of the
+   simulation at every net of the longest chain, at each corner and edge.
+
+Figures: the capacitance-only netlist (`BLOCK_SIM_NETLIST=sim`), the
+Liberty of the tree (characterised on the cells' capacitance-only netlists
+with ramps).  Command: `rm -rf build/block/sim && taskset -c 0,1 make -s -j2
+BLOCK_SIM_NETLIST=sim block-sim`, on commit `fea8465` (the block and the
+library already built by `make -k -j3 prereqs`), wall time 1 min 39 s on 2
+cores of a machine shared with other runs:
+
+```
+chain 0 (10 nets) tt rise->rise: STA 452.5 ps, sim 468.3 ps, difference -3.38%
+chain 0 (10 nets) tt fall->fall: STA 477.8 ps, sim 490.8 ps, difference -2.66%
+chain 1 (18 nets) tt rise->rise: STA 742.0 ps, sim 774.3 ps, difference -4.18%
+chain 1 (18 nets) tt fall->fall: STA 761.1 ps, sim 792.5 ps, difference -3.97%
+chain 2 (26 nets) tt rise->rise: STA 1005.0 ps, sim 1049.3 ps, difference -4.22%
+chain 2 (26 nets) tt fall->fall: STA 1029.3 ps, sim 1071.3 ps, difference -3.92%
+chain 3 (34 nets) tt rise->rise: STA 1248.7 ps, sim 1297.3 ps, difference -3.74%
+chain 3 (34 nets) tt fall->fall: STA 1273.6 ps, sim 1319.6 ps, difference -3.49%
+chain 4 (17 nets) tt rise->rise: STA 1102.4 ps, sim 1147.5 ps, difference -3.93%
+chain 4 (17 nets) tt fall->fall: STA 1327.0 ps, sim 1333.1 ps, difference -0.46%
+chain 0 (10 nets) ss rise->rise: STA 641.6 ps, sim 675.6 ps, difference -5.04%
+chain 0 (10 nets) ss fall->fall: STA 669.3 ps, sim 699.0 ps, difference -4.25%
+chain 1 (18 nets) ss rise->rise: STA 1055.3 ps, sim 1125.0 ps, difference -6.20%
+chain 1 (18 nets) ss fall->fall: STA 1076.3 ps, sim 1143.8 ps, difference -5.90%
+chain 2 (26 nets) ss rise->rise: STA 1432.5 ps, sim 1530.6 ps, difference -6.41%
+chain 2 (26 nets) ss fall->fall: STA 1459.2 ps, sim 1553.6 ps, difference -6.07%
+chain 3 (34 nets) ss rise->rise: STA 1780.0 ps, sim 1896.3 ps, difference -6.13%
+chain 3 (34 nets) ss fall->fall: STA 1807.4 ps, sim 1919.6 ps, difference -5.84%
+chain 4 (17 nets) ss rise->rise: STA 1615.9 ps, sim 1693.6 ps, difference -4.59%
+chain 4 (17 nets) ss fall->fall: STA 1878.4 ps, sim 1898.9 ps, difference -1.08%
+block-sim: FAIL worst chain 2 ss rise->rise -6.41% (STA 1432.5 ps, sim 1530.6 ps; limit 5%); 20 cases, netlist sim
+```
+
+OpenSTA is faster than the simulation in every case, by 0.5 to 4.2 % at tt
+and 1.1 to 6.4 % at ss, past the limit in 7 of the 10 cases at ss.  With
+OpenRCX's SPEF in place of Magic's (the same runs of `block/sim_sta.tcl`,
+`VASKEL_SPEF` set to `build/block/sta/tt.spef` or `ss.spef`), OpenSTA's
+delays are 0.4 to 3.0 % lower still (its nets hold 27.7 or 29.9 fF in all,
+Magic's 35.0 fF).  The gate's case in `tests/test_gates.py` is marked unmet
+while it fails.
 
 ## Figures of one run
 
