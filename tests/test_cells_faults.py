@@ -31,8 +31,12 @@ GATE_NAME = {"drc-magic": "magic-drc", "drc-klayout": "klayout-drc", "check-mag"
              "sim-check": "sim-check", "lib-check": "lib-check", "arc-check": "arc-check",
              "verilog-check": "verilog-check", "check-datasheet": "datasheet", "xor": "xor",
              "block-sta-read": "block-sta-read", "block-flow": "block-flow", "block-drc": "block-drc",
-             "block-lvs": "block-lvs", "block-sta": "block-sta", "block-sdc-check": "block-sdc-check"}
+             "block-lvs": "block-lvs", "block-sta": "block-sta", "block-sdc-check": "block-sdc-check",
+             "block-sim": "block-sim"}
 GATES = make_var("GATES")
+# gates that fail on the main tree (tests/test_gates.py marks them unmet): a
+# damaged copy cannot be asked to pass them, so others_pass runs them not
+from test_gates import UNMET  # noqa: E402
 
 
 def make_errors(out):
@@ -73,15 +77,18 @@ def others_pass(copy, failing):
     `failing` ({target: reason}, each checked to fail by its own verdict),
     passes on the copy.  The gates are those whose prerequisites, followed
     through make's database (make -p), reach a changed file; the others read
-    only what the main build's gates read (tests/test_gates.py).  Returns the
-    gates that ran."""
+    only what the main build's gates read (tests/test_gates.py).  A gate that
+    tests/test_gates.py marks unmet (it fails on the main tree) is not run
+    and says so.  Returns the gates that read the changed files."""
     changed = copy.changed_files()
     reading = copy.gates_reading(changed, GATES)
     print(f"changed files: {sorted(changed)}\ngates that read them: {reading}")
     for g in failing:
         assert g in reading, f"{g} does not read the changed files {sorted(changed)}"
     for g in reading:
-        if g not in failing:
+        if g in UNMET and g not in failing:
+            print(f"{g}: not run, it fails on the main tree too (unmet: {UNMET[g]})")
+        elif g not in failing:
             passes(copy.make(g), g)
     for g, why in failing.items():
         fails(copy.make(g), g, why)
