@@ -29,7 +29,6 @@ What it is: four subcommands, run by block/block.mk.
         the simulation within `limit block_sim_rel`; writes REPORT.
 What it is not: a runner of Magic or OpenSTA (block/block.mk, block/sim_sta.tcl).
 """
-import math
 import os
 import re
 import subprocess
@@ -369,12 +368,6 @@ def chain_nets(dnets, insts, N):
     return out
 
 
-def driver(conn, dirs):
-    """The driving pin of a net: the input port, or the cell output pin."""
-    drv = [(i, p) for i, p in conn if (i == "PIN" and dirs.get(p) == "INPUT") or (i != "PIN" and p in ("Y", "X"))]
-    return drv
-
-
 def write_spef(m, path, top, port_dirs, out_pins):
     lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{top}"', '*DATE "0"', '*VENDOR "vaskel"',
              '*PROGRAM "block/blocksim.py map (Magic flat extraction less the cells\' own)"', '*VERSION "1"',
@@ -427,8 +420,6 @@ def cmd_map(args):
         port_dirs[mm.group(1)] = mm.group(2)
     lefd = read(lef)
     outs = set()
-    for cell, *_ in insts.values():
-        pass
     out_pin_names = {}
     for mc in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", lefd, re.S | re.M):
         out_pin_names[mc.group(1)] = set(re.findall(r"PIN (\S+)\s*\n\s*DIRECTION OUTPUT", mc.group(2)))
