@@ -517,7 +517,7 @@ def build_deck(N, cnr, chain, netlist, top, ports, nodes, t_edges, tstop, save):
     lines = [f"* {top} chain {chain} at corner {cnr['name']}: written by block/blocksim.py sim",
              f'.lib "{os.path.join(pdk_root, pdk, N.s("char.models"))}" {cnr["process"]}',
              f'.include "{os.path.abspath(netlist)}"',
-             f".option gmin={N.s('char.gmin')}",
+             f".option gmin={N.s('char.gmin')} {' '.join(N.l('block.sim_options'))}",
              f".temp {cnr['temp']}",
              f"Vpwr vpwr 0 {vdd}",
              f"Xblk {' '.join(conn)} {top}"]

@@ -161,6 +161,7 @@ dict set ::vaskel::N block report_digits        4      ;# digits OpenSTA prints 
 dict set ::vaskel::N block wire_cap_rel         1e-6   ;# relative: the wire capacitance OpenSTA holds at a corner equals the sum of that corner's SPEF within this (block-sdc-check); the two corners' sums differ by far more (project)
 dict set ::vaskel::N block sim_first_edge       0.5    ;# ns, block-sim: the input's first (rising) edge, after the start of the transient (project)
 dict set ::vaskel::N block sim_window           3.0    ;# ns, block-sim: each edge's window, the falling edge this long after the rising one; every node of the chain must lie within char settle_frac of a rail at its end (project)
+dict set ::vaskel::N block sim_options          {klu}  ;# ngspice options of block-sim besides char gmin: KLU, the sparse solver; on chain 3 at tt it gave the default solver's delays to 1e-6 ps in 12.5 s instead of 20 s (capacitance only) and 56 s instead of 99 s (with extresist's resistors) (project)
 
 #---- characterisation windows (char/) -----------------------------------------
 dict set ::vaskel::N char edge_window           20     ;# ns, each input edge's window in the characterisation deck; the output must end it within settle_frac of a rail (project)
