@@ -33,6 +33,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
@@ -582,6 +583,7 @@ def cmd_sim(args):
     import common  # char/common.py: one ngspice session, one thread, the kit's spinit
     work = os.path.join(os.path.dirname(os.path.abspath(out)), f"run_{c}_{chain}")
     deck = build_deck(N, cnr, chain, netlist, top, ports, nodes, t_edges, tstop, save)
+    t0 = time.time()
     try:
         common.run_ngspice(deck, work, "deck")
         tr = common.read_raw(os.path.join(work, "tran.raw"))
@@ -589,7 +591,8 @@ def cmd_sim(args):
         raise Miss(str(e))
     t = tr["time"]
     lines = [f"# block/blocksim.py sim {c} {chain}: netlist {os.path.abspath(netlist)} kind {kind}",
-             f"run corner {c} chain {chain} kind {kind} stop_ns {tstop * 1e9:.6f} reached_ns {t[-1] * 1e9:.6f}"]
+             f"run corner {c} chain {chain} kind {kind} stop_ns {tstop * 1e9:.6f} reached_ns {t[-1] * 1e9:.6f} "
+             f"wall_s {time.time() - t0:.1f}"]
     settle = N.f("char.settle_frac") * vdd
     lo, hi = N.f("char.slew_lower") / 100 * vdd, N.f("char.slew_upper") / 100 * vdd
     half = N.f("char.delay_threshold") / 100 * vdd
@@ -735,7 +738,8 @@ def parse_sim(path):
         try:
             if w[0] == "run":
                 facts = {"corner": kv["corner"], "chain": int(kv["chain"]), "kind": kv["kind"],
-                         "stop": float(kv["stop_ns"]), "reached": float(kv["reached_ns"])}
+                         "stop": float(kv["stop_ns"]), "reached": float(kv["reached_ns"]),
+                         "wall": float(kv.get("wall_s", "nan"))}
             elif w[0] == "delay":
                 res.setdefault((int(kv["chain"]), kv["edge"]), {"slews": []}).update(
                     {"delay_ps": float(kv["ps"]), "out": kv["out"]})
@@ -802,7 +806,7 @@ def verdict(netlist, mapfile, simdir, stadir):
     for ln in read(os.path.join(stadir, "sta.log"), "OpenSTA log").splitlines():
         if re.match(r"^\s*(\[?(WARNING|ERROR)|Warning|Error)\b", ln) or re.match(r"^\w+\.tcl: ", ln):
             problems.append(f"OpenSTA: {ln.strip()}")
-    entries, slews = [], {}
+    entries, slews, walls = [], {}, []
     longest = max(range(nch), key=lambda i: (len(chains[i]), i))
     for c in N.l("corners"):
         sta = parse_sta(os.path.join(stadir, f"{c}.paths.rpt"), N)
@@ -810,6 +814,7 @@ def verdict(netlist, mapfile, simdir, stadir):
             path = os.path.join(simdir, f"{c}.{i}.txt")
             res, facts, probs = parse_sim(path)
             problems += probs
+            walls.append(facts["wall"])
             if facts["corner"] != c or facts["chain"] != i:
                 raise Miss(f"{path}: the run of corner {facts['corner']} chain {facts['chain']}")
             if facts["kind"] != kind:
@@ -850,7 +855,8 @@ def verdict(netlist, mapfile, simdir, stadir):
             if x[1] != y[1]:
                 problems.append(f"{c} chain {longest} {edge}: net {chains[longest][k]} {x[1]}s in STA, "
                                 f"{y[1]}s in the simulation")
-    return problems, entries, slews, {"kind": kind, "longest": longest, "chains": chains, "limit": lim}
+    return problems, entries, slews, {"kind": kind, "longest": longest, "chains": chains, "limit": lim,
+                                      "wall": (sum(walls), len(walls))}
 
 
 def cmd_gate(args):
@@ -882,6 +888,8 @@ def cmd_gate(args):
            f"# written by: python3 block/blocksim.py gate {' '.join(args)}",
            f"# commit {git_rev()}; netlist {os.path.abspath(netlist)}",
            "# port-to-port delay, 50 % to 50 %, OpenSTA (derates 1, Magic's parasitics) against ngspice",
+           *([f"# ngspice: {info['wall'][1]} runs, {info['wall'][0]:.0f} s of wall time in all (one thread each)"]
+             if info else []),
            *lines, *[f"problem: {p}" for p in problems]]
     for (c, edge), (a, b) in sorted(slews.items()):
         rep.append(f"# 20-80 % times along chain {info['longest']} at {c}, input {edge}: net, STA pin, STA ps, sim ps")

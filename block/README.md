@@ -245,6 +245,21 @@ delays are 0.4 to 3.0 % lower still (its nets hold 27.7 or 29.9 fF in all,
 Magic's 35.0 fF).  The gate's case in `tests/test_gates.py` is marked unmet
 while it fails.
 
+Measured on the `rc1` netlist before `flow/rc_once.py` was in this tree (not
+a run of the make target): the flattened `rc` netlist from
+`flow/magic/extract.tcl` without its refusal of a flattened `rc`, the `rc1`
+netlist from `flow/rc_once.py write` of branch `h-rc1` (commit `da6b63b`,
+its `check` passing: 138 nets, 873 pairs), and `block/blocksim.py sim` and
+`gate` of commit `5564e5e` with `block sim_options {klu}` (10 runs, two at
+a time: 4 min 21 s of wall time, 8 min 39 s of CPU).  The simulated delays
+are 8 to 10 % above the capacitance-only netlist's.  Against OpenSTA with
+this tree's Liberty OpenSTA is faster by 8.3 to 13.5 % (worst chain 4 tt
+rise, -13.46 %); with the Liberty of `h-rc1` (characterised on the cells'
+`rc1` netlists, with ramps) by 0.6 to 6.0 %, 7 cases past the limit, all at
+ss (worst chain 2 ss rise, -6.03 %).  On both, OpenSTA's falling 20-80 %
+times along chain 3 are 5 to 13 % below the simulation's, its rising ones
+within 3 %: the ideal ramps of the characterisation (issue 6, item 2).
+
 ## Figures of one run
 
 The figures of the latest sign-off, with the commit they ran on, are in
