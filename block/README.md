@@ -209,9 +209,10 @@ under `build/block/sim/`.
 Figures: the capacitance-only netlist (`BLOCK_SIM_NETLIST=sim`), the
 Liberty of the tree (characterised on the cells' capacitance-only netlists
 with ramps).  Command: `rm -rf build/block/sim && taskset -c 0,1 make -s -j2
-BLOCK_SIM_NETLIST=sim block-sim`, on commit `fea8465` (the block and the
-library already built by `make -k -j3 prereqs`), wall time 1 min 39 s on 2
-cores of a machine shared with other runs:
+BLOCK_SIM_NETLIST=sim block-sim`, on commit `ae415be` (the block and the
+library already built by `make -k -j3 prereqs`), wall time 1 min 31 s on 2
+cores of a machine shared with other runs (the ten ngspice runs 144 s in
+all, one thread each):
 
 ```
 chain 0 (10 nets) tt rise->rise: STA 452.5 ps, sim 468.3 ps, difference -3.38%
