@@ -267,3 +267,81 @@ def test_whole_gate_gives_its_verdict(sim_built):
     assert n == len(CORNERS) * NCHAINS * 2, out[-4000:]
     with open(os.path.join(BS, "report.txt")) as f:
         assert f.readline().strip() == lines[0]
+
+
+#---- the map of Magic's extraction to the routed netlist -------------------------------
+RES = os.path.join(BUILD, "block", "flow", "results", "vaskel", "chains", "base")
+
+
+def run_map(d, deffile):
+    out = os.path.join(d, "map")
+    return run([sys.executable, GATE, "map", os.path.join(BS, "ext", f"{TOP}.sim.spice"),
+                os.path.join(BS, "hier", f"{TOP}.hier.spice"), os.path.join(BS, "hier", f"{TOP}.ext"),
+                deffile, os.path.join(BUILD, "lib", "vaskel.lef"), os.path.join(BUILD, "ext"), out])
+
+
+def test_map_is_one_to_one_as_built(sim_built, tmp_path):
+    res = run_map(str(tmp_path), os.path.join(RES, "6_final.def"))
+    assert res.returncode == 0, res.stdout + res.stderr
+    assert re.search(r"\d+ instances and \d+ nets mapped one to one", res.stdout), res.stdout
+
+
+@pytest.mark.parametrize("damage", ["moved", "turned", "net"])
+def test_map_fails_when_not_one_to_one(sim_built, tmp_path, damage):
+    """One inverter of the DEF moved by one site, or placed in another
+    orientation, or one net's load pin moved to another instance: the map
+    must fail on that instance or net."""
+    deffile = str(tmp_path / "6_final.def")
+    shutil.copy(os.path.join(RES, "6_final.def"), deffile)
+    if damage == "moved":
+        edit(deffile, lambda t: re.sub(r"^(\s*- c0_u3 \S+ \+ PLACED \( )(\d+)",
+                                       lambda m: f"{m.group(1)}{int(m.group(2)) + 480}", t, count=1, flags=re.M))
+        why = r"DEF instance c0_u3 \(vaskel_inv_x1\): 0 Magic uses"
+    elif damage == "turned":
+        edit(deffile, lambda t: re.sub(r"^(\s*- c0_u3 \S+ \+ PLACED \( \d+ \d+ \)) (N|FS)\b",
+                                       lambda m: f"{m.group(1)} {'FN' if m.group(2) == 'N' else 'S'}", t,
+                                       count=1, flags=re.M))
+        why = r"DEF instance c0_u3 \(vaskel_inv_x1\): 0 Magic uses"
+    else:
+        edit(deffile, lambda t: t.replace("( c0_u2 A ) ( c0_u1 Y )", "( c0_u4 A ) ( c0_u1 Y )", 1))
+        why = r"DEF nets connect the same pins|no net of Magic's extraction maps to it"
+    res = run_map(str(tmp_path), deffile)
+    out = res.stdout + res.stderr
+    assert res.returncode != 0 and "block-sim: FAIL map" in out, out
+    assert re.search(why, out), out
+
+
+#---- the simulated figures, read again from ngspice's own output -----------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_simulated_delays_and_slews_read_again_from_the_waveforms(sim_built, kind, corner):
+    """The delay of chain 0 and the 20-80 % time at its output, each edge,
+    measured again here from the run's raw file with numpy's interpolation
+    (no code of block/blocksim.py), against the result file."""
+    sys.path.insert(0, os.path.join(ROOT, "char"))
+    import common
+    import numpy as np
+    res, _, _ = blocksim.parse_sim(os.path.join(BS, kind, f"{corner}.0.txt"))
+    raw = common.read_raw(os.path.join(BS, kind, f"run_{corner}_0", "tran.raw"))
+    t, vin, vout = raw["time"], raw["v(in0)"], raw["v(out0)"]
+    vdd = N.f(f"corner.{corner}.vdd")
+    t1 = N.f("block.sim_first_edge") * 1e-9
+    win = N.f("block.sim_window") * 1e-9
+
+    def when(v, frac, lo, hi):
+        k = np.nonzero((t >= lo) & (t <= hi))[0]
+        seg_t, seg_v = t[k], v[k]
+        up = seg_v[-1] > seg_v[0]
+        order = seg_v if up else -seg_v
+        j = int(np.argmax(order >= (frac * vdd if up else -frac * vdd)))
+        return float(np.interp(frac * vdd if up else -frac * vdd, order[j - 1:j + 1], seg_t[j - 1:j + 1]))
+
+    for n, edge in enumerate(("rise", "fall")):
+        lo, hi = t1 + n * win - t1 / 2, t1 + (n + 1) * win - t1 / 2
+        d = (when(vout, 0.5, lo, hi) - when(vin, 0.5, lo, hi)) * 1e12
+        assert abs(d - res[(0, edge)]["delay_ps"]) < 0.01, (edge, d, res[(0, edge)])
+        s = abs(when(vout, 0.8, lo, hi) - when(vout, 0.2, lo, hi)) * 1e12
+        got = [x for x in res[(0, edge)]["slews"] if x[0] == "out0"]
+        assert len(got) == 1 and abs(s - got[0][2]) < 0.01, (edge, s, got)
+        # the input edge's 20-80 % time is the SDC's input transition
+        si = abs(when(vin, 0.8, lo, hi) - when(vin, 0.2, lo, hi)) * 1e12
+        assert abs(si - N.f("block.input_transition") * 1000) < 0.01, si
