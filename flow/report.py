@@ -56,6 +56,7 @@ WHAT = {
     "block-lvs": "Netgen: Magic's flattened extraction of the merged GDS against the routed netlist written with power pins and the cells' CDL",
     "block-sta": "OpenSTA at tt with nominal RC and at ss with maximum RC (OpenRCX SPEFs), with the SDC written from the specification's values: setup and hold slack, max transition, max capacitance, max fanout",
     "block-sdc-check": "the constraints as OpenSTA holds them (write_sdc read back), derates, limits and corner-RC pairs against the specification's values in tech/vaskel.tcl; every port of the routed netlist but the clock carries its input or output delay, and every output is a setup and hold endpoint at each corner",
+    "block-sim": "ngspice on Magic's flattened extraction of the merged GDS (every chain, rising and falling input, at tt and ss, the SDC's input transition and output load) against OpenSTA's port-to-port delays with a SPEF of Magic's per-net capacitance and derates of 1; each within the numbers file's block_sim_rel",
     "block-flow": "OpenROAD-flow-scripts places and routes the block of inverter and buffer chains on a platform written from the library's own LEF, Liberty and GDS; rows' and cells' SITE, every spine cell used, in-row tap distance, router DRC read strictly from its report and equal to the router's own final count in its log",
 }
 
