@@ -198,6 +198,9 @@ BLOCK_SIM_NET := $(BS)/ext/$(BLOCK_TOP).$(BLOCK_SIM_NETLIST).spice
 BLOCK_SIM_RUNS := $(foreach c,$(CORNERS),$(foreach i,$(BLOCK_SIM_IDS),$(BS)/$(BLOCK_SIM_NETLIST)/$(c).$(i).txt))
 BLOCK_SIM_REPORTS = $(BLOCK_SIM_RUNS) $(BS)/sta/annotation.rpt
 BLOCK_SIM_GATE := $(PYTHON) block/blocksim.py
+# every step the verdict reads first removes the last report, so that no
+# earlier verdict (the unmet list reads its first line) outlives a failed step
+block_sim_stale = rm -f $(BS)/report.txt
 PREREQS += $(BLOCK_SIM_REPORTS)
 # the block's reports for tests/test_block_sim.py (block-prereqs stays without them)
 .PHONY: block-sim-prereqs
@@ -206,19 +209,20 @@ block-sim-prereqs: $(BLOCK_SIM_REPORTS)
 # Magic's flattened extraction: capacitances (sim), and in a run of its own
 # (extresist may crash where the other netlists are fine) the resistors (rc)
 $(BS)/ext/$(BLOCK_TOP).sim.spice: $(BLOCK_RES)/6_final.gds flow/magic/extract.tcl
-	@mkdir -p $(@D)
+	@$(block_sim_stale); mkdir -p $(@D)
 	@cd $(@D) && VASKEL_CELL=$(BLOCK_TOP) VASKEL_GDS=$(BLOCK_RES)/6_final.gds VASKEL_FLAT=1 VASKEL_NETLISTS=sim \
 	  $(MAGIC) $(TOP)/flow/magic/extract.tcl < /dev/null > extract.log 2>&1 \
 	  || { tail -20 extract.log; echo "block-sim: FAIL Magic's flattened extraction (sim) stopped"; exit 1; }
 
 $(BS)/ext/rc/$(BLOCK_TOP).rc.spice: $(BLOCK_RES)/6_final.gds flow/magic/extract.tcl
-	@mkdir -p $(@D)
+	@$(block_sim_stale); mkdir -p $(@D)
 	@cd $(@D) && VASKEL_CELL=$(BLOCK_TOP) VASKEL_GDS=$(BLOCK_RES)/6_final.gds VASKEL_FLAT=1 VASKEL_NETLISTS=rc \
 	  $(MAGIC) $(TOP)/flow/magic/extract.tcl < /dev/null > extract.log 2>&1 \
 	  || { tail -20 extract.log; echo "block-sim: FAIL Magic's flattened extraction (rc) stopped"; exit 1; }
 
 # resistors and each capacitor once (flow/rc_once.py), and its check
 $(BS)/ext/$(BLOCK_TOP).rc1.spice: $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)/ext/rc/$(BLOCK_TOP).rc.spice
+	@$(block_sim_stale)
 	@test -f flow/rc_once.py || { echo "block-sim: FAIL no flow/rc_once.py to write the rc1 netlist"; exit 1; }
 	@$(PYTHON) flow/rc_once.py write --cell $(BLOCK_TOP) --sim $(BS)/ext/$(BLOCK_TOP).sim.spice \
 	  --rc $(BS)/ext/rc/$(BLOCK_TOP).rc.spice --out $@.tmp > $(BS)/ext/rc1.log 2>&1 \
@@ -229,7 +233,7 @@ $(BS)/ext/$(BLOCK_TOP).rc1.spice: $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)/ext/rc/
 
 # Magic's hierarchical extraction: the instances' ids and transforms
 $(BS)/hier/$(BLOCK_TOP).hier.spice: $(BLOCK_RES)/6_final.gds block/sim_hier.tcl
-	@mkdir -p $(@D)
+	@$(block_sim_stale); mkdir -p $(@D)
 	@cd $(@D) && VASKEL_CELL=$(BLOCK_TOP) VASKEL_GDS=$(BLOCK_RES)/6_final.gds \
 	  $(MAGIC) $(TOP)/block/sim_hier.tcl < /dev/null > extract.log 2>&1 \
 	  || { tail -20 extract.log; echo "block-sim: FAIL Magic's hierarchical extraction stopped"; exit 1; }
@@ -237,6 +241,7 @@ $(BS)/hier/$(BLOCK_TOP).hier.spice: $(BLOCK_RES)/6_final.gds block/sim_hier.tcl
 # Magic's instances and nets mapped to the routed netlist's; the SPEF
 $(BS)/map/map.txt $(BS)/map/magic.spef &: $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)/hier/$(BLOCK_TOP).hier.spice \
     $(BLOCK_RES)/6_final.odb $(call block_dep,$(BLOCK_LEF)) $(foreach c,$(LOGIC),$(B)/ext/$(c).sim.spice) block/blocksim.py
+	@$(block_sim_stale)
 	@$(call block_need,sim,$(BLOCK_LEF) $(BLOCK_RES)/6_final.def)
 	@$(BLOCK_SIM_GATE) map $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)/hier/$(BLOCK_TOP).hier.spice \
 	  $(BS)/hier/$(BLOCK_TOP).ext $(BLOCK_RES)/6_final.def $(BLOCK_LEF) $(B)/ext $(BS)/map
@@ -244,7 +249,7 @@ $(BS)/map/map.txt $(BS)/map/magic.spef &: $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)
 # one ngspice run per corner and chain
 define block_sim_run
 $(BS)/$(BLOCK_SIM_NETLIST)/$(1).$(2).txt: $(BLOCK_SIM_NET) $(BS)/map/map.txt block/blocksim.py tech/vaskel.tcl
-	@mkdir -p $$(@D)
+	@$$(block_sim_stale); mkdir -p $$(@D)
 	@$(BLOCK_SIM_GATE) sim $(1) $(2) $(BLOCK_SIM_NET) $(BS)/map/map.txt $$@.tmp && mv $$@.tmp $$@
 endef
 $(foreach c,$(CORNERS),$(foreach i,$(BLOCK_SIM_IDS),$(eval $(call block_sim_run,$(c),$(i)))))
@@ -252,6 +257,7 @@ $(foreach c,$(CORNERS),$(foreach i,$(BLOCK_SIM_IDS),$(eval $(call block_sim_run,
 # OpenSTA with the SPEF at every corner, derates 1
 $(BS)/sta/annotation.rpt: $(BS)/map/magic.spef $(BLOCK_RES)/6_final.v $(BB)/src/$(BLOCK_TOP).sdc \
     $(call block_dep,$(BLOCK_LIBS)) block/sim_sta.tcl tech/vaskel.tcl
+	@$(block_sim_stale)
 	@$(call block_need,sim,$(BLOCK_LIBS))
 	@rm -f $@ && mkdir -p $(@D)
 	@cd $(@D) && VASKEL_VERILOG=$(BLOCK_RES)/6_final.v VASKEL_LIBDIR=$(abspath $(BLOCK_LIBDIR)) \
@@ -260,5 +266,6 @@ $(BS)/sta/annotation.rpt: $(BS)/map/magic.spef $(BLOCK_RES)/6_final.v $(BB)/src/
 	  || { tail -20 sta.log; echo "block-sim: FAIL OpenSTA stopped"; exit 1; }
 
 block-sim: $(BLOCK_SIM_REPORTS)
+	@$(block_sim_stale)
 	@$(call block_need,sim,$(BLOCK_FINAL) $(BLOCK_LIBS) $(BLOCK_SIM_NET) $(BS)/map/map.txt)
 	@$(BLOCK_SIM_GATE) gate $(BLOCK_SIM_NET) $(BS)/map/map.txt $(BS)/$(BLOCK_SIM_NETLIST) $(BS)/sta $(BS)/report.txt

@@ -863,10 +863,13 @@ def cmd_gate(args):
     if len(args) != 5:
         raise SystemExit("gate NETLIST MAP SIMDIR STADIR REPORT")
     netlist, mapfile, simdir, stadir, report = args
+    # no earlier verdict outlives this run (the unmet list reads the report's first line)
+    if os.path.exists(report):
+        os.remove(report)
     try:
         problems, entries, slews, info = verdict(netlist, mapfile, simdir, stadir)
-    except Miss as e:
-        problems, entries, slews, info = [str(e)], [], {}, None
+    except (Miss, KeyError, ValueError, IndexError) as e:
+        problems, entries, slews, info = [f"{type(e).__name__ + ': ' if not isinstance(e, Miss) else ''}{e}"], [], {}, None
     lines = []
     for e in entries:
         lines.append(f"chain {e['chain']} ({e['stages']} nets) {e['corner']} {e['edge']}->{e['out']}: "
@@ -912,8 +915,8 @@ def main(argv):
         raise SystemExit(__doc__)
     try:
         return CMDS[argv[1]](argv[2:])
-    except Miss as e:
-        print(f"  block-sim: {e}")
+    except (Miss, KeyError, ValueError, IndexError) as e:
+        print(f"  block-sim: {'' if isinstance(e, Miss) else type(e).__name__ + ': '}{e}")
         print(f"block-sim: FAIL {argv[1]}: could not be done")
         return 1
 

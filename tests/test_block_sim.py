@@ -127,7 +127,12 @@ def test_passes_when_simulation_equals_sta(inputs):
 #---- missing or garbled inputs ---------------------------------------------------------
 def test_fails_on_missing_extraction(inputs):
     os.remove(inputs["net"])
+    # an earlier passing report must not outlive the failed run (the unmet list reads its first line)
+    with open(inputs["report"], "w") as f:
+        f.write("block-sim: PASS of an earlier run\n")
     fails(gate(inputs), "sim", r"no netlist .*\.spice")
+    with open(inputs["report"]) as f:
+        assert f.readline().startswith("block-sim: FAIL ")
 
 
 def test_fails_on_extraction_cut_short(inputs):

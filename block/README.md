@@ -314,6 +314,26 @@ run to its own final result, and the gate must quote it), and the Liberty
 (one corner 8 times slower, no `max_capacitance`, a cell missing, a file cut
 in half, a file removed).
 
+`tests/test_block_sim.py` runs block-sim's verdict code on copies of what
+one real run of `make block-sim-prereqs` wrote (the netlist, the map, the ten
+simulation results, OpenSTA's reports): the netlist removed, cut short or
+with a garbled capacitance; a chain's edge removed from a simulation result,
+a result file removed, a run ended before its stop time, an output edge
+swapped, an unparsed line in a result and in an STA report; a path removed
+from an STA report; an unannotated driver.  For the cases that need the rest
+to pass, every simulated delay is set to OpenSTA's, and then one chain at one
+corner is put just past the limit (0.001 % past it) with OpenSTA faster and
+with OpenSTA slower, at each corner (and just inside, which passes); two
+unequal differences of opposite sign, in both orders, must give the larger
+as the worst.  It also runs the map on copies of `6_final.def` with one
+inverter moved by a site, turned, or one net rewired (each must fail the one
+to one map), reads chain 0's delays and its output's 20-80 % times again from
+ngspice's raw files with numpy (no code of `block/blocksim.py`), and runs
+`make block-sim` once on the real results for its verdict line and its 20
+case lines.  A passing report from an earlier run does not outlive a failed
+one: every step the verdict reads removes `build/block/sim/report.txt`
+first, and the gate removes it before it writes its own.
+
 A test of a damaged input passes only on the named gate's own
 `block-<gate>: FAIL` line together with one of that gate's own lines giving
 the named reason (`fails` in `tests/test_block_gates.py`); a crash, a make
