@@ -24,9 +24,10 @@ What it is: four subcommands, run by block/block.mk.
         every other input and clk held at 0, every output loaded with the
         SDC's load; writes OUT (delays port to port, 20-80 % times of every
         stage node of the chain).
-  gate SIMDIR STADIR REPORT
+  gate NETLIST MAP SIMDIR STADIR REPORT
         the verdict: every chain at every corner and edge, OpenSTA against
-        the simulation within `limit block_sim_rel`; writes REPORT.
+        the simulation within `limit block_sim_rel`; writes REPORT, whose
+        first line is the verdict line.
 What it is not: a runner of Magic or OpenSTA (block/block.mk, block/sim_sta.tcl).
 """
 import os
@@ -483,7 +484,8 @@ def ramp_fraction(N):
 def source_pwl(N, edge, t50, slew_s, vdd):
     """The input port's edge as [(t, v)]: for now a linear ramp whose 20-80 %
     time is slew_s, centred on t50.  The one place the waveform is made, so
-    that it can become a real driver's recorded shape (char/drive.py's pwl)."""
+    that it can become a real driver's recorded shape once char/drive.py is
+    in the tree: drive.pwl(drive.load(build, corner), edge, t50, slew_s, vdd)."""
     full = slew_s / ramp_fraction(N)
     lo, hi = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
     return [(t50 - full / 2, lo), (t50 + full / 2, hi)]

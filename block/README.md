@@ -188,7 +188,11 @@ under `build/block/sim/`.
    window its own, so no other chain moves and the chains do not disturb
    each other.  The input edge is made in one function (`source_pwl`): for
    now a linear ramp whose 20-80 % time is the SDC's `block
-   input_transition`.  Measured: the delay from in<i> to out<i> at 50 % of
+   input_transition`; once `char/drive.py` (issue 6, item 2) is in the
+   tree it is to return `drive.pwl(drive.load(build, corner), edge, t50,
+   slew_s, vdd)`, a real driver's recorded edge of the same 20-80 % time.
+   The port's edge reaches only the port buffer (or chain 4's first stage);
+   every later stage is driven by a real cell either way.  Measured: the delay from in<i> to out<i> at 50 % of
    the supply, named by the input's edge and the output's, and the 20-80 %
    time at every net of the chain; every net must be within `char
    settle_frac` of a rail at the end of each window.
