@@ -248,9 +248,10 @@ $(BS)/map/map.txt $(BS)/map/magic.spef &: $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)
 
 # one ngspice run per corner and chain
 define block_sim_run
-$(BS)/$(BLOCK_SIM_NETLIST)/$(1).$(2).txt: $(BLOCK_SIM_NET) $(BS)/map/map.txt block/blocksim.py tech/vaskel.tcl
+$(BS)/$(BLOCK_SIM_NETLIST)/$(1).$(2).txt: $(BLOCK_SIM_NET) $(BS)/map/map.txt $(B)/char/$(1)/drive.json block/blocksim.py \
+    char/drive.py tech/vaskel.tcl
 	@$$(block_sim_stale); mkdir -p $$(@D)
-	@$(BLOCK_SIM_GATE) sim $(1) $(2) $(BLOCK_SIM_NET) $(BS)/map/map.txt $$@.tmp && mv $$@.tmp $$@
+	@$(BLOCK_SIM_GATE) sim $(1) $(2) $(BLOCK_SIM_NET) $(BS)/map/map.txt $(BA) $$@.tmp && mv $$@.tmp $$@
 endef
 $(foreach c,$(CORNERS),$(foreach i,$(BLOCK_SIM_IDS),$(eval $(call block_sim_run,$(c),$(i)))))
 

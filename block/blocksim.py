@@ -474,21 +474,23 @@ def corner(N, c):
             "vdd": N.f(f"corner.{c}.vdd")}
 
 
-def ramp_fraction(N):
-    """Part of a linear ramp between the slew thresholds (0.6 for 20-80 %)."""
+def check_slew_derate(N):
+    """The SDC's input transition is a 20-80 % time only with slew_derate 1."""
     if N.f("char.slew_derate") != 1.0:
         raise Miss("slew_derate other than 1: the SDC's transition would not be a 20-80 % time")
-    return (N.f("char.slew_upper") - N.f("char.slew_lower")) / 100
 
 
-def source_pwl(N, edge, t50, slew_s, vdd):
-    """The input port's edge as [(t, v)]: for now a linear ramp whose 20-80 %
-    time is slew_s, centred on t50.  The one place the waveform is made, so
-    that it can become a real driver's recorded shape once char/drive.py is
-    in the tree: drive.pwl(drive.load(build, corner), edge, t50, slew_s, vdd)."""
-    full = slew_s / ramp_fraction(N)
-    lo, hi = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    return [(t50 - full / 2, lo), (t50 + full / 2, hi)]
+def source_pwl(rec, edge, t50, slew_s, vdd):
+    """The input port's edge as [(t, v)]: the recorded shape of a real
+    driver (char/drive.py, the record the Liberty was characterised with)
+    scaled to the 20-80 % time slew_s, its 50 % crossing at t50; so the
+    port sees the waveform that the tables' input transition stands for."""
+    sys.path.insert(0, os.path.join(ROOT, "char"))
+    import drive
+    try:
+        return drive.pwl(rec, edge, t50, slew_s, vdd)
+    except drive.DriveError as e:
+        raise Miss(f"input edge: {e}")
 
 
 def models():
@@ -497,13 +499,14 @@ def models():
     return pdk_root, pdk
 
 
-def build_deck(N, cnr, chain, netlist, top, ports, nodes, t_edges, tstop, save):
+def build_deck(N, cnr, chain, netlist, top, ports, nodes, t_edges, tstop, save, rec):
     pdk_root, pdk = models()
     vdd = cnr["vdd"]
+    check_slew_derate(N)
     slew = N.f("block.input_transition") * 1e-9
     pts = [(0.0, 0.0)]
     for edge, t50 in t_edges:
-        pts += source_pwl(N, edge, t50, slew, vdd)
+        pts += source_pwl(rec, edge, t50, slew, vdd)
     for a, b in zip(pts, pts[1:]):
         if b[0] <= a[0]:
             raise Miss(f"the input waveform's times do not rise: {a} then {b}")
@@ -552,9 +555,9 @@ def crossing(t, v, level, t0, t1, rising):
 
 
 def cmd_sim(args):
-    if len(args) != 5:
-        raise SystemExit("sim CORNER CHAIN NETLIST MAP OUT")
-    c, chain, netlist, mapfile, out = args
+    if len(args) != 6:
+        raise SystemExit("sim CORNER CHAIN NETLIST MAP BUILD OUT")
+    c, chain, netlist, mapfile, build, out = args
     chain = int(chain)
     N = numbers()
     cnr = corner(N, c)
@@ -584,7 +587,12 @@ def cmd_sim(args):
     sys.path.insert(0, os.path.join(ROOT, "char"))
     import common  # char/common.py: one ngspice session, one thread, the kit's spinit
     work = os.path.join(os.path.dirname(os.path.abspath(out)), f"run_{c}_{chain}")
-    deck = build_deck(N, cnr, chain, netlist, top, ports, nodes, t_edges, tstop, save)
+    import drive  # char/drive.py: the driver's recorded waveform of this corner
+    try:
+        rec = drive.load(build, c)
+    except drive.DriveError as e:
+        raise Miss(f"input edge: {e}")
+    deck = build_deck(N, cnr, chain, netlist, top, ports, nodes, t_edges, tstop, save, rec)
     t0 = time.time()
     try:
         common.run_ngspice(deck, work, "deck")
