@@ -246,14 +246,16 @@ $(BS)/map/map.txt $(BS)/map/magic.spef &: $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)
 	@$(BLOCK_SIM_GATE) map $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)/hier/$(BLOCK_TOP).hier.spice \
 	  $(BS)/hier/$(BLOCK_TOP).ext $(BLOCK_RES)/6_final.def $(BLOCK_LEF) $(B)/ext $(BS)/map
 
-# one ngspice run per corner and chain
+# one ngspice run per corner: every chain's input gets the same two edges at
+# the same times, one result file per chain (switching them one at a time, in
+# a run each, moved no delay by more than 0.11 %: block/README.md)
 define block_sim_run
-$(BS)/$(BLOCK_SIM_NETLIST)/$(1).$(2).txt: $(BLOCK_SIM_NET) $(BS)/map/map.txt $(B)/char/$(1)/drive.json block/blocksim.py \
-    char/drive.py tech/vaskel.tcl
-	@$$(block_sim_stale); mkdir -p $$(@D)
-	@$(BLOCK_SIM_GATE) sim $(1) $(2) $(BLOCK_SIM_NET) $(BS)/map/map.txt $(BA) $$@.tmp && mv $$@.tmp $$@
+$(foreach i,$(BLOCK_SIM_IDS),$(BS)/$(BLOCK_SIM_NETLIST)/$(1).$(i).txt) &: $(BLOCK_SIM_NET) $(BS)/map/map.txt \
+    $(B)/char/$(1)/drive.json block/blocksim.py char/drive.py tech/vaskel.tcl
+	@$$(block_sim_stale); mkdir -p $(BS)/$(BLOCK_SIM_NETLIST); rm -f $(foreach i,$(BLOCK_SIM_IDS),$(BS)/$(BLOCK_SIM_NETLIST)/$(1).$(i).txt)
+	@$(BLOCK_SIM_GATE) sim $(1) $(BLOCK_SIM_NET) $(BS)/map/map.txt $(BA) $(BS)/$(BLOCK_SIM_NETLIST) $(BLOCK_SIM_IDS)
 endef
-$(foreach c,$(CORNERS),$(foreach i,$(BLOCK_SIM_IDS),$(eval $(call block_sim_run,$(c),$(i)))))
+$(foreach c,$(CORNERS),$(eval $(call block_sim_run,$(c))))
 
 # OpenSTA with the SPEF at every corner, derates 1
 $(BS)/sta/annotation.rpt: $(BS)/map/magic.spef $(BLOCK_RES)/6_final.v $(BB)/src/$(BLOCK_TOP).sdc \

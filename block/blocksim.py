@@ -499,7 +499,7 @@ def models():
     return pdk_root, pdk
 
 
-def build_deck(N, cnr, chain, netlist, top, ports, nodes, t_edges, tstop, save, rec):
+def build_deck(N, cnr, group, netlist, top, ports, t_edges, tstop, save, rec):
     pdk_root, pdk = models()
     vdd = cnr["vdd"]
     check_slew_derate(N)
@@ -520,7 +520,7 @@ def build_deck(N, cnr, chain, netlist, top, ports, nodes, t_edges, tstop, save, 
         else:
             conn.append(p)
     maxstep = N.f("char.max_step")
-    lines = [f"* {top} chain {chain} at corner {cnr['name']}: written by block/blocksim.py sim",
+    lines = [f"* {top} chains {' '.join(map(str, group))} at corner {cnr['name']}: written by block/blocksim.py sim",
              f'.lib "{os.path.join(pdk_root, pdk, N.s("char.models"))}" {cnr["process"]}',
              f'.include "{os.path.abspath(netlist)}"',
              f".option gmin={N.s('char.gmin')} {' '.join(N.l('block.sim_options'))}",
@@ -530,8 +530,8 @@ def build_deck(N, cnr, chain, netlist, top, ports, nodes, t_edges, tstop, save, 
     for p in ports:
         if p in ("VPWR", "VGND"):
             continue
-        if p == f"in{chain}":
-            lines.append(f"Vsrc {p} 0 PWL({pwl})")
+        if p in {f"in{i}" for i in group}:
+            lines.append(f"Vsrc_{p} {p} 0 PWL({pwl})")
         elif p.startswith("out"):
             lines.append(f"Cload_{p} {p} 0 {N.f('block.output_load') * 1e-12:.6e}")
         else:
@@ -555,18 +555,26 @@ def crossing(t, v, level, t0, t1, rising):
 
 
 def cmd_sim(args):
-    if len(args) != 6:
-        raise SystemExit("sim CORNER CHAIN NETLIST MAP BUILD OUT")
-    c, chain, netlist, mapfile, build, out = args
-    chain = int(chain)
+    """One ngspice run at one corner for a group of chains, every chain's
+    input given the same two edges at the same times (the other inputs and
+    clk held at 0); one result file per chain, OUTDIR/<corner>.<chain>.txt."""
+    if len(args) < 6:
+        raise SystemExit("sim CORNER NETLIST MAP BUILD OUTDIR CHAIN...")
+    c, netlist, mapfile, build, outdir = args[:5]
+    try:
+        group = [int(x) for x in args[5:]]
+    except ValueError:
+        raise Miss(f"chains {args[5:]}: not whole numbers")
+    if len(set(group)) != len(group):
+        raise Miss(f"chains {group}: one given twice")
     N = numbers()
     cnr = corner(N, c)
     vdd = cnr["vdd"]
     top = N.s("block.design")
     nets, chains = read_map(mapfile)
-    if chain not in chains:
-        raise Miss(f"{mapfile}: no chain {chain}")
-    seq = chains[chain]
+    for chain in group:
+        if chain not in chains:
+            raise Miss(f"{mapfile}: no chain {chain}")
     subs = subckts(netlist)
     if top not in subs:
         raise Miss(f"{netlist}: no .subckt {top}")
@@ -575,69 +583,73 @@ def cmd_sim(args):
     if set(ports) != want:
         raise Miss(f"{netlist}: .subckt {top} ports {sorted(ports)}, not {sorted(want)}")
     kind = "rc1" if subs[top]["R"] else "sim"
-    nodes = []
-    for dn in seq:
-        fn = dn if dn in ports else f"xblk.{nets[dn]}"
-        nodes.append((dn, fn))
+    nodes = {}
+    for chain in group:
+        nodes[chain] = [(dn, dn if dn in ports else f"xblk.{nets[dn]}") for dn in chains[chain]]
     win = N.f("block.sim_window") * 1e-9
     t1 = N.f("block.sim_first_edge") * 1e-9
     t_edges = [("rise", t1), ("fall", t1 + win)]
     tstop = t1 + 2 * win
-    save = [f"v({fn})" for _, fn in nodes]
+    save = [f"v({fn})" for chain in group for _, fn in nodes[chain]]
     sys.path.insert(0, os.path.join(ROOT, "char"))
     import common  # char/common.py: one ngspice session, one thread, the kit's spinit
-    work = os.path.join(os.path.dirname(os.path.abspath(out)), f"run_{c}_{chain}")
     import drive  # char/drive.py: the driver's recorded waveform of this corner
+    work = os.path.join(os.path.abspath(outdir), f"run_{c}")
     try:
         rec = drive.load(build, c)
     except drive.DriveError as e:
         raise Miss(f"input edge: {e}")
-    deck = build_deck(N, cnr, chain, netlist, top, ports, nodes, t_edges, tstop, save, rec)
+    deck = build_deck(N, cnr, group, netlist, top, ports, t_edges, tstop, save, rec)
     t0 = time.time()
     try:
         common.run_ngspice(deck, work, "deck")
         tr = common.read_raw(os.path.join(work, "tran.raw"))
     except common.CharError as e:
         raise Miss(str(e))
+    wall = time.time() - t0
     t = tr["time"]
-    lines = [f"# block/blocksim.py sim {c} {chain}: netlist {os.path.abspath(netlist)} kind {kind}",
-             f"run corner {c} chain {chain} kind {kind} stop_ns {tstop * 1e9:.6f} reached_ns {t[-1] * 1e9:.6f} "
-             f"wall_s {time.time() - t0:.1f}"]
     settle = N.f("char.settle_frac") * vdd
     lo, hi = N.f("char.slew_lower") / 100 * vdd, N.f("char.slew_upper") / 100 * vdd
     half = N.f("char.delay_threshold") / 100 * vdd
-    for k, (edge, t50) in enumerate(t_edges):
-        # the edge's window: from half the lead time before it to the same point after the next
-        ta, tb = t50 - t1 / 2, t50 + win - t1 / 2
-        tin = tout = None
-        for j, (dn, fn) in enumerate(nodes):
-            v = tr.get(f"v({fn})".lower())
-            if v is None:
-                raise Miss(f"no vector v({fn}) in the simulation")
-            # the node's level at the end of the window: settled within settle_frac of a rail
-            after = v[(abs(t - tb)).argmin()]
-            if min(abs(after), abs(after - vdd)) > settle:
-                lines.append(f"unsettled corner {c} chain {chain} edge {edge} node {dn} v {after:.4f}")
-                continue
-            rising = after > vdd / 2
-            t50n = crossing(t, v, half, ta, tb, rising)
-            ta20 = crossing(t, v, lo if rising else hi, ta, tb, rising)
-            ta80 = crossing(t, v, hi if rising else lo, ta, tb, rising)
-            if t50n is None or ta20 is None or ta80 is None:
-                lines.append(f"nocross corner {c} chain {chain} edge {edge} node {dn}")
-                continue
-            lines.append(f"slew corner {c} chain {chain} edge {edge} node {dn} stage {j} "
-                         f"sense {'rise' if rising else 'fall'} ps {(ta80 - ta20) * 1e12:.4f} t50_ns {t50n * 1e9:.6f}")
-            if j == 0:
-                tin = t50n
-            if j == len(nodes) - 1:
-                tout, oedge = t50n, "rise" if rising else "fall"
-        if tin is not None and tout is not None:
-            lines.append(f"delay corner {c} chain {chain} edge {edge} out {oedge} ps {(tout - tin) * 1e12:.4f}")
-    with open(out, "w") as f:
-        f.write("\n".join(lines) + "\n")
-    print(f"block-sim sim: corner {c} chain {chain} ({kind}): " +
-          "; ".join(ln.split(" ", 1)[1] for ln in lines if ln.startswith("delay ")))
+    for chain in group:
+        lines = [f"# block/blocksim.py sim {c}: netlist {os.path.abspath(netlist)} kind {kind}; "
+                 f"chains {' '.join(map(str, group))} in one run, their inputs switching together",
+                 f"run corner {c} chain {chain} kind {kind} stop_ns {tstop * 1e9:.6f} reached_ns {t[-1] * 1e9:.6f} "
+                 f"wall_s {wall:.1f}"]
+        for k, (edge, t50) in enumerate(t_edges):
+            # the edge's window: from half the lead time before it to the same point after the next
+            ta, tb = t50 - t1 / 2, t50 + win - t1 / 2
+            tin = tout = None
+            for j, (dn, fn) in enumerate(nodes[chain]):
+                v = tr.get(f"v({fn})".lower())
+                if v is None:
+                    raise Miss(f"no vector v({fn}) in the simulation")
+                # the node's level at the end of the window: settled within settle_frac of a rail
+                after = v[(abs(t - tb)).argmin()]
+                if min(abs(after), abs(after - vdd)) > settle:
+                    lines.append(f"unsettled corner {c} chain {chain} edge {edge} node {dn} v {after:.4f}")
+                    continue
+                rising = after > vdd / 2
+                t50n = crossing(t, v, half, ta, tb, rising)
+                ta20 = crossing(t, v, lo if rising else hi, ta, tb, rising)
+                ta80 = crossing(t, v, hi if rising else lo, ta, tb, rising)
+                if t50n is None or ta20 is None or ta80 is None:
+                    lines.append(f"nocross corner {c} chain {chain} edge {edge} node {dn}")
+                    continue
+                lines.append(f"slew corner {c} chain {chain} edge {edge} node {dn} stage {j} "
+                             f"sense {'rise' if rising else 'fall'} ps {(ta80 - ta20) * 1e12:.4f} t50_ns {t50n * 1e9:.6f}")
+                if j == 0:
+                    tin = t50n
+                if j == len(nodes[chain]) - 1:
+                    tout, oedge = t50n, "rise" if rising else "fall"
+            if tin is not None and tout is not None:
+                lines.append(f"delay corner {c} chain {chain} edge {edge} out {oedge} ps {(tout - tin) * 1e12:.4f}")
+        out = os.path.join(outdir, f"{c}.{chain}.txt")
+        with open(out + ".tmp", "w") as f:
+            f.write("\n".join(lines) + "\n")
+        os.replace(out + ".tmp", out)
+        print(f"block-sim sim: corner {c} chain {chain} ({kind}): " +
+              "; ".join(ln.split(" ", 1)[1] for ln in lines if ln.startswith("delay ")))
     return 0
 
 

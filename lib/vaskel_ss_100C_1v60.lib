@@ -46,14 +46,14 @@ library (vaskel_ss_100C_1v60) {
   }
   cell (vaskel_inv_x1) {
     area : 4.7952 ;
-    cell_leakage_power : 1.414917 ;
+    cell_leakage_power : 1.4149 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.006868395 ;
+      value : 0.006868409 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 2.822966 ;
+      value : 2.822932 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -75,9 +75,9 @@ library (vaskel_ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002618831 ;
-      rise_capacitance : 0.002618831 ;
-      fall_capacitance : 0.002618802 ;
+      capacitance : 0.002619024 ;
+      rise_capacitance : 0.002619024 ;
+      fall_capacitance : 0.002618869 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -85,7 +85,7 @@ library (vaskel_ss_100C_1v60) {
     pin (Y) {
       direction : output ;
       function : "!A" ;
-      max_capacitance : 0.12 ;
+      max_capacitance : 0.05 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -97,52 +97,52 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02666998, 0.03431604, 0.05610998, 0.08811024, 0.1657517, 0.3769716, 0.8695454", \
-            "0.03458878, 0.04263252, 0.06506594, 0.09757175, 0.1754583, 0.3868567, 0.8795152", \
-            "0.04974676, 0.06021766, 0.08616768, 0.1203319, 0.1996688, 0.4116677, 0.9044747", \
-            "0.07095906, 0.08734583, 0.1243456, 0.1671479, 0.2541516, 0.4704522, 0.9645388", \
-            "0.09603664, 0.122645, 0.182434, 0.2473505, 0.3640033, 0.6070031, 1.111791", \
-            "0.1152803, 0.1518232, 0.2365416, 0.3302392, 0.4930987, 0.7970558, 1.343221", \
-            "0.125294, 0.1686092, 0.2704883, 0.3854629, 0.587147, 0.9508154, 1.554172" \
+            "0.0288601, 0.03717133, 0.06063071, 0.09497291, 0.1782435, 0.4047446, 0.9329424", \
+            "0.03668385, 0.04536569, 0.06951397, 0.1044139, 0.1879438, 0.4146283, 0.9429117", \
+            "0.05186499, 0.06292, 0.09049394, 0.1270245, 0.2121358, 0.4394869, 0.967926", \
+            "0.07332389, 0.09023408, 0.1287474, 0.1738118, 0.2663937, 0.498264, 1.028133", \
+            "0.0989948, 0.1261429, 0.18739, 0.2544276, 0.3764138, 0.6343838, 1.175345", \
+            "0.118995, 0.1561294, 0.2424506, 0.3383123, 0.5062904, 0.8247431, 1.405952", \
+            "0.1296363, 0.1735827, 0.2772015, 0.394495, 0.6013152, 0.9791716, 1.616928" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02254143, 0.03287736, 0.06397286, 0.1107667, 0.2251922, 0.5372549, 1.265397", \
-            "0.02492615, 0.03463959, 0.06501163, 0.1112941, 0.2252859, 0.5372553, 1.265397", \
-            "0.03516339, 0.04451058, 0.07234849, 0.1160203, 0.2275522, 0.5377836, 1.265397", \
-            "0.05808492, 0.06948193, 0.09843965, 0.1393151, 0.2425865, 0.5439554, 1.267068", \
-            "0.09972271, 0.118315, 0.1589648, 0.2055922, 0.3060618, 0.584224, 1.284063", \
-            "0.1496842, 0.1768865, 0.2372556, 0.3011301, 0.4171193, 0.689119, 1.34724", \
-            "0.1915606, 0.2244132, 0.2996707, 0.3803059, 0.5182206, 0.8029432, 1.439623" \
+            "0.02466024, 0.03576762, 0.06929119, 0.1198182, 0.243403, 0.5804609, 1.366933", \
+            "0.0268971, 0.03743037, 0.07034904, 0.1203877, 0.2435069, 0.5804608, 1.366933", \
+            "0.03696224, 0.04710939, 0.07746554, 0.1250133, 0.2458587, 0.5810329, 1.366933", \
+            "0.05970604, 0.07182632, 0.1031826, 0.1478067, 0.2604936, 0.5873797, 1.368753", \
+            "0.1014091, 0.1205964, 0.1632638, 0.2133211, 0.3228212, 0.6266024, 1.386073", \
+            "0.1516174, 0.179392, 0.2415767, 0.3084072, 0.4326576, 0.7294684, 1.447726", \
+            "0.1937183, 0.227161, 0.3042192, 0.3876183, 0.5331352, 0.8417196, 1.537697" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02270425, 0.02801864, 0.04306852, 0.06521285, 0.1190424, 0.265594, 0.6074223", \
-            "0.03115737, 0.03759238, 0.05443159, 0.07741138, 0.1314495, 0.2780739, 0.6199337", \
-            "0.04528213, 0.05432268, 0.07614573, 0.103205, 0.1615531, 0.3093824, 0.6512578", \
-            "0.06642545, 0.0801118, 0.1117914, 0.1484166, 0.2196694, 0.3813371, 0.7266853", \
-            "0.09815511, 0.1195985, 0.1685896, 0.2234218, 0.3235038, 0.5246964, 0.9050727", \
-            "0.1315227, 0.1617769, 0.230667, 0.3072987, 0.4444122, 0.704667, 1.150173", \
-            "0.1557646, 0.1926097, 0.27675, 0.370215, 0.5368652, 0.847193, 1.355755" \
+            "0.02416162, 0.02983835, 0.04576123, 0.06912746, 0.1258721, 0.280319, 0.6405435", \
+            "0.03275235, 0.03953189, 0.05723867, 0.08138632, 0.1383176, 0.2928368, 0.6530923", \
+            "0.0471219, 0.05651692, 0.07921551, 0.1074792, 0.1686761, 0.3242741, 0.6845508", \
+            "0.06859862, 0.08267503, 0.1153392, 0.1532551, 0.2274292, 0.3968959, 0.7602936", \
+            "0.100813, 0.1226819, 0.1728286, 0.2291834, 0.3325375, 0.5417758, 0.940439", \
+            "0.1346981, 0.1654192, 0.235594, 0.313991, 0.454867, 0.7239004, 1.188015", \
+            "0.1593102, 0.1966646, 0.2822006, 0.3775563, 0.5483238, 0.8681205, 1.39595" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01415522, 0.02045883, 0.03974232, 0.06898202, 0.1406037, 0.3359525, 0.7917675", \
-            "0.01739394, 0.02375732, 0.04245583, 0.07053282, 0.1408944, 0.3359538, 0.7917667", \
-            "0.02583459, 0.03299432, 0.05244455, 0.08029132, 0.1477641, 0.3374217, 0.7917672", \
-            "0.04246454, 0.0519191, 0.0752315, 0.1053795, 0.1734504, 0.3561463, 0.7965463", \
-            "0.07471107, 0.08853115, 0.1207875, 0.1589773, 0.236318, 0.4223113, 0.8467189", \
-            "0.1187195, 0.1376623, 0.1810213, 0.230618, 0.3250406, 0.5301557, 0.9582825", \
-            "0.1575661, 0.1805937, 0.2327771, 0.2916804, 0.4012235, 0.6277575, 1.07037" \
+            "0.01524671, 0.02196028, 0.04248478, 0.0735617, 0.1496129, 0.3570414, 0.841042", \
+            "0.01845439, 0.02523224, 0.04512098, 0.07500918, 0.1498553, 0.3570408, 0.8410423", \
+            "0.02694205, 0.0344639, 0.05507259, 0.08473447, 0.156544, 0.3583575, 0.841042", \
+            "0.04377693, 0.05357375, 0.07797363, 0.1098157, 0.1822592, 0.3767437, 0.8453899", \
+            "0.0763416, 0.09054757, 0.1239386, 0.1637922, 0.2452322, 0.4429759, 0.8948611", \
+            "0.1206889, 0.1400389, 0.1846364, 0.2360213, 0.3346037, 0.5509482, 1.006645", \
+            "0.1597698, 0.1832413, 0.2367138, 0.2975109, 0.4113773, 0.6491323, 1.118507" \
           ) ;
         }
       }
@@ -152,26 +152,26 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.006216325, 0.006315696, 0.006435089, 0.006491925, 0.006532141, 0.006554612, 0.006563447", \
-            "0.005992664, 0.006087399, 0.006253077, 0.006363824, 0.006459925, 0.006521805, 0.006548838", \
-            "0.00591202, 0.005956948, 0.006070806, 0.006187064, 0.006330736, 0.006453256, 0.006516612", \
-            "0.006069293, 0.006058134, 0.006063389, 0.006102265, 0.006200959, 0.006348565, 0.006457383", \
-            "0.006768312, 0.00668477, 0.006537068, 0.00642732, 0.006332715, 0.006326298, 0.006402249", \
-            "0.008170755, 0.007999735, 0.007677219, 0.007394267, 0.007032349, 0.006685742, 0.006528129", \
-            "0.009687317, 0.009442902, 0.008973175, 0.008550033, 0.007967888, 0.007297823, 0.006842544" \
+            "0.006216227, 0.006321791, 0.006443086, 0.006498682, 0.006537221, 0.006558483, 0.006566716", \
+            "0.005998363, 0.00609753, 0.006267285, 0.006377117, 0.006470114, 0.006528863, 0.006554194", \
+            "0.005912976, 0.005961141, 0.006081544, 0.006201486, 0.006345248, 0.006464013, 0.006524125", \
+            "0.006064717, 0.00605444, 0.006063548, 0.006107873, 0.006213403, 0.00636272, 0.006468397", \
+            "0.006750761, 0.00666673, 0.006520727, 0.00641489, 0.00632892, 0.006334448, 0.006414973", \
+            "0.008128642, 0.007957323, 0.00763602, 0.007356317, 0.007002727, 0.006672999, 0.00653193", \
+            "0.009617984, 0.009373958, 0.008906393, 0.008486837, 0.007913265, 0.007262035, 0.006830702" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "-0.0005112032, -0.0004299457, -0.0003415927, -0.0003042907, -0.0002798714, -0.0002672331, -0.0002632738", \
-            "-0.0007726004, -0.0006550485, -0.0004856877, -0.0003942288, -0.0003259619, -0.0002868253, -0.0002715609", \
-            "-0.0009990533, -0.0008999519, -0.0007039047, -0.0005576763, -0.0004218757, -0.0003308337, -0.0002907736", \
-            "-0.001030078, -0.0009966482, -0.0008833795, -0.0007497725, -0.0005716351, -0.000412575, -0.0003292888", \
-            "-0.0005533973, -0.0006381159, -0.0007313413, -0.0007395674, -0.0006624689, -0.0005061243, -0.0003832834", \
-            "0.0006781118, 0.0004457777, 5.639862e-05, -0.0001977182, -0.0003909318, -0.0004319491, -0.0003696248", \
-            "0.002098685, 0.001755558, 0.001117796, 0.000626998, 0.0001401478, -0.000174197, -0.0002570404" \
+            "-0.0005125017, -0.000427768, -0.0003397453, -0.000304008, -0.0002811307, -0.0002694851, -0.000266042", \
+            "-0.0007630242, -0.0006436167, -0.0004758467, -0.0003879255, -0.0003236737, -0.000287407, -0.0002735359", \
+            "-0.0009889267, -0.0008870983, -0.0006889855, -0.0005450608, -0.0004145669, -0.0003287712, -0.0002915745", \
+            "-0.001026761, -0.0009909958, -0.0008720156, -0.0007352414, -0.0005585231, -0.0004055455, -0.0003271646", \
+            "-0.0005650319, -0.0006473008, -0.0007343894, -0.0007360369, -0.0006514696, -0.0004942496, -0.0003762767", \
+            "0.0006388247, 0.0004105073, 2.975100e-05, -0.0002154945, -0.0003957944, -0.0004245715, -0.0003605726", \
+            "0.002030484, 0.001692744, 0.001066099, 0.0005865834, 0.0001166892, -0.0001777489, -0.0002507591" \
           ) ;
         }
       }
@@ -179,14 +179,14 @@ library (vaskel_ss_100C_1v60) {
   }
   cell (vaskel_buf_x2) {
     area : 7.992 ;
-    cell_leakage_power : 4.240797 ;
+    cell_leakage_power : 4.240761 ;
     leakage_power () {
       when : "!A" ;
-      value : 5.648256 ;
+      value : 5.64822 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 2.833339 ;
+      value : 2.833302 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -208,9 +208,9 @@ library (vaskel_ss_100C_1v60) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002793254 ;
-      rise_capacitance : 0.002793254 ;
-      fall_capacitance : 0.002793237 ;
+      capacitance : 0.002793755 ;
+      rise_capacitance : 0.002793755 ;
+      fall_capacitance : 0.002793351 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -230,52 +230,52 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.07238105, 0.07763509, 0.09097964, 0.1085226, 0.1484761, 0.2546909, 0.5012266", \
-            "0.0839277, 0.08918239, 0.102508, 0.1200364, 0.1600283, 0.2663179, 0.5128871", \
-            "0.107195, 0.112624, 0.1261841, 0.1438384, 0.1839558, 0.2904097, 0.5370746", \
-            "0.1466858, 0.1527351, 0.1672129, 0.1853638, 0.2257333, 0.3323742, 0.5792655", \
-            "0.209888, 0.2176226, 0.2348608, 0.2546548, 0.2959649, 0.402695, 0.6498002", \
-            "0.2781795, 0.2879781, 0.3095704, 0.3326986, 0.3764718, 0.4835719, 0.7306661", \
-            "0.3285558, 0.3398091, 0.3648368, 0.3913296, 0.4383317, 0.5464743, 0.7936338" \
+            "0.07744281, 0.08330191, 0.09804069, 0.1172388, 0.1606429, 0.2758488, 0.5435187", \
+            "0.08905154, 0.0949114, 0.109622, 0.1288141, 0.172282, 0.2875716, 0.5552713", \
+            "0.1125111, 0.1185099, 0.1334333, 0.1527736, 0.1964236, 0.3119063, 0.5796942", \
+            "0.1523632, 0.1589141, 0.1746591, 0.1944719, 0.2384391, 0.3541885, 0.6222174", \
+            "0.2162735, 0.2244228, 0.2427208, 0.2640404, 0.3089314, 0.4248632, 0.6931383", \
+            "0.2853111, 0.2954854, 0.3180158, 0.3424261, 0.3895255, 0.5057868, 0.7740534", \
+            "0.3362449, 0.3478334, 0.3737423, 0.4013735, 0.4513495, 0.5684293, 0.8366491" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02018008, 0.02504418, 0.0393706, 0.06140458, 0.1172331, 0.2727338, 0.6368008", \
-            "0.02044231, 0.02529058, 0.03953814, 0.06149004, 0.117256, 0.272734, 0.6368006", \
-            "0.02185535, 0.02661969, 0.0406263, 0.06226889, 0.117629, 0.2728218, 0.6368019", \
-            "0.02592646, 0.03046117, 0.0437419, 0.06451471, 0.1187369, 0.2732353, 0.6369865", \
-            "0.03488763, 0.03967352, 0.05200777, 0.07078749, 0.12197, 0.2742568, 0.6375801", \
-            "0.04579091, 0.05168535, 0.0649211, 0.08212933, 0.1287151, 0.2763242, 0.6384428", \
-            "0.05417428, 0.06111328, 0.07608286, 0.09330717, 0.1367102, 0.2792851, 0.6394866" \
+            "0.02270335, 0.02816567, 0.04428095, 0.06885151, 0.1308129, 0.3034265, 0.7079683", \
+            "0.02291491, 0.02836107, 0.0444167, 0.06893536, 0.1308297, 0.3034274, 0.7079682", \
+            "0.02423628, 0.0295969, 0.04543806, 0.06968713, 0.1312181, 0.3035135, 0.7079695", \
+            "0.02812574, 0.03321109, 0.0483567, 0.07181617, 0.1323107, 0.3039488, 0.7081551", \
+            "0.0369537, 0.04218918, 0.05618971, 0.07768664, 0.1353858, 0.3049623, 0.7087386", \
+            "0.04776005, 0.05405452, 0.06866551, 0.08838669, 0.1415707, 0.3068191, 0.7095164", \
+            "0.05601918, 0.06331487, 0.07954939, 0.09901683, 0.1488682, 0.3093419, 0.7103385" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.08944572, 0.09476794, 0.1075557, 0.1228512, 0.1539525, 0.2294796, 0.4008662", \
-            "0.09836502, 0.103683, 0.1164664, 0.1317766, 0.1629154, 0.2384735, 0.4098719", \
-            "0.1200476, 0.1254006, 0.1382544, 0.1536698, 0.1849946, 0.2607485, 0.4322202", \
-            "0.1619515, 0.1677022, 0.1813285, 0.1974538, 0.2297044, 0.3061807, 0.4778433", \
-            "0.2292731, 0.2362583, 0.25229, 0.270494, 0.3053607, 0.3840458, 0.5565476", \
-            "0.2943773, 0.3030334, 0.322743, 0.3443885, 0.3834768, 0.4658746, 0.6393868", \
-            "0.3361591, 0.3459678, 0.3684053, 0.3929826, 0.4360969, 0.5222334, 0.6968671" \
+            "0.09631176, 0.1020475, 0.1157595, 0.132093, 0.1652087, 0.2451903, 0.4260779", \
+            "0.105226, 0.1109582, 0.1246716, 0.1410327, 0.1741937, 0.2542071, 0.4351064", \
+            "0.1268141, 0.1325656, 0.1463413, 0.1628142, 0.1961752, 0.2763971, 0.4573669", \
+            "0.1686673, 0.1747758, 0.1892681, 0.206433, 0.2407165, 0.3216777, 0.5028417", \
+            "0.2364641, 0.2436947, 0.2604029, 0.2795218, 0.316332, 0.399526, 0.5816074", \
+            "0.3027468, 0.3115904, 0.3318277, 0.3541936, 0.3949985, 0.4817576, 0.6648775", \
+            "0.3455353, 0.3555112, 0.3784368, 0.4036748, 0.4483119, 0.5386119, 0.722774" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01889571, 0.02278026, 0.03302466, 0.04711765, 0.08067547, 0.1746833, 0.4009159", \
-            "0.01899502, 0.02287875, 0.033103, 0.04718315, 0.0807044, 0.1746862, 0.4009146", \
-            "0.01953613, 0.02344013, 0.03365194, 0.04767491, 0.0810483, 0.1748543, 0.4009546", \
-            "0.02230761, 0.02625392, 0.03649166, 0.05035897, 0.08317269, 0.1758656, 0.4012237", \
-            "0.03021472, 0.03442215, 0.04472007, 0.05825957, 0.08991312, 0.1799178, 0.4029066", \
-            "0.04135304, 0.04623529, 0.05754616, 0.07108713, 0.1012327, 0.1870683, 0.4059571", \
-            "0.04997956, 0.0554212, 0.0679797, 0.08228845, 0.1118963, 0.1943547, 0.408966" \
+            "0.021268, 0.02538815, 0.03642028, 0.05163502, 0.0876358, 0.1879354, 0.4294813", \
+            "0.02134217, 0.02549131, 0.03650306, 0.05168829, 0.08766004, 0.1879447, 0.4294801", \
+            "0.02185524, 0.02598919, 0.03699869, 0.05213586, 0.08798406, 0.1881229, 0.4295301", \
+            "0.02453592, 0.02872345, 0.03973527, 0.05470499, 0.0900346, 0.1891346, 0.429816", \
+            "0.03234207, 0.03669293, 0.04764916, 0.0622672, 0.09652412, 0.1931817, 0.431571", \
+            "0.04364209, 0.04859191, 0.06029723, 0.07469632, 0.1073573, 0.2000602, 0.4346075", \
+            "0.05245734, 0.05794774, 0.07079811, 0.0857759, 0.1176427, 0.2069882, 0.4374695" \
           ) ;
         }
       }
@@ -285,26 +285,26 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.009276107, 0.009400291, 0.009702057, 0.009990997, 0.01030281, 0.01051367, 0.0105991", \
-            "0.009082664, 0.009193274, 0.009465035, 0.009740294, 0.01006917, 0.01031277, 0.01041238", \
-            "0.008812599, 0.008895299, 0.009108338, 0.009343251, 0.009671272, 0.009974758, 0.01012087", \
-            "0.008649232, 0.008694203, 0.008828844, 0.009001006, 0.009286335, 0.009628228, 0.009845243", \
-            "0.008970558, 0.008971972, 0.009012492, 0.009098647, 0.009292381, 0.009607326, 0.009880954", \
-            "0.01006478, 0.01002654, 0.009984366, 0.009989497, 0.01007755, 0.01031056, 0.01058518", \
-            "0.01142463, 0.01135533, 0.01125526, 0.0112047, 0.01121372, 0.01136758, 0.01161412" \
+            "0.009182287, 0.009296131, 0.009566187, 0.009808839, 0.01004099, 0.01017, 0.01020999", \
+            "0.009013324, 0.00911471, 0.00935871, 0.009593546, 0.009848386, 0.01000807, 0.01005864", \
+            "0.008773114, 0.008848615, 0.00904115, 0.009245836, 0.009513071, 0.009731959, 0.009819662", \
+            "0.008626485, 0.008665321, 0.008785394, 0.008937213, 0.009178388, 0.009444249, 0.009593034", \
+            "0.00894656, 0.008940615, 0.008967337, 0.00903863, 0.009201585, 0.009453372, 0.009653019", \
+            "0.01001438, 0.009965397, 0.009903097, 0.009888045, 0.009941078, 0.01011074, 0.01030463", \
+            "0.01133955, 0.01125692, 0.01112925, 0.01104885, 0.01100557, 0.01107435, 0.01122404" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01573166, 0.01589132, 0.01627014, 0.0166039, 0.01693819, 0.01716092, 0.01725549", \
-            "0.01550464, 0.01565585, 0.0160194, 0.0163515, 0.0166982, 0.01693532, 0.01703612", \
-            "0.01525074, 0.01537574, 0.01568816, 0.01599911, 0.01636806, 0.01665891, 0.01679465", \
-            "0.01517862, 0.01525917, 0.01548797, 0.01575012, 0.01612315, 0.01649265, 0.01670035", \
-            "0.01573856, 0.01574716, 0.01584973, 0.01602281, 0.01633994, 0.01675274, 0.01704808", \
-            "0.01719706, 0.01711689, 0.01707135, 0.0171395, 0.017358, 0.01773838, 0.01807634", \
-            "0.01883369, 0.01868639, 0.01852009, 0.01850334, 0.01863735, 0.01896511, 0.01930703" \
+            "0.01561379, 0.0157521, 0.0160761, 0.01634609, 0.01659675, 0.01675066, 0.01681177", \
+            "0.01541772, 0.01554847, 0.01586206, 0.01613521, 0.01640012, 0.01656666, 0.01663262", \
+            "0.01519355, 0.01530198, 0.01557487, 0.01583763, 0.01613055, 0.01634302, 0.01643495", \
+            "0.0151409, 0.01520923, 0.01541059, 0.01563847, 0.01594757, 0.01623082, 0.01637765", \
+            "0.01570303, 0.01570368, 0.01578881, 0.01594023, 0.01621077, 0.01653849, 0.01675265", \
+            "0.01713673, 0.01705246, 0.01699597, 0.01704944, 0.01723362, 0.01753622, 0.01777846", \
+            "0.01873875, 0.01858935, 0.01841552, 0.01838695, 0.01849159, 0.01874626, 0.01898426" \
           ) ;
         }
       }

@@ -46,14 +46,14 @@ library (vaskel_tt_025C_1v80) {
   }
   cell (vaskel_inv_x1) {
     area : 4.7952 ;
-    cell_leakage_power : 0.2523104 ;
+    cell_leakage_power : 0.2523098 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.0002083209 ;
+      value : 0.0002083927 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.5044125 ;
+      value : 0.5044111 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -75,9 +75,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002659514 ;
-      rise_capacitance : 0.002659232 ;
-      fall_capacitance : 0.002659514 ;
+      capacitance : 0.002659543 ;
+      rise_capacitance : 0.002659473 ;
+      fall_capacitance : 0.002659543 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -97,52 +97,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02016358, 0.02622358, 0.04351137, 0.06868045, 0.129521, 0.2947693, 0.6799796", \
-            "0.02729624, 0.03375087, 0.05143079, 0.07693968, 0.1381227, 0.303593, 0.6889216", \
-            "0.04005155, 0.04895842, 0.07024931, 0.09746989, 0.1596069, 0.3258525, 0.7113434", \
-            "0.05773562, 0.07177505, 0.103247, 0.1387097, 0.2087089, 0.3783548, 0.765475", \
-            "0.08370096, 0.1045941, 0.153459, 0.2080049, 0.3051579, 0.5012885, 0.8974821", \
-            "0.1141343, 0.1412512, 0.2061289, 0.281412, 0.4170879, 0.6686503, 1.106377", \
-            "0.1391514, 0.1705549, 0.2462088, 0.3351873, 0.4994573, 0.8026881, 1.293702" \
+            "0.02224239, 0.02895124, 0.04781343, 0.07519281, 0.1413421, 0.3210075, 0.7398367", \
+            "0.02931565, 0.03638454, 0.05571187, 0.08353238, 0.1500398, 0.3299348, 0.7488817", \
+            "0.04214806, 0.05159798, 0.0744893, 0.1040442, 0.1717134, 0.3524911, 0.7716109", \
+            "0.06020597, 0.07474763, 0.1076402, 0.1453417, 0.2209045, 0.4054804, 0.8264786", \
+            "0.08682412, 0.1082868, 0.1586924, 0.2153055, 0.3176791, 0.5287837, 0.9596664", \
+            "0.1180588, 0.1458135, 0.2124468, 0.2900795, 0.4308248, 0.6967238, 1.169328", \
+            "0.1436695, 0.1758067, 0.2533782, 0.3449324, 0.5146419, 0.8316732, 1.357217" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01673776, 0.02483152, 0.049249, 0.08592589, 0.1757604, 0.4207526, 0.992395", \
-            "0.01965812, 0.02702022, 0.05032309, 0.08651913, 0.175979, 0.4207535, 0.9923945", \
-            "0.02983066, 0.03717581, 0.05842497, 0.09171852, 0.178349, 0.4215009, 0.992395", \
-            "0.0494948, 0.05978343, 0.08376952, 0.1154711, 0.1943732, 0.4279282, 0.994484", \
-            "0.08295601, 0.09939491, 0.1364554, 0.1769073, 0.2569799, 0.4701297, 1.012078", \
-            "0.1275746, 0.1487151, 0.2001038, 0.2578298, 0.3588719, 0.57387, 1.078035", \
-            "0.1687667, 0.1924378, 0.2520659, 0.3223109, 0.4462424, 0.6816846, 1.172225" \
+            "0.01860374, 0.02744107, 0.05419912, 0.094441, 0.1929996, 0.461804, 1.08901", \
+            "0.02140747, 0.02957906, 0.05533964, 0.09508716, 0.1932327, 0.4618047, 1.08901", \
+            "0.03137437, 0.03954165, 0.06332198, 0.1003191, 0.1957781, 0.4626368, 1.08901", \
+            "0.05098073, 0.06192355, 0.08822593, 0.1236971, 0.2117754, 0.4694901, 1.091358", \
+            "0.08463559, 0.101685, 0.1406432, 0.1842967, 0.273287, 0.5115413, 1.110022", \
+            "0.1294464, 0.1512648, 0.204595, 0.2651346, 0.3738903, 0.6134602, 1.175885", \
+            "0.1707136, 0.1951315, 0.2568344, 0.3299455, 0.4609333, 0.7194438, 1.268753" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01558076, 0.01927361, 0.02936664, 0.04394501, 0.07935576, 0.175738, 0.4005358", \
-            "0.02142189, 0.02629493, 0.03844801, 0.05437393, 0.09039477, 0.1868033, 0.4116136", \
-            "0.02933395, 0.03659805, 0.05357765, 0.0737464, 0.1150587, 0.2146043, 0.4393921", \
-            "0.03800758, 0.04914019, 0.07460043, 0.1034, 0.1574614, 0.2728509, 0.5061703", \
-            "0.044553, 0.06163402, 0.1006676, 0.1444333, 0.2234874, 0.3768863, 0.6493647", \
-            "0.04218872, 0.06569542, 0.119571, 0.1799951, 0.2888313, 0.4932263, 0.8291637", \
-            "0.03385805, 0.06199234, 0.1268803, 0.1998311, 0.3312737, 0.5768078, 0.9690323" \
+            "0.0169192, 0.02090285, 0.03173035, 0.04736222, 0.08528805, 0.18848, 0.4291445", \
+            "0.02294883, 0.02810716, 0.04099941, 0.05792608, 0.09639613, 0.1996162, 0.4402932", \
+            "0.03117466, 0.03874237, 0.05648493, 0.07768957, 0.1215024, 0.2276572, 0.4682872", \
+            "0.04030875, 0.0517801, 0.07811857, 0.1080849, 0.1647246, 0.2869565, 0.5356678", \
+            "0.0475958, 0.06507228, 0.1051597, 0.1503243, 0.2323803, 0.3929531, 0.6814782", \
+            "0.04606649, 0.07006312, 0.1252109, 0.187276, 0.299603, 0.5120516, 0.8644732", \
+            "0.03837722, 0.06707382, 0.1334198, 0.2082245, 0.3435173, 0.5978005, 1.007413" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.00930147, 0.0133497, 0.02559521, 0.04438441, 0.09079213, 0.2175154, 0.5132001", \
-            "0.01274102, 0.01702805, 0.02925406, 0.04713673, 0.09176759, 0.2175161, 0.5131995", \
-            "0.0204977, 0.02579816, 0.0393989, 0.05785407, 0.1012805, 0.2213003, 0.5133668", \
-            "0.0350169, 0.0424898, 0.06019326, 0.08184336, 0.1279427, 0.2458815, 0.5242926", \
-            "0.06371037, 0.07462082, 0.09998263, 0.129397, 0.1863087, 0.3135586, 0.5881129", \
-            "0.1047249, 0.1192899, 0.1530743, 0.1918457, 0.2645244, 0.4139679, 0.7025878", \
-            "0.1426869, 0.159741, 0.1998237, 0.2456468, 0.3308697, 0.5012354, 0.8108433" \
+            "0.01016056, 0.01455922, 0.0278858, 0.04828206, 0.09855302, 0.2357624, 0.5559075", \
+            "0.01356762, 0.01820435, 0.03148123, 0.05093825, 0.09943778, 0.2357596, 0.5559065", \
+            "0.02140051, 0.02700053, 0.04158431, 0.06161468, 0.1088023, 0.2392884, 0.5560253", \
+            "0.03611983, 0.04388303, 0.06251884, 0.08560798, 0.1353903, 0.2635925, 0.5663491", \
+            "0.06510913, 0.07634492, 0.1026809, 0.1335447, 0.1939689, 0.3311269, 0.6295727", \
+            "0.1063532, 0.1213403, 0.1562019, 0.1965149, 0.2728057, 0.4318739, 0.7439837", \
+            "0.1443558, 0.1619389, 0.2032689, 0.2507206, 0.3396681, 0.519765, 0.8520862" \
           ) ;
         }
       }
@@ -152,26 +152,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.007483118, 0.00763929, 0.007862087, 0.007983986, 0.0080772, 0.008132437, 0.008155673", \
-            "0.007254181, 0.007350906, 0.007559767, 0.0077365, 0.007920648, 0.008056977, 0.008122031", \
-            "0.007320983, 0.007335013, 0.007405449, 0.007514203, 0.007701238, 0.007915217, 0.008048993", \
-            "0.007891798, 0.007820672, 0.007709397, 0.007651027, 0.007654167, 0.007781352, 0.007944442", \
-            "0.009762761, 0.009557338, 0.009179717, 0.008853983, 0.008452091, 0.008107419, 0.008003219", \
-            "0.01328811, 0.01290369, 0.01218205, 0.01153899, 0.0106374, 0.009544185, 0.008741194", \
-            "0.01701134, 0.01648646, 0.01546396, 0.0145448, 0.01323454, 0.01149754, 0.009963723" \
+            "0.007498043, 0.007664574, 0.007889915, 0.008007226, 0.00809421, 0.008144604, 0.008165593", \
+            "0.007263054, 0.007368884, 0.007591732, 0.00777166, 0.007950277, 0.008077157, 0.008136278", \
+            "0.007315574, 0.00733398, 0.007417253, 0.007539302, 0.007736303, 0.007946426, 0.008071393", \
+            "0.00786422, 0.007793925, 0.007689336, 0.007642318, 0.007665988, 0.007811962, 0.007975271", \
+            "0.009677539, 0.009471712, 0.009097584, 0.008779989, 0.008398326, 0.008092408, 0.008021286", \
+            "0.01309218, 0.01271108, 0.01199708, 0.01136315, 0.01048129, 0.009434513, 0.008695905", \
+            "0.016696, 0.01617827, 0.01517011, 0.01426468, 0.0129772, 0.01128972, 0.009837124" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "-0.0009156586, -0.0007983308, -0.0006645916, -0.0006063342, -0.0005677379, -0.0005469866, -0.0005387533", \
-            "-0.00124655, -0.00110002, -0.0008719753, -0.0007398555, -0.000637213, -0.0005763122, -0.0005506471", \
-            "-0.001468076, -0.001369879, -0.001148527, -0.0009631851, -0.0007761469, -0.0006424375, -0.0005801086", \
-            "-0.001284844, -0.001322732, -0.00128002, -0.001161282, -0.0009607493, -0.0007534617, -0.0006346455", \
-            "0.000187631, -0.0001390071, -0.0006245152, -0.0008529937, -0.0009232526, -0.0008182891, -0.0006862343", \
-            "0.003428521, 0.002807371, 0.001621504, 0.0007115258, -9.085991e-05, -0.0004923016, -0.0005660028", \
-            "0.00696339, 0.006150792, 0.004468574, 0.002976643, 0.001321412, 0.0001904083, -0.0002486969" \
+            "-0.0009124253, -0.0007912391, -0.0006595719, -0.0006044877, -0.0005687253, -0.0005497523, -0.0005423044", \
+            "-0.001228405, -0.001079284, -0.000853818, -0.0007278534, -0.0006324365, -0.0005768345, -0.0005536565", \
+            "-0.001454039, -0.001351018, -0.001124002, -0.0009406179, -0.0007617184, -0.000637295, -0.0005802149", \
+            "-0.00129579, -0.001326194, -0.001269537, -0.001141871, -0.0009392075, -0.0007399769, -0.0006293305", \
+            "0.0001014282, -0.0002125165, -0.0006699235, -0.0008739003, -0.0009199266, -0.0008032469, -0.0006746665", \
+            "0.003212643, 0.002608867, 0.001461657, 0.0005938901, -0.0001505036, -0.0005048299, -0.0005604044", \
+            "0.006617466, 0.005825085, 0.004188424, 0.002747058, 0.001176242, 0.0001321539, -0.0002624685" \
           ) ;
         }
       }
@@ -179,14 +179,14 @@ library (vaskel_tt_025C_1v80) {
   }
   cell (vaskel_buf_x2) {
     area : 7.992 ;
-    cell_leakage_power : 0.756929 ;
+    cell_leakage_power : 0.7569278 ;
     leakage_power () {
       when : "!A" ;
-      value : 1.009031 ;
+      value : 1.009029 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.504827 ;
+      value : 0.5048261 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -208,9 +208,9 @@ library (vaskel_tt_025C_1v80) {
     }
     pin (A) {
       direction : input ;
-      capacitance : 0.002833962 ;
-      rise_capacitance : 0.002833662 ;
-      fall_capacitance : 0.002833962 ;
+      capacitance : 0.002834017 ;
+      rise_capacitance : 0.002834002 ;
+      fall_capacitance : 0.002834017 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
@@ -230,52 +230,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.04969804, 0.05349584, 0.06334902, 0.07671441, 0.1078363, 0.1909681, 0.3838038", \
-            "0.05935727, 0.06317979, 0.07303141, 0.08636634, 0.1174954, 0.2007063, 0.3935983", \
-            "0.07645832, 0.08048218, 0.0905637, 0.103953, 0.1350851, 0.2184197, 0.4114241", \
-            "0.1014134, 0.1061293, 0.117121, 0.1308739, 0.1620212, 0.2453649, 0.4385546", \
-            "0.1335854, 0.1397829, 0.153535, 0.1688793, 0.2006288, 0.2837251, 0.4769498", \
-            "0.1591194, 0.1667779, 0.1841226, 0.2028344, 0.2371713, 0.3205746, 0.5136793", \
-            "0.1717234, 0.180285, 0.2001904, 0.221869, 0.2598362, 0.3445426, 0.5380584" \
+            "0.05429992, 0.05867388, 0.06986354, 0.08478963, 0.1191353, 0.2108603, 0.4240828", \
+            "0.06407668, 0.068461, 0.07963948, 0.09456289, 0.1289619, 0.2207779, 0.434045", \
+            "0.08142318, 0.08596077, 0.09732983, 0.1123359, 0.1468425, 0.2388398, 0.4522032", \
+            "0.1069726, 0.1120904, 0.1242103, 0.139552, 0.1741638, 0.2662722, 0.4798532", \
+            "0.1402084, 0.1467561, 0.1613842, 0.1780641, 0.2132165, 0.3051748, 0.5188326", \
+            "0.1669627, 0.1749215, 0.1930409, 0.212763, 0.2499702, 0.3420077, 0.5554413", \
+            "0.1805166, 0.1893356, 0.2099495, 0.232516, 0.2727637, 0.3656469, 0.5791053" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.013989, 0.0177009, 0.02893935, 0.04646116, 0.0907306, 0.2130755, 0.4989068", \
-            "0.01441274, 0.01808303, 0.0292019, 0.04661013, 0.09076747, 0.2130756, 0.4989073", \
-            "0.01603616, 0.0195751, 0.03027637, 0.04729574, 0.09108175, 0.2131823, 0.4989209", \
-            "0.02011883, 0.02346507, 0.03330966, 0.04926533, 0.09190437, 0.2135019, 0.4991085", \
-            "0.02758127, 0.03166639, 0.041293, 0.05531837, 0.09465372, 0.2141846, 0.4995512", \
-            "0.03604752, 0.04130974, 0.05287836, 0.06643848, 0.1016845, 0.2163143, 0.5003186", \
-            "0.04271925, 0.04881556, 0.0623516, 0.07704887, 0.1103047, 0.2200143, 0.5018612" \
+            "0.01619381, 0.02054613, 0.03357255, 0.05354333, 0.1037269, 0.2427204, 0.5678257", \
+            "0.01655521, 0.0208688, 0.03381067, 0.05368539, 0.1037705, 0.242721, 0.5678262", \
+            "0.01801071, 0.02217983, 0.03479359, 0.05436896, 0.1041259, 0.2428398, 0.5678392", \
+            "0.02188196, 0.02580874, 0.03753455, 0.05619848, 0.1049656, 0.2431901, 0.5680434", \
+            "0.02933594, 0.03382099, 0.04497118, 0.06165695, 0.1074687, 0.2438487, 0.5684861", \
+            "0.03766518, 0.04328761, 0.05606171, 0.0718621, 0.1134992, 0.2454768, 0.569036", \
+            "0.04424065, 0.05062775, 0.06525352, 0.08178251, 0.1210528, 0.2483195, 0.5699965" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.06373013, 0.06753907, 0.07653418, 0.08711236, 0.1082282, 0.1584017, 0.2711706", \
-            "0.07158713, 0.07538826, 0.08437646, 0.09497224, 0.1161359, 0.1663441, 0.2791259", \
-            "0.09097139, 0.09485151, 0.1039904, 0.1147242, 0.1360861, 0.1864622, 0.2993189", \
-            "0.1264696, 0.1308589, 0.1409636, 0.1525108, 0.174868, 0.2260718, 0.3391493", \
-            "0.1815737, 0.1871395, 0.1998896, 0.2139267, 0.2392302, 0.2928384, 0.4066337", \
-            "0.2389438, 0.2456187, 0.2611071, 0.2783396, 0.3084394, 0.3664128, 0.4814047", \
-            "0.2822353, 0.289635, 0.3069059, 0.3262854, 0.3602646, 0.422754, 0.5394379" \
+            "0.06976572, 0.07392262, 0.0837229, 0.09522351, 0.1181541, 0.1723302, 0.2934183", \
+            "0.07772545, 0.08187309, 0.09167563, 0.1032102, 0.1261975, 0.1804118, 0.3015119", \
+            "0.09713372, 0.1013498, 0.111282, 0.1229586, 0.1461573, 0.2005484, 0.3217318", \
+            "0.1327585, 0.1374141, 0.1482112, 0.1606481, 0.1848195, 0.2400698, 0.3614996", \
+            "0.1888651, 0.1946145, 0.2078845, 0.2226022, 0.2494813, 0.3070288, 0.4292471", \
+            "0.2476197, 0.2544539, 0.2704214, 0.2882898, 0.3197043, 0.3812759, 0.5046115", \
+            "0.2919166, 0.2994475, 0.3171469, 0.3371157, 0.3722912, 0.4379391, 0.5626969" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01328372, 0.01596381, 0.02282815, 0.03208053, 0.05373162, 0.1140515, 0.2602304", \
-            "0.01336643, 0.0160629, 0.02296103, 0.03219562, 0.05379983, 0.1140748, 0.2602321", \
-            "0.01414151, 0.01684805, 0.0236909, 0.03282591, 0.05425336, 0.114269, 0.2602866", \
-            "0.0174211, 0.02021312, 0.02701495, 0.03593718, 0.05676638, 0.1156409, 0.2606815", \
-            "0.02531372, 0.02855806, 0.03613611, 0.04500628, 0.06450957, 0.1202833, 0.2626012", \
-            "0.03447951, 0.03823461, 0.04722318, 0.05743593, 0.07686728, 0.1286315, 0.2658967", \
-            "0.04155475, 0.04559093, 0.05544989, 0.06680644, 0.08749177, 0.1371201, 0.269524" \
+            "0.01521942, 0.0181432, 0.02573071, 0.03597881, 0.05986382, 0.1257769, 0.2852706", \
+            "0.01531406, 0.01824725, 0.02583916, 0.03608758, 0.05993421, 0.1257969, 0.2852754", \
+            "0.01605556, 0.018987, 0.02652804, 0.03667965, 0.06036488, 0.1260055, 0.2853454", \
+            "0.01925227, 0.02222681, 0.02969518, 0.03961944, 0.06277444, 0.1274087, 0.2857828", \
+            "0.02724106, 0.03055731, 0.03853305, 0.04821152, 0.06999544, 0.1318556, 0.2877607", \
+            "0.03671847, 0.04051054, 0.04978335, 0.06052111, 0.08179086, 0.1396585, 0.290897", \
+            "0.04389109, 0.04795746, 0.05804956, 0.06985946, 0.09199226, 0.1474297, 0.2941533" \
           ) ;
         }
       }
@@ -285,26 +285,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01119265, 0.01133748, 0.01170842, 0.01209554, 0.01255984, 0.01290905, 0.0130618", \
-            "0.01093119, 0.01104947, 0.0113606, 0.01170655, 0.01217732, 0.01258819, 0.01278094", \
-            "0.01064347, 0.01071577, 0.01092863, 0.01119539, 0.01162401, 0.01210358, 0.01238227", \
-            "0.0106522, 0.01067003, 0.01076218, 0.01092045, 0.01124312, 0.0117209, 0.01209214", \
-            "0.01174235, 0.01169664, 0.0116509, 0.01167136, 0.01181798, 0.01217776, 0.01257993", \
-            "0.0146656, 0.01454979, 0.01437761, 0.01427233, 0.01423422, 0.01440351, 0.01473893", \
-            "0.0181655, 0.01798292, 0.01770779, 0.01751437, 0.01733857, 0.01734035, 0.01757838" \
+            "0.01105578, 0.01118268, 0.0114965, 0.01179325, 0.01208981, 0.01225575, 0.01230505", \
+            "0.01083931, 0.01094218, 0.01120653, 0.01148019, 0.0118046, 0.01202786, 0.01210346", \
+            "0.0105936, 0.01065475, 0.01083597, 0.01105392, 0.01137329, 0.01167489, 0.01181388", \
+            "0.01061505, 0.01062205, 0.01069182, 0.0108202, 0.01107134, 0.01140154, 0.01161841", \
+            "0.01164588, 0.0115831, 0.01150689, 0.01149856, 0.01159293, 0.0118382, 0.01208316", \
+            "0.01440385, 0.01425925, 0.01402383, 0.01384705, 0.01369225, 0.0137009, 0.01385843", \
+            "0.01773512, 0.01752048, 0.0171658, 0.01686885, 0.01649368, 0.01618968, 0.01616318" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01971437, 0.01989465, 0.02034174, 0.02074434, 0.0211542, 0.02143179, 0.0215521", \
-            "0.01935526, 0.0195187, 0.01993269, 0.02032519, 0.02075123, 0.02105596, 0.02119126", \
-            "0.01911837, 0.01923874, 0.01957261, 0.01992787, 0.02037844, 0.02076295, 0.02095581", \
-            "0.01943306, 0.01947024, 0.0196718, 0.01994834, 0.02038284, 0.02085618, 0.02114475", \
-            "0.02135057, 0.02120943, 0.02115349, 0.02127932, 0.02160181, 0.02208527, 0.02246369", \
-            "0.02522108, 0.02489183, 0.02447657, 0.02439023, 0.02453916, 0.02493611, 0.02533868", \
-            "0.02929808, 0.02885469, 0.02816641, 0.02787645, 0.02786445, 0.02816126, 0.02854742" \
+            "0.01955047, 0.01969674, 0.02005781, 0.02035884, 0.02063479, 0.02080249, 0.02086947", \
+            "0.01925217, 0.01938324, 0.0197211, 0.0200228, 0.02032037, 0.02051124, 0.02058907", \
+            "0.0190491, 0.01914346, 0.01941916, 0.01970351, 0.02003676, 0.02029312, 0.02041034", \
+            "0.01936842, 0.01938872, 0.01955178, 0.01977955, 0.02011761, 0.02044976, 0.02063202", \
+            "0.02121888, 0.02107535, 0.02100426, 0.02110168, 0.02135397, 0.0216962, 0.02193036", \
+            "0.02494425, 0.02461833, 0.02420635, 0.02410694, 0.02420346, 0.02446544, 0.02468906", \
+            "0.0288507, 0.02841055, 0.02772951, 0.02743378, 0.02737198, 0.02753088, 0.0277129" \
           ) ;
         }
       }
