@@ -149,6 +149,28 @@ $(B)/char/drive-compare/%/vaskel_inv_x1.json: $(B)/ext/vaskel_inv_x1.$(CHAR_NET)
 	@$(PYTHON) char/characterise.py --cell vaskel_inv_x1 --corner $(notdir $*) --build $(BA) \
 	  --input $(patsubst %/,%,$(dir $*)) --work $(basename $(abspath $@)) --out $@
 
+# the chain half: every cell characterised with the ramp too, a Liberty of
+# those figures (write_lib.py --input ramp, this comparison's only use) and
+# OpenSTA on the routed block with it; the other STA, the simulation and
+# their rules are block-sim's (block/block.mk adds them as prerequisites)
+DRIVE_CMP_DIR  := $(B)/char/drive-compare/ramp-all
+DRIVE_CMP_LIBS := $(foreach c,$(CORNERS),$(DRIVE_CMP_DIR)/lib/$(shell $(NUMGET) corner $(c) lib).lib)
+$(DRIVE_CMP_DIR)/%.outcome.json: $$(if $$(filter $(ARC_CELLS),$$(notdir $$*)),$(B)/ext/$$(notdir $$*).$(CHAR_NET).spice) \
+    $(B)/cells/$$(notdir $$*).lef $(CHAR_SRC)
+	@mkdir -p $(@D)
+	@$(PYTHON) char/characterise.py --cell $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --build $(BA) \
+	  --input ramp --work $(basename $(basename $(abspath $@))) --out $@
+define DRIVE_CMP_CORNER
+$(DRIVE_CMP_DIR)/lib/$(shell $(NUMGET) corner $(1) lib).lib: $(CELLS:%=$(DRIVE_CMP_DIR)/$(1)/%.outcome.json) \
+    char/write_lib.py char/liberty.py $(CHAR_SRC)
+	@mkdir -p $$(@D)
+	@$(PYTHON) char/write_lib.py --corner $(1) --build $(BA) --figures $(DRIVE_CMP_DIR)/$(1) --input ramp \
+	  --out $$@ $(CELLS)
+endef
+$(foreach c,$(CORNERS),$(eval $(call DRIVE_CMP_CORNER,$(c))))
+
 char-drive-compare: $(DRIVE_CMP) char/drive.py
 	@$(PYTHON) char/drive.py report --build $(BA) --out char/drive_report.txt \
-	  --command "make char-drive-compare" $(DRIVE_CMP_CORNERS)
+	  --command "make char-drive-compare" \
+	  --sim $(BS)/$(BLOCK_SIM_NETLIST) --sta-driver $(BS)/sta --sta-ramp $(DRIVE_CMP_DIR)/sta \
+	  --libdir-driver $(abspath $(BLOCK_LIBDIR)) --libdir-ramp $(DRIVE_CMP_DIR)/lib $(DRIVE_CMP_CORNERS)

@@ -365,17 +365,63 @@ def report_points(N):
     return [(N.f("char.point_slew"), N.f("char.point_load")), (slews[-3], loads[-3]), (slews[-1], N.f("char.point_load"))]
 
 
-def chain_delay_section(build, corners):
-    """The chain-delay half of the comparison: each Liberty (driver and ramp)
-    in STA against the transistor-level simulation of the routed block's
-    chains.  Not made yet: it needs the block simulation (issue 6, item 3,
-    block-sim), built apart; this is the place where its figures go."""
-    return ["2. Chain delay in STA against the block's simulation, with each Liberty",
-            "   not made: it needs the transistor-level simulation of the routed block (the block-sim gate,",
-            "   issue 6 item 3), which is built apart; chain_delay_section() of char/drive.py is where it goes."]
+def chain_delay_section(corners, chain):
+    """The chain-delay half of the comparison: OpenSTA's port-to-port delay of
+    every chain of the routed block with each Liberty (the library's, made
+    with the driver's waveform, and one made with ramps) against the
+    transistor-level simulation of the block's own extracted layout, as the
+    gate block-sim reads them (block/blocksim.py's readers).  chain: the
+    folders {'sim', 'sta_driver', 'sta_ramp', 'libdir_driver', 'libdir_ramp'}."""
+    sys.path.insert(0, os.path.join(common.ROOT, "block"))
+    import blocksim
+    N = common.numbers()
+    out = ["2. Chain delay in STA against the block's simulation, with each Liberty",
+           "   The routed block's chains (port to port, with the flow's port buffers), simulated by ngspice on",
+           "   Magic's flattened extraction with resistors and each capacitor once (the gate block-sim's runs),",
+           "   and timed by OpenSTA with the same parasitics and derates of 1, once with the library's Liberty",
+           "   (every cell characterised with the driver's waveform) and once with a Liberty of the same cells",
+           "   characterised with linear ramps (write_lib.py --input ramp); the input port is driven alike in both",
+           "   STA runs (the SDC's input transition) and, in the simulation, by the driver's waveform of that",
+           "   20-80 % time.  Delay in ps; difference = (STA - sim) / sim.",
+           f"   Liberty files: driver {os.path.relpath(chain['libdir_driver'], common.ROOT)}, "
+           f"ramp {os.path.relpath(chain['libdir_ramp'], common.ROOT)}",
+           "",
+           f"{'corner':7s} {'chain':>5s} {'edge':9s} {'sim':>9s} {'STA driver':>11s} {'diff %':>7s} "
+           f"{'STA ramp':>9s} {'diff %':>7s}"]
+    worst = {"driver": 0.0, "ramp": 0.0}
+    for c in corners:
+        try:
+            sta = {k: blocksim.parse_sta(os.path.join(chain[f"sta_{k}"], f"{c}.paths.rpt"), N)
+                   for k in ("driver", "ramp")}
+            sims = {}
+            for f in sorted(os.listdir(chain["sim"])):
+                if f.startswith(f"{c}.") and f.endswith(".txt"):
+                    res, facts, problems = blocksim.parse_sim(os.path.join(chain["sim"], f))
+                    if problems:
+                        raise DriveError(f"simulation {f}: {problems[0]}")
+                    sims.update(res)
+        except (blocksim.Miss, OSError) as e:
+            raise DriveError(f"chain delays at {c}: {e}")
+        if not sims:
+            raise DriveError(f"chain delays at {c}: no simulation result in {chain['sim']}")
+        for key in sorted(sims):
+            for k in ("driver", "ramp"):
+                if key not in sta[k]:
+                    raise DriveError(f"chain delays at {c}: chain {key[0]} edge {key[1]} not in the STA of the {k} Liberty")
+            sim = sims[key]["delay_ps"]
+            row = []
+            for k in ("driver", "ramp"):
+                d = sta[k][key]["delay_ps"]
+                rel = (d - sim) / sim
+                worst[k] = max(worst[k], abs(rel))
+                row.append(f"{d:11.1f} {100 * rel:+7.2f}" if k == "driver" else f"{d:9.1f} {100 * rel:+7.2f}")
+            out.append(f"{c:7s} {key[0]:5d} {key[1] + '->' + sims[key]['out']:9s} {sim:9.1f} {row[0]} {row[1]}")
+    out += ["", f"   largest |difference|: driver {100 * worst['driver']:.2f} %, ramp {100 * worst['ramp']:.2f} % "
+                f"(the gate block-sim's limit: {100 * N.f('limit.block_sim_rel'):g} %)"]
+    return out
 
 
-def report(build, corners, command):
+def report(build, corners, command, chain):
     N = common.numbers()
     pts = report_points(N)
     slews, loads = N.fl("char.slew_index"), N.fl("char.load_index")
@@ -418,7 +464,7 @@ def report(build, corners, command):
                 b = data[(c, "ramp")]["arcs"][0][tab][i][j] * 1e12
                 out.append(f"{c:7s} {s_:8g} {l_:8g} {name:28s} {a:9.2f} {b:9.2f} {a - b:+8.2f} "
                            f"{100 * (a - b) / b:+7.1f}")
-    out += [""] + chain_delay_section(build, corners) + [""]
+    out += [""] + chain_delay_section(corners, chain) + [""]
     return "\n".join(out)
 
 
@@ -437,12 +483,14 @@ def main(argv=None):
     q.add_argument("--build", default=os.path.join(common.ROOT, "build"))
     q.add_argument("--out", required=True)
     q.add_argument("--command", required=True)
+    for k in ("sim", "sta-driver", "sta-ramp", "libdir-driver", "libdir-ramp"):
+        q.add_argument(f"--{k}", required=True, help="the chain half: block-sim's results and the two STA runs")
     q.add_argument("corners", nargs="+")
     a = ap.parse_args(argv)
     build = os.path.abspath(a.build)
     if a.cmd == "report":
         try:
-            text = report(build, a.corners, a.command)
+            text = report(build, a.corners, a.command, {k: getattr(a, k) for k in ("sim", "sta_driver", "sta_ramp", "libdir_driver", "libdir_ramp")})
         except CharError as e:
             print(f"drive report: FAIL {e}")
             return 1

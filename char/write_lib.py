@@ -16,14 +16,18 @@ Tap and fill cells get area and pg_pins only.
 The header's comment says which input waveform the tables are for (char
 drive_*: the driver's waveform of char/drive.py, scaled to each slew); a
 logic cell whose figures were measured with other inputs (another drive
-record's parameters, or the comparison's --input ramp) is refused.
+record's parameters, or the comparison's --input ramp) is refused, but
+with --input ramp, which make char-drive-compare alone passes: it writes a
+Liberty of figures measured with linear ramps (characterise.py --input ramp,
+read from --figures), whose header says so, for the comparison's STA only;
+it is never a Liberty of the library (lib-check reads no such file).
 A cell whose outcome is a failed extraction (no figures) is left out, and a
 comment in its place quotes the extraction's status line; the file is still
 written, so that lib-check runs, names the cell by its own FAIL line and
 judges the rest.  `make char` and `make char-update` stop at such a cell.
 What it is not: the characteriser, nor a gate.
 
-usage: write_lib.py --corner CORNER --out FILE [--build DIR] CELL...
+usage: write_lib.py --corner CORNER --out FILE [--build DIR] [--figures DIR --input ramp] CELL...
 """
 import argparse
 import json
@@ -73,7 +77,7 @@ def row_list(vals, scale):
     return ", ".join(fmt(v / scale) for v in vals)
 
 
-def write(corner_name, cells, build):
+def write(corner_name, cells, build, figures=None, input_kind="driver"):
     N = common.numbers()
     cnr = common.corner(corner_name, N)
     vdd, slews, loads = cnr["vdd"], N.fl("char.slew_index"), N.fl("char.load_index")
@@ -81,10 +85,17 @@ def write(corner_name, cells, build):
     w = Writer()
     w.open("library", cnr["lib"])
     dp = drive.params(N)
+    if input_kind == "driver":
+        shape = ("delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: "
+                 + drive.summary({"params": dp}) + " (char/drive.py)")
+    elif input_kind == "ramp":
+        shape = ("delays, transitions and energies for inputs driven by a linear ramp (characterise.py "
+                 "--input ramp): a file of make char-drive-compare only, not the library's Liberty")
+    else:
+        raise CharError(f"input {input_kind!r}: driver or ramp")
     w.attr("comment", "Vaskel, SKY130 standard cells, corner " + corner_name + ": written by char/write_lib.py "
            "from ngspice runs of char/characterise.py on the Magic-extracted netlists. Every table holds "
-           "delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: "
-           + drive.summary({"params": dp}) + " (char/drive.py); delay from the input's 50 % crossing. Internal energy "
+           + shape + "; delay from the input's 50 % crossing. Internal energy "
            "excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge "
            "the input's source delivers over the whole edge, from before it until the input, the output and "
            "every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one "
@@ -136,7 +147,7 @@ def write(corner_name, cells, build):
 
     left_out = []
     for cell in cells:
-        path = os.path.join(build, "char", corner_name, f"{cell}.outcome.json")
+        path = os.path.join(figures or os.path.join(build, "char", corner_name), f"{cell}.outcome.json")
         if not os.path.isfile(path):
             raise CharError(f"no measured figures {path}")
         d = json.load(open(path))
@@ -149,7 +160,10 @@ def write(corner_name, cells, build):
             continue
         if d["kind"] == "logic" and (d["slew_index_ns"] != slews or d["load_index_pF"] != loads):
             raise CharError(f"{path}: measured on other slew or load indices than tech/vaskel.tcl's")
-        if d["kind"] == "logic" and d.get("drive", {}).get("params") != dp:
+        if d["kind"] == "logic" and input_kind == "ramp":
+            if "ramp" not in d.get("drive", {}):
+                raise CharError(f"{path}: not measured with the ramp (--input ramp)")
+        elif d["kind"] == "logic" and d.get("drive", {}).get("params") != dp:
             raise CharError(f"{path}: its inputs were not driven by the waveform of char drive_* "
                             f"({d.get('drive')!r}); the tables would not be for the header's input shape")
         w.open("cell", cell)
@@ -241,10 +255,15 @@ def main(argv=None):
     ap.add_argument("--corner", required=True)
     ap.add_argument("--out", required=True)
     ap.add_argument("--build", default=os.path.join(common.ROOT, "build"))
+    ap.add_argument("--figures", help="folder of the cells' <cell>.outcome.json (default <build>/char/<corner>)")
+    ap.add_argument("--input", choices=("driver", "ramp"), default="driver",
+                    help="the input shape the figures were measured with; ramp only for make char-drive-compare")
     ap.add_argument("cells", nargs="+")
     a = ap.parse_args(argv)
+    if (a.input == "ramp") != bool(a.figures):
+        ap.error("--input ramp goes with --figures (a folder apart from the library's figures), and only with it")
     try:
-        text, left_out = write(a.corner, a.cells, os.path.abspath(a.build))
+        text, left_out = write(a.corner, a.cells, os.path.abspath(a.build), a.figures, a.input)
     except (CharError, KeyError) as e:
         print(f"write_lib {a.corner}: FAIL {e!r}", file=sys.stderr)
         return 1
