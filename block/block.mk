@@ -274,8 +274,8 @@ $(BS)/sta/annotation.rpt: $(BS)/map/magic.spef $(BLOCK_RES)/6_final.v $(BB)/src/
 $(DRIVE_CMP_DIR)/sta/annotation.rpt: $(BS)/map/magic.spef $(BLOCK_RES)/6_final.v $(BB)/src/$(BLOCK_TOP).sdc \
     $(DRIVE_CMP_LIBS) block/sim_sta.tcl tech/vaskel.tcl
 	@rm -f $@ && mkdir -p $(@D)
-	@cd $(@D) && VASKEL_VERILOG=$(BLOCK_RES)/6_final.v VASKEL_LIBDIR=$(DRIVE_CMP_DIR)/lib \
-	  VASKEL_SPEF=$(BS)/map/magic.spef VASKEL_SDC=$(BB)/src/$(BLOCK_TOP).sdc VASKEL_OUT=$(DRIVE_CMP_DIR)/sta \
+	@cd $(@D) && VASKEL_VERILOG=$(BLOCK_RES)/6_final.v VASKEL_LIBDIR=$(abspath $(DRIVE_CMP_DIR))/lib \
+	  VASKEL_SPEF=$(BS)/map/magic.spef VASKEL_SDC=$(BB)/src/$(BLOCK_TOP).sdc VASKEL_OUT=$(abspath $(DRIVE_CMP_DIR))/sta \
 	  sta -no_init -exit $(TOP)/block/sim_sta.tcl < /dev/null > sta.log 2>&1 \
 	  || { tail -20 sta.log; echo "char-drive-compare: OpenSTA stopped"; exit 1; }
 char-drive-compare: $(BLOCK_SIM_REPORTS) $(DRIVE_CMP_DIR)/sta/annotation.rpt

@@ -283,7 +283,7 @@ def build_deck(cell, ports, inputs, arcs, states, slews, loads, cnr, N, netlist,
     lines = [f"* {cell} at corner {cnr['name']}: characterisation deck written by char/characterise.py",
              f'.lib "{common.models(N)}" {cnr["process"]}',
              f'.include "{netlist}"',
-             f".option gmin={N.s('char.gmin')}",
+             f".option gmin={N.s('char.gmin')} {' '.join(N.l('char.sim_options'))}",
              f".temp {cnr['temp']}"]
     save = []
 

@@ -326,7 +326,7 @@ def test_simulated_delays_and_slews_read_again_from_the_waveforms(sim_built, kin
     import common
     import numpy as np
     res, _, _ = blocksim.parse_sim(os.path.join(BS, kind, f"{corner}.0.txt"))
-    raw = common.read_raw(os.path.join(BS, kind, f"run_{corner}_0", "tran.raw"))
+    raw = common.read_raw(os.path.join(BS, kind, f"run_{corner}", "tran.raw"))   # one run per corner, every chain
     t, vin, vout = raw["time"], raw["v(in0)"], raw["v(out0)"]
     vdd = N.f(f"corner.{corner}.vdd")
     t1 = N.f("block.sim_first_edge") * 1e-9

@@ -311,11 +311,18 @@ def test_figures_and_liberty_name_the_input_shape(built, corner):
 
 
 def test_makefile_uses_the_ramp_only_for_the_comparison():
+    """--input ramp (characterise.py, write_lib.py) appears only in the rules of
+    make char-drive-compare, never in the Liberty's."""
     mk = open(os.path.join(ROOT, "char", "char.mk")).read() + open(os.path.join(ROOT, "Makefile")).read()
     uses = [ln for ln in mk.splitlines() if "--input" in ln and not ln.lstrip().startswith("#")]
-    assert uses == ["\t  --input $(patsubst %/,%,$(dir $*)) --work $(basename $(abspath $@)) --out $@"], uses
-    rule = mk[mk.index("$(B)/char/drive-compare/%/vaskel_inv_x1.json:"):]
-    assert rule.index("--input") < rule.index("char-drive-compare:")
+    assert uses == ["\t  --input $(patsubst %/,%,$(dir $*)) --work $(basename $(abspath $@)) --out $@",
+                    "\t  --input ramp --work $(basename $(basename $(abspath $@))) --out $@",
+                    "\t@$(PYTHON) char/write_lib.py --corner $(1) --build $(BA) --figures $(DRIVE_CMP_DIR)/$(1) "
+                    "--input ramp \\"], uses
+    start = mk.index("#---- the driver's waveform against the old ramp")
+    for ln in uses:
+        assert mk.index(ln) > start, ln
+    assert mk.index("char-drive-compare: $(DRIVE_CMP)") > max(mk.index(ln) for ln in uses)
 
 
 def test_write_lib_refuses_figures_of_the_ramp(built, tmp_path):
@@ -339,6 +346,21 @@ def test_write_lib_refuses_figures_of_the_ramp(built, tmp_path):
         r.stdout + r.stderr
 
 
+def test_write_lib_ramp_refuses_figures_of_the_driver(built, tmp_path):
+    """write_lib.py --input ramp (make char-drive-compare's Liberty only) takes
+    figures measured with the ramp alone, and only from a --figures folder."""
+    corner = CORNERS[0]
+    cells = [c for c in json.load(open(os.path.join(ROOT, "char", "cells.json"))) if not c.startswith("_")]
+    r = run([sys.executable, "char/write_lib.py", "--corner", corner, "--build", BUILD, "--input", "ramp",
+             "--out", str(tmp_path / "x.lib")] + cells, cwd=ROOT)
+    assert r.returncode != 0 and "--input ramp goes with --figures" in r.stderr, r.stdout + r.stderr
+    r = run([sys.executable, "char/write_lib.py", "--corner", corner, "--build", BUILD, "--input", "ramp",
+             "--figures", os.path.join(BUILD, "char", corner), "--out", str(tmp_path / "x.lib")] + cells, cwd=ROOT)
+    assert r.returncode != 0 and "not measured with the ramp (--input ramp)" in r.stdout + r.stderr, \
+        r.stdout + r.stderr
+    assert not (tmp_path / "x.lib").exists()
+
+
 #---- the comparison report (make char-drive-compare) ----------------------------------------
 FIG_NAMES = {"delay, output rising": "cell_rise", "delay, output falling": "cell_fall",
              "transition, output rising": "rise_transition", "transition, output falling": "fall_transition"}
@@ -357,14 +379,49 @@ def report_rows():
     return m.group(1), text, rows
 
 
-def test_drive_report_names_its_run_and_the_place_of_the_chain_delays():
+def chain_rows(text):
+    """{(corner, chain, edge): (sim, STA driver, diff %, STA ramp, diff %)} of section 2."""
+    sec = text.split("\n2. Chain delay in STA against the block's simulation, with each Liberty\n")[1]
+    rows = {}
+    for ln in sec.splitlines():
+        w = ln.split()
+        if len(w) == 8 and w[0] in ("tt", "ss") and re.fullmatch(r"(rise|fall)->(rise|fall)", w[2]):
+            rows[(w[0], int(w[1]), w[2].split("->")[0])] = tuple(float(x) for x in w[3:])
+    return sec, rows
+
+
+def test_drive_report_names_its_run_and_its_chain_delays():
     sha, text, rows = report_rows()
     assert run(["git", "cat-file", "-e", sha + "^{commit}"]).returncode == 0, f"commit {sha} not in the history"
-    assert "\n2. Chain delay in STA against the block's simulation, with each Liberty\n   not made: " in text
     corners = sorted({r[0] for r in rows})
     assert corners == sorted(["tt", "ss"]) and len(rows) == 2 * 3 * 4, rows
     for r in rows:
         assert r[6] == pytest.approx(r[4] - r[5], abs=0.011), r
+    sec, chains = chain_rows(text)
+    n = len(N.l("block.chains")) + len(N.l("block.buffer_chains"))
+    assert sorted(chains) == sorted((c, i, e) for c in ("tt", "ss") for i in range(n) for e in ("rise", "fall")), sec
+    for k, (sim, a, da, b, db) in chains.items():
+        assert da == pytest.approx(100 * (a - sim) / sim, abs=0.011) and db == pytest.approx(100 * (b - sim) / sim, abs=0.011), k
+    m = re.search(r"largest \|difference\|: driver (\d+\.\d+) %, ramp (\d+\.\d+) %", sec)
+    assert m and float(m.group(1)) == pytest.approx(max(abs(v[2]) for v in chains.values()), abs=0.006) \
+        and float(m.group(2)) == pytest.approx(max(abs(v[4]) for v in chains.values()), abs=0.006), sec
+
+
+def test_drive_report_chain_delays_are_block_sims(built):
+    """Section 2's simulated delays and its STA of the library's Liberty are
+    the gate block-sim's figures of this build (build/block/sim/report.txt),
+    case by case, to the report's rounding: the comparison read the same runs."""
+    _, text, _ = report_rows()
+    _, chains = chain_rows(text)
+    rep = open(os.path.join(BUILD, "block", "sim", "report.txt")).read()
+    got = {}
+    for m in re.finditer(r"^chain (\d+) \(\d+ nets\) (tt|ss) (rise|fall)->(?:rise|fall): STA (\d+\.\d+) ps, "
+                         r"sim (\d+\.\d+) ps", rep, re.M):
+        got[(m.group(2), int(m.group(1)), m.group(3))] = (float(m.group(5)), float(m.group(4)))
+    assert sorted(got) == sorted(chains), (sorted(got), sorted(chains))
+    for k, (sim, sta) in got.items():
+        assert chains[k][0] == pytest.approx(sim, abs=0.051) and chains[k][1] == pytest.approx(sta, abs=0.051), \
+            (k, chains[k], sim, sta)
 
 
 def test_drive_report_driver_column_is_the_liberty_of_its_commit(tmp_path):

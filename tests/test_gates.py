@@ -26,11 +26,7 @@ def gate_targets():
 
 
 # gates that fail on the current tree: each a row of the unmet list, with its reason
-UNMET = {
-    "block-sim": "block-sim: OpenSTA's chain delays lie below the simulation of the block's extracted layout by "
-                 "more than the limit (the Liberty is characterised on cell netlists without resistors, "
-                 "with ideal ramps: issue 6, items 1 and 2)",
-}
+UNMET = {}
 
 
 def gate_params():

@@ -69,7 +69,7 @@ it with the committed one.
 | `check-mag`, `check-lef`, `check-template`, `drc-magic`, `drc-klayout`, `lvs`, `xor` | the cell gates |
 | `rc1-check` | each logic cell's rc1 netlist (the one characterised) against its capacitance-only netlist, per net and per net pair |
 | `lib-check`, `arc-check` (char/char.mk); `verilog-check`, `sim-check` (sim/sim.mk); `check-datasheet` | the views' gates |
-| `block-sta-read`, `block-flow`, `block-drc`, `block-lvs`, `block-sta`, `block-sdc-check` (block/block.mk) | the routed block's gates |
+| `block-sta-read`, `block-flow`, `block-drc`, `block-lvs`, `block-sta`, `block-sdc-check`, `block-sim` (block/block.mk) | the routed block's gates; `block-sim` sets OpenSTA's port-to-port delay of every chain beside ngspice on the block's own extracted layout (rc1, flattened) at tt and ss |
 
 What each gate ran and its figure, with the commit it ran on: `reports/signoff.md`.
 
@@ -99,8 +99,8 @@ What each gate ran and its figure, with the commit it ran on: `reports/signoff.m
   `vaskel_inv_x1` (`char/drive.py`, `char drive_method` in
   `tech/vaskel.tcl`), scaled to the index's 20-80 % time.
   `make char-drive-compare` sets it beside the old ramp on `vaskel_inv_x1`
-  (`char/drive_report.txt`, with its command and commit); the chain-delay
-  half of that comparison (STA against the block's simulation) is not made
-  yet, as the report says.
+  (`char/drive_report.txt`, with its command and commit): table points of
+  the inverter characterised both ways, and the routed block's chain delays
+  in OpenSTA with a Liberty made each way against the block's simulation.
 - Magic, KLayout and Netgen exit 0 after a finding; every gate reads and
   counts their reports and fails on a missing or unparsed one.

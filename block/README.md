@@ -149,9 +149,7 @@ under `build/block/sim/`.
    (`rc`); `flow/rc_once.py write` makes the `rc1` netlist from the two
    (extresist's resistors, each capacitor once) and `flow/rc_once.py check`
    checks it.  The make variable `BLOCK_SIM_NETLIST` chooses the netlist
-   simulated: `rc1` (the default) or `sim`.  Until `flow/rc_once.py` is in
-   the tree and `extract.tcl` writes a flattened `rc` netlist, the default
-   stops with `block-sim: FAIL no flow/rc_once.py to write the rc1 netlist`.
+   simulated: `rc1` (the default, the gate's) or `sim` (for comparison).
 2. Map.  Magic's hierarchical extraction of the same GDS
    (`block/sim_hier.tcl`) gives each instance's Magic id and transform (the
    top cell's `use` lines) and the nets it connects.  `blocksim.py map`
@@ -178,21 +176,26 @@ under `build/block/sim/`.
    capacitance plus the cells' own fell short of the flattened netlist's by
    0.14 to 0.35 fF per net (10 to 25 %), so OpenSTA would not see the
    capacitance the simulation sees.
-4. Simulation.  `blocksim.py sim`, one ngspice run per corner and chain (one
+4. Simulation.  `blocksim.py sim`, one ngspice run per corner (one
    thread, the kit's spinit, `char/common.py`'s runner; `.option gmin` =
-   `char gmin`, `tran` step and maximum step `char max_step`): the corner's
-   process, temperature and supply (VPWR at its vdd, VGND at 0), the chain's
-   input port driven, every other input and `clk` held at 0, every output
-   loaded with the SDC's `block output_load`; a rising edge at `block
-   sim_first_edge` and a falling edge `block sim_window` later, each edge's
-   window its own, so no other chain moves and the chains do not disturb
-   each other.  The input edge is made in one function (`source_pwl`): for
-   now a linear ramp whose 20-80 % time is the SDC's `block
-   input_transition`; once `char/drive.py` (issue 6, item 2) is in the
-   tree it is to return `drive.pwl(drive.load(build, corner), edge, t50,
-   slew_s, vdd)`, a real driver's recorded edge of the same 20-80 % time.
+   `char gmin` and `block sim_options`, `tran` step and maximum step `char
+   max_step`): the corner's process, temperature and supply (VPWR at its
+   vdd, VGND at 0), every chain's input port driven with the same two
+   edges at the same times, `clk` held at 0, every output loaded with the
+   SDC's `block output_load`; a rising edge at `block sim_first_edge` and a
+   falling edge `block sim_window` later.  All chains switch together.
+   Against one chain at a time, in a run each (the gate's runs of `make
+   prereqs` on commit `47b9379`, rc1 netlist, driver's edge, set beside the
+   grouped runs of the code committed in `8c7c33c` on the same build, by
+   hand), no delay moved by more than 0.11 % (chain 1 at ss, 1199.6 against
+   1200.8 ps), against the limit's 5 %; the two runs took 66 and 77 s, the
+   ten about 50 s each.  The input edge (`source_pwl`) is the driver's
+   recorded waveform of the corner (`char/drive.py`, the record the Liberty
+   was characterised with), scaled to the SDC's `block input_transition`
+   as its 20-80 % time, so the port sees the shape the tables' input
+   transition stands for.
    The port's edge reaches only the port buffer (or chain 4's first stage);
-   every later stage is driven by a real cell either way.  Measured: the delay from in<i> to out<i> at 50 % of
+   every later stage is driven by a real cell.  Measured: the delay from in<i> to out<i> at 50 % of
    the supply, named by the input's edge and the output's, and the 20-80 %
    time at every net of the chain; every net must be within `char
    settle_frac` of a rail at the end of each window.
