@@ -38,7 +38,7 @@ module vaskel_inv_x1 (Y, A);
     buf buf0 (Y, not0_out_Y);
 `ifndef FUNCTIONAL
     specify
-        (A -=> Y) = (0.09746989, 0.0737464);
+        (A -=> Y) = (0.1040442, 0.07768957);
     endspecify
 `endif
 endmodule
@@ -80,7 +80,7 @@ module vaskel_buf_x2 (X, A);
     buf buf1 (X, buf0_out_X);
 `ifndef FUNCTIONAL
     specify
-        (A +=> X) = (0.103953, 0.1147242);
+        (A +=> X) = (0.1123359, 0.1229586);
     endspecify
 `endif
 endmodule

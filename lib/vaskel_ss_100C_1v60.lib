@@ -49,7 +49,7 @@ library (vaskel_ss_100C_1v60) {
     cell_leakage_power : 1.4149 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.006868409 ;
+      value : 0.006868436 ;
     }
     leakage_power () {
       when : "A" ;
@@ -170,7 +170,7 @@ library (vaskel_ss_100C_1v60) {
             "-0.0009889267, -0.0008870983, -0.0006889855, -0.0005450608, -0.0004145669, -0.0003287712, -0.0002915745", \
             "-0.001026761, -0.0009909958, -0.0008720156, -0.0007352414, -0.0005585231, -0.0004055455, -0.0003271646", \
             "-0.0005650319, -0.0006473008, -0.0007343894, -0.0007360369, -0.0006514696, -0.0004942496, -0.0003762767", \
-            "0.0006388247, 0.0004105073, 2.975100e-05, -0.0002154945, -0.0003957944, -0.0004245715, -0.0003605726", \
+            "0.0006388247, 0.0004105073, 2.975101e-05, -0.0002154945, -0.0003957944, -0.0004245715, -0.0003605726", \
             "0.002030484, 0.001692744, 0.001066099, 0.0005865834, 0.0001166892, -0.0001777489, -0.0002507591" \
           ) ;
         }
@@ -182,7 +182,7 @@ library (vaskel_ss_100C_1v60) {
     cell_leakage_power : 4.240761 ;
     leakage_power () {
       when : "!A" ;
-      value : 5.64822 ;
+      value : 5.648219 ;
     }
     leakage_power () {
       when : "A" ;

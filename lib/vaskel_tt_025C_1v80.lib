@@ -49,7 +49,7 @@ library (vaskel_tt_025C_1v80) {
     cell_leakage_power : 0.2523098 ;
     leakage_power () {
       when : "!A" ;
-      value : 0.0002083927 ;
+      value : 0.0002083646 ;
     }
     leakage_power () {
       when : "A" ;
@@ -165,7 +165,7 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "-0.0009124253, -0.0007912391, -0.0006595719, -0.0006044877, -0.0005687253, -0.0005497523, -0.0005423044", \
+            "-0.0009124253, -0.0007912391, -0.0006595719, -0.0006044877, -0.0005687254, -0.0005497523, -0.0005423044", \
             "-0.001228405, -0.001079284, -0.000853818, -0.0007278534, -0.0006324365, -0.0005768345, -0.0005536565", \
             "-0.001454039, -0.001351018, -0.001124002, -0.0009406179, -0.0007617184, -0.000637295, -0.0005802149", \
             "-0.00129579, -0.001326194, -0.001269537, -0.001141871, -0.0009392075, -0.0007399769, -0.0006293305", \
@@ -179,14 +179,14 @@ library (vaskel_tt_025C_1v80) {
   }
   cell (vaskel_buf_x2) {
     area : 7.992 ;
-    cell_leakage_power : 0.7569278 ;
+    cell_leakage_power : 0.7569284 ;
     leakage_power () {
       when : "!A" ;
-      value : 1.009029 ;
+      value : 1.00903 ;
     }
     leakage_power () {
       when : "A" ;
-      value : 0.5048261 ;
+      value : 0.5048268 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;

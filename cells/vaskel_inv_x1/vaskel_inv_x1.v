@@ -33,7 +33,7 @@ module vaskel_inv_x1 (Y, A);
     buf buf0 (Y, not0_out_Y);
 `ifndef FUNCTIONAL
     specify
-        (A -=> Y) = (0.09746989, 0.0737464);
+        (A -=> Y) = (0.1040442, 0.07768957);
     endspecify
 `endif
 endmodule
