@@ -79,14 +79,15 @@ block-sta-read: $(BB)/sta_read/read.rpt
 #---- the platform, outside the source tree, from the library's own views
 # the tap step's cell and the fill step's cells are the Makefile's TAP and FILLS
 $(BA)/platform/vaskel/config.mk: $(call block_dep,$(BLOCK_LEF) $(BLOCK_GDS) $(BLOCK_LIBS)) block/platform.tcl \
-    block/platform.mk tech/vaskel.tcl $(foreach c,$(BLOCK_BUF),cells/$(c)/$(c).cdl)
+    block/platform.mk block/lef_pins.tcl tech/vaskel.tcl $(foreach c,$(BLOCK_BUF),cells/$(c)/$(c).lef)
 	@$(call block_need,flow,$(BLOCK_LEF) $(BLOCK_GDS) $(BLOCK_LIBS))
 	@test -n "$(BLOCK_BUF)" || { echo "block-flow: FAIL no buffer cell in LOGIC for the flow"; exit 1; }
 	@FLOW_HOME=$(FLOW_HOME) tclsh block/platform.tcl $(BA)/platform/vaskel $(abspath $(BLOCK_LEF)) \
 	  $(abspath $(BLOCK_GDS)) $(abspath $(BLOCK_LIBDIR)) $(BLOCK_BUF) $(TAP) $(FILLS) < /dev/null
 
 #---- the block's netlist and SDC, from the numbers file
-$(BB)/src/$(BLOCK_TOP).v: block/chains.tcl tech/vaskel.tcl $(foreach c,$(BLOCK_INV_CELLS) $(BLOCK_BUF_CELLS),cells/$(c)/$(c).cdl)
+$(BB)/src/$(BLOCK_TOP).v: block/chains.tcl block/lef_pins.tcl tech/vaskel.tcl \
+    $(foreach c,$(BLOCK_INV_CELLS) $(BLOCK_BUF_CELLS),cells/$(c)/$(c).lef)
 	@mkdir -p $(@D)
 	@tclsh block/chains.tcl $@ "$(BLOCK_INV_CELLS)" "$(BLOCK_BUF_CELLS)" < /dev/null
 

@@ -18,12 +18,14 @@ What it is: four subcommands, run by block/block.mk.
         it (the cells' own extracted netlists in CELLNET_DIR, which the
         Liberty was characterised on), lumped on the net's driver, no
         resistors (block/README.md says why).
-  sim  CORNER CHAIN NETLIST MAP OUT
-        one ngspice run: the flat netlist at the corner, chain CHAIN's input
-        port driven (a rising then a falling edge, each in its own window),
-        every other input and clk held at 0, every output loaded with the
-        SDC's load; writes OUT (delays port to port, 20-80 % times of every
-        stage node of the chain).
+  sim  CORNER NETLIST MAP BUILD OUTDIR CHAIN...
+        one ngspice run: the flat netlist at the corner, the input port of
+        every CHAIN driven by the driver's recorded edge (char/drive.py's
+        record of the corner, under BUILD) scaled to the SDC's input
+        transition, a rising then a falling edge, each in its own window,
+        all chains together; clk and any other input held at 0, every
+        output loaded with the SDC's load; writes OUTDIR/<corner>.<chain>.txt
+        per chain (delays port to port, 20-80 % times of every stage node).
   gate NETLIST MAP SIMDIR STADIR REPORT
         the verdict: every chain at every corner and edge, OpenSTA against
         the simulation within `limit block_sim_rel`; writes REPORT, whose

@@ -6,8 +6,8 @@
 # input port clk.
 # What it is: the block's netlist, handed to the flow as SYNTH_NETLIST_FILES,
 # so no synthesis runs and every instance is the library's own cell.  Each
-# cell's input and output pin are read from its CDL's .PININFO (the one port
-# list of a cell): one input, one output, the rest power pins.
+# cell's input and output pin are read from its committed LEF (block/lef_pins.tcl):
+# one input, one output, the rest power pins.
 # What it is not: a place for tap or filler cells (the flow's tap and fill
 # steps insert those), for power pins (the flow's global connections), nor
 # for the port buffers the flow adds (block/config.mk, `block port_buffers`).
@@ -22,18 +22,12 @@ if {[catch {
     if {[llength $argv] != 3} { error "usage: chains.tcl OUT.v 'INV_CELL...' 'BUF_CELL...'" }
     lassign $argv out invs bufs
 
-    # the one input and one output pin of a cell, from its CDL
+    # the one input and one output pin of a cell, from its committed LEF
+    source [file join $here lef_pins.tcl]
     proc pins {cell} {
-        set path [file join $::here .. cells $cell $cell.cdl]
-        set f [open $path r]; set t [read $f]; close $f
-        if {![regexp -line {^\*\.PININFO\s+(.*)$} $t -> info]} { error "$path: no .PININFO line" }
-        set in {}; set outp {}
-        foreach p $info {
-            lassign [split $p :] name dir
-            if {$name in [dict get $::vaskel::N device pg_pins]} continue
-            switch -- $dir { I { lappend in $name } O { lappend outp $name } default { error "$path: pin $p is neither I nor O" } }
-        }
-        if {[llength $in] != 1 || [llength $outp] != 1} { error "$path: not one input and one output ($info)" }
+        set path [file join $::here .. cells $cell $cell.lef]
+        lassign [::vaskel::lef_signal_pins $path] in outp
+        if {[llength $in] != 1 || [llength $outp] != 1} { error "$path: not one input and one output (in: $in; out: $outp)" }
         return [list [lindex $in 0] [lindex $outp 0]]
     }
 

@@ -6,7 +6,7 @@
 # block/platform.tcl writes from the library's own LEF, Liberty and GDS.
 # Each @...@ placeholder is replaced by block/platform.tcl: with its value in
 # tech/vaskel.tcl, with the Makefile's TAP and FILLS (tap and fill cells), or
-# with the buffer cell of the Makefile's LOGIC and its pins from its CDL.
+# with the buffer cell of the Makefile's LOGIC and its pins from its committed LEF.
 # What it is not: the design's settings (block/config.mk).  Values set here
 # with `=` override the design's; those a design may change use `?=`.
 #------------------------------------------------------------------------------

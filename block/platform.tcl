@@ -30,17 +30,11 @@ if {[catch {
         set f [open $path r]; set t [read $f]; close $f; return $t
     }
 
-    # the buffer's input and output pin, from its CDL's .PININFO
-    set cdl [file join $here .. cells $buf $buf.cdl]
-    set bin {}; set bout {}
-    if {![file isfile $cdl]} { error "no CDL $cdl of the buffer $buf" }
-    if {![regexp -line {^\*\.PININFO\s+(.*)$} [slurp $cdl] -> info]} { error "$cdl: no .PININFO line" }
-    foreach p $info {
-        lassign [split $p :] name dir
-        if {$name in [v device pg_pins]} continue
-        if {$dir eq "I"} { lappend bin $name } elseif {$dir eq "O"} { lappend bout $name }
-    }
-    if {[llength $bin] != 1 || [llength $bout] != 1} { error "$cdl: the buffer has not one input and one output ($info)" }
+    # the buffer's input and output pin, from its committed LEF
+    source [file join $here lef_pins.tcl]
+    set leff [file join $here .. cells $buf $buf.lef]
+    lassign [::vaskel::lef_signal_pins $leff] bin bout
+    if {[llength $bin] != 1 || [llength $bout] != 1} { error "$leff: the buffer has not one input and one output (in: $bin; out: $bout)" }
 
     # every input checked before the old platform is removed
     set libs [lmap c [v corners] {file join $libdir [v corner $c lib].lib}]

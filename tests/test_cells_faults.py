@@ -158,12 +158,12 @@ def test_w_just_past_tolerance_caught_by_lvs_alone(repo_copy):
 def test_ports_swapped_caught_by_lvs_alone(repo_copy):
     """Damaged copy 41, committed as a real commit would be (make update: the
     Verilog models and datasheets are made from the CDL).  Which gates read a
-    changed file is found at run time from make's database (others_pass); run
-    at the commit that added this test they were lvs, verilog-check, sim-check,
-    check-datasheet, the five block gates after block-sta-read (the block's
-    netlist is written from the CDLs' ports) and check-mag (the committed .mag
-    files remade by make update differ in their timestamp lines only).  Each but
-    lvs passes."""
+    changed file is found at run time from make's database (others_pass): lvs,
+    verilog-check, sim-check, check-datasheet and block-lvs (the block's netlist
+    and platform take the cells' pins from their LEF, block/lef_pins.tcl, so no
+    other block gate reads the CDL), and check-mag (the committed .mag files
+    remade by make update differ in their timestamp lines only).  Each but lvs
+    passes."""
     repo_copy.take_build()
     repo_copy.patch("41_inv_cdl_ports_swapped.patch")
     commit_views(repo_copy)

@@ -14,7 +14,7 @@ stages (`block buffer_chains`), each from input port `in<i>` to output port
 `out<i>` (i = 0..4), and an input port `clk`.  `block/chains.tcl` writes the
 gate-level netlist, which the flow takes as it is (`SYNTH_NETLIST_FILES`: no
 synthesis, so every instance is the library's); each cell's input and output
-pin come from its CDL's `.PININFO`, and the inverters and buffers are the
+pin come from its committed LEF (`block/lef_pins.tcl`), and the inverters and buffers are the
 Makefile's `LOGIC` cells named `vaskel_inv_*` and `vaskel_buf_*`.  The flow's
 global placement step buffers the data ports with `vaskel_buf_x2`
 (`buffer_ports`; `block port_buffers` is 1): 9 port buffers in this run, one
@@ -66,7 +66,7 @@ removed from a copy of the GDS it fires (tests/test_block_faults.py; 419
 errors on the block of inverter chains alone, at commit f8e8d4c).
 
 **The buffer in the flow.**  The platform names `vaskel_buf_x2` (the first
-`vaskel_buf_*` of `LOGIC`, pins from its CDL) as `MIN_BUF_CELL_AND_PORTS` and
+`vaskel_buf_*` of `LOGIC`, pins from its committed LEF) as `MIN_BUF_CELL_AND_PORTS` and
 `CTS_BUF_LIST`; it is the only buffer, so it is also what the resizer and
 CTS find for themselves.  The flow runs its own steps: the floorplan's
 `repair_timing`, timing-driven global placement and `buffer_ports`, the
@@ -213,60 +213,33 @@ under `build/block/sim/`.
    commit, the lines per case and the 20-80 % times of OpenSTA and of the
    simulation at every net of the longest chain, at each corner and edge.
 
-Figures: the capacitance-only netlist (`BLOCK_SIM_NETLIST=sim`), the
-Liberty of the tree (characterised on the cells' capacitance-only netlists
-with ramps).  Command: `rm -rf build/block/sim && taskset -c 0,1 make -s -j2
-BLOCK_SIM_NETLIST=sim block-sim`, on commit `ae415be` (the block and the
-library already built by `make -k -j3 prereqs`), wall time 1 min 31 s on 2
-cores of a machine shared with other runs (the ten ngspice runs 144 s in
-all, one thread each):
+Figures.  The gate's own figures, with the commit they ran on, are in
+`reports/signoff.md` (its summary line) and in section 2 of
+`char/drive_report.txt` (every case, with the command `make
+char-drive-compare` and its commit): with the Liberty characterised on the
+cells' rc1 netlists with the driver's waveform, OpenSTA lies 0.62 to
+2.50 % above the simulation (worst chain 3 tt rise, 1472.4 against
+1436.5 ps), every case within the limit; with a Liberty of the same cells
+characterised with linear ramps, 0.99 to 6.69 % below it, 12 cases past
+the limit.
 
-```
-chain 0 (10 nets) tt rise->rise: STA 452.5 ps, sim 468.3 ps, difference -3.38%
-chain 0 (10 nets) tt fall->fall: STA 477.8 ps, sim 490.8 ps, difference -2.66%
-chain 1 (18 nets) tt rise->rise: STA 742.0 ps, sim 774.3 ps, difference -4.18%
-chain 1 (18 nets) tt fall->fall: STA 761.1 ps, sim 792.5 ps, difference -3.97%
-chain 2 (26 nets) tt rise->rise: STA 1005.0 ps, sim 1049.3 ps, difference -4.22%
-chain 2 (26 nets) tt fall->fall: STA 1029.3 ps, sim 1071.3 ps, difference -3.92%
-chain 3 (34 nets) tt rise->rise: STA 1248.7 ps, sim 1297.3 ps, difference -3.74%
-chain 3 (34 nets) tt fall->fall: STA 1273.6 ps, sim 1319.6 ps, difference -3.49%
-chain 4 (17 nets) tt rise->rise: STA 1102.4 ps, sim 1147.5 ps, difference -3.93%
-chain 4 (17 nets) tt fall->fall: STA 1327.0 ps, sim 1333.1 ps, difference -0.46%
-chain 0 (10 nets) ss rise->rise: STA 641.6 ps, sim 675.6 ps, difference -5.04%
-chain 0 (10 nets) ss fall->fall: STA 669.3 ps, sim 699.0 ps, difference -4.25%
-chain 1 (18 nets) ss rise->rise: STA 1055.3 ps, sim 1125.0 ps, difference -6.20%
-chain 1 (18 nets) ss fall->fall: STA 1076.3 ps, sim 1143.8 ps, difference -5.90%
-chain 2 (26 nets) ss rise->rise: STA 1432.5 ps, sim 1530.6 ps, difference -6.41%
-chain 2 (26 nets) ss fall->fall: STA 1459.2 ps, sim 1553.6 ps, difference -6.07%
-chain 3 (34 nets) ss rise->rise: STA 1780.0 ps, sim 1896.3 ps, difference -6.13%
-chain 3 (34 nets) ss fall->fall: STA 1807.4 ps, sim 1919.6 ps, difference -5.84%
-chain 4 (17 nets) ss rise->rise: STA 1615.9 ps, sim 1693.6 ps, difference -4.59%
-chain 4 (17 nets) ss fall->fall: STA 1878.4 ps, sim 1898.9 ps, difference -1.08%
-block-sim: FAIL worst chain 2 ss rise->rise -6.41% (STA 1432.5 ps, sim 1530.6 ps; limit 5%); 20 cases, netlist sim
-```
-
-OpenSTA is faster than the simulation in every case, by 0.5 to 4.2 % at tt
-and 1.1 to 6.4 % at ss, past the limit in 7 of the 10 cases at ss.  With
-OpenRCX's SPEF in place of Magic's (the same runs of `block/sim_sta.tcl`,
-`VASKEL_SPEF` set to `build/block/sta/tt.spef` or `ss.spef`), OpenSTA's
-delays are 0.4 to 3.0 % lower still (its nets hold 27.7 or 29.9 fF in all,
-Magic's 35.0 fF).  The gate's case in `tests/test_gates.py` is marked unmet
-while it fails.
-
-Measured on the `rc1` netlist before `flow/rc_once.py` was in this tree (not
-a run of the make target): the flattened `rc` netlist from
-`flow/magic/extract.tcl` without its refusal of a flattened `rc`, the `rc1`
-netlist from `flow/rc_once.py write` of branch `h-rc1` (commit `da6b63b`,
-its `check` passing: 138 nets, 873 pairs), and `block/blocksim.py sim` and
-`gate` of commit `5564e5e` with `block sim_options {klu}` (10 runs, two at
-a time: 4 min 21 s of wall time, 8 min 39 s of CPU).  The simulated delays
-are 8 to 10 % above the capacitance-only netlist's.  Against OpenSTA with
-this tree's Liberty OpenSTA is faster by 8.3 to 13.5 % (worst chain 4 tt
-rise, -13.46 %); with the Liberty of `h-rc1` (characterised on the cells'
-`rc1` netlists, with ramps) by 0.6 to 6.0 %, 7 cases past the limit, all at
-ss (worst chain 2 ss rise, -6.03 %).  On both, OpenSTA's falling 20-80 %
-times along chain 3 are 5 to 13 % below the simulation's, its rising ones
-within 3 %: the ideal ramps of the characterisation (issue 6, item 2).
+Before the characterisation was changed, the gate failed.  Run by `rm -rf
+build/block/sim && taskset -c 0,1 make -s -j2 BLOCK_SIM_NETLIST=sim
+block-sim` on commit `ae415be` (the capacitance-only netlist simulated, the
+Liberty of that tree, characterised on the cells' capacitance-only netlists
+with ramps; ten runs, one per chain and corner, 144 s in all), OpenSTA was
+faster than the simulation in every case, by 0.5 to 4.2 % at tt and 1.1 to
+6.4 % at ss, 7 cases past the limit (worst chain 2 ss rise, -6.41 %).  On
+the rc1 netlist, by hand before `flow/rc_once.py` was in this tree (the
+writer of branch `h-rc1` at commit `da6b63b`, `block/blocksim.py` of commit
+`5564e5e`), OpenSTA was faster by 8.3 to 13.5 % with that Liberty, and by
+0.6 to 6.0 % with a Liberty characterised on the cells' rc1 netlists with
+ramps (7 cases past the limit, all at ss); its falling 20-80 % times along
+chain 3 were 5 to 13 % below the simulation's, its rising ones within 3 %.
+With OpenRCX's SPEF in place of Magic's (the same runs of
+`block/sim_sta.tcl`, `VASKEL_SPEF` set to `build/block/sta/tt.spef` or
+`ss.spef`, on `ae415be`), OpenSTA's delays were 0.4 to 3.0 % lower still
+(its nets hold 27.7 or 29.9 fF in all, Magic's 35.0 fF).
 
 ## Figures of one run
 
@@ -322,7 +295,7 @@ run to its own final result, and the gate must quote it), and the Liberty
 in half, a file removed).
 
 `tests/test_block_sim.py` runs block-sim's verdict code on copies of what
-one real run of `make block-sim-prereqs` wrote (the netlist, the map, the ten
+one real run of `make block-sim-prereqs` wrote (the netlist, the map, the
 simulation results, OpenSTA's reports): the netlist removed, cut short or
 with a garbled capacitance; a chain's edge removed from a simulation result,
 a result file removed, a run ended before its stop time, an output edge
