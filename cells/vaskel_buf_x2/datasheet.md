@@ -2,7 +2,7 @@
 
 The buffer X = A, two inverting stages on one diffusion per half: the first (A -> n1) one nfet W 0.65 L 0.15 and one pfet W 1.00 L 0.15, the second (n1 -> X) two fingers of each, so twice the drive of vaskel_inv_x1; five sites wide.  Along x the diffusion runs n1 | A | VGND or VPWR | n1 | X | n1 | VGND or VPWR.  Every coordinate of its devices and wires is written out in its Magic script (um), none computed; the template parts (rails, wells, implants, bbox) come from tech/vaskel.tcl.
 
-Made by `make datasheets` (flow/datasheet.py) on commit e213a63; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the Magic-extracted netlist (the extraction chosen in `char extraction`, cap: rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point; cap has each capacitor once but none of the resistors, so its delays and transitions are 1.5 to 12.5 %, mean 5.5 %, below those of a netlist with both (all from `make char-extraction-update` on commit 7723103, a clean tree; see 'Which extracted netlist the characterisation uses')).
+Made by `make datasheets` (flow/datasheet.py) on commit 3347345; every figure is read from the committed Liberty `lib/vaskel_tt_025C_1v80.lib`, `lib/vaskel_ss_100C_1v60.lib`, which `make char` wrote from ngspice runs on the cell's extracted netlist `rc1` (`build/ext/vaskel_buf_x2.rc1.spice`, the one `char extraction` names; why: rc1: extresist's resistors with each capacitor of the cap netlist once (flow/rc_once.py; every net's and net pair's capacitance within limit rc1_rel or rc1_abs_fF of cap's, gate rc1-check). On vaskel_inv_x1 at tt, cap's delays and transitions are 1.5 to 12.6 %, mean 5.5 %, below rc1's, for want of the resistors; rc counts every coupling capacitor a second time, as a ground capacitor, which puts 9.1 % on the input capacitance and 13.2 % on the rise energy at the datasheet point, where rc1 is within 0.3 % of cap; on vaskel_buf_x2, cap is 3.4 to 13.8 %, mean 7.9 %, below rc1, and rc, which also drops the couplings of the internal net, has mean delays 1.9 % (rise) and 2.5 % (fall) below rc1's (all from `make char-extraction-update` on commit da6b63b, a clean tree; see 'Which extracted netlist the characterisation uses')).
 
 ## Function
 
@@ -14,7 +14,7 @@ An input's capacitance is the charge its driver delivers over a whole edge, from
 
 | pin | use | layer (LEF) | capacitance tt (pF) | capacitance ss (pF) |
 |---|---|---|---|---|
-| A | signal | li1 | 0.002834 | 0.002793 |
+| A | signal | li1 | 0.002834 | 0.002794 |
 | VGND | ground | li1, met1 | - | - |
 | VNB | ground | pwell | - | - |
 | VPB | power | nwell | - | - |
@@ -42,12 +42,12 @@ The input transition is the 20-80 % time of an input of the shape a real driver 
 
 | arc | figure | tt | ss |
 |---|---|---|---|
-| A -> X (positive_unate) | cell_rise (ps) | 104 | 143.8 |
-| A -> X (positive_unate) | cell_fall (ps) | 114.7 | 153.7 |
-| A -> X (positive_unate) | rise_transition (ps) | 47.3 | 62.27 |
-| A -> X (positive_unate) | fall_transition (ps) | 32.83 | 47.67 |
-| A -> X (positive_unate) | internal energy, output rise (fJ) | 11.2 | 9.343 |
-| A -> X (positive_unate) | internal energy, output fall (fJ) | 19.93 | 16 |
+| A -> X (positive_unate) | cell_rise (ps) | 112.3 | 152.8 |
+| A -> X (positive_unate) | cell_fall (ps) | 123 | 162.8 |
+| A -> X (positive_unate) | rise_transition (ps) | 54.37 | 69.69 |
+| A -> X (positive_unate) | fall_transition (ps) | 36.68 | 52.14 |
+| A -> X (positive_unate) | internal energy, output rise (fJ) | 11.05 | 9.246 |
+| A -> X (positive_unate) | internal energy, output fall (fJ) | 19.7 | 15.84 |
 | X | max_capacitance (pF) | 0.12 | 0.12 |
 | - | leakage when !A (nW) | 1.009 | 5.648 |
 | - | leakage when A (nW) | 0.5048 | 2.833 |
