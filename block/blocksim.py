@@ -830,7 +830,7 @@ def verdict(netlist, mapfile, simdir, stadir):
     for ln in read(os.path.join(stadir, "sta.log"), "OpenSTA log").splitlines():
         if re.match(r"^\s*(\[?(WARNING|ERROR)|Warning|Error)\b", ln) or re.match(r"^\w+\.tcl: ", ln):
             problems.append(f"OpenSTA: {ln.strip()}")
-    entries, slews, walls = [], {}, []
+    entries, slews, walls = [], {}, {}
     longest = max(range(nch), key=lambda i: (len(chains[i]), i))
     for c in N.l("corners"):
         sta = parse_sta(os.path.join(stadir, f"{c}.paths.rpt"), N)
@@ -838,7 +838,7 @@ def verdict(netlist, mapfile, simdir, stadir):
             path = os.path.join(simdir, f"{c}.{i}.txt")
             res, facts, probs = parse_sim(path)
             problems += probs
-            walls.append(facts["wall"])
+            walls[c] = max(walls.get(c, 0.0), facts["wall"])   # one run per corner, every chain in it
             if facts["corner"] != c or facts["chain"] != i:
                 raise Miss(f"{path}: the run of corner {facts['corner']} chain {facts['chain']}")
             if facts["kind"] != kind:
@@ -880,7 +880,7 @@ def verdict(netlist, mapfile, simdir, stadir):
                 problems.append(f"{c} chain {longest} {edge}: net {chains[longest][k]} {x[1]}s in STA, "
                                 f"{y[1]}s in the simulation")
     return problems, entries, slews, {"kind": kind, "longest": longest, "chains": chains, "limit": lim,
-                                      "wall": (sum(walls), len(walls))}
+                                      "wall": (sum(walls.values()), len(walls))}
 
 
 def cmd_gate(args):
@@ -915,7 +915,8 @@ def cmd_gate(args):
            f"# written by: python3 block/blocksim.py gate {' '.join(args)}",
            f"# commit {git_rev()}; netlist {os.path.abspath(netlist)}",
            "# port-to-port delay, 50 % to 50 %, OpenSTA (derates 1, Magic's parasitics) against ngspice",
-           *([f"# ngspice: {info['wall'][1]} runs, {info['wall'][0]:.0f} s of wall time in all (one thread each)"]
+           *([f"# ngspice: {info['wall'][1]} runs (one per corner, every chain in each), {info['wall'][0]:.0f} s "
+              f"of wall time in all (one thread each)"]
              if info else []),
            *lines, *[f"problem: {p}" for p in problems]]
     for (c, edge), (a, b) in sorted(slews.items()):
