@@ -121,3 +121,9 @@ Written by `make signoff` (`python3 flow/report.py gates --out reports/signoff.m
 - ran: ngspice on Magic's flattened extraction of the merged GDS with resistors and each capacitor once (rc1), one run per corner with every chain's input driven by the driver's recorded edge of the SDC's input transition and every output loaded as the SDC says, at tt and ss, against OpenSTA's port-to-port delays with a SPEF of Magic's per-net capacitance and derates of 1; each chain, corner and edge within the numbers file's block_sim_rel
 - command: `make block-sim`, commit 593a891
 - figure: `block-sim: PASS worst chain 3 tt rise->rise +2.50% (STA 1472.4 ps, sim 1436.5 ps; limit 5%); 20 cases, netlist rc1`
+
+## CI
+
+Each line is one run, written by `make signoff-ci` (`python3 flow/report.py ci`) from that run's output; a run's line is dropped once a file a gate reads has changed since its commit.
+
+- `bash .ci/run` on a fresh clone of commit 646ea47 with a copy of shared/ beside it and HOME an empty folder, run as 'taskset -c 0,1 bash .ci/run' on this 8-core machine, while a second fresh clone ran on cores 2-7, when the report did not yet hold a CI line (the one failure is that check): closing line `903 passed, 1 failed` (failed: tests/test_signoff_report.py::test_committed_report_is_current), 1096 s wall time on 2 cores (as the run counted them); the unmet list is in CI's output.
