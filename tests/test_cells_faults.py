@@ -84,13 +84,6 @@ def others_pass(copy, failing):
     changed = copy.changed_files()
     reading = copy.gates_reading(changed, GATES)
     print(f"changed files: {sorted(changed)}\ngates that read them: {reading}")
-    # what those gates read, remade first on every core this run may use (as
-    # `make test` builds the main tree's before its tests); -k, and the exit
-    # status is not the verdict: each gate below gives its own, remaking
-    # anything this step could not
-    jobs = max(1, len(os.sched_getaffinity(0)))
-    pre = run(["make", "-s", "-k", f"-j{jobs}", f"B={copy.path}/build", "prereqs"], cwd=copy.path)
-    print(f"make -k -j{jobs} prereqs in the copy: exit {pre.returncode}")
     for g in failing:
         assert g in reading, f"{g} does not read the changed files {sorted(changed)}"
     for g in reading:
