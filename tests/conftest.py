@@ -236,3 +236,19 @@ def pytest_runtest_makereport(item, call):
             f.write(f"test {item.nodeid}: {m.args[0] if m.args else ''}\n")
         rep.outcome = "passed"
         rep.sections.append(("unmet", "failed; written to the unmet list"))
+
+
+# The longest tests, collected first: pytest-xdist's loadgroup scheduling hands
+# out work in collection order, a unit or two ahead per worker, so a test
+# started first runs beside the rest instead of after it.  On 2 cores (CI) the
+# first took 560 to 710 s of a 780 to 910 s test run when it was collected in
+# file order (CI runs of 646ea47, 37ae64a and 2e876e6).  Order only: every
+# test still runs.
+LONGEST_FIRST = ("tests/test_cells_faults.py::test_w_just_past_tolerance_caught_by_lvs_alone",
+                 "tests/test_cells_faults.py::test_ports_swapped_caught_by_lvs_alone",
+                 "tests/test_block_faults.py::test_tap_distance_past_caught_by_block_flow")
+
+
+def pytest_collection_modifyitems(config, items):
+    rank = {n: k for k, n in enumerate(LONGEST_FIRST)}
+    items.sort(key=lambda it: rank.get(it.nodeid, len(rank)))   # stable: the rest keep their order
