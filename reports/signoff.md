@@ -127,3 +127,5 @@ Written by `make signoff` (`python3 flow/report.py gates --out reports/signoff.m
 Each line is one run, written by `make signoff-ci` (`python3 flow/report.py ci`) from that run's output; a run's line is dropped once a file a gate reads has changed since its commit.
 
 - `bash .ci/run` on a fresh clone of commit 646ea47 with a copy of shared/ beside it and HOME an empty folder, run as 'taskset -c 0,1 bash .ci/run' on this 8-core machine, while a second fresh clone ran on cores 2-7, when the report did not yet hold a CI line (the one failure is that check): closing line `903 passed, 1 failed` (failed: tests/test_signoff_report.py::test_committed_report_is_current), 1096 s wall time on 2 cores (as the run counted them); the unmet list is in CI's output.
+- `bash .ci/run` on a fresh clone of commit 2e876e6 with a copy of shared/ beside it and HOME an empty folder, run as 'taskset -c 0,1 bash .ci/run' on this 8-core machine, alone; its tests collected in file order (past the issue's 20 minutes): closing line `904 passed, 0 failed`, 1343 s wall time on 2 cores (as the run counted them); the unmet list is in CI's output.
+- `bash .ci/run` on a fresh clone of commit 8c7c625 with a copy of shared/ beside it and HOME an empty folder, run as 'taskset -c 0,1 bash .ci/run' on this 8-core machine, alone; the three longest tests collected first: closing line `904 passed, 0 failed`, 1193 s wall time on 2 cores (as the run counted them); the unmet list is in CI's output.
