@@ -135,19 +135,22 @@ def test_lef_pin_moved_caught(repo_copy):
 
 @pytest.mark.fault("w-past-tolerance")
 def test_w_just_past_tolerance_caught_by_lvs_alone(repo_copy):
-    """Damaged copy 40, committed as a real commit would be (make update).  Which
-    gates read a changed file is found at run time from make's database
-    (others_pass); run at the commit that added this test, the changed files were
-    the .tcl and the remade views (.mag, LEF, Liberty, Verilog, datasheets) and
-    the gates every gate of the Makefile's GATES: the .tcl reaches the GDS, LEF
-    and Liberty that all of them read.  Two fail, each by its own line: lvs and
-    block-lvs (the block's inverters against the same CDL; an LVS too).  The
-    other sixteen pass.  The copy starts from the main build, so only the
-    inverter's views, its characterisation, the arrays and the block are remade."""
+    """Damaged copy 40, committed as a real commit would be (make update): one
+    nfet of the buffer (the first stage's) drawn W 0.66 where the CDL says 0.65.
+    Which gates read a changed file is found at run time from make's database
+    (others_pass): the .tcl reaches the buffer's GDS and extracted netlists,
+    its characterisation and so the Liberty, the Verilog models, the
+    datasheets, the arrays and the block.  Two gates fail, each by its own
+    line: lvs and block-lvs (the block's buffers against the same CDL; an LVS
+    too); every other gate that reads a changed file passes.  The copy starts
+    from the main build, so only what the buffer's layout reaches is remade.
+    Until issue 7 this copy damaged the inverter, whose layout reaches every
+    cell's characterisation through the recorded input waveform (char
+    drive_cell); the buffer's reaches its own only."""
     repo_copy.take_build()
-    repo_copy.patch("40_inv_nfet_w_past_tolerance.patch")
+    repo_copy.patch("40_buf_nfet_w_past_tolerance.patch")
     commit_views(repo_copy)
-    ran = others_pass(repo_copy, {"lvs": rf"^lvs {CELL}: FAIL .*property errors",
+    ran = others_pass(repo_copy, {"lvs": r"^lvs vaskel_buf_x2: FAIL .*property errors",
                                   "block-lvs": r"^\s*block-lvs: [1-9]\d* property errors"})
     # the gates the issue names as readers of the damaged file are among them (a check of the graph's reading)
     for g in ("sim-check", "lib-check", "arc-check", "verilog-check", "check-datasheet", "block-lvs"):
