@@ -27,9 +27,11 @@ BA          := $(abspath $(B))
 
 # the cells built so far; the rest of the specification's are on the unmet list
 LOGIC       := vaskel_inv_x1 vaskel_buf_x2
+# the sequential cells: every cell gate takes them as it takes LOGIC
+SEQ         := vaskel_latch_x1
 TAP         := vaskel_tap
 FILLS       := vaskel_fill1
-CELLS       := $(LOGIC) $(TAP) $(FILLS)
+CELLS       := $(LOGIC) $(SEQ) $(TAP) $(FILLS)
 CORNERS     := $(shell tclsh flow/numbers_get.tcl corners)
 
 NPROC       := $(shell nproc)
@@ -147,7 +149,7 @@ NETGEN_SETUP:= $(PDK_ROOT)/$(PDK)/libs.tech/netgen/$(PDK)_setup.tcl
 #---- each cell between tap cells, and the abutment array (flow/magic/arrays.tcl)
 $(ARRAYS:%=$(B)/arrays/%.mag) $(ARRAYS:%=$(B)/arrays/%.gds) &: $(CELLS:%=$(B)/mag/%.mag) flow/magic/arrays.tcl
 	@mkdir -p $(B)/arrays
-	@cd $(B)/arrays && VASKEL_SRC=$(BA)/mag VASKEL_CELLS="$(LOGIC) $(FILLS) $(TAP)" VASKEL_TAP=$(TAP) \
+	@cd $(B)/arrays && VASKEL_SRC=$(BA)/mag VASKEL_CELLS="$(LOGIC) $(SEQ) $(FILLS) $(TAP)" VASKEL_TAP=$(TAP) \
 	  $(MAGIC) $(TOP)/flow/magic/arrays.tcl < /dev/null > arrays.log 2>&1 || { tail -20 arrays.log; exit 1; }
 
 $(B)/drc/%.magic.rpt: $(B)/arrays/%.mag flow/magic/drc.tcl
@@ -189,14 +191,14 @@ check-mag: $(CELLS:%=$(B)/mag/%.mag) $(wildcard $(foreach c,$(CELLS),cells/$(c)/
 check-lef: $(CELLS:%=$(B)/cells/%.lef) $(B)/lib/vaskel.lef $(wildcard $(foreach c,$(CELLS),cells/$(c)/$(c).lef) lib/vaskel.lef)
 	@$(GATE) same-file $(foreach c,$(CELLS),cells/$(c)/$(c).lef $(B)/cells/$(c).lef) lib/vaskel.lef $(B)/lib/vaskel.lef
 
-#---- the rc1 netlist of every logic cell against its sim netlist: each net's
+#---- the rc1 netlist of every logic and sequential cell against its sim netlist: each net's
 # and each net pair's capacitance within limit rc1_rel or rc1_abs_fF
 # (flow/rc1_check.py); a cell whose rc1 netlist was not written (its status
 # file) is named in the gate's own FAIL line
 .PHONY: rc1-check
-rc1-check: $(LOGIC:%=$(B)/ext/%.rc1.status) flow/rc1_check.py flow/vnumbers.py tech/vaskel.tcl
+rc1-check: $(LOGIC:%=$(B)/ext/%.rc1.status) $(SEQ:%=$(B)/ext/%.rc1.status) flow/rc1_check.py flow/vnumbers.py tech/vaskel.tcl
 	@mkdir -p $(B)/reports
-	@set -o pipefail; $(PYTHON) flow/rc_once.py gate --ext-dir $(B)/ext $(LOGIC) | tee $(B)/reports/rc1-check.txt
+	@set -o pipefail; $(PYTHON) flow/rc_once.py gate --ext-dir $(B)/ext $(LOGIC) $(SEQ) | tee $(B)/reports/rc1-check.txt
 
 # GATES: every gate make target; tests/test_gates.py runs each as a test.
 # Each fragment below adds its own.

@@ -1,11 +1,12 @@
 #------------------------------------------------------------------------------
 # flow/magic/arrays.tcl -- the placements that DRC is run on.
-# env: VASKEL_SRC (folder of the cells' .mag), VASKEL_CELLS (logic and filler
-# cells), VASKEL_TAP (the tap cell).  Writes into the current folder:
+# env: VASKEL_SRC (folder of the cells' .mag), VASKEL_CELLS (logic, sequential
+# and filler cells), VASKEL_TAP (the tap cell).  Writes into the current folder:
 #   between_<cell>.mag/.gds  tap | cell | tap: each cell between tap cells
 #   abut.mag/.gds            three rows, the middle one mirrored so rails are
 #                            shared, every cell side by side with every other,
-#                            upright and flipped, a tap at each row end
+#                            upright and flipped, a tap at the row's start and
+#                            after each pair's four cells
 # Both are flattened, so DRC sees every interaction in one cell.
 # Not a DRC: flow/magic/drc.tcl checks them.
 #------------------------------------------------------------------------------
@@ -71,14 +72,18 @@ proc ::vaskel::finishflat {name} {
         ::vaskel::finishflat between_$c
     }
 
-    # every ordered pair side by side, upright and flipped
+    # every ordered pair side by side, upright and flipped, a tap after each
+    # pair's four cells, so that no diffusion lies farther from a tap than the
+    # kit's latch-up rule allows (well tap_rule): with the latch, ten sites
+    # wide, and taps only where the tap is one of the pair, the longest run
+    # between two taps was 128 sites (61.44 um), and Magic's full DRC gave
+    # LU.2 and LU.3 errors on this array
     set seq [list [list $tap N]]
     foreach a $cells {
         foreach b $cells {
-            lappend seq [list $a N] [list $b N] [list $a FN] [list $b FN]
+            lappend seq [list $a N] [list $b N] [list $a FN] [list $b FN] [list $tap N]
         }
     }
-    lappend seq [list $tap N]
     load abut_h
     ::vaskel::row $seq 0 N
     ::vaskel::row $seq $h FS
