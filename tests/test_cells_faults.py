@@ -199,6 +199,55 @@ def test_port_label_on_another_net_caught_by_lvs_while_rc_extraction_crashes(rep
     assert re.search(rf"^  problem: {CELL}: extracted ports .* are not the schematic's", res.stdout, re.M), res.stdout
 
 
+#---- the latch's damaged copies ------------------------------------------------------
+LATCH = "vaskel_latch_x1"
+# Netgen's verdict on D and CLK exchanged: the devices match, each input pin meets the other
+LATCH_PINS_EXCHANGED = (rf"^lvs {LATCH}: FAIL Netgen: Final result: Top level cell failed pin matching\.; "
+                        r"Netgen: pin mismatch (CLK \| D|D \| CLK) \*\*Mismatch\*\*; "
+                        r"Netgen: pin mismatch (CLK \| D|D \| CLK) \*\*Mismatch\*\*; ports CLK D VGND VNB VPB VPWR Q$")
+
+
+@pytest.mark.fault("latch-d-clk-swapped")
+def test_latch_d_clk_labels_swapped_caught_by_lvs(repo_copy):
+    """Damaged copy 22: the layout's port labels D and CLK exchanged (each on the
+    other's li1 pin shape, the port order kept).  The circuit is the same with
+    its two inputs renamed, so Netgen matches the devices and fails the pins.
+    sim-check must fail the same copy too; that test is not in this file."""
+    repo_copy.take_build()
+    repo_copy.patch("22_latch_d_clk_labels_swapped.patch")
+    fails(repo_copy.make("lvs"), "lvs", LATCH_PINS_EXCHANGED)
+
+
+@pytest.mark.fault("inputs-swapped")
+def test_latch_cdl_inputs_swapped_caught_by_lvs(repo_copy):
+    """Damaged copy 23: D and CLK exchanged inside the latch's schematic (every
+    device gate on one put on the other), its subcircuit line unchanged: two
+    inputs of an asymmetric cell swapped (specification section 4, item 7).
+    The layout is untouched; LVS fails by Netgen's pin matching."""
+    repo_copy.take_build()
+    repo_copy.patch("23_latch_cdl_d_clk_swapped.patch")
+    fails(repo_copy.make("lvs"), "lvs", LATCH_PINS_EXCHANGED)
+
+
+def test_latch_feedback_widened_passes_lvs_and_drc(repo_copy):
+    """Damaged copy 63: the four feedback devices at the transmission gate's size,
+    in the schematic and the layout together.  LVS and both DRC gates pass the
+    copy, and the extracted netlist holds the widened devices and no L 0.35
+    device, so the copy's layout is the widened one.  The write-margin check
+    must fail the same copy; that test is not in this file."""
+    repo_copy.take_build()
+    repo_copy.patch("63_latch_feedback_widened.patch")
+    for g in ("lvs", "drc-magic", "drc-klayout"):
+        passes(repo_copy.make(g), g)
+    devs = re.findall(r"^X\S+ (\S+) (\S+) (\S+) \S+ (sky130_fd_pr__[np]fet_01v8) .*\bw=([0-9.]+) l=([0-9.]+)",
+                      open(repo_copy.file(f"build/ext/{LATCH}.lvs.spice")).read(), re.M)
+    assert len(devs) == 14, devs
+    assert not [d for d in devs if float(d[5]) != 0.15], devs
+    # the feedback's devices: the four with a stack's middle node (nm, pm; unnamed in the layout)
+    fb = sorted((d[3][len("sky130_fd_pr__")], float(d[4])) for d in devs if any(n.startswith("a_") for n in d[:3]))
+    assert fb == [("n", 0.55), ("n", 0.55), ("p", 1.0), ("p", 1.0)], fb
+
+
 #---- the copy from the main build, and make's graph of the gates' inputs ---------------
 def test_take_build_is_up_to_date_and_names_no_main_path(repo_copy):
     build = repo_copy.take_build()
