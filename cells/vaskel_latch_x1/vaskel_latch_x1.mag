@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797549342
+timestamp 1797549795
 << nwell >>
 rect -38 333 998 704
 << pwell >>
@@ -180,19 +180,17 @@ rect 272 174 302 196
 rect 387 174 417 305
 rect 487 314 557 518
 rect 613 487 643 518
-rect 601 471 655 487
-rect 601 437 611 471
-rect 645 437 655 471
-rect 601 421 655 437
 rect 487 280 505 314
 rect 539 280 557 314
 rect 367 148 437 174
 rect 487 148 557 280
-rect 613 370 643 421
+rect 601 471 655 487
+rect 601 437 611 471
+rect 645 437 655 471
+rect 601 370 655 437
 rect 811 370 841 402
-rect 613 340 841 370
-rect 613 238 643 340
-rect 601 222 655 238
+rect 601 340 841 370
+rect 601 222 655 340
 rect 601 188 611 222
 rect 645 188 655 222
 rect 811 202 841 340
@@ -211,8 +209,8 @@ rect 173 320 207 354
 rect 270 321 304 355
 rect 99 212 133 246
 rect 270 212 304 246
-rect 611 437 645 471
 rect 505 280 539 314
+rect 611 437 645 471
 rect 611 188 645 222
 << locali >>
 rect 0 683 960 700

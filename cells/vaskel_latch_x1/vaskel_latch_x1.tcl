@@ -15,8 +15,9 @@
 # joined crosswise: clkb by a poly jog from the transmission gate's p half to
 # the feedback's n half, CLK on li1 from the transmission gate's n half over
 # the jog to the feedback's p half.  X's n and p diffusions are joined
-# through the forward inverter's gate (a poly contact from each), and that
-# gate to the output inverter's by a poly bar under y's li1.
+# through the forward inverter's gate (a poly contact from each, the gate
+# 0.27 wide between them), and that gate to the output inverter's by a poly
+# bar under y's li1.
 # met1 inside the cell: one strap, over the track x = 1.20 (an mcon at each
 # end), joins db's n and p drains.  In this order of the diffusion an li1
 # join of db would cut the clock inverter (left of it) off from the crossed
@@ -111,7 +112,7 @@ source [file join [file dirname [info script]] .. .. flow magic vaskel.tcl]
     rect polycont 2.525 1.40 2.695 1.57
     # G6, X (MN5, MP5): a contact for X's n diffusion and one for its p diffusion
     rect poly   3.065 0.19 3.215 3.14
-    rect poly   3.005 0.86 3.275 1.19
+    rect poly   3.005 0.86 3.275 2.435        ;# 0.27 wide between them: X's n-to-p join
     rect polycont 3.055 0.94 3.225 1.11
     rect poly   3.005 2.105 3.275 2.435
     rect polycont 3.055 2.185 3.225 2.355
