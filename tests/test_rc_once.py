@@ -33,6 +33,8 @@ from conftest import BUILD, N, ROOT, last_line, make_var, run
 
 RC_ONCE = [sys.executable, os.path.join(ROOT, "flow", "rc_once.py")]
 LOGIC = make_var("LOGIC")
+# the cells rc1-check takes: the logic and the sequential cells (the Makefile's LOGIC and SEQ)
+RC1_CELLS = LOGIC + make_var("SEQ")
 BUF = "vaskel_buf_x2"
 REL, ABS = N.f("limit.rc1_rel"), N.f("limit.rc1_abs_fF")
 EPS = 0.02   # a step past (or inside) the limit, as a fraction of it: the test's own "just"
@@ -40,7 +42,7 @@ EPS = 0.02   # a step past (or inside) the limit, as a fraction of it: the test'
 
 @pytest.fixture(scope="module")
 def ext():
-    res = run(["make", "-s", *[os.path.join(BUILD, "ext", f"{c}.{k}.spice") for c in LOGIC for k in ("sim", "rc1")]])
+    res = run(["make", "-s", *[os.path.join(BUILD, "ext", f"{c}.{k}.spice") for c in RC1_CELLS for k in ("sim", "rc1")]])
     assert res.returncode == 0, res.stdout + res.stderr
     return os.path.join(BUILD, "ext")
 
@@ -79,8 +81,8 @@ def fval(ln):
 
 
 #---- the netlists as built -----------------------------------------------------------------
-@pytest.mark.parametrize("cell", LOGIC)
-def test_rc1_passes_on_every_logic_cell(ext, cell):
+@pytest.mark.parametrize("cell", RC1_CELLS)
+def test_rc1_passes_on_every_logic_and_sequential_cell(ext, cell):
     res, line = check(cell, os.path.join(ext, f"{cell}.sim.spice"), os.path.join(ext, f"{cell}.rc1.spice"))
     print(res.stdout)
     assert res.returncode == 0 and line.startswith(f"rc1-check {cell}: PASS "), res.stdout + res.stderr
@@ -92,7 +94,7 @@ def test_rc1_passes_on_every_logic_cell(ext, cell):
     assert sum(1 for ln in rows if " pair " in ln) == len(pairs)
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", RC1_CELLS)
 def test_extresists_own_netlist_fails(ext, cell):
     """The rc netlist as Magic wrote it: its ground capacitors sum each net's
     total, couplings included, so each net's total is past the limit."""
@@ -322,7 +324,7 @@ def test_rc_netlist_missing_fails_the_gate_by_its_line(repo_copy):
     os.utime(os.path.join(b, "ext", f"{BUF}.rc.status"))
     res = repo_copy.make("rc1-check")
     out = res.stdout + res.stderr
-    assert res.returncode != 0 and last_line(res) == f"rc1-check: FAIL 1 of {len(LOGIC)} cells: {BUF}", out
+    assert res.returncode != 0 and last_line(res) == f"rc1-check: FAIL 1 of {len(RC1_CELLS)} cells: {BUF}", out
     assert re.search(rf"^rc1-check {BUF}: FAIL the rc1 netlist was not written: FAIL {BUF}: flow/rc_once.py wrote "
                      rf"no rc1 netlist: rc_once: FAIL {BUF}: no rc netlist ", res.stdout, re.M), out
 
