@@ -62,6 +62,10 @@ GATE_FIGURES = [("rise_delay", "cell_rise"), ("fall_delay", "cell_fall"),
 # the bench's points the gate compares (suffix of the .meas names): the datasheets'
 # point, the two points between grid points, the largest slew and load
 POINTS = ("p", "m1", "m2", "h")
+# a latch's two arcs (char/bench/<latch>.sp): the bench's prefix and the related pin's role
+LATCH_ARCS = (("dq", "data_in"), ("cq", "enable"))
+# the points at which a latch's clock pin energy is compared (its bench's K instances)
+ENERGY_POINTS = ("p", "h")
 
 
 class ArcError(RuntimeError):
@@ -271,6 +275,13 @@ def logic_cells():
     return sorted(k for k, v in d.items() if not k.startswith("_") and v.get("kind") == "logic")
 
 
+def latch_cells():
+    """{cell: its latch entry (enable, data_in, state)} of char/cells.json."""
+    with open(os.path.join(HERE, "cells.json")) as f:
+        d = json.load(f)
+    return {k: v["latch"] for k, v in d.items() if not k.startswith("_") and v.get("kind") == "latch"}
+
+
 def worst_of(figures):
     """(fraction of allowance, name) of the figure nearest its limit or past
     it: the largest fraction; (0.0, "") when there is none."""
@@ -287,7 +298,8 @@ def check(runs, libdir):
     st = {"lines": [], "fails": 0, "n": 0, "figures": [], "gone": set()}
     if not runs:
         return ["arc-check: FAIL no bench results given"], 1
-    want_corners, want_cells = N.l("corners"), logic_cells()
+    want_corners, latches = N.l("corners"), latch_cells()
+    want_cells = sorted(logic_cells() + list(latches))
     seen = {}
     for path in runs:
         try:
@@ -307,10 +319,10 @@ def check(runs, libdir):
                 st["gone"].add(cell)
             missing = [c for c in want_cells if c not in r["cells"] and c not in failed]
             if missing:
-                st["lines"].append(f"arc-check: {corner}: FAIL no bench result of the logic cell(s) {missing}")
+                st["lines"].append(f"arc-check: {corner}: FAIL no bench result of the cell(s) {missing}")
                 st["fails"] += 1
             if r["cells"] or not failed:     # a run whose every cell failed has said so above
-                check_one(r, libdir, rel, abs_s, st)
+                check_one(r, libdir, rel, abs_s, st, latches, N.f("limit.arc_energy_rel"))
         except (OSError, ValueError, KeyError, TypeError, AttributeError) as e:
             st["lines"].append(f"arc-check: {path}: FAIL not read: {e!r}")
             st["fails"] += 1
@@ -323,14 +335,15 @@ def check(runs, libdir):
     verdict = "PASS" if fails == 0 and n > 0 else "FAIL"
     st["lines"].append(f"arc-check: {verdict} {max(n - fails, 0)} of {n} figures within "
                        f"max({rel * 100:g} %, {abs_s * 1e12:g} ps) at {len(seen)} of {len(want_corners)} "
-                       f"corner(s), {len(want_cells)} logic cell(s) each; "
+                       f"corner(s), {len(want_cells)} cell(s) each ({len(want_cells) - len(latches)} logic, "
+                       f"{len(latches)} latch); "
                        f"worst {worst[1] or '-'} at {worst[0]:.2f} of its allowance; {fails} miss(es)"
                        + (f"; not benched (extraction failed): {', '.join(sorted(st['gone']))}"
                           if st["gone"] else ""))
     return st["lines"], 0 if verdict == "PASS" else 1
 
 
-def check_one(r, libdir, rel, abs_s, st):
+def check_one(r, libdir, rel, abs_s, st, latches=None, erel=None):
     lines = st["lines"]
     lib = liberty.parse_file(os.path.join(libdir, r["lib"] + ".lib"))
     tu = liberty.time_unit_s(lib)
@@ -348,6 +361,9 @@ def check_one(r, libdir, rel, abs_s, st):
                              f"{r['params'][p] * 100:g}")
                 st["fails"] += 1
     for cell, meas in sorted(r["cells"].items()):
+        if latches and cell in latches:
+            check_latch(r, lib, tu, cell, meas, latches[cell], rel, abs_s, erel, st)
+            continue
         for pt in POINTS:
             ps, pl = r["params"][f"slew_{pt}"] / tu, r["params"][f"load_{pt}"] / 1e-12
             for m, tab in GATE_FIGURES:
@@ -371,6 +387,172 @@ def check_one(r, libdir, rel, abs_s, st):
                              f"{tv * 1e12:.2f} ps, bench {bv * 1e12:.2f} ps, off {(bv - tv) * 1e12:+.2f} ps, "
                              f"allowed {lim * 1e12:.2f} ps: {'ok' if ok else 'FAIL'}")
                 st["fails"] += 0 if ok else 1
+
+
+def level(v, vdd, what):
+    """0 or 1 of a bench level (within a tenth of VDD of a rail), else ValueError."""
+    if abs(v) < 0.1 * vdd:
+        return 0
+    if abs(v - vdd) < 0.1 * vdd:
+        return 1
+    raise ValueError(f"{what} at {v:.4g} V, on neither rail")
+
+
+def latch_function(meas, vdd):
+    """(enable, data_in) the bench's function instance shows: Q's levels at the
+    times of its sequence (CLK high with D rising then falling, CLK low with D
+    moving three times, CLK rising with D high).  Enable "CLK" when Q followed
+    D while CLK was high and held while it was low, "!CLK" for the reverse,
+    None for neither; data_in "D" when Q followed D at all, else None."""
+    q = {k: level(meas[f"f_q_{k}"], vdd, f"f_q_{k}") for k in "abcdefg"}
+    follows_high = (q["a"], q["b"], q["c"]) == (0, 1, 0)
+    holds_low = q["d"] == q["e"] == q["f"] == q["c"]
+    follows_low = (q["d"], q["e"], q["f"]) == (1, 0, 1)
+    holds_high = q["a"] == q["b"] == q["c"]
+    if follows_high and holds_low and q["g"] == 1:
+        return "CLK", "D"
+    if follows_low and holds_high:
+        return "!CLK", "D"
+    return None, ("D" if follows_high or follows_low else None)
+
+
+def clock_arc(meas, vdd):
+    """(timing_type, timing_sense) of the arc from CLK the bench shows: Q's
+    levels before CLK's rise, after it and after CLK's fall, with D high and
+    Q low held (cr) and with D low and Q high held (cf)."""
+    lv = {x: [level(meas[f"{x}_q_{k}"], vdd, f"{x}_q_{k}") for k in ("before", "after_rise", "after_fall")]
+          for x in ("cr", "cf")}
+    on_rise = {x: lv[x][1] != lv[x][0] for x in lv}
+    on_fall = {x: lv[x][2] != lv[x][1] for x in lv}
+    if all(on_rise.values()) and not any(on_fall.values()):
+        ttype = "rising_edge"
+    elif all(on_fall.values()) and not any(on_rise.values()):
+        ttype = "falling_edge"
+    else:
+        ttype = None
+    ups = {x: lv[x][2] > lv[x][0] for x in lv}
+    sense = "non_unate" if ttype and ups["cr"] != ups["cf"] else None
+    return ttype, sense
+
+
+def data_arc(meas, vdd):
+    """(timing_type, timing_sense) of the arc from D with CLK held high."""
+    b, r, f = (level(meas[f"dq_q_{k}"], vdd, f"dq_q_{k}") for k in ("before", "after_rise", "after_fall"))
+    if (b, r, f) == (0, 1, 0):
+        return "combinational", "positive_unate"
+    if (b, r, f) == (1, 0, 1):
+        return "combinational", "negative_unate"
+    return None, None
+
+
+def clock_energy(meas, vdd, pt):
+    """{'rise', 'fall'}: the clock pin's energy with Q unchanged at point pt,
+    the mean over D = Q = 0 and 1 of the supply energy over each half, less
+    the held state's leakage over it (the bench's own held instances)."""
+    out = {}
+    for edge, clk in (("rise", 1), ("fall", 0)):
+        vals = []
+        for v in (0, 1):
+            leak = -meas[f"ileak_d{v}clk{clk}q{v}"] * vdd
+            vals.append(-meas[f"qsup_k{v}_{edge}_{pt}"] * vdd - leak * meas["t_half"])
+        out[edge] = sum(vals) / len(vals)
+    return out
+
+
+def check_latch(r, lib, tu, cell, meas, spec, rel, abs_s, erel, st):
+    """A latch: both arcs' four tables at the points, the latch group, each
+    arc's timing_type and timing_sense, and the clock pin's energy, each
+    against the bench; one line each."""
+    lines, corner, vdd = st["lines"], r["corner"], r["params"]["vdd"]
+    c = lib.sub("cell", cell)
+    if len(c) != 1:
+        lines.append(f"arc-check: {cell} {corner}: FAIL {len(c)} cell groups in the Liberty")
+        st["fails"] += 1
+        st["n"] += 1
+        return
+    c = c[0]
+    q = [p.args[0] for p in c.sub("pin") if p.attr("direction") == "output"]
+    out = q[0] if len(q) == 1 else None
+
+    def verdict(name, ok, text):
+        st["n"] += 1
+        st["fails"] += 0 if ok else 1
+        lines.append(f"arc-check: {cell} {corner} {name}: {text}: {'ok' if ok else 'FAIL'}")
+
+    # the latch group against the bench's function
+    try:
+        en, din = latch_function(meas, vdd)
+        g = c.sub("latch")
+        got = (g[0].attr("enable"), g[0].attr("data_in")) if len(g) == 1 else None
+        verdict("latch", got == (en, din),
+                f"Liberty {'latch group with enable ' + repr(got[0]) + ', data_in ' + repr(got[1]) if got else str(len(g)) + ' latch groups'}; "
+                f"the bench: Q follows {din or 'no pin'} while {en or 'neither level of CLK'} is high")
+    except (ValueError, KeyError) as e:
+        verdict("latch", False, f"not read: {e!r}")
+    # each arc: its timing_type and timing_sense, then its tables at the points
+    for prefix, role in LATCH_ARCS:
+        pin = spec[role]
+        try:
+            want = data_arc(meas, vdd) if prefix == "dq" else clock_arc(meas, vdd)
+            t = [g for g in c.sub("pin", out)[0].sub("timing") if g.attr("related_pin") == pin] if out else []
+            got = (t[0].attr("timing_type"), t[0].attr("timing_sense")) if len(t) == 1 else None
+            verdict(f"arc/{pin}", got == want, f"Liberty {pin} -> {out}: {got}; the bench: {want}")
+        except (ValueError, KeyError) as e:
+            verdict(f"arc/{pin}", False, f"not read: {e!r}")
+        for pt in POINTS:
+            ps, pl = r["params"][f"slew_{pt}"] / tu, r["params"][f"load_{pt}"] / 1e-12
+            for m, tab in GATE_FIGURES:
+                name = f"{tab}/{pin} {pt}"
+                st["n"] += 1
+                try:
+                    i1, i2, vals = liberty.table(lib, cell, out, pin, tab)
+                    if pt in ("p", "h"):
+                        tv = vals[_index(i1, ps)][_index(i2, pl)] * tu
+                    else:
+                        tv = liberty.interpolate(i1, i2, vals, ps, pl) * tu
+                    bv = float(meas[f"{prefix}_{m}_{pt}"])
+                except (liberty.LibertyError, ValueError, KeyError, TypeError) as e:
+                    lines.append(f"arc-check: {cell} {corner} {name}: FAIL {e!r}")
+                    st["fails"] += 1
+                    continue
+                lim = allowed(tv, rel, abs_s)
+                ok = abs(bv - tv) <= lim
+                st["fails"] += 0 if ok else 1
+                st["figures"].append((abs(bv - tv) / lim, f"{cell} {corner} {name}"))
+                lines.append(f"arc-check: {cell} {corner} {name} at ({ps:g} ns, {pl:g} pF): "
+                             f"table{'' if pt in ('p', 'h') else ' (interpolated)'} "
+                             f"{tv * 1e12:.2f} ps, bench {bv * 1e12:.2f} ps, off {(bv - tv) * 1e12:+.2f} ps, "
+                             f"allowed {lim * 1e12:.2f} ps: {'ok' if ok else 'FAIL'}")
+    # the clock pin's energy with Q unchanged, by CLK's transition
+    clk = spec["enable"]
+    for pt in ENERGY_POINTS:
+        ps = r["params"][f"slew_{pt}"] / tu
+        try:
+            be = clock_energy(meas, vdd, pt)
+            lim = erel * (abs(be["rise"]) + abs(be["fall"]))
+            ip = [g for g in c.sub("pin", clk)[0].sub("internal_power")] if c.sub("pin", clk) else []
+            if len(ip) != 1:
+                raise ValueError(f"{len(ip)} internal_power groups on pin {clk}")
+        except (ValueError, KeyError, TypeError) as e:
+            verdict(f"energy/{clk} {pt}", False, f"not read: {e!r}")
+            continue
+        for edge in ("rise", "fall"):
+            name = f"{edge}_power/{clk} {pt}"
+            st["n"] += 1
+            try:
+                i1, vals = liberty.table_1d(ip[0], f"{edge}_power", lib)
+                tv = vals[_index(i1, ps)] * liberty.energy_unit_j(lib)
+            except (liberty.LibertyError, ValueError, KeyError, TypeError) as e:
+                lines.append(f"arc-check: {cell} {corner} {name}: FAIL {e!r}")
+                st["fails"] += 1
+                continue
+            bv = be[edge]
+            ok = abs(bv - tv) <= lim
+            st["fails"] += 0 if ok else 1
+            st["figures"].append((abs(bv - tv) / lim, f"{cell} {corner} {name}"))
+            lines.append(f"arc-check: {cell} {corner} {name} at ({ps:g} ns): table {tv * 1e15:.3f} fJ, bench "
+                         f"{bv * 1e15:.3f} fJ, off {(bv - tv) * 1e15:+.3f} fJ, allowed {lim * 1e15:.3f} fJ "
+                         f"({erel * 100:g} % of the bench's cycle): {'ok' if ok else 'FAIL'}")
 
 
 def _arc(lib, cell):

@@ -47,8 +47,11 @@ CHAR_NET    := $(if $(filter cap,$(CHAR_KIND)),sim,$(filter rc rc1,$(CHAR_KIND))
 CHAR_SRC    := char/common.py char/characterise.py char/drive.py char/cells.json tech/vaskel.tcl flow/vnumbers.py
 DRIVE_CELL  := $(shell $(NUMGET) char drive_cell)
 CHAR_LIBS   := $(foreach c,$(CORNERS),$(B)/lib/$(shell $(NUMGET) corner $(c) lib).lib)
-ARC_CELLS   := $(shell $(PYTHON) -c 'import json; d=json.load(open("$(TOP)/char/cells.json")); \
-                 print(" ".join(k for k, v in d.items() if not k.startswith("_") and v["kind"] == "logic"))')
+# the cells with measured figures (char/cells.json's logic and latch cells that
+# the Makefile builds): characterised from their extraction's status file and
+# the driver's waveform, and benched by the arc-check
+ARC_CELLS   := $(filter $(CELLS),$(shell $(PYTHON) -c 'import json; d=json.load(open("$(TOP)/char/cells.json")); \
+                 print(" ".join(k for k, v in d.items() if not k.startswith("_") and v["kind"] in ("logic", "latch")))'))
 ARC_RUNS    := $(foreach c,$(CORNERS),$(B)/char/arc/$(c).json)
 CHAR_OUTCOMES := $(foreach c,$(CORNERS),$(CELLS:%=$(B)/char/$(c)/%.outcome.json))
 CHAR_JSONS  := $(CHAR_OUTCOMES:.outcome.json=.json)

@@ -345,7 +345,7 @@ def characterise(cell, corner_name, build, keep=False, input_kind="driver", work
            "commit": common.git_rev()}
     if spec["kind"] in ("tap", "fill"):
         return res
-    if spec["kind"] != "logic":
+    if spec["kind"] not in ("logic", "latch"):
         raise CharError(f"{cell}: kind {spec['kind']!r} unknown")
 
     if input_kind == "driver":
@@ -370,6 +370,10 @@ def characterise(cell, corner_name, build, keep=False, input_kind="driver", work
     outputs = sorted(p for p, (d, u) in lefpins.items() if d == "OUTPUT" and u == "SIGNAL")
     if sorted(spec["functions"]) != outputs:
         raise CharError(f"{cell}: functions for {sorted(spec['functions'])}, LEF outputs {outputs}")
+    if spec["kind"] == "latch":
+        res.update(characterise_latch(cell, spec, cnr, N, netlist, ports, inputs, outputs, rec, build,
+                                      corner_name, keep, work))
+        return res
     arcs = arcs_of(spec["functions"], inputs)
     if not arcs:
         raise CharError(f"{cell}: no timing arc")
@@ -495,6 +499,436 @@ def characterise(cell, corner_name, build, keep=False, input_kind="driver", work
         for f in ("tran.raw", "op.raw"):
             os.remove(os.path.join(work, f))
     return res
+
+
+#---- the latch (kind "latch" of char/cells.json) ---------------------------------
+# The state node on which a stored value is set: the layout labels it X (the
+# cell's contract), and Q is its complement through the output inverter.  The
+# leakage states with CLK low get it by .nodeset (their operating point), the
+# transients that start opaque by .ic; every state so set is read back from
+# Q's level in the simulation, so a wrong node or polarity stops the run.
+LATCH_STATE_NODE = "X"
+
+
+def latch_roles(spec, inputs, outputs):
+    """(enable pin, data pin, output pin) of a latch entry of char/cells.json,
+    checked against the LEF's pins: two inputs, the enable and the data, and
+    one output whose function is the latch's state."""
+    L = spec.get("latch") or {}
+    en, din, state = L.get("enable"), L.get("data_in"), L.get("state")
+    if not (isinstance(en, str) and isinstance(din, str) and isinstance(state, str)):
+        raise CharError(f"latch entry {L!r}: no enable, data_in and state")
+    if en.startswith("!"):
+        raise CharError(f"latch enable {en!r}: this characteriser measures a latch transparent while its "
+                        f"enable is high")
+    if sorted([en, din]) != sorted(inputs):
+        raise CharError(f"latch enable {en} and data_in {din}: LEF inputs {inputs}")
+    if len(outputs) != 1 or spec["functions"].get(outputs[0]) != state:
+        raise CharError(f"latch: outputs {outputs}, functions {spec['functions']}: not one output of function "
+                        f"{state}")
+    return en, din, outputs[0]
+
+
+def latch_states(en, din, q):
+    """The consistent states of (data, enable, output): every one with the
+    enable low (the stored value either way) and, with it high, the output
+    equal to the data: six."""
+    out = []
+    for d, c, v in itertools.product((0, 1), repeat=3):
+        if c == 1 and v != d:
+            continue
+        out.append({din: d, en: c, q: v})
+    return out
+
+
+def mean_of(values, what):
+    """The mean of a figure over the states it is measured in (the clock pin's
+    energy and capacitance over the two states in which Q does not change)."""
+    values = list(values)
+    if not values or any(v is None for v in values):
+        raise CharError(f"{what}: no value to take the mean of")
+    return sum(values) / len(values)
+
+
+def edges_source(name, node, rec, edges, vdd, N):
+    """A source of several edges: edges [(edge, t50 s, slew ns)] in time
+    order, each the driver's waveform scaled to its slew with its 50 %
+    crossing at t50 (or a linear ramp when rec is None); it holds its first
+    level before the first edge and each level between edges."""
+    pts = []
+    for edge, t50, s in edges:
+        if rec is None:
+            ramp = s * 1e-9 / ramp_fraction(N)
+            a, b = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+            pts += [(t50 - ramp / 2, a), (t50 + ramp / 2, b)]
+        else:
+            pts += drive.pwl(rec, edge, t50, s * 1e-9, vdd)
+    if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+        raise CharError(f"{name}: its edges overlap")
+    words = [f"{t:.9e} {v:.6g}" for t, v in pts]
+    out = [f"{name} {node} 0 PWL("]
+    for k in range(0, len(words), 6):
+        out.append("+ " + " ".join(words[k:k + 6]))
+    out.append("+ )")
+    return out
+
+
+def latch_instances(roles, slews, loads, pslew, pload):
+    """Every transient instance of the latch's session: [(name, set, moving
+    pin, [edges], slew ns, load pF, {held pin: 0/1}, stored Q or None)],
+    each edge in a window of its own (char edge_window), the first from a DC
+    state (the stored value set by .ic where the latch starts opaque).  Sets:
+      dq   D -> Q, the enable held high: D rises (Q rises) or falls (Q falls),
+           every slew and load;
+      cq   CLK -> Q, the opening edge: CLK rises with D held high and Q low
+           stored (Q rises), or with D low and Q high stored (Q falls), D
+           steady since the start; every slew (CLK's) and load;
+      dd   D while the latch is opaque (the enable held low), every slew, the
+           datasheets' load: D rises with Q = 0 stored, falls with Q = 1;
+      ck   the clock pin with Q unchanged, every slew, the datasheets' load,
+           for D = Q = 0 and 1: CLK rises, then falls in the next window (so
+           that the feedback's stack nodes, which float while CLK is high,
+           hold what CLK's rise left on them, as in a running clock, not an
+           operating point's value).
+    The first three are the session's first circuit (one window), the
+    clock set its second (two windows): no instance idles through a window."""
+    en, din, q = roles
+    out = []
+    for i, s in enumerate(slews):
+        for j, c in enumerate(loads):
+            out.append((f"dr{i}_{j}", "dq", din, ["rise"], s, c, {en: 1}, None))
+            out.append((f"df{i}_{j}", "dq", din, ["fall"], s, c, {en: 1}, None))
+            out.append((f"cr{i}_{j}", "cq", en, ["rise"], s, c, {din: 1}, 0))
+            out.append((f"cf{i}_{j}", "cq", en, ["rise"], s, c, {din: 0}, 1))
+    for i, s in enumerate(slews):
+        out.append((f"ur{i}", "dd", din, ["rise"], s, pload, {en: 0}, 0))
+        out.append((f"uf{i}", "dd", din, ["fall"], s, pload, {en: 0}, 1))
+        for v in (0, 1):
+            out.append((f"k{v}_{i}", "ck", en, ["rise", "fall"], s, pload, {din: v}, v))
+    return out
+
+
+def latch_deck(cell, ports, roles, states, insts, slews, cnr, N, netlist, inner, rec):
+    """The latch's session: char.sp, the one-window instances and the leakage
+    states (each by its own operating point, the stored value by .nodeset);
+    its control block then sources clk.cir, the two-window instances, and runs
+    their transient.  Returns (char.sp, clk.cir, w0, t1, tw)."""
+    en, din, q = roles
+    vdd = cnr["vdd"]
+    w0, t1, tw = edge_times(slews, N, rec)
+    maxstep = N.f("char.max_step")
+    node = LATCH_STATE_NODE
+
+    def head(what):
+        return [f"* {cell} at corner {cnr['name']}: {what}, written by char/characterise.py",
+                f'.lib "{common.models(N)}" {cnr["process"]}',
+                f'.include "{netlist}"',
+                f".option gmin={N.s('char.gmin')} {' '.join(N.l('char.sim_options'))}",
+                f".temp {cnr['temp']}"]
+
+    def inst(name, conn, sup):
+        nodes = []
+        for p in ports:
+            if p in POWER_PINS:
+                nodes.append(sup)
+            elif p in GROUND_PINS:
+                nodes.append("0")
+            elif p in conn:
+                nodes.append(conn[p])
+            else:
+                raise CharError(f"{cell}: port {p} not connected")
+        return f"X{name} {' '.join(nodes)} {cell}"
+
+    def circuit(lines, nwin):
+        save = []
+        for k, _, pin, edges, s, c, hold, stored in insts:
+            if len(edges) != nwin:
+                continue
+            conn = {pin: f"in_{k}", q: f"out_{k}"}
+            conn.update({p: (f"p_{k}" if v else "0") for p, v in hold.items()})
+            lines += [f"Vdd_{k} p_{k} 0 {vdd}"]
+            lines += edges_source(f"Vin_{k}", f"in_{k}", rec, [(e, t1 + n * tw, s) for n, e in enumerate(edges)],
+                                  vdd, N)
+            lines += [inst(k, conn, f"p_{k}"), f"Cl_{k} out_{k} 0 {c * 1e-12:.6e}"]
+            if stored is not None:
+                lines.append(f".ic v(x{k}.{node})={0.0 if stored else vdd}")
+            save += [f"v(in_{k})", f"v(out_{k})", f"i(vdd_{k})", f"i(vin_{k})"] + [f"v(x{k}.{n})" for n in inner]
+        return save
+
+    a = head("the latch's one-window instances and leakage states")
+    save1 = circuit(a, 1)
+    for n, st in enumerate(states):
+        k = f"st{n}"
+        conn = {din: f"p_{k}" if st[din] else "0", en: f"p_{k}" if st[en] else "0", q: f"out_{k}"}
+        a += [f"Vdd_{k} p_{k} 0 {vdd}", inst(k, conn, f"p_{k}"),
+              f".nodeset v(x{k}.{node})={0.0 if st[q] else vdd}"]
+    b = head("the latch's two-window instances (the clock pin's energy)")
+    save2 = circuit(b, 2)
+    b += [".end", ""]
+    # `save` before each transient keeps only what is measured (the session's
+    # memory: every node of some 240 instances otherwise)
+    a += [".control",
+          "set filetype=binary",
+          "op",
+          "write op.raw",
+          "save " + " ".join(save1),
+          f"tran {maxstep:.3e} {w0 + tw:.6e} 0 {maxstep:.3e}",
+          "write tran1.raw",
+          "source clk.cir",
+          "save " + " ".join(save2),
+          f"tran {maxstep:.3e} {w0 + 2 * tw:.6e} 0 {maxstep:.3e}",
+          "write tran2.raw",
+          "quit",
+          ".endc",
+          ".end", ""]
+    return "\n".join(a), "\n".join(b), w0, t1, tw
+
+
+def settled_check(tr, t, names, at, vdd, settle, what, still=(), since=None, held=None):
+    """Each node of `names` within `settle` of a rail at time `at`, else
+    CharError; but a node of `still` (the internal nodes) may instead be
+    still: off every rail, it moved by less than `settle` from `since` to
+    `at` (the window's last char still_window).  That is a node no conducting device
+    ties to a rail, held by its own charge, such as the middle node of the
+    latch's feedback stack while both of its devices are off; it then drifts
+    over microseconds, by leakage.  Each such node is added to `held`
+    ({node: [volts, ...]}) so the record names it."""
+    for n in names:
+        if n not in tr:
+            raise CharError(f"{what}: {n} not saved")
+        vn = float(np.interp(at, t, tr[n]))
+        if min(abs(vn), abs(vn - vdd)) < settle:
+            continue
+        if n in still and since is not None:
+            i0 = np.searchsorted(t, since)
+            i1 = np.searchsorted(t, at, side="right")
+            seg = np.concatenate((tr[n][i0:i1], [vn]))
+            if float(np.max(seg) - np.min(seg)) < settle:
+                if held is not None:
+                    held.setdefault(n.split(".")[-1].rstrip(")"), []).append(round(vn, 4))
+                continue
+            raise CharError(f"{what}: {n} at {vn:.4g} V at {at:.4g} s, not within {settle:.4g} V of a rail, and "
+                            f"it moved by {float(np.max(seg) - np.min(seg)):.4g} V since {since:.4g} s")
+        raise CharError(f"{what}: {n} at {vn:.4g} V at {at:.4g} s, not within {settle:.4g} V of a rail")
+
+
+def moved(t, v, w0, w1, vdd, settle, vth, what):
+    """'rise', 'fall' or None: how v went over the window [w0, w1] (its level
+    at both ends on a rail, within settle); None only when it never crossed
+    the delay threshold in between."""
+    a, b = float(np.interp(w0, t, v)), float(np.interp(w1, t, v))
+    for x, where in ((a, "start"), (b, "end")):
+        if min(abs(x), abs(x - vdd)) >= settle:
+            raise CharError(f"{what}: at {x:.4g} V at the window's {where}, not on a rail")
+    hi_a, hi_b = a > vth * vdd, b > vth * vdd
+    if hi_a != hi_b:
+        return "rise" if hi_b else "fall"
+    i0, i1 = np.searchsorted(t, w0), np.searchsorted(t, w1, side="right")
+    seg = v[i0:i1] - vth * vdd
+    if np.any(seg > 0) and np.any(seg < 0):
+        raise CharError(f"{what}: crossed {100 * vth:g} % of VDD and came back within the window (a glitch)")
+    return None
+
+
+def characterise_latch(cell, spec, cnr, N, netlist, ports, inputs, outputs, rec, build, corner_name, keep, work):
+    """Every figure of the latch's Liberty at one corner, from one ngspice
+    session (latch_deck): the two arcs' tables, the two pins' capacitance,
+    the clock pin's energy with Q unchanged and D's energy while opaque (by
+    the moving pin's slew), leakage per consistent state and their mean.
+    Each instance's window must settle (char settle_frac; an internal node
+    held by its own charge: char still_window), and each instance's Q must do
+    what the latch's entry says: follow D while the enable is high, hold
+    while it is low, move on the enable's rise only; else CharError."""
+    import time
+    en, din, q = latch_roles(spec, inputs, outputs)
+    roles = (en, din, q)
+    states = latch_states(en, din, q)
+    slews, loads = N.fl("char.slew_index"), N.fl("char.load_index")
+    pslew, pload = N.f("char.point_slew"), N.f("char.point_load")
+    if pslew not in slews or pload not in loads:
+        raise CharError("the datasheets' point must lie on the slew and load indices")
+    if N.s("char.leakage_rule") != "mean":
+        raise CharError(f"char leakage_rule {N.s('char.leakage_rule')!r}: this characteriser books the mean")
+    vdd = cnr["vdd"]
+    vth = N.f("char.delay_threshold") / 100
+    lo, hi = N.f("char.slew_lower") / 100, N.f("char.slew_upper") / 100
+    settle = N.f("char.settle_frac") * vdd
+    pre = N.f("char.cap_pre") * 1e-9
+    still_w = N.f("char.still_window") * 1e-9
+    work = work or os.path.join(build, "char", corner_name, cell)
+    if os.path.isdir(work):
+        shutil.rmtree(work)
+    inner = internal_nodes(netlist, cell, ports)
+    if LATCH_STATE_NODE not in inner:
+        raise CharError(f"{cell}: no internal net {LATCH_STATE_NODE} (the state node) in {netlist}; "
+                        f"its internal nets are {inner}")
+    insts = latch_instances(roles, slews, loads, pslew, pload)
+    deck, deck2, w0, t1, tw = latch_deck(cell, ports, roles, states, insts, slews, cnr, N, netlist, inner, rec)
+    if not 0 < pre < w0:
+        raise CharError(f"char cap_pre {pre} s must lie between 0 and the edge window's start {w0} s")
+    if not 0 < still_w < tw:
+        raise CharError(f"char still_window {still_w} s must lie inside the edge window {tw} s")
+    os.makedirs(work, exist_ok=True)
+    with open(os.path.join(work, "clk.cir"), "w") as f:
+        f.write(deck2)
+    start = time.monotonic()
+    log = common.run_ngspice(deck, work, "char")
+    wall = time.monotonic() - start
+    ver = re.search(r"ngspice-(\d+)", log)
+
+    # leakage: each state's operating point, its stored value read back from Q
+    op = common.read_raw(os.path.join(work, "op.raw"))
+    leak = []
+    for n, st in enumerate(states):
+        i, vq = op.get(f"i(vdd_st{n})"), op.get(f"v(out_st{n})")
+        if i is None or vq is None or len(i) != 1:
+            raise CharError(f"no operating point of state {st}")
+        if abs(float(vq[0]) - (vdd if st[q] else 0.0)) >= settle:
+            raise CharError(f"state {st}: {q} at {float(vq[0]):.4g} V in the operating point, not {st[q]}")
+        leak.append({"state": st, "power_W": float(-i[0] * vdd)})
+
+    def state_leak(vals):
+        for L in leak:
+            if L["state"] == vals:
+                return L["power_W"]
+        raise CharError(f"no leakage state {vals}")
+
+    trs = {}
+    for nwin in (1, 2):
+        trs[nwin] = common.read_raw(os.path.join(work, f"tran{nwin}.raw"))
+        if trs[nwin]["time"][-1] < (w0 + nwin * tw) * (1 - 1e-9):
+            raise CharError(f"transient {nwin} ended at {trs[nwin]['time'][-1]} s, not {w0 + nwin * tw} s")
+    held = {}
+    n1, n2 = len(slews), len(loads)
+
+    def new_tabs():
+        return {k: [[None] * n2 for _ in slews] for k in
+                ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_energy", "fall_energy",
+                 "supply_energy_out_rise", "supply_energy_out_fall", "cap_in_rise", "cap_in_fall")}
+    tabs = {"dq": new_tabs(), "cq": new_tabs()}
+    ck = {v: {k: [None] * n1 for k in ("rise", "fall", "cap_rise", "cap_fall")} for v in (0, 1)}
+    dd = {"rise": [None] * n1, "fall": [None] * n1}
+    moves = {}
+    for k, kind, pin, edges, s, c, hold, stored in insts:
+        i = slews.index(s)
+        tr = trs[len(edges)]
+        t = tr["time"]
+        inner_n = [f"v(x{k}.{m})".lower() for m in inner]
+        vin, vout, isup, iin = tr[f"v(in_{k})"], tr[f"v(out_{k})"], tr[f"i(vdd_{k})"], tr[f"i(vin_{k})"]
+        for n, edge in enumerate(edges):
+            a, b = w0 + n * tw, w0 + (n + 1) * tw
+            what = f"{k} ({pin} {edge}, " + ", ".join(f"{p} {'high' if v else 'low'}" for p, v in hold.items()) \
+                + (f", {q} {stored} stored at the start" if stored is not None else "") + f", window {n + 1})"
+            settled_check(tr, t, [f"v(in_{k})", f"v(out_{k})"] + inner_n, b, vdd, settle, what, still=inner_n,
+                          since=b - still_w, held=held)
+            odir = moved(t, vout, a, b, vdd, settle, vth, f"{what}: {q}")
+            moves.setdefault((kind, pin, edge, tuple(sorted(hold.items()))), set()).add(odir)
+            esup = vdd * -integral(t, isup, a, b)
+            qv = (1 if odir == "rise" else 0) if odir else int(float(np.interp(b, t, vout)) > vdd / 2)
+            sett = {din: None, en: None, q: qv}
+            sett.update(hold)
+            sett[pin] = 1 if edge == "rise" else 0
+            eint = esup - state_leak(sett) * tw - (c * 1e-12 * vdd ** 2 if odir == "rise" else 0.0)
+            charge = -integral(t, iin, a - pre, b)
+            cap = charge / vdd if edge == "rise" else -charge / vdd
+            if kind in ("dq", "cq"):
+                if odir is None:
+                    continue            # judged below, with every instance of its set
+                j = loads.index(c)
+                tin = crossing(t, vin, vth * vdd, edge == "rise", a, b)
+                up = odir == "rise"
+                tout = crossing(t, vout, vth * vdd, up, a, b)
+                t20 = crossing(t, vout, lo * vdd, up, a, b)
+                t80 = crossing(t, vout, hi * vdd, up, a, b)
+                T = tabs[kind]
+                T[f"cell_{odir}"][i][j] = tout - tin
+                T[f"{odir}_transition"][i][j] = abs(t80 - t20)
+                T[f"{odir}_energy"][i][j] = eint
+                T[f"supply_energy_out_{odir}"][i][j] = esup
+                # the moving pin's whole-edge charge; in the CLK -> Q set it is CLK's
+                # with Q moving, kept for the record only (the pin's capacitance is the
+                # clock set's, with Q unchanged)
+                key = f"cap_in_{edge}" if kind == "dq" else f"cap_in_{odir}"
+                T[key][i][j] = cap
+            elif kind == "ck":
+                v = hold[din]
+                ck[v][edge][i] = eint
+                ck[v][f"cap_{edge}"][i] = cap
+            else:
+                dd[edge][i] = eint
+    # what the latch did, set by set: every instance of a set alike
+    for key, got in sorted(moves.items(), key=str):
+        if len(got) != 1:
+            raise CharError(f"{q} moved {sorted(map(str, got))} in the instances of {key}: not alike")
+    want = {("dq", din, "rise", ((en, 1),)): "rise", ("dq", din, "fall", ((en, 1),)): "fall",
+            ("cq", en, "rise", ((din, 1),)): "rise", ("cq", en, "rise", ((din, 0),)): "fall",
+            ("ck", en, "rise", ((din, 0),)): None, ("ck", en, "rise", ((din, 1),)): None,
+            ("ck", en, "fall", ((din, 0),)): None, ("ck", en, "fall", ((din, 1),)): None,
+            ("dd", din, "rise", ((en, 0),)): None, ("dd", din, "fall", ((en, 0),)): None}
+    why = {"dq": f"{q} does not follow {din} while {en} is high (not transparent, or not positive unate)",
+           "cq": f"{q} does not take {din} on {en}'s rise (not a rising_edge arc, or not non_unate)",
+           "ck": f"{q} moved on an edge of {en} with {din} = {q} (the latch does not hold, or moves on "
+                 f"{en}'s fall)",
+           "dd": f"{q} moved on {din} while {en} is low (the latch is not opaque)"}
+    for key, w in want.items():
+        got = moves.get(key)
+        if got is None:
+            raise CharError(f"no instance of {key}")
+        g = next(iter(got))
+        if g != w:
+            raise CharError(f"{key}: {q} went {g or 'nowhere'}, not {w or 'nowhere'}: {why[key[0]]}")
+    if not keep:
+        for f in ("tran1.raw", "tran2.raw", "op.raw"):
+            os.remove(os.path.join(work, f))
+
+    ip, jp = slews.index(pslew), loads.index(pload)
+    smax = slews.index(max(slews))
+    arcs = []
+    for pin, kind, ttype, sense, how in (
+            (din, "dq", "combinational", "positive_unate", f"{en} held high"),
+            (en, "cq", "rising_edge", "non_unate",
+             f"{en} rising; {din} steady from the start, high with {q} low stored ({q} rises) or low with {q} "
+             f"high stored ({q} falls)")):
+        T = tabs[kind]
+        for name, tab in T.items():
+            if any(x is None for row in tab for x in row):
+                raise CharError(f"{pin} -> {q}: {name} not filled")
+        arc = {"related_pin": pin, "pin": q, "side": {}, "held": how, "timing_type": ttype,
+               "timing_sense": sense,
+               "units": {k: ("s" if k.startswith("cell_") or k.endswith("_transition") else
+                             "J" if "energy" in k else "F") for k in T}}
+        arc.update(T)
+        arc["max_capacitance_pF"] = max_capacitance(loads, T["rise_transition"][smax],
+                                                    T["fall_transition"][smax], N.f("block.max_transition") * 1e-9)
+        arcs.append(arc)
+    clk_rise = [mean_of((ck[0]["rise"][i], ck[1]["rise"][i]), f"{en} rise energy") for i in range(n1)]
+    clk_fall = [mean_of((ck[0]["fall"][i], ck[1]["fall"][i]), f"{en} fall energy") for i in range(n1)]
+    return {"extraction": common.extraction_kind(N), "netlist": os.path.relpath(netlist, build),
+            "ngspice": ver.group(0) if ver else "unknown", "ngspice_wall_s": round(wall, 1),
+            "instances": len(insts),
+            "slew_index_ns": slews, "load_index_pF": loads, "point": {"slew_ns": pslew, "load_pF": pload},
+            "window_s": [w0, tw], "cap_window_s": [-pre, tw],
+            "leakage": leak, "cell_leakage_power_W": mean_leakage(leak),
+            "leakage_rule": N.s("char.leakage_rule"), "internal_nodes": inner,
+            "held_by_charge": {n: {"least_V": min(v), "greatest_V": max(v), "windows": len(v)}
+                               for n, v in sorted(held.items())},
+            "latch": {"enable": en, "data_in": din, "output": q, "state": spec["latch"]["state"],
+                      "transparent_while": f"{en} high ({q} followed {din} in every D -> Q instance)",
+                      "opaque_while": f"{en} low ({q} held while {din} moved)",
+                      "edge": f"{q} moves on {en}'s rise only"},
+            "arcs": arcs,
+            "pin_capacitance_F": {
+                din: {"rise": tabs["dq"]["cap_in_rise"][ip][jp], "fall": tabs["dq"]["cap_in_fall"][ip][jp],
+                      "at": {"slew_ns": pslew, "load_pF": pload, "arc": f"{din}->{q}"}},
+                en: {"rise": mean_of((ck[0]["cap_rise"][ip], ck[1]["cap_rise"][ip]), f"{en} rise charge"),
+                     "fall": mean_of((ck[0]["cap_fall"][ip], ck[1]["cap_fall"][ip]), f"{en} fall charge"),
+                     "at": {"slew_ns": pslew, "load_pF": pload,
+                            "arc": f"{en} edges with {q} unchanged, the mean of {din} = {q} = 0 and 1"}}},
+            "pin_energy": {
+                en: {"rise": clk_rise, "fall": clk_fall, "by_state": {f"{din}={q}={v}": ck[v] for v in (0, 1)},
+                     "what": f"{en}'s edges with {q} unchanged: the mean over {din} = {q} = 0 and 1"},
+                din: {"rise": dd["rise"], "fall": dd["fall"],
+                      "what": f"{din}'s edges while {en} is low (rise with {q} = 0 stored, fall with {q} = 1)"}}}
 
 
 def failed_extraction(cell, corner_name, status_path, line):

@@ -11,7 +11,7 @@ limit lib_abs_ps.  A missing file or a line the reader cannot place fails.
 No line is set aside: the writer puts no date or run stamp in the file.
 Both files are also held to the numbers on their own: every template's
 variable_1 and variable_2 must be those of its role (char template_delay,
-template_energy, template_constraint) and its indices, and every table's own
+template_energy, template_energy_pin, template_constraint) and its indices, and every table's own
 index_1 and index_2, the index its variable names (char variable_index); a
 table kind it does not know fails.  A regenerated file from a writer with a
 bug fails here, though it equals the committed one.
@@ -44,7 +44,7 @@ import liberty  # noqa: E402
 
 def numbers_tables(N):
     """{role: [variable_1, variable_2]} and {variable: index values} of the numbers."""
-    roles = {r: N.l(f"char.template_{r}") for r in ("delay", "energy", "constraint")}
+    roles = {r: N.l(f"char.template_{r}") for r in ("delay", "energy", "energy_pin", "constraint")}
     vi = N.l("char.variable_index")
     if len(vi) % 2:
         raise ValueError("char variable_index is not pairs of variable and index")

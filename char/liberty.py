@@ -207,6 +207,44 @@ def table(lib, cell, pin, related, kind):
     return idx["index_1"], idx["index_2"], rows
 
 
+def table_1d(group, kind, lib):
+    """(index_1, values) of a table of one variable (an input pin's own
+    internal energy) in `group` (its internal_power group), its index its own
+    or its template's."""
+    t = group.sub(kind)
+    if len(t) != 1:
+        raise LibertyError(f"{len(t)} {kind} tables in {group.kind}")
+    t = t[0]
+    cx = {n: v for n, v, _ in t.complex}
+    tmpl = lib.sub("power_lut_template", *t.args)
+    if len(tmpl) != 1:
+        raise LibertyError(f"{kind}: template {t.args} not in the library")
+    if tmpl[0].attr("variable_2") is not None or "index_2" in cx:
+        raise LibertyError(f"{kind}: not a table of one variable")
+    src = cx.get("index_1") or {m: v for m, v, _ in tmpl[0].complex}.get("index_1")
+    if src is None:
+        raise LibertyError(f"{kind}: no index_1")
+    idx = numbers_of(",".join(src))
+    vals = numbers_of(",".join(cx.get("values", [])))
+    if idx is None or vals is None or len(vals) != len(idx):
+        raise LibertyError(f"{kind}: values do not fit the index")
+    return idx, vals
+
+
+def energy_unit_j(lib):
+    """Joules of one unit of an internal energy table: capacitive_load_unit times
+    voltage_unit squared."""
+    cl = [v for n, v, _ in lib.complex if n == "capacitive_load_unit"]
+    vu = lib.attr("voltage_unit")
+    m = re.match(r"^1(m?V)$", vu or "")
+    if len(cl) != 1 or len(cl[0]) != 2 or not m:
+        raise LibertyError(f"capacitive_load_unit {cl} or voltage_unit {vu!r} not read")
+    scale = {"pf": 1e-12, "ff": 1e-15}.get(cl[0][1].lower())
+    if scale is None or numbers_of(cl[0][0]) is None:
+        raise LibertyError(f"capacitive_load_unit {cl[0]} not read")
+    return numbers_of(cl[0][0])[0] * scale * {"V": 1.0, "mV": 1e-3}[m.group(1)] ** 2
+
+
 def interpolate(index_1, index_2, rows, x1, x2):
     """Value of a 2-D table at (x1, x2), bilinear between the grid points around
     it, as OpenSTA's table model does inside a table (x1 along index_1, the
@@ -235,6 +273,16 @@ TABLE_ROLE = {"cell_rise": ("lu_table_template", "delay"), "cell_fall": ("lu_tab
               "rise_constraint": ("lu_table_template", "constraint"),
               "fall_constraint": ("lu_table_template", "constraint")}
 TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
+
+
+def table_role(kind, pin_direction):
+    """(template kind, role) of a table: an energy table on an input pin is
+    the pin's own energy (role energy_pin, one variable), on an output pin an
+    arc's (role energy)."""
+    tkind, role = TABLE_ROLE[kind]
+    if role == "energy" and pin_direction == "input":
+        role = "energy_pin"
+    return tkind, role
 
 
 def check_tables(lib, roles, variable_index):
@@ -269,14 +317,14 @@ def check_tables(lib, roles, variable_index):
                     out.append(f"template {name} ({kind}): index_{k} {idx[f'index_{k}']} is not the index of "
                                f"its variable_{k} {v}, {variable_index[v]}")
 
-    def walk(g, where):
+    def walk(g, where, pin_dir=None):
         for s in g.groups:
             here = f"{where}/{s.kind}({','.join(s.args)})" +                 (f"[{s.attr('related_pin')}]" if s.attr("related_pin") else "")
             if s.kind in TEMPLATE_KINDS and g is lib:
                 continue
             has_values = any(n == "values" for n, _, _ in s.complex)
             if s.kind in TABLE_ROLE:
-                tkind, role = TABLE_ROLE[s.kind]
+                tkind, role = table_role(s.kind, pin_dir)
                 name = ",".join(s.args)
                 tg = templates.get((tkind, name))
                 want = roles.get(role)
@@ -302,7 +350,7 @@ def check_tables(lib, roles, variable_index):
                     out.append(f"table {s.kind} of {here}: {extra} beyond its template's variables")
             elif has_values:
                 out.append(f"table {s.kind} of {here}: a table kind lib-check does not know")
-            walk(s, here)
+            walk(s, here, s.attr("direction") if s.kind == "pin" else pin_dir)
 
     walk(lib, f"library({','.join(lib.args)})")
     return out

@@ -41,6 +41,7 @@ from common import CharError  # noqa: E402
 from liberty import Writer, fmt  # noqa: E402
 
 PG_TYPE = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+FIGURED = ("logic", "latch")      # the kinds of char/cells.json with measured figures
 NS, PF, PJ, NW = 1e-9, 1e-12, 1e-12, 1e-9
 
 
@@ -101,7 +102,14 @@ def write(corner_name, cells, build, figures=None, input_kind="driver"):
            "every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one "
            "input state (its when); cell_leakage_power is the mean of those states; "
            "max_capacitance is the largest load index at which, and at every smaller one, both output "
-           "transitions at the largest input slew are within the block's max_transition", quote=True)
+           "transitions at the largest input slew are within the block's max_transition. A latch (its latch "
+           "group's enable is its clock pin): the arc from data_in is measured with the enable held high, the "
+           "rising_edge arc from the enable is its opening edge with data_in steady from before it; the enable's "
+           "internal_power is its energy when the output does not change (the mean of data_in = output = 0 and 1), "
+           "data_in's is its energy while the latch is opaque, each a table by the pin's own transition; each edge "
+           "is measured from a settled state, the stored value set where the latch starts opaque; "
+           "the leakage states are those of data_in, enable and output that can hold (the output equals data_in "
+           "while the enable is high)", quote=True)
     w.attr("delay_model", "table_lookup")
     w.cx("technology", "cmos")
     w.attr("time_unit", "1ns", quote=True)
@@ -132,7 +140,7 @@ def write(corner_name, cells, build, figures=None, input_kind="driver"):
     # every input counts as this many fanout units, so the block's max fanout counts input pins
     w.attr("default_fanout_load", N.f("char.fanout_load"))
     n1, n2 = len(slews), len(loads)
-    tmpl_d, tmpl_e = f"vaskel_delay_{n1}x{n2}", f"vaskel_energy_{n1}x{n2}"
+    tmpl_d, tmpl_e, tmpl_p = f"vaskel_delay_{n1}x{n2}", f"vaskel_energy_{n1}x{n2}", f"vaskel_energy_{n1}"
     for kind, name, role in (("lu_table_template", tmpl_d, "delay"), ("power_lut_template", tmpl_e, "energy")):
         v1, v2 = N.l(f"char.template_{role}")
         # the measured tables are rows of input slew, columns of output load
@@ -144,6 +152,15 @@ def write(corner_name, cells, build, figures=None, input_kind="driver"):
         w.cx("index_1", index_text(variable_index(N, v1)))
         w.cx("index_2", index_text(variable_index(N, v2)))
         w.close()
+    # the input pins' own energy (a latch's clock pin with its output unchanged,
+    # its data pin while opaque): one variable, the pin's input transition
+    vp = N.l("char.template_energy_pin")
+    if len(vp) != 1 or variable_index(N, vp[0]) != slews:
+        raise CharError(f"char template_energy_pin {vp}: not one variable, an input slew")
+    w.open("power_lut_template", tmpl_p)
+    w.attr("variable_1", vp[0])
+    w.cx("index_1", index_text(slews))
+    w.close()
 
     left_out = []
     for cell in cells:
@@ -158,18 +175,18 @@ def write(corner_name, cells, build, figures=None, input_kind="driver"):
             w.comment(f"cell {cell} left out: not characterised, its extraction failed: {why}")
             left_out.append((cell, d["extraction_failed"]))
             continue
-        if d["kind"] == "logic" and (d["slew_index_ns"] != slews or d["load_index_pF"] != loads):
+        if d["kind"] in FIGURED and (d["slew_index_ns"] != slews or d["load_index_pF"] != loads):
             raise CharError(f"{path}: measured on other slew or load indices than tech/vaskel.tcl's")
-        if d["kind"] == "logic" and input_kind == "ramp":
+        if d["kind"] in FIGURED and input_kind == "ramp":
             if "ramp" not in d.get("drive", {}):
                 raise CharError(f"{path}: not measured with the ramp (--input ramp)")
-        elif d["kind"] == "logic" and d.get("drive", {}).get("params") != dp:
+        elif d["kind"] in FIGURED and d.get("drive", {}).get("params") != dp:
             raise CharError(f"{path}: its inputs were not driven by the waveform of char drive_* "
                             f"({d.get('drive')!r}); the tables would not be for the header's input shape")
         w.open("cell", cell)
         w.attr("area", round(d["area_um2"], 6))
         pins = d["pins"]
-        if d["kind"] == "logic":
+        if d["kind"] in FIGURED:
             w.attr("cell_leakage_power", d["cell_leakage_power_W"] / NW)
             for L in sorted(d["leakage"], key=lambda L: when_of(L["state"])):
                 w.open("leakage_power")
@@ -186,20 +203,34 @@ def write(corner_name, cells, build, figures=None, input_kind="driver"):
                     w.attr("physical_connection", "device_layer")
                 w.attr("voltage_name", p, quote=True)
                 w.close()
-        if d["kind"] != "logic":
+        if d["kind"] not in FIGURED:
             w.close()
             continue
+        spec = common.cells_spec()[cell]
+        clocks = set()
+        if d["kind"] == "latch":
+            lt = spec["latch"]
+            if (d["latch"]["enable"], d["latch"]["data_in"]) != (lt["enable"], lt["data_in"]):
+                raise CharError(f"{path}: measured with enable {d['latch']['enable']} and data_in "
+                                f"{d['latch']['data_in']}, char/cells.json says {lt['enable']} and {lt['data_in']}")
+            w.open("latch", f'"{lt["state"]}"', f'"{lt["state"]}N"')
+            w.attr("enable", lt["enable"], quote=True)
+            w.attr("data_in", lt["data_in"], quote=True)
+            w.close()
+            clocks.add(lt["enable"])
         pgs = [p for p in pins if pins[p]["use"] in ("POWER", "GROUND")]
         bias = " ".join(p for p in ("VPB", "VNB") if p in pgs)
         arcs_by_out = {}
         for a in d["arcs"]:
             arcs_by_out.setdefault(a["pin"], []).append(a)
-        funcs = common.cells_spec()[cell]["functions"]
+        funcs = spec["functions"]
         for p in sorted(pins):
             if pins[p]["use"] != "SIGNAL":
                 continue
             w.open("pin", p)
             w.attr("direction", pins[p]["direction"].lower())
+            if p in clocks:
+                w.attr("clock", "true")
             if pins[p]["direction"] == "INPUT":
                 c = d["pin_capacitance_F"][p]
                 w.attr("capacitance", pin_capacitance(c) / PF)
@@ -212,11 +243,17 @@ def write(corner_name, cells, build, figures=None, input_kind="driver"):
             w.attr("related_ground_pin", "VGND", quote=True)
             if bias:
                 w.attr("related_bias_pin", bias, quote=True)
+            pe = d.get("pin_energy", {}).get(p)
+            if pe is not None:
+                w.open("internal_power")
+                for k in ("rise_power", "fall_power"):
+                    table_1d(w, k, tmpl_p, slews, pe[k.replace("_power", "")], PJ)
+                w.close()
             for a in sorted(arcs_by_out.get(p, []), key=lambda a: a["related_pin"]):
                 w.open("timing")
                 w.attr("related_pin", a["related_pin"], quote=True)
                 w.attr("timing_sense", a["timing_sense"])
-                w.attr("timing_type", "combinational")
+                w.attr("timing_type", a.get("timing_type", "combinational"))
                 if a["side"]:
                     w.attr("when", when_of(a["side"]), quote=True)
                 for k in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
@@ -247,6 +284,16 @@ def table(w, kind, tmpl, index_1, index_2, rows, scale):
         w.lines.append("  " * (w.depth + 1) + '"' + row_list(r, scale) + '"'
                        + (", \\" if k < len(rows) - 1 else " \\"))
     w.lines.append("  " * w.depth + ") ;")
+    w.close()
+
+
+def table_1d(w, kind, tmpl, index_1, vals, scale):
+    """One table of one variable (the pin's input transition)."""
+    if len(vals) != len(index_1) or None in vals:
+        raise CharError(f"{kind}: table does not fill its index")
+    w.open(kind, tmpl)
+    w.cx("index_1", index_text(index_1))
+    w.cx("values", '"' + row_list(vals, scale) + '"')
     w.close()
 
 
