@@ -22,8 +22,8 @@ What it is, in two steps:
          netlist does not say ok) is not benched: the file names it under
          "failed", with the status line, and the check fails on it.
   check  requires one such file per corner of tech/vaskel.tcl (no corner
-         missing, none twice, none unknown), each holding every logic cell
-         of char/cells.json; for each, reads the committed Liberty of its
+         missing, none twice, none unknown), each holding every logic and
+         latch cell of char/cells.json; for each, reads the committed Liberty of its
          corner and compares the bench's delays and transitions with the
          tables at four points: the datasheets' point (a grid point), the two
          points of char arc_points (between grid points: the table value is
@@ -34,8 +34,20 @@ What it is, in two steps:
          (the largest fraction of its allowance).  A cell named "failed"
          in a run gets its own FAIL line quoting the extraction's status
          line; the other cells are still compared.  Exit 0 only on PASS.
+         A latch (check_latch): both arcs (from data_in and from the
+         enable) so, at the same points; its latch group (enable, data_in)
+         against the bench's function instance (Q follows D while CLK is
+         high and holds while it is low: enable CLK, not !CLK); each arc's
+         timing_type and timing_sense against Q's levels around CLK's rise
+         and fall and D's edges; the enable pin's internal_power (its energy
+         with Q unchanged, the mean of D = Q = 0 and 1) at the datasheets'
+         slew and the largest against the bench's own instances, each of
+         rise and fall within limit arc_energy_rel of the bench's energy over
+         the whole cycle (rise plus fall).  One line each.
 The bench shares no measuring code with char/characterise.py: its crossings,
-integrals and windows are ngspice's .meas, on its own sources and timing.
+integrals and windows are ngspice's .meas, on its own sources and timing
+(the latch's bench sets no initial condition: it writes each stored value
+through the latch itself, by a pulse of CLK).
 What it is not: the lib-check (regenerated against committed Liberty).
 
 usage: arc_check.py run --corner C --out FILE [--build DIR] CELL...

@@ -4,7 +4,7 @@
 # PYTHON, CELLS, CORNERS, PDK_ROOT and PDK.  Numbers are in tech/vaskel.tcl.
 #
 #   make char          $(B)/char/<corner>/<cell>.json (measured figures, one
-#                      ngspice session per logic cell and corner) and
+#                      ngspice session per logic or latch cell and corner) and
 #                      $(B)/lib/<corner's lib>.lib for every corner; stops at a
 #                      failed extraction with the extraction's status line
 #   make char-update   copy the regenerated Liberty files into lib/, for a commit
@@ -15,11 +15,14 @@
 #                      every template's variables and indices and every
 #                      table's own indices as the numbers say, in both files
 #   make arc-check     gate: one bench result per corner of the numbers, each
-#                      with every logic cell; an independent bench
+#                      with every logic and latch cell; an independent bench
 #                      (char/bench/<cell>.sp, .meas statements) at the
 #                      datasheets' point, two points between grid points
 #                      (tables interpolated) and the largest slew and load,
-#                      within max(limit arc_rel * value, limit arc_abs_ps)
+#                      within max(limit arc_rel * value, limit arc_abs_ps); for
+#                      a latch both arcs so, and its latch group, each arc's
+#                      timing_type and timing_sense against the bench's
+#                      function, and its clock pin's energy (limit arc_energy_rel)
 #   make char-extraction  the cap/rc/rc1 comparison behind `char extraction`;
 #                      char-extraction-update keeps its report in the tree
 #   make char-drive-compare  vaskel_inv_x1 characterised at tt and ss with the
@@ -31,7 +34,7 @@
 # cell on its extracted netlist; char drive_*); a failed extraction of the
 # driver cell is recorded there and named by every cell it drives.
 # LIB_DIR names the committed Liberty folder the gates read (default lib).
-# When the extraction of a logic cell's netlist (char extraction) failed, both
+# When the extraction of a logic or latch cell's netlist (char extraction) failed, both
 # gates still run: each prints its own FAIL line naming the cell and quoting
 # the extraction's status line ($(B)/ext/<cell>.<kind>.status, written by the
 # Makefile's step 3), judges the other cells, and fails.  For that, what the

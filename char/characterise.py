@@ -27,6 +27,20 @@ Makefile writes <cell>.outcome.json, the Liberty's input, and copies it to
     leakage_rule);
   - area from the cell's LEF SIZE; pins from the LEF and the netlist.
 Tap and fill cells have no arc: they get area and pins only, no ngspice run.
+A latch (kind "latch": its latch entry names the enable, the data pin and the
+state) is measured by characterise_latch(), also in one ngspice session (of small
+circuits, one per set and slew: latch_groups()): the
+arc from the data pin with the enable held high (combinational, its sense
+from the simulation), the rising_edge arc from the enable (its opening edge,
+the data pin steady from the start, the stored value set by .ic on the
+state node X, a label of the layout), each on the slew x load indices; the
+enable's energy with Q unchanged (CLK rises with D = Q, then falls, the mean
+of D = Q = 0 and 1) and D's energy while opaque, each by the pin's own slew;
+the pins' capacitance (D's with the enable high, CLK's with Q unchanged, the
+mean of the two states); leakage per consistent state of (D, CLK, Q): six.
+Each instance must do what the entry says (Q follows D while the enable is
+high, holds while it is low, moves on the enable's rise only), else it stops.
+Its record names the session's wall time (ngspice_wall_s).
 With --status (the Makefile's status file of the extraction that wrote the
 netlist), a status that is not "ok" is not measured: the output is then a
 record of the failed extraction ("extraction_failed": its status line), which
@@ -212,6 +226,26 @@ def internal_nodes(path, cell, ports):
             continue
         inner.append(next((n for n in g if n in terminals), g[0]))
     return sorted(inner)
+
+
+def subckt_nodes(path, cell):
+    """Every node named in the body of .subckt <cell> (devices, resistors,
+    capacitors)."""
+    text = open(path).read().replace("\n+", " ")
+    nodes, inside = set(), False
+    for ln in text.splitlines():
+        w = [x for x in ln.split() if "=" not in x]
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() == ".subckt":
+            inside = len(w) > 1 and w[1] == cell
+        elif w[0].lower() == ".ends":
+            inside = False
+        elif inside and w[0][0] in "Xx":
+            nodes.update(w[1:-1])
+        elif inside and w[0][0] in "CcRr":
+            nodes.update(w[1:3])
+    return nodes
 
 
 def max_capacitance(load_index, rise_tran_last, fall_tran_last, limit):
@@ -573,46 +607,59 @@ def edges_source(name, node, rec, edges, vdd, N):
     return out
 
 
-def latch_instances(roles, slews, loads, pslew, pload):
-    """Every transient instance of the latch's session: [(name, set, moving
-    pin, [edges], slew ns, load pF, {held pin: 0/1}, stored Q or None)],
-    each edge in a window of its own (char edge_window), the first from a DC
-    state (the stored value set by .ic where the latch starts opaque).  Sets:
+def latch_instances(roles, loads, pload):
+    """The instances of the latch's session: [(name, set, moving pin,
+    [edges], load pF, {held pin: 0/1}, stored Q or None, circuit)], each
+    edge in a window of its own (char edge_window), the first from a DC state
+    (the stored value set by .ic where the latch starts opaque).  Every
+    circuit runs once per slew of the index, its sources changed by `alter`
+    between runs (latch_deck).  Sets:
       dq   D -> Q, the enable held high: D rises (Q rises) or falls (Q falls),
-           every slew and load;
+           every load;
+      dd   D while the latch is opaque (the enable held low), the datasheets'
+           load: D rises with Q = 0 stored, falls with Q = 1;
       cq   CLK -> Q, the opening edge: CLK rises with D held high and Q low
            stored (Q rises), or with D low and Q high stored (Q falls), D
-           steady since the start; every slew (CLK's) and load;
-      dd   D while the latch is opaque (the enable held low), every slew, the
-           datasheets' load: D rises with Q = 0 stored, falls with Q = 1;
-      ck   the clock pin with Q unchanged, every slew, the datasheets' load,
-           for D = Q = 0 and 1: CLK rises, then falls in the next window (so
-           that the feedback's stack nodes, which float while CLK is high,
-           hold what CLK's rise left on them, as in a running clock, not an
-           operating point's value).
-    The first three are the session's first circuit (one window), the
-    clock set its second (two windows): no instance idles through a window."""
+           steady since the start; every load;
+      ck   the clock pin with Q unchanged, the datasheets' load, for D = Q = 0
+           and 1: CLK rises, then falls in the next window (so that the
+           feedback's stack nodes, which float while CLK is high, hold what
+           CLK's rise left on them, as in a running clock, not an operating
+           point's value).
+    Circuits: a (dq, dd and the leakage states), b (cq), c (ck): no instance
+    idles through a window it does not use."""
     en, din, q = roles
     out = []
-    for i, s in enumerate(slews):
-        for j, c in enumerate(loads):
-            out.append((f"dr{i}_{j}", "dq", din, ["rise"], s, c, {en: 1}, None))
-            out.append((f"df{i}_{j}", "dq", din, ["fall"], s, c, {en: 1}, None))
-            out.append((f"cr{i}_{j}", "cq", en, ["rise"], s, c, {din: 1}, 0))
-            out.append((f"cf{i}_{j}", "cq", en, ["rise"], s, c, {din: 0}, 1))
-    for i, s in enumerate(slews):
-        out.append((f"ur{i}", "dd", din, ["rise"], s, pload, {en: 0}, 0))
-        out.append((f"uf{i}", "dd", din, ["fall"], s, pload, {en: 0}, 1))
-        for v in (0, 1):
-            out.append((f"k{v}_{i}", "ck", en, ["rise", "fall"], s, pload, {din: v}, v))
+    for j, c in enumerate(loads):
+        out.append((f"dr{j}", "dq", din, ["rise"], c, {en: 1}, None, "a"))
+        out.append((f"df{j}", "dq", din, ["fall"], c, {en: 1}, None, "a"))
+    out.append(("ur", "dd", din, ["rise"], pload, {en: 0}, 0, "a"))
+    out.append(("uf", "dd", din, ["fall"], pload, {en: 0}, 1, "a"))
+    for j, c in enumerate(loads):
+        out.append((f"cr{j}", "cq", en, ["rise"], c, {din: 1}, 0, "b"))
+        out.append((f"cf{j}", "cq", en, ["rise"], c, {din: 0}, 1, "b"))
+    for v in (0, 1):
+        out.append((f"k{v}", "ck", en, ["rise", "fall"], pload, {din: v}, v, "c"))
     return out
 
 
+LATCH_CIRCUITS = ("a", "b", "c")
+
+
 def latch_deck(cell, ports, roles, states, insts, slews, cnr, N, netlist, inner, rec):
-    """The latch's session: char.sp, the one-window instances and the leakage
-    states (each by its own operating point, the stored value by .nodeset);
-    its control block then sources clk.cir, the two-window instances, and runs
-    their transient.  Returns (char.sp, clk.cir, w0, t1, tw)."""
+    """The latch's session, one ngspice run: char.sp holds circuit a and the
+    leakage states (each by its own operating point, the stored value by
+    .nodeset); its control block runs their operating point, then for each
+    circuit (b and c sourced from <name>.cir, after a is done) one transient
+    per slew of the index, each written to tran_<circuit>_<slew index>.raw,
+    the sources' PWL set to that slew by `alter` before it.  Circuits stay
+    small and few on purpose: on the extracted latch a circuit of 70
+    instances took 13 times the time of one of 14 (28: twice per instance),
+    and each circuit sourced after the first took longer to load than the
+    one before (3.4, 7.6, 12.6, 23.6 s...).  Instances of a circuit whose
+    input makes the same edges share one source (node w<n>) through an
+    ammeter each (Vin_<k>, 0 V, so that in_<k> is the source's node).
+    Returns ({file: text}, [(circuit, windows, slew index, raw file)], w0, t1, tw)."""
     en, din, q = roles
     vdd = cnr["vdd"]
     w0, t1, tw = edge_times(slews, N, rec)
@@ -639,49 +686,62 @@ def latch_deck(cell, ports, roles, states, insts, slews, cnr, N, netlist, inner,
                 raise CharError(f"{cell}: port {p} not connected")
         return f"X{name} {' '.join(nodes)} {cell}"
 
-    def circuit(lines, nwin):
-        save = []
-        for k, _, pin, edges, s, c, hold, stored in insts:
-            if len(edges) != nwin:
-                continue
+    def pwl_of(edges, s):
+        pts = []
+        for n, e in enumerate(edges):
+            if rec is None:
+                ramp = s * 1e-9 / ramp_fraction(N)
+                a, b = (0.0, vdd) if e == "rise" else (vdd, 0.0)
+                pts += [(t1 + n * tw - ramp / 2, a), (t1 + n * tw + ramp / 2, b)]
+            else:
+                pts += drive.pwl(rec, e, t1 + n * tw, s * 1e-9, vdd)
+        if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
+            raise CharError("a source's edges overlap")
+        return " ".join(f"{t:.9e} {v:.6g}" for t, v in pts)
+
+    files, runs, control, first = {}, [], [], None
+    for n, circ in enumerate(LATCH_CIRCUITS):
+        group = [x for x in insts if x[7] == circ]
+        nwin = {len(x[3]) for x in group}
+        if len(nwin) != 1:
+            raise CharError(f"circuit {circ}: instances of different window counts")
+        nwin = nwin.pop()
+        lines = head(f"the latch's circuit {circ} ({len(group)} instances, {nwin} window(s), run once per slew)")
+        save, srcs = [], {}
+        for k, _, pin, edges, c, hold, stored, _ in group:
+            wave = tuple(edges)
+            if wave not in srcs:
+                srcs[wave] = f"w{len(srcs)}"
+                lines += [f"V{srcs[wave]} {srcs[wave]} 0 PWL({pwl_of(edges, slews[0])})"]
             conn = {pin: f"in_{k}", q: f"out_{k}"}
             conn.update({p: (f"p_{k}" if v else "0") for p, v in hold.items()})
-            lines += [f"Vdd_{k} p_{k} 0 {vdd}"]
-            lines += edges_source(f"Vin_{k}", f"in_{k}", rec, [(e, t1 + n * tw, s) for n, e in enumerate(edges)],
-                                  vdd, N)
-            lines += [inst(k, conn, f"p_{k}"), f"Cl_{k} out_{k} 0 {c * 1e-12:.6e}"]
+            lines += [f"Vdd_{k} p_{k} 0 {vdd}", f"Vin_{k} {srcs[wave]} in_{k} 0",
+                      inst(k, conn, f"p_{k}"), f"Cl_{k} out_{k} 0 {c * 1e-12:.6e}"]
             if stored is not None:
                 lines.append(f".ic v(x{k}.{node})={0.0 if stored else vdd}")
-            save += [f"v(in_{k})", f"v(out_{k})", f"i(vdd_{k})", f"i(vin_{k})"] + [f"v(x{k}.{n})" for n in inner]
-        return save
-
-    a = head("the latch's one-window instances and leakage states")
-    save1 = circuit(a, 1)
-    for n, st in enumerate(states):
-        k = f"st{n}"
-        conn = {din: f"p_{k}" if st[din] else "0", en: f"p_{k}" if st[en] else "0", q: f"out_{k}"}
-        a += [f"Vdd_{k} p_{k} 0 {vdd}", inst(k, conn, f"p_{k}"),
-              f".nodeset v(x{k}.{node})={0.0 if st[q] else vdd}"]
-    b = head("the latch's two-window instances (the clock pin's energy)")
-    save2 = circuit(b, 2)
-    b += [".end", ""]
-    # `save` before each transient keeps only what is measured (the session's
-    # memory: every node of some 240 instances otherwise)
-    a += [".control",
-          "set filetype=binary",
-          "op",
-          "write op.raw",
-          "save " + " ".join(save1),
-          f"tran {maxstep:.3e} {w0 + tw:.6e} 0 {maxstep:.3e}",
-          "write tran1.raw",
-          "source clk.cir",
-          "save " + " ".join(save2),
-          f"tran {maxstep:.3e} {w0 + 2 * tw:.6e} 0 {maxstep:.3e}",
-          "write tran2.raw",
-          "quit",
-          ".endc",
-          ".end", ""]
-    return "\n".join(a), "\n".join(b), w0, t1, tw
+            save += [f"v(in_{k})", f"v(out_{k})", f"i(vdd_{k})", f"i(vin_{k})"] + [f"v(x{k}.{m})" for m in inner]
+        if n == 0:
+            for m, st in enumerate(states):
+                k = f"st{m}"
+                conn = {din: f"p_{k}" if st[din] else "0", en: f"p_{k}" if st[en] else "0", q: f"out_{k}"}
+                lines += [f"Vdd_{k} p_{k} 0 {vdd}", inst(k, conn, f"p_{k}"),
+                          f".nodeset v(x{k}.{node})={0.0 if st[q] else vdd}"]
+            control += ["op", "write op.raw"]
+            first = lines
+        else:
+            files[f"{circ}.cir"] = "\n".join(lines + [".end", ""])
+            control += ["destroy all", f"source {circ}.cir"]
+        # `save` before the transients keeps only what is measured
+        control += ["save " + " ".join(save)]
+        for i, s in enumerate(slews):
+            for wave, name in srcs.items():
+                control.append(f"alter @v{name}[pwl] = [ {pwl_of(wave, s)} ]")
+            raw = f"tran_{circ}_{i}.raw"
+            control += [f"tran {maxstep:.3e} {w0 + nwin * tw:.6e} 0 {maxstep:.3e}", f"write {raw}"]
+            runs.append((circ, nwin, i, raw))
+    files["char.sp"] = "\n".join(first + [".control", "set filetype=binary"] + control
+                                 + ["quit", ".endc", ".end", ""])
+    return files, runs, w0, t1, tw
 
 
 def settled_check(tr, t, names, at, vdd, settle, what, still=(), since=None, held=None):
@@ -705,7 +765,7 @@ def settled_check(tr, t, names, at, vdd, settle, what, still=(), since=None, hel
             seg = np.concatenate((tr[n][i0:i1], [vn]))
             if float(np.max(seg) - np.min(seg)) < settle:
                 if held is not None:
-                    held.setdefault(n.split(".")[-1].rstrip(")"), []).append(round(vn, 4))
+                    held.setdefault(n[2:-1].split(".", 1)[-1], []).append(round(vn, 4))
                 continue
             raise CharError(f"{what}: {n} at {vn:.4g} V at {at:.4g} s, not within {settle:.4g} V of a rail, and "
                             f"it moved by {float(np.max(seg) - np.min(seg)):.4g} V since {since:.4g} s")
@@ -759,20 +819,22 @@ def characterise_latch(cell, spec, cnr, N, netlist, ports, inputs, outputs, rec,
     if os.path.isdir(work):
         shutil.rmtree(work)
     inner = internal_nodes(netlist, cell, ports)
-    if LATCH_STATE_NODE not in inner:
-        raise CharError(f"{cell}: no internal net {LATCH_STATE_NODE} (the state node) in {netlist}; "
-                        f"its internal nets are {inner}")
-    insts = latch_instances(roles, slews, loads, pslew, pload)
-    deck, deck2, w0, t1, tw = latch_deck(cell, ports, roles, states, insts, slews, cnr, N, netlist, inner, rec)
+    if LATCH_STATE_NODE not in subckt_nodes(netlist, cell) or LATCH_STATE_NODE in ports:
+        raise CharError(f"{cell}: no internal node {LATCH_STATE_NODE} (the state node, a label of the layout) in "
+                        f"{netlist}; its internal nets are {inner}")
+    insts = latch_instances(roles, loads, pload)
+    files, runs, w0, t1, tw = latch_deck(cell, ports, roles, states, insts, slews, cnr, N, netlist, inner, rec)
     if not 0 < pre < w0:
         raise CharError(f"char cap_pre {pre} s must lie between 0 and the edge window's start {w0} s")
     if not 0 < still_w < tw:
         raise CharError(f"char still_window {still_w} s must lie inside the edge window {tw} s")
     os.makedirs(work, exist_ok=True)
-    with open(os.path.join(work, "clk.cir"), "w") as f:
-        f.write(deck2)
+    for name, text in files.items():
+        if name != "char.sp":
+            with open(os.path.join(work, name), "w") as f:
+                f.write(text)
     start = time.monotonic()
-    log = common.run_ngspice(deck, work, "char")
+    log = common.run_ngspice(files["char.sp"], work, "char")
     wall = time.monotonic() - start
     ver = re.search(r"ngspice-(\d+)", log)
 
@@ -793,11 +855,6 @@ def characterise_latch(cell, spec, cnr, N, netlist, ports, inputs, outputs, rec,
                 return L["power_W"]
         raise CharError(f"no leakage state {vals}")
 
-    trs = {}
-    for nwin in (1, 2):
-        trs[nwin] = common.read_raw(os.path.join(work, f"tran{nwin}.raw"))
-        if trs[nwin]["time"][-1] < (w0 + nwin * tw) * (1 - 1e-9):
-            raise CharError(f"transient {nwin} ended at {trs[nwin]['time'][-1]} s, not {w0 + nwin * tw} s")
     held = {}
     n1, n2 = len(slews), len(loads)
 
@@ -809,53 +866,60 @@ def characterise_latch(cell, spec, cnr, N, netlist, ports, inputs, outputs, rec,
     ck = {v: {k: [None] * n1 for k in ("rise", "fall", "cap_rise", "cap_fall")} for v in (0, 1)}
     dd = {"rise": [None] * n1, "fall": [None] * n1}
     moves = {}
-    for k, kind, pin, edges, s, c, hold, stored in insts:
-        i = slews.index(s)
-        tr = trs[len(edges)]
+    for circ, nwin, i, raw in runs:
+        tr = common.read_raw(os.path.join(work, raw))
         t = tr["time"]
-        inner_n = [f"v(x{k}.{m})".lower() for m in inner]
-        vin, vout, isup, iin = tr[f"v(in_{k})"], tr[f"v(out_{k})"], tr[f"i(vdd_{k})"], tr[f"i(vin_{k})"]
-        for n, edge in enumerate(edges):
-            a, b = w0 + n * tw, w0 + (n + 1) * tw
-            what = f"{k} ({pin} {edge}, " + ", ".join(f"{p} {'high' if v else 'low'}" for p, v in hold.items()) \
-                + (f", {q} {stored} stored at the start" if stored is not None else "") + f", window {n + 1})"
-            settled_check(tr, t, [f"v(in_{k})", f"v(out_{k})"] + inner_n, b, vdd, settle, what, still=inner_n,
-                          since=b - still_w, held=held)
-            odir = moved(t, vout, a, b, vdd, settle, vth, f"{what}: {q}")
-            moves.setdefault((kind, pin, edge, tuple(sorted(hold.items()))), set()).add(odir)
-            esup = vdd * -integral(t, isup, a, b)
-            qv = (1 if odir == "rise" else 0) if odir else int(float(np.interp(b, t, vout)) > vdd / 2)
-            sett = {din: None, en: None, q: qv}
-            sett.update(hold)
-            sett[pin] = 1 if edge == "rise" else 0
-            eint = esup - state_leak(sett) * tw - (c * 1e-12 * vdd ** 2 if odir == "rise" else 0.0)
-            charge = -integral(t, iin, a - pre, b)
-            cap = charge / vdd if edge == "rise" else -charge / vdd
-            if kind in ("dq", "cq"):
-                if odir is None:
-                    continue            # judged below, with every instance of its set
-                j = loads.index(c)
-                tin = crossing(t, vin, vth * vdd, edge == "rise", a, b)
-                up = odir == "rise"
-                tout = crossing(t, vout, vth * vdd, up, a, b)
-                t20 = crossing(t, vout, lo * vdd, up, a, b)
-                t80 = crossing(t, vout, hi * vdd, up, a, b)
-                T = tabs[kind]
-                T[f"cell_{odir}"][i][j] = tout - tin
-                T[f"{odir}_transition"][i][j] = abs(t80 - t20)
-                T[f"{odir}_energy"][i][j] = eint
-                T[f"supply_energy_out_{odir}"][i][j] = esup
-                # the moving pin's whole-edge charge; in the CLK -> Q set it is CLK's
-                # with Q moving, kept for the record only (the pin's capacitance is the
-                # clock set's, with Q unchanged)
-                key = f"cap_in_{edge}" if kind == "dq" else f"cap_in_{odir}"
-                T[key][i][j] = cap
-            elif kind == "ck":
-                v = hold[din]
-                ck[v][edge][i] = eint
-                ck[v][f"cap_{edge}"][i] = cap
-            else:
-                dd[edge][i] = eint
+        if t[-1] < (w0 + nwin * tw) * (1 - 1e-9):
+            raise CharError(f"transient {raw} ended at {t[-1]} s, not {w0 + nwin * tw} s")
+        for k, kind, pin, edges, c, hold, stored, kc in insts:
+            if kc != circ:
+                continue
+            inner_n = [f"v(x{k}.{m})".lower() for m in inner]
+            vin, vout, isup, iin = tr[f"v(in_{k})"], tr[f"v(out_{k})"], tr[f"i(vdd_{k})"], tr[f"i(vin_{k})"]
+            for n, edge in enumerate(edges):
+                a, b = w0 + n * tw, w0 + (n + 1) * tw
+                what = f"{k} at slew {slews[i]:g} ns ({pin} {edge}, " \
+                    + ", ".join(f"{p} {'high' if v else 'low'}" for p, v in hold.items()) \
+                    + (f", {q} {stored} stored at the start" if stored is not None else "") + f", window {n + 1})"
+                settled_check(tr, t, [f"v(in_{k})", f"v(out_{k})"] + inner_n, b, vdd, settle, what, still=inner_n,
+                              since=b - still_w, held=held)
+                odir = moved(t, vout, a, b, vdd, settle, vth, f"{what}: {q}")
+                moves.setdefault((kind, pin, edge, tuple(sorted(hold.items()))), set()).add(odir)
+                esup = vdd * -integral(t, isup, a, b)
+                qv = (1 if odir == "rise" else 0) if odir else int(float(np.interp(b, t, vout)) > vdd / 2)
+                sett = {din: None, en: None, q: qv}
+                sett.update(hold)
+                sett[pin] = 1 if edge == "rise" else 0
+                eint = esup - state_leak(sett) * tw - (c * 1e-12 * vdd ** 2 if odir == "rise" else 0.0)
+                charge = integral(t, iin, a - pre, b)     # Vin_<k> is an ammeter: + towards the source
+                cap = charge / vdd if edge == "rise" else -charge / vdd
+                if kind in ("dq", "cq"):
+                    if odir is None:
+                        continue            # judged below, with every instance of its set
+                    j = loads.index(c)
+                    tin = crossing(t, vin, vth * vdd, edge == "rise", a, b)
+                    up = odir == "rise"
+                    tout = crossing(t, vout, vth * vdd, up, a, b)
+                    t20 = crossing(t, vout, lo * vdd, up, a, b)
+                    t80 = crossing(t, vout, hi * vdd, up, a, b)
+                    T = tabs[kind]
+                    T[f"cell_{odir}"][i][j] = tout - tin
+                    T[f"{odir}_transition"][i][j] = abs(t80 - t20)
+                    T[f"{odir}_energy"][i][j] = eint
+                    T[f"supply_energy_out_{odir}"][i][j] = esup
+                    # the moving pin's whole-edge charge; in the CLK -> Q set it is CLK's
+                    # with Q moving, kept for the record only (the pin's capacitance is the
+                    # clock set's, with Q unchanged)
+                    key = f"cap_in_{edge}" if kind == "dq" else f"cap_in_{odir}"
+                    T[key][i][j] = cap
+                elif kind == "ck":
+                    v = hold[din]
+                    ck[v][edge][i] = eint
+                    ck[v][f"cap_{edge}"][i] = cap
+                else:
+                    dd[edge][i] = eint
+        if not keep:
+            os.remove(os.path.join(work, raw))
     # what the latch did, set by set: every instance of a set alike
     for key, got in sorted(moves.items(), key=str):
         if len(got) != 1:
@@ -878,8 +942,7 @@ def characterise_latch(cell, spec, cnr, N, netlist, ports, inputs, outputs, rec,
         if g != w:
             raise CharError(f"{key}: {q} went {g or 'nowhere'}, not {w or 'nowhere'}: {why[key[0]]}")
     if not keep:
-        for f in ("tran1.raw", "tran2.raw", "op.raw"):
-            os.remove(os.path.join(work, f))
+        os.remove(os.path.join(work, "op.raw"))
 
     ip, jp = slews.index(pslew), loads.index(pload)
     smax = slews.index(max(slews))

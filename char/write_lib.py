@@ -12,7 +12,13 @@ the mean of the per-state leakage (char leakage_rule), as measured.
 Each template's variables come from the numbers (char template_delay,
 template_energy) and each index from the index its variable names (char
 variable_index); lib-check holds the file to the same numbers.
-Tap and fill cells get area and pg_pins only.
+Tap and fill cells get area and pg_pins only.  A latch (char/cells.json kind
+"latch") gets its latch group (enable, data_in, as its entry says), its
+enable pin `clock : true`, the timing_type each arc was measured as
+(combinational from data_in, rising_edge from the enable), and on each input
+pin an internal_power group of one variable (char template_energy_pin, the
+pin's transition): the enable's energy with the output unchanged, data_in's
+while opaque; its leakage_power groups' `when` name the output too.
 The header's comment says which input waveform the tables are for (char
 drive_*: the driver's waveform of char/drive.py, scaled to each slew); a
 logic cell whose figures were measured with other inputs (another drive

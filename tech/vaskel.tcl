@@ -88,7 +88,7 @@ dict set ::vaskel::N char slew_upper            80     ;# %
 dict set ::vaskel::N char slew_derate           1.0    ;# slew_derate_from_library: tables hold 20-80 % times as they are
 dict set ::vaskel::N char gmin                  1e-15  ;# S; the default gmin inflated a 0.2 pW leakage to 3.4 pW
 dict set ::vaskel::N char max_step              2e-12  ;# s; without it 20-80 % times of fast edges moved by up to 12 %
-dict set ::vaskel::N char sim_options           {klu}  ;# ngspice options of the characterisation deck (char/characterise.py) besides gmin: KLU, the sparse solver; on vaskel_buf_x2's rc1 deck at tt it took 164 s instead of 222 s, every output crossing within 3e-23 s of the default solver's (one run each, the deck of `make prereqs` on commit 47b9379); the arc-check's benches keep the default solver (project)
+dict set ::vaskel::N char sim_options           {klu}  ;# ngspice options of the characterisation deck (char/characterise.py) besides gmin: KLU, the sparse solver; on vaskel_buf_x2's rc1 deck at tt it took 164 s instead of 222 s, every output crossing within 3e-23 s of the default solver's (one run each, the deck of `make prereqs` on commit 47b9379); the arc-check's benches keep the default solver, but the latch's (char/bench/vaskel_latch_x1.sp says why) (project)
 dict set ::vaskel::N char leak_settle           200e-9 ;# s after the last edge before leakage is read
 dict set ::vaskel::N char leakage_rule          mean   ;# cell_leakage_power is the mean of the per-state leakage_power groups (each with its `when`), as the kit's Liberty books it and OpenSTA uses it when no `when` matches (project)
 dict set ::vaskel::N char point_slew            0.08   ;# ns, the stated point of the datasheets

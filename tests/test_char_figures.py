@@ -263,7 +263,7 @@ def test_area_pg_pins_and_physical_cells(built, corner):
         pg = {g.args[0]: g.attr("pg_type") for g in c.sub("pg_pin")}
         want = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
         assert pg == {p: want[p] for p in pins if pins[p][1] in ("POWER", "GROUND")}
-        if SPEC[cell]["kind"] != "logic":
+        if SPEC[cell]["kind"] in ("tap", "fill"):
             assert [g.kind for g in c.groups] == ["pg_pin"] * len(pg)
             assert [a[0] for a in c.attrs] == ["area"]
         else:
@@ -288,13 +288,22 @@ def test_header_from_the_numbers(built, corner):
     assert float(L.attr("slew_lower_threshold_pct_fall")) == N.f("char.slew_lower")
     assert float(L.attr("slew_upper_threshold_pct_rise")) == N.f("char.slew_upper")
     assert float(L.attr("slew_derate_from_library")) == N.f("char.slew_derate")
-    for kind, role in (("lu_table_template", "delay"), ("power_lut_template", "energy")):
-        t = L.sub(kind)
-        assert len(t) == 1, f"{len(t)} {kind} groups"
+    n1, n2 = len(SLEWS), len(LOADS)
+    for kind, role, name in (("lu_table_template", "delay", f"vaskel_delay_{n1}x{n2}"),
+                             ("power_lut_template", "energy", f"vaskel_energy_{n1}x{n2}")):
+        t = L.sub(kind, name)
+        assert len(t) == 1, f"{len(t)} {kind} groups {name}"
         t = t[0]
         cx = {n: liberty.numbers_of(v[0]) for n, v, _ in t.complex}
         assert [t.attr("variable_1"), t.attr("variable_2")] == N.l(f"char.template_{role}")
         assert cx["index_1"] == SLEWS and cx["index_2"] == LOADS
+    # the input pins' own energy (a latch's clock and data pins): one variable, the slew index
+    assert sorted(",".join(g.args) for g in L.sub("power_lut_template")) == [f"vaskel_energy_{n1}",
+                                                                               f"vaskel_energy_{n1}x{n2}"]
+    assert len(L.sub("lu_table_template")) == 1
+    t = L.sub("power_lut_template", f"vaskel_energy_{n1}")[0]
+    assert [t.attr("variable_1"), t.attr("variable_2")] == N.l("char.template_energy_pin") + [None]
+    assert [n for n, _, _ in t.complex] == ["index_1"] and liberty.numbers_of(t.complex[0][1][0]) == SLEWS
     # the header says how the leakage and the pin capacitance are booked
     com = L.attr("comment")
     assert "cell_leakage_power is the mean" in com and "whole edge" in com

@@ -90,6 +90,10 @@ def _makefile_logic():
 SPEC = _cells_json()
 # every logic cell, of the Makefile's LOGIC or of char/cells.json (the two are tested to agree)
 LOGIC_CELLS = list(dict.fromkeys(_makefile_logic() + [k for k, v in SPEC.items() if v["kind"] == "logic"]))
+# the latches of char/cells.json (each in the Makefile's SEQ: tests/test_char_latch.py)
+LATCH_CELLS = [k for k, v in SPEC.items() if v["kind"] == "latch"]
+# every cell with measured figures: characterised from its extraction's status, benched by the arc-check
+FIGURED_CELLS = sorted(LOGIC_CELLS + LATCH_CELLS)
 
 
 def bench_arc(cell):
@@ -350,13 +354,14 @@ def test_arc_check_passes_on_committed(built):
                 for pt in arc_check.POINTS:
                     assert re.search(r"^arc-check: %s %s %s %s at .*: ok$" % (cell, c, tab, pt), out, re.M), \
                         f"no ok line for {cell} {c} {tab} {pt}"
-    assert f"at {len(CORNERS)} of {len(CORNERS)} corner(s), {len(LOGIC_CELLS)} logic cell(s) each" in out
+    assert f"at {len(CORNERS)} of {len(CORNERS)} corner(s), {len(FIGURED_CELLS)} cell(s) each " \
+           f"({len(LOGIC_CELLS)} logic, {len(LATCH_CELLS)} latch)" in out
 
 
 def test_logic_cells_are_the_makefiles_and_each_has_a_bench():
     logic = [k for k, v in SPEC.items() if v["kind"] == "logic"]
     assert sorted(_makefile_logic()) == sorted(logic), "Makefile LOGIC and char/cells.json's logic cells differ"
-    for cell in LOGIC_CELLS:
+    for cell in FIGURED_CELLS:
         assert os.path.isfile(os.path.join(ROOT, "char", "bench", f"{cell}.sp")), f"{cell} has no bench"
 
 
@@ -541,14 +546,14 @@ def test_arc_check_fails_on_a_corner_twice_or_unknown(built, tmp_path, how):
     assert re.search(r"^arc-check: .*: FAIL not read: .*%s" % want, out, re.M), out
 
 
-@pytest.mark.parametrize("cell", LOGIC_CELLS)
+@pytest.mark.parametrize("cell", FIGURED_CELLS)
 @pytest.mark.parametrize("corner", CORNERS)
 def test_arc_check_fails_on_a_missing_cell(built, tmp_path, cell, corner):
     """One logic cell's results left out at one corner: that line fails, every other figure passes."""
     runs = run_copies(tmp_path, lambda c, r: r["cells"].pop(cell) if c == corner else None)
     rc, out = arc_verdict(LIB, runs)
     fails = [ln for ln in out.splitlines() if "FAIL" in ln]
-    assert rc == 1 and fails[0] == f"arc-check: {corner}: FAIL no bench result of the logic cell(s) ['{cell}']", out
+    assert rc == 1 and fails[0] == f"arc-check: {corner}: FAIL no bench result of the cell(s) ['{cell}']", out
     assert len(fails) == 2, out
 
 
@@ -780,7 +785,7 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
     assert status == sim_status or status == f"FAIL {INV}: no rc1 netlist, the sim extraction failed: {sim_status}", status
     lib_out, arc_out = outs["lib-check"], outs["arc-check"]
     assert N.s("char.drive_cell") == INV, "damaged copy 62 breaks the driver's extraction; char drive_cell is not it"
-    others = [cell for cell in LOGIC_CELLS if cell != INV]
+    others = [cell for cell in FIGURED_CELLS if cell != INV]
     for c in CORNERS:
         assert f"lib-check: {c}: FAIL {INV}: not characterised, its extraction failed: {status}; " \
                f"its committed figures are not compared" in lib_out.splitlines(), lib_out
@@ -795,8 +800,8 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
             assert f"arc-check: {c}: FAIL {cell}: not benched, its extraction failed: {why}" \
                 in arc_out.splitlines(), arc_out
     # nothing else is a miss: lib-check compared both files (headers, templates, tap and fill cells)
-    n_fail = len(CORNERS) * len(LOGIC_CELLS)
-    gone = ", ".join(sorted(LOGIC_CELLS))
+    n_fail = len(CORNERS) * len(FIGURED_CELLS)
+    gone = ", ".join(sorted(FIGURED_CELLS))
     fails = [ln for ln in gate_lines(lib_out, "lib-check") if "FAIL" in ln]
     assert len(fails) == n_fail + 1 and fails[-1].startswith(
         f"lib-check: FAIL {len(CORNERS)} of {len(CORNERS)} Liberty files compared") \
@@ -807,7 +812,7 @@ def test_failed_extraction_named_by_lib_check_and_arc_check(repo_copy):
     # the regenerated Liberty leaves every logic cell out, saying why
     for c in CORNERS:
         text = open(repo_copy.file(f"build/lib/{LIBNAME[c]}")).read()
-        for cell in LOGIC_CELLS:
+        for cell in FIGURED_CELLS:
             assert f"cell ({cell})" not in text and f"/* cell {cell} left out: not characterised" in text
     # `make char` and `make char-update` stop at the netlist, with the status line; lib/ is not touched
     net = repo_copy.file(f"build/ext/{INV}.{NET_KIND}.spice")
@@ -912,7 +917,11 @@ def test_arc_check_names_a_failed_extraction_at_one_corner(built, tmp_path, corn
                                  fails[-1]], out
     assert fails[-1].endswith(f"1 miss(es); not benched (extraction failed): {CELL}"), out
     n_ok = len(re.findall(r"^arc-check: .*: ok$", out, re.M))
-    assert n_ok == (len(LOGIC_CELLS) * len(CORNERS) - 1) * len(FIG) * len(arc_check.POINTS), out
+    # a latch's lines: its latch group, each arc's type and tables, the clock energy's rise and fall
+    latch_lines = 1 + len(arc_check.LATCH_ARCS) * (1 + len(arc_check.POINTS) * len(arc_check.GATE_FIGURES)) \
+        + 2 * len(arc_check.ENERGY_POINTS)
+    assert n_ok == (len(LOGIC_CELLS) * len(CORNERS) - 1) * len(FIG) * len(arc_check.POINTS) \
+        + len(LATCH_CELLS) * len(CORNERS) * latch_lines, out
 
 
 def test_arc_check_garbled_failed_record_fails(built, tmp_path):
@@ -1004,6 +1013,6 @@ def test_gates_graph_names_what_lib_check_and_arc_check_read(repo_copy):
         "char/liberty.py", "char/cells.json", "char/common.py", "char/drive.py", "tech/vaskel.tcl",
         "flow/vnumbers.py"]}
     want.update({f: ["lib-check"] for f in ("char/lib_check.py", "char/characterise.py", "char/write_lib.py")})
-    want.update({f: ["arc-check"] for f in ["char/arc_check.py"] + [f"char/bench/{c}.sp" for c in LOGIC_CELLS]})
+    want.update({f: ["arc-check"] for f in ["char/arc_check.py"] + [f"char/bench/{c}.sp" for c in FIGURED_CELLS]})
     for f, g in want.items():
         assert [x for x in gates if f in seen[x]] == g, (f, g)
