@@ -1,5 +1,5 @@
 library (vaskel_ss_100C_1v60) {
-  comment : "Vaskel, SKY130 standard cells, corner ss: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Every table holds delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: the input waveform of a vaskel_inv_x1 stage: stage 5 of a chain of 7, each loaded by the next and 0.006 pF, the first driven by a 0.08 ns ramp; normalised to its 20-80 % time and scaled to the index's slew, trimmed within 0.002 of VDD of the rails, 96 points per edge (char/drive.py); delay from the input's 50 % crossing. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition" ;
+  comment : "Vaskel, SKY130 standard cells, corner ss: written by char/write_lib.py from ngspice runs of char/characterise.py on the Magic-extracted netlists. Every table holds delays, transitions and energies for inputs of the shape a real driver makes, not a ramp: the input waveform of a vaskel_inv_x1 stage: stage 5 of a chain of 7, each loaded by the next and 0.006 pF, the first driven by a 0.08 ns ramp; normalised to its 20-80 % time and scaled to the index's slew, trimmed within 0.002 of VDD of the rails, 96 points per edge (char/drive.py); delay from the input's 50 % crossing. Internal energy excludes C_load*VDD^2 on an output rise (the switching energy); pin capacitance is the charge the input's source delivers over the whole edge, from before it until the input, the output and every internal node have settled, / VDD, at the datasheet point; each leakage_power group is one input state (its when); cell_leakage_power is the mean of those states; max_capacitance is the largest load index at which, and at every smaller one, both output transitions at the largest input slew are within the block's max_transition. A latch (its latch group's enable is its clock pin): the arc from data_in is measured with the enable held high, the rising_edge arc from the enable is its opening edge with data_in steady from before it; the enable's internal_power is its energy when the output does not change (the mean of data_in = output = 0 and 1), data_in's is its energy while the latch is opaque, each a table by the pin's own transition; each edge is measured from a settled state, the stored value set where the latch starts opaque; the leakage states are those of data_in, enable and output that can hold (the output equals data_in while the enable is high)" ;
   delay_model : table_lookup ;
   technology (cmos) ;
   time_unit : "1ns" ;
@@ -43,6 +43,10 @@ library (vaskel_ss_100C_1v60) {
     variable_2 : total_output_net_capacitance ;
     index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
     index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+  }
+  power_lut_template (vaskel_energy_7) {
+    variable_1 : input_transition_time ;
+    index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
   }
   cell (vaskel_inv_x1) {
     area : 4.7952 ;
@@ -152,13 +156,13 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.006216227, 0.006321791, 0.006443086, 0.006498682, 0.006537221, 0.006558483, 0.006566716", \
-            "0.005998363, 0.00609753, 0.006267285, 0.006377117, 0.006470114, 0.006528863, 0.006554194", \
-            "0.005912976, 0.005961141, 0.006081544, 0.006201486, 0.006345248, 0.006464013, 0.006524125", \
-            "0.006064717, 0.00605444, 0.006063548, 0.006107873, 0.006213403, 0.00636272, 0.006468397", \
-            "0.006750761, 0.00666673, 0.006520727, 0.00641489, 0.00632892, 0.006334448, 0.006414973", \
-            "0.008128642, 0.007957323, 0.00763602, 0.007356317, 0.007002727, 0.006672999, 0.00653193", \
-            "0.009617984, 0.009373958, 0.008906393, 0.008486837, 0.007913265, 0.007262035, 0.006830702" \
+            "0.006216227, 0.006321791, 0.006443086, 0.006498682, 0.006537221, 0.006558483, 0.006564487", \
+            "0.005998363, 0.00609753, 0.006267285, 0.006377117, 0.006470114, 0.006528863, 0.00655193", \
+            "0.005912976, 0.005961141, 0.006081544, 0.006201486, 0.006345248, 0.006464013, 0.006521771", \
+            "0.006064717, 0.00605444, 0.006063548, 0.006107873, 0.006213403, 0.00636272, 0.00646581", \
+            "0.006750761, 0.00666673, 0.006520727, 0.00641489, 0.00632892, 0.006334448, 0.0064117", \
+            "0.008128642, 0.007957323, 0.00763602, 0.007356317, 0.007002727, 0.006672999, 0.006527114", \
+            "0.009617984, 0.009373958, 0.008906393, 0.008486837, 0.007913265, 0.007262035, 0.006823648" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
@@ -261,7 +265,7 @@ library (vaskel_ss_100C_1v60) {
             "0.1268141, 0.1325656, 0.1463413, 0.1628142, 0.1961752, 0.2763971, 0.4573669", \
             "0.1686673, 0.1747758, 0.1892681, 0.206433, 0.2407165, 0.3216777, 0.5028417", \
             "0.2364641, 0.2436947, 0.2604029, 0.2795218, 0.316332, 0.399526, 0.5816074", \
-            "0.3027468, 0.3115904, 0.3318277, 0.3541936, 0.3949985, 0.4817576, 0.6648775", \
+            "0.3027468, 0.3115903, 0.3318277, 0.3541936, 0.3949985, 0.4817576, 0.6648775", \
             "0.3455353, 0.3555112, 0.3784368, 0.4036748, 0.4483119, 0.5386119, 0.722774" \
           ) ;
         }
@@ -270,8 +274,8 @@ library (vaskel_ss_100C_1v60) {
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
             "0.021268, 0.02538815, 0.03642028, 0.05163502, 0.0876358, 0.1879354, 0.4294813", \
-            "0.02134217, 0.02549131, 0.03650306, 0.05168829, 0.08766004, 0.1879447, 0.4294801", \
-            "0.02185524, 0.02598919, 0.03699869, 0.05213586, 0.08798406, 0.1881229, 0.4295301", \
+            "0.02134217, 0.02549131, 0.03650307, 0.05168829, 0.08766004, 0.1879447, 0.4294801", \
+            "0.02185524, 0.0259892, 0.03699869, 0.05213586, 0.08798406, 0.1881229, 0.4295301", \
             "0.02453592, 0.02872345, 0.03973527, 0.05470499, 0.0900346, 0.1891346, 0.429816", \
             "0.03234207, 0.03669293, 0.04764916, 0.0622672, 0.09652412, 0.1931817, 0.431571", \
             "0.04364209, 0.04859191, 0.06029723, 0.07469632, 0.1073573, 0.2000602, 0.4346075", \
@@ -305,6 +309,275 @@ library (vaskel_ss_100C_1v60) {
             "0.01570303, 0.01570368, 0.01578881, 0.01594023, 0.01621077, 0.01653849, 0.01675265", \
             "0.01713673, 0.01705246, 0.01699597, 0.01704944, 0.01723362, 0.01753622, 0.01777846", \
             "0.01873875, 0.01858935, 0.01841552, 0.01838695, 0.01849159, 0.01874626, 0.01898426" \
+          ) ;
+        }
+      }
+    }
+  }
+  cell (vaskel_latch_x1) {
+    area : 15.984 ;
+    cell_leakage_power : 4.344864 ;
+    leakage_power () {
+      when : "!CLK&!D&!Q" ;
+      value : 3.032888 ;
+    }
+    leakage_power () {
+      when : "!CLK&!D&Q" ;
+      value : 2.844348 ;
+    }
+    leakage_power () {
+      when : "!CLK&D&!Q" ;
+      value : 8.671839 ;
+    }
+    leakage_power () {
+      when : "!CLK&D&Q" ;
+      value : 2.835969 ;
+    }
+    leakage_power () {
+      when : "CLK&!D&!Q" ;
+      value : 4.439063 ;
+    }
+    leakage_power () {
+      when : "CLK&D&Q" ;
+      value : 4.245075 ;
+    }
+    pg_pin (VGND) {
+      pg_type : primary_ground ;
+      voltage_name : "VGND" ;
+    }
+    pg_pin (VNB) {
+      pg_type : pwell ;
+      physical_connection : device_layer ;
+      voltage_name : "VNB" ;
+    }
+    pg_pin (VPB) {
+      pg_type : nwell ;
+      physical_connection : device_layer ;
+      voltage_name : "VPB" ;
+    }
+    pg_pin (VPWR) {
+      pg_type : primary_power ;
+      voltage_name : "VPWR" ;
+    }
+    latch ("IQ", "IQN") {
+      enable : "CLK" ;
+      data_in : "D" ;
+    }
+    pin (CLK) {
+      direction : input ;
+      clock : true ;
+      capacitance : 0.003938209 ;
+      rise_capacitance : 0.003938209 ;
+      fall_capacitance : 0.003936594 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      related_bias_pin : "VPB VNB" ;
+      internal_power () {
+        rise_power (vaskel_energy_7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          values ("-0.0001337925, -0.0002763979, -0.0004783491, -0.0006477195, -0.0006186812, -0.000251871, 0.0002519819") ;
+        }
+        fall_power (vaskel_energy_7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          values ("0.01059841, 0.0104306, 0.01026868, 0.01021649, 0.01039683, 0.01088787, 0.01146008") ;
+        }
+      }
+    }
+    pin (D) {
+      direction : input ;
+      capacitance : 0.002506088 ;
+      rise_capacitance : 0.002506088 ;
+      fall_capacitance : 0.002505355 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      related_bias_pin : "VPB VNB" ;
+      internal_power () {
+        rise_power (vaskel_energy_7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          values ("-3.722999e-05, -0.0002751704, -0.0005009076, -0.0005585113, -0.0001797835, 0.0008612128, 0.002082106") ;
+        }
+        fall_power (vaskel_energy_7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          values ("0.006742937, 0.006555319, 0.006470122, 0.006591414, 0.007183006, 0.008390449, 0.009702351") ;
+        }
+      }
+    }
+    pin (Q) {
+      direction : output ;
+      function : "IQ" ;
+      max_capacitance : 0.12 ;
+      related_power_pin : "VPWR" ;
+      related_ground_pin : "VGND" ;
+      related_bias_pin : "VPB VNB" ;
+      timing () {
+        related_pin : "CLK" ;
+        timing_sense : non_unate ;
+        timing_type : rising_edge ;
+        cell_rise (vaskel_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.1338929, 0.1474753, 0.1802301, 0.2214869, 0.3116277, 0.5421994, 1.070052", \
+            "0.1453871, 0.1589508, 0.1916542, 0.2328912, 0.3230492, 0.5536352, 1.081489", \
+            "0.1716011, 0.1852381, 0.2180225, 0.2593258, 0.3495711, 0.5802337, 1.108124", \
+            "0.2190458, 0.2331145, 0.2665465, 0.3082861, 0.3990765, 0.6302284, 1.158223", \
+            "0.29704, 0.3127895, 0.3486287, 0.3918279, 0.4838138, 0.7159103, 1.244618", \
+            "0.3767055, 0.3953617, 0.4362609, 0.4825369, 0.5767395, 0.8099883, 1.339416", \
+            "0.4290999, 0.4499247, 0.4957283, 0.5457487, 0.6428134, 0.8772499, 1.406924" \
+          ) ;
+        }
+        rise_transition (vaskel_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.04393616, 0.05553884, 0.08831465, 0.1367961, 0.2562514, 0.5857522, 1.366665", \
+            "0.0438956, 0.05551269, 0.08831037, 0.1367931, 0.2562352, 0.5857402, 1.366663", \
+            "0.0446174, 0.05619906, 0.08889145, 0.1371896, 0.2563825, 0.5857373, 1.36666", \
+            "0.04736261, 0.05879961, 0.09111138, 0.1390212, 0.2576282, 0.5862359, 1.366722", \
+            "0.05571445, 0.06693729, 0.09789202, 0.1442341, 0.2608799, 0.5879022, 1.367552", \
+            "0.06770224, 0.08016186, 0.1106522, 0.1542688, 0.2667261, 0.590419, 1.368938", \
+            "0.07732013, 0.09128849, 0.1232428, 0.1655144, 0.2736939, 0.5929121, 1.369857" \
+          ) ;
+        }
+        cell_fall (vaskel_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.1901062, 0.2036041, 0.2355953, 0.2740074, 0.3497701, 0.5155162, 0.8777881", \
+            "0.2028334, 0.2163312, 0.2483125, 0.2867093, 0.3624633, 0.5282161, 0.8904959", \
+            "0.2319824, 0.2454519, 0.2773791, 0.3157308, 0.391463, 0.5572305, 0.9195299", \
+            "0.2854893, 0.2989108, 0.3307074, 0.3689244, 0.4445012, 0.6101469, 0.9724414", \
+            "0.3750725, 0.3884571, 0.4201873, 0.4583323, 0.5337951, 0.6992337, 1.061205", \
+            "0.4758685, 0.4892873, 0.5211069, 0.559342, 0.6348961, 0.8003288, 1.16204", \
+            "0.5528804, 0.5663641, 0.5983189, 0.6366936, 0.7124214, 0.8780105, 1.23972" \
+          ) ;
+        }
+        fall_transition (vaskel_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.04281969, 0.05300966, 0.0793725, 0.1142965, 0.1858414, 0.3755287, 0.8491319", \
+            "0.0428105, 0.05299353, 0.0793654, 0.1142971, 0.1858437, 0.3755288, 0.8491315", \
+            "0.04265222, 0.05284716, 0.0792642, 0.1142509, 0.1858335, 0.3755284, 0.8491314", \
+            "0.04234376, 0.05255011, 0.0789692, 0.1139511, 0.1855583, 0.3753308, 0.8490741", \
+            "0.04221852, 0.05241998, 0.07883177, 0.1137978, 0.1853232, 0.3748855, 0.8485369", \
+            "0.04251313, 0.05271379, 0.07914234, 0.1140888, 0.1855118, 0.3747417, 0.8480089", \
+            "0.04295553, 0.05316233, 0.07958997, 0.1145264, 0.1858754, 0.3749528, 0.8478457" \
+          ) ;
+        }
+      }
+      internal_power () {
+        related_pin : "CLK" ;
+        rise_power (vaskel_energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.01542855, 0.0154799, 0.01563006, 0.01578297, 0.01594328, 0.01604932, 0.01609051", \
+            "0.0152709, 0.01532063, 0.01546395, 0.01561387, 0.01577876, 0.0158896, 0.01593123", \
+            "0.01499704, 0.01503736, 0.01515831, 0.01529424, 0.01546408, 0.01559232, 0.01564161", \
+            "0.01470521, 0.01472695, 0.01480979, 0.01491772, 0.01507963, 0.01523449, 0.01530402", \
+            "0.01462912, 0.01462201, 0.01464811, 0.01470994, 0.0148336, 0.01499834, 0.01510168", \
+            "0.01509188, 0.0150542, 0.01502211, 0.01503311, 0.01510011, 0.01523699, 0.01535658", \
+            "0.01581625, 0.01575554, 0.01568085, 0.01565297, 0.01567169, 0.01577142, 0.01588675" \
+          ) ;
+        }
+        fall_power (vaskel_energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.0190491, 0.01907981, 0.01920058, 0.01933873, 0.01951347, 0.0196609, 0.01973488", \
+            "0.01900559, 0.01903741, 0.01915809, 0.01929311, 0.01946487, 0.01961283, 0.01968849", \
+            "0.01898327, 0.01901697, 0.01913677, 0.01926611, 0.01943203, 0.01958136, 0.01966122", \
+            "0.01907802, 0.01911323, 0.01923144, 0.01935482, 0.01951358, 0.01966405, 0.01974999", \
+            "0.01952073, 0.01955534, 0.01967059, 0.01978853, 0.01993962, 0.02008966, 0.0201824", \
+            "0.02038348, 0.02041409, 0.02052336, 0.02063796, 0.02078502, 0.02093452, 0.02103314", \
+            "0.02131266, 0.02133849, 0.02144102, 0.02155309, 0.02169962, 0.02184998, 0.02195232" \
+          ) ;
+        }
+      }
+      timing () {
+        related_pin : "D" ;
+        timing_sense : positive_unate ;
+        timing_type : combinational ;
+        cell_rise (vaskel_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.1547949, 0.1683035, 0.2008554, 0.2419641, 0.3322752, 0.5627391, 1.090659", \
+            "0.1662586, 0.1797639, 0.212295, 0.2533935, 0.3437127, 0.5741906, 1.102118", \
+            "0.1920058, 0.2055681, 0.2381539, 0.2792741, 0.3696218, 0.6001537, 1.128119", \
+            "0.2402133, 0.2541253, 0.2872873, 0.3287978, 0.4195259, 0.6502923, 1.178336", \
+            "0.3265599, 0.341562, 0.3766006, 0.4194473, 0.5113604, 0.7427463, 1.271055", \
+            "0.4290831, 0.4460219, 0.4844334, 0.5297085, 0.6238213, 0.856223, 1.384763", \
+            "0.5083365, 0.5271857, 0.569159, 0.6170525, 0.713591, 0.9471163, 1.475798" \
+          ) ;
+        }
+        rise_transition (vaskel_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.04442852, 0.05593114, 0.08855252, 0.1369814, 0.2563836, 0.5856424, 1.366638", \
+            "0.04442389, 0.05593198, 0.08856673, 0.1369894, 0.2563844, 0.5856411, 1.366638", \
+            "0.04484632, 0.05632447, 0.08890345, 0.1372253, 0.256474, 0.5856481, 1.366637", \
+            "0.04661152, 0.05816668, 0.0906449, 0.1386788, 0.2573504, 0.5858908, 1.366651", \
+            "0.05176233, 0.06350765, 0.0957793, 0.1430555, 0.2601277, 0.5868998, 1.366929", \
+            "0.06054481, 0.07271712, 0.104708, 0.1507622, 0.2652472, 0.5888023, 1.367459", \
+            "0.06873217, 0.08172086, 0.1139611, 0.1589359, 0.2707887, 0.590904, 1.367991" \
+          ) ;
+        }
+        cell_fall (vaskel_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.1854669, 0.1990808, 0.2313013, 0.2698152, 0.345722, 0.5114354, 0.8736552", \
+            "0.1942938, 0.2079031, 0.2401173, 0.2786362, 0.3545534, 0.5202748, 0.8824984", \
+            "0.2154306, 0.2290508, 0.2612973, 0.2998836, 0.3758855, 0.5416638, 0.9039097", \
+            "0.2589358, 0.2727232, 0.3052766, 0.3441582, 0.4205664, 0.586664, 0.9490474", \
+            "0.3367814, 0.3515124, 0.3860163, 0.4267329, 0.5054916, 0.6734015, 1.036262", \
+            "0.42116, 0.4375616, 0.4755918, 0.519743, 0.6031528, 0.7750367, 1.139297", \
+            "0.4788159, 0.4968268, 0.5382655, 0.585733, 0.6737255, 0.8497008, 1.21529" \
+          ) ;
+        }
+        fall_transition (vaskel_delay_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.04306743, 0.05318814, 0.07939571, 0.1143101, 0.1860131, 0.3755942, 0.8491247", \
+            "0.04307453, 0.05319363, 0.07941196, 0.114322, 0.1860151, 0.375593, 0.8491243", \
+            "0.04326232, 0.05341109, 0.07965764, 0.114537, 0.1861248, 0.3756191, 0.8491262", \
+            "0.04439047, 0.05458536, 0.08082846, 0.1155854, 0.1868703, 0.3759725, 0.849231", \
+            "0.04909677, 0.05966887, 0.08647465, 0.1213021, 0.1916648, 0.3784494, 0.8498657", \
+            "0.05737316, 0.06863336, 0.09661607, 0.1320601, 0.2015885, 0.3844831, 0.8520845", \
+            "0.06561406, 0.07751243, 0.106606, 0.1426815, 0.211608, 0.390835, 0.8544417" \
+          ) ;
+        }
+      }
+      internal_power () {
+        related_pin : "D" ;
+        rise_power (vaskel_energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.01731731, 0.01735235, 0.01746483, 0.01759125, 0.01774731, 0.01787345, 0.01793229", \
+            "0.01718607, 0.01722076, 0.0173295, 0.01745345, 0.01761067, 0.01773962, 0.01779982", \
+            "0.01704653, 0.01707611, 0.0171716, 0.01728484, 0.01743969, 0.01757816, 0.01764566", \
+            "0.0169328, 0.01695035, 0.01701873, 0.017109, 0.01725155, 0.01740406, 0.01748821", \
+            "0.01705584, 0.01705074, 0.01707196, 0.01712217, 0.01722889, 0.01738289, 0.01749127", \
+            "0.01772904, 0.01769825, 0.01766736, 0.01767154, 0.01772682, 0.01785393, 0.01797056", \
+            "0.01864803, 0.01859823, 0.01852985, 0.01849927, 0.01850976, 0.01860345, 0.0187141" \
+          ) ;
+        }
+        fall_power (vaskel_energy_7x7) {
+          index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
+          index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
+          values ( \
+            "0.02336593, 0.02340596, 0.02355839, 0.02371694, 0.02389203, 0.02402171, 0.02408132", \
+            "0.02325629, 0.02329526, 0.02344544, 0.02360366, 0.02378029, 0.02391188, 0.02397247", \
+            "0.02314838, 0.02318229, 0.02332074, 0.02347392, 0.02365423, 0.02379454, 0.02386072", \
+            "0.02309867, 0.02311852, 0.02322747, 0.02336383, 0.02354729, 0.02370876, 0.02379104", \
+            "0.02340533, 0.02339584, 0.02344932, 0.02354826, 0.02371702, 0.0239038, 0.02401573", \
+            "0.02436206, 0.02431395, 0.02429891, 0.02434916, 0.02447976, 0.02466784, 0.02480286", \
+            "0.0255373, 0.02545527, 0.02538205, 0.02539033, 0.02548076, 0.02565343, 0.02579599" \
           ) ;
         }
       }

@@ -337,23 +337,26 @@ def edit_latch(path, fn):
 
 def group_span(text, start_pat, related=None):
     """(start, end) of the first group whose opening line matches start_pat
-    (and, if given, that holds related_pin related), braces counted."""
+    and, if given, whose first attribute is related_pin `related`."""
+    rx = re.compile(start_pat)
     pos = 0
     while True:
-        m = re.compile(start_pat).search(text, pos)
+        m = rx.search(text, pos)
         assert m, start_pat
-        i, depth = m.end(), 1
-        while depth:
-            i = text.index("}", i) if text.find("{", i) < 0 or text.index("}", i) < text.find("{", i) else i
+        i, depth = text.index("{", m.start()), 0
+        while True:
             if text[i] == "{":
                 depth += 1
-            else:
+            elif text[i] == "}":
                 depth -= 1
+                if depth == 0:
+                    break
             i += 1
-        body = text[m.start():i]
-        if related is None or f'related_pin : "{related}" ;' in body.split("\n", 3)[1] + body.split("\n", 3)[2]:
-            return m.start(), i
-        pos = i
+        body = text[m.start():i + 1]
+        first = body.lstrip("\n").split("\n")[1].strip()
+        if related is None or first == f'related_pin : "{related}" ;':
+            return m.start(), i + 1
+        pos = i + 1
 
 
 def halve_table(text, group_pat, related, table):
@@ -376,22 +379,20 @@ def swap_tables(text, group_pat, related, t1, t2):
     return text[:a] + g + text[b:]
 
 
-TIMING = r"\n        timing \(\) \{"
-POWER_Q = r"\n        internal_power \(\) \{"
-PIN_CLK_POWER = r"pin \(CLK\) \{(?:.|\n)*?\n        internal_power \(\) \{"
+TIMING = r"\n      timing \(\) \{"
 
 DAMAGE = {
     # name: (edit of the latch's text, the arc-check lines that must fail (regex on the entry name))
     "D_cell_rise_halved": (lambda t: halve_table(t, TIMING, "D", "cell_rise"), r"cell_rise/D (p|m1|m2|h)"),
     "CLK_cell_fall_halved": (lambda t: halve_table(t, TIMING, "CLK", "cell_fall"), r"cell_fall/CLK (p|m1|m2|h)"),
     "CLK_rise_power_halved": (lambda t: t[:t.index("pin (CLK)")] + halve_table(
-        t[t.index("pin (CLK)"):], r"\n        internal_power \(\) \{", None, "rise_power"), r"rise_power/CLK (p|h)"),
+        t[t.index("pin (CLK)"):], r"\n      internal_power \(\) \{", None, "rise_power"), r"rise_power/CLK (p|h)"),
     "CLK_edge_exchanged": (lambda t: t.replace("timing_type : rising_edge ;", "timing_type : falling_edge ;"),
                            r"arc/CLK"),
     "CLK_rise_fall_tables_exchanged": (lambda t: swap_tables(t, TIMING, "CLK", "cell_rise", "cell_fall"),
                                        r"cell_(rise|fall)/CLK (p|m1|m2|h)"),
     "CLK_energy_rise_fall_exchanged": (lambda t: t[:t.index("pin (CLK)")] + swap_tables(
-        t[t.index("pin (CLK)"):], r"\n        internal_power \(\) \{", None, "rise_power", "fall_power"),
+        t[t.index("pin (CLK)"):], r"\n      internal_power \(\) \{", None, "rise_power", "fall_power"),
         r"(rise|fall)_power/CLK (p|h)"),
     "CLK_sense_exchanged": (lambda t: t.replace("timing_sense : non_unate ;", "timing_sense : positive_unate ;"),
                             r"arc/CLK"),

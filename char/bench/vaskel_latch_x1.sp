@@ -24,9 +24,14 @@
 * Halves: [t_a, t_b] holds the drive's rise (50 % at t_r), [t_b, t_c] its fall.
 .param cq=1f
 * KLU, the sparse solver: on the extracted latch at tt this bench took 109 s with
-* it, and more than 30 minutes of one core without (runs of 2026-12-17 on the
-* tree of commit 5404beb, not a make target); it changes no measurement's method
-.options klu
+* it, and more than 30 minutes of one core without; and Gear integration: with
+* the trapezoidal rule the run stopped at ss on a time step too small (2.5e-24 s
+* at 14.9978 ns, on the supply of the resistor-driven D instance), with Gear it
+* ran in 113 s, its D -> Q and CLK -> Q delays at the datasheets' point within
+* 0.03 ps of the characterisation's (runs of 2026-12-18 on the trees of commits
+* 5404beb and fa22cd0, by hand, not a make target).  Neither changes what a
+* measurement is.
+.options klu method=gear
 .param t_r=5n t_f=15n t_end=25n t_stop=26n t_a=3n t_b=13n t_c=23n
 .param t_pre=1n t_pre2=1.05n
 
