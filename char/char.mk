@@ -4,7 +4,7 @@
 # PYTHON, CELLS, CORNERS, PDK_ROOT and PDK.  Numbers are in tech/vaskel.tcl.
 #
 #   make char          $(B)/char/<corner>/<cell>.json (measured figures, one
-#                      ngspice session per logic cell and corner) and
+#                      ngspice session per logic or latch cell and corner) and
 #                      $(B)/lib/<corner's lib>.lib for every corner; stops at a
 #                      failed extraction with the extraction's status line
 #   make char-update   copy the regenerated Liberty files into lib/, for a commit
@@ -15,11 +15,14 @@
 #                      every template's variables and indices and every
 #                      table's own indices as the numbers say, in both files
 #   make arc-check     gate: one bench result per corner of the numbers, each
-#                      with every logic cell; an independent bench
+#                      with every logic and latch cell; an independent bench
 #                      (char/bench/<cell>.sp, .meas statements) at the
 #                      datasheets' point, two points between grid points
 #                      (tables interpolated) and the largest slew and load,
-#                      within max(limit arc_rel * value, limit arc_abs_ps)
+#                      within max(limit arc_rel * value, limit arc_abs_ps); for
+#                      a latch both arcs so, and its latch group, each arc's
+#                      timing_type and timing_sense against the bench's
+#                      function, and its clock pin's energy (limit arc_energy_rel)
 #   make char-extraction  the cap/rc/rc1 comparison behind `char extraction`;
 #                      char-extraction-update keeps its report in the tree
 #   make char-drive-compare  vaskel_inv_x1 characterised at tt and ss with the
@@ -31,7 +34,7 @@
 # cell on its extracted netlist; char drive_*); a failed extraction of the
 # driver cell is recorded there and named by every cell it drives.
 # LIB_DIR names the committed Liberty folder the gates read (default lib).
-# When the extraction of a logic cell's netlist (char extraction) failed, both
+# When the extraction of a logic or latch cell's netlist (char extraction) failed, both
 # gates still run: each prints its own FAIL line naming the cell and quoting
 # the extraction's status line ($(B)/ext/<cell>.<kind>.status, written by the
 # Makefile's step 3), judges the other cells, and fails.  For that, what the
@@ -47,8 +50,11 @@ CHAR_NET    := $(if $(filter cap,$(CHAR_KIND)),sim,$(filter rc rc1,$(CHAR_KIND))
 CHAR_SRC    := char/common.py char/characterise.py char/drive.py char/cells.json tech/vaskel.tcl flow/vnumbers.py
 DRIVE_CELL  := $(shell $(NUMGET) char drive_cell)
 CHAR_LIBS   := $(foreach c,$(CORNERS),$(B)/lib/$(shell $(NUMGET) corner $(c) lib).lib)
-ARC_CELLS   := $(shell $(PYTHON) -c 'import json; d=json.load(open("$(TOP)/char/cells.json")); \
-                 print(" ".join(k for k, v in d.items() if not k.startswith("_") and v["kind"] == "logic"))')
+# the cells with measured figures (char/cells.json's logic and latch cells that
+# the Makefile builds): characterised from their extraction's status file and
+# the driver's waveform, and benched by the arc-check
+ARC_CELLS   := $(filter $(CELLS),$(shell $(PYTHON) -c 'import json; d=json.load(open("$(TOP)/char/cells.json")); \
+                 print(" ".join(k for k, v in d.items() if not k.startswith("_") and v["kind"] in ("logic", "latch")))'))
 ARC_RUNS    := $(foreach c,$(CORNERS),$(B)/char/arc/$(c).json)
 CHAR_OUTCOMES := $(foreach c,$(CORNERS),$(CELLS:%=$(B)/char/$(c)/%.outcome.json))
 CHAR_JSONS  := $(CHAR_OUTCOMES:.outcome.json=.json)
