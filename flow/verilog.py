@@ -11,17 +11,24 @@
 #          Liberty's table values at the datasheets' stated point
 #          (char point_slew, char point_load: table index points, never
 #          interpolated).  Each file carries the USE_POWER_PINS and
-#          FUNCTIONAL switches that flows expect.
+#          FUNCTIONAL switches that flows expect.  A latch (MODELS "latch")
+#          is behavioural code: a state reg, a notifier reg for the timing
+#          checks (a change of it makes the state unknown), and an
+#          edge-sensitive specify path for the Liberty's rising_edge or
+#          falling_edge arc.
 #   check  the gate: the committed files equal the regenerated ones; every
 #          line of the committed files parses; every specify delay equals its
 #          Liberty value and every Liberty arc has its specify path; the
-#          Liberty function of each output equals the model's; the models
-#          compile with iverilog in all four switch combinations, Yosys reads
-#          the merged file, and the timing models, simulated, show the specify
-#          delays.
+#          Liberty function of each output equals the model's (for a latch:
+#          the committed model, simulated over every state and input change,
+#          follows the Liberty's latch group, and a change of its notifier
+#          makes the output unknown); the models compile with iverilog in all
+#          four switch combinations, Yosys reads the merged file, and the
+#          timing models, simulated, show the specify delays.
 # What it is not: a characteriser (the Liberty comes from char/), nor a
-# sequential-cell writer yet: a timing_type other than combinational, or a
-# `when` condition, is an error, never skipped.
+# writer of timing checks ($setuphold, $width: the next issue's) or of
+# flip-flops: a timing_type other than combinational, rising_edge and
+# falling_edge, or a `when` condition, is an error, never skipped.
 # Exit status 0 only on PASS; the last line is `verilog-check: PASS|FAIL ...`.
 #------------------------------------------------------------------------------
 import argparse
@@ -41,9 +48,12 @@ import vnumbers  # noqa: E402
 # output -> (primitive, [inputs]).  Written from the specification's cell list,
 # not from the layout or the Liberty, so that the check against the Liberty's
 # function and sim-check against the extracted layout compare three sources.
+# A latch is ("latch", [enable, data]): the output is the state, which takes
+# the data while the enable is 1 and holds while it is 0.
 MODELS = {
     "vaskel_inv_x1": {"Y": ("not", ["A"])},
     "vaskel_buf_x2": {"X": ("buf", ["A"])},
+    "vaskel_latch_x1": {"Q": ("latch", ["CLK", "D"])},
 }
 PRIMS = {
     "not": lambda v: 1 - v[0],
@@ -60,6 +70,20 @@ PG_ORDER = ["VPWR", "VGND", "VPB", "VNB"]
 PG_SUPPLY = {"VPWR": "supply1", "VGND": "supply0", "VPB": "supply1", "VNB": "supply0"}
 SENSE = {"negative_unate": "-=>", "positive_unate": "+=>", "non_unate": "=>"}
 SENSE_BACK = {v: k for k, v in SENSE.items()}
+# an edge arc's specify path: (posedge CLK => (Q +: D)); its "sense" here is
+# the text "posedge +: D" (edge, polarity of the output to the data, data)
+EDGE = {"rising_edge": "posedge", "falling_edge": "negedge"}
+EDGE_BACK = {v: k for k, v in EDGE.items()}
+
+
+def sense_name(s):
+    """A path's sense in the Liberty's words, for the report."""
+    if s in SENSE_BACK:
+        return SENSE_BACK[s]
+    w = s.split()
+    if len(w) == 3 and w[0] in EDGE_BACK:
+        return f"{EDGE_BACK[w[0]]} (output {w[1]} {w[2]})"
+    return s
 
 
 class Fail(Exception):
@@ -270,6 +294,41 @@ class Liberty:
         _floats(tok, what)
         return tok
 
+    def latch(self, cell):
+        """(state, state_n, enable, data_in) of the cell's latch group, or None."""
+        c = self.cell(cell)
+        if c is None:
+            raise Fail(f"{cell}: not in Liberty {self.name}")
+        gs = c.sub("latch")
+        if c.sub("ff") or c.sub("ff_bank") or c.sub("latch_bank") or c.sub("statetable"):
+            raise Fail(f"{cell}: a flip-flop, bank or state table in the Liberty is not written yet")
+        if not gs:
+            return None
+        if len(gs) != 1 or len(gs[0].args) != 2:
+            raise Fail(f"{cell}: the Liberty's latch group must be one, latch (state, state_n)")
+        g = gs[0]
+        if any(k in g.attrs for k in ("clear", "preset", "clear_preset_var1", "clear_preset_var2")):
+            raise Fail(f"{cell}: a latch with clear or preset is not written yet")
+        if not g.attrs.get("enable") or not g.attrs.get("data_in"):
+            raise Fail(f"{cell}: the Liberty's latch group needs enable and data_in")
+        return g.args[0], g.args[1], g.attrs["enable"], g.attrs["data_in"]
+
+    def edge_sense(self, cell, to, ttype, what):
+        """The "sense" text of an edge arc's specify path: the edge, and the
+        output's polarity to the data (+: where the output's function is the
+        state, -: where it is the state's complement)."""
+        lat = self.latch(cell)
+        if lat is None:
+            raise Fail(f"{what}: timing_type {ttype} on a cell without a latch group")
+        state, state_n, _, data = lat
+        fn = (self.function(cell, to) or "").replace(" ", "")
+        pol = {state: "+:", state_n: "-:"}.get(fn)
+        if pol is None:
+            raise Fail(f"{what}: function {fn!r} is not the latch's {state} or {state_n}")
+        if not re.fullmatch(r"\w+", data):
+            raise Fail(f"{what}: data_in {data!r} is not a pin")
+        return f"{EDGE[ttype]} {pol} {data}"
+
     def arcs(self, cell, slew_ns, load_pf):
         """[(from, to, sense, rise_token, fall_token)] of a cell, rise/fall in ns-text."""
         c = self.cell(cell)
@@ -283,10 +342,15 @@ class Liberty:
                 if "when" in t.attrs or "sdf_cond" in t.attrs:
                     raise Fail(f"{what}: conditional arcs (when) are not written yet")
                 ttype = t.attrs.get("timing_type", "combinational")
-                if ttype != "combinational":
+                if ttype not in ("combinational",) + tuple(EDGE):
                     raise Fail(f"{what}: timing_type {ttype} is not written yet")
                 sense = t.attrs.get("timing_sense")
-                if sense not in SENSE:
+                if ttype in EDGE:
+                    # the opening edge of a latch: the output takes the data,
+                    # either way (the kit's models book it non_unate)
+                    if sense not in (None, "non_unate"):
+                        raise Fail(f"{what}: timing_type {ttype} with timing_sense {sense!r}, not non_unate")
+                elif sense not in SENSE:
                     raise Fail(f"{what}: timing_sense {sense!r}")
                 rel = t.attrs.get("related_pin", "").split()
                 if not rel:
@@ -298,7 +362,8 @@ class Liberty:
                         raise Fail(f"{what}: {len(tabs)} {kind} tables")
                     vals.append(self.to_ns(self.point(tabs[0], slew_ns, load_pf, f"{what} {kind}")))
                 for r in rel:
-                    out.append((r, to, SENSE[sense], vals[0], vals[1]))
+                    s = self.edge_sense(cell, to, ttype, what) if ttype in EDGE else SENSE[sense]
+                    out.append((r, to, s, vals[0], vals[1]))
         return out
 
     def to_ns(self, tok):
@@ -390,6 +455,8 @@ def net_eval(prims, out, env):
 #---- the generator ---------------------------------------------------------------
 def prim_text(prim, ins):
     """A primitive as a Liberty-style expression, for the banner."""
+    if prim == "latch":
+        return f"{ins[1]} while {ins[0]} is 1, held while {ins[0]} is 0 (a latch)"
     op = {"and": " & ", "nand": " & ", "or": " | ", "nor": " | ", "xor": " ^ ", "xnor": " ^ "}
     if prim in ("not", "buf"):
         return ("!" if prim == "not" else "") + ins[0]
@@ -410,6 +477,8 @@ def gen_cell(cell, outs, ins, pg, arcs, libname, slew, load):
         raise Fail(f"{cell}: MODELS outputs {sorted(MODELS[cell])} are not the schematic's {sorted(outs)}")
     if not logic and arcs:
         raise Fail(f"{cell}: Liberty has timing arcs but the cell has no signal ports")
+    if logic and sum(MODELS[cell][o][0] == "latch" for o in outs) > 1:
+        raise Fail(f"{cell}: more than one latch output is not written yet")
     L = []
     a = L.append
     a("//" + "-" * 78)
@@ -457,6 +526,22 @@ def gen_cell(cell, outs, ins, pg, arcs, libname, slew, load):
         return f"{prim}{count[prim]}"
     for o in outs:
         prim, pins = MODELS[cell][o]
+        if prim == "latch":
+            en, d = pins
+            a(f"    // IQ, the state: {d} while {en} is 1, held while {en} is 0; with {en}")
+            a(f"    // neither 0 nor 1 it is kept only where {d} equals it.  The notifier")
+            a("    // is the timing checks' (the next issue's $setuphold and $width):")
+            a("    // any change of it makes IQ unknown, as in the kit's latch")
+            a("    // primitives; nothing drives it yet.")
+            a("    reg notifier;")
+            a("    reg IQ;")
+            a("    always @(notifier)")
+            a("        IQ = 1'bx;")
+            a(f"    always @({en} or {d})")
+            a(f"        if ({en} === 1'b1) IQ = {d};")
+            a(f"        else if ({en} !== 1'b0 && IQ !== {d}) IQ = 1'bx;")
+            a(f"    buf {inst('buf')} ({o}, IQ);")
+            continue
         name = inst(prim)
         a(f"    wire {name}_out_{o};")
         a(f"    {prim} {name} ({name}_out_{o}, {', '.join(pins)});")
@@ -465,7 +550,11 @@ def gen_cell(cell, outs, ins, pg, arcs, libname, slew, load):
         a("`ifndef FUNCTIONAL")
         a("    specify")
         for frm, to, sense, rise, fall in arcs:
-            a(f"        ({frm} {sense} {to}) = ({rise}, {fall});")
+            w = sense.split()
+            if len(w) == 3:     # an edge arc: "posedge +: D"
+                a(f"        ({w[0]} {frm} => ({to} {w[1]} {w[2]})) = ({rise}, {fall});")
+            else:
+                a(f"        ({frm} {sense} {to}) = ({rise}, {fall});")
         a("    endspecify")
         a("`endif")
     a("endmodule")
@@ -525,11 +614,19 @@ _V = [
     ("comment", re.compile(r"^\s*(//.*)?$")),
     ("pp", re.compile(r"^`(ifndef|define|ifdef|endif|else|timescale|default_nettype|celldefine|endcelldefine)\b(.*)$")),
     ("module", re.compile(r"^module\s+(\w+)\s*\(([\w\s,]*)\)\s*;$")),
-    ("decl", re.compile(r"^\s+(input|output|wire|supply0|supply1)\s+(\w+)\s*;$")),
+    ("decl", re.compile(r"^\s+(input|output|wire|reg|supply0|supply1)\s+(\w+)\s*;$")),
     ("prim", re.compile(r"^\s+(not|buf|and|nand|or|nor|xor|xnor)\s+(\w+)\s*\(\s*(\w+)\s*((?:,\s*\w+\s*)+)\)\s*;$")),
     ("specify", re.compile(r"^\s+specify$")),
     ("endspecify", re.compile(r"^\s+endspecify$")),
     ("path", re.compile(r"^\s+\(\s*(\w+)\s*(-=>|\+=>|=>)\s*(\w+)\s*\)\s*=\s*\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*\)\s*;$")),
+    # an edge-sensitive path: (posedge CLK => (Q +: D)) = (rise, fall);
+    ("edge_path", re.compile(r"^\s+\(\s*(posedge|negedge)\s+(\w+)\s*=>\s*\(\s*(\w+)\s*([-+]:)\s*(\w+)\s*\)\s*\)"
+                             r"\s*=\s*\(\s*([-+0-9.eE]+)\s*,\s*([-+0-9.eE]+)\s*\)\s*;$")),
+    # the latch's state update (gen_cell): two always blocks of one statement each
+    ("always", re.compile(r"^\s+always @\((\w+(?: or \w+)*)\)$")),
+    ("set_x", re.compile(r"^\s+(\w+) = 1'bx;$")),
+    ("latch_if", re.compile(r"^\s+if \((\w+) === 1'b([01])\) (\w+) = (\w+);$")),
+    ("latch_else", re.compile(r"^\s+else if \((\w+) !== 1'b([01]) && (\w+) !== (\w+)\) (\w+) = 1'bx;$")),
     ("endmodule", re.compile(r"^endmodule$")),
 ]
 _PP_ARGS = {
@@ -591,7 +688,7 @@ def parse_verilog(path):
             if cur is not None and not (cur == m.group(1) and variant == "nopp"):
                 raise Fail(f"{where}: module inside module {cur}")
             cur = m.group(1)
-            mod = mods.setdefault(cur, {"paths": [], "ports": {}, "prims": []})
+            mod = mods.setdefault(cur, {"paths": [], "ports": {}, "prims": [], "behav": [], "regs": []})
             if variant in mod["ports"]:
                 raise Fail(f"{where}: module {cur} written twice for the same switches")
             mod["ports"][variant] = [p.strip() for p in m.group(2).split(",") if p.strip()]
@@ -612,6 +709,18 @@ def parse_verilog(path):
             if not in_spec:
                 raise Fail(f"{where}: path outside specify")
             mods[cur]["paths"].append((m.group(1), m.group(2), m.group(3), m.group(4), m.group(5), n))
+        elif kind == "edge_path":
+            if not in_spec:
+                raise Fail(f"{where}: path outside specify")
+            sense = f"{m.group(1)} {m.group(4)} {m.group(5)}"
+            mods[cur]["paths"].append((m.group(2), sense, m.group(3), m.group(6), m.group(7), n))
+        elif kind in ("always", "set_x", "latch_if", "latch_else"):
+            if in_spec:
+                raise Fail(f"{where}: {kind} inside specify")
+            # the function is judged by simulation (check_latch), not here
+            mods[cur]["behav"].append((kind, n))
+        elif kind == "decl" and m.group(1) == "reg":
+            mods[cur]["regs"].append(m.group(2))
         elif kind == "prim":
             mods[cur]["prims"].append((m.group(1), m.group(3), [x.strip() for x in m.group(4).split(",") if x.strip()]))
     if stack or cur is not None or in_spec:
@@ -657,7 +766,7 @@ def check_specify(cell, mods, lib, slew, load, where):
         s, r, fa, n = have[key]
         ws, wr, wf = want[key]
         if s != ws:
-            errs.append(f"{cell}: {where}:{n}: path {f}->{t} sense {SENSE_BACK.get(s, s)}, Liberty {SENSE_BACK[ws]}")
+            errs.append(f"{cell}: {where}:{n}: path {f}->{t} sense {sense_name(s)}, Liberty {sense_name(ws)}")
         if float(r) != float(wr):
             errs.append(f"{cell}: {where}:{n}: path {f}->{t} rise {r} ns, Liberty {wr} ns")
         if float(fa) != float(wf):
@@ -802,6 +911,273 @@ def iverilog_delays(cell, vfile, outs, ins, pg, paths, prims, work):
     return errs, n
 
 
+#---- latches: the Liberty's latch group as a reference, and the model simulated --
+STEP_NS = 10.0   # time between the input changes of the latch testbenches
+
+
+class LatchRef:
+    """The Liberty's latch group as a state machine: a state (0, 1 or None,
+    unknown) and the inputs; the state takes data_in while enable is 1.
+    A node is (state, inputs as a tuple in `ins` order)."""
+
+    def __init__(self, lib, cell, outs, ins):
+        lat = lib.latch(cell)
+        if lat is None:
+            raise Fail(f"{cell}: the model has a state but the Liberty has no latch group")
+        self.state, self.state_n, self.enable, self.data = lat
+        self.ins, self.outs = ins, outs
+        self.fns = {}
+        for o in outs:
+            fn = lib.function(cell, o)
+            if fn is None:
+                raise Fail(f"{cell}: Liberty has no function for output {o}")
+            self.fns[o] = fn
+        # every name must be known: a typo in the Liberty is a reason, not a guess
+        for bits in itertools.product((0, 1), repeat=len(ins) + 1):
+            self.next(bits[0], tuple(bits[1:]))
+            for o in outs:
+                self.out(bits[0], tuple(bits[1:]), o)
+
+    def env(self, inputs):
+        return dict(zip(self.ins, inputs))
+
+    def next(self, q, inputs):
+        e = self.env(inputs)
+        return lib_eval(self.data, e) if lib_eval(self.enable, e) else q
+
+    def out(self, q, inputs, o):
+        if q is None:
+            return None
+        return lib_eval(self.fns[o], {**self.env(inputs), self.state: q, self.state_n: 1 - q})
+
+    def start(self):
+        """The first input vector (in counting order) that enables the latch, and its node."""
+        for bits in itertools.product((0, 1), repeat=len(self.ins)):
+            if lib_eval(self.enable, self.env(bits)):
+                return (self.next(None, bits), bits)
+        raise Fail(f"latch enable {self.enable!r} is never 1")
+
+    def moves(self, node):
+        """[(pin, new value, next node)] of every single input change."""
+        q, inputs = node
+        out = []
+        for k, p in enumerate(self.ins):
+            nb = inputs[:k] + (1 - inputs[k],) + inputs[k + 1:]
+            out.append((p, nb[k], (self.next(q, nb), nb)))
+        return out
+
+    def route(self, node, want):
+        """The shortest list of moves from node to a node for which want(node,
+        move) holds, that move last; None if there is none."""
+        seen, todo = {node}, [(node, [])]
+        while todo:
+            nxt = []
+            for n, path in todo:
+                for mv in self.moves(n):
+                    if want(n, mv):
+                        return path + [mv]
+                    if mv[2] not in seen:
+                        seen.add(mv[2])
+                        nxt.append((mv[2], path + [mv]))
+            todo = nxt
+        return None
+
+    def cover(self):
+        """(start node, moves) visiting every move from every node the start reaches."""
+        start = node = self.start()
+        done, walk = set(), []
+        while True:
+            path = self.route(node, lambda n, mv: (n, mv[0]) not in done)
+            if path is None:
+                return start, walk
+            for mv in path:
+                done.add((node, mv[0]))
+                walk.append(mv)
+                node = mv[2]
+
+
+def latch_tb(cell, outs, ins, pg, pp, start, steps, probe=None):
+    """A testbench: inputs at `start`, then one step every STEP_NS ns; each step
+    is ("in", pin, value) or ("notifier",); the outputs are printed just before
+    the next step (SAMPLE k pin value).  probe=(k, to): the time from step k to
+    the next change of `to` is printed (DELAY k value ns)."""
+    L = ["`timescale 1ns / 1ps", "module tb;"]
+    L += [f"    reg {p};" for p in ins + (pg if pp else [])]
+    L += [f"    wire {p};" for p in outs]
+    conns = ", ".join(f".{p}({p})" for p in outs + ins + (pg if pp else []))
+    L.append(f"    {cell} dut ({conns});")
+    L.append("    realtime t0;")
+    L.append("    initial begin")
+    for p in pg if pp else []:
+        L.append(f"        {p} = 1'b{1 if PG_SUPPLY[p] == 'supply1' else 0};")
+    L += [f"        {p} = 1'b{v};" for p, v in zip(ins, start)]
+    for k, st in enumerate(steps):
+        L.append(f"        #{STEP_NS - 1:g};")
+        L += [f"        $display(\"SAMPLE {k} {o} %b\", {o});" for o in outs]
+        L.append("        #1;")
+        if st[0] == "in":
+            act = f"{st[1]} = 1'b{st[2]};"
+        else:
+            # the timing checks' toggle: x becomes 0, 0 becomes 1, 1 becomes 0
+            act = "dut.notifier = (dut.notifier === 1'b0) ? 1'b1 : 1'b0;"
+        if probe and probe[0] == k:
+            L.append(f"        t0 = $realtime; {act}")
+            L.append(f"        @({probe[1]}); $display(\"DELAY {k} %b %0.4f\", {probe[1]}, $realtime - t0);")
+            L.append(f"        #{STEP_NS - 1:g};")
+        else:
+            L.append(f"        {act}")
+    L.append(f"        #{STEP_NS - 1:g};")
+    L += [f"        $display(\"SAMPLE {len(steps)} {o} %b\", {o});" for o in outs]
+    L += ["        $display(\"DONE\");", "        $finish;", "    end", "endmodule"]
+    return "\n".join(L) + "\n"
+
+
+def run_tb(cell, vfile, text, name, defs, work):
+    """Compile and run a testbench; (stdout lines) or raises Fail."""
+    tb = os.path.join(work, f"tb_{cell}_{name}.v")
+    with open(tb, "w") as fh:
+        fh.write(text)
+    vvp = tb[:-2] + ".vvp"
+    r = subprocess.run(["iverilog", "-g2005", "-gspecify", *defs, "-o", vvp, vfile, tb],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    if r.returncode != 0:
+        raise Fail(f"{cell}: the {name} testbench does not compile ({' '.join(defs) or 'no switches'}): "
+                   f"{r.stderr.strip()[:200]}")
+    r = subprocess.run(["vvp", "-n", vvp], capture_output=True, text=True, stdin=subprocess.DEVNULL, timeout=120)
+    if "DONE" not in r.stdout.split():
+        raise Fail(f"{cell}: the {name} testbench did not finish ({' '.join(defs) or 'no switches'}): "
+                   f"{r.stdout[-200:]!r}")
+    return r.stdout.splitlines()
+
+
+def check_latch(cell, vfile, mods, outs, ins, pg, lib, work):
+    """The committed model against the Liberty's latch group: every move from
+    every state (a walk from the first enabling input vector), then the
+    notifier changed with the latch closed and with it open, then the walk
+    again from the unknown state; in all four switch combinations.  The
+    samples are taken STEP_NS - 1 ns after each step, past every specify delay."""
+    errs, n = [], 0
+    ref = LatchRef(lib, cell, outs, ins)
+    start, walk = ref.cover()
+    steps = [("in", p, v) for p, v, _ in walk]
+    want = []          # the reference's outputs before each step and after the last
+    node = start
+    for p, v, nxt in walk:
+        want.append(node)
+        node = nxt
+    regs = mods[cell]["regs"]
+    has_notifier = "notifier" in regs
+    if not has_notifier:
+        errs.append(f"{cell}: the model declares no notifier reg (the timing checks' notifier)")
+    else:
+        # close the latch, change the notifier; open it, change it; then walk again
+        for enabled in (0, 1):
+            path = ref.route(node, lambda nd, mv, e=enabled: lib_eval(ref.enable, ref.env(mv[2][1])) == e) or []
+            for p, v, nxt in path:
+                steps.append(("in", p, v))
+                want.append(node)
+                node = nxt
+            steps.append(("notifier",))
+            want.append(node)
+            node = (None, node[1])
+        for p, v, _ in walk:
+            # the same changes from the unknown state: it stays unknown until the latch opens
+            steps.append(("in", p, v))
+            want.append(node)
+            k = ins.index(p)
+            nb = node[1][:k] + (v,) + node[1][k + 1:]
+            node = (ref.next(node[0], nb), nb)
+    want.append(node)
+    longest = max([float(x) for pth in mods[cell]["paths"] for x in pth[3:5]] or [0.0])
+    if longest >= STEP_NS - 1:
+        return errs + [f"{cell}: a specify delay of {longest} ns is not shorter than the testbench's "
+                       f"sampling time ({STEP_NS - 1:g} ns)"], n
+    for pp, fu in itertools.product((False, True), repeat=2):
+        defs = (["-DUSE_POWER_PINS"] if pp else []) + (["-DFUNCTIONAL"] if fu else [])
+        name = "latch_" + ("pp" if pp else "nopp") + ("_func" if fu else "")
+        try:
+            lines = run_tb(cell, vfile, latch_tb(cell, outs, ins, pg, pp, start[1], steps), name, defs, work)
+        except Fail as e:
+            errs.append(str(e))
+            continue
+        got = {}
+        for line in lines:
+            w = line.split()
+            if w[:1] == ["SAMPLE"] and len(w) == 4:
+                got[(int(w[1]), w[2])] = w[3].lower()
+        bad = 0
+        for k, nd in enumerate(want):
+            for o in outs:
+                n += 1
+                exp = ref.out(nd[0], nd[1], o)
+                exp = "x" if exp is None else str(exp)
+                g = got.get((k, o))
+                if g != exp and bad < 3:
+                    what = "the start" if k == 0 else (
+                        "the notifier's change" if steps[k - 1][0] == "notifier" else f"{steps[k - 1][1]}={steps[k - 1][2]}")
+                    at = " ".join(f"{p}={v}" for p, v in zip(ins, nd[1]))
+                    errs.append(f"{cell}: step {k} (after {what}; {at}): the model gives {o}={g}, the Liberty's "
+                                f"latch (enable {ref.enable!r}, data_in {ref.data!r}) gives {o}={exp} "
+                                f"({' '.join(defs) or 'no switches'})")
+                if g != exp:
+                    bad += 1
+        if bad > 3:
+            errs.append(f"{cell}: {bad - 3} more steps differ ({' '.join(defs) or 'no switches'})")
+    return errs, n
+
+
+def latch_delays(cell, vfile, outs, ins, pg, paths, lib, work):
+    """Each specify path of a latch, simulated: a move of its input that
+    changes the output, found on the Liberty's latch group (an edge path: that
+    edge), reached from the start; the output moves after the path's delay."""
+    errs, n = [], 0
+    ref = LatchRef(lib, cell, outs, ins)
+    start = ref.start()
+    for frm, s, to, r_, f_, _ in paths:
+        w = s.split()
+        edge = {"posedge": 1, "negedge": 0}.get(w[0]) if len(w) == 3 else None
+        for v in (1, 0):
+            def want(nd, mv):
+                if mv[0] != frm or (edge is not None and mv[1] != edge):
+                    return False
+                a, b = ref.out(nd[0], nd[1], to), ref.out(mv[2][0], mv[2][1], to)
+                return a is not None and a == 1 - v and b == v
+            route = ref.route(start, want)
+            if route is None:
+                errs.append(f"{cell}: no move of {frm} makes {to} go to {v} (the Liberty's latch group)")
+                continue
+            steps = [("in", p, x) for p, x, _ in route]
+            # the path's own rule for the output's value after the move
+            last = route[-1][2][1]
+            env = dict(zip(ins, last))
+            oval = {"+=>": env[frm], "-=>": 1 - env[frm]}.get(s)
+            if edge is not None:
+                oval = env.get(w[2], -1) if w[1] == "+:" else 1 - env.get(w[2], 2)
+            if oval is None:
+                oval = v
+            want_t = float(r_) if oval == 1 else float(f_)
+            for pp in (False, True):
+                defs = ["-DUSE_POWER_PINS"] if pp else []
+                name = f"delay_{frm}_{to}_{v}_{'pp' if pp else 'nopp'}"
+                try:
+                    lines = run_tb(cell, vfile, latch_tb(cell, outs, ins, pg, pp, start[1], steps,
+                                                         probe=(len(steps) - 1, to)), name, defs, work)
+                except Fail as e:
+                    errs.append(str(e))
+                    continue
+                res = [ln.split() for ln in lines if ln.startswith("DELAY ")]
+                if len(res) != 1 or len(res[0]) != 4:
+                    errs.append(f"{cell}: timing testbench has no result for {frm}={last[ins.index(frm)]}")
+                    continue
+                ov, t = res[0][2], float(res[0][3])
+                n += 1
+                if ov != str(oval) or abs(t - want_t) > 0.0005 + 1e-9:
+                    errs.append(f"{cell}: simulated {frm}={last[ins.index(frm)]} -> {to}={ov} after {t:.4f} ns; "
+                                f"the specify path {frm}->{to} ({sense_name(s)}) says {to}={oval} after {want_t} ns "
+                                f"({'with' if pp else 'without'} USE_POWER_PINS)")
+    return errs, n
+
+
 def cmd_check(args):
     errs = []
     try:
@@ -812,7 +1188,7 @@ def cmd_check(args):
         print(f"verilog-check: FAIL {e}")
         return 1
     work = tempfile.mkdtemp(prefix="verilog-check.", dir=args.work)
-    narcs = ncomp = ndel = 0
+    narcs = ncomp = ndel = nseq = 0
     committed = []
     for cell in args.cells:
         try:
@@ -828,8 +1204,14 @@ def cmd_check(args):
                 e, k = check_specify(cell, mods, lib, slew, load, vfile)
                 errs += e
                 narcs += k
-                errs += check_function(cell, outs, ins, lib, mods[cell]["prims"])
-                e, k = iverilog_delays(cell, vfile, outs, ins, pg, mods[cell]["paths"], mods[cell]["prims"], work)
+                if lib.latch(cell) is not None or mods[cell]["regs"] or mods[cell]["behav"]:
+                    e, k = check_latch(cell, vfile, mods, outs, ins, pg, lib, work)
+                    errs += e
+                    nseq += k
+                    e, k = latch_delays(cell, vfile, outs, ins, pg, mods[cell]["paths"], lib, work)
+                else:
+                    errs += check_function(cell, outs, ins, lib, mods[cell]["prims"])
+                    e, k = iverilog_delays(cell, vfile, outs, ins, pg, mods[cell]["paths"], mods[cell]["prims"], work)
                 errs += e
                 ndel += k
             elif mods.get(cell, {}).get("paths"):
@@ -863,7 +1245,7 @@ def cmd_check(args):
         return 1
     print(f"verilog-check: PASS {stated}; committed = regenerated; "
           f"{ncomp} iverilog compiles (4 switch sets per file); {nyos} yosys reads of the merged file; "
-          f"{ndel} simulated delays equal their specify")
+          f"{ndel} simulated delays equal their specify; {nseq} latch samples follow the Liberty's latch group")
     return 0
 
 

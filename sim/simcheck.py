@@ -4,13 +4,16 @@
 # netlist with parasitics against the Verilog model, at every corner.
 #
 # What it is:
-#   run    for each logic cell: the vectors of sim/vectors/<cell>.vec go into
-#          the committed Verilog model (Icarus, -DFUNCTIONAL) and, at each
-#          corner, into the extracted netlist (one ngspice session per cell
-#          and corner; inputs ramp over the datasheets' input transition and
-#          each output carries the datasheets' load).  At every stated sample
-#          time the analogue output must lie above `sim high` x VDD where the
-#          model gives 1 and below `sim low` x VDD where it gives 0.
+#   run    for each cell with signal ports (logic, or a latch): the vectors
+#          of sim/vectors/<cell>.vec go into the committed Verilog model
+#          (Icarus, -DFUNCTIONAL) and, at each corner, into the extracted
+#          netlist (one ngspice session per cell and corner; inputs ramp over
+#          the datasheets' input transition and each output carries the
+#          datasheets' load).  A row of the vectors changes one input at
+#          most, so that the rows' order is the order of the changes (a
+#          latch's D and CLK never change in one step).  At every stated
+#          sample time the analogue output must lie above `sim high` x VDD
+#          where the model gives 1 and below `sim low` x VDD where it gives 0.
 #          For each cell without logic (no signal ports): the extracted ports
 #          must be the schematic's, the netlist must hold no device, and with
 #          every power port at VDD and every ground port at 0 (an operating
@@ -86,6 +89,14 @@ def read_vectors(path, cell, ins, outs, ramp):
         raise Fail(f"{path}: pins inputs {vin} outputs {vout}, the schematic's are inputs {ins} outputs {outs}")
     if rows[0][0] != 0.0:
         raise Fail(f"{path}: the first row must start at t_in 0 (the operating point)")
+    # the order of the rows is the order of the input changes: a row changes
+    # one input at most, so that a latch's data and enable never change in
+    # the same step (a race whose outcome neither simulation states)
+    for k in range(1, len(rows)):
+        changed = [p for p in vin if rows[k][1][p] != rows[k - 1][1][p]]
+        if len(changed) > 1:
+            raise Fail(f"{path}:{rows[k][3]}: the row changes {' and '.join(changed)} at once; "
+                       f"a row changes one input at most (the order of the rows is the order of the changes)")
     for k, (t_in, _, t_s, n) in enumerate(rows):
         t_next = rows[k + 1][0] if k + 1 < len(rows) else float("inf")
         if not (t_in + ramp <= t_s < t_next):

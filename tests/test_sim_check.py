@@ -41,8 +41,11 @@ MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
          os.path.join(os.environ["PDK_ROOT"], os.environ["PDK"], "libs.tech", "magic", os.environ["PDK"] + ".magicrc")]
 
 LOGIC = make_var("LOGIC")
-CELLS = LOGIC + make_var("TAP") + make_var("FILLS")
+SEQ = make_var("SEQ")
+SIGNAL = LOGIC + SEQ      # the cells with signal ports: each has its vector file
+CELLS = LOGIC + SEQ + make_var("TAP") + make_var("FILLS")
 assert LOGIC, "the Makefile's LOGIC is empty"
+assert SEQ, "the Makefile's SEQ is empty"
 
 
 def pins(cell):
@@ -98,10 +101,10 @@ def test_sim_check_passes_on_the_cells():
     line = last_line(res)
     assert line.startswith("sim-check: PASS"), res.stdout
     assert line.startswith(f"sim-check: PASS {len(CELLS)} cells;"), line
-    # it states its vectors and sample times, and every corner ran, for every logic cell
-    for cell in LOGIC:
+    # it states its vectors and sample times, and every corner ran, for every logic and sequential cell
+    for cell in SIGNAL:
         ins, outs = pins(cell)
-        assert re.search(rf"vector {cell}: t_in 0 ns {ins[0]}=0\b.* -> sample {','.join(outs)} at", res.stdout), cell
+        assert re.search(rf"vector {cell}: t_in 0 ns {ins[0]}=[01]\b.* -> sample {','.join(outs)} at", res.stdout), cell
         for corner in N.l("corners"):
             assert re.search(rf"ok   {cell} {corner} sample 1 ", res.stdout), (cell, corner)
             assert not re.search(rf"FAIL {cell} ", res.stdout), cell
@@ -148,7 +151,7 @@ def test_buffer_n1_polycont_removed_fails(repo_copy):
 
 
 #---- inputs missing or garbled -------------------------------------------------------
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", SIGNAL)
 def test_missing_netlist_fails(tmp_path, ext_dir, cell):
     ext = copy_ext(ext_dir, tmp_path / "ext", ["vaskel_tap"])
     res = gate(tmp_path, [cell], ext=ext)
@@ -157,7 +160,7 @@ def test_missing_netlist_fails(tmp_path, ext_dir, cell):
     assert last_line(res).startswith("sim-check: FAIL")
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", SIGNAL)
 @pytest.mark.parametrize("damage", ["ports", "truncated", "empty", "junk"])
 def test_garbled_netlist_fails_before_ngspice(tmp_path, ext_dir, damage, cell):
     ext = copy_ext(ext_dir, tmp_path / "ext", [cell])
@@ -180,7 +183,7 @@ def test_garbled_netlist_fails_before_ngspice(tmp_path, ext_dir, damage, cell):
     assert "0 sessions" in last_line(res) or "sessions missing" in last_line(res)
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", SIGNAL)
 def test_garbled_device_model_fails_in_ngspice(tmp_path, ext_dir, cell):
     ext = copy_ext(ext_dir, tmp_path / "ext", [cell])
     f = os.path.join(ext, f"{cell}.{SUFFIX}.spice")
@@ -193,7 +196,7 @@ def test_garbled_device_model_fails_in_ngspice(tmp_path, ext_dir, cell):
     assert "2 sessions missing" in last_line(res)
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", SIGNAL)
 def test_missing_schematic_fails(tmp_path, ext_dir, cell):
     cdir = tmp_path / "cells"
     shutil.copytree(os.path.join(ROOT, "cells"), cdir)
@@ -203,7 +206,7 @@ def test_missing_schematic_fails(tmp_path, ext_dir, cell):
     assert f"{cell}: no schematic" in res.stdout
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", SIGNAL)
 def test_missing_verilog_fails(tmp_path, ext_dir, cell):
     vdir = tmp_path / "v"
     vdir.mkdir()
@@ -259,6 +262,124 @@ def test_bad_vector_file_fails(tmp_path, ext_dir, damage, cell):
     res = gate(tmp_path, [cell], ext=copy_ext(ext_dir, tmp_path / "ext"), vectors=str(vec))
     assert res.returncode == 1
     assert last_line(res).startswith("sim-check: FAIL")
+
+
+#---- the latch (the Makefile's SEQ) ----------------------------------------------------
+def vector_rows(cell):
+    """[(line number, {input: value})] of the committed vector file."""
+    vin, rows = None, []
+    for n, line in enumerate(open(os.path.join(ROOT, "sim", "vectors", f"{cell}.vec")), 1):
+        w = line.split("#", 1)[0].split()
+        if w[:1] == ["inputs"]:
+            vin = w[1:]
+        elif w and w[0] != "outputs":
+            rows.append((n, dict(zip(vin, (int(x) for x in w[1:-1])))))
+    return rows
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_latch_vectors_hold_each_case(cell):
+    """The committed vectors of the latch, read as a latch reads them (Q = D
+    while CLK is 1): the first row opens the latch; D rises and falls while it
+    is open; D rises and falls while it is closed, holding 1 and holding 0;
+    and each closing edge comes a row after D's last change and a row before
+    its next (D settles, CLK falls, then D changes)."""
+    rows = vector_rows(cell)
+    assert rows[0][1]["CLK"] == 1, "the operating point is taken with the latch closed: its state is not set"
+    seen = set()
+    q = rows[0][1]["D"]
+    for k in range(1, len(rows)):
+        a, b = rows[k - 1][1], rows[k][1]
+        assert sum(a[p] != b[p] for p in a) <= 1, f"row {rows[k][0]} changes more than one input"
+        if b["D"] != a["D"]:
+            seen.add(("open" if b["CLK"] else f"holding {q}", b["D"]))
+        if a["CLK"] == 1 and b["CLK"] == 0:
+            assert k + 1 < len(rows) and rows[k + 1][1]["D"] != b["D"], \
+                f"row {rows[k][0]}: CLK falls and D does not change in the next row"
+            seen.add(("closes on", b["D"]))
+        if b["CLK"]:
+            q = b["D"]
+    want = {(w, v) for v in (0, 1) for w in ("open", "holding 0", "holding 1", "closes on")}
+    assert want <= seen, f"{cell}: the vectors lack {sorted(want - seen)}"
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_latch_model_transparent_while_clk_low_fails(tmp_path, ext_dir, cell):
+    """The model's enable inverted (transparent while CLK is low): at each
+    corner, every sample in which the closed latch holds a value other than D
+    fails (the model follows D, the extracted latch holds), and so does the
+    first sample, which the model leaves unknown."""
+    vdir = tmp_path / "v" / cell
+    vdir.mkdir(parents=True)
+    t = open(os.path.join(ROOT, "cells", cell, cell + ".v")).read()
+    t, k1 = re.subn(r"if \(CLK === 1'b1\)", "if (CLK === 1'b0)", t)
+    t, k2 = re.subn(r"else if \(CLK !== 1'b0 ", "else if (CLK !== 1'b1 ", t)
+    assert k1 == 1 and k2 == 1, f"{cell}: no enable test in its model"
+    (vdir / f"{cell}.v").write_text(t)
+    res = gate(tmp_path, [cell], ext=copy_ext(ext_dir, tmp_path / "ext", [cell]), verilog=str(tmp_path / "v"))
+    assert res.returncode == 1
+    assert last_line(res).startswith("sim-check: FAIL")
+    # the rows in which the latch, closed, holds a value other than D: there
+    # the model, open, gives D
+    rows, opaque, q = vector_rows(cell), [], None
+    for k, (_, v) in enumerate(rows):
+        q = v["D"] if v["CLK"] else q
+        if not v["CLK"] and v["D"] != q:
+            opaque.append(k)
+    assert opaque, f"{cell}: no row in which the closed latch holds a value other than D"
+    for corner in N.l("corners"):
+        for k in opaque:
+            assert re.search(rf"(?m)^  FAIL {cell} {corner} sample {k} ", res.stdout), (corner, k, res.stdout)
+        assert re.search(rf"(?m)^  FAIL {cell} {corner} sample 0 .*: Q model x, .* \(the model gives no 0 or 1\)",
+                         res.stdout), (corner, res.stdout)
+
+
+@pytest.mark.parametrize("cell", SEQ)
+@pytest.mark.parametrize("damage", ["missing", "junk", "two_changes", "bad_value", "no_rows"])
+def test_latch_bad_vector_file_fails(tmp_path, ext_dir, damage, cell):
+    """The latch's vector file removed or garbled: the gate fails before ngspice, by its own line."""
+    vec = tmp_path / "vec"
+    vec.mkdir()
+    t = open(os.path.join(ROOT, "sim", "vectors", f"{cell}.vec")).read()
+    why = {"missing": f"{cell}: no vector file", "junk": "unparsed row", "bad_value": "input values must be 0 or 1",
+           "two_changes": "the row changes CLK and D at once", "no_rows": "at least one row"}[damage]
+    if damage != "missing":
+        if damage == "junk":
+            t, k = re.subn(r"(?m)^(\s+2\.0\s+1\s+1\s+3\.8)$", r"\1  junk", t)
+            assert k == 1
+        elif damage == "bad_value":
+            t, k = re.subn(r"(?m)^(\s+2\.0\s+1\s+)1(\s)", r"\g<1>X\2", t)
+            assert k == 1
+        elif damage == "two_changes":
+            # the closing edge and D's change in one row: CLK falls as D falls
+            t, k = re.subn(r"(?m)^(\s+8\.0\s+)0(\s+)1(\s)", r"\g<1>0\g<2>0\3", t)
+            assert k == 1
+        else:
+            t = "\n".join(ln for ln in t.splitlines() if not re.match(r"\s+[0-9]", ln)) + "\n"
+        (vec / f"{cell}.vec").write_text(t)
+    res = gate(tmp_path, [cell], ext=copy_ext(ext_dir, tmp_path / "ext", [cell]), vectors=str(vec))
+    assert res.returncode == 1
+    assert last_line(res).startswith("sim-check: FAIL"), res.stdout
+    assert re.search(rf"(?m)^  problem: .*{re.escape(why)}", res.stdout), res.stdout
+    assert "sessions missing" in last_line(res), last_line(res)
+
+
+@pytest.mark.fault("latch-d-clk-swapped")
+def test_latch_d_clk_labels_swapped_fails(repo_copy):
+    """Damaged copy 22: the D and CLK port labels exchanged on the latch's
+    layout.  The extracted ports keep their names, so the gate simulates the
+    cell with its clock on the port named D: at each corner the latch's own
+    sample lines fail, and no other cell's."""
+    assert "vaskel_latch_x1" in SEQ, "the damaged copy is of vaskel_latch_x1, which the Makefile no longer builds"
+    repo_copy.take_build()   # from the main build: only what the damage reaches is remade
+    repo_copy.patch("22_latch_d_clk_labels_swapped.patch")
+    res = make_cmd("sim-check", b=repo_copy.file("build"), cwd=repo_copy.path)
+    sim_check_failed(res)
+    for corner in N.l("corners"):
+        assert re.search(rf"(?m)^  FAIL vaskel_latch_x1 {corner} sample \d+ ", res.stdout), (corner, res.stdout)
+    for cell in CELLS:
+        if cell != "vaskel_latch_x1":
+            assert not re.search(rf"(?m)^  (FAIL|problem:) {cell}\b", res.stdout), (cell, res.stdout)
 
 
 def test_device_in_a_cell_without_logic_fails(tmp_path, ext_dir):
@@ -336,12 +457,16 @@ def test_ngspice_missing_a_sample_fails(tmp_path, ext_dir):
 
 
 #---- the verdict, on sample files written here -----------------------------------------
-def samples_file(path, corner, rows=(), currents=()):
+def samples_file(path, corner, rows=(), currents=(), cell="vaskel_inv_x1"):
+    """A sample file in the form `run` writes, of the cell's first output (the
+    input values are written for the form's sake: the verdict does not read them)."""
     vdd = N.f(f"corner.{corner}.vdd")
     lines = [f"corner {corner} {vdd!r}"]
+    ins, outs = pins(cell)
     for k, (exp, frac) in enumerate(rows):
         a = 1 - int(exp) if exp in ("0", "1") else 0
-        lines.append(f"sample vaskel_inv_x1 {k} {2.0 * k + 1.8!r} A={a} Y {exp} {frac * vdd!r}")
+        inputs = ",".join(f"{p}={a}" for p in ins)
+        lines.append(f"sample {cell} {k} {2.0 * k + 1.8!r} {inputs} {outs[0]} {exp} {frac * vdd!r}")
     for pin, i in currents:
         lines.append(f"current vaskel_tap {pin} {i!r}")
     path.write_text("\n".join(lines) + "\n")
@@ -352,8 +477,9 @@ def judge(*paths):
     return run(["python3", SIMCHECK, "judge", *paths])
 
 
-def both_corners(tmp_path, tt_rows, ss_rows):
-    return judge(samples_file(tmp_path / "tt.txt", "tt", tt_rows), samples_file(tmp_path / "ss.txt", "ss", ss_rows))
+def both_corners(tmp_path, tt_rows, ss_rows, cell="vaskel_inv_x1"):
+    return judge(samples_file(tmp_path / "tt.txt", "tt", tt_rows, cell=cell),
+                 samples_file(tmp_path / "ss.txt", "ss", ss_rows, cell=cell))
 
 
 # samples well inside each threshold: half-way between it and its rail
@@ -366,18 +492,21 @@ def test_judge_passes_good_samples(tmp_path):
     assert last_line(res).startswith("sim-check: PASS")
 
 
+@pytest.mark.parametrize("cell", SIGNAL)
 @pytest.mark.parametrize("bad_corner", ["tt", "ss"])
 @pytest.mark.parametrize("exp,frac,ok", [
     ("1", HI + EPS, True), ("1", HI - EPS, False),     # the high threshold, each side
     ("0", LO - EPS, True), ("0", LO + EPS, False),     # the low threshold, each side
 ])
-def test_threshold_at_one_corner(tmp_path, bad_corner, exp, frac, ok):
+def test_threshold_at_one_corner(tmp_path, bad_corner, exp, frac, ok, cell):
+    """One sample of the cell just past (or just inside) a threshold at one
+    corner, the rest well inside: that sample alone fails (or none)."""
     probe = GOOD + [(exp, frac)]
-    res = both_corners(tmp_path, probe if bad_corner == "tt" else GOOD, probe if bad_corner == "ss" else GOOD)
+    res = both_corners(tmp_path, probe if bad_corner == "tt" else GOOD, probe if bad_corner == "ss" else GOOD, cell)
     assert (res.returncode == 0) == ok, res.stdout
     assert last_line(res).startswith("sim-check: PASS" if ok else "sim-check: FAIL")
-    if not ok:
-        assert re.search(rf"FAIL vaskel_inv_x1 {bad_corner} sample 2 ", res.stdout)
+    fails = re.findall(r"(?m)^  FAIL (\S+ \S+ sample \d+) ", res.stdout)
+    assert fails == ([] if ok else [f"{cell} {bad_corner} sample 2"]), res.stdout
 
 
 def test_model_x_fails(tmp_path):

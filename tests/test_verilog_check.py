@@ -7,7 +7,12 @@ Liberty sense that is not the function's, a model iverilog rejects -- each for
 every logic cell of the Makefile's LOGIC (an inverter is negative unate, a
 buffer positive unate: the damages are written for either) -- and a missing
 or garbled Liberty, a line the parser does not know, a stated point that is
-not an index point, a missing committed file.  Damaged models are written
+not an index point, a missing committed file.  For each latch of the
+Makefile's SEQ: the enable inverted (transparent while CLK is low), rise and
+fall swapped on each of its two paths, the D arc's delays put on the CLK arc
+and the other way round, the notifier missing (its reg and its wiring, or its
+wiring alone), and a Liberty whose latch group or edge arc is not the
+model's (enable "!CLK"; the CLK arc falling_edge).  Damaged models are written
 into a temporary tree (both as committed and as regenerated, where the point
 is that the comparison with the Liberty alone must catch it).  The Liberty is
 the committed typical one, as `make verilog-check` reads it.
@@ -29,8 +34,10 @@ TT_LIB = os.path.join(ROOT, "lib", N.s("corner.tt.lib") + ".lib")
 
 
 LOGIC = make_var("LOGIC")
-CELLS = LOGIC + make_var("TAP") + make_var("FILLS")
+SEQ = make_var("SEQ")
+CELLS = LOGIC + SEQ + make_var("TAP") + make_var("FILLS")
 assert LOGIC, "the Makefile's LOGIC is empty"
+assert SEQ, "the Makefile's SEQ is empty"
 
 
 
@@ -42,7 +49,7 @@ def liberty():
     """The committed typical Liberty, holding every logic cell (a check that cannot get it fails)."""
     assert os.path.isfile(TT_LIB), f"no committed Liberty {TT_LIB}"
     text = open(TT_LIB).read()
-    for c in LOGIC:
+    for c in LOGIC + SEQ:
         assert re.search(rf"\bcell\s*\(\s*\"?{c}\"?\s*\)", text), f"{c} is not in {TT_LIB}"
     return TT_LIB
 
@@ -114,12 +121,14 @@ def test_verilog_check_passes_on_the_committed_tree(liberty):
     # every cell of the Makefile, and at least one arc per logic cell
     assert f"PASS {len(CELLS)} cells, " in line, line
     narcs = int(re.search(r"(\d+) arcs against", line).group(1))
-    assert narcs >= len(LOGIC), line
+    assert narcs >= len(LOGIC) + 2 * len(SEQ), line
+    assert re.search(r"; [1-9]\d* latch samples follow the Liberty's latch group$", line), line
 
 
 def test_committed_models_cover_each_logic_cell():
-    """Each logic cell of the Makefile has its committed model, with a specify path, also in lib/vaskel.v."""
-    for c in LOGIC:
+    """Each logic and sequential cell of the Makefile has its committed model,
+    with a specify path, also in lib/vaskel.v."""
+    for c in LOGIC + SEQ:
         vfile = os.path.join(ROOT, "cells", c, c + ".v")
         assert os.path.isfile(vfile), f"{c}: no committed model {vfile}"
         t = open(vfile).read()
@@ -346,3 +355,137 @@ def test_missing_point_number_fails(tree, tmp_path):
     res = tree.check(numbers=str(numbers))
     assert res.returncode == 1
     assert last_line(res).startswith("verilog-check: FAIL numbers")
+
+
+#---- the latch (the Makefile's SEQ) --------------------------------------------------------
+# an edge-sensitive path: (posedge CLK => (Q +: D)) = (rise, fall);
+EDGE_RX = re.compile(r"(\((posedge|negedge) (\w+) => \((\w+) ([-+]:) (\w+)\)\) = \()([-+0-9.eE]+), ([-+0-9.eE]+)(\);)")
+
+
+def latch_paths(tree, cell):
+    """{from: (match, rise, fall)} of the latch's two paths: D (level) and CLK (edge)."""
+    t = open(tree.vfile(cell)).read()
+    out = {}
+    for m in PATH_RX.finditer(t):
+        out[m.group(2)] = (m, m.group(5), m.group(6))
+    for m in EDGE_RX.finditer(t):
+        out[m.group(3)] = (m, m.group(7), m.group(8))
+    assert sorted(out) == ["CLK", "D"], f"{cell}: specify paths from {sorted(out)}, not CLK and D"
+    assert out["CLK"][0].group(2) == "posedge", f"{cell}: the CLK path is not on the rising edge"
+    return out
+
+
+def set_delays(t, frm, rise, fall):
+    """t with the rise and fall of the path from `frm` replaced."""
+    for rx, gr, gd in ((PATH_RX, 2, (5, 6)), (EDGE_RX, 3, (7, 8))):
+        for m in rx.finditer(t):
+            if m.group(gr) == frm:
+                return t[:m.start(gd[0])] + f"{rise}, {fall}" + t[m.end(gd[1]):]
+    raise AssertionError(f"no path from {frm}")
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_latch_enable_inverted_fails(tree, cell):
+    """The model transparent while CLK is low (in the committed and the
+    regenerated file): the simulation against the Liberty's latch group fails."""
+    def damage(t):
+        t, k = re.subn(r"if \(CLK === 1'b1\)", "if (CLK === 1'b0)", t)
+        assert k == 1, "no `if (CLK === 1'b1)` in the model"
+        t, k = re.subn(r"else if \(CLK !== 1'b0 ", "else if (CLK !== 1'b1 ", t)
+        assert k == 1
+        return t
+    tree.edit(cell, damage)
+    res = tree.check()
+    assert res.returncode == 1
+    assert last_line(res).startswith("verilog-check: FAIL")
+    # the model's samples differ from the Liberty's latch, in the functional model too
+    assert re.search(rf"{cell}: step \d+ \(after [^)]*\): the model gives Q=\w, the Liberty's latch "
+                     r"\(enable 'CLK', data_in 'D'\) gives Q=\d \(-DFUNCTIONAL\)", res.stdout), res.stdout
+
+
+@pytest.mark.parametrize("cell", SEQ)
+@pytest.mark.parametrize("frm", ["D", "CLK"])
+def test_latch_rise_and_fall_swapped_fails(tree, cell, frm):
+    m, rise, fall = latch_paths(tree, cell)[frm]
+    assert float(rise) != float(fall), f"{cell}: {frm} rise equals fall: a swap would show nothing"
+    tree.edit(cell, lambda t: set_delays(t, frm, fall, rise))
+    res = tree.check()
+    assert res.returncode == 1
+    assert f"path {frm}->Q rise {fall} ns, Liberty {rise} ns" in res.stdout, res.stdout
+    assert f"path {frm}->Q fall {rise} ns, Liberty {fall} ns" in res.stdout, res.stdout
+    other = {"D": "CLK", "CLK": "D"}[frm]
+    assert f"path {other}->Q" not in res.stdout, res.stdout
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_latch_d_and_clk_delays_exchanged_fails(tree, cell):
+    """The D arc's delays on the CLK path and the CLK arc's on the D path."""
+    p = latch_paths(tree, cell)
+    (_, dr, df), (_, cr, cf) = p["D"], p["CLK"]
+    assert (float(dr), float(df)) != (float(cr), float(cf)), f"{cell}: the two arcs are equal: an exchange shows nothing"
+    tree.edit(cell, lambda t: set_delays(set_delays(t, "D", cr, cf), "CLK", dr, df))
+    res = tree.check()
+    assert res.returncode == 1
+    for frm, (r, f), (wr, wf) in (("D", (cr, cf), (dr, df)), ("CLK", (dr, df), (cr, cf))):
+        if float(r) != float(wr):
+            assert f"path {frm}->Q rise {r} ns, Liberty {wr} ns" in res.stdout, res.stdout
+        if float(f) != float(wf):
+            assert f"path {frm}->Q fall {f} ns, Liberty {wf} ns" in res.stdout, res.stdout
+
+
+@pytest.mark.parametrize("cell", SEQ)
+@pytest.mark.parametrize("damage", ["reg_and_wiring", "wiring"])
+def test_latch_notifier_missing_fails(tree, cell, damage):
+    """The notifier's reg and the block it drives removed (the model has no
+    notifier), or the block alone (a notifier that changes nothing)."""
+    wiring = re.compile(r"(?m)^\s+always @\(notifier\)\n\s+IQ = 1'bx;\n")
+
+    def cut(t):
+        t, k = wiring.subn("", t)
+        assert k == 1, "no notifier block in the model"
+        if damage == "reg_and_wiring":
+            t, k = re.subn(r"(?m)^\s+reg notifier;\n", "", t)
+            assert k == 1
+        return t
+    tree.edit(cell, cut)
+    res = tree.check()
+    assert res.returncode == 1
+    assert last_line(res).startswith("verilog-check: FAIL")
+    if damage == "reg_and_wiring":
+        assert f"{cell}: the model declares no notifier reg" in res.stdout, res.stdout
+    else:
+        for sw in ("no switches", "-DUSE_POWER_PINS"):
+            assert re.search(rf"{cell}: step \d+ \(after the notifier's change; [^)]*\): the model gives Q=\d, "
+                             rf"the Liberty's latch .* gives Q=x \({sw}\)", res.stdout), (sw, res.stdout)
+
+
+def liberty_latch_damaged(liberty, tmp_path, cell, fn):
+    t = open(liberty).read()
+    a, b = liberty_cell_span(t, cell)
+    body = fn(t[a:b])
+    assert body != t[a:b], "the damage changed nothing"
+    bad = tmp_path / "latch.lib"
+    bad.write_text(t[:a] + body + t[b:])
+    return str(bad)
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_liberty_latch_enable_not_the_models_fails(tree, tmp_path, cell):
+    """A Liberty whose latch is transparent while CLK is low: the committed model is not its latch."""
+    bad = liberty_latch_damaged(tree.liberty, tmp_path, cell,
+                                lambda s: re.sub(r'(enable\s*:\s*)"CLK"', r'\1"!CLK"', s, count=1))
+    res = tree.check(liberty=bad)
+    assert res.returncode == 1
+    assert re.search(rf"{cell}: step \d+ .*: the model gives Q=\d, the Liberty's latch \(enable '!CLK'", res.stdout), \
+        res.stdout
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_liberty_edge_arc_not_the_models_fails(tree, tmp_path, cell):
+    """A Liberty whose CLK arc is on the falling edge: the model's rising-edge path is not its arc."""
+    bad = liberty_latch_damaged(tree.liberty, tmp_path, cell,
+                                lambda s: re.sub(r"(timing_type\s*:\s*)rising_edge", r"\1falling_edge", s, count=1))
+    res = tree.check(liberty=bad)
+    assert res.returncode == 1
+    assert re.search(rf"{cell}: .*path CLK->Q sense rising_edge \(output \+: D\), Liberty falling_edge \(output \+: D\)",
+                     res.stdout), res.stdout

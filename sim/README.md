@@ -40,9 +40,23 @@ polarity (`-=>`, `+=>`, `=>`). Tap and fill have no contents.
 The power ports carry no logic: the models do not turn an output to X on a bad
 supply.
 
+A latch (`vaskel_latch_x1`; `MODELS` gives it as `("latch", [enable, data])`) is
+behavioural code, our own, since Yosys reads no user-defined primitive: a reg
+`IQ`, the state, takes D while CLK is 1 and holds while CLK is 0 (with CLK
+neither 0 nor 1 it is kept only where D equals it), and `buf0` drives Q from it.
+A reg `notifier` is declared for the timing checks of the next issue (`$setuphold`,
+`$width`, which nothing writes yet): any change of it makes `IQ` unknown, as the
+kit's latch primitives do, until the latch opens or D changes while it is open.
+The Liberty's `rising_edge` arc from CLK becomes the edge-sensitive path
+`(posedge CLK => (Q +: D))` (`+:` where Q's function is the latch group's state,
+`-:` where it is its complement; `falling_edge` gives `negedge`), the
+`combinational` arc from D the path `(D +=> Q)`, each with the rise and fall of its
+Liberty tables at the stated point.
+
 Not written yet, and an error rather than a skip when met: Liberty arcs with a
-`when` condition and any `timing_type` other than `combinational` (the sequential
-cells need edge paths and `$setuphold`).
+`when` condition, a `timing_type` other than `combinational`, `rising_edge` and
+`falling_edge` (the setup, hold and pulse-width checks of the next issue), and
+flip-flop, bank or state-table groups.
 
 ## verilog-check
 
@@ -53,22 +67,39 @@ cells need edge paths and `$setuphold`).
 3. Every specify path equals its Liberty arc (sense, rise, fall, compared as numbers)
    and every Liberty arc has its path, in each cell file and in the merged file.
 4. The Liberty `function` of each output equals the committed model's primitives on
-   every input combination.
+   every input combination.  For a latch, the committed model is simulated in
+   iverilog, in all four switch combinations, over a walk that makes every single
+   input change from every state the Liberty's latch group reaches from its first
+   enabling input vector, then a change of the notifier with the latch closed and
+   with it open, then the walk again from the unknown state; each sample (taken
+   9 ns after each change, every specify delay being shorter) must be the output
+   that the Liberty's `latch` group (`enable`, `data_in`) and Q's `function` give,
+   `x` where the state is unknown.  A model without a `notifier` reg fails on its
+   own line.
 5. Each file compiles with iverilog (`-gspecify`) in all four switch combinations,
    and Yosys reads the merged file with `-DFUNCTIONAL` and with `-specify` (with and
    without `USE_POWER_PINS`); without either, Yosys rejects any specify path, the
    kit's own models too.
 6. The timing model, simulated in iverilog with and without `USE_POWER_PINS`, moves
    each output after its specify delay (to the 1 ps precision of the time scale), in
-   the direction the sense gives.
+   the direction the sense gives.  For a latch, each path is driven by a change of
+   its own input that moves Q both ways on the Liberty's latch group (D while CLK is
+   1; the rising edge of CLK with D set before it).
 
 The Liberty is read by a strict reader: a token out of place anywhere in the file
 fails the gate with its line number.
 
 ## sim-check
 
-For each logic cell, `sim/vectors/<cell>.vec` states the vectors and sample times
-(its header says how). The same vectors go into
+For each cell with signal ports (the Makefile's LOGIC and SEQ),
+`sim/vectors/<cell>.vec` states the vectors and sample times (its header says how).
+A row changes one input at most, and the gate fails on a row that changes two: the
+order of the rows is the order of the input changes, so that a latch's D and CLK
+never change in one step, a race whose outcome neither simulation states. The
+latch's vectors (`vaskel_latch_x1.vec`) open it for the operating point, toggle D
+both ways while it is open, let D settle, close it, and toggle D both ways while it
+holds 1 and while it holds 0, each change 2 ns from the next, and reopen it on a D
+that differs from Q. The same vectors go into
 
 - the committed Verilog model, run with Icarus and `-DFUNCTIONAL`; the inputs switch
   at the 50 % point of their ramp;
@@ -87,8 +118,11 @@ fails. The output lists every vector and every sample with its voltage, and the
 summary line gives the least high and the greatest low sample as fractions of VDD.
 
 Damaged copies that sim-check must fail: `tests/cases/20_inv_polycont_removed.patch`
-(the inverter's gate loses its input) and `tests/cases/61_buf_n1_polycont_removed.patch`
-(the buffer's second stage loses its gate contact, so X no longer follows A).
+(the inverter's gate loses its input), `tests/cases/61_buf_n1_polycont_removed.patch`
+(the buffer's second stage loses its gate contact, so X no longer follows A) and
+`tests/cases/22_latch_d_clk_labels_swapped.patch` (the D and CLK labels of the
+latch's layout exchanged: the ports keep their names, the clock is on the port named
+D, and the latch's samples fail at each corner).
 
 The netlists come from the Makefile's extraction (step 3): one Magic run per
 netlist (LVS, capacitance, resistance), each writing a status file
