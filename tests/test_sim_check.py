@@ -19,7 +19,18 @@ early; a device in a cell without logic; and, through the verdict alone
 (`judge`, on sample files written here), a sample just past each threshold on
 each side, at one corner only, and a DC current just past its limit.  The
 least/greatest figures of the summary are tested on unequal values in both
-orders.
+orders.  The threshold cases are written for every cell with signal ports
+(the Makefile's LOGIC and SEQ): one sample of that cell just past or just
+inside, the rest well inside.
+For the latch (the Makefile's SEQ; the tests of missing and garbled inputs
+above take it too): its committed vectors hold each case (open, holding 0,
+holding 1, closing on either value, D changing the row after the closing
+edge); a model transparent while CLK is low fails every sample in which the
+closed latch holds a value other than D, at each corner; its vector file
+removed or garbled (a junk token, a value not 0 or 1, CLK and D changing in
+one row, no rows) fails before ngspice; damaged copy 22 (D and CLK labels
+exchanged on its layout; fault latch-d-clk-swapped) fails by the latch's own
+sample lines at each corner, with make stopped at sim-check alone.
 What it is not: a test of the timing (verilog-check and char/ have that).
 """
 import os

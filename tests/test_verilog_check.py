@@ -489,3 +489,24 @@ def test_liberty_edge_arc_not_the_models_fails(tree, tmp_path, cell):
     assert res.returncode == 1
     assert re.search(rf"{cell}: .*path CLK->Q sense rising_edge \(output \+: D\), Liberty falling_edge \(output \+: D\)",
                      res.stdout), res.stdout
+
+
+@pytest.mark.parametrize("cell", SEQ)
+@pytest.mark.parametrize("damage", ["removed", "no_enable", "state_misnamed"])
+def test_liberty_latch_group_missing_or_garbled_fails(tree, tmp_path, cell, damage):
+    """The latch's group in the Liberty removed, without its enable, or with a
+    state name that Q's function does not use: the gate fails with its reason."""
+    def cut(s):
+        if damage == "removed":
+            return re.sub(r"(?s)\n\s*latch\s*\([^)]*\)\s*\{[^}]*\}", "", s, count=1)
+        if damage == "no_enable":
+            return re.sub(r"(?m)^\s*enable\s*:[^;]*;\n", "", s, count=1)
+        return re.sub(r'latch\s*\(\s*"?IQ"?\s*,', 'latch ("IQX",', s, count=1)
+    bad = liberty_latch_damaged(tree.liberty, tmp_path, cell, cut)
+    res = tree.check(liberty=bad)
+    assert res.returncode == 1
+    assert last_line(res).startswith("verilog-check: FAIL")
+    why = {"removed": f"{cell} timing of Q: timing_type rising_edge on a cell without a latch group",
+           "no_enable": f"{cell}: the Liberty's latch group needs enable and data_in",
+           "state_misnamed": "function 'IQ' is not the latch's IQX or IQN"}[damage]
+    assert why in res.stdout, res.stdout
