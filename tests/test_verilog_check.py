@@ -418,19 +418,32 @@ def test_latch_rise_and_fall_swapped_fails(tree, cell, frm):
 
 
 @pytest.mark.parametrize("cell", SEQ)
-def test_latch_d_and_clk_delays_exchanged_fails(tree, cell):
-    """The D arc's delays on the CLK path and the CLK arc's on the D path."""
+@pytest.mark.parametrize("move", ["d_on_clk", "clk_on_d", "exchanged"])
+def test_latch_d_and_clk_delays_exchanged_fails(tree, cell, move):
+    """The D arc's delays put on the CLK path, the CLK arc's on the D path, and both at once."""
     p = latch_paths(tree, cell)
     (_, dr, df), (_, cr, cf) = p["D"], p["CLK"]
-    assert (float(dr), float(df)) != (float(cr), float(cf)), f"{cell}: the two arcs are equal: an exchange shows nothing"
-    tree.edit(cell, lambda t: set_delays(set_delays(t, "D", cr, cf), "CLK", dr, df))
+    assert float(dr) != float(cr) and float(df) != float(cf), \
+        f"{cell}: the two arcs share a delay: moving it shows nothing"
+    want = {"D": (dr, df), "CLK": (cr, cf)}
+    put = {"d_on_clk": {"CLK": (dr, df)}, "clk_on_d": {"D": (cr, cf)},
+           "exchanged": {"CLK": (dr, df), "D": (cr, cf)}}[move]
+
+    def damage(t):
+        for frm, (r, f) in put.items():
+            t = set_delays(t, frm, r, f)
+        return t
+    tree.edit(cell, damage)
     res = tree.check()
     assert res.returncode == 1
-    for frm, (r, f), (wr, wf) in (("D", (cr, cf), (dr, df)), ("CLK", (dr, df), (cr, cf))):
-        if float(r) != float(wr):
+    assert last_line(res).startswith("verilog-check: FAIL")
+    for frm in ("D", "CLK"):
+        if frm in put:
+            (r, f), (wr, wf) = put[frm], want[frm]
             assert f"path {frm}->Q rise {r} ns, Liberty {wr} ns" in res.stdout, res.stdout
-        if float(f) != float(wf):
             assert f"path {frm}->Q fall {f} ns, Liberty {wf} ns" in res.stdout, res.stdout
+        else:
+            assert f"path {frm}->Q" not in res.stdout, res.stdout
 
 
 @pytest.mark.parametrize("cell", SEQ)
