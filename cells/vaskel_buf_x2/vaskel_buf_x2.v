@@ -33,7 +33,7 @@ module vaskel_buf_x2 (X, A);
     buf buf1 (X, buf0_out_X);
 `ifndef FUNCTIONAL
     specify
-        (A +=> X) = (0.1123359, 0.1229586);
+        (A +=> X) = (0.1123359, 0.1229585);
     endspecify
 `endif
 endmodule
