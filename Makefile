@@ -205,6 +205,7 @@ include flow/xor_unmet.mk
 include char/char.mk
 include sim/sim.mk
 GATES       += verilog-check sim-check check-datasheet
+include sim/write_margin.mk
 include block/block.mk
 
 #---- every cell on the template (height, sites, SITE, rails, pin access)
