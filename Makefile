@@ -206,6 +206,7 @@ include char/char.mk
 include sim/sim.mk
 GATES       += verilog-check sim-check check-datasheet
 include sim/write_margin.mk
+include flow/compare.mk
 include block/block.mk
 
 #---- every cell on the template (height, sites, SITE, rails, pin access)

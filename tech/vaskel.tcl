@@ -137,6 +137,13 @@ dict set ::vaskel::N xor boundary               {235/4 236/0 81/4} ;# a cell's b
 dict set ::vaskel::N xor orients                {N FN FS S} ;# orientations of our cell tried against each kit cell (project)
 dict set ::vaskel::N xor dbu                    0.001  ;# um, every layout is brought to this grid before the XOR (project)
 
+#---- comparison with the kit (specification section 8; make compare, flow/compare.py) ----
+dict set ::vaskel::N compare hd_lib             libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib ;# under $PDK_ROOT/$PDK: sky130_fd_sc_hd at tt (specification)
+dict set ::vaskel::N compare hs_lib             platforms/sky130hs/lib/sky130_fd_sc_hs__tt_025C_1v80.lib ;# under $FLOW_HOME: sky130_fd_sc_hs at tt, the flow's sky130hs platform (specification)
+dict set ::vaskel::N compare kit_cells          {vaskel_inv_x1 inv_1 vaskel_buf_x2 buf_2 vaskel_latch_x1 dlxtp_1} ;# each cell's nearest kit cell, the part after sky130_fd_sc_<lib>__ in both libraries: the same function at the smallest drive that matches ours (inv_1: nfet 0.65, pfet 1.00 um as ours; buf_2 as the x2 buffer; dlxtp_1, the positive-enable latch with Q only) (project)
+dict set ::vaskel::N compare kit_pins           {CLK GATE} ;# our pin and the kit cell's name of the same pin, where they differ (project)
+dict set ::vaskel::N compare point              {0.05 0.005} ;# {ns pF}: input transition and load of the first point of the comparison (issue 7, item 7); the second is the datasheets' point, char point_slew and point_load (project)
+
 #---- block: the routed block of inverter chains (block/) ---------------------
 dict set ::vaskel::N block design               vaskel_chains ;# top module of the routed block (project)
 dict set ::vaskel::N block chains               {8 16 24 32} ;# inverters in chain i, from port in<i> to port out<i> (project)
