@@ -92,6 +92,140 @@ def devices(cell):
     return out
 
 
+def cell_file(cell, name):
+    return os.path.join(ROOT, "cells", cell, name)
+
+
+def banner_lines(path):
+    """The lines of a cell's text file below its '#' banner."""
+    lines = open(path).read().splitlines()
+    k = 0
+    while k < len(lines) and lines[k].startswith("#"):
+        k += 1
+    return lines[k:]
+
+
+def schematic(cell, devs):
+    """The drawing of cells/<cell>/schematic.txt, or None when the cell has
+    none; it must name every device of the CDL once, each with the CDL's gate
+    net (`[name g=net]`), and every net of the CDL."""
+    path = cell_file(cell, "schematic.txt")
+    if not os.path.isfile(path):
+        return None
+    body = banner_lines(path)
+    while body and not body[0].strip():
+        body.pop(0)
+    text = "\n".join(body)
+    if not text.strip():
+        raise Fail(f"{path}: no drawing")
+    marks = re.findall(r"\[(\S+) g=(\S+?)\]", text)
+    names = [m[0] for m in marks]
+    for name, model, nets, _, _ in devs:
+        if names.count(name) != 1:
+            raise Fail(f"{path}: device {name} drawn {names.count(name)} times, not once")
+        gate = nets.split()[1]
+        if dict(marks)[name] != gate:
+            raise Fail(f"{path}: {name} drawn with its gate on {dict(marks)[name]}, the CDL's is on {gate}")
+    extra = sorted(set(names) - {d[0] for d in devs})
+    if extra:
+        raise Fail(f"{path}: devices not in the CDL: {', '.join(extra)}")
+    words = set(re.findall(r"[A-Za-z_]\w*", re.sub(r"\[\S+ g=\S+?\]", " ", text)))
+    nets = {n for d in devs for n in d[2].split()} - {"VNB", "VPB"}
+    missing = sorted(nets - words)
+    if missing:
+        raise Fail(f"{path}: nets of the CDL not in the drawing: {', '.join(missing)}")
+    return body
+
+
+def size_reasons(cell, devs):
+    """{device: reason} from cells/<cell>/sizes.txt, or None when the cell has
+    none; every device of the CDL in exactly one group."""
+    path = cell_file(cell, "sizes.txt")
+    if not os.path.isfile(path):
+        return None
+    out = {}
+    for ln in banner_lines(path):
+        if not ln.strip():
+            continue
+        if " | " not in ln:
+            raise Fail(f"{path}: unparsed line {ln!r}")
+        names, why = ln.split(" | ", 1)
+        for n in names.split():
+            if n in out:
+                raise Fail(f"{path}: {n} in two groups")
+            out[n] = why.strip()
+    names = {d[0] for d in devs}
+    if set(out) != names:
+        raise Fail(f"{path}: groups name {sorted(set(out) - names)} not in the CDL and leave out {sorted(names - set(out))}")
+    return out
+
+
+def report_lines(path, what):
+    if not os.path.isfile(path):
+        raise Fail(f"no {what} report {path}")
+    return open(path).read().splitlines()
+
+
+def write_margin_section(cell, N):
+    """The committed report of the gate write-margin, this cell's lines and the run."""
+    path = os.path.join(ROOT, "reports", "write-margin.txt")
+    lines = report_lines(path, "write-margin")
+    run = [ln.strip()[len("run: "):] for ln in lines if ln.strip().startswith("run: ")]
+    got = re.findall(rf"^\s*(ok|FAIL)\s+write-margin {re.escape(cell)} (\S+) (\S+): V\(X\) ([-0-9.]+) V, V_M ([-0-9.]+) V, "
+                     rf"VDD ([0-9.]+) V: margin ([-0-9.]+) VDD", "\n".join(lines), re.M)
+    want = [(k, d) for k in N.l("corners") for d in ("write-high", "write-low")]
+    if len(run) != 1 or sorted((g[1], g[2]) for g in got) != sorted(want):
+        raise Fail(f"{path}: not one run line and a line per corner and direction for {cell}")
+    L = ["## Write margin", "",
+         f"The input path against the clocked feedback held on, on the extracted netlist "
+         f"(`sim write_margin_method` in tech/vaskel.tcl): X written high (y held at VDD) and low (y held at 0), "
+         f"with CLK high; the margin is how far past the forward inverter's threshold V_M the written X ends, "
+         f"a fraction of VDD; `limit write_margin` is {N.s('limit.write_margin')}. From the committed report "
+         f"`reports/write-margin.txt`: {run[0]}.", "",
+         "| corner | direction | V(X) (V) | V_M (V) | margin (VDD) | verdict |", "|---|---|---|---|---|---|"]
+    for ok, k, d, vx, vm, vdd, m in got:
+        L.append(f"| {k} | {d} | {vx} | {vm} | {m} | {'at or above the limit' if ok == 'ok' else 'FAIL, below the limit'} |")
+    L.append("")
+    return L
+
+
+def compare_section(cell):
+    """The committed comparison report's lines of this cell, and its first line (the run)."""
+    path = os.path.join(ROOT, "reports", "compare.md")
+    lines = report_lines(path, "comparison")
+    head = [ln for ln in lines if ln.startswith("# Comparison with the kit (specification, section 8):")]
+    mine = [ln for ln in lines if ln.startswith(f"{cell} vs ") or ln.startswith(f"fo4 {cell} ")]
+    if len(head) != 1 or not mine:
+        raise Fail(f"{path}: no run line or no line of {cell}")
+    return ["## Comparison with the kit", "",
+            "Ours / the kit's, each figure the Liberty's table value at the point (the kit's at tt); "
+            "from the committed report `reports/compare.md`, " + head[0].split(": ", 1)[1], "", "```"] + mine + ["```", ""]
+
+
+def pin_energy_rows(libs, cell, corners, slew):
+    """Rows of each input pin's own internal energy (1-D tables by input
+    transition): the clock's energy when Q does not change, a D edge while opaque."""
+    rows = []
+    pins = [p.args[0] for p in cell_group(libs[corners[0]], cell).sub("pin")
+            if any(g.attr("related_pin") is None for g in p.sub("internal_power"))]
+    for pn in pins:
+        for kind, edge in (("rise_power", "rise"), ("fall_power", "fall")):
+            vals = []
+            for c in corners:
+                p = cell_group(libs[c], cell).sub("pin", pn)[0]
+                g = [x for x in p.sub("internal_power") if x.attr("related_pin") is None]
+                if len(g) != 1 or len(g[0].sub(kind)) != 1:
+                    raise Fail(f"{cell}/{pn}: not one internal_power with one {kind} at {c}")
+                cx = {n: v for n, v, _ in g[0].sub(kind)[0].complex}
+                idx = liberty.numbers_of(",".join(cx.get("index_1", [])))
+                v = liberty.numbers_of(",".join(cx.get("values", [])))
+                if not idx or not v or len(idx) != len(v) or slew not in idx:
+                    raise Fail(f"{cell}/{pn} {kind}: the stated slew {slew} ns is not an index point")
+                vals.append(fmt(v[idx.index(slew)], 1e3))
+            rows.append(f"| {pn} | internal energy of the pin, input {edge} (fJ) | " + " | ".join(vals) + " |")
+    return rows
+
+
 def fmt(x, unit_scale=1.0, nd=4):
     return f"{x * unit_scale:.{nd}g}"
 
@@ -140,6 +274,13 @@ def render(cell, N, libs, sha):
     L.append("## Function")
     L.append("")
     L.append("; ".join(f"{o} = {f.strip(chr(34))}" for o, f in funcs) if funcs else "No logic.")
+    latch = cg[corners[0]].sub("latch")
+    if latch:
+        en, din = latch[0].attr("enable"), latch[0].attr("data_in")
+        L.append("")
+        L.append(f"{latch[0].args[0]} is the state of a latch (the Liberty's latch group: enable {en}, data_in {din}): "
+                 f"transparent while {en} is high, {latch[0].args[0]} following {din}; opaque while {en} is low, "
+                 f"holding the value {din} had when {en} fell.")
     L.append("")
     # pins
     L.append("## Pins")
@@ -166,7 +307,13 @@ def render(cell, N, libs, sha):
     L.append("## Devices (from the CDL)")
     L.append("")
     devs = devices(cell)
-    if devs:
+    reasons = size_reasons(cell, devs)
+    if devs and reasons:
+        L.append("| device | model | drain gate source bulk | W (um) | L (um) | why this size |")
+        L.append("|---|---|---|---|---|---|")
+        for name, model, nets, wd, ln in devs:
+            L.append(f"| {name} | `{model}` | {nets} | {wd:.2f} | {ln:.2f} | {reasons[name]} |")
+    elif devs:
         L.append("| device | model | drain gate source bulk | W (um) | L (um) |")
         L.append("|---|---|---|---|---|")
         for name, model, nets, wd, ln in devs:
@@ -174,6 +321,14 @@ def render(cell, N, libs, sha):
     else:
         L.append("None.")
     L.append("")
+    drawing = schematic(cell, devs)
+    if drawing:
+        L.append("## Schematic (the CDL's circuit, drawn in text)")
+        L.append("")
+        L.append(f"From `cells/{cell}/schematic.txt`; flow/datasheet.py holds it to the CDL: every device drawn "
+                 f"once with the CDL's gate net, every net named.")
+        L.append("")
+        L += ["```"] + drawing + ["```", ""]
     L.append("## Area")
     L.append("")
     L.append(f"{w:.2f} x {h:.2f} um = {w * h:.4f} um^2 ({sites} site{'s' if sites != 1 else ''} of the library's SITE "
@@ -183,7 +338,11 @@ def render(cell, N, libs, sha):
     arcs = []
     for p in cg[corners[0]].sub("pin"):
         for t in p.sub("timing"):
-            arcs.append((p.args[0], t.attr("related_pin").strip('"'), t.attr("timing_sense")))
+            if not t.sub("cell_rise"):
+                continue        # a constraint (setup, hold), not a delay arc
+            tt_ = t.attr("timing_type")
+            sense = t.attr("timing_sense") + (f", {tt_}" if tt_ and tt_ != "combinational" else "")
+            arcs.append((p.args[0], t.attr("related_pin").strip('"'), sense))
     L.append(f"## Figures at input transition {slew} ns and load {load} pF")
     L.append("")
     if arcs:
@@ -210,6 +369,7 @@ def render(cell, N, libs, sha):
                 lp = cg[c].sub("pin", out)
                 vals.append(fmt(float(lp[0].attr("max_capacitance"))))
             L.append(f"| {out} | max_capacitance (pF) | " + " | ".join(vals) + " |")
+        L += pin_energy_rows(libs, cell, corners, slew)
     leak = [cg[c].attr("cell_leakage_power") for c in corners]
     states = [g.attr("when") for g in cg[corners[0]].sub("leakage_power")]
     for w in states:
@@ -221,11 +381,14 @@ def render(cell, N, libs, sha):
             vals.append(fmt(float(g[0].attr("value"))))
         L.append(f"| - | leakage when {w} (nW) | " + " | ".join(vals) + " |")
     if all(v is not None for v in leak):
-        L.append(f"| - | cell_leakage_power, the mean of the input states (nW) | "
+        L.append(f"| - | cell_leakage_power, the mean of the {'states' if latch else 'input states'} (nW) | "
                  + " | ".join(fmt(float(v)) for v in leak) + " |")
     if not arcs and all(v is None for v in leak):
         L.append("No timing, energy or leakage figures: the cell has no devices (area and power pins only).")
     L.append("")
+    if latch:
+        L += write_margin_section(cell, N)
+        L += compare_section(cell)
     # template
     L.append("## Template values (tech/vaskel.tcl, the project's where the specification leaves them)")
     L.append("")
