@@ -12,16 +12,23 @@
 #          or drain on X and its gate on clkb (its other side nm, which
 #          leads through one nfet gated by y to VGND), the one pfet with a
 #          source or drain on X and its gate on CLK (its other side pm, one
-#          pfet gated by y to VPWR).  Anything else (none, two, another
-#          stack) fails.  A copy of the netlist (the bench's, in the run
-#          folder) ties the nfet's gate to VPWR and the pfet's to VGND, so
-#          the feedback is on while CLK is high, and brings X and y out as
-#          ports.  One ngspice session per corner holds three instances:
-#          writing X high (D low, y held at VDD, the old value, by a source),
-#          writing X low (D high, y held at 0), both with CLK high, read at
-#          the operating point; and a DC sweep of a source on X (y free),
-#          whose crossing V(y) = V(X) is the forward inverter's switching
-#          threshold V_M.  The results go to <out>/<cell>/<corner>.json.
+#          pfet gated by y to VPWR), and so is the forward inverter (the one
+#          nfet and one pfet gated by X with a side on y).  Anything else
+#          (none, two, another stack) fails.  A copy of the netlist (the
+#          bench's, in the run folder) ties the feedback nfet's gate to VPWR
+#          and its pfet's to VGND, so the feedback is on while CLK is high,
+#          and brings X and y out as ports.  One ngspice session per corner
+#          holds three instances: writing X high (D low, y held at VDD, the
+#          old value, by a source) and writing X low (D high, y held at 0),
+#          both with CLK high, read at the operating point; and, on a second
+#          copy with the feedback tied off and CLK low (nothing but gates
+#          on X, so no current along its resistors), a DC sweep of a source
+#          on X (y free), whose crossing V(y) = V(X) is the forward
+#          inverter's switching threshold V_M.  V(X) of a write is read
+#          where the forward inverter takes it, at its two gates (in a
+#          netlist with resistors the fight's current drops along X's net),
+#          the one of less margin; node X's own voltage is reported beside.
+#          The results go to <out>/<cell>/<corner>.json.
 #          Then it judges them, as `judge` does.
 #   judge  reads such result files and gives the verdict: margin writing
 #          high = (V(X) - V_M) / VDD, writing low = (V_M - V(X)) / VDD, each
@@ -161,13 +168,29 @@ def find_feedback(nl, N):
     return found[0][0], found[1][0], found[0][1], found[1][1]
 
 
-def bench_netlist(nl, n_dev, p_dev, name):
-    """The copy the bench simulates: subcircuit `name`, ports + X y, the nfet's
-    gate on VPWR and the pfet's on VGND (each on)."""
+def find_forward(nl, N):
+    """The forward inverter's nfet and pfet: the one of each model with its
+    gate on X and its drain or source on y, the other side on its rail."""
+    X, y = nl.net("X"), nl.net("y")
+    out = []
+    for model, rail in ((N.s("device.nfet"), GROUND), (N.s("device.pfet"), POWER)):
+        hits = [d for d in nl.devices if d["model"] == model and nl.net(d["g"]) == X
+                and y in (nl.net(d["d"]), nl.net(d["s"]))]
+        if len(hits) != 1 or {nl.net(hits[0]["d"]), nl.net(hits[0]["s"])} != {y, nl.net(rail)}:
+            raise Fail(f"{nl.path}: {len(hits)} {model} found as the forward inverter's (gate on X, from y to {rail}); "
+                       f"want exactly one")
+        out.append(hits[0])
+    return out[0], out[1]
+
+
+def bench_netlist(nl, n_dev, p_dev, name, on=True):
+    """A copy the bench simulates: subcircuit `name`, ports + X y, the
+    feedback's clocked nfet's gate on VPWR and its pfet's on VGND (both on),
+    or the other way round (both off, on=False)."""
     lines = list(nl.lines)
     w = lines[nl.subckt_at].split()
     lines[nl.subckt_at] = " ".join([w[0], name] + w[2:] + ["X", "y"])
-    for dev, rail in ((n_dev, POWER), (p_dev, GROUND)):
+    for dev, rail in ((n_dev, POWER if on else GROUND), (p_dev, GROUND if on else POWER)):
         t = lines[dev["line"]].split()
         if t[0] != dev["name"] or t[2] != dev["g"]:
             raise Fail(f"{nl.path}: device line of {dev['name']} not as read")
@@ -177,39 +200,47 @@ def bench_netlist(nl, n_dev, p_dev, name):
         if ln.split()[:1] and ln.split()[0].lower() == ".ends":
             lines[k] = f".ends {name}"
     head = [f"* write-margin bench copy of {nl.path}: written by sim/write_margin.py",
-            f"* {n_dev['name']} (feedback nfet) gate {n_dev['g']} -> {POWER}; "
-            f"{p_dev['name']} (feedback pfet) gate {p_dev['g']} -> {GROUND}; X and y brought out as ports"]
+            f"* the feedback held {'on' if on else 'off'}: {n_dev['name']} (nfet) gate {n_dev['g']} -> "
+            f"{POWER if on else GROUND}; {p_dev['name']} (pfet) gate {p_dev['g']} -> {GROUND if on else POWER}; "
+            f"X and y brought out as ports"]
     return "\n".join(head + lines) + "\n"
 
 
 #---- one corner -----------------------------------------------------------------------
-def corner_deck(N, corner, netlist_copy, name, ports):
+def probe(tag, node, outer):
+    """ngspice's name of a node inside instance X<tag>: the outer node for a port (X)."""
+    return outer if node.lower() == "x" else f"x{tag}.{node.lower()}"
+
+
+def corner_deck(N, corner, copies, ports, gates):
+    """copies: (file of the copy with the feedback on, its subcircuit, the same
+    with the feedback off); gates: the forward inverter's gate nodes (n, p)."""
     vdd = N.f(f"corner.{corner}.vdd")
     step = N.f("sim.write_margin_step") * vdd
+    on_file, name, off_file, off_name = copies
 
-    def inst(tag, d, x, y):
-        conn = {POWER: "vp", "VPB": "vp", GROUND: "0", "VNB": "0", "CLK": "vp", "D": d, "X": x, "y": y}
+    def inst(tag, clk, d, x, y, sub):
+        conn = {POWER: "vp", "VPB": "vp", GROUND: "0", "VNB": "0", "CLK": clk, "D": d, "X": x, "y": y}
         for p in ports:
             conn.setdefault(p, f"{p.lower()}_{tag}")
-        miss = [p for p in ports + ["X", "y"] if p not in conn]
-        if miss:
-            raise Fail(f"no connection for ports {miss}")
-        return f"X{tag} {' '.join(conn[p] for p in ports + ['X', 'y'])} {name}"
+        return f"X{tag} {' '.join(conn[p] for p in ports + ['X', 'y'])} {sub}"
 
     L = [f"* write-margin: {name} at {corner}; written by sim/write_margin.py",
          f'.lib "{common.models(N)}" {N.s(f"corner.{corner}.process")}',
-         f'.include "{netlist_copy}"',
+         f'.include "{on_file}"', f'.include "{off_file}"',
          f".temp {N.s(f'corner.{corner}.temp')}",
          f".options gmin={N.s('char.gmin')}",
          f"Vvp vp 0 {vdd}",
          "* writing X high: D low (db high), y held at VDD, the old value (X was low)",
-         "Vdh dh 0 0", f"Vyh yh 0 {vdd}", inst("h", "dh", "xh", "yh"),
+         "Vdh dh 0 0", f"Vyh yh 0 {vdd}", inst("h", "vp", "dh", "xh", "yh", name),
          "* writing X low: D high (db low), y held at 0, the old value (X was high)",
-         f"Vdl dl 0 {vdd}", "Vyl yl 0 0", inst("l", "dl", "xl", "yl"),
-         "* the forward inverter's threshold: X swept, y free",
-         "Vds ds 0 0", "Vxs xs 0 0", inst("s", "ds", "xs", "ys"),
+         f"Vdl dl 0 {vdd}", "Vyl yl 0 0", inst("l", "vp", "dl", "xl", "yl", name),
+         "* the forward inverter's threshold: X swept, y free; CLK low and the feedback held off, so that",
+         "* nothing but gates hangs on X and no current runs along its resistors",
+         "Vxs xs 0 0", inst("s", "0", "0", "xs", "ys", off_name),
          ".control", "set filetype=binary",
-         "op", "write op.raw v(xh) v(xl) v(yh) v(yl)",
+         "op", "write op.raw v(xh) v(xl) v(yh) v(yl) "
+         + " ".join(f"v({probe(tag, g, 'x' + tag)})" for tag in "hl" for g in gates),
          f"dc Vxs 0 {vdd} {step:.6g}", "write dc.raw v(xs) v(ys)",
          "quit 0", ".endc", ".end"]
     return "\n".join(L) + "\n"
@@ -232,13 +263,18 @@ def simulate(cell, corner, nl, n_dev, p_dev, out, N):
         if os.path.exists(os.path.join(rundir, f)):
             os.remove(os.path.join(rundir, f))
     name = f"{cell}_wm"
-    copy = os.path.join(rundir, f"{name}.spice")
-    open(copy, "w").write(bench_netlist(nl, n_dev, p_dev, name))
+    copies = (os.path.join(rundir, f"{name}.spice"), name, os.path.join(rundir, f"{name}_off.spice"), f"{name}_off")
+    open(copies[0], "w").write(bench_netlist(nl, n_dev, p_dev, name))
+    open(copies[2], "w").write(bench_netlist(nl, n_dev, p_dev, copies[3], on=False))
+    fwd_n, fwd_p = find_forward(nl, N)
+    gates = (fwd_n["g"], fwd_p["g"])
     try:
-        common.run_ngspice(corner_deck(N, corner, copy, name, nl.ports), rundir, "bench")
+        common.run_ngspice(corner_deck(N, corner, copies, nl.ports, gates), rundir, "bench")
         op = common.read_raw(os.path.join(rundir, "op.raw"))
         dc = common.read_raw(os.path.join(rundir, "dc.raw"))
-        vxh, vxl = float(op["v(xh)"][0]), float(op["v(xl)"][0])
+        node = {"write-high": float(op["v(xh)"][0]), "write-low": float(op["v(xl)"][0])}
+        gv = {d: [float(op[f"v({probe(tag, g, 'x' + tag)})"][0]) for g in gates]
+              for d, tag in (("write-high", "h"), ("write-low", "l"))}
         yh, yl = float(op["v(yh)"][0]), float(op["v(yl)"][0])
         xs, ys = list(dc["v(xs)"]), list(dc["v(ys)"])
     except common.CharError as e:
@@ -251,7 +287,10 @@ def simulate(cell, corner, nl, n_dev, p_dev, out, N):
     if abs(yh - vdd) > 1e-6 or abs(yl) > 1e-6:
         raise Fail(f"{cell} {corner}: y was not held (y {yh:.6g} V and {yl:.6g} V)")
     res = {"cell": cell, "corner": corner, "vdd": vdd, "v_m": switching_threshold(xs, ys),
-           "v_x": {"write-high": vxh, "write-low": vxl},
+           # the forward inverter's input, where it takes it: of its two gates the one of less margin
+           "v_x": {"write-high": min(gv["write-high"]), "write-low": max(gv["write-low"])},
+           "v_node_x": node, "v_gates": gv,
+           "forward": {"nfet": fwd_n["name"], "pfet": fwd_p["name"]},
            "netlist": os.path.relpath(nl.path, ROOT) if nl.path.startswith(ROOT) else nl.path,
            "feedback": {"nfet": n_dev["name"], "pfet": p_dev["name"]},
            "written_by": "sim/write_margin.py run"}
@@ -307,9 +346,14 @@ def judge(paths, N, cells=None):
             m = margin(d, v_x[d], v_m, vdd)
             ok = m >= lim
             items.append((m, f"{cell} {corner} {d}"))
+            where = ""
+            if isinstance(r.get("v_gates"), dict) and isinstance(r.get("v_node_x"), dict):
+                gn, gp = r["v_gates"][d]
+                where = (f"; at the forward inverter's gates {float(gn):.4f} V (nfet) and {float(gp):.4f} V (pfet), "
+                         f"at node X {float(r['v_node_x'][d]):.4f} V")
             lines.append(f"{'ok  ' if ok else 'FAIL'} write-margin {cell} {corner} {d}: V(X) {v_x[d]:.4f} V, "
                          f"V_M {v_m:.4f} V, VDD {vdd:.2f} V: margin {m:.4f} VDD "
-                         f"({'at or above' if ok else 'below'} the limit {lim:g})")
+                         f"({'at or above' if ok else 'below'} the limit {lim:g}){where}")
             if not ok:
                 errs.append(f"{cell} at {corner}, {d}: margin {m:.4f} VDD below the limit {lim:g}")
     for cell in (cells or sorted({c for c, _ in seen})):

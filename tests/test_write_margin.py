@@ -64,7 +64,10 @@ def measured(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("wm")
     ext = ext_copy(tmp)
     res = wm("run", "--ext-dir", str(ext), "--out", str(tmp / "out"))
-    assert res.returncode == 0 and summary(res).startswith("write-margin: PASS"), res.stdout + res.stderr
+    # every corner measured; the verdict on the library itself is tests/test_gates.py's
+    problems = [ln for ln in res.stdout.splitlines() if ln.startswith("  problem: ")]
+    assert summary(res).startswith("write-margin: ") and all("below the limit" in p for p in problems), \
+        res.stdout + res.stderr
     out = {}
     for k in N.l("corners"):
         out[k] = json.load(open(tmp / "out" / CELL / f"{k}.json"))
@@ -113,44 +116,60 @@ def independent_margins(tmp, corner):
     nf = [d for d in devs if d[4].endswith("nfet_01v8") and d[2] == "clkb" and "X" in (d[1], d[3])]
     pf = [d for d in devs if d[4].endswith("pfet_01v8") and d[2] == "CLK" and "X" in (d[1], d[3])]
     assert len(nf) == 1 and len(pf) == 1, (nf, pf)
-    lines = []
-    for ln in text.splitlines():
-        w = ln.split()
-        if w[:1] and w[0] in (nf[0][0], pf[0][0]):
-            w[2] = "VPWR" if w[0] == nf[0][0] else "VGND"
-            ln = " ".join(w)
-        elif w[:1] and w[0].lower() == ".subckt":
-            ln = ln.replace(f".subckt {CELL} ", ".subckt latch_on ", 1) + " X y"
-        lines.append(ln)
-    copy = tmp / "latch_on.spice"
-    copy.write_text("\n".join(lines) + "\n")
+    # the forward inverter's two gate terminals, as the netlist names them
+    fwd = [ln.split()[2] for ln in text.splitlines() if ln.split()[:1]
+           and any(ln.split()[0] == d[0] for d in devs if d[2] == "X" and "y" in (d[1], d[3]))]
+    assert len(fwd) == 2, fwd
+    copies = {}
+    for sub, on in (("latch_on", True), ("latch_off", False)):
+        lines = []
+        for ln in text.splitlines():
+            w = ln.split()
+            if w[:1] and w[0] == nf[0][0]:
+                w[2] = "VPWR" if on else "VGND"
+                ln = " ".join(w)
+            elif w[:1] and w[0] == pf[0][0]:
+                w[2] = "VGND" if on else "VPWR"
+                ln = " ".join(w)
+            elif w[:1] and w[0].lower() == ".subckt":
+                ln = ln.replace(f".subckt {CELL} ", f".subckt {sub} ", 1) + " X y"
+            elif w[:1] and w[0].lower() == ".ends":
+                ln = f".ends {sub}"
+            lines.append(ln)
+        copies[sub] = tmp / f"{sub}.spice"
+        copies[sub].write_text("\n".join(lines) + "\n")
     ports = [p for p in re.search(rf"^\.subckt {CELL} (.*)$", text, re.M | re.I).group(1).split() if "=" not in p]
     vdd = N.f(f"corner.{corner}.vdd")
     models = os.path.join(os.environ["PDK_ROOT"], os.environ["PDK"], N.s("char.models"))
 
-    def inst(name, clk, d, x, y):
+    def inst(name, sub, clk, d, x, y):
         conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", "CLK": clk, "D": d, "Q": f"q{name}"}
-        return f"X{name} {' '.join(conn[p] for p in ports)} {x} {y} latch_on"
+        return f"X{name} {' '.join(conn[p] for p in ports)} {x} {y} {sub}"
+
+    def at(name, node, outer):
+        return outer if node.lower() == "x" else f"x{name}.{node.lower()}"
     deck = [f"* independent write-margin bench of {CELL} at {corner}",
-            f'.lib "{models}" {N.s(f"corner.{corner}.process")}', f'.include "{copy}"',
+            f'.lib "{models}" {N.s(f"corner.{corner}.process")}',
+            f'.include "{copies["latch_on"]}"', f'.include "{copies["latch_off"]}"',
             f".temp {N.s(f'corner.{corner}.temp')}", f".options gmin={N.s('char.gmin')}",
             f"VDD vdd 0 {vdd}",
-            # both writes and the threshold, each a point of one sweep of a dummy source
-            inst("1", "vdd", "0", "xa", "vdd"), inst("2", "vdd", "vdd", "xb", "0"),
-            "VSW xc 0 0", inst("3", "0", "0", "xc", "yc"),
+            # both writes and the threshold, each read in one sweep of a source on the third's X
+            inst("1", "latch_on", "vdd", "0", "xa", "vdd"), inst("2", "latch_on", "vdd", "vdd", "xb", "0"),
+            "VSW xc 0 0", inst("3", "latch_off", "0", "0", "xc", "yc"),
             f".dc VSW 0 {vdd} {vdd / 2000:.6g}",
-            ".meas dc vm find v(xc) when v(yc)=v(xc)",
-            ".meas dc vxa find v(xa) at=0", ".meas dc vxb find v(xb) at=0",
-            ".end"]
+            ".meas dc vm find v(xc) when v(yc)=v(xc)"]
+    for k, g in enumerate(fwd):
+        deck += [f".meas dc ga{k} find v({at('1', g, 'xa')}) at=0", f".meas dc gb{k} find v({at('2', g, 'xb')}) at=0"]
+    deck.append(".end")
     d = tmp / corner
     d.mkdir()
     (d / "deck.sp").write_text("\n".join(deck) + "\n")
     (d / ".spiceinit").write_text("set num_threads=1\n")
     r = run(["ngspice", "-b", "deck.sp"], cwd=str(d), env={"OMP_NUM_THREADS": "1"})
-    got = dict(re.findall(r"^(vm|vxa|vxb)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M))
-    assert r.returncode == 0 and len(got) == 3, r.stdout[-3000:] + r.stderr[-2000:]
-    vm, vxa, vxb = (float(got[k]) for k in ("vm", "vxa", "vxb"))
-    return {"write-high": (vxa - vm) / vdd, "write-low": (vm - vxb) / vdd}
+    got = {k: float(v) for k, v in re.findall(r"^(vm|ga\d|gb\d)\s*=\s*([-+0-9.eE]+)", r.stdout, re.M)}
+    assert r.returncode == 0 and len(got) == 5, r.stdout[-3000:] + r.stderr[-2000:]
+    vm = got["vm"]
+    return {"write-high": (min(got["ga0"], got["ga1"]) - vm) / vdd, "write-low": (vm - max(got["gb0"], got["gb1"])) / vdd}
 
 
 @MEASURED
@@ -162,8 +181,8 @@ def test_margins_agree_with_a_bench_written_apart(measured, tmp_path, corner):
         gate = write_margin.margin(d, r["v_x"][d], r["v_m"], r["vdd"])
         # 0.002 of VDD: a tenth of the sweep's own step of this bench, far below a swapped sense or a factor of 2
         assert abs(gate - own[d]) < 0.002, (corner, d, gate, own[d])
-        line = re.search(rf"^  ok   write-margin {CELL} {corner} {d}: .* margin ([-0-9.]+) VDD", measured[0], re.M)
-        assert line and abs(float(line.group(1)) - own[d]) < 0.002, measured[0]
+        line = re.search(rf"^  (ok  |FAIL) write-margin {CELL} {corner} {d}: .* margin ([-0-9.]+) VDD", measured[0], re.M)
+        assert line and abs(float(line.group(2)) - own[d]) < 0.002, measured[0]
 
 
 #---- the limit, each side, one item at a time ------------------------------------------------
@@ -211,13 +230,18 @@ def test_limit_just_above_the_least_measured_margin(measured, tmp_path, side):
 def test_one_item_at_the_limit(measured, tmp_path, corner, direction, side):
     """A copy of the results with one corner's V(X) of one direction moved so
     that its margin is just below (past) or just above (inside) the limit,
-    the rest as measured: only that item fails, or all pass."""
+    the rest as measured: only that item fails, or all pass.  While a
+    measured margin lies below the numbers' limit (the gate fails on the
+    library: tests/test_gates.py), the limit of this test is a copy of the
+    numbers with the limit 0.02 below the least measured margin."""
     results = json.loads(json.dumps(measured[1]))
+    least = min(write_margin.margin(d, results[k]["v_x"][d], results[k]["v_m"], results[k]["vdd"]) for k, d in ITEMS)
+    limit = min(LIMIT, round(least - 0.02, 4))
     r = results[corner]
-    m = LIMIT - 0.0005 if side == "past" else LIMIT + 0.0005
+    m = limit - 0.0005 if side == "past" else limit + 0.0005
     sign = 1 if direction == "write-high" else -1
     r["v_x"][direction] = r["v_m"] + sign * m * r["vdd"]
-    res = wm("judge", *write_results(tmp_path, results))
+    res = wm("--numbers", numbers_with_limit(tmp_path, limit), "judge", *write_results(tmp_path, results))
     fails = re.findall(rf"^  FAIL write-margin {CELL} (\S+) (\S+): .* margin ([-0-9.]+) VDD", res.stdout, re.M)
     if side == "past":
         assert res.returncode == 1 and summary(res).startswith("write-margin: FAIL"), res.stdout
