@@ -223,7 +223,8 @@ datasheets:
 
 # the tree files flow/datasheet.py opens or imports, so that make's graph names them (see check-mag)
 DATASHEET_INPUTS := flow/datasheet.py flow/gates.py flow/vnumbers.py char/liberty.py tech/vaskel.tcl \
-    $(wildcard lib/*.lib $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cdl cells/$(c)/$(c).lef cells/$(c)/datasheet.md))
+    $(wildcard lib/*.lib $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cdl cells/$(c)/$(c).lef cells/$(c)/datasheet.md \
+    cells/$(c)/schematic.txt cells/$(c)/sizes.txt) reports/write-margin.txt reports/compare.md)
 check-datasheet: $(DATASHEET_INPUTS)
 	@$(PYTHON) flow/datasheet.py check --out $(B)/datasheet $(CELLS)
 

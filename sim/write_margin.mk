@@ -26,3 +26,11 @@ write-margin: $(WM_INPUTS)
 	@mkdir -p $(B)/reports
 	@set -o pipefail; $(PYTHON) sim/write_margin.py run --ext-dir $(B)/ext --out $(B)/wm $(WM_CELLS) \
 	    | tee $(B)/reports/write-margin.txt
+
+# the report kept in the tree, for the latch's datasheet (flow/datasheet.py):
+# run it on a clean commit, as the report names the commit it ran on; copied
+# whatever the verdict, which the report states
+.PHONY: write-margin-update
+write-margin-update:
+	-@$(MAKE) -s --no-print-directory write-margin > /dev/null
+	@grep -q '^write-margin: ' $(B)/reports/write-margin.txt && cp $(B)/reports/write-margin.txt reports/write-margin.txt
