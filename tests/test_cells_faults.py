@@ -30,7 +30,7 @@ GATE_NAME = {"drc-magic": "magic-drc", "drc-klayout": "klayout-drc", "check-mag"
              "check-lef": "same-file", "check-template": "template", "lvs": "lvs",
              "sim-check": "sim-check", "lib-check": "lib-check", "arc-check": "arc-check",
              "verilog-check": "verilog-check", "check-datasheet": "datasheet", "xor": "xor",
-             "rc1-check": "rc1-check",
+             "rc1-check": "rc1-check", "write-margin": "write-margin",
              "block-sta-read": "block-sta-read", "block-flow": "block-flow", "block-drc": "block-drc",
              "block-lvs": "block-lvs", "block-sta": "block-sta", "block-sdc-check": "block-sdc-check",
              "block-sim": "block-sim"}
