@@ -149,3 +149,55 @@ def test_stated_point_off_the_index_fails(repo_copy):
     open(p, "w").write(text.replace(old.group(0), old.group(0).replace(old.group(1), "0.081")))
     r = check(repo_copy)
     assert r.returncode == 1 and "not an index point" in r.stdout
+
+
+#---- the latch's drawing and device reasons, held to its CDL ---------------------------------
+LATCH = "vaskel_latch_x1"
+
+
+def gen_latch(copy):
+    return run(["python3", "flow/datasheet.py", "gen", "--out", copy.file("build/datasheet"), LATCH], cwd=copy.path)
+
+
+def test_latch_datasheet_has_its_parts(repo_copy):
+    r = gen_latch(repo_copy)
+    assert r.returncode == 0, r.stdout
+    text = open(repo_copy.file(f"build/datasheet/{LATCH}.md")).read()
+    for part in ("## Schematic (the CDL's circuit, drawn in text)", "| why this size |", "transparent while CLK is high",
+                 "| D -> Q (positive_unate) | cell_rise (ps) |", "| CLK -> Q (non_unate, rising_edge) | cell_rise (ps) |",
+                 "| CLK | internal energy of the pin, input rise (fJ) |", "cell_leakage_power, the mean of the states",
+                 "## Write margin", "## Comparison with the kit", f"{LATCH} vs sky130_fd_sc_hd__dlxtp_1:",
+                 f"{LATCH} vs sky130_fd_sc_hs__dlxtp_1:", f"fo4 {LATCH} tt: D->Q "):
+        assert part in text, part
+
+
+@pytest.mark.parametrize("how,want", [
+    ("device_dropped", "device XMN3 drawn 0 times, not once"),
+    ("gate_changed", "XMN3 drawn with its gate on CLK, the CDL's is on clkb"),
+    ("net_dropped", "nets of the CDL not in the drawing: pm")])
+def test_latch_drawing_not_the_cdl_fails(repo_copy, how, want):
+    p = repo_copy.file(f"cells/{LATCH}/schematic.txt")
+    text = open(p).read()
+    if how == "device_dropped":
+        text = text.replace("[XMN3 g=clkb]", "[   ]")
+    elif how == "gate_changed":
+        text = text.replace("[XMN3 g=clkb]", "[XMN3 g=CLK]")
+    else:
+        text = text.replace(" pm ", " -- ")
+    open(p, "w").write(text)
+    r = gen_latch(repo_copy)
+    assert r.returncode == 1 and f"datasheet {LATCH}: FAIL" in r.stdout and want in r.stdout, r.stdout
+
+
+def test_latch_device_without_reason_fails(repo_copy):
+    p = repo_copy.file(f"cells/{LATCH}/sizes.txt")
+    open(p, "w").write(open(p).read().replace("XMN6 XMP6 |", "XMP6 |"))
+    r = gen_latch(repo_copy)
+    assert r.returncode == 1 and "leave out ['XMN6']" in r.stdout, r.stdout
+
+
+@pytest.mark.parametrize("report", ["reports/write-margin.txt", "reports/compare.md"])
+def test_latch_datasheet_without_its_report_fails(repo_copy, report):
+    os.remove(repo_copy.file(report))
+    r = gen_latch(repo_copy)
+    assert r.returncode == 1 and f"no {'write-margin' if 'margin' in report else 'comparison'} report" in r.stdout, r.stdout
