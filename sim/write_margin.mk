@@ -32,5 +32,6 @@ write-margin: $(WM_INPUTS)
 # whatever the verdict, which the report states
 .PHONY: write-margin-update
 write-margin-update:
-	-@$(MAKE) -s --no-print-directory write-margin > /dev/null
+	-@$(MAKE) -s --no-print-directory write-margin > /dev/null 2>&1
 	@grep -q '^write-margin: ' $(B)/reports/write-margin.txt && cp $(B)/reports/write-margin.txt reports/write-margin.txt
+	@tail -n1 reports/write-margin.txt

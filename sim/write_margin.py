@@ -401,7 +401,8 @@ def prepare(cell, ext_dir, N):
         if p not in nl.ports:
             raise Fail(f"{nl.path}: no port {p}; ports {' '.join(nl.ports)}")
     n_dev, p_dev, nm, pm = find_feedback(nl, N)
-    head = f"{cell}: {kind} netlist {nl.path}; feedback nfet {n_dev['name']} (X to {nm}, gate {n_dev['g']}) " \
+    shown = os.path.relpath(nl.path, ROOT) if nl.path.startswith(ROOT + os.sep) else nl.path
+    head = f"{cell}: {kind} netlist {shown}; feedback nfet {n_dev['name']} (X to {nm}, gate {n_dev['g']}) " \
            f"and pfet {p_dev['name']} (X to {pm}, gate {p_dev['g']}) tied on in the bench's copy"
     return nl, n_dev, p_dev, head
 
