@@ -27,9 +27,21 @@ $(B)/compare/fo4.json: $(foreach k,sim rc rc1,$(B)/ext/$(FO4_CELL).$(k).status) 
 
 fo4: $(B)/compare/fo4.json
 
-compare: $(B)/compare/fo4.json flow/compare.py char/liberty.py char/cells.json tech/vaskel.tcl flow/vnumbers.py \
-    $(wildcard lib/*.lib)
-	@$(PYTHON) flow/compare.py --fo4 $(B)/compare/fo4.json --out $(B)/compare/report.txt
+# The report is a file of the build, made by `make prereqs` too, so that the
+# unmet list of every test run reads it (its section 8 row clears only when
+# the report has a line per cell and kit library).  It is kept when the
+# comparison finds a problem (its own FAIL line says which), as the unmet
+# list, not make, judges it; `make compare` prints it and fails on FAIL.
+$(B)/compare/report.txt: $(B)/compare/fo4.json flow/compare.py char/liberty.py char/cells.json tech/vaskel.tcl \
+    flow/vnumbers.py $(wildcard lib/*.lib)
+	@$(PYTHON) flow/compare.py --fo4 $(B)/compare/fo4.json --out $@ > /dev/null || true
+	@test -s $@
+
+PREREQS     += $(B)/compare/report.txt
+
+compare: $(B)/compare/report.txt
+	@cat $<
+	@tail -n1 $< | grep -q '^compare: PASS'
 
 compare-update: compare
 	@{ echo "# Comparison with the kit"; echo; \

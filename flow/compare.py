@@ -52,6 +52,12 @@ class Fail(Exception):
     pass
 
 
+def shown(path):
+    """A path as the report names it: relative to the tree when inside it."""
+    path = os.path.abspath(path)
+    return os.path.relpath(path, ROOT) if path.startswith(ROOT + os.sep) else path
+
+
 def git_rev():
     r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                        stdin=subprocess.DEVNULL)
@@ -251,8 +257,8 @@ def run(a):
     run_note = f"make compare, commit {rev}"
     lines, errs = [], []
     head = [f"# Comparison with the kit (specification, section 8): `make compare` (flow/compare.py) on commit {rev}.",
-            f"# Ours: the committed Liberty {os.path.relpath(ours_path['tt'], ROOT) if ours_path['tt'].startswith(ROOT) else ours_path['tt']} "
-            f"(tt); the kit's: {kit_path['hd']} and {kit_path['hs']}.",
+            f"# Ours: the committed Liberty {shown(ours_path['tt'])} (tt; {shown(ours_path[corners[-1]])} for the "
+            f"FO4 lines at {corners[-1]}); the kit's: {kit_path['hd']} and {kit_path['hs']}.",
             "# Each figure is the Liberty's table value at the point, bilinear between grid points (1-D tables "
             "linearly); delay = mean of cell_rise and cell_fall, energy = mean of rise_power and fall_power "
             "(energy per transition, the load's C*VDD^2 not included in either), ours / the kit's.",
@@ -273,11 +279,11 @@ def run(a):
         text = {k: open(ours_path[k]).read() if os.path.isfile(ours_path[k]) else None for k in corners}
         for k in corners:
             if text[k] is None:
-                raise Fail(f"no Liberty {ours_path[k]}")
+                raise Fail(f"no Liberty {shown(ours_path[k])}")
             have = [c for c in want_ours if re.search(r'^\s*cell\s*\(\s*"?%s"?\s*\)' % c, text[k], re.M)]
             for c in want_ours:
                 if c not in have:
-                    errs.append(f"{c}: not in our Liberty {ours_path[k]}")
+                    errs.append(f"{c}: not in our Liberty {shown(ours_path[k])}")
             libs[("ours", k)] = liberty.parse(carve(text[k], have)) if have else None
     except (Fail, liberty.LibertyError) as e:
         errs.append(f"our Liberty: {e}")
