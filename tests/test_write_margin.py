@@ -347,3 +347,20 @@ def test_feedback_widened_caught_by_write_margin_at_ss(repo_copy):
     assert re.search(rf"^  FAIL write-margin {CELL} ss write-(high|low): .* margin -?[0-9.]+ VDD \(below the limit",
                      res.stdout, re.M), out[-4000:]
     assert re.search(rf"^  problem: {CELL} at ss, write-(high|low): margin .* below the limit", res.stdout, re.M)
+
+
+def test_feedback_stack_not_gated_by_y_fails(tmp_path):
+    """The device behind the clocked feedback nfet (on nm) gated by X instead of y: the stack is not the feedback's."""
+    ext = ext_copy(tmp_path)
+    p = ext / f"{CELL}.{KIND}.spice"
+    nl = write_margin.Netlist(str(p), CELL)
+    n_dev, _, nm, _ = write_margin.find_feedback(nl, N)
+    behind = [d for d in nl.devices if d is not n_dev and nm in (nl.net(d["d"]), nl.net(d["s"]))]
+    assert len(behind) == 1
+    lines = nl.lines
+    w = lines[behind[0]["line"]].split()
+    w[2] = "X"
+    lines[behind[0]["line"]] = " ".join(w)
+    p.write_text("\n".join(lines) + "\n")
+    assert re.search(r"^  problem: .*: behind the feedback's nfet between X and nm gated by clkb .* there is not one",
+                     run_on(ext, tmp_path), re.M)
