@@ -43,7 +43,7 @@ compare: $(B)/compare/report.txt
 	@cat $<
 	@tail -n1 $< | grep -q '^compare: PASS'
 
-compare-update: compare
+compare-update: $(B)/compare/report.txt
 	@{ echo "# Comparison with the kit"; echo; \
 	   echo "Written by \`make compare-update\`: a copy of build/compare/report.txt, which \`make compare\` wrote; its first line names the commit it ran on."; \
 	   echo; echo '```'; cat $(B)/compare/report.txt; echo '```'; } > reports/compare.md
