@@ -43,7 +43,12 @@ compare: $(B)/compare/report.txt
 	@cat $<
 	@tail -n1 $< | grep -q '^compare: PASS'
 
-compare-update: $(B)/compare/report.txt
+# remade from scratch (FO4 too), on a clean tree only: both name the commit they ran on
+compare-update:
+	@git diff --quiet HEAD || { echo "compare-update: the tree differs from its commit; commit first"; exit 1; }
+	@rm -f $(B)/compare/fo4.json $(B)/compare/report.txt
+	@$(MAKE) -s --no-print-directory $(B)/compare/report.txt
 	@{ echo "# Comparison with the kit"; echo; \
-	   echo "Written by \`make compare-update\`: a copy of build/compare/report.txt, which \`make compare\` wrote; its first line names the commit it ran on."; \
+	   echo "Written by \`make compare-update\`: a copy of build/compare/report.txt, which it remade with the FO4 figures; its first lines name the commit they ran on."; \
 	   echo; echo '```'; cat $(B)/compare/report.txt; echo '```'; } > reports/compare.md
+	@tail -n1 $(B)/compare/report.txt

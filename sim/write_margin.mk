@@ -32,6 +32,7 @@ write-margin: $(WM_INPUTS)
 # whatever the verdict, which the report states
 .PHONY: write-margin-update
 write-margin-update:
+	@git diff --quiet HEAD || { echo "write-margin-update: the tree differs from its commit; commit first"; exit 1; }
 	-@$(MAKE) -s --no-print-directory write-margin > /dev/null 2>&1
 	@grep -q '^write-margin: ' $(B)/reports/write-margin.txt && cp $(B)/reports/write-margin.txt reports/write-margin.txt
 	@tail -n1 reports/write-margin.txt
