@@ -26,11 +26,7 @@ def gate_targets():
 
 
 # gates that fail on the current tree: each a row of the unmet list, with its reason
-UNMET = {"write-margin": "write-margin fails on vaskel_latch_x1's rc1 netlist at tt writing X high: margin 0.0924 "
-                         "of VDD, below limit write_margin 0.10 (0.147 on the schematic and on the capacitance-only "
-                         "netlist): X's n and p diffusions are joined through the forward inverter's poly gate "
-                         "(1.6 kOhm), and the fight's current drops along it (make write-margin on the layout of "
-                         "h-lay's 07d94f6)"}
+UNMET = {}
 
 
 def gate_params():
