@@ -216,13 +216,23 @@ def pin_energy_rows(libs, cell, corners, slew):
                 g = [x for x in p.sub("internal_power") if x.attr("related_pin") is None]
                 if len(g) != 1 or len(g[0].sub(kind)) != 1:
                     raise Fail(f"{cell}/{pn}: not one internal_power with one {kind} at {c}")
-                cx = {n: v for n, v, _ in g[0].sub(kind)[0].complex}
-                idx = liberty.numbers_of(",".join(cx.get("index_1", [])))
+                tab = g[0].sub(kind)[0]
+                cx = {n: v for n, v, _ in tab.complex}
+                tmpl = libs[c].sub("power_lut_template", *tab.args)
+                src = cx.get("index_1") or ([v for n, v, _ in tmpl[0].complex if n == "index_1"] or [[]])[0] if tmpl \
+                    else cx.get("index_1", [])
+                idx = liberty.numbers_of(",".join(src))
                 v = liberty.numbers_of(",".join(cx.get("values", [])))
                 if not idx or not v or len(idx) != len(v) or slew not in idx:
                     raise Fail(f"{cell}/{pn} {kind}: the stated slew {slew} ns is not an index point")
                 vals.append(fmt(v[idx.index(slew)], 1e3))
-            rows.append(f"| {pn} | internal energy of the pin, input {edge} (fJ) | " + " | ".join(vals) + " |")
+            latch = cell_group(libs[corners[0]], cell).sub("latch")
+            what = "internal energy of the pin"
+            if latch and pn == latch[0].attr("enable"):
+                what = "internal energy of the clock pin, Q unchanged"
+            elif latch and pn == latch[0].attr("data_in"):
+                what = f"internal energy of the pin while opaque ({latch[0].attr('enable')} low)"
+            rows.append(f"| {pn} | {what}, input {edge} (fJ) | " + " | ".join(vals) + " |")
     return rows
 
 

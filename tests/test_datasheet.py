@@ -165,7 +165,7 @@ def test_latch_datasheet_has_its_parts(repo_copy):
     text = open(repo_copy.file(f"build/datasheet/{LATCH}.md")).read()
     for part in ("## Schematic (the CDL's circuit, drawn in text)", "| why this size |", "transparent while CLK is high",
                  "| D -> Q (positive_unate) | cell_rise (ps) |", "| CLK -> Q (non_unate, rising_edge) | cell_rise (ps) |",
-                 "| CLK | internal energy of the pin, input rise (fJ) |", "cell_leakage_power, the mean of the states",
+                 "| CLK | internal energy of the clock pin, Q unchanged, input rise (fJ) |", "cell_leakage_power, the mean of the states",
                  "## Write margin", "## Comparison with the kit", f"{LATCH} vs sky130_fd_sc_hd__dlxtp_1:",
                  f"{LATCH} vs sky130_fd_sc_hs__dlxtp_1:", f"fo4 {LATCH} tt: D->Q "):
         assert part in text, part
