@@ -167,28 +167,48 @@ def line_of(text, cell, kit, slew, load):
     return m.group(0)
 
 
-def test_our_figure_is_the_committed_liberty_value(tmp_path):
+def compared_cells():
+    d = json.load(open(os.path.join(ROOT, "char", "cells.json")))
+    out = []
+    for c, v in d.items():
+        if c.startswith("_") or v["kind"] in ("tap", "fill"):
+            continue
+        q = list(v["functions"])[0]
+        rel = v["latch"]["data_in"] if v["kind"] == "latch" else None
+        out.append((c, q, rel))
+    return out
+
+
+@pytest.mark.parametrize("cell,out,rel", compared_cells())
+def test_our_figure_is_the_committed_liberty_value(tmp_path, cell, out, rel):
     res = compare_run(tmp_path)
     text = res.stdout
     lib = liberty.parse_file(os.path.join(ROOT, "lib", N.s("corner.tt.lib") + ".lib"))
-    i1, i2, rows = liberty.table(lib, INV, "Y", "A", "cell_rise")
+    if rel is None:
+        pins = [p for p in lib.sub("cell", cell)[0].sub("pin") if p.sub("timing")]
+        rel = pins[0].sub("timing")[0].attr("related_pin")
+    i1, i2, rows = liberty.table(lib, cell, out, rel, "cell_rise")
+    _, _, erows = liberty.table(lib, cell, out, rel, "rise_power")
     s, c = N.f("char.point_slew"), N.f("char.point_load")
-    ln = line_of(text, INV, "hd", s, c)
-    got = float(re.search(r"A->Y: rise ([-0-9.]+) / ", ln).group(1))
+    ln = line_of(text, cell, "hd", s, c)
+    arc = re.escape(f"{rel}->{out}")
+    got = float(re.search(arc + r": rise ([-0-9.]+) / ", ln).group(1))
     # a grid point: the table's own value
     assert got == pytest.approx(rows[i1.index(s)][i2.index(c)] * 1e3, abs=0.006), ln
+    egot = float(re.search(r"energy output rise ([-0-9.]+) / ", ln).group(1))
+    assert egot == pytest.approx(erows[i1.index(s)][i2.index(c)] * 1e3, abs=0.0006), ln
     # between grid points: this test's own bilinear value
     s2, c2 = N.fl("compare.point")
-    ln2 = line_of(text, INV, "hs", s2, c2)
+    ln2 = line_of(text, cell, "hs", s2, c2)
     a = max(k for k, v in enumerate(i1) if v <= s2)
     b = max(k for k, v in enumerate(i2) if v <= c2)
     u, w = (s2 - i1[a]) / (i1[a + 1] - i1[a]), (c2 - i2[b]) / (i2[b + 1] - i2[b])
     own = (rows[a][b] * (1 - u) * (1 - w) + rows[a + 1][b] * u * (1 - w) + rows[a][b + 1] * (1 - u) * w
            + rows[a + 1][b + 1] * u * w)
-    got2 = float(re.search(r"A->Y: rise ([-0-9.]+) / ", ln2).group(1))
+    got2 = float(re.search(arc + r": rise ([-0-9.]+) / ", ln2).group(1))
     assert got2 == pytest.approx(own * 1e3, abs=0.006), ln2
     # and the area, the Liberty's
-    area = float(lib.sub("cell", INV)[0].attr("area"))
+    area = float(lib.sub("cell", cell)[0].attr("area"))
     assert float(re.search(r"area ([0-9.]+) / ", ln).group(1)) == pytest.approx(area, abs=1e-4)
 
 
