@@ -14,7 +14,8 @@ linearly):
   delay     the mean of cell_rise and cell_fall of the arc (ps)
   energy    the mean of rise_power and fall_power of the output's
             internal_power related to the arc's input: energy per
-            transition, without the load's C*VDD^2 in both libraries (fJ)
+            transition, the internal energy as each Liberty books it
+            (ours leaves out the load's C*VDD^2) (fJ)
 For a latch also the arc from its enable (CLK -> Q, the opening edge), the
 clock pin's own energy (the mean of its 1-D rise_power and fall_power at the
 input transition: the clock's energy when Q does not change), and D -> Q as a
@@ -261,7 +262,8 @@ def run(a):
             f"FO4 lines at {corners[-1]}); the kit's: {kit_path['hd']} and {kit_path['hs']}.",
             "# Each figure is the Liberty's table value at the point, bilinear between grid points (1-D tables "
             "linearly); delay = mean of cell_rise and cell_fall, energy = mean of rise_power and fall_power "
-            "(energy per transition, the load's C*VDD^2 not included in either), ours / the kit's.",
+            "(energy per transition, the internal energy as each Liberty books it: ours leaves out the load's C*VDD^2, "
+            "as its header says), ours / the kit's.",
             "# The libraries split an edge pair's energy between output rise and output fall differently (the kit "
             "books a large negative energy on the fall), so the mean per transition is the figure compared; "
             "both halves are given in brackets."]
