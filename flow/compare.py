@@ -271,7 +271,8 @@ def run(a):
         fo4 = json.load(open(a.fo4))
         fo4_s = {k: float(fo4["corners"][k]["fo4_s"]) for k in corners}
         head.append(f"# FO4 of vaskel_inv_x1 ({fo4['command']}, char/fo4.py, on commit {fo4['commit']}): "
-                    + ", ".join(f"{k} {fo4_s[k] * 1e12:.2f} ps" for k in corners) + ".")
+                    + ", ".join(f"{k} {fo4_s[k] * 1e12:.2f} ps" for k in corners) + "; a latch's D->Q is given "
+                    "as a multiple of it (Sequential Circuit Design, VLSI II, slide 47, puts this latch at 1.5 to 2 FO4).")
     except (OSError, ValueError, KeyError, TypeError) as e:
         fo4_s = None
         errs.append(f"FO4 figures {a.fo4} not read ({e})")
