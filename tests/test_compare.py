@@ -82,6 +82,7 @@ def chain_delays(tmp, corner):
     return float(got["trise"]), float(got["tfall"])
 
 
+@pytest.mark.xdist_group("fo4_measured")     # one worker, so that the module's FO4 run is made once
 @pytest.mark.parametrize("corner", N.l("corners"))
 def test_fo4_agrees_with_a_chain_of_fo4_stages(fo4, tmp_path, corner):
     rise, fall = chain_delays(tmp_path, corner)
