@@ -191,7 +191,9 @@ def test_latch_drawing_not_the_cdl_fails(repo_copy, how, want):
 
 def test_latch_device_without_reason_fails(repo_copy):
     p = repo_copy.file(f"cells/{LATCH}/sizes.txt")
-    open(p, "w").write(open(p).read().replace("XMN6 XMP6 |", "XMP6 |"))
+    text = open(p).read()
+    assert "XMN6 XMP6 |" in text
+    open(p, "w").write(text.replace("XMN6 XMP6 |", "XMP6 |"))
     r = gen_latch(repo_copy)
     assert r.returncode == 1 and "leave out ['XMN6']" in r.stdout, r.stdout
 
