@@ -263,7 +263,8 @@ def test_a_corner_missing_fails(measured, tmp_path):
 @MEASURED
 def test_garbled_result_fails(measured, tmp_path):
     paths = write_results(tmp_path, measured[1])
-    open(paths[0], "w").write(open(paths[0]).read()[:40])
+    text = open(paths[0]).read()
+    open(paths[0], "w").write(text[:40])
     res = wm("judge", *paths)
     assert res.returncode == 1 and "unparsed result" in res.stdout and summary(res).startswith("write-margin: FAIL")
 
