@@ -137,7 +137,8 @@ def test_missing_datasheet_fails(repo_copy):
 
 def test_garbled_liberty_fails(repo_copy):
     p = repo_copy.file(f"lib/{N.s('corner.tt.lib')}.lib")
-    open(p, "w").write(open(p).read()[:2000])
+    text = open(p).read()      # read before the file is opened for writing, which empties it
+    open(p, "w").write(text[:2000])
     assert check(repo_copy).returncode == 1
 
 
