@@ -207,6 +207,8 @@ include flow/xor_unmet.mk
 include char/char.mk
 include sim/sim.mk
 GATES       += verilog-check sim-check check-datasheet
+include sim/write_margin.mk
+include flow/compare.mk
 include block/block.mk
 
 #---- every cell on the template (height, sites, SITE, rails, pin access)
@@ -221,7 +223,8 @@ datasheets:
 
 # the tree files flow/datasheet.py opens or imports, so that make's graph names them (see check-mag)
 DATASHEET_INPUTS := flow/datasheet.py flow/gates.py flow/vnumbers.py char/liberty.py tech/vaskel.tcl \
-    $(wildcard lib/*.lib $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cdl cells/$(c)/$(c).lef cells/$(c)/datasheet.md))
+    $(wildcard lib/*.lib $(foreach c,$(CELLS),cells/$(c)/$(c).tcl cells/$(c)/$(c).cdl cells/$(c)/$(c).lef cells/$(c)/datasheet.md \
+    cells/$(c)/schematic.txt cells/$(c)/sizes.txt) reports/write-margin.txt reports/compare.md)
 check-datasheet: $(DATASHEET_INPUTS)
 	@$(PYTHON) flow/datasheet.py check --out $(B)/datasheet $(CELLS)
 
