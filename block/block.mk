@@ -1,6 +1,6 @@
 #------------------------------------------------------------------------------
 # block/block.mk -- the routed block and its sign-off; included by the
-# Makefile (uses B, BA, TOP, PYTHON, MAGIC, CELLS, LOGIC, PDK_ROOT, PDK).
+# Makefile (uses B, BA, TOP, PYTHON, MAGIC, CELLS, LOGIC, SEQ, PDK_ROOT, PDK).
 #
 #   make block-sta-read   OpenSTA reads every corner's Liberty, every logic cell in each
 #   make block-flow       OpenROAD-flow-scripts places and routes the block; rows' site,
@@ -33,6 +33,11 @@ BLOCK_LIBDIR ?= $(B)/lib
 BLOCK_INV_CELLS ?= $(filter vaskel_inv_%,$(LOGIC))
 BLOCK_BUF_CELLS ?= $(filter vaskel_buf_%,$(LOGIC))
 BLOCK_BUF       := $(firstword $(BLOCK_BUF_CELLS))
+# the latches of the latch paths (`block latches`): the Makefile's SEQ cells
+# named vaskel_latch_*
+BLOCK_LATCH_CELLS ?= $(filter vaskel_latch_%,$(SEQ))
+# every cell OpenSTA must find in each corner's Liberty
+BLOCK_LIB_CELLS   := $(LOGIC) $(SEQ)
 
 BB          := $(BA)/block
 BLOCK_TOP   := $(shell tclsh flow/numbers_get.tcl block design)
@@ -65,16 +70,16 @@ BLOCK_REPORTS = $(BB)/sta_read/read.rpt $(BB)/check/flow.facts $(BB)/drc/magic.r
 PREREQS += $(BLOCK_REPORTS)
 block-prereqs: $(BLOCK_REPORTS)
 
-#---- sta-read: both Liberty files, every logic cell in each
+#---- sta-read: both Liberty files, every logic and sequential cell in each
 $(BB)/sta_read/read.rpt: $(call block_dep,$(BLOCK_LIBS)) block/sta_read.tcl tech/vaskel.tcl
 	@$(call block_need,sta-read,$(BLOCK_LIBS))
 	@mkdir -p $(@D)
-	@cd $(@D) && VASKEL_LIBDIR=$(abspath $(BLOCK_LIBDIR)) VASKEL_CELLS="$(LOGIC)" VASKEL_REPORT=$(BB)/sta_read/read.rpt \
+	@cd $(@D) && VASKEL_LIBDIR=$(abspath $(BLOCK_LIBDIR)) VASKEL_CELLS="$(BLOCK_LIB_CELLS)" VASKEL_REPORT=$(BB)/sta_read/read.rpt \
 	  sta -no_init -exit $(TOP)/block/sta_read.tcl < /dev/null > read.log 2>&1 || { tail -20 read.log; exit 1; }
 
 block-sta-read: $(BB)/sta_read/read.rpt
 	@$(call block_need,sta-read,$(BLOCK_LIBS))
-	@$(BLOCK_GATE) sta-read $< $(BB)/sta_read/read.log $(LOGIC)
+	@$(BLOCK_GATE) sta-read $< $(BB)/sta_read/read.log $(BLOCK_LIB_CELLS)
 
 #---- the platform, outside the source tree, from the library's own views
 # the tap step's cell and the fill step's cells are the Makefile's TAP and FILLS
@@ -86,10 +91,10 @@ $(BA)/platform/vaskel/config.mk: $(call block_dep,$(BLOCK_LEF) $(BLOCK_GDS) $(BL
 	  $(abspath $(BLOCK_GDS)) $(abspath $(BLOCK_LIBDIR)) $(BLOCK_BUF) $(TAP) $(FILLS) < /dev/null
 
 #---- the block's netlist and SDC, from the numbers file
-$(BB)/src/$(BLOCK_TOP).v: block/chains.tcl block/lef_pins.tcl tech/vaskel.tcl \
-    $(foreach c,$(BLOCK_INV_CELLS) $(BLOCK_BUF_CELLS),cells/$(c)/$(c).lef)
+$(BB)/src/$(BLOCK_TOP).v: block/chains.tcl block/lef_pins.tcl tech/vaskel.tcl char/cells.json \
+    $(foreach c,$(BLOCK_INV_CELLS) $(BLOCK_BUF_CELLS) $(BLOCK_LATCH_CELLS),cells/$(c)/$(c).lef)
 	@mkdir -p $(@D)
-	@tclsh block/chains.tcl $@ "$(BLOCK_INV_CELLS)" "$(BLOCK_BUF_CELLS)" < /dev/null
+	@tclsh block/chains.tcl $@ "$(BLOCK_INV_CELLS)" "$(BLOCK_BUF_CELLS)" "$(BLOCK_LATCH_CELLS)" < /dev/null
 
 $(BB)/src/$(BLOCK_TOP).sdc: block/sdc.tcl tech/vaskel.tcl
 	@mkdir -p $(@D)
@@ -116,7 +121,8 @@ $(BB)/check/flow.facts: $(BLOCK_RES)/6_final.odb block/flow_facts.tcl
 block-flow: $(BB)/check/flow.facts
 	@$(call block_need,flow,$(BLOCK_LEF) $(BLOCK_GDS) $(BLOCK_LIBS) $(BLOCK_FINAL))
 	@$(BLOCK_GATE) flow $< $(BB)/flow/reports/vaskel/chains/base/5_route_drc.rpt \
-	  $(BB)/flow/logs/vaskel/chains/base/5_2_route.log "$(CELLS)" "$(BLOCK_INV_CELLS)" "$(BLOCK_BUF_CELLS)"
+	  $(BB)/flow/logs/vaskel/chains/base/5_2_route.log "$(CELLS)" "$(BLOCK_INV_CELLS)" "$(BLOCK_BUF_CELLS)" \
+	  "$(BLOCK_LATCH_CELLS)"
 
 #---- DRC: Magic drc(full) on the GDS as written; the kit's deck on a copy
 # with the pins also on drawing
@@ -194,7 +200,8 @@ block-sdc-check: $(BB)/sta/readback.txt
 # each net's capacitance).
 BLOCK_SIM_NETLIST ?= rc1
 BS          := $(BB)/sim
-BLOCK_SIM_IDS := $(shell n=$$(echo $$(tclsh flow/numbers_get.tcl block chains) $$(tclsh flow/numbers_get.tcl block buffer_chains) | wc -w); seq 0 $$((n - 1)))
+BLOCK_SIM_IDS := $(shell n=$$(echo $$(tclsh flow/numbers_get.tcl block chains) $$(tclsh flow/numbers_get.tcl block buffer_chains) | wc -w); \
+  seq 0 $$((n + $$(tclsh flow/numbers_get.tcl block latches) - 1)))
 BLOCK_SIM_NET := $(BS)/ext/$(BLOCK_TOP).$(BLOCK_SIM_NETLIST).spice
 BLOCK_SIM_RUNS := $(foreach c,$(CORNERS),$(foreach i,$(BLOCK_SIM_IDS),$(BS)/$(BLOCK_SIM_NETLIST)/$(c).$(i).txt))
 BLOCK_SIM_REPORTS = $(BLOCK_SIM_RUNS) $(BS)/sta/annotation.rpt
@@ -241,7 +248,7 @@ $(BS)/hier/$(BLOCK_TOP).hier.spice: $(BLOCK_RES)/6_final.gds block/sim_hier.tcl
 
 # Magic's instances and nets mapped to the routed netlist's; the SPEF
 $(BS)/map/map.txt $(BS)/map/magic.spef &: $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)/hier/$(BLOCK_TOP).hier.spice \
-    $(BLOCK_RES)/6_final.odb $(call block_dep,$(BLOCK_LEF)) $(foreach c,$(LOGIC),$(B)/ext/$(c).sim.spice) block/blocksim.py
+    $(BLOCK_RES)/6_final.odb $(call block_dep,$(BLOCK_LEF)) $(foreach c,$(BLOCK_LIB_CELLS),$(B)/ext/$(c).sim.spice) block/blocksim.py
 	@$(block_sim_stale)
 	@$(call block_need,sim,$(BLOCK_LEF) $(BLOCK_RES)/6_final.def)
 	@$(BLOCK_SIM_GATE) map $(BS)/ext/$(BLOCK_TOP).sim.spice $(BS)/hier/$(BLOCK_TOP).hier.spice \

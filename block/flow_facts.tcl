@@ -6,6 +6,8 @@
 #   row <name> site <site> orient <o> x0 <um> x1 <um> y <um>
 #   master <cell> <count>
 #   msite <cell> <site>                 the SITE of each cell's LEF (none: "-")
+#   mpin <cell> <pin> <direction>       each signal pin of each cell used
+#                                       (INPUT, OUTPUT), for the clock tree
 #   taps <row> <x centre um> ...        tap cells (CLASS CORE WELLTAP) per row
 #   filled <row> <um>                   width of the row covered by cells
 #   port <name> <net>                   each block pin and its net
@@ -66,6 +68,10 @@ if {[catch {
         puts $f "master $m $n"
         set site [[dict get $masters $m] getSite]
         puts $f "msite $m [expr {$site eq {NULL} ? {-} : [$site getName]}]"
+        foreach mt [[dict get $masters $m] getMTerms] {
+            if {[$mt getSigType] in {POWER GROUND}} continue
+            puts $f "mpin $m [$mt getName] [$mt getIoType]"
+        }
     }
     foreach r $rows {
         set name [lindex $r 0]

@@ -8,9 +8,11 @@ miss, never a pass.  Limits come from tech/vaskel.tcl, never from here.
 What it is not: a runner; block/block.mk runs the tools.
 
   sta-read REPORT LOG CELL...        OpenSTA read every corner's Liberty
-  flow     FACTS ROUTE_DRC ROUTE_LOG 'CELL...' 'INV...' 'BUF...'
+  flow     FACTS ROUTE_DRC ROUTE_LOG 'CELL...' 'INV...' 'BUF...' 'LATCH...'
                                      rows, cells, taps, fill, routing (the
-                                     router's DRC report against its log)
+                                     router's DRC report against its log),
+                                     the chains and latch paths, the clock
+                                     tree to every latch
   drc      MAGIC_REPORT KLAYOUT_XML  Magic full DRC and the kit's KLayout deck
   lvs      REPORT JSON NETLIST CDL... Netgen on the flattened block
   sta      DIR                       slack and limits at every corner
@@ -58,13 +60,54 @@ def rounding(N):
 
 def chains(N):
     """The stages block/chains.tcl writes: [(chain, kind, [instance names])],
-    kind 'inv' for `block chains`, 'buf' for `block buffer_chains`."""
+    kind 'inv' for `block chains`, 'buf' for `block buffer_chains`, 'latch'
+    for the `block latches` latch paths (stage_kinds gives each stage's kind)."""
     out = []
     for key, kind in (("block.chains", "inv"), ("block.buffer_chains", "buf")):
         for n in N.l(key):
             i = len(out)
             out.append((i, kind, [f"c{i}_u{k}" for k in range(int(n))]))
+    na, nb = latch_chain(N)
+    for _ in range(latches(N)):
+        i = len(out)
+        out.append((i, "latch", [f"c{i}_u{k}" for k in range(na + 1 + nb)]))
     return out
+
+
+def latches(N):
+    n = N.i("block.latches")
+    if n < 0:
+        raise Miss(f"block latches is {n}, below 0")
+    return n
+
+
+def latch_chain(N):
+    lc = N.l("block.latch_chain")
+    if len(lc) != 2 or not all(re.fullmatch(r"\d+", x) for x in lc):
+        raise Miss(f"block latch_chain is {lc}, not two whole numbers")
+    return int(lc[0]), int(lc[1])
+
+
+def stage_kinds(N, kind, n):
+    """The kind of each of a chain's n stages: its own kind, or for a latch
+    path the inverters before and after its latch."""
+    if kind != "latch":
+        return [kind] * n
+    na, nb = latch_chain(N)
+    return ["inv"] * na + ["latch"] + ["inv"] * nb
+
+
+def latch_cells():
+    """{cell: (enable pin, data pin)} of char/cells.json's latches."""
+    import json
+    path = os.path.join(os.path.dirname(HERE), "char", "cells.json")
+    try:
+        with open(path) as fh:
+            j = json.load(fh)
+    except (OSError, ValueError) as e:
+        raise Miss(f"{path}: {e}")
+    return {c: (v["latch"]["enable"], v["latch"]["data_in"]) for c, v in j.items()
+            if isinstance(v, dict) and v.get("kind") == "latch" and "latch" in v}
 
 
 def port_buffers(N):
@@ -139,7 +182,7 @@ def parse_facts(path):
     if not lines or lines[-1].strip() != "end":
         raise Miss(f"{path}: no 'end' line (cut short)")
     f = {"rows": [], "masters": {}, "msite": {}, "taps": {}, "filled": {}, "placement": None, "unrouted": None,
-         "ports": {}, "insts": {}}
+         "ports": {}, "insts": {}, "mpins": {}}
     for ln in lines[:-1]:
         w = ln.split()
         if not w:
@@ -151,6 +194,8 @@ def parse_facts(path):
             f["masters"][w[1]] = int(num(w[2], ln))
         elif w[0] == "msite" and len(w) == 3:
             f["msite"][w[1]] = w[2]
+        elif w[0] == "mpin" and len(w) == 4 and w[3] in ("INPUT", "OUTPUT", "INOUT"):
+            f["mpins"].setdefault(w[1], {})[w[2]] = w[3]
         elif w[0] == "taps" and len(w) >= 2:
             f["taps"][w[1]] = [num(x, ln) for x in w[2:]]
         elif w[0] == "port" and len(w) == 3:
@@ -234,10 +279,10 @@ def tap_gaps(xs):
 
 
 def gate_flow(args):
-    if len(args) != 6:
-        raise SystemExit("flow: FACTS ROUTE_DRC ROUTE_LOG 'CELL...' 'INV...' 'BUF...'")
+    if len(args) != 7:
+        raise SystemExit("flow: FACTS ROUTE_DRC ROUTE_LOG 'CELL...' 'INV...' 'BUF...' 'LATCH...'")
     facts, drc, rlog = args[0], args[1], args[2]
-    cells, invs, bufs = args[3].split(), args[4].split(), args[5].split()
+    cells, invs, bufs, lats = args[3].split(), args[4].split(), args[5].split(), args[6].split()
     N = numbers()
     f = parse_facts(facts)
     problems = []
@@ -286,32 +331,87 @@ def gate_flow(args):
     if max(ndrc, nlog) > lim:
         problems.append(f"router DRC: {max(ndrc, nlog)} violations (limit {lim})")
     # the chains' stages, each as block/chains.tcl wrote it and each linked to
-    # the next; besides them only port buffers: a buffer on a port's net, at
-    # most one a port (none where `block port_buffers` is 0).  Nothing else
-    # inserted, nothing removed.
-    group = {"inv": set(invs), "buf": set(bufs)}
-    logic = group["inv"] | group["buf"]
+    # the next; besides them only port buffers (a buffer on a port's net, at
+    # most one a port, none where `block port_buffers` is 0) and the clock
+    # tree's buffers (below).  Nothing else inserted, nothing removed.
+    group = {"inv": set(invs), "buf": set(bufs), "latch": set(lats)}
+    logic = group["inv"] | group["buf"] | group["latch"]
     staged = set()
-    nstage = {"inv": 0, "buf": 0}
+    nstage = {"inv": 0, "buf": 0, "latch": 0}
+    latch_stages = []
     for i, kind, names in chains(N):
-        for k, name in enumerate(names):
+        for k, (name, sk) in enumerate(zip(names, stage_kinds(N, kind, len(names)))):
             staged.add(name)
-            nstage[kind] += 1
+            nstage[sk] += 1
             if name not in f["insts"]:
                 problems.append(f"chain {i}: stage {name} missing")
                 continue
             m, conn = f["insts"][name]
-            if m not in group[kind]:
-                problems.append(f"chain {i}: stage {name} is {m}, not one of {' '.join(sorted(group[kind])) or '(none)'}")
+            if m not in group[sk]:
+                problems.append(f"chain {i}: stage {name} is {m}, not one of {' '.join(sorted(group[sk])) or '(none)'}")
+            elif sk == "latch":
+                latch_stages.append(name)
             if k and names[k - 1] in f["insts"] and not set(conn.values()) & set(f["insts"][names[k - 1]][1].values()):
                 problems.append(f"chain {i}: stages {names[k - 1]} and {name} share no net")
+    # the clock tree: from the clock port's net, each buffer (no chain stage)
+    # whose input is on a net of the tree, and its output net, level by level
+    clk = N.s("block.clock")
+    clk_net = f["ports"].get(clk)
+    if clk_net is None:
+        problems.append(f"no net on the clock port {clk}")
+
+    def pins_of(m, d):
+        return sorted(p for p, dd in f["mpins"].get(m, {}).items() if dd == d)
+    tree_level = {clk_net: 0}
+    tree_bufs = {}
+    frontier = [clk_net] if clk_net else []
+    while frontier:
+        net = frontier.pop(0)
+        for name, (m, conn) in sorted(f["insts"].items()):
+            if name in staged or m not in group["buf"] or name in tree_bufs:
+                continue
+            ins, outs = pins_of(m, "INPUT"), pins_of(m, "OUTPUT")
+            if len(ins) != 1 or len(outs) != 1:
+                problems.append(f"buffer {m}: signal pins {sorted(f['mpins'].get(m, {}))} are not one input and one output")
+                continue
+            if conn.get(ins[0]) == net and outs[0] in conn:
+                tree_bufs[name] = tree_level[net] + 1
+                if conn[outs[0]] not in tree_level:
+                    tree_level[conn[outs[0]]] = tree_level[net] + 1
+                    frontier.append(conn[outs[0]])
+    lcells = latch_cells()
+    enable = {}
+    for name in latch_stages:
+        m, conn = f["insts"][name]
+        if m not in lcells:
+            problems.append(f"latch {name} ({m}): char/cells.json names no enable pin of it")
+            continue
+        enable[name] = conn.get(lcells[m][0])
+    # every latch's enable on a net a tree buffer drives, not on the port's net
+    for name, net in sorted(enable.items()):
+        if net is None or net not in tree_level:
+            problems.append(f"latch {name}: its enable is on net {net}, not on the clock tree from port {clk}")
+        elif net == clk_net:
+            problems.append(f"latch {name}: its enable is on the clock port's net {net} straight, not driven by the clock tree")
+    # nothing else on the tree's nets: tree buffers' inputs and latch enables only
+    sinks = {}
+    for name, (m, conn) in sorted(f["insts"].items()):
+        for p, net in conn.items():
+            if net not in tree_level or f["mpins"].get(m, {}).get(p) == "OUTPUT":
+                continue
+            if (name in tree_bufs and p in pins_of(m, "INPUT")) or (name in enable and enable[name] == net):
+                sinks[net] = sinks.get(net, 0) + 1
+                continue
+            problems.append(f"clock tree net {net}: pin {p} of {m} {name}, neither a tree buffer's input nor a latch's enable")
+    if latch_stages and not tree_bufs:
+        problems.append(f"no clock tree: no buffer between the clock port {clk} and the latches")
     port_nets = {}
     for port, net in f["ports"].items():
-        if port != N.s("block.clock"):
+        if port != clk:
             port_nets.setdefault(net, []).append(port)
     pbuf = {}
     for name, (m, conn) in sorted(f["insts"].items()):
-        if name in staged or m not in logic:
+        if name in staged or name in tree_bufs or m not in logic:
             continue
         ports = sorted(p for net in conn.values() for p in port_nets.get(net, []))
         if m not in group["buf"] or len(ports) != 1:
@@ -325,14 +425,18 @@ def gate_flow(args):
     if npb > port_buffers(N) * data_ports(N):
         problems.append(f"{npb} port buffers, more than {port_buffers(N)} on each of {data_ports(N)} data ports")
     # the masters' counts agree with the instances
-    for kind, cells_ in (("inverters", invs), ("buffers", bufs)):
+    for kind, cells_, want in (("inverters", invs, nstage["inv"]),
+                               ("buffers", bufs, nstage["buf"] + npb + len(tree_bufs)),
+                               ("latches", lats, nstage["latch"])):
         n = sum(f["masters"].get(c, 0) for c in cells_)
-        want = nstage["inv" if kind == "inverters" else "buf"] + (npb if kind == "buffers" else 0)
         if n != want:
-            problems.append(f"{n} {kind}, the chains and port buffers have {want}")
+            problems.append(f"{n} {kind}, the chains, port buffers and clock tree have {want}")
     used = " ".join(f"{c} {f['masters'].get(c, 0)}" for c in cells)
-    return problems, (f"{len(f['rows'])} rows of {site}; cells {used} ({nstage['inv']} inverter and "
-                      f"{nstage['buf']} buffer stages, {npb} port buffers); "
+    levels = max(tree_bufs.values()) if tree_bufs else 0
+    tree = (f"clock tree {len(tree_bufs)} buffers in {levels} levels to {len(enable)} latch enables, "
+            f"at most {max(sinks.values()) if sinks else 0} sinks on a net of it" if latch_stages else "no latch")
+    return problems, (f"{len(f['rows'])} rows of {site}; cells {used} ({nstage['inv']} inverter, "
+                      f"{nstage['buf']} buffer and {nstage['latch']} latch stages, {npb} port buffers); {tree}; "
                       f"largest in-row tap distance {worst:.3f} um (limit {limit}); router DRC {ndrc}, "
                       f"its log {nlog} (limit {lim})")
 
@@ -472,7 +576,7 @@ def parse_endpoints(path, kind, types=None):
             continue
         if not body:
             continue
-        m = re.match(r"^(\S+) \(([a-z ]+)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)\s*$", ln)
+        m = re.match(r"^(\S+) \(([\w ]+)\)\s+(\S+)\s+(\S+)\s+(\S+) \((MET|VIOLATED)\)\s*$", ln)
         if not m:
             raise Miss(f"{path}: unparsed line {ln!r}")
         if m.group(1) in ends:
@@ -505,6 +609,176 @@ def parse_limits(path):
         if not v:
             raise Miss(f"{path}: no {k} check")
     return out
+
+
+#---- sta: the latch paths ------------------------------------------------------
+_F = r"-?\d+\.\d+"
+# the lines of report_checks -format full that carry no pin: (delay) time description
+PATH_NOTES = ("clock network delay (propagated)", "clock network delay (ideal)", "clock reconvergence pessimism",
+              "time given to startpoint", "time borrowed from endpoint", "library setup time", "library hold time",
+              "output external delay", "input external delay")
+
+
+def parse_paths(path):
+    """block/sta.tcl's latch report: {(inst, corner, what): path}, each path
+    {'start', 'end', 'rows': [(time, edge, pin)], 'notes': {description: time},
+    'arrival', 'slack', 'borrow_info': {line: value}} or None where OpenSTA
+    found no path.  Every line is one of the report's known kinds."""
+    text = read(path)
+    secs = re.split(r"^#### ", text, flags=re.M)
+    if secs[0].strip():
+        raise Miss(f"{path}: text before the first section: {secs[0].strip()[:60]!r}")
+    out = {}
+    for sec in secs[1:]:
+        lines = sec.splitlines()
+        m = re.fullmatch(r"latch (\S+) corner (\S+) (to_data|from_enable|through_output_max|through_output_min)",
+                         lines[0].strip())
+        if not m:
+            raise Miss(f"{path}: unparsed section head {lines[0]!r}")
+        key = m.groups()
+        if key in out:
+            raise Miss(f"{path}: section {' '.join(key)} twice")
+        p = {"start": None, "end": None, "rows": [], "notes": {}, "arrival": None, "slack": None,
+             "borrow_info": {}, "unconstrained": False}
+        borrow_block = False
+        none = False
+        for ln in lines[1:]:
+            s = ln.strip()
+            if not s:
+                continue
+            if set(s) == {"-"}:
+                continue
+            if s == "No paths found.":
+                none = True
+                continue
+            mm = re.fullmatch(r"Startpoint: (\S+) \((.*)\)", s)
+            if mm:
+                p["start"] = (mm.group(1), mm.group(2))
+                continue
+            mm = re.fullmatch(r"Endpoint: (\S+) \((.*)\)", s)
+            if mm:
+                p["end"] = (mm.group(1), mm.group(2))
+                continue
+            if re.fullmatch(r"(Path Group: \S+|Path Type: (max|min)|(Corner|Scene): \S+|Delay\s+Time\s+Description)", s):
+                continue
+            if s == "(Path is unconstrained)":
+                p["unconstrained"] = True
+                continue
+            if s == "Time Borrowing Information":
+                borrow_block = True
+                continue
+            if borrow_block:
+                mm = re.fullmatch(rf"([A-Za-z][\w ]*?)\s+({_F})", s)
+                if not mm:
+                    raise Miss(f"{path}: unparsed line {ln!r}")
+                p["borrow_info"][mm.group(1)] = num(mm.group(2), ln)
+                continue
+            mm = re.fullmatch(rf"(?:({_F})\s+)?({_F})\s+(?:([\^v])\s+)?(.+)", s)
+            if not mm:
+                raise Miss(f"{path}: unparsed line {ln!r}")
+            tm, desc, edge = num(mm.group(2), ln), mm.group(4), mm.group(3)
+            if re.fullmatch(r"clock \S+ \((rise|fall) edge\)", desc):
+                continue
+            if desc in PATH_NOTES:
+                # the launch side's line comes first; the capture side's is not kept
+                p["notes"].setdefault(desc, (num(mm.group(1), ln) if mm.group(1) else None, tm))
+                continue
+            if desc in ("data arrival time", "data required time") and mm.group(1) is None:
+                if desc == "data arrival time" and p["arrival"] is None:
+                    p["arrival"] = tm
+                continue
+            if re.fullmatch(r"slack \((MET|VIOLATED)\)", desc) and mm.group(1) is None:
+                p["slack"] = tm
+                continue
+            pm = re.fullmatch(r"(\S+) \(([\w ]+)\)", desc)
+            if pm and edge:
+                p["rows"].append((tm, edge, pm.group(1)))
+                continue
+            raise Miss(f"{path}: unparsed line {ln!r}")
+        if none:
+            if p["rows"]:
+                raise Miss(f"{path}: section {' '.join(key)} has rows and 'No paths found.'")
+            out[key] = None
+            continue
+        if p["start"] is None or p["end"] is None or not p["rows"] or p["arrival"] is None:
+            raise Miss(f"{path}: section {' '.join(key)}: no whole path (start, end, rows, arrival)")
+        out[key] = p
+    return out
+
+
+def latch_min_fall_latency(path):
+    """The least clock latency (source plus network) of a falling clock edge
+    at any sink, from report_clock_latency: the earliest closing edge of a
+    latch transparent while its enable is high is half the period after it."""
+    text = read(path)
+    m = re.search(r"^fall -> fall\s*\n(.*?)^-+\s*\n\s*({0})\s+({0})\s+latency\s*$".format(_F), text, re.M | re.S)
+    if not m:
+        raise Miss(f"{path}: no 'fall -> fall' section with its latency line")
+    return num(m.group(2), path)
+
+
+def latch_paths(d, c, N):
+    """The latch paths of one corner: (problems, {inst: facts})."""
+    problems = []
+    paths = parse_paths(os.path.join(d, f"{c}.latch.rpt"))
+    close_t = N.f("block.period") / 2 + latch_min_fall_latency(os.path.join(d, f"{c}.clock.rpt"))
+    r = rounding(N)
+    facts = {}
+    for i, kind, names in chains(N):
+        if kind != "latch":
+            continue
+        inst = names[stage_kinds(N, kind, len(names)).index("latch")]
+        got = {w: paths.get((inst, c, w), "absent") for w in
+               ("to_data", "from_enable", "through_output_max", "through_output_min")}
+        bad = [w for w, v in got.items() if v == "absent" or v is None]
+        if bad:
+            problems.append(f"{c} latch {inst}: no path {', '.join(bad)}")
+            continue
+        td, fe, tq, tqm = (got[w] for w in ("to_data", "from_enable", "through_output_max", "through_output_min"))
+        if td["start"][0] != f"in{i}" or td["rows"][-1][2].split("/")[0] != inst:
+            problems.append(f"{c} latch {inst}: the path to its data pin runs from {td['start'][0]} to "
+                            f"{td['rows'][-1][2]}, not from in{i} to {inst}")
+            continue
+        d_arr = td["arrival"]
+        opens = [tm for tm, e, pin in fe["rows"] if pin.split("/")[0] == inst and e == "^"]
+        if not opens:
+            problems.append(f"{c} latch {inst}: no rising edge at its enable in the path from it")
+            continue
+        t_open = opens[0]
+        borrow = d_arr - t_open
+        given = tq["notes"].get("time given to startpoint")
+        d_rows = [tm for tm, e, pin in tq["rows"] if pin.split("/")[0] == inst]
+        if borrow > r:
+            # the path borrows: OpenSTA's line of the time given through the
+            # latch, equal to the data's arrival less the opening edge
+            if given is None:
+                problems.append(f"{c} latch {inst}: its data arrives {borrow:.4f} ns after the opening edge, and the "
+                                f"path through its output has no 'time given to startpoint' line")
+            else:
+                # in that path: the opening edge (the clock's network delay) plus
+                # the time given is the data's arrival at the data pin, at most
+                # the latest arrival there
+                lat = tq["notes"].get("clock network delay (propagated)")
+                if (lat is None or not d_rows or abs(lat[1] + given[0] - given[1]) > 2 * r
+                        or abs(given[1] - d_rows[0]) > r or d_rows[0] > d_arr + r):
+                    problems.append(f"{c} latch {inst}: time given to startpoint {given[0]} after the opening edge at "
+                                    f"{lat[1] if lat else None} does not give an arrival at its data pin "
+                                    f"({d_rows[0] if d_rows else None}; latest {d_arr})")
+        elif given is not None:
+            problems.append(f"{c} latch {inst}: 'time given to startpoint' {given[0]} where the data arrives "
+                            f"{-borrow:.4f} ns before the opening edge (no borrowing)")
+        # the data must pass before the latch closes (no setup time in the
+        # Liberty yet: the closing edge itself)
+        if d_arr > close_t + r:
+            problems.append(f"{c} latch {inst}: data arrives at {d_arr} ns, after the earliest closing edge "
+                            f"{close_t:.4f} ns")
+        for w, pth in (("through_output_max", tq), ("through_output_min", tqm)):
+            if pth["slack"] is None:
+                problems.append(f"{c} latch {inst}: the path {w} has no slack")
+            elif pth["slack"] < 0:
+                problems.append(f"{c} latch {inst}: the path {w} has slack {pth['slack']}")
+        facts[inst] = {"borrow": given[0] if given else 0.0, "to_close": close_t - d_arr}
+    return problems, facts
 
 
 def least(values):
@@ -561,8 +835,18 @@ def gate_sta(args):
         if len(lim["max capacitance"]) < logic:
             problems.append(f"{c} max capacitance: {len(lim['max capacitance'])} pins checked, "
                             f"fewer than the {logic} cell outputs (an output without a Liberty limit)")
-        parts.append(f"{c} setup {ws:+.4f} hold {wh:+.4f} ns, slew and capacitance at most "
-                     f"{worst['max slew']:.0%} and {worst['max capacitance']:.0%} of their limits")
+        part = (f"{c} setup {ws:+.4f} hold {wh:+.4f} ns, slew and capacitance at most "
+                f"{worst['max slew']:.0%} and {worst['max capacitance']:.0%} of their limits")
+        if latches(N):
+            lp, lf = latch_paths(d, c, N)
+            problems += lp
+            if lf:
+                nb = sum(1 for v in lf.values() if v["borrow"] > 0)
+                part += (f", {len(lf)} latch paths, {nb} borrowing (most {max(v['borrow'] for v in lf.values()):.4f} ns), "
+                         f"data at least {min(v['to_close'] for v in lf.values()):.4f} ns before the closing edge")
+            else:
+                part += ", no latch path read"
+        parts.append(part)
     # OpenSTA's fanout check sums the loads' Liberty fanout_load, which a
     # library may leave at 0; the load pins of each net are counted here too
     fmax = N.f("block.max_fanout")
@@ -588,7 +872,7 @@ def parse_readback_sdc(path):
     """The constraints of OpenSTA's write_sdc, as numbers to compare."""
     text = read(path)
     got = {"clock": [], "input_delay": {}, "output_delay": {}, "input_transition": {}, "load": {},
-           "derate": {}, "max_transition": None, "max_fanout": None, "other": []}
+           "derate": {}, "max_transition": None, "max_fanout": None, "propagated": [], "other": []}
     for ln in text.splitlines():
         s = ln.strip()
         if not s or s.startswith("#"):
@@ -623,6 +907,11 @@ def parse_readback_sdc(path):
             # write_sdc writes one line without a kind when all kinds are equal
             for k in kinds or ["cell_delay", "net_delay"]:
                 got["derate"][(sides[0], k)] = num(w[-1], s)
+        elif w[0] == "set_propagated_clock":
+            m = re.match(r"set_propagated_clock \[get_clocks \{?([^\]}]+)\}?\]$", s)
+            if not m:
+                raise Miss(f"{path}: unparsed line {s!r}")
+            got["propagated"] += m.group(1).split()
         elif w[0] == "set_max_transition" and s.endswith("[current_design]"):
             got["max_transition"] = num(w[1], s)
         elif w[0] == "set_max_fanout" and s.endswith("[current_design]"):
@@ -717,7 +1006,13 @@ def gate_sdc(args):
     if clk in got["input_delay"]:
         problems.append(f"input delay on the clock port {clk}")
     # every output an endpoint of setup and of hold at every corner, and no
-    # port endpoint that is not an output
+    # port endpoint that is not an output; the only other endpoints the data
+    # pins of the routed netlist's latches (where the Liberty gives them a check)
+    lcells = latch_cells()
+    latch_data = set()
+    for m in re.finditer(r"^\s*(\w+)\s+(\S+)\s*\(", read(netlist), re.M):
+        if m.group(1) in lcells:
+            latch_data.add(f"{m.group(2)}/{lcells[m.group(1)][1]}")
     for c in corners(N):
         for kind, mm in (("setup", "max"), ("hold", "min")):
             types = {}
@@ -727,8 +1022,8 @@ def gate_sdc(args):
                 problems.append(f"corner {c} {kind}: output {port} is not an endpoint")
             for e in sorted(at_ports - outs):
                 problems.append(f"corner {c} {kind}: endpoint {e} is not an output of the routed netlist")
-            for e in sorted(set(ends) - at_ports):
-                problems.append(f"corner {c} {kind}: endpoint {e} ({types[e]}) is not a port; the block has no register")
+            for e in sorted(set(ends) - at_ports - latch_data):
+                problems.append(f"corner {c} {kind}: endpoint {e} ({types[e]}) is neither a port nor a latch's data pin")
     for port in sorted(ins):
         v = got["input_transition"].get(port)
         if v is None or not close(v, N.f("block.input_transition"), N):
@@ -750,6 +1045,9 @@ def gate_sdc(args):
         problems.append(f"block max_capacitance is {N.s('block.max_capacitance')!r}; only 'liberty' is known")
     if got["other"]:
         problems.append(f"constraints not in the specification: {got['other'][:3]}")
+    # after CTS the clock is timed through the routed tree (block/sta.tcl)
+    if got["propagated"] != [clk]:
+        problems.append(f"propagated clocks {got['propagated']}, not the clock {clk} alone")
     # corner-RC pairs: each corner's Liberty (P, V, T of its delay calculation)
     # and its RC (the wire capacitance OpenSTA holds against the SPEF of the
     # corner's rules)

@@ -159,6 +159,8 @@ dict set ::vaskel::N block rc_rules_nominal     libs.tech/openlane/rules.openrcx
 dict set ::vaskel::N block rc_rules_maximum     libs.tech/openlane/rules.openrcx.sky130A.max.calibre ;# the maximum RC corner (project)
 dict set ::vaskel::N block seed                 1      ;# the flow's OR_SEED, its only seed (project)
 dict set ::vaskel::N block buffer_chains        {16}   ;# buffers in chain j, after the inverter chains: from port in<n+j> to port out<n+j>, n the number of inverter chains (project)
+dict set ::vaskel::N block latches              8      ;# latch paths, after the buffer chains, each from port in<k> to port out<k> through one vaskel_latch_x1 (the Makefile's SEQ) whose enable is `block clock`: 8 clock sinks, so that the flow's CTS builds a tree of the library's buffer to them (no net of the tree may drive more than `block max_fanout` pins), and few, to keep the flow and block-sim cheap (project)
+dict set ::vaskel::N block latch_chain          {2 2}  ;# inverters of each latch path before the latch's data pin and after its output; even counts, so each port sees the latch's own sense (project)
 dict set ::vaskel::N block port_buffers         1      ;# 1: the flow's buffer_ports may put one buffer on each data port (an input but clk, an output); 0: none, DONT_BUFFER_PORTS (project)
 dict set ::vaskel::N block flow_corner          tt     ;# corner of the flow's own timing: its Liberty (LIB_FILES) and its supply (PWR_NETS_VOLTAGES, the corner's vdd); sign-off STA takes every corner (project)
 dict set ::vaskel::N block report_digits        4      ;# digits OpenSTA prints in the block's reports and write_sdc (block/sta.tcl); a difference below half a unit of the last digit is rounding to the gates (project)
