@@ -43,7 +43,8 @@ class Bad(Exception):
 
 
 def to_ff(text, where):
-    m = re.fullmatch(r"([0-9.]+(?:[eE][+-]?[0-9]+)?)([afpnum]?)", text)
+    # a sign: Magic's ext2spice writes a coupling it rounded to nothing as "-0"
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][+-]?[0-9]+)?)([afpnum]?)", text)
     if not m:
         raise Bad(f"{where}: capacitance {text!r} not read")
     return float(m.group(1)) * SCALE[m.group(2)]

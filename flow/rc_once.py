@@ -59,7 +59,8 @@ class Fail(Exception):
 
 
 def value(s, where):
-    m = re.match(r"^([0-9.]+(?:[eE][+-]?\d+)?)([afpnum]?)$", s)
+    # a sign: Magic's ext2spice writes a coupling it rounded to nothing as "-0"
+    m = re.match(r"^([-+]?[0-9.]+(?:[eE][+-]?\d+)?)([afpnum]?)$", s)
     if not m:
         raise Fail(f"{where}: value {s!r} not read")
     return float(m.group(1)) * UNITS[m.group(2)]
