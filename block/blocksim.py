@@ -23,8 +23,8 @@ What it is: four subcommands, run by block/block.mk.
         every CHAIN driven by the driver's recorded edge (char/drive.py's
         record of the corner, under BUILD) scaled to the SDC's input
         transition, a rising then a falling edge, each in its own window,
-        all chains together; clk and any other input held at 0, every
-        output loaded with the SDC's load; writes OUTDIR/<corner>.<chain>.txt
+        all chains together; clk held high (every latch open), any other
+        input at 0, every output loaded with the SDC's load; writes OUTDIR/<corner>.<chain>.txt
         per chain (delays port to port, 20-80 % times of every stage node).
   gate NETLIST MAP SIMDIR STADIR REPORT
         the verdict: every chain at every corner and edge, OpenSTA against
@@ -184,6 +184,13 @@ def lef_sizes(path):
     return out
 
 
+def lef_pins(path):
+    """{macro: set of its PIN names} of a LEF."""
+    text = read(path, "LEF")
+    return {m.group(1): set(re.findall(r"^\s*PIN (\S+)\s*$", m.group(2), re.M))
+            for m in re.finditer(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.S | re.M)}
+
+
 # DEF orientation of Magic's transform (a b d e: x' = a x + b y + c, y' = d x + e y + f)
 ORIENT = {(1, 0, 0, 1): "N", (1, 0, 0, -1): "FS", (-1, 0, 0, 1): "FN", (-1, 0, 0, -1): "S",
           (0, -1, 1, 0): "W", (0, 1, -1, 0): "E", (0, 1, 1, 0): "FW", (0, -1, -1, 0): "FE"}
@@ -247,6 +254,7 @@ def build_map(flat, hier, topext, deffile, lef, cellnet_dir, top):
     unit, uses = ext_uses(topext)
     dbu, insts, dnets = parse_def(deffile)
     sizes = lef_sizes(lef)
+    lpins = lef_pins(lef)
     imap, problems = map_instances(uses, unit, insts, dbu, sizes)
     H = subckts(hier)
     F = subckts(flat)
@@ -307,9 +315,12 @@ def build_map(flat, hier, topext, deffile, lef, cellnet_dir, top):
         cands = [n for n in [hn] + [f"{u}.{p}" for u, p in signal if u != "PIN"] if n in fnodes]
         cands = sorted(set(cands))
         matches = [dn for dn, conn in dnets.items() if conn == key]
-        if not matches and all(p.startswith("a_") for u, p in signal if u != "PIN"):
-            # a node inside one cell (a buffer's middle node) that the top level couples to:
-            # no net of the routed netlist; its coupling stays on the signal net's side
+        if not matches and all(u != "PIN" and (p.startswith("a_") or p not in lpins.get(uses[u][0], ()))
+                               for u, p in signal):
+            # a node inside one cell (a buffer's middle node, a latch's labelled
+            # internal nets X, clkb, db, y: no pin of its LEF) that the top level
+            # couples to: no net of the routed netlist; its coupling stays on the
+            # signal net's side
             internal += 1
             continue
         if len(matches) != 1:
@@ -340,14 +351,22 @@ def build_map(flat, hier, topext, deffile, lef, cellnet_dir, top):
 
 
 def n_chains(N):
-    return len(N.l("block.chains")) + len(N.l("block.buffer_chains"))
+    """The block's paths from in<i> to out<i>: the chains, then the latch paths."""
+    return len(N.l("block.chains")) + len(N.l("block.buffer_chains")) + N.i("block.latches")
+
+
+# a stage's input pin (the inverter's and buffer's A, the latch's data pin D)
+# and output pin (Y, X, the latch's Q), as the cells' LEF name them
+LOAD_PINS = ("A", "D")
+DRIVE_PINS = ("Y", "X", "Q")
 
 
 def chain_nets(dnets, insts, N):
     """[[net, ...]] per chain i: the nets from port in<i> to port out<i>, in
     order (the port buffers' nets included), followed through the DEF's
-    connections; a branch, a loop or a chain that does not reach its output
-    port fails."""
+    connections (through a latch from its data pin to its output: the latch
+    paths are simulated with the latches open); a branch, a loop or a chain
+    that does not reach its output port fails."""
     by_pin = {}
     for dn, conn in dnets.items():
         for ip in conn:
@@ -359,11 +378,11 @@ def chain_nets(dnets, insts, N):
             raise Miss(f"no DEF net on port in{i}")
         seq = [net]
         while ("PIN", f"out{i}") not in dnets[net]:
-            loads = [(a, p) for a, p in dnets[net] if a != "PIN" and p == "A"]
+            loads = [(a, p) for a, p in dnets[net] if a != "PIN" and p in LOAD_PINS]
             if len(loads) != 1 or len(dnets[net]) != 2:
                 raise Miss(f"chain {i}: net {net} has connections {sorted(dnets[net])}, not one driver and one load")
             inst = loads[0][0]
-            nxt = [by_pin.get((inst, p)) for p in ("Y", "X") if (inst, p) in by_pin]
+            nxt = [by_pin.get((inst, p)) for p in DRIVE_PINS if (inst, p) in by_pin]
             if len(nxt) != 1 or nxt[0] in seq or len(seq) > len(dnets):
                 raise Miss(f"chain {i}: instance {inst} does not lead on to one new net")
             net = nxt[0]
@@ -536,6 +555,9 @@ def build_deck(N, cnr, group, netlist, top, ports, t_edges, tstop, save, rec):
             lines.append(f"Vsrc_{p} {p} 0 PWL({pwl})")
         elif p.startswith("out"):
             lines.append(f"Cload_{p} {p} 0 {N.f('block.output_load') * 1e-12:.6e}")
+        elif p == N.s("block.clock"):
+            # the clock held high: every latch open, its data pin to its output a path like any stage
+            lines.append(f"Vhold_{p} {p} 0 {vdd}")
         else:
             lines.append(f"Vhold_{p} {p} 0 0")
     lines += [".control", "set filetype=binary",
@@ -558,8 +580,9 @@ def crossing(t, v, level, t0, t1, rising):
 
 def cmd_sim(args):
     """One ngspice run at one corner for a group of chains, every chain's
-    input given the same two edges at the same times (the other inputs and
-    clk held at 0); one result file per chain, OUTDIR/<corner>.<chain>.txt."""
+    input given the same two edges at the same times (the other inputs at 0,
+    clk held high: every latch open); one result file per chain,
+    OUTDIR/<corner>.<chain>.txt."""
     if len(args) < 6:
         raise SystemExit("sim CORNER NETLIST MAP BUILD OUTDIR CHAIN...")
     c, netlist, mapfile, build, outdir = args[:5]
@@ -661,19 +684,94 @@ EPS = 1e-9
 _FIG = r"-?\d+\.\d+"
 
 
+def _parse_path(path, lines, where):
+    """One path of report_checks -format full -fields {slew cap input_pins}:
+    {'start', 'end', 'end_kind', 'rows', 'arrival', 'given'}.  Every line is
+    one of the report's known kinds; any other fails."""
+    start = end = end_kind = arrival = cols = given = None
+    pts = []
+    for ln in lines:
+        s = ln.strip()
+        if not s or set(s) == {"-"}:
+            continue
+        mm = re.fullmatch(r"Startpoint: (\S+) \((input port|positive level-sensitive latch) clocked by \S+\)", s)
+        if mm:
+            start = mm.group(1)
+            continue
+        mm = re.fullmatch(r"Endpoint: (\S+) \((output port clocked by \S+|internal pin)\)", s)
+        if mm:
+            end, end_kind = mm.group(1), mm.group(2).split()[0]
+            continue
+        if re.fullmatch(r"(Path Group: \S+|Path Type: max|Corner: \S+|\(Path is unconstrained\))", s):
+            continue
+        if re.fullmatch(r"Cap\s+Slew\s+Delay\s+Time\s+Description", s):
+            # the columns' right ends: a figure belongs to the column it ends under
+            cols = {m.group(0): m.end() for m in re.finditer(r"Cap|Slew|Delay|Time", ln)}
+            continue
+        mm = re.fullmatch(rf"({_FIG})\s+({_FIG})\s+time given to startpoint", s)
+        if mm:
+            given = (float(mm.group(1)), float(mm.group(2)))
+            continue
+        if re.fullmatch(rf"({_FIG}\s+)*{_FIG}\s+(clock \S+ \((rise|fall) edge\)|clock network delay \((ideal|propagated)\)|"
+                        rf"clock reconvergence pessimism|[\^v] input external delay|output external delay|"
+                        rf"data required time|slack \((MET|VIOLATED)\))", s):
+            continue
+        mm = re.fullmatch(rf"({_FIG})\s+data arrival time", s)
+        if mm:
+            if arrival is None:
+                arrival = float(mm.group(1))
+            continue
+        if re.fullmatch(rf"-{_FIG}\s+data arrival time", s):
+            continue
+        mm = re.match(r"^([-\d. ]+) ([\^v]) (\S+) \((\S+)\)$", ln)
+        if mm and cols:
+            f = {}
+            for tk in re.finditer(r"\S+", mm.group(1)):
+                col = [k for k, e in cols.items() if e == tk.end()]
+                if len(col) != 1 or not re.fullmatch(_FIG, tk.group(0)):
+                    raise Miss(f"{path}: unparsed line {ln!r}")
+                f[col[0]] = float(tk.group(0))
+            if "Time" not in f:
+                raise Miss(f"{path}: unparsed line {ln!r}")
+            pts.append({"cap": f.get("Cap"), "slew": f.get("Slew"), "time": f["Time"],
+                        "sense": "rise" if mm.group(2) == "^" else "fall", "pin": mm.group(3),
+                        "kind": mm.group(4)})
+            continue
+        if s == "No paths found.":
+            raise Miss(f"{path}: no path for {where}")
+        raise Miss(f"{path}: unparsed line {ln!r}")
+    if start is None or end is None or arrival is None or not pts:
+        raise Miss(f"{path}: {where}: no whole path")
+    if abs(pts[-1]["time"] - arrival) > EPS:
+        raise Miss(f"{path}: {where}: arrival {arrival} differs from {pts[-1]['pin']}'s time")
+    return {"start": start, "end": end, "end_kind": end_kind, "rows": pts, "arrival": arrival, "given": given}
+
+
+def _slews(pts):
+    """The input port's slew and every driver output pin's along the path, ps."""
+    slews = [(pts[0]["pin"], pts[0]["sense"], pts[0]["slew"])]
+    for p in pts[1:]:
+        if "/" in p["pin"] and p["cap"] is not None:      # a driver's output pin
+            slews.append((p["pin"], p["sense"], p["slew"]))
+    return [(a, b, c * 1000) for a, b, c in slews if c is not None]
+
+
 def parse_sta(path, N):
     """{(chain, edge): {'delay_ps', 'out', 'slews': [(node, sense, ps)]}} of
     block/sim_sta.tcl's report of one corner.  Every line is one of the
     report's known kinds; any other fails.  The delay is the arrival at
     out<i> less the arrival at in<i> (the input delay); the slews are those
     of the input port and of every driver output pin along the path, one per
-    net of the chain."""
+    net of the chain.  A latch path's section holds two paths, in<i> to the
+    latch's data pin and through it to out<i>; the second must start with
+    the first's arrival at that pin (OpenSTA's `time given to startpoint`:
+    the data passes a latch that is open), and the delay runs over both."""
     text = read(path, "STA report")
     secs = re.split(r"^#### ", text, flags=re.M)
     if secs[0].strip():
         raise Miss(f"{path}: text before the first path: {secs[0].strip()[:60]!r}")
     out = {}
-    row = re.compile(rf"^([-\d. ]+) ([\^v]) (\S+) \((\S+)\)$")
+    half = 0.5 * 10.0 ** -N.i("block.report_digits")
     for sec in secs[1:]:
         lines = sec.splitlines()
         m = re.fullmatch(r"chain (\d+) corner (\S+) edge (rise|fall)", lines[0].strip())
@@ -682,68 +780,33 @@ def parse_sta(path, N):
         i, edge = int(m.group(1)), m.group(3)
         if (i, edge) in out:
             raise Miss(f"{path}: chain {i} edge {edge} twice")
-        start = end = arrival = cols = None
-        pts = []
-        for ln in lines[1:]:
-            s = ln.strip()
-            if not s or set(s) == {"-"}:
-                continue
-            mm = re.fullmatch(r"Startpoint: (\S+) \(input port clocked by \S+\)", s)
-            if mm:
-                start = mm.group(1)
-                continue
-            mm = re.fullmatch(r"Endpoint: (\S+) \(output port clocked by \S+\)", s)
-            if mm:
-                end = mm.group(1)
-                continue
-            if re.fullmatch(r"(Path Group: \S+|Path Type: max|Corner: \S+)", s):
-                continue
-            if re.fullmatch(r"Cap\s+Slew\s+Delay\s+Time\s+Description", s):
-                # the columns' right ends: a figure belongs to the column it ends under
-                cols = {m.group(0): m.end() for m in re.finditer(r"Cap|Slew|Delay|Time", ln)}
-                continue
-            if re.fullmatch(rf"({_FIG}\s+)*{_FIG}\s+(clock \S+ \((rise|fall) edge\)|clock network delay \(ideal\)|"
-                            rf"clock reconvergence pessimism|[\^v] input external delay|output external delay|"
-                            rf"data required time|slack \((MET|VIOLATED)\))", s):
-                continue
-            mm = re.fullmatch(rf"({_FIG})\s+data arrival time", s)
-            if mm:
-                if arrival is None:
-                    arrival = float(mm.group(1))
-                continue
-            if re.fullmatch(rf"-{_FIG}\s+data arrival time", s):
-                continue
-            mm = row.match(ln)
-            if mm and cols:
-                f = {}
-                for t in re.finditer(r"\S+", mm.group(1)):
-                    col = [k for k, e in cols.items() if e == t.end()]
-                    if len(col) != 1 or not re.fullmatch(_FIG, t.group(0)):
-                        raise Miss(f"{path}: unparsed line {ln!r}")
-                    f[col[0]] = float(t.group(0))
-                if "Time" not in f:
-                    raise Miss(f"{path}: unparsed line {ln!r}")
-                pts.append({"cap": f.get("Cap"), "slew": f.get("Slew"), "time": f["Time"],
-                            "sense": "rise" if mm.group(2) == "^" else "fall", "pin": mm.group(3),
-                            "kind": mm.group(4)})
-                continue
-            if s == "No paths found.":
-                raise Miss(f"{path}: no path for chain {i} edge {edge}")
-            raise Miss(f"{path}: unparsed line {ln!r}")
-        if start != f"in{i}" or end != f"out{i}" or arrival is None or not pts:
-            raise Miss(f"{path}: chain {i} edge {edge}: no whole path from in{i} to out{i}")
+        where = f"chain {i} edge {edge}"
+        starts = [k for k, ln in enumerate(lines) if ln.strip().startswith("Startpoint:")] or [1]
+        blocks = [_parse_path(path, lines[a:b], where) for a, b in zip(starts, starts[1:] + [len(lines)])]
+        if any(ln.strip() for ln in lines[1:starts[0]]):
+            raise Miss(f"{path}: {where}: text before its first path")
+        first, last = blocks[0], blocks[-1]
+        if first["start"] != f"in{i}" or last["end"] != f"out{i}" or last["end_kind"] != "output":
+            raise Miss(f"{path}: {where}: no whole path from in{i} to out{i}")
+        pts = first["rows"]
         if pts[0]["pin"] != f"in{i}" or pts[0]["kind"] != "in" or pts[0]["sense"] != edge:
-            raise Miss(f"{path}: chain {i} edge {edge}: the path does not start with a {edge} at in{i}")
-        if pts[-1]["pin"] != f"out{i}" or pts[-1]["kind"] != "out":
-            raise Miss(f"{path}: chain {i} edge {edge}: the path does not end at out{i}")
-        if abs(pts[-1]["time"] - arrival) > EPS:
-            raise Miss(f"{path}: chain {i} edge {edge}: arrival {arrival} differs from out{i}'s time")
-        slews = [(pts[0]["pin"], pts[0]["sense"], pts[0]["slew"])]
-        for p in pts[1:]:
-            if "/" in p["pin"] and p["cap"] is not None:      # a driver's output pin
-                slews.append((p["pin"], p["sense"], p["slew"]))
-        slews = [(a, b, c * 1000) for a, b, c in slews if c is not None]
-        out[(i, edge)] = {"delay_ps": (arrival - pts[0]["time"]) * 1000, "out": pts[-1]["sense"],
+            raise Miss(f"{path}: {where}: the path does not start with a {edge} at in{i}")
+        if last["rows"][-1]["pin"] != f"out{i}" or last["rows"][-1]["kind"] != "out":
+            raise Miss(f"{path}: {where}: the path does not end at out{i}")
+        if len(blocks) == 2:
+            a, b = blocks
+            dpin = a["rows"][-1]
+            if a["end_kind"] != "internal" or a["end"] != dpin["pin"] or b["start"] != dpin["pin"].split("/")[0]:
+                raise Miss(f"{path}: {where}: the two paths do not meet at a latch's data pin")
+            brow = b["rows"][0]
+            if b["given"] is None or brow["pin"] != dpin["pin"] or brow["sense"] != dpin["sense"] \
+                    or abs(brow["time"] - a["arrival"]) > half + EPS or abs(b["given"][1] - brow["time"]) > EPS:
+                raise Miss(f"{path}: {where}: the path through {dpin['pin']} does not start with the data's arrival "
+                           f"there ({a['arrival']} ns, {dpin['sense']}): the latch is not passing the data")
+        elif len(blocks) != 1 or first["end_kind"] != "output":
+            raise Miss(f"{path}: {where}: {len(blocks)} paths")
+        slews = _slews(pts) + (_slews(last["rows"])[1:] if len(blocks) == 2 else [])
+        out[(i, edge)] = {"delay_ps": (last["arrival"] - pts[0]["time"]) * 1000, "out": last["rows"][-1]["sense"],
                           "slews": slews}
     return out
 

@@ -759,8 +759,9 @@ def latch_paths(d, c, N):
                 # the time given is the data's arrival at the data pin, at most
                 # the latest arrival there
                 lat = tq["notes"].get("clock network delay (propagated)")
-                if (lat is None or not d_rows or abs(lat[1] + given[0] - given[1]) > 2 * r
-                        or abs(given[1] - d_rows[0]) > r or d_rows[0] > d_arr + r):
+                # (three printed figures: each rounded by up to r)
+                if (lat is None or not d_rows or abs(lat[1] + given[0] - given[1]) > 3 * r + EPS
+                        or abs(given[1] - d_rows[0]) > 2 * r + EPS or d_rows[0] > d_arr + 2 * r + EPS):
                     problems.append(f"{c} latch {inst}: time given to startpoint {given[0]} after the opening edge at "
                                     f"{lat[1] if lat else None} does not give an arrival at its data pin "
                                     f"({d_rows[0] if d_rows else None}; latest {d_arr})")
