@@ -46,10 +46,17 @@ def makefile_cells(name):
 
 
 LOGIC = makefile_cells("LOGIC")
-LOGIC_CELLS = " ".join(LOGIC)
-SPINE_CELLS = " ".join(LOGIC + makefile_cells("TAP") + makefile_cells("FILLS"))
+SEQ = makefile_cells("SEQ")
+# the cells OpenSTA must find in each corner's Liberty (block.mk's BLOCK_LIB_CELLS)
+LOGIC_CELLS = " ".join(LOGIC + SEQ)
+SPINE_CELLS = " ".join(LOGIC + SEQ + makefile_cells("TAP") + makefile_cells("FILLS"))
 INV_CELLS = " ".join(c for c in LOGIC if c.startswith("vaskel_inv_"))
 BUF_CELLS = " ".join(c for c in LOGIC if c.startswith("vaskel_buf_"))
+LATCH_CELLS = " ".join(c for c in SEQ if c.startswith("vaskel_latch_"))
+NA, NB = (int(x) for x in N.l("block.latch_chain"))
+NCH = len(N.l("block.chains")) + len(N.l("block.buffer_chains"))
+# the latch of each latch path (block/chains.tcl: stage NA of path i)
+LATCHES = [f"c{i}_u{NA}" for i in range(NCH, NCH + N.i("block.latches"))]
 
 
 #---- helpers, also for test_block_faults.py ------------------------------------
@@ -134,42 +141,42 @@ def sta_read(block_built, tmp_path):
 
 
 def test_sta_read_passes_as_built(sta_read):
-    passes(gate("sta-read", *sta_read, *LOGIC), "sta-read")
+    passes(gate("sta-read", *sta_read, *LOGIC_CELLS.split()), "sta-read")
 
 
 def test_sta_read_fails_on_removed_report(sta_read):
     os.remove(sta_read[0])
-    fails(gate("sta-read", *sta_read, *LOGIC), "sta-read", "no report")
+    fails(gate("sta-read", *sta_read, *LOGIC_CELLS.split()), "sta-read", "no report")
 
 
 def test_sta_read_fails_on_garbled_report(sta_read):
     edit(sta_read[0], lambda t: t.replace("found", "fnd", 1))
-    fails(gate("sta-read", *sta_read, *LOGIC), "sta-read", r"read\.rpt: unparsed line 'cell \S+ \S+ fnd'")
+    fails(gate("sta-read", *sta_read, *LOGIC_CELLS.split()), "sta-read", r"read\.rpt: unparsed line 'cell \S+ \S+ fnd'")
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sta_read_fails_on_a_missing_cell_at_one_corner(sta_read, corner):
     edit(sta_read[0], lambda t: sub1(rf"^cell {corner} vaskel_inv_x1 found$",
                                      f"cell {corner} vaskel_inv_x1 missing", t))
-    fails(gate("sta-read", *sta_read, *LOGIC), "sta-read", f"corner {corner}: no cell vaskel_inv_x1")
+    fails(gate("sta-read", *sta_read, *LOGIC_CELLS.split()), "sta-read", f"corner {corner}: no cell vaskel_inv_x1")
 
 
 def test_sta_read_fails_on_swapped_libraries(sta_read):
     a, b = (N.s(f"corner.{c}.lib") for c in CORNERS[:2])
     edit(sta_read[0], lambda t: t.replace(a, "@").replace(b, a).replace("@", b))
-    fails(gate("sta-read", *sta_read, *LOGIC), "sta-read", f"library {b}, not {a}")
+    fails(gate("sta-read", *sta_read, *LOGIC_CELLS.split()), "sta-read", f"library {b}, not {a}")
 
 
 def test_sta_read_fails_on_a_warning_in_the_log(sta_read):
     with open(sta_read[1], "a") as f:
         f.write("Warning: vaskel_ss_100C_1v60.lib line 12, cell vaskel_inv_x1 not found.\n")
-    fails(gate("sta-read", *sta_read, *LOGIC), "sta-read", "OpenSTA: Warning")
+    fails(gate("sta-read", *sta_read, *LOGIC_CELLS.split()), "sta-read", "OpenSTA: Warning")
 
 
 def test_sta_read_fails_on_a_corner_not_read(sta_read):
     c = CORNERS[-1]
     edit(sta_read[0], lambda t: "\n".join(ln for ln in t.splitlines() if f" {c} " not in ln) + "\n")
-    fails(gate("sta-read", *sta_read, *LOGIC), "sta-read", f"corner {c}: no library read")
+    fails(gate("sta-read", *sta_read, *LOGIC_CELLS.split()), "sta-read", f"corner {c}: no library read")
 
 
 #---- flow ---------------------------------------------------------------------
@@ -185,7 +192,7 @@ def facts(block_built, tmp_path):
 
 
 def flow_gate(facts, gates=GATES):
-    return gate("flow", facts[0], facts[1], facts[2], SPINE_CELLS, INV_CELLS, BUF_CELLS, gates=gates)
+    return gate("flow", facts[0], facts[1], facts[2], SPINE_CELLS, INV_CELLS, BUF_CELLS, LATCH_CELLS, gates=gates)
 
 
 def set_taps(facts, row, xs):
@@ -235,9 +242,10 @@ def test_flow_fails_on_an_inserted_cell(facts):
 
 
 def test_flow_fails_on_one_chain_cell_fewer(facts):
-    want = sum(int(x) for x in N.l("block.chains"))
+    # the inverter stages: of the inverter chains and of the latch paths
+    want = sum(int(x) for x in N.l("block.chains")) + N.i("block.latches") * (NA + NB)
     edit(facts[0], lambda t: sub1(rf"^master vaskel_inv_x1 {want}$", f"master vaskel_inv_x1 {want - 1}", t))
-    fails(flow_gate(facts), "flow", f"{want - 1} inverters, the chains and port buffers have {want}")
+    fails(flow_gate(facts), "flow", f"{want - 1} inverters, the chains, port buffers and clock tree have {want}")
 
 
 def inst_line(text, name):
@@ -290,8 +298,10 @@ def test_flow_fails_on_an_inverter_on_a_port(facts):
 def test_flow_fails_on_a_buffer_on_the_clock_port(facts):
     clk = N.s("block.clock")
     edit(facts[0], lambda t: sub1(r"^(master vaskel_buf_x2 )(\d+)$", lambda m: f"{m.group(1)}{int(m.group(2)) + 1}", t))
+    # a buffer on the clock port that leads to no latch: no part of the clock tree
     edit(facts[0], lambda t: t.replace("\nend\n", f"\ninst clkbuf1 vaskel_buf_x2 A={clk} X=net97\nend\n"))
-    fails(flow_gate(facts), "flow", "inserted vaskel_buf_x2 clkbuf1 is not a buffer on one data port's net")
+    fails(flow_gate(facts), "flow", "clock tree buffer clkbuf1 \\(vaskel_buf_x2\\) drives net net97, on which no latch "
+                                    "enable or tree buffer hangs")
 
 
 def test_flow_fails_on_two_buffers_on_one_port(facts):
@@ -306,7 +316,7 @@ def test_flow_fails_on_two_buffers_on_one_port(facts):
 
 def test_flow_fails_on_a_buffer_count_that_disagrees(facts):
     edit(facts[0], lambda t: sub1(r"^(master vaskel_buf_x2 )(\d+)$", lambda m: f"{m.group(1)}{int(m.group(2)) + 1}", t))
-    fails(flow_gate(facts), "flow", "buffers, the chains and port buffers have")
+    fails(flow_gate(facts), "flow", "buffers, the chains, port buffers and clock tree have")
 
 
 def test_flow_fails_on_port_buffers_where_the_numbers_allow_none(facts, repo_copy):
@@ -320,6 +330,149 @@ def test_flow_fails_on_port_buffers_where_the_numbers_allow_none(facts, repo_cop
 def test_flow_fails_on_facts_without_instances(facts):
     edit(facts[0], lambda t: re.sub(r"^inst .*\n", "", t, flags=re.M))
     fails(flow_gate(facts), "flow", "no port or inst lines")
+
+
+#---- flow: the latch paths and the clock tree -----------------------------------
+CLK = N.s("block.clock")
+
+
+def facts_insts(text):
+    """{instance: (cell, {pin: net})} and {port: net} of a facts file, read here."""
+    insts, ports = {}, {}
+    for ln in text.splitlines():
+        w = ln.split()
+        if w and w[0] == "inst":
+            insts[w[1]] = (w[2], dict(x.split("=", 1) for x in w[3:]))
+        elif w and w[0] == "port":
+            ports[w[1]] = w[2]
+    return insts, ports
+
+
+def test_flow_clock_tree_reaches_every_latch(facts):
+    """Read here from the real run's facts, without block/gates.py: every
+    latch's CLK net is driven by a buffer of the library that no chain holds,
+    and following each such buffer's input back reaches the clock port
+    through buffers only; no latch's CLK is on the port's net.  The routed
+    netlist holds those buffers, and the CTS log says it built them."""
+    text = open(facts[0]).read()
+    insts, ports = facts_insts(text)
+    buf = BUF_CELLS.split()[0]
+    drivers = {}
+    for name, (cell, conn) in insts.items():
+        for pin in ("X", "Y", "Q"):
+            if pin in conn:
+                drivers[conn[pin]] = (name, cell)
+    assert LATCHES and all(insts[lt][0] in LATCH_CELLS.split() for lt in LATCHES), LATCHES
+    tree = set()
+    for lt in LATCHES:
+        net = insts[lt][1]["CLK"]
+        assert net != ports[CLK], f"{lt}'s CLK on the clock port's net straight"
+        levels = 0
+        while net != ports[CLK]:
+            name, cell = drivers[net]
+            assert cell == buf and not re.fullmatch(r"c\d+_u\d+", name), (lt, net, name, cell)
+            tree.add(name)
+            net = insts[name][1]["A"]
+            levels += 1
+            assert levels < 20, f"{lt}: no way back to the clock port"
+    with open(os.path.join(RES, "6_final.v")) as f:
+        routed = f.read()
+    for name in tree:
+        assert re.search(rf"^\s*{buf}\s+{re.escape(name)}\s*\(", routed, re.M), name
+    with open(os.path.join(FLOW_LOGS, "4_1_cts.log")) as f:
+        cts = f.read()
+    m = re.search(r"\[INFO CTS-0018\]\s+Created (\d+) clock buffers\.", cts)
+    assert m and int(m.group(1)) >= 1, cts[-2000:]
+    # a tree: more than one buffer, the root and what it drives
+    assert len(tree) >= 2, tree
+
+
+def latch_clk(text, latch):
+    return re.search(rf"^inst {latch} \S+ .*\bCLK=(\S+)", text, re.M).group(1)
+
+
+def set_latch_clk(t, latch, net):
+    return sub1(rf"^(inst {latch} \S+ .*\bCLK=)\S+", rf"\g<1>{net}", t)
+
+
+def test_flow_passes_latches_and_tree_as_built(facts):
+    out = passes(flow_gate(facts), "flow")
+    m = re.search(r"clock tree (\d+) buffers in (\d+) levels to (\d+) latch enables", out)
+    assert m and int(m.group(1)) >= 2 and int(m.group(2)) >= 1 and int(m.group(3)) == len(LATCHES), out
+    assert f"{len(LATCHES)} latch stages" in out
+
+
+def test_flow_fails_on_a_latch_clocked_by_the_port_straight(facts):
+    lt = LATCHES[-1]
+    edit(facts[0], lambda t: set_latch_clk(t, lt, CLK))
+    out = fails(flow_gate(facts), "flow", rf"latch {lt}: its enable is on the clock port's net {CLK} straight")
+    assert len(re.findall(r"latch c\d+_u\d+: its enable", out)) == 1, out
+
+
+def test_flow_fails_on_a_latch_clocked_from_off_the_tree(facts):
+    # one latch's enable on a net of a chain
+    lt = LATCHES[0]
+    edit(facts[0], lambda t: set_latch_clk(t, lt, "c0_n3"))
+    out = fails(flow_gate(facts), "flow", rf"latch {lt}: its enable is on net c0_n3, not on the clock tree")
+    assert len(re.findall(r"latch c\d+_u\d+: its enable", out)) == 1, out
+
+
+def test_flow_fails_without_a_clock_tree(facts):
+    # every latch on the port, the tree's buffers gone (their count with them)
+    def strip(t):
+        insts, _ = facts_insts(t)
+        tree = [n for n, (c, conn) in insts.items() if c in BUF_CELLS.split() and not re.fullmatch(r"c\d+_u\d+", n)
+                and any(latch_clk(t, lt) in conn.values() for lt in LATCHES)]
+        tree += [n for n, (c, conn) in insts.items() if conn.get("A") == CLK]
+        tree = sorted(set(tree))
+        assert tree
+        for lt in LATCHES:
+            t = set_latch_clk(t, lt, CLK)
+        for n in tree:
+            t = t.replace(inst_line(t, n) + "\n", "")
+        n = int(re.search(r"^master vaskel_buf_x2 (\d+)$", t, re.M).group(1))
+        return sub1(r"^master vaskel_buf_x2 \d+$", f"master vaskel_buf_x2 {n - len(tree)}", t)
+    edit(facts[0], strip)
+    out = fails(flow_gate(facts), "flow", rf"no clock tree: no buffer between the clock port {CLK} and the latches")
+    assert len(re.findall(r"its enable is on the clock port's net", out)) == len(LATCHES), out
+
+
+def test_flow_fails_on_another_load_on_the_clock_tree(facts):
+    # a chain's inverter fed from a net of the tree
+    def rewire(t):
+        net = latch_clk(t, LATCHES[0])
+        return sub1(r"^(inst c0_u2 vaskel_inv_x1 A=)\S+", rf"\g<1>{net}", t)
+    edit(facts[0], rewire)
+    fails(flow_gate(facts), "flow", r"clock tree net \S+: pin A of vaskel_inv_x1 c0_u2, neither a tree buffer's input "
+                                    r"nor a latch's enable")
+
+
+def test_flow_fails_on_a_latch_of_the_wrong_cell(facts):
+    lt = LATCHES[1]
+    edit(facts[0], lambda t: sub1(rf"^(inst {lt} )vaskel_latch_x1 CLK=\S+ D=(\S+) Q=(\S+)$", r"\1vaskel_buf_x2 A=\2 X=\3", t))
+    fails(flow_gate(facts), "flow", rf"stage {lt} is vaskel_buf_x2, not one of {LATCH_CELLS}")
+
+
+def test_flow_fails_on_a_latch_count_that_disagrees(facts):
+    n = len(LATCHES)
+    edit(facts[0], lambda t: sub1(rf"^master vaskel_latch_x1 {n}$", f"master vaskel_latch_x1 {n + 1}", t))
+    fails(flow_gate(facts), "flow", rf"{n + 1} latches, the chains, port buffers and clock tree have {n}")
+
+
+@pytest.mark.parametrize("order", ["more_first", "more_last"])
+def test_flow_most_sinks_on_a_tree_net_is_the_most(facts, order):
+    # latches moved between the tree's last two nets, so that one carries two more
+    # than the other, in either order: the summary gives the larger count
+    text = open(facts[0]).read()
+    nets = sorted({latch_clk(text, lt) for lt in LATCHES})
+    assert len(nets) >= 2, f"the real tree drives the latches from one net: {nets}"
+    a, b = (nets[-2], nets[-1]) if order == "more_first" else (nets[-1], nets[-2])
+    on_b = [lt for lt in LATCHES if latch_clk(text, lt) == b]
+    edit(facts[0], lambda t: set_latch_clk(t, on_b[0], a))
+    text = open(facts[0]).read()
+    want = max(sum(1 for lt in LATCHES if latch_clk(text, lt) == n) for n in nets)
+    out = passes(flow_gate(facts), "flow")
+    assert f"at most {want} sinks on a net of it" in out, out
 
 
 LIMIT = N.f("well.max_tap_distance")
@@ -837,6 +990,230 @@ def test_sta_fails_on_a_warning_in_the_log(sta):
     fails(gate("sta", sta), "sta", "OpenSTA: Warning")
 
 
+#---- sta: the latch paths ------------------------------------------------------
+LATCH_WHATS = ["to_data", "from_enable", "through_output_max", "through_output_min"]
+PERIOD = N.f("block.period")
+
+
+def latch_rpt(sta, corner):
+    return os.path.join(sta, f"{corner}.latch.rpt")
+
+
+def section_span(text, latch, corner, what):
+    """(start, end) of one section of a latch report, its head line included."""
+    m = re.search(rf"^#### latch {latch} corner {corner} {what}\n.*?(?=^#### |\Z)", text, re.M | re.S)
+    assert m, (latch, corner, what)
+    return m.span()
+
+
+def section(text, latch, corner, what):
+    a, b = section_span(text, latch, corner, what)
+    return text[a:b]
+
+
+def edit_section(path, latch, corner, what, fn):
+    def f(t):
+        a, b = section_span(t, latch, corner, what)
+        new = fn(t[a:b])
+        assert new != t[a:b], "the edit changed nothing"
+        return t[:a] + new + t[b:]
+    edit(path, f)
+
+
+def arrival(sec):
+    return float(re.search(r"^\s+(-?\d+\.\d+)\s+data arrival time$", sec, re.M).group(1))
+
+
+def opening(sec, latch):
+    return float(re.search(rf"^\s+-?\d+\.\d+\s+(-?\d+\.\d+) \^ {latch}/CLK ", sec, re.M).group(1))
+
+
+def closing(sta, corner):
+    """The earliest closing edge: half the period after the least falling-edge latency."""
+    text = open(os.path.join(sta, f"{corner}.clock.rpt")).read()
+    fall = text[text.index("fall -> fall"):]
+    lat = float(re.search(r"^\s*(-?\d+\.\d+)\s+-?\d+\.\d+ latency$", fall, re.M).group(1))
+    return PERIOD / 2 + lat
+
+
+def set_arrival(sec, v):
+    return re.sub(r"^(\s+)-?\d+\.\d+(\s+data arrival time)$", lambda m: f"{m.group(1)}{fmt(v)}{m.group(2)}", sec,
+                  count=1, flags=re.M)
+
+
+def test_sta_latch_report_has_every_latch_path_and_its_borrowing(sta):
+    """Read here, without block/gates.py: at every corner every latch has its
+    four paths, and the worst path through its output has OpenSTA's line of
+    time borrowing (`time given to startpoint`) exactly where the data arrives
+    at its data pin after its opening edge.  In this block the data arrive 2 ns
+    (the input delay) after the clock's edge, later than the tree's latency, so
+    every latch path borrows; the test asserts that too, so that it is not
+    passed by a report without borrowing."""
+    assert LATCHES
+    nb = 0
+    for c in CORNERS:
+        text = open(latch_rpt(sta, c)).read()
+        for lt in LATCHES:
+            secs = {w: section(text, lt, c, w) for w in LATCH_WHATS}
+            assert all("No paths found." not in s for s in secs.values()), (c, lt)
+            assert re.search(rf"^Endpoint: {lt}/D \(", secs["to_data"], re.M), (c, lt)
+            borrows = arrival(secs["to_data"]) > opening(secs["from_enable"], lt)
+            given = re.search(r"^\s+(\S+)\s+(\S+)\s+time given to startpoint$", secs["through_output_max"], re.M)
+            assert bool(given) == borrows, (c, lt, secs["through_output_max"])
+            nb += borrows
+            assert re.search(rf"^Startpoint: {lt} \(positive level-sensitive latch clocked by {CLK}\)$",
+                             secs["through_output_min"], re.M), (c, lt)
+    assert nb == len(CORNERS) * len(LATCHES), nb
+
+
+def test_sta_passes_with_latch_paths_as_built(sta):
+    out = passes(gate("sta", sta), "sta")
+    for c in CORNERS:
+        assert re.search(rf"\b{c} setup .*?, {len(LATCHES)} latch paths, {len(LATCHES)} borrowing \(most [\d.]+ ns\), "
+                         rf"data at least [\d.]+ ns before the closing edge", out), out
+
+
+@pytest.mark.parametrize("f", ["latch.rpt", "clock.rpt"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_fails_on_a_removed_latch_report(sta, corner, f):
+    os.remove(os.path.join(sta, f"{corner}.{f}"))
+    fails(gate("sta", sta), "sta", f"no report .*{corner}.{f}")
+
+
+@pytest.mark.parametrize("what", LATCH_WHATS)
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_fails_on_a_latch_path_missing_at_one_corner(sta, corner, what):
+    lt = LATCHES[-1]
+    edit(latch_rpt(sta, corner), lambda t: t[:section_span(t, lt, corner, what)[0]] + t[section_span(t, lt, corner, what)[1]:])
+    out = fails(gate("sta", sta), "sta", rf"^{corner} latch {lt}: no path {what}$")
+    assert len(re.findall(r"latch \S+: no path", out)) == 1, out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_fails_on_a_latch_path_not_found(sta, corner):
+    lt = LATCHES[0]
+    edit_section(latch_rpt(sta, corner), lt, corner, "to_data",
+                 lambda s: s.split("\n", 1)[0] + "\nNo paths found.\n\n")
+    fails(gate("sta", sta), "sta", rf"^{corner} latch {lt}: no path to_data$")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_fails_on_a_garbled_latch_report(sta, corner):
+    edit(latch_rpt(sta, corner), lambda t: t.replace("time given to startpoint", "time lent to startpoint", 1))
+    fails(gate("sta", sta), "sta", rf"{corner}\.latch\.rpt: unparsed line")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_fails_on_a_garbled_clock_latency_report(sta, corner):
+    edit(os.path.join(sta, f"{corner}.clock.rpt"), lambda t: t.replace("fall -> fall", "fall to fall"))
+    fails(gate("sta", sta), "sta", rf"{corner}\.clock\.rpt: no 'fall -> fall' section")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_fails_on_a_borrowing_path_without_its_line(sta, corner):
+    lt = LATCHES[1]
+    edit_section(latch_rpt(sta, corner), lt, corner, "through_output_max",
+                 lambda s: re.sub(r"^.*time given to startpoint\n", "", s, flags=re.M))
+    out = fails(gate("sta", sta), "sta", rf"^{corner} latch {lt}: its data arrives [\d.]+ ns after the opening edge, "
+                                        r"and the path through its output has no 'time given to startpoint' line$")
+    assert len(re.findall(r"no 'time given to startpoint' line", out)) == 1, out
+
+
+@pytest.mark.parametrize("units,ok", [(1, True), (-1, True), (2, False), (-2, False)])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_time_given_within_and_past_its_rounding(sta, corner, units, ok):
+    # the time given (its delay column) moved by whole printed units: the
+    # three printed figures it is checked with are each rounded by half a unit
+    lt = LATCHES[2]
+    edit_section(latch_rpt(sta, corner), lt, corner, "through_output_max",
+                 lambda s: re.sub(r"^(\s+)(-?\d+\.\d+)(\s+\S+\s+time given to startpoint)$",
+                                  lambda m: f"{m.group(1)}{fmt(float(m.group(2)) + units * UNIT)}{m.group(3)}", s,
+                                  count=1, flags=re.M))
+    res = gate("sta", sta)
+    if ok:
+        passes(res, "sta")
+    else:
+        fails(res, "sta", rf"^{corner} latch {lt}: time given to startpoint .* does not give an arrival at its data pin")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_fails_on_a_borrowing_line_where_no_path_borrows(sta, corner):
+    # the data's arrival at the data pin put before the opening edge
+    lt = LATCHES[3]
+    text = open(latch_rpt(sta, corner)).read()
+    t_open = opening(section(text, lt, corner, "from_enable"), lt)
+    edit_section(latch_rpt(sta, corner), lt, corner, "to_data", lambda s: set_arrival(s, t_open - 0.1))
+    fails(gate("sta", sta), "sta", rf"^{corner} latch {lt}: 'time given to startpoint' \S+ where the data arrives "
+                                   r"[\d.]+ ns before the opening edge \(no borrowing\)$")
+
+
+@pytest.mark.parametrize("past,ok", [(0, True), (1, False)])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_data_at_and_just_past_the_closing_edge(sta, corner, past, ok):
+    # one latch's data arriving at the earliest closing edge passes; one unit later fails, at that corner alone
+    lt = LATCHES[-1]
+    close_t = closing(sta, corner)
+    edit_section(latch_rpt(sta, corner), lt, corner, "to_data", lambda s: set_arrival(s, close_t + past * UNIT))
+    res = gate("sta", sta)
+    if ok:
+        passes(res, "sta")
+    else:
+        out = fails(res, "sta", rf"^{corner} latch {lt}: data arrives at [\d.]+ ns, after the earliest closing edge "
+                                rf"{close_t:.4f} ns$")
+        assert len(re.findall(r"after the earliest closing edge", out)) == 1, out
+
+
+@pytest.mark.parametrize("what", ["through_output_max", "through_output_min"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_fails_on_a_latch_path_just_past_zero_slack(sta, corner, what):
+    lt = LATCHES[0]
+    edit_section(latch_rpt(sta, corner), lt, corner, what,
+                 lambda s: re.sub(r"^(\s+)-?\d+\.\d+(\s+)slack \(MET\)$", lambda m: f"{m.group(1)}{fmt(-UNIT)}{m.group(2)}slack (VIOLATED)",
+                                  s, count=1, flags=re.M))
+    fails(gate("sta", sta), "sta", rf"^{corner} latch {lt}: the path {what} has slack {-UNIT}$")
+
+
+def corner_latch_part(out, corner):
+    m = re.search(rf"\b{corner} setup .*?latch paths, (\d+) borrowing \(most (\S+) ns\), data at least (\S+) ns before",
+                  summary(out, "sta"))
+    assert m, out
+    return m
+
+
+@pytest.mark.parametrize("order", ["later_first", "later_last"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_least_time_to_the_closing_edge_is_the_least(sta, corner, order):
+    a, b = LATCHES[0], LATCHES[-1]
+    late, early = (a, b) if order == "later_first" else (b, a)
+    for lt, v in ((late, 3.5), (early, 3.0)):
+        edit_section(latch_rpt(sta, corner), lt, corner, "to_data", lambda s, v=v: set_arrival(s, v))
+    m = corner_latch_part(passes(gate("sta", sta), "sta"), corner)
+    assert float(m.group(3)) == pytest.approx(closing(sta, corner) - 3.5, abs=UNIT), m.group(0)
+
+
+@pytest.mark.parametrize("order", ["more_first", "more_last"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sta_most_borrowing_is_the_most(sta, corner, order):
+    # two latches given unequal times, the opening edge moved to keep each
+    # path's sum: the summary gives the larger
+    a, b = LATCHES[0], LATCHES[-1]
+    more, less = (a, b) if order == "more_first" else (b, a)
+
+    def give(g):
+        def fn(s):
+            tgiven = float(re.search(r"^\s+\S+\s+(\S+)\s+time given to startpoint$", s, re.M).group(1))
+            s = re.sub(r"^(\s+)\S+(\s+)\S+(\s+time given to startpoint)$",
+                       lambda m: f"{m.group(1)}{fmt(g)}{m.group(2)}{fmt(tgiven)}{m.group(3)}", s, count=1, flags=re.M)
+            return re.sub(r"^(\s+)\S+(\s+)\S+(\s+clock network delay \(propagated\))$",
+                          lambda m: f"{m.group(1)}{fmt(tgiven - g)}{m.group(2)}{fmt(tgiven - g)}{m.group(3)}", s,
+                          count=1, flags=re.M)
+        return fn
+    edit_section(latch_rpt(sta, corner), more, corner, "through_output_max", give(2.1))
+    edit_section(latch_rpt(sta, corner), less, corner, "through_output_max", give(1.8))
+    m = corner_latch_part(passes(gate("sta", sta), "sta"), corner)
+    assert float(m.group(2)) == pytest.approx(2.1), m.group(0)
+
+
 #---- sdc-check ----------------------------------------------------------------
 def rb(sta):
     return os.path.join(sta, "readback.sdc")
@@ -848,7 +1225,7 @@ def sdc_gate(sta, gates=GATES):
 
 def test_sdc_passes_as_built(sta):
     out = passes(sdc_gate(sta), "sdc-check")
-    n = len(N.l("block.chains")) + len(N.l("block.buffer_chains"))
+    n = len(N.l("block.chains")) + len(N.l("block.buffer_chains")) + N.i("block.latches")
     assert f"on {n} inputs and {n} outputs of the routed netlist (the clock port {N.s('block.clock')} aside)" in out
 
 
@@ -938,7 +1315,7 @@ def test_sdc_fails_on_a_port_without_its_delay(sta, side, port):
     assert len([ln for ln in out.splitlines() if "no set_" in ln]) == 1, out
 
 
-@pytest.mark.parametrize("side,port", [("output", "out9"), ("input", "in9")])
+@pytest.mark.parametrize("side,port", [("output", "out99"), ("input", "in99")])
 def test_sdc_fails_on_a_delay_on_a_port_the_netlist_lacks(sta, side, port):
     clk = N.s("block.clock")
     with open(rb(sta), "a") as f:
@@ -958,7 +1335,7 @@ def test_sdc_fails_on_an_input_delay_on_the_clock_port(sta):
 @pytest.mark.parametrize("side", ["input", "output"])
 def test_sdc_fails_on_a_netlist_port_nothing_constrains(sta, side):
     # one more port in the routed netlist than the SDC and the reports know
-    port = {"input": "in9", "output": "out9"}[side]
+    port = {"input": "in99", "output": "out99"}[side]
     edit(os.path.join(sta, "6_final.v"),
          lambda t: sub1(r"^(module \S+ \()", rf"\g<1>{port},\n    ", sub1(r"^ output out0;$", f" {side} {port};\n output out0;", t)))
     fails(sdc_gate(sta), "sdc-check", rf"^port {port}: no set_{side}_delay")
@@ -976,9 +1353,9 @@ def test_sdc_fails_on_an_output_not_an_endpoint_at_one_corner(sta, corner, kind)
 def test_sdc_fails_on_an_endpoint_not_an_output(sta, corner):
     def add(t):
         line = re.search(r"^out0 \(output\).*$", t, re.M).group(0)
-        return t.replace(line, line + "\n" + line.replace("out0", "out9", 1), 1)
+        return t.replace(line, line + "\n" + line.replace("out0", "out99", 1), 1)
     edit(os.path.join(sta, f"{corner}.setup.rpt"), add)
-    fails(sdc_gate(sta), "sdc-check", rf"^corner {corner} setup: endpoint out9 is not an output of the routed netlist$")
+    fails(sdc_gate(sta), "sdc-check", rf"^corner {corner} setup: endpoint out99 is not an output of the routed netlist$")
 
 
 def test_sdc_fails_on_wire_capacitance_of_the_corners_swapped(sta):
@@ -1022,6 +1399,34 @@ def test_sdc_fails_on_liberty_of_the_corners_swapped(sta):
     open(a, "w").write(tb)
     open(b, "w").write(ta)
     fails(sdc_gate(sta), "sdc-check", "delays computed at")
+
+
+#---- sdc-check: the latches -----------------------------------------------------
+def test_sdc_fails_without_the_propagated_clock(sta):
+    edit(rb(sta), lambda t: sub1(r"^set_propagated_clock .*\n", "", t))
+    fails(sdc_gate(sta), "sdc-check", rf"propagated clocks \[\], not the clock {CLK} alone")
+
+
+def add_endpoint(path, name, cell):
+    """One more endpoint line, as report_checks -format end prints a latch's data pin."""
+    def add(t):
+        line = re.search(r"^out0 \(output\).*$", t, re.M).group(0)
+        return t.replace(line, line + "\n" + line.replace("out0 (output)", f"{name} ({cell})", 1), 1)
+    edit(path, add)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sdc_takes_a_latch_data_pin_as_an_endpoint(sta, corner):
+    # where the Liberty gives the latch a setup check, its data pin is an endpoint
+    add_endpoint(os.path.join(sta, f"{corner}.setup.rpt"), f"{LATCHES[0]}/D", LATCH_CELLS.split()[0])
+    passes(sdc_gate(sta), "sdc-check")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_sdc_fails_on_an_endpoint_inside_a_chain(sta, corner):
+    add_endpoint(os.path.join(sta, f"{corner}.setup.rpt"), "c0_u3/A", "vaskel_inv_x1")
+    fails(sdc_gate(sta), "sdc-check", rf"^corner {corner} setup: endpoint c0_u3/A \(vaskel_inv_x1\) is neither a port "
+                                      r"nor a latch's data pin$")
 
 
 #---- the platform: the flow's corner from the numbers file ---------------------
@@ -1157,11 +1562,11 @@ def test_section_7_comparison_fails_on_a_changed_specification(old, new):
 
 #---- what the block does not do yet (rows of the unmet list) --------------------
 @pytest.mark.unmet("block: no shift register; the specification's block has shift registers and "
-                   "inverter chains (no flop cell is built), so clk clocks no cell and the flow's CTS, "
-                   "which runs, finds no sink and builds no clock tree")
+                   "inverter chains, and no flip-flop cell is built yet (the block's latches, each between "
+                   "inverter chains and clocked by clk through the flow's clock tree, form no shift register)")
 def test_block_holds_a_register(facts):
     text = open(facts[0]).read()
-    assert re.search(r"^master \S*(dff|latch)\S* [1-9]", text, re.M), "no register in the routed block"
+    assert re.search(r"^master \S*dff\S* [1-9]", text, re.M), "no flip-flop in the routed block"
 
 
 def test_flow_runs_its_own_resize_and_cts(block_built):
