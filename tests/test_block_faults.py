@@ -105,6 +105,24 @@ def test_port_delay_dropped_caught_by_sdc_check(block_built, repo_copy, tmp_path
         assert f"corner {c} setup: output out{LAST} is not an endpoint" in res
 
 
+def test_input_late_for_the_latches_caught_by_sta(block_built, repo_copy, tmp_path):
+    # data 3.5 ns later than the specification's input delay reach every latch after it closes
+    repo_copy.patch("76_block_sdc_input_late_for_the_latches.patch")
+    out = str(tmp_path / "sta")
+    assert sta_run(repo_copy.path, out).returncode == 0
+    res = fails(root_gate(repo_copy.path, "sta", out), "sta", r"latch \S+: data arrives at [\d.]+ ns, after the earliest "
+                                                              r"closing edge")
+    n = N.i("block.latches")
+    assert n and len(re.findall(r"after the earliest closing edge", res)) == n * len(N.l("corners")), res
+
+
+def test_clock_not_propagated_caught_by_sdc_check(block_built, repo_copy, tmp_path):
+    repo_copy.patch("77_block_sta_clock_not_propagated.patch")
+    out = str(tmp_path / "sta")
+    assert sta_run(repo_copy.path, out).returncode == 0
+    fails(sdc_check(repo_copy.path, out), "sdc-check", rf"propagated clocks \[\], not the clock {N.s('block.clock')} alone")
+
+
 #---- Liberty copies: read, limits, one corner slow --------------------------------
 def lib_copy(tmp_path, fn=None, corner=None):
     d = tmp_path / "lib"

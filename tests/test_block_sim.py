@@ -35,7 +35,9 @@ GATE = os.path.join(ROOT, "block", "blocksim.py")
 TOP = N.s("block.design")
 CORNERS = N.l("corners")
 LIMIT = N.f("limit.block_sim_rel")
-NCHAINS = len(N.l("block.chains")) + len(N.l("block.buffer_chains"))
+# the chains, then the latch paths (each from in<i> to out<i> through one latch)
+NCHAINS = len(N.l("block.chains")) + len(N.l("block.buffer_chains")) + N.i("block.latches")
+LATCH_PATH = NCHAINS - 1 if N.i("block.latches") else None
 # a relative step past (or short of) the limit: far above the printed
 # figures' rounding (4 decimals of a ps on delays of hundreds of ps)
 STEP = 1e-5
@@ -203,10 +205,12 @@ def test_fails_on_unannotated_driver(inputs):
 
 
 #---- the limit, one chain at one corner, each side --------------------------------------------
+@pytest.mark.parametrize("i", [2, LATCH_PATH])
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("side", ["sta_faster", "sta_slower"])
-def test_one_chain_just_past_the_limit_fails(inputs, side, corner):
-    i, edge = NCHAINS // 2, "fall"
+def test_one_chain_just_past_the_limit_fails(inputs, side, corner, i):
+    # an inverter chain, and a latch path
+    edge = "fall"
     align(inputs, skip={(corner, i, edge)})
     sta = sta_delays(inputs, corner)[(i, edge)]
     rel = LIMIT + STEP
@@ -317,17 +321,19 @@ def test_map_fails_when_not_one_to_one(sim_built, tmp_path, damage):
 
 
 #---- the simulated figures, read again from ngspice's own output -----------------------------
+@pytest.mark.parametrize("chain", [0, LATCH_PATH])
 @pytest.mark.parametrize("corner", CORNERS)
-def test_simulated_delays_and_slews_read_again_from_the_waveforms(sim_built, kind, corner):
-    """The delay of chain 0 and the 20-80 % time at its output, each edge,
-    measured again here from the run's raw file with numpy's interpolation
-    (no code of block/blocksim.py), against the result file."""
+def test_simulated_delays_and_slews_read_again_from_the_waveforms(sim_built, kind, corner, chain):
+    """The delay of chain 0 and of the last latch path, and the 20-80 % time
+    at its output, each edge, measured again here from the run's raw file with
+    numpy's interpolation (no code of block/blocksim.py), against the result
+    file."""
     sys.path.insert(0, os.path.join(ROOT, "char"))
     import common
     import numpy as np
-    res, _, _ = blocksim.parse_sim(os.path.join(BS, kind, f"{corner}.0.txt"))
+    res, _, _ = blocksim.parse_sim(os.path.join(BS, kind, f"{corner}.{chain}.txt"))
     raw = common.read_raw(os.path.join(BS, kind, f"run_{corner}", "tran.raw"))   # one run per corner, every chain
-    t, vin, vout = raw["time"], raw["v(in0)"], raw["v(out0)"]
+    t, vin, vout = raw["time"], raw[f"v(in{chain})"], raw[f"v(out{chain})"]
     vdd = N.f(f"corner.{corner}.vdd")
     t1 = N.f("block.sim_first_edge") * 1e-9
     win = N.f("block.sim_window") * 1e-9
@@ -343,10 +349,80 @@ def test_simulated_delays_and_slews_read_again_from_the_waveforms(sim_built, kin
     for n, edge in enumerate(("rise", "fall")):
         lo, hi = t1 + n * win - t1 / 2, t1 + (n + 1) * win - t1 / 2
         d = (when(vout, 0.5, lo, hi) - when(vin, 0.5, lo, hi)) * 1e12
-        assert abs(d - res[(0, edge)]["delay_ps"]) < 0.01, (edge, d, res[(0, edge)])
+        assert abs(d - res[(chain, edge)]["delay_ps"]) < 0.01, (edge, d, res[(chain, edge)])
         s = abs(when(vout, 0.8, lo, hi) - when(vout, 0.2, lo, hi)) * 1e12
-        got = [x for x in res[(0, edge)]["slews"] if x[0] == "out0"]
+        got = [x for x in res[(chain, edge)]["slews"] if x[0] == f"out{chain}"]
         assert len(got) == 1 and abs(s - got[0][2]) < 0.01, (edge, s, got)
         # the input edge's 20-80 % time is the SDC's input transition
         si = abs(when(vin, 0.8, lo, hi) - when(vin, 0.2, lo, hi)) * 1e12
         assert abs(si - N.f("block.input_transition") * 1000) < 0.01, si
+
+
+#---- the latch paths ------------------------------------------------------------------
+def edit_latch_section(d, c, i, edge, fn):
+    def f(t):
+        m = re.search(rf"^#### chain {i} corner {c} edge {edge}\n.*?(?=^#### |\Z)", t, re.M | re.S)
+        assert m
+        new = fn(m.group(0))
+        assert new != m.group(0), "the edit changed nothing"
+        return t[:m.start()] + new + t[m.end():]
+    edit(os.path.join(d["sta"], f"{c}.paths.rpt"), f)
+
+
+def test_latch_path_is_two_paths_joined_at_the_data_pin(inputs):
+    """The real report: each latch path's section holds the path to the
+    latch's data pin and the path through its output, which starts with the
+    first's arrival ('time given to startpoint'); the delay runs over both."""
+    assert LATCH_PATH is not None
+    text = open(os.path.join(inputs["sta"], f"{CORNERS[0]}.paths.rpt")).read()
+    sec = re.search(rf"^#### chain {LATCH_PATH} corner {CORNERS[0]} edge rise\n.*?(?=^#### |\Z)", text, re.M | re.S).group(0)
+    assert len(re.findall(r"^Startpoint: ", sec, re.M)) == 2, sec
+    assert re.search(r"^Endpoint: \S+/D \(internal pin\)$", sec, re.M), sec
+    arr = float(re.search(r"^\s+(\S+)\s+data arrival time$", sec, re.M).group(1))
+    given = re.search(r"^\s+\S+\s+(\S+)\s+time given to startpoint$", sec, re.M)
+    assert given and abs(float(given.group(1)) - arr) < 1e-3, sec
+    out = float(re.findall(r"^\s+(\S+)\s+data arrival time$", sec, re.M)[1])
+    got = sta_delays(inputs, CORNERS[0])[(LATCH_PATH, "rise")]
+    assert got == pytest.approx((out - N.f("block.io_delay")) * 1000, abs=1e-6), (got, out)
+
+
+@pytest.mark.parametrize("damage", ["time_given", "no_given_line", "second_path_gone", "other_edge"])
+@pytest.mark.parametrize("corner", CORNERS)
+def test_fails_on_a_latch_path_not_joined(inputs, corner, damage):
+    """The path through the latch moved off the data's arrival, without its
+    borrowing line, gone, or of the other edge: the latch path is not one
+    path from in<i> to out<i> through an open latch."""
+    align(inputs)
+    i, edge = LATCH_PATH, "rise"
+
+    def fn(s):
+        second = s.index("Startpoint:", s.index("Startpoint:") + 1)
+        head, tail = s[:second], s[second:]
+        if damage == "time_given":
+            tail = re.sub(r"^(\s+\S+\s+)(\S+)(\s+time given to startpoint)$",
+                          lambda m: f"{m.group(1)}{float(m.group(2)) + 0.001:.4f}{m.group(3)}", tail, count=1, flags=re.M)
+            # the data pin's row with it, so only the join is wrong
+            tail = re.sub(r"^(\s+\S+\s+\S+\s+)(\S+)( [\^v] \S+/D \()", lambda m: f"{m.group(1)}"
+                          f"{float(m.group(2)) + 0.001:.4f}{m.group(3)}", tail, count=1, flags=re.M)
+        elif damage == "no_given_line":
+            tail = re.sub(r"^.*time given to startpoint\n", "", tail, flags=re.M)
+        elif damage == "second_path_gone":
+            tail = ""
+        else:
+            tail = re.sub(r"( )([\^v])( \S+/D \()", lambda m: m.group(1) + ("v" if m.group(2) == "^" else "^") + m.group(3),
+                          tail, count=1)
+        return head + tail
+    edit_latch_section(inputs, corner, i, edge, fn)
+    why = (rf"chain {i} edge {edge}: no whole path from in{i} to out{i}" if damage == "second_path_gone" else
+           rf"chain {i} edge {edge}: the path through \S+/D does not start with the data's arrival there")
+    fails(gate(inputs), "sim", why)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_simulation_holds_the_clock_high(sim_built, kind, corner):
+    # every latch open: the deck holds clk at the corner's supply
+    with open(os.path.join(BS, kind, f"run_{corner}", "deck.sp")) as f:
+        deck = f.read()
+    clk = N.s("block.clock")
+    m = re.search(rf"^Vhold_{clk} {clk} 0 (\S+)$", deck, re.M)
+    assert m and float(m.group(1)) == N.f(f"corner.{corner}.vdd"), deck[:2000]
