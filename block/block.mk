@@ -2,16 +2,19 @@
 # block/block.mk -- the routed block and its sign-off; included by the
 # Makefile (uses B, BA, TOP, PYTHON, MAGIC, CELLS, LOGIC, SEQ, PDK_ROOT, PDK).
 #
-#   make block-sta-read   OpenSTA reads every corner's Liberty, every logic cell in each
+#   make block-sta-read   OpenSTA reads every corner's Liberty, every logic and sequential cell in each
 #   make block-flow       OpenROAD-flow-scripts places and routes the block; rows' site,
-#                         every spine cell used, tap distance, fill, routing
+#                         every spine cell used, tap distance, fill, routing, the
+#                         chains and latch paths, the clock tree to every latch
 #   make block-drc        Magic drc(full) and the kit's KLayout deck on the merged GDS
 #   make block-lvs        Netgen: Magic's flattened extraction against the routed netlist
-#   make block-sta        setup, hold and limits at every corner (OpenRCX + OpenSTA)
+#   make block-sta        setup, hold and limits at every corner (OpenRCX + OpenSTA),
+#                         the latch paths and their time borrowing
 #   make block-sdc-check  the SDC, derates, limits and corner-RC pairs as OpenSTA applied
 #                         them, against tech/vaskel.tcl; every port of the routed netlist
 #                         constrained and every output an endpoint at every corner
-#   make block-sim        every chain's port-to-port delay, rise and fall, at every
+#   make block-sim        every chain's and latch path's port-to-port delay (the
+#                         latches open), rise and fall, at every
 #                         corner: OpenSTA (Magic's parasitics, derates 1) against
 #                         ngspice on Magic's flattened extraction (block/blocksim.py)
 #   make block            all seven

@@ -403,6 +403,12 @@ def gate_flow(args):
                 sinks[net] = sinks.get(net, 0) + 1
                 continue
             problems.append(f"clock tree net {net}: pin {p} of {m} {name}, neither a tree buffer's input nor a latch's enable")
+    # every buffer of the tree drives something of it: a latch's enable or the next level
+    for name in sorted(tree_bufs):
+        m, conn = f["insts"][name]
+        out = conn.get(pins_of(m, "OUTPUT")[0])
+        if not sinks.get(out):
+            problems.append(f"clock tree buffer {name} ({m}) drives net {out}, on which no latch enable or tree buffer hangs")
     if latch_stages and not tree_bufs:
         problems.append(f"no clock tree: no buffer between the clock port {clk} and the latches")
     port_nets = {}

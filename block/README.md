@@ -1,9 +1,9 @@
 # block/ -- the routed block and its sign-off
 
-What it is: a small block of inverter and buffer chains that
-OpenROAD-flow-scripts places and routes with the library's own views, and
-the six gates that sign it off (specification, section 4 item 4, and
-section 7).  What it is not: the cells'
+What it is: a small block of inverter and buffer chains and of latches
+between inverter chains, that OpenROAD-flow-scripts places and routes with
+the library's own views, and the seven gates that sign it off
+(specification, section 4 item 4, and section 7).  What it is not: the cells'
 own sign-off (the Makefile's `drc`, `lvs` targets), nor the PUF macro.
 
 ## The block
@@ -11,11 +11,18 @@ own sign-off (the Makefile's `drc`, `lvs` targets), nor the PUF macro.
 `vaskel_chains`: four chains of `vaskel_inv_x1`, of 8, 16, 24 and 32 stages
 (`block chains` in `tech/vaskel.tcl`), and one chain of `vaskel_buf_x2` of 16
 stages (`block buffer_chains`), each from input port `in<i>` to output port
-`out<i>` (i = 0..4), and an input port `clk`.  `block/chains.tcl` writes the
+`out<i>` (i = 0..4); then 8 latch paths (`block latches`), i = 5..12, each
+from `in<i>` through 2 inverters (`block latch_chain`) to the data pin D of
+one `vaskel_latch_x1` (the Makefile's `SEQ`), its enable CLK on `clk`, and
+from its output Q through 2 more inverters to `out<i>`; and an input port
+`clk`.  Stage k of path i is instance `c<i>_u<k>` whatever its kind (the
+latch of path i is `c<i>_u2`).  `block/chains.tcl` writes the
 gate-level netlist, which the flow takes as it is (`SYNTH_NETLIST_FILES`: no
 synthesis, so every instance is the library's); each cell's input and output
 pin come from its committed LEF (`block/lef_pins.tcl`), and the inverters and buffers are the
-Makefile's `LOGIC` cells named `vaskel_inv_*` and `vaskel_buf_*`.  The flow's
+Makefile's `LOGIC` cells named `vaskel_inv_*` and `vaskel_buf_*`; which of
+the latch's two inputs is its enable and which its data pin, from
+`char/cells.json` (its `latch` entry).  The flow's
 global placement step buffers the data ports with `vaskel_buf_x2`
 (`buffer_ports`; `block port_buffers` is 1): 9 port buffers in this run, one
 on every data port but `in4`, whose only load is the buffer chain's first
@@ -23,12 +30,36 @@ stage (`buffer_ports` put none there and said nothing of it).  The flow's tap st
 `vaskel_fill1`.  Core: 144 sites by 9 rows (69.12 x 29.97 um), in a 78.72 x
 43.29 um die.
 
-The clock: no register exists yet, so `clk` clocks no cell, and the flow's
-CTS (which runs) finds no sink and builds no tree (below).  `clk` is the
-reference of the port delays: each chain is a path from an input (2.0 ns after
-the clock edge) to an output (required 2.0 ns before the next edge), so it
-must take less than 10.0 - 2 x 2.0 = 6.0 ns at each corner; hold asks that it
-take more than -4.0 ns, which any path does.
+Why 8 latches: they are the clock's sinks, and with 8 the flow's CTS builds
+a tree of the library's buffer (`vaskel_buf_x2`, the platform's
+`CTS_BUF_LIST`): in the run below a root buffer on `clk` and two leaf
+buffers, each driving 4 latches (TritonCTS clusters the sinks; no net of the
+tree drives more than `block max_fanout` pins).  Few, because each latch path
+adds 14 devices and 4 inverters to the flow, to LVS and to block-sim's
+simulation of the whole block.  The core keeps its size: with the latch paths
+the cells cover less than the place density.
+
+The clock: `clk` enables the latches (transparent while it is high) and is
+the reference of the port delays.  Each chain is a path from an input (2.0
+ns after the clock edge) to an output (required 2.0 ns before the next
+edge), so it must take less than 10.0 - 2 x 2.0 = 6.0 ns at each corner;
+hold asks that it take more than -4.0 ns, which any path does.  Sign-off STA
+propagates the clock through the routed tree (`set_propagated_clock` after
+the SDC, in `block/sta.tcl` and `block/sim_sta.tcl`: after CTS the tree's
+delays are part of every latch path).  How OpenSTA times a latch path: a
+latch opens at the rising edge of `clk` (time 0 plus the tree's latency at
+its CLK) and closes at the falling one (5.0 ns plus the latency).  The data
+launched at an input at 2.0 ns reach D while the latch is open, so every
+latch path borrows: OpenSTA starts the path through the latch with the
+data's arrival (`time given to startpoint`, the time after the opening edge
+that the path takes from the one before), D to Q and the chain to the
+output, required 2.0 ns before the next rising edge.  The latch's Liberty
+has no setup or hold check yet (they are the next issue's, a row of the
+unmet list), so OpenSTA checks nothing at D: the block-sta gate checks that
+the data arrive before the earliest closing edge (half the period after the
+least falling-edge latency of the tree; a setup time of 0), and reads
+OpenSTA's borrowing lines.  Hold at the outputs of the latch paths is taken
+from the opening edge (CLK to Q).
 
 ## How it is built
 
@@ -99,12 +130,14 @@ fanout violation); `buffer_ports` inserts the port buffers.  What is set, and wh
   `REMOVE_ABC_BUFFERS`, `GPL_TIMING_DRIVEN=0`, `TNS_END_PERCENT=0`, and the
   stand-ins for `repair_design` and `clock_tree_synthesis`.
 
-**What still stands in: nothing, but CTS builds no tree.**  CTS runs,
-characterises `vaskel_buf_x2` (root, sink and characterisation buffer) and
-finds `clk` with 0 sinks (CTS-0041, CTS-0083): until a flop exists there is
-no clock tree to build, so the clock-tree half of the flow is exercised only
-up to that point.  That is part of the unmet row of the missing shift
-register (`test_block_holds_a_register`).
+**What still stands in: nothing.**  CTS runs, characterises
+`vaskel_buf_x2` (root, sink and characterisation buffer), finds `clk` with
+the 8 latches' CLK pins as its sinks and builds the tree of that buffer to
+them (`test_flow_clock_tree_reaches_every_latch` reads it from the routed
+block without the gate's code).  The `clk` net is a port's net, so
+`block/keep.tcl` leaves it to CTS.  The block still has no shift register
+(no flip-flop cell is built): a row of the unmet list
+(`test_block_holds_a_register`).
 
 ## The gates
 
@@ -122,13 +155,13 @@ input <file>`.
 
 | target | what it checks |
 |---|---|
-| `block-sta-read` | OpenSTA reads each corner's Liberty; the library name is the corner's; every logic cell is in each; any warning in the log fails |
-| `block-flow` | every row's SITE and every cell's SITE is `vaskel_site` (OpenROAD places cells of one SITE on rows of another without a word); 9 rows; every spine cell used, no other cell; every chain stage there, of its kind (inverter or buffer), each sharing a net with the next; besides the stages only port buffers: a `vaskel_buf_*` on one data port's net, at most one a port (none if `block port_buffers` is 0); the inverters' and buffers' counts equal to the stages and port buffers; in-row tap distance <= `well max_tap_distance`; every row filled; placement legal; no unrouted net; router DRC violations <= `limit drc_errors` (0), counted twice: in the router's report `5_route_drc.rpt`, read strictly (every line part of a three-line record: `violation type`, `srcs`, `bbox ... on Layer`; a cut or reworded report is a miss), and in the route step's log `5_2_route.log` (the last `detailed_route` there writes that report, and its last `Number of violations = N.` before `Complete detail routing.` is the router's own count); a missing log or count, or the two counts unequal, fails.  The router writes an empty report when it ends with none, so an empty report counts as 0 only when the log says 0 |
+| `block-sta-read` | OpenSTA reads each corner's Liberty; the library name is the corner's; every logic and sequential cell (the Makefile's `LOGIC` and `SEQ`) is in each; any warning in the log fails |
+| `block-flow` | every row's SITE and every cell's SITE is `vaskel_site` (OpenROAD places cells of one SITE on rows of another without a word); 9 rows; every spine cell used, no other cell; every chain stage there, of its kind (inverter, buffer or latch), each sharing a net with the next; the clock tree, followed from the `clk` port's net through buffers whose input is on a net of it (each cell's pin directions from the database, `mpin` facts): every latch's enable on a net of the tree and not on the port's net straight, no pin on the tree's nets but a tree buffer's input or a latch's enable, every tree buffer driving one of those, a tree where there are latches; besides the stages and the tree's buffers only port buffers: a `vaskel_buf_*` on one data port's net, at most one a port (none if `block port_buffers` is 0); the inverters', buffers' and latches' counts equal to the stages, port buffers and tree buffers; the summary gives the tree's buffers, levels and latch enables, and the most sinks on a net of it; in-row tap distance <= `well max_tap_distance`; every row filled; placement legal; no unrouted net; router DRC violations <= `limit drc_errors` (0), counted twice: in the router's report `5_route_drc.rpt`, read strictly (every line part of a three-line record: `violation type`, `srcs`, `bbox ... on Layer`; a cut or reworded report is a miss), and in the route step's log `5_2_route.log` (the last `detailed_route` there writes that report, and its last `Number of violations = N.` before `Complete detail routing.` is the router's own count); a missing log or count, or the two counts unequal, fails.  The router writes an empty report when it ends with none, so an empty report counts as 0 only when the log says 0 |
 | `block-drc` | Magic `drc(full)` on the flattened merged GDS, and the kit's KLayout deck (feol, beol, offgrid) on a copy with the pins also on drawing (datatype 20): zero errors in Magic's list and in Magic's own count of error areas (`drc list count total`, the list's witness; the two must agree on whether there are errors), and the deck's rule groups seen to run |
 | `block-lvs` | Netgen with the kit's set-up: Magic's flattened extraction of the merged GDS against the routed netlist with power pins (`write_verilog -include_pwr_gnd`, escaped names renamed) and the cells' CDL; a unique match, no property error, no bad net or element, equal pins, and as many devices as the netlist's cells hold (parallel devices counted once, as Netgen merges them: the buffer's two-finger stage is one device of each type) |
-| `block-sta` | at each corner: setup and hold slack >= 0 at every output; every pin's max slew (1.5 ns) and max capacitance (each output pin's Liberty `max_capacitance`: fewer checked pins than the routed netlist's cell outputs, `outputs.txt`, fails); OpenSTA's max fanout check (it sums the Liberty's `default_fanout_load`, one per input pin), and the load pins of each net <= `block max_fanout` (10); the summary gives each corner's least setup and hold slack, its largest slew and capacitance fraction of their limits, and the most load pins on a net |
-| `block-sdc-check` | the constraints as OpenSTA holds them (`write_sdc`) against section 7 in `tech/vaskel.tcl`: clock, port delays, input transition, load, early/late derates of cells and of nets, max transition and fanout, nothing else; the ports of the routed netlist (`6_final.v`, its module header and declarations read by the gate): every input but the clock port with its input delay, every output with its output delay, no delay on a port the netlist lacks, and at every corner every output an endpoint of the setup and of the hold report and no other endpoint (an unconstrained port is no startpoint or endpoint, so no slack would show it); the clock port `block clock` is the clock's source and has no input delay; each corner's delays computed at its Liberty's V and T; each corner's wire capacitance equal (within `block wire_cap_rel`) to the SPEF extracted with its RC corner's rules, and to no other corner's (tt: nominal, ss: maximum) |
-| `block-sim` | every chain's port-to-port delay (50 % to 50 %), rising and falling input, at every corner: OpenSTA (Magic's parasitics, derates 1) against ngspice on Magic's flattened extraction of the merged GDS, within `limit block_sim_rel` (5 %) of the simulation; a missing or garbled netlist, map, simulation result or STA report, a chain or edge missing from either side, an output edge that differs, a simulation ended before its stop time or not settled, an unannotated driver, a derate left in OpenSTA or an unparsed line fails.  Details below |
+| `block-sta` | at each corner: setup and hold slack >= 0 at every output; every pin's max slew (1.5 ns) and max capacitance (each output pin's Liberty `max_capacitance`: fewer checked pins than the routed netlist's cell outputs, `outputs.txt`, fails); OpenSTA's max fanout check (it sums the Liberty's `default_fanout_load`, one per input pin), and the load pins of each net <= `block max_fanout` (10); the latch paths (`<c>.latch.rpt`, the clock propagated): for every latch at every corner the worst path to its data pin, from its enable (the opening edge at its CLK), and the worst max and min path through its output, each found; where the data arrive after the opening edge, the path through the output has OpenSTA's `time given to startpoint` line, which with that path's opening edge gives the data's arrival at D (within the rounding of the three printed figures), and where they do not, no such line; the data's latest arrival at D no later than the earliest closing edge (half the period after the least falling-edge latency of `<c>.clock.rpt`, `report_clock_latency`: no setup time, the Liberty has none yet); both paths through the output with slack >= 0; the summary gives each corner's least setup and hold slack, its largest slew and capacitance fraction of their limits, its latch paths, how many borrow and the most time given, the least time between a latch's data and the closing edge, and the most load pins on a net |
+| `block-sdc-check` | the constraints as OpenSTA holds them (`write_sdc`) against section 7 in `tech/vaskel.tcl`: clock, port delays, input transition, load, early/late derates of cells and of nets, max transition and fanout, the clock propagated (`set_propagated_clock` on `block clock` alone), nothing else; the ports of the routed netlist (`6_final.v`, its module header and declarations read by the gate): every input but the clock port with its input delay, every output with its output delay, no delay on a port the netlist lacks, and at every corner every output an endpoint of the setup and of the hold report and no other endpoint but a latch's data pin (where the Liberty gives it a check; an unconstrained port is no startpoint or endpoint, so no slack would show it); the clock port `block clock` is the clock's source and has no input delay; each corner's delays computed at its Liberty's V and T; each corner's wire capacitance equal (within `block wire_cap_rel`) to the SPEF extracted with its RC corner's rules, and to no other corner's (tt: nominal, ss: maximum) |
+| `block-sim` | every chain's and every latch path's port-to-port delay (50 % to 50 %; a latch path with `clk` held high, its latch open: D to Q), rising and falling input, at every corner: OpenSTA (Magic's parasitics, derates 1) against ngspice on Magic's flattened extraction of the merged GDS, within `limit block_sim_rel` (5 %) of the simulation; a missing or garbled netlist, map, simulation result or STA report, a chain or edge missing from either side, an output edge that differs, a simulation ended before its stop time or not settled, an unannotated driver, a derate left in OpenSTA or an unparsed line fails.  Details below |
 
 RC: `block/rcx.tcl` extracts one SPEF per corner with OpenRCX and the kit's
 `rules.openrcx.sky130A.{nom,max}.calibre` (the machine notes: the
@@ -138,10 +171,26 @@ RC: `block/rcx.tcl` extracts one SPEF per corner with OpenRCX and the kit's
 ## The gate block-sim
 
 What it compares: the simulation of the block's own extracted layout and
-OpenSTA's delays of the same chains, with the same parasitics and derates
-of 1 (issue 6, item 3; the specification's section 4, item 4).  Run by
-`make block-sim`; the verdict and the report are `block/blocksim.py gate`'s,
-under `build/block/sim/`.
+OpenSTA's delays of the same chains and latch paths, with the same
+parasitics and derates of 1 (issue 6, item 3; issue 7, item 6; the
+specification's section 4, item 4).  Run by `make block-sim`; the verdict
+and the report are `block/blocksim.py gate`'s, under `build/block/sim/`.
+
+**Which path through a latch, and why.**  The latch paths are compared D to
+Q with the latch open: `clk` held high for the whole simulation, each latch
+path driven at its input port like a chain, the delay from `in<i>` to
+`out<i>` through the two inverters, the latch's D to Q and the two
+inverters after it.  Why this one and not the clock port through the tree
+to CLK, CLK to Q and the chain after it: (1) it is the path OpenSTA times
+through every latch of this block: the data reach D while the latch is
+open (above), so the path through the latch is D to Q after the data's
+arrival (`time given to startpoint`), and CLK to Q bounds only the hold side;
+(2) it costs nothing beside the chains: the same one run per corner, every
+latch path switching with the chains, where the clock path needs the clock
+edge and D set before it, in its own window, and a comparison through the
+tree's buffers that OpenSTA reports as one `clock network delay` figure.
+What is not compared: CLK to Q, and the clock tree's delay; the latch's
+own CLK to Q arc is compared with its own simulation by the arc-check.
 
 1. Extraction.  Magic's flattened extraction of `6_final.gds`
    (`flow/magic/extract.tcl`, `VASKEL_FLAT=1`): the capacitance netlist
@@ -158,8 +207,11 @@ under `build/block/sim/`.
    LEF's SIZE), every net to the DEF net that connects the same (instance,
    pin) pairs, and each net to its node in the flattened netlist (which
    names nodes by the same ids); any instance or net that does not map one
-   to one fails.  The nodes inside one buffer that the top level couples to
-   (its middle node) are no net of the routed netlist and are left out.
+   to one fails.  The nodes inside one cell that the top level couples to
+   (the buffer's middle node, the latch's labelled internal nets `X`,
+   `clkb`, `db`, `y`: no pin of its LEF) are no net of the routed netlist
+   and are left out.  A latch path is followed from its data pin D to its
+   output Q as a chain is from A to Y or X.
 3. SPEF.  Per net: the flattened capacitance netlist's capacitance on the
    net (every capacitor on it; a coupling counted on both of its nets, that
    is grounded) less the capacitance of the cell pins on it in the cells'
@@ -181,7 +233,8 @@ under `build/block/sim/`.
    `char gmin` and `block sim_options`, `tran` step and maximum step `char
    max_step`): the corner's process, temperature and supply (VPWR at its
    vdd, VGND at 0), every chain's input port driven with the same two
-   edges at the same times, `clk` held at 0, every output loaded with the
+   edges at the same times, `clk` held at the supply (every latch open),
+   every output loaded with the
    SDC's `block output_load`; a rising edge at `block sim_first_edge` and a
    falling edge `block sim_window` later.  All chains switch together.
    Against one chain at a time, in a run each (the gate's runs of `make
@@ -201,10 +254,17 @@ under `build/block/sim/`.
    settle_frac` of a rail at the end of each window.
 5. OpenSTA (`block/sim_sta.tcl`): both corners' Liberty, `6_final.v`, the
    SPEF for every corner (Magic's extraction has one set of parasitics), the
-   block's SDC with `unset_timing_derate` after it; for every chain and input
-   edge the worst path from in<i> to out<i> with slew, capacitance and input
-   pins (`report_checks -format full -fields {slew cap input_pins}`); the
-   port-to-port delay is the arrival at out<i> less that at in<i>.
+   block's SDC with `unset_timing_derate` and `set_propagated_clock` after
+   it; for every chain and input edge the worst path from in<i> to out<i>
+   with slew, capacitance and input pins (`report_checks -format full
+   -fields {slew cap input_pins}`); the port-to-port delay is the arrival at
+   out<i> less that at in<i>.  OpenSTA ends a path at a latch and starts one
+   there, so a latch path is two: from in<i> to the latch's D (unconstrained,
+   as the Liberty has no check at D yet), and through the latch's Q (of the
+   edge that reached D: the arc is positive unate; `-fall_through` on D
+   itself gave the rising edge's path) to out<i>.  The gate joins them only
+   where the second starts with the first's arrival at D, of the same edge,
+   on its `time given to startpoint` line: the data pass an open latch.
 6. Verdict: each chain at each corner and edge, difference = (STA - sim) /
    sim; a |difference| past `limit block_sim_rel` fails.  One line per
    chain, corner and edge, then `block-sim: PASS|FAIL worst ...` naming the
@@ -276,7 +336,26 @@ corner's endpoints.  It also edits the flow facts for each way the chains
 can go wrong (a stage removed, made the other kind, cut from the next, a
 buffer put into a chain, an inverter or a second buffer on a port, a buffer
 on the clock port, port buffers where a copy's `block port_buffers` is 0,
-counts that disagree); reads the real run's logs for the flow's own
+counts that disagree) and for each way the latches and the clock tree can
+(a latch clocked from the port straight or from a chain's net, no tree at
+all, another load on a net of the tree, a latch of another cell, a latch
+count that disagrees, a buffer on the clock port that leads to no latch, the
+most sinks on a net of the tree in both orders); reads the tree from the
+real run's facts without the gate's code, each latch's CLK back through the
+library's buffers to the port (`test_flow_clock_tree_reaches_every_latch`,
+which also finds the buffers in `6_final.v` and CTS's own count in its
+log); edits the latch report for each way the latch paths can go wrong (a
+path missing or not found at one corner, a borrowing path without its
+line, a time given one and two printed units off, a borrowing line where
+the data arrive before the opening edge, data at and one unit past the
+closing edge, a path through the output one unit below zero slack, the most
+time given and the least time to the closing edge in both orders, the
+latch and clock reports removed or garbled), and reads the real report
+without the gate's code: every latch's four paths, and OpenSTA's borrowing
+line exactly where the data arrive after the opening edge
+(`test_sta_latch_report_has_every_latch_path_and_its_borrowing`); sdc-check
+without the propagated clock, with a latch's data pin as an endpoint (it
+passes) and with a pin inside a chain as one; reads the real run's logs for the flow's own
 `repair_design`, `buffer_ports` and `clock_tree_synthesis` with
 `vaskel_buf_x2`, and no hook that redefines a flow command
 (`test_flow_runs_its_own_resize_and_cts`); compares `tech/vaskel.tcl` with
@@ -286,9 +365,11 @@ show the comparison failing on a value changed on either side); and runs
 `block/platform.tcl` on a copy whose numbers give the flow another supply.
 
 `tests/test_block_faults.py` runs the tools on damaged copies: the patches
-`tests/cases/70`-`75` (period 0.01 ns past, corner-RC pairs swapped, tap
+`tests/cases/70`-`77` (period 0.01 ns past, corner-RC pairs swapped, tap
 distance one site past, net derate dropped, the last output's and the last
-input's delay left out of the SDC), and edited copies of the GDS (taps
+input's delay left out of the SDC, the inputs' delay 3.5 ns past so that
+the data reach every latch after it closes (block-sta), the clock left
+ideal in sign-off STA (sdc-check)), and edited copies of the GDS (taps
 removed, a met1 sliver), the routed netlist (two inputs swapped: Netgen must
 run to its own final result, and the gate must quote it), and the Liberty
 (one corner 8 times slower, no `max_capacitance`, a cell missing, a file cut
@@ -300,17 +381,22 @@ simulation results, OpenSTA's reports): the netlist removed, cut short or
 with a garbled capacitance; a chain's edge removed from a simulation result,
 a result file removed, a run ended before its stop time, an output edge
 swapped, an unparsed line in a result and in an STA report; a path removed
-from an STA report; an unannotated driver.  For the cases that need the rest
+from an STA report; an unannotated driver; a latch path's two paths not
+joined (the time given moved with the data pin's row, the borrowing line
+gone, the second path gone, the other edge at D).  For the cases that need the rest
 to pass, every simulated delay is set to OpenSTA's, and then one chain at one
 corner is put just past the limit (0.001 % past it) with OpenSTA faster and
-with OpenSTA slower, at each corner (and just inside, which passes); two
+with OpenSTA slower, at each corner, for an inverter chain and for a latch
+path (and just inside, which passes); two
 unequal differences of opposite sign, in both orders, must give the larger
 as the worst.  It also runs the map on copies of `6_final.def` with one
 inverter moved by a site, turned, or one net rewired (each must fail the one
-to one map), reads chain 0's delays and its output's 20-80 % times again from
-ngspice's raw files with numpy (no code of `block/blocksim.py`), and runs
-`make block-sim` once on the real results for its verdict line and its 20
-case lines.  A passing report from an earlier run does not outlive a failed
+to one map), reads chain 0's and the last latch path's delays and their
+outputs' 20-80 % times again from ngspice's raw files with numpy (no code of
+`block/blocksim.py`), checks that the deck holds `clk` at the corner's
+supply, checks the real report's latch path (two paths, the second starting
+at the first's arrival at D), and runs `make block-sim` once on the real
+results for its verdict line and its case lines (two per path and corner).  A passing report from an earlier run does not outlive a failed
 one: every step the verdict reads removes `build/block/sim/report.txt`
 first, and the gate removes it before it writes its own.
 
