@@ -1163,14 +1163,20 @@ def test_sta_data_at_and_just_past_the_closing_edge(sta, corner, past, ok):
         assert len(re.findall(r"after the earliest closing edge", out)) == 1, out
 
 
+@pytest.mark.parametrize("slack", [0.0, -UNIT])
 @pytest.mark.parametrize("what", ["through_output_max", "through_output_min"])
 @pytest.mark.parametrize("corner", CORNERS)
-def test_sta_fails_on_a_latch_path_just_past_zero_slack(sta, corner, what):
+def test_sta_latch_path_slack_at_and_just_past_zero(sta, corner, what, slack):
     lt = LATCHES[0]
+    word = "VIOLATED" if slack < 0 else "MET"
     edit_section(latch_rpt(sta, corner), lt, corner, what,
-                 lambda s: re.sub(r"^(\s+)-?\d+\.\d+(\s+)slack \(MET\)$", lambda m: f"{m.group(1)}{fmt(-UNIT)}{m.group(2)}slack (VIOLATED)",
-                                  s, count=1, flags=re.M))
-    fails(gate("sta", sta), "sta", rf"^{corner} latch {lt}: the path {what} has slack {-UNIT}$")
+                 lambda s: re.sub(r"^(\s+)-?\d+\.\d+(\s+)slack \(MET\)$",
+                                  lambda m: f"{m.group(1)}{fmt(slack)}{m.group(2)}slack ({word})", s, count=1, flags=re.M))
+    res = gate("sta", sta)
+    if slack < 0:
+        fails(res, "sta", rf"^{corner} latch {lt}: the path {what} has slack {-UNIT}$")
+    else:
+        passes(res, "sta")
 
 
 def corner_latch_part(out, corner):
