@@ -6,9 +6,9 @@
 # Liberty max_capacitance is the limit (the STA gate checks every output pin
 # has one).  What it is not: a per-corner file; the same SDC serves both
 # corners, whose Liberty and RC are paired by block/sta.tcl.
-# The clock: no register exists yet, so clk clocks no cell; it is the
-# reference of the port delays, which bound each in->out chain to
-# period - input delay - output delay.
+# The clock: it enables the latches and is the reference of the port
+# delays; sign-off STA propagates it through the routed tree (block/sta.tcl),
+# which is the flow's doing and not a constraint of this file.
 # usage: tclsh block/sdc.tcl OUT.sdc
 #------------------------------------------------------------------------------
 if {[catch {
