@@ -11,7 +11,7 @@ own sign-off (the Makefile's `drc`, `lvs` targets), nor the PUF macro.
 `vaskel_chains`: four chains of `vaskel_inv_x1`, of 8, 16, 24 and 32 stages
 (`block chains` in `tech/vaskel.tcl`), and one chain of `vaskel_buf_x2` of 16
 stages (`block buffer_chains`), each from input port `in<i>` to output port
-`out<i>` (i = 0..4); then 8 latch paths (`block latches`), i = 5..12, each
+`out<i>` (i = 0..4); then 4 latch paths (`block latches`), i = 5..8, each
 from `in<i>` through 2 inverters (`block latch_chain`) to the data pin D of
 one `vaskel_latch_x1` (the Makefile's `SEQ`), its enable CLK on `clk`, and
 from its output Q through 2 more inverters to `out<i>`; and an input port
@@ -30,13 +30,17 @@ stage (`buffer_ports` put none there and said nothing of it).  The flow's tap st
 `vaskel_fill1`.  Core: 144 sites by 9 rows (69.12 x 29.97 um), in a 78.72 x
 43.29 um die.
 
-Why 8 latches: they are the clock's sinks, and with 8 the flow's CTS builds
+Why 4 latches: they are the clock's sinks, and with 4 the flow's CTS builds
 a tree of the library's buffer (`vaskel_buf_x2`, the platform's
 `CTS_BUF_LIST`): in the run below a root buffer on `clk` and two leaf
-buffers, each driving 4 latches (TritonCTS clusters the sinks; no net of the
-tree drives more than `block max_fanout` pins).  Few, because each latch path
-adds 14 devices and 4 inverters to the flow, to LVS and to block-sim's
-simulation of the whole block.  The core keeps its size: with the latch paths
+buffers, each driving 2 latches (TritonCTS's H-tree; no net of the tree
+drives more than `block max_fanout` pins).  With 8 latches it built the same
+three buffers, 4 latches to a leaf (a run of the flow with a stand-in
+Liberty of the latch, by hand, not kept).  Few, because each latch path adds
+the latch's extracted netlist to block-sim's simulation of the whole block:
+with 8, its two ngspice runs took 101.2 and 102.5 s (by hand, on the code
+of commit `f49b5bb` with the stand-in Liberty), against 46.4 and 48.4 s
+without latches (`make block-sim` on commit `618d3fd`).  The core keeps its size: with the latch paths
 the cells cover less than the place density.
 
 The clock: `clk` enables the latches (transparent while it is high) and is
@@ -132,7 +136,7 @@ fanout violation); `buffer_ports` inserts the port buffers.  What is set, and wh
 
 **What still stands in: nothing.**  CTS runs, characterises
 `vaskel_buf_x2` (root, sink and characterisation buffer), finds `clk` with
-the 8 latches' CLK pins as its sinks and builds the tree of that buffer to
+the 4 latches' CLK pins as its sinks and builds the tree of that buffer to
 them (`test_flow_clock_tree_reaches_every_latch` reads it from the routed
 block without the gate's code).  The `clk` net is a port's net, so
 `block/keep.tcl` leaves it to CTS.  The block still has no shift register
