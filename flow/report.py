@@ -66,7 +66,8 @@ WHAT = {
 # a change to one of them does not make the report stale
 NOT_READ = [
     ("tests/*", "the tests of the gates; tests/run.py runs them, no gate reads them"),
-    ("reports/*", "reports written from the gates' output, this one among them"),
+    ("reports/signoff.md", "this report, written from the gates' output (reports/compare.md and "
+     "reports/write-margin.txt are read: check-datasheet quotes them in the latch's datasheet)"),
     (".ci/*", "CI's script: runs the README's test command"),
     ("tools/*", "set-up: installs packages"),
     ("*README.md", "prose"),
