@@ -234,14 +234,17 @@ def test_latch_clock_pin_energy_against_bench(built, corner):
     """The clock pin's internal_power (Q unchanged) at the datasheets' slew and
     the largest, against the bench's own instances (D tied to 0 and to VDD;
     CLK rises, then falls): the mean of the two states, each of rise and fall
-    within tol_energy of the bench's cycle (rise plus fall).  The table
-    halved, or rise and fall exchanged, misses at the largest slew; the mean
-    is told from either state where they differ."""
+    within tol_energy of the bench's cycle (rise plus fall).  The fall halved,
+    or rise and fall exchanged, misses at both slews; the rise halved misses
+    wherever half the rise is more than 1.5 allowances (at tt, the largest
+    slew; at ss and at the datasheets' slew the rise lies near zero, where a
+    factor of 2 is within the allowance)."""
     m, par = bench(corner)
     vdd = par["vdd"]
     ip = cell_group(lib(corner)).sub("pin", "CLK")[0].sub("internal_power")
     assert len(ip) == 1 and ip[0].attr("related_pin") is None
     L = lib(corner)
+    rises_checked = []
     for pt, k in (("p", P[0]), ("h", H[0])):
         assert par[f"slew_{pt}"] == pytest.approx(SLEWS[k] * 1e-9)
         b = clock_bench(m, vdd, pt)
@@ -253,10 +256,13 @@ def test_latch_clock_pin_energy_against_bench(built, corner):
             assert idx == SLEWS
             got[edge] = vals[k] * 1e-12
             assert abs(got[edge] - mean[edge]) <= TOL_E * cycle, f"{pt} {edge}: {got[edge]:.4g} J, bench {mean[edge]:.4g} J"
-        if pt == "h":
-            for edge in ("rise", "fall"):
-                assert abs(got[edge] / 2 - mean[edge]) > TOL_E * cycle, "a halved table would pass"
-            assert abs(got["fall"] - mean["rise"]) > TOL_E * cycle, "rise and fall exchanged would pass"
+        assert abs(got["fall"] / 2 - mean["fall"]) > TOL_E * cycle, "a halved table would pass"
+        assert abs(got["fall"] - mean["rise"]) > TOL_E * cycle, "rise and fall exchanged would pass"
+        if abs(mean["rise"]) / 2 > 1.5 * TOL_E * cycle:
+            assert abs(got["rise"] / 2 - mean["rise"]) > TOL_E * cycle, "a halved rise would pass"
+            rises_checked.append((pt, mean["rise"]))
+    if corner == "tt":
+        assert rises_checked, "the rise's factor of 2 is told nowhere"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -385,8 +391,8 @@ DAMAGE = {
     # name: (edit of the latch's text, the arc-check lines that must fail (regex on the entry name))
     "D_cell_rise_halved": (lambda t: halve_table(t, TIMING, "D", "cell_rise"), r"cell_rise/D (p|m1|m2|h)"),
     "CLK_cell_fall_halved": (lambda t: halve_table(t, TIMING, "CLK", "cell_fall"), r"cell_fall/CLK (p|m1|m2|h)"),
-    "CLK_rise_power_halved": (lambda t: t[:t.index("pin (CLK)")] + halve_table(
-        t[t.index("pin (CLK)"):], r"\n      internal_power \(\) \{", None, "rise_power"), r"rise_power/CLK (p|h)"),
+    "CLK_fall_power_halved": (lambda t: t[:t.index("pin (CLK)")] + halve_table(
+        t[t.index("pin (CLK)"):], r"\n      internal_power \(\) \{", None, "fall_power"), r"fall_power/CLK (p|h)"),
     "CLK_edge_exchanged": (lambda t: t.replace("timing_type : rising_edge ;", "timing_type : falling_edge ;"),
                            r"arc/CLK"),
     "CLK_rise_fall_tables_exchanged": (lambda t: swap_tables(t, TIMING, "CLK", "cell_rise", "cell_fall"),
@@ -429,9 +435,16 @@ def test_latch_halved_table_fails_lib_check(built, tmp_path, corner):
     edit_latch(os.path.join(d, LIBNAME[corner]), lambda t: halve_table(t, TIMING, "CLK", "cell_rise"))
     rc, out = lib_verdict(LIB, d)
     fails = [ln for ln in out.splitlines() if "FAIL" in ln]
-    assert rc == 1 and all(re.search(r"cell\(%s\)/pin\(Q\)/timing\(\).*related_pin=CLK.*/cell_rise" % LATCH, ln)
-                           for ln in fails[:-1]) and len(fails) > 1, out
-    assert all(ln.startswith(f"lib-check: {corner}: ") for ln in fails[:-1]), out
+    # each line names the latch's cell_rise of Q and a line of the file inside CLK's timing group
+    text = open(os.path.join(d, LIBNAME[corner])).read()
+    a = text.index(f"  cell ({LATCH}) {{")
+    g0, g1 = group_span(text[a:], TIMING, "CLK")
+    lines = (text[:a + g0].count("\n") + 1, text[:a + g1].count("\n") + 1)
+    assert rc == 1 and len(fails) == 1 + len(SLEWS) * len(LOADS), out
+    for ln in fails[:-1]:
+        m = re.match(r"^lib-check: %s: FAIL .*cell\(%s\)/pin\(Q\)/timing\(\)/cell_rise\(.*\(line (\d+)\)"
+                     % (corner, LATCH), ln)
+        assert m and lines[0] <= int(m.group(1)) <= lines[1], (ln, lines)
 
 
 @pytest.mark.parametrize("what,named", [
@@ -549,7 +562,9 @@ def test_latch_figures_record_the_run(built, corner):
     """The measured figures say how they were made: one ngspice session, its
     wall time, the nodes held by their own charge, the latch's behaviour."""
     d = json.load(open(os.path.join(BUILD, "char", corner, f"{LATCH}.json")))
-    assert d["kind"] == "latch" and d["ngspice_wall_s"] > 0 and d["instances"] > 4 * len(SLEWS) * len(LOADS)
+    # each instance runs once per slew: both arcs' two edges at every load, D's two edges while
+    # opaque and the clock's two states
+    assert d["kind"] == "latch" and d["ngspice_wall_s"] > 0 and d["instances"] == 4 * len(LOADS) + 4
     assert d["latch"]["enable"] == "CLK" and d["latch"]["data_in"] == "D"
     assert [a["related_pin"] for a in d["arcs"]] == ["D", "CLK"]
     assert [a["timing_type"] for a in d["arcs"]] == ["combinational", "rising_edge"]

@@ -13,7 +13,8 @@
 * through 50 % at t_r and falling through 50 % at t_f, its 20-80 % time
 * slew_<pt>.
 * No initial condition is set on any node: where the latch must hold a value
-* before an edge, the bench writes it, by a pulse of CLK at the start (a
+* before an edge, the bench writes it (the held leakage states excepted, which
+* a .nodeset chooses, below), by a pulse of CLK at the start (a
 * series source PRE* adds VDD to the drive's low level until 1 ns, so the
 * operating point is taken with the latch transparent) and, where needed, a
 * D set before CLK falls.
@@ -207,27 +208,27 @@ VDF df 0 PWL(0 0 3n 0 3.05n {vdd} 6n {vdd} 6.05n 0 13n 0 13.05n {vdd} 16n {vdd} 
 XF cf df 0 0 vpf vpf qf vaskel_latch_x1
 CF qf 0 {load_p}
 
-* ---- held states for leakage, read at t_end: D, CLK, Q.  CLK high: D and CLK
-* tied.  CLK low: CLK high until t_pre with D at the value to hold, then low;
-* D then moves to its held level at 2 ns
+* ---- held states for leakage, read at t_end: D, CLK, Q; D and CLK tied to
+* the instance's supply or to ground throughout.  With CLK low the state is
+* chosen by a .nodeset on the labelled nodes y (= Q) and X (a guess for the
+* operating point, released after it; Q's level is read back at t_end, q_*;
+* a .nodeset on Q alone chose nothing): written by a pulse of CLK instead,
+* the feedback's stack node, which floats while CLK is high, was still
+* settling at t_end and drew about 1 nW more (a run of 2026-12-18, by hand)
 VSd0clk0q0 vsd0clk0q0 0 {vdd}
-VCSd0clk0q0 csd0clk0q0 0 PWL(0 {vdd} {t_pre} {vdd} {t_pre2} 0)
-VDSd0clk0q0 dsd0clk0q0 0 PWL(0 0 2n 0 2.05n 0)
-XSd0clk0q0 csd0clk0q0 dsd0clk0q0 0 0 vsd0clk0q0 vsd0clk0q0 ysd0clk0q0 vaskel_latch_x1
+XSd0clk0q0 0 0 0 0 vsd0clk0q0 vsd0clk0q0 ysd0clk0q0 vaskel_latch_x1
+.nodeset v(xsd0clk0q0.y)={0} v(xsd0clk0q0.X)={vdd}
 VSd0clk0q1 vsd0clk0q1 0 {vdd}
-VCSd0clk0q1 csd0clk0q1 0 PWL(0 {vdd} {t_pre} {vdd} {t_pre2} 0)
-VDSd0clk0q1 dsd0clk0q1 0 PWL(0 {vdd} 2n {vdd} 2.05n 0)
-XSd0clk0q1 csd0clk0q1 dsd0clk0q1 0 0 vsd0clk0q1 vsd0clk0q1 ysd0clk0q1 vaskel_latch_x1
+XSd0clk0q1 0 0 0 0 vsd0clk0q1 vsd0clk0q1 ysd0clk0q1 vaskel_latch_x1
+.nodeset v(xsd0clk0q1.y)={vdd} v(xsd0clk0q1.X)={0}
 VSd0clk1q0 vsd0clk1q0 0 {vdd}
 XSd0clk1q0 vsd0clk1q0 0 0 0 vsd0clk1q0 vsd0clk1q0 ysd0clk1q0 vaskel_latch_x1
 VSd1clk0q0 vsd1clk0q0 0 {vdd}
-VCSd1clk0q0 csd1clk0q0 0 PWL(0 {vdd} {t_pre} {vdd} {t_pre2} 0)
-VDSd1clk0q0 dsd1clk0q0 0 PWL(0 0 2n 0 2.05n {vdd})
-XSd1clk0q0 csd1clk0q0 dsd1clk0q0 0 0 vsd1clk0q0 vsd1clk0q0 ysd1clk0q0 vaskel_latch_x1
+XSd1clk0q0 0 vsd1clk0q0 0 0 vsd1clk0q0 vsd1clk0q0 ysd1clk0q0 vaskel_latch_x1
+.nodeset v(xsd1clk0q0.y)={0} v(xsd1clk0q0.X)={vdd}
 VSd1clk0q1 vsd1clk0q1 0 {vdd}
-VCSd1clk0q1 csd1clk0q1 0 PWL(0 {vdd} {t_pre} {vdd} {t_pre2} 0)
-VDSd1clk0q1 dsd1clk0q1 0 PWL(0 {vdd} 2n {vdd} 2.05n {vdd})
-XSd1clk0q1 csd1clk0q1 dsd1clk0q1 0 0 vsd1clk0q1 vsd1clk0q1 ysd1clk0q1 vaskel_latch_x1
+XSd1clk0q1 0 vsd1clk0q1 0 0 vsd1clk0q1 vsd1clk0q1 ysd1clk0q1 vaskel_latch_x1
+.nodeset v(xsd1clk0q1.y)={vdd} v(xsd1clk0q1.X)={0}
 VSd1clk1q1 vsd1clk1q1 0 {vdd}
 XSd1clk1q1 vsd1clk1q1 vsd1clk1q1 0 0 vsd1clk1q1 vsd1clk1q1 ysd1clk1q1 vaskel_latch_x1
 
