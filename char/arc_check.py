@@ -346,7 +346,10 @@ def check(runs, libdir):
     worst = worst_of(st["figures"])
     verdict = "PASS" if fails == 0 and n > 0 else "FAIL"
     st["lines"].append(f"arc-check: {verdict} {max(n - fails, 0)} of {n} figures within "
-                       f"max({rel * 100:g} %, {abs_s * 1e12:g} ps) at {len(seen)} of {len(want_corners)} "
+                       f"max({rel * 100:g} %, {abs_s * 1e12:g} ps)"
+                       + (f" (a latch's clock energy within {N.f('limit.arc_energy_rel') * 100:g} % of the bench's "
+                          f"cycle, its latch group and arc types as the bench shows them)" if latches else "")
+                       + f" at {len(seen)} of {len(want_corners)} "
                        f"corner(s), {len(want_cells)} cell(s) each ({len(want_cells) - len(latches)} logic, "
                        f"{len(latches)} latch); "
                        f"worst {worst[1] or '-'} at {worst[0]:.2f} of its allowance; {fails} miss(es)"

@@ -584,29 +584,6 @@ def mean_of(values, what):
     return sum(values) / len(values)
 
 
-def edges_source(name, node, rec, edges, vdd, N):
-    """A source of several edges: edges [(edge, t50 s, slew ns)] in time
-    order, each the driver's waveform scaled to its slew with its 50 %
-    crossing at t50 (or a linear ramp when rec is None); it holds its first
-    level before the first edge and each level between edges."""
-    pts = []
-    for edge, t50, s in edges:
-        if rec is None:
-            ramp = s * 1e-9 / ramp_fraction(N)
-            a, b = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-            pts += [(t50 - ramp / 2, a), (t50 + ramp / 2, b)]
-        else:
-            pts += drive.pwl(rec, edge, t50, s * 1e-9, vdd)
-    if any(b[0] <= a[0] for a, b in zip(pts, pts[1:])):
-        raise CharError(f"{name}: its edges overlap")
-    words = [f"{t:.9e} {v:.6g}" for t, v in pts]
-    out = [f"{name} {node} 0 PWL("]
-    for k in range(0, len(words), 6):
-        out.append("+ " + " ".join(words[k:k + 6]))
-    out.append("+ )")
-    return out
-
-
 def latch_instances(roles, loads, pload):
     """The instances of the latch's session: [(name, set, moving pin,
     [edges], load pF, {held pin: 0/1}, stored Q or None, circuit)], each
@@ -656,7 +633,8 @@ def latch_deck(cell, ports, roles, states, insts, slews, cnr, N, netlist, inner,
     small and few on purpose: on the extracted latch a circuit of 70
     instances took 13 times the time of one of 14 (28: twice per instance),
     and each circuit sourced after the first took longer to load than the
-    one before (3.4, 7.6, 12.6, 23.6 s...).  Instances of a circuit whose
+    one before (3.4, 7.6, 12.6, 23.6 s...) (ngspice's rusage, runs by hand
+    of 2026-12-18 on the rc1 netlist of commit 5d60256, not a make target).  Instances of a circuit whose
     input makes the same edges share one source (node w<n>) through an
     ammeter each (Vin_<k>, 0 V, so that in_<k> is the source's node).
     Returns ({file: text}, [(circuit, windows, slew index, raw file)], w0, t1, tw)."""
