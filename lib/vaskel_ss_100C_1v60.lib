@@ -315,31 +315,31 @@ library (vaskel_ss_100C_1v60) {
     }
   }
   cell (vaskel_latch_x1) {
-    area : 15.984 ;
-    cell_leakage_power : 4.344864 ;
+    area : 17.5824 ;
+    cell_leakage_power : 4.344976 ;
     leakage_power () {
       when : "!CLK&!D&!Q" ;
-      value : 3.032888 ;
+      value : 3.032989 ;
     }
     leakage_power () {
       when : "!CLK&!D&Q" ;
-      value : 2.844348 ;
+      value : 2.84443 ;
     }
     leakage_power () {
       when : "!CLK&D&!Q" ;
-      value : 8.671839 ;
+      value : 8.671953 ;
     }
     leakage_power () {
       when : "!CLK&D&Q" ;
-      value : 2.835969 ;
+      value : 2.836082 ;
     }
     leakage_power () {
       when : "CLK&!D&!Q" ;
-      value : 4.439063 ;
+      value : 4.439153 ;
     }
     leakage_power () {
       when : "CLK&D&Q" ;
-      value : 4.245075 ;
+      value : 4.245248 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -366,39 +366,39 @@ library (vaskel_ss_100C_1v60) {
     pin (CLK) {
       direction : input ;
       clock : true ;
-      capacitance : 0.003938209 ;
-      rise_capacitance : 0.003938209 ;
-      fall_capacitance : 0.003936594 ;
+      capacitance : 0.003922319 ;
+      rise_capacitance : 0.003922319 ;
+      fall_capacitance : 0.003920804 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
       internal_power () {
         rise_power (vaskel_energy_7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
-          values ("-0.0001337925, -0.0002763979, -0.0004783491, -0.0006477195, -0.0006186812, -0.000251871, 0.0002519819") ;
+          values ("8.349955e-05, -5.842265e-05, -0.0002542531, -0.000416143, -0.000381423, -9.330145e-06, 0.0004975313") ;
         }
         fall_power (vaskel_energy_7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
-          values ("0.01059841, 0.0104306, 0.01026868, 0.01021649, 0.01039683, 0.01088787, 0.01146008") ;
+          values ("0.0104962, 0.01033192, 0.0101764, 0.01012814, 0.01031102, 0.01080549, 0.01138135") ;
         }
       }
     }
     pin (D) {
       direction : input ;
-      capacitance : 0.002506088 ;
-      rise_capacitance : 0.002506088 ;
-      fall_capacitance : 0.002505355 ;
+      capacitance : 0.002478927 ;
+      rise_capacitance : 0.002478927 ;
+      fall_capacitance : 0.002478115 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
       internal_power () {
         rise_power (vaskel_energy_7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
-          values ("-3.722999e-05, -0.0002751704, -0.0005009076, -0.0005585113, -0.0001797835, 0.0008612128, 0.002082106") ;
+          values ("-8.530895e-05, -0.0003230183, -0.0005372398, -0.0005815406, -0.0001851975, 0.0008774456, 0.002117486") ;
         }
         fall_power (vaskel_energy_7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
-          values ("0.006742937, 0.006555319, 0.006470122, 0.006591414, 0.007183006, 0.008390449, 0.009702351") ;
+          values ("0.006719838, 0.006538738, 0.006462796, 0.006592403, 0.007198959, 0.008429825, 0.009764278") ;
         }
       }
     }
@@ -417,52 +417,52 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.1338929, 0.1474753, 0.1802301, 0.2214869, 0.3116277, 0.5421994, 1.070052", \
-            "0.1453871, 0.1589508, 0.1916542, 0.2328912, 0.3230492, 0.5536352, 1.081489", \
-            "0.1716011, 0.1852381, 0.2180225, 0.2593258, 0.3495711, 0.5802337, 1.108124", \
-            "0.2190458, 0.2331145, 0.2665465, 0.3082861, 0.3990765, 0.6302284, 1.158223", \
-            "0.29704, 0.3127895, 0.3486287, 0.3918279, 0.4838138, 0.7159103, 1.244618", \
-            "0.3767055, 0.3953617, 0.4362609, 0.4825369, 0.5767395, 0.8099883, 1.339416", \
-            "0.4290999, 0.4499247, 0.4957283, 0.5457487, 0.6428134, 0.8772499, 1.406924" \
+            "0.130369, 0.1439938, 0.1767872, 0.2180481, 0.3081296, 0.5386314, 1.066486", \
+            "0.1420459, 0.1556437, 0.1883728, 0.2296131, 0.3197153, 0.550234, 1.078092", \
+            "0.1684374, 0.1821081, 0.2149051, 0.256203, 0.3463961, 0.5770005, 1.104898", \
+            "0.2159181, 0.2300365, 0.2634856, 0.3052117, 0.3959328, 0.6270207, 1.155028", \
+            "0.2936641, 0.3095019, 0.345418, 0.3886187, 0.4805265, 0.7125413, 1.241234", \
+            "0.3729562, 0.3916842, 0.4327006, 0.4790197, 0.5731639, 0.8063342, 1.335719", \
+            "0.4251605, 0.446015, 0.4918638, 0.5419297, 0.6389496, 0.8733264, 1.402949" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.04393616, 0.05553884, 0.08831465, 0.1367961, 0.2562514, 0.5857522, 1.366665", \
-            "0.0438956, 0.05551269, 0.08831037, 0.1367931, 0.2562352, 0.5857402, 1.366663", \
-            "0.0446174, 0.05619906, 0.08889145, 0.1371896, 0.2563825, 0.5857373, 1.36666", \
-            "0.04736261, 0.05879961, 0.09111138, 0.1390212, 0.2576282, 0.5862359, 1.366722", \
-            "0.05571445, 0.06693729, 0.09789202, 0.1442341, 0.2608799, 0.5879022, 1.367552", \
-            "0.06770224, 0.08016186, 0.1106522, 0.1542688, 0.2667261, 0.590419, 1.368938", \
-            "0.07732013, 0.09128849, 0.1232428, 0.1655144, 0.2736939, 0.5929121, 1.369857" \
+            "0.04343745, 0.0550767, 0.0879241, 0.1365156, 0.2560288, 0.5857834, 1.367258", \
+            "0.0434073, 0.05505258, 0.08792125, 0.1365066, 0.256007, 0.5857701, 1.367256", \
+            "0.04416035, 0.05576375, 0.08852311, 0.136908, 0.2561554, 0.5857655, 1.367252", \
+            "0.04702652, 0.0584346, 0.09077373, 0.1387306, 0.2573671, 0.5862493, 1.367313", \
+            "0.05543577, 0.06668488, 0.09763779, 0.1439798, 0.2605979, 0.5878661, 1.368106", \
+            "0.06723875, 0.07978941, 0.1104049, 0.1540533, 0.2664551, 0.5903551, 1.369433", \
+            "0.07671239, 0.09071543, 0.1228307, 0.165213, 0.273411, 0.5928388, 1.370317" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.1901062, 0.2036041, 0.2355953, 0.2740074, 0.3497701, 0.5155162, 0.8777881", \
-            "0.2028334, 0.2163312, 0.2483125, 0.2867093, 0.3624633, 0.5282161, 0.8904959", \
-            "0.2319824, 0.2454519, 0.2773791, 0.3157308, 0.391463, 0.5572305, 0.9195299", \
-            "0.2854893, 0.2989108, 0.3307074, 0.3689244, 0.4445012, 0.6101469, 0.9724414", \
-            "0.3750725, 0.3884571, 0.4201873, 0.4583323, 0.5337951, 0.6992337, 1.061205", \
-            "0.4758685, 0.4892873, 0.5211069, 0.559342, 0.6348961, 0.8003288, 1.16204", \
-            "0.5528804, 0.5663641, 0.5983189, 0.6366936, 0.7124214, 0.8780105, 1.23972" \
+            "0.1860007, 0.1992594, 0.2306604, 0.2684253, 0.3431973, 0.5078225, 0.8696074", \
+            "0.1987348, 0.2119937, 0.243384, 0.2811329, 0.3558961, 0.5205282, 0.8823211", \
+            "0.2280233, 0.2412615, 0.2725933, 0.3102997, 0.3850434, 0.5496905, 0.911503", \
+            "0.281729, 0.2949179, 0.3261407, 0.3637254, 0.4383279, 0.6028651, 0.9646741", \
+            "0.3717054, 0.3848668, 0.4160341, 0.4535602, 0.5280653, 0.692416, 1.05393", \
+            "0.473228, 0.4864314, 0.5176961, 0.5553191, 0.6299225, 0.7942777, 1.155553", \
+            "0.5510026, 0.5642761, 0.595692, 0.6334617, 0.7082415, 0.8727485, 1.23402" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.04281969, 0.05300966, 0.0793725, 0.1142965, 0.1858414, 0.3755287, 0.8491319", \
-            "0.0428105, 0.05299353, 0.0793654, 0.1142971, 0.1858437, 0.3755288, 0.8491315", \
-            "0.04265222, 0.05284716, 0.0792642, 0.1142509, 0.1858335, 0.3755284, 0.8491314", \
-            "0.04234376, 0.05255011, 0.0789692, 0.1139511, 0.1855583, 0.3753308, 0.8490741", \
-            "0.04221852, 0.05241998, 0.07883177, 0.1137978, 0.1853232, 0.3748855, 0.8485369", \
-            "0.04251313, 0.05271379, 0.07914234, 0.1140888, 0.1855118, 0.3747417, 0.8480089", \
-            "0.04295553, 0.05316233, 0.07958997, 0.1145264, 0.1858754, 0.3749528, 0.8478457" \
+            "0.04155743, 0.05159727, 0.07763151, 0.1123013, 0.1836272, 0.373719, 0.8480527", \
+            "0.04154719, 0.05158314, 0.07762448, 0.1123015, 0.1836311, 0.3737193, 0.8480527", \
+            "0.04138899, 0.0514493, 0.07753996, 0.1122591, 0.1836298, 0.3737195, 0.848053", \
+            "0.04111843, 0.05118875, 0.077286, 0.1119987, 0.1833799, 0.3735353, 0.8479995", \
+            "0.04103555, 0.05108164, 0.07717483, 0.111886, 0.1831806, 0.3731315, 0.847504", \
+            "0.04137515, 0.05143501, 0.07751915, 0.1121975, 0.1833793, 0.3730099, 0.8470163", \
+            "0.04187034, 0.05192201, 0.07801207, 0.1126522, 0.183746, 0.3732131, 0.8468614" \
           ) ;
         }
       }
@@ -472,26 +472,26 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01542855, 0.0154799, 0.01563006, 0.01578297, 0.01594328, 0.01604932, 0.01609051", \
-            "0.0152709, 0.01532063, 0.01546395, 0.01561387, 0.01577876, 0.0158896, 0.01593123", \
-            "0.01499704, 0.01503736, 0.01515831, 0.01529424, 0.01546408, 0.01559232, 0.01564161", \
-            "0.01470521, 0.01472695, 0.01480979, 0.01491772, 0.01507963, 0.01523449, 0.01530402", \
-            "0.01462912, 0.01462201, 0.01464811, 0.01470994, 0.0148336, 0.01499834, 0.01510168", \
-            "0.01509188, 0.0150542, 0.01502211, 0.01503311, 0.01510011, 0.01523699, 0.01535658", \
-            "0.01581625, 0.01575554, 0.01568085, 0.01565297, 0.01567169, 0.01577142, 0.01588675" \
+            "0.01570133, 0.01575678, 0.01591641, 0.01607473, 0.01623554, 0.0163387, 0.0163777", \
+            "0.01554336, 0.01559646, 0.01574736, 0.01590228, 0.01606865, 0.01617764, 0.01621755", \
+            "0.01527252, 0.01531507, 0.01544106, 0.01558099, 0.01575346, 0.01588154, 0.01592986", \
+            "0.01498925, 0.01501216, 0.01509798, 0.01520873, 0.01537318, 0.01552918, 0.01559861", \
+            "0.01492486, 0.01491814, 0.01494601, 0.01500988, 0.01513572, 0.01530181, 0.01540564", \
+            "0.01539894, 0.01536092, 0.01532987, 0.01534258, 0.01541164, 0.01555017, 0.01567021", \
+            "0.01613191, 0.0160704, 0.01599624, 0.01596987, 0.01599067, 0.01609213, 0.01620799" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.0190491, 0.01907981, 0.01920058, 0.01933873, 0.01951347, 0.0196609, 0.01973488", \
-            "0.01900559, 0.01903741, 0.01915809, 0.01929311, 0.01946487, 0.01961283, 0.01968849", \
-            "0.01898327, 0.01901697, 0.01913677, 0.01926611, 0.01943203, 0.01958136, 0.01966122", \
-            "0.01907802, 0.01911323, 0.01923144, 0.01935482, 0.01951358, 0.01966405, 0.01974999", \
-            "0.01952073, 0.01955534, 0.01967059, 0.01978853, 0.01993962, 0.02008966, 0.0201824", \
-            "0.02038348, 0.02041409, 0.02052336, 0.02063796, 0.02078502, 0.02093452, 0.02103314", \
-            "0.02131266, 0.02133849, 0.02144102, 0.02155309, 0.02169962, 0.02184998, 0.02195232" \
+            "0.01923169, 0.0192656, 0.01939151, 0.01953176, 0.01970671, 0.01985301, 0.01992612", \
+            "0.0191883, 0.01922341, 0.01934927, 0.0194863, 0.01965816, 0.01980498, 0.01987979", \
+            "0.01917268, 0.01920956, 0.01933443, 0.01946577, 0.01963179, 0.01978002, 0.01985903", \
+            "0.01928076, 0.0193188, 0.01944179, 0.01956723, 0.01972628, 0.01987583, 0.0199609", \
+            "0.01974563, 0.01978277, 0.0199022, 0.02002212, 0.02017374, 0.02032307, 0.02041528", \
+            "0.02064215, 0.02067465, 0.02078757, 0.02090406, 0.02105192, 0.02120117, 0.02129929", \
+            "0.02160647, 0.02163378, 0.02173949, 0.02185332, 0.02200068, 0.02215084, 0.02225269" \
           ) ;
         }
       }
@@ -503,52 +503,52 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.1547949, 0.1683035, 0.2008554, 0.2419641, 0.3322752, 0.5627391, 1.090659", \
-            "0.1662586, 0.1797639, 0.212295, 0.2533935, 0.3437127, 0.5741906, 1.102118", \
-            "0.1920058, 0.2055681, 0.2381539, 0.2792741, 0.3696218, 0.6001537, 1.128119", \
-            "0.2402133, 0.2541253, 0.2872873, 0.3287978, 0.4195259, 0.6502923, 1.178336", \
-            "0.3265599, 0.341562, 0.3766006, 0.4194473, 0.5113604, 0.7427463, 1.271055", \
-            "0.4290831, 0.4460219, 0.4844334, 0.5297085, 0.6238213, 0.856223, 1.384763", \
-            "0.5083365, 0.5271857, 0.569159, 0.6170525, 0.713591, 0.9471163, 1.475798" \
+            "0.1520308, 0.1655816, 0.1981483, 0.2392568, 0.3295296, 0.5599082, 1.087844", \
+            "0.1635629, 0.1771092, 0.2096572, 0.2507525, 0.3410326, 0.5714272, 1.099371", \
+            "0.1893928, 0.2029927, 0.2355911, 0.2767033, 0.3670104, 0.5974611, 1.125444", \
+            "0.2376227, 0.2515803, 0.2847525, 0.3262486, 0.4169268, 0.6476079, 1.17567", \
+            "0.3238999, 0.33895, 0.3740033, 0.4168318, 0.5086833, 0.7399695, 1.268286", \
+            "0.4262276, 0.4432284, 0.4816613, 0.5269155, 0.6209571, 0.8532506, 1.381787", \
+            "0.5053325, 0.5242466, 0.5662434, 0.6141087, 0.7105642, 0.943982, 1.472658" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.04442852, 0.05593114, 0.08855252, 0.1369814, 0.2563836, 0.5856424, 1.366638", \
-            "0.04442389, 0.05593198, 0.08856673, 0.1369894, 0.2563844, 0.5856411, 1.366638", \
-            "0.04484632, 0.05632447, 0.08890345, 0.1372253, 0.256474, 0.5856481, 1.366637", \
-            "0.04661152, 0.05816668, 0.0906449, 0.1386788, 0.2573504, 0.5858908, 1.366651", \
-            "0.05176233, 0.06350765, 0.0957793, 0.1430555, 0.2601277, 0.5868998, 1.366929", \
-            "0.06054481, 0.07271712, 0.104708, 0.1507622, 0.2652472, 0.5888023, 1.367459", \
-            "0.06873217, 0.08172086, 0.1139611, 0.1589359, 0.2707887, 0.590904, 1.367991" \
+            "0.044119, 0.05561689, 0.08826408, 0.1367213, 0.2561493, 0.585635, 1.367227", \
+            "0.04414141, 0.05563616, 0.08827028, 0.136735, 0.2561522, 0.5856346, 1.367227", \
+            "0.04455981, 0.05604221, 0.08861074, 0.1369689, 0.2562408, 0.5856421, 1.367227", \
+            "0.04635626, 0.05786671, 0.09034553, 0.1384155, 0.2571121, 0.5858819, 1.36724", \
+            "0.05149009, 0.06322124, 0.09548095, 0.1427814, 0.2598693, 0.586872, 1.367504", \
+            "0.06028064, 0.0724399, 0.1044018, 0.1504601, 0.2649525, 0.5887525, 1.368014", \
+            "0.06845855, 0.08141513, 0.1136222, 0.1585877, 0.2704579, 0.5908382, 1.368534" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.1854669, 0.1990808, 0.2313013, 0.2698152, 0.345722, 0.5114354, 0.8736552", \
-            "0.1942938, 0.2079031, 0.2401173, 0.2786362, 0.3545534, 0.5202748, 0.8824984", \
-            "0.2154306, 0.2290508, 0.2612973, 0.2998836, 0.3758855, 0.5416638, 0.9039097", \
-            "0.2589358, 0.2727232, 0.3052766, 0.3441582, 0.4205664, 0.586664, 0.9490474", \
-            "0.3367814, 0.3515124, 0.3860163, 0.4267329, 0.5054916, 0.6734015, 1.036262", \
-            "0.42116, 0.4375616, 0.4755918, 0.519743, 0.6031528, 0.7750367, 1.139297", \
-            "0.4788159, 0.4968268, 0.5382655, 0.585733, 0.6737255, 0.8497008, 1.21529" \
+            "0.1776586, 0.1910645, 0.2227514, 0.2606512, 0.3355985, 0.5001717, 0.8618973", \
+            "0.1866183, 0.2000179, 0.2316973, 0.2696023, 0.3445612, 0.5091431, 0.870873", \
+            "0.2078446, 0.2212542, 0.2529593, 0.2909359, 0.3659838, 0.5306244, 0.8923775", \
+            "0.2512523, 0.2648331, 0.2968619, 0.335145, 0.4106085, 0.5755654, 0.9374497", \
+            "0.3284812, 0.3430369, 0.377065, 0.4172243, 0.4950764, 0.6618247, 1.024153", \
+            "0.4118497, 0.4281038, 0.4657222, 0.5093679, 0.5919229, 0.7625995, 1.126221", \
+            "0.4685992, 0.486495, 0.5275635, 0.5745577, 0.6617342, 0.8364675, 1.201338" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.04306743, 0.05318814, 0.07939571, 0.1143101, 0.1860131, 0.3755942, 0.8491247", \
-            "0.04307453, 0.05319363, 0.07941196, 0.114322, 0.1860151, 0.375593, 0.8491243", \
-            "0.04326232, 0.05341109, 0.07965764, 0.114537, 0.1861248, 0.3756191, 0.8491262", \
-            "0.04439047, 0.05458536, 0.08082846, 0.1155854, 0.1868703, 0.3759725, 0.849231", \
-            "0.04909677, 0.05966887, 0.08647465, 0.1213021, 0.1916648, 0.3784494, 0.8498657", \
-            "0.05737316, 0.06863336, 0.09661607, 0.1320601, 0.2015885, 0.3844831, 0.8520845", \
-            "0.06561406, 0.07751243, 0.106606, 0.1426815, 0.211608, 0.390835, 0.8544417" \
+            "0.04192709, 0.05189013, 0.07775366, 0.1123983, 0.1838445, 0.3737729, 0.8480413", \
+            "0.04193273, 0.05190024, 0.07776562, 0.1124086, 0.1838449, 0.3737708, 0.848041", \
+            "0.04209627, 0.05208914, 0.07802208, 0.1126306, 0.1839648, 0.3737967, 0.8480426", \
+            "0.04327771, 0.05332594, 0.07922399, 0.1137026, 0.184715, 0.3741397, 0.8481394", \
+            "0.04805537, 0.05848905, 0.08496261, 0.1195039, 0.1895499, 0.3765809, 0.8487355", \
+            "0.05639624, 0.06753044, 0.09521115, 0.1303786, 0.1995203, 0.3824976, 0.8508115", \
+            "0.06465574, 0.07643928, 0.1052381, 0.141056, 0.209565, 0.3887607, 0.8530484" \
           ) ;
         }
       }
@@ -558,26 +558,26 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01731731, 0.01735235, 0.01746483, 0.01759125, 0.01774731, 0.01787345, 0.01793229", \
-            "0.01718607, 0.01722076, 0.0173295, 0.01745345, 0.01761067, 0.01773962, 0.01779982", \
-            "0.01704653, 0.01707611, 0.0171716, 0.01728484, 0.01743969, 0.01757816, 0.01764566", \
-            "0.0169328, 0.01695035, 0.01701873, 0.017109, 0.01725155, 0.01740406, 0.01748821", \
-            "0.01705584, 0.01705074, 0.01707196, 0.01712217, 0.01722889, 0.01738289, 0.01749127", \
-            "0.01772904, 0.01769825, 0.01766736, 0.01767154, 0.01772682, 0.01785393, 0.01797056", \
-            "0.01864803, 0.01859823, 0.01852985, 0.01849927, 0.01850976, 0.01860345, 0.0187141" \
+            "0.01738363, 0.01741898, 0.01753272, 0.0176624, 0.01782232, 0.01795102, 0.01801084", \
+            "0.01725158, 0.01728617, 0.01739652, 0.01752345, 0.01768409, 0.01781586, 0.01787724", \
+            "0.01711995, 0.01714926, 0.01724541, 0.01736056, 0.01751866, 0.01766011, 0.01772908", \
+            "0.0170203, 0.01703734, 0.01710562, 0.01719703, 0.01734156, 0.01749649, 0.01758221", \
+            "0.01716645, 0.01716046, 0.01718091, 0.01723133, 0.01733877, 0.01749415, 0.01760354", \
+            "0.01786156, 0.01782959, 0.01779744, 0.01780119, 0.0178564, 0.01798429, 0.01810138", \
+            "0.01879741, 0.01874609, 0.01867605, 0.01864506, 0.01865494, 0.01874909, 0.01885995" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02336593, 0.02340596, 0.02355839, 0.02371694, 0.02389203, 0.02402171, 0.02408132", \
-            "0.02325629, 0.02329526, 0.02344544, 0.02360366, 0.02378029, 0.02391188, 0.02397247", \
-            "0.02314838, 0.02318229, 0.02332074, 0.02347392, 0.02365423, 0.02379454, 0.02386072", \
-            "0.02309867, 0.02311852, 0.02322747, 0.02336383, 0.02354729, 0.02370876, 0.02379104", \
-            "0.02340533, 0.02339584, 0.02344932, 0.02354826, 0.02371702, 0.0239038, 0.02401573", \
-            "0.02436206, 0.02431395, 0.02429891, 0.02434916, 0.02447976, 0.02466784, 0.02480286", \
-            "0.0255373, 0.02545527, 0.02538205, 0.02539033, 0.02548076, 0.02565343, 0.02579599" \
+            "0.02322513, 0.0232691, 0.02343025, 0.0235931, 0.02376869, 0.02389639, 0.02395447", \
+            "0.02311575, 0.02315843, 0.02331695, 0.02347945, 0.02365685, 0.02378674, 0.02384595", \
+            "0.02301187, 0.02304891, 0.02319457, 0.02335187, 0.02353351, 0.0236727, 0.02373779", \
+            "0.0229715, 0.02299372, 0.02310834, 0.02324877, 0.02343387, 0.02359494, 0.02367641", \
+            "0.02329247, 0.0232846, 0.02334252, 0.0234452, 0.02361593, 0.02380314, 0.02391421", \
+            "0.02426913, 0.02422188, 0.02421069, 0.02426409, 0.0243969, 0.02458633, 0.02472068", \
+            "0.02546254, 0.02538175, 0.02531239, 0.02532387, 0.02541766, 0.02559139, 0.02573365" \
           ) ;
         }
       }

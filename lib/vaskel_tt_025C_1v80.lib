@@ -315,31 +315,31 @@ library (vaskel_tt_025C_1v80) {
     }
   }
   cell (vaskel_latch_x1) {
-    area : 15.984 ;
-    cell_leakage_power : 0.7504407 ;
+    area : 17.5824 ;
+    cell_leakage_power : 0.750452 ;
     leakage_power () {
       when : "!CLK&!D&!Q" ;
-      value : 0.5276132 ;
+      value : 0.5276219 ;
     }
     leakage_power () {
       when : "!CLK&!D&Q" ;
-      value : 0.505098 ;
+      value : 0.5051096 ;
     }
     leakage_power () {
       when : "!CLK&D&!Q" ;
-      value : 1.536393 ;
+      value : 1.536406 ;
     }
     leakage_power () {
       when : "!CLK&D&Q" ;
-      value : 0.5096918 ;
+      value : 0.5097046 ;
     }
     leakage_power () {
       when : "CLK&!D&!Q" ;
-      value : 0.7219404 ;
+      value : 0.7219519 ;
     }
     leakage_power () {
       when : "CLK&D&Q" ;
-      value : 0.7019077 ;
+      value : 0.7019181 ;
     }
     pg_pin (VGND) {
       pg_type : primary_ground ;
@@ -366,39 +366,39 @@ library (vaskel_tt_025C_1v80) {
     pin (CLK) {
       direction : input ;
       clock : true ;
-      capacitance : 0.004009054 ;
-      rise_capacitance : 0.004009054 ;
-      fall_capacitance : 0.004007565 ;
+      capacitance : 0.003993132 ;
+      rise_capacitance : 0.003993132 ;
+      fall_capacitance : 0.003991754 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
       internal_power () {
         rise_power (vaskel_energy_7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
-          values ("-0.000351975, -0.0005446385, -0.0007816244, -0.0008992145, -0.0005115293, 0.000755869, 0.002323296") ;
+          values ("-8.226963e-05, -0.0002743465, -0.0005026215, -0.0006077314, -0.0002033522, 0.001090876, 0.002686509") ;
         }
         fall_power (vaskel_energy_7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
-          values ("0.01326388, 0.01300098, 0.01286046, 0.01300164, 0.01377068, 0.01536293, 0.01711049") ;
+          values ("0.01312753, 0.01287445, 0.01274564, 0.01289563, 0.01367954, 0.01529682, 0.01707203") ;
         }
       }
     }
     pin (D) {
       direction : input ;
-      capacitance : 0.002542194 ;
-      rise_capacitance : 0.002542194 ;
-      fall_capacitance : 0.002541613 ;
+      capacitance : 0.002515072 ;
+      rise_capacitance : 0.002515072 ;
+      fall_capacitance : 0.002514416 ;
       related_power_pin : "VPWR" ;
       related_ground_pin : "VGND" ;
       related_bias_pin : "VPB VNB" ;
       internal_power () {
         rise_power (vaskel_energy_7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
-          values ("-0.0003100018, -0.000612702, -0.0008448932, -0.0007503015, 0.0004192146, 0.003140498, 0.006152072") ;
+          values ("-0.0003792682, -0.0006790211, -0.0008916768, -0.0007683868, 0.0004574235, 0.0032619, 0.006356478") ;
         }
         fall_power (vaskel_energy_7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
-          values ("0.008228441, 0.008010258, 0.008039124, 0.008513039, 0.01011314, 0.01314009, 0.01633892") ;
+          values ("0.008191704, 0.007990697, 0.008038134, 0.008535332, 0.01019075, 0.01331008, 0.01659914") ;
         }
       }
     }
@@ -417,52 +417,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.08779713, 0.09750433, 0.1214731, 0.1526031, 0.2223223, 0.4038024, 0.8221044", \
-            "0.09816433, 0.1078505, 0.1317508, 0.1628413, 0.2325766, 0.4140914, 0.8324103", \
-            "0.1188005, 0.1286037, 0.1526624, 0.1838509, 0.2537237, 0.4353365, 0.8537097", \
-            "0.1515369, 0.1618046, 0.186449, 0.2179582, 0.2881453, 0.4702289, 0.8887737", \
-            "0.1950691, 0.2071602, 0.2342103, 0.2668534, 0.3376427, 0.5202261, 0.9393913", \
-            "0.2241508, 0.2386752, 0.2708102, 0.3064809, 0.3788999, 0.5619879, 0.9814352", \
-            "0.2310788, 0.2470584, 0.2832644, 0.3227894, 0.3979167, 0.5815914, 1.000843" \
+            "0.08461137, 0.09431348, 0.1182475, 0.1493375, 0.2190012, 0.4004409, 0.8187869", \
+            "0.09512633, 0.1047995, 0.1286488, 0.1596955, 0.2293801, 0.4108616, 0.8292281", \
+            "0.1157615, 0.1255564, 0.1495576, 0.1806963, 0.2505142, 0.4321015, 0.8505269", \
+            "0.1482531, 0.1585513, 0.1831656, 0.2146156, 0.2847292, 0.4667703, 0.8853653", \
+            "0.1910335, 0.2032234, 0.2303527, 0.2629693, 0.3336782, 0.5162016, 0.9353813", \
+            "0.2191468, 0.23373, 0.2659744, 0.3016881, 0.3740545, 0.5570916, 0.9765304", \
+            "0.2254327, 0.2413989, 0.2775926, 0.3171412, 0.3922285, 0.5758555, 0.9951002" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02992561, 0.03887264, 0.06478343, 0.1033728, 0.1994341, 0.4639512, 1.0878", \
-            "0.02994478, 0.03893537, 0.0648268, 0.1033941, 0.1994274, 0.4639408, 1.087799", \
-            "0.03096287, 0.03985974, 0.06565768, 0.1040164, 0.1997199, 0.4639723, 1.087799", \
-            "0.03412585, 0.04271054, 0.06782182, 0.1056471, 0.2008097, 0.4645541, 1.087927", \
-            "0.04239538, 0.05107618, 0.0745143, 0.1102171, 0.2031968, 0.4657979, 1.088772", \
-            "0.05232891, 0.06289886, 0.08709069, 0.1200835, 0.2082653, 0.4675454, 1.089662", \
-            "0.05956636, 0.07164376, 0.09855531, 0.1311205, 0.2150693, 0.469343, 1.090062" \
+            "0.02938043, 0.03835344, 0.06433168, 0.1030331, 0.1992583, 0.4640749, 1.088495", \
+            "0.02946455, 0.03842574, 0.06437678, 0.1030519, 0.1992476, 0.4640631, 1.088494", \
+            "0.0305064, 0.03941972, 0.06521623, 0.1036702, 0.1995284, 0.4640947, 1.088493", \
+            "0.03384352, 0.04240293, 0.06745662, 0.1053087, 0.2005799, 0.464642, 1.088614", \
+            "0.0422386, 0.05094664, 0.07431925, 0.1099546, 0.2029541, 0.4658376, 1.089405", \
+            "0.05188616, 0.06257783, 0.08688974, 0.1198929, 0.2080463, 0.467561, 1.090237", \
+            "0.05890809, 0.07102695, 0.09808309, 0.1307559, 0.2148082, 0.4693269, 1.090609" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.1241911, 0.1340442, 0.1571573, 0.1845605, 0.2368766, 0.3493872, 0.5920695", \
-            "0.1350102, 0.1448584, 0.1679555, 0.1953422, 0.2476524, 0.3601698, 0.602859", \
-            "0.1578216, 0.167561, 0.1904815, 0.2177544, 0.26999, 0.3824969, 0.6252008", \
-            "0.1932557, 0.2028851, 0.2256275, 0.2527551, 0.3048298, 0.4171288, 0.6597084", \
-            "0.2401855, 0.2498066, 0.272523, 0.2996239, 0.3516427, 0.4638126, 0.7060859", \
-            "0.2812768, 0.2909286, 0.3137212, 0.3409139, 0.393049, 0.5053491, 0.7475488", \
-            "0.3059164, 0.3156186, 0.3385322, 0.3658472, 0.4181389, 0.5306426, 0.772984" \
+            "0.1205612, 0.1301828, 0.1527122, 0.179466, 0.2307975, 0.3421883, 0.5843309", \
+            "0.1314144, 0.141029, 0.1635409, 0.1902762, 0.2416032, 0.3530013, 0.5951508", \
+            "0.1542619, 0.163774, 0.1861232, 0.2127558, 0.2640146, 0.3754066, 0.6175713", \
+            "0.1896744, 0.1990901, 0.2212779, 0.247785, 0.298906, 0.41011, 0.652162", \
+            "0.2369208, 0.2463253, 0.2685048, 0.2949925, 0.3460693, 0.4571658, 0.6989426", \
+            "0.2789207, 0.2883643, 0.3106317, 0.3372195, 0.3884147, 0.4996408, 0.7413551", \
+            "0.3045174, 0.3140351, 0.3364382, 0.3631574, 0.414511, 0.5259244, 0.767756" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.03097336, 0.03817459, 0.05664701, 0.08014727, 0.1270931, 0.2514384, 0.5630596", \
-            "0.03091171, 0.03813811, 0.05662789, 0.08012743, 0.1270944, 0.2514378, 0.5630585", \
-            "0.03039465, 0.03764651, 0.05624997, 0.07986722, 0.1269509, 0.2513924, 0.5630514", \
-            "0.02991191, 0.03719527, 0.05582473, 0.07948259, 0.1265685, 0.2510158, 0.5628602", \
-            "0.02984929, 0.03713127, 0.055772, 0.07941856, 0.1264356, 0.2506834, 0.5622436", \
-            "0.03013498, 0.03740618, 0.0560889, 0.07971234, 0.1267126, 0.2508263, 0.5619901", \
-            "0.03057791, 0.03787123, 0.05651963, 0.08010967, 0.1270796, 0.2511514, 0.5621276" \
+            "0.02977067, 0.03683116, 0.05495597, 0.07816732, 0.1249096, 0.2495909, 0.5619543", \
+            "0.02970186, 0.0367794, 0.05492686, 0.07815013, 0.1249087, 0.2495878, 0.5619531", \
+            "0.02925778, 0.03635792, 0.0545908, 0.07791152, 0.1247753, 0.2495502, 0.5619481", \
+            "0.02883009, 0.03593704, 0.05423476, 0.07757561, 0.1244457, 0.2492085, 0.5617735", \
+            "0.02880959, 0.03592288, 0.05422444, 0.07754427, 0.1243444, 0.2489143, 0.5612124", \
+            "0.02914031, 0.03628452, 0.05456173, 0.07786862, 0.1246207, 0.2490594, 0.5609876", \
+            "0.02969256, 0.03679625, 0.05504303, 0.07830222, 0.1249897, 0.2493556, 0.5610985" \
           ) ;
         }
       }
@@ -472,26 +472,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.01882583, 0.01888668, 0.01908246, 0.01929366, 0.01952561, 0.01968539, 0.01975376", \
-            "0.01859152, 0.0186456, 0.01882116, 0.0190203, 0.01925842, 0.01943204, 0.01950596", \
-            "0.01825014, 0.01828371, 0.01841405, 0.018581, 0.01881714, 0.01902167, 0.0191148", \
-            "0.01802537, 0.01802456, 0.01808552, 0.01819772, 0.01840027, 0.01863339, 0.01876281", \
-            "0.01848032, 0.01843076, 0.01839676, 0.01842525, 0.01854159, 0.01875388, 0.01892516", \
-            "0.02022107, 0.02011919, 0.01999023, 0.01993023, 0.01993634, 0.02006789, 0.02023724", \
-            "0.02238253, 0.02223797, 0.02203535, 0.02190732, 0.02182185, 0.02186768, 0.02200605" \
+            "0.01916101, 0.01922921, 0.01944144, 0.01966138, 0.01989301, 0.02004685, 0.02011104", \
+            "0.01892314, 0.01898248, 0.01916992, 0.01937698, 0.01961739, 0.01978753, 0.01985838", \
+            "0.01858559, 0.01862231, 0.01876033, 0.01893359, 0.01917401, 0.01937822, 0.0194697", \
+            "0.01837574, 0.01837676, 0.01844271, 0.01855959, 0.01876677, 0.01900177, 0.01913082", \
+            "0.01886017, 0.01881097, 0.01878066, 0.01881318, 0.0189342, 0.01914963, 0.01932145", \
+            "0.02064238, 0.02054005, 0.02041388, 0.02035766, 0.02036883, 0.02050494, 0.02067572", \
+            "0.02284319, 0.02269762, 0.02249745, 0.0223729, 0.02229257, 0.02234363, 0.02248437" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02411713, 0.02412157, 0.024253, 0.02441832, 0.02462239, 0.02478889, 0.02487186", \
-            "0.02406637, 0.02407354, 0.02420457, 0.02436465, 0.02456462, 0.02473247, 0.02481811", \
-            "0.0240376, 0.02404872, 0.02417908, 0.02433307, 0.02452879, 0.02470168, 0.02479428", \
-            "0.02420827, 0.02422255, 0.02435226, 0.02450089, 0.02469164, 0.02486863, 0.02496935", \
-            "0.02504669, 0.02505989, 0.02518555, 0.02532801, 0.02551208, 0.02568998, 0.02579744", \
-            "0.02685956, 0.02686514, 0.02697999, 0.02711834, 0.02729948, 0.02747969, 0.02759482", \
-            "0.02894095, 0.02893715, 0.0290394, 0.02917333, 0.0293547, 0.02953914, 0.02966088" \
+            "0.02431614, 0.02432985, 0.02447267, 0.02464165, 0.02484561, 0.02500992, 0.02509133", \
+            "0.02426334, 0.02427976, 0.02442234, 0.02458604, 0.02478588, 0.02495163, 0.02503575", \
+            "0.02424768, 0.02426735, 0.02440895, 0.02456656, 0.02476221, 0.02493289, 0.02502385", \
+            "0.02444822, 0.02447008, 0.02460996, 0.02476211, 0.02495323, 0.02512812, 0.02522718", \
+            "0.02536465, 0.02538444, 0.0255188, 0.0256648, 0.02584944, 0.02602601, 0.02613214", \
+            "0.02733659, 0.02734735, 0.02746945, 0.02761071, 0.0277925, 0.02797186, 0.02808591", \
+            "0.02957604, 0.02957627, 0.02968445, 0.02982058, 0.03000199, 0.03018464, 0.03030482" \
           ) ;
         }
       }
@@ -503,52 +503,52 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.1022915, 0.1119235, 0.1357053, 0.1666954, 0.2365221, 0.4179314, 0.8362974", \
-            "0.1122694, 0.1218962, 0.1456545, 0.1766246, 0.2464507, 0.4278809, 0.8462618", \
-            "0.1324358, 0.1421642, 0.1660507, 0.1970715, 0.2669422, 0.4484281, 0.8668566", \
-            "0.1667326, 0.1768204, 0.2012458, 0.2325872, 0.3027114, 0.4844038, 0.9029325", \
-            "0.2208253, 0.232066, 0.258266, 0.2906788, 0.3615473, 0.5435259, 0.962264", \
-            "0.2747213, 0.2880117, 0.3178086, 0.3524795, 0.42497, 0.6073581, 1.02615", \
-            "0.3099969, 0.3249043, 0.3583725, 0.3958372, 0.4705661, 0.653744, 1.072526" \
+            "0.09974891, 0.10937, 0.1330894, 0.1640309, 0.2338066, 0.4151781, 0.8336042", \
+            "0.1097771, 0.119392, 0.1430862, 0.174003, 0.2437776, 0.4251723, 0.8436145", \
+            "0.1299643, 0.1396833, 0.1635002, 0.1944598, 0.2642737, 0.445726, 0.8642179", \
+            "0.1641887, 0.1742664, 0.1986205, 0.2298921, 0.299944, 0.4815908, 0.9001805", \
+            "0.2180062, 0.2292511, 0.2553876, 0.2877203, 0.358499, 0.540413, 0.9591966", \
+            "0.2715675, 0.2848732, 0.3146142, 0.3491935, 0.4215694, 0.6038875, 1.022716", \
+            "0.3066375, 0.3215596, 0.3549659, 0.3923228, 0.4669104, 0.6500128, 1.068833" \
           ) ;
         }
         rise_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.03009665, 0.0390143, 0.06485943, 0.1035695, 0.1995024, 0.4638197, 1.087794", \
-            "0.03010036, 0.03903256, 0.06488385, 0.103589, 0.1995092, 0.46382, 1.087794", \
-            "0.03070724, 0.03961132, 0.06539003, 0.1039549, 0.1996676, 0.4638377, 1.087793", \
-            "0.03257601, 0.04151176, 0.06708014, 0.1052777, 0.2004298, 0.464099, 1.08783", \
-            "0.03821555, 0.04718662, 0.07205215, 0.1091424, 0.2026091, 0.4648194, 1.088097", \
-            "0.04692708, 0.0567847, 0.08139743, 0.1166276, 0.2068811, 0.4661174, 1.088474", \
-            "0.054024, 0.06514293, 0.09097749, 0.1252681, 0.2123342, 0.4679504, 1.08889" \
+            "0.0297212, 0.0386225, 0.06448236, 0.1032554, 0.1993075, 0.4639193, 1.088487", \
+            "0.02974839, 0.03863272, 0.06450022, 0.1032712, 0.199313, 0.4639194, 1.088487", \
+            "0.03033491, 0.03923101, 0.06500565, 0.1036267, 0.1994674, 0.4639371, 1.088487", \
+            "0.03222813, 0.04114649, 0.06669983, 0.1049459, 0.2002194, 0.464186, 1.088521", \
+            "0.0379027, 0.04683869, 0.07166659, 0.1087818, 0.2023535, 0.4648792, 1.088767", \
+            "0.04660237, 0.05642179, 0.08096544, 0.1161971, 0.2065716, 0.4661509, 1.089124", \
+            "0.05362211, 0.06471871, 0.0904713, 0.124751, 0.2119463, 0.4679588, 1.08953" \
           ) ;
         }
         cell_fall (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.1281032, 0.1380649, 0.1613874, 0.1888936, 0.2413571, 0.3538487, 0.5965061", \
-            "0.1361653, 0.1461206, 0.1694366, 0.1969484, 0.2494253, 0.3619267, 0.6045886", \
-            "0.1555243, 0.1654843, 0.188822, 0.2163975, 0.2689878, 0.3815801, 0.6242687", \
-            "0.1942177, 0.2044331, 0.2282915, 0.2563485, 0.3094887, 0.4224656, 0.6652805", \
-            "0.2617394, 0.272939, 0.2988767, 0.3289446, 0.3845951, 0.4996285, 0.7431547", \
-            "0.3354017, 0.3483553, 0.3780187, 0.4117368, 0.4721201, 0.5911979, 0.8361612", \
-            "0.3887061, 0.4032018, 0.4362876, 0.4735327, 0.5386113, 0.6618637, 0.9082746" \
+            "0.1213328, 0.1310953, 0.1538873, 0.1807797, 0.2322884, 0.3436519, 0.5857636", \
+            "0.1295094, 0.1392641, 0.1620484, 0.188948, 0.2404711, 0.3518453, 0.5939619", \
+            "0.14891, 0.158669, 0.1814788, 0.2084419, 0.2600774, 0.3715425, 0.6136859", \
+            "0.1872729, 0.1973, 0.2206521, 0.2481169, 0.3003192, 0.412167, 0.6544259", \
+            "0.2537976, 0.264833, 0.2903232, 0.3198501, 0.3746042, 0.4884723, 0.7313795", \
+            "0.3260209, 0.3388334, 0.3681076, 0.4013382, 0.4608719, 0.5787474, 0.8229712", \
+            "0.3781846, 0.392543, 0.4252556, 0.4620296, 0.526276, 0.6482872, 0.8938771" \
           ) ;
         }
         fall_transition (vaskel_delay_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.0313481, 0.03849497, 0.05682807, 0.08030506, 0.1272724, 0.2514716, 0.5630548", \
-            "0.03137637, 0.03851788, 0.0568536, 0.08032749, 0.1272789, 0.2514723, 0.5630549", \
-            "0.03159767, 0.03876234, 0.05710953, 0.08057087, 0.1274534, 0.2515462, 0.5630672", \
-            "0.03326612, 0.04047456, 0.05886341, 0.08213896, 0.1285542, 0.2520233, 0.5632091", \
-            "0.03893669, 0.04642598, 0.06528613, 0.08858218, 0.1340142, 0.2551785, 0.5642661", \
-            "0.04922801, 0.05718784, 0.0769475, 0.100556, 0.1446598, 0.261712, 0.5668001", \
-            "0.05847235, 0.06705514, 0.08803815, 0.1122658, 0.1554093, 0.2685706, 0.5693565" \
+            "0.03027169, 0.0372594, 0.05524082, 0.07843363, 0.125144, 0.249627, 0.5619488", \
+            "0.0303001, 0.03728994, 0.05526986, 0.07845239, 0.125149, 0.2496262, 0.5619485", \
+            "0.03052407, 0.03754026, 0.05552418, 0.07867497, 0.1253181, 0.2496931, 0.5619574", \
+            "0.03222716, 0.03929553, 0.05731638, 0.08029627, 0.126434, 0.2501667, 0.562087", \
+            "0.03796236, 0.04531967, 0.06383851, 0.08682348, 0.1319323, 0.2532462, 0.5630652", \
+            "0.04823124, 0.05606983, 0.07554079, 0.09885104, 0.1425962, 0.2596607, 0.5654218", \
+            "0.05738597, 0.06585931, 0.08658189, 0.1105488, 0.1532938, 0.2664071, 0.5678513" \
           ) ;
         }
       }
@@ -558,26 +558,26 @@ library (vaskel_tt_025C_1v80) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02121998, 0.02126209, 0.02140998, 0.02158453, 0.02180667, 0.0219903, 0.02208139", \
-            "0.0210551, 0.02109506, 0.02123508, 0.0214023, 0.0216235, 0.02181351, 0.02190914", \
-            "0.02089779, 0.02092741, 0.02104165, 0.02118634, 0.02139838, 0.02160416, 0.02171547", \
-            "0.02084716, 0.02085319, 0.02091637, 0.021018, 0.02119888, 0.02142029, 0.02156111", \
-            "0.02140667, 0.0213704, 0.02134836, 0.02137779, 0.02148506, 0.02168293, 0.02185377", \
-            "0.02321932, 0.02313778, 0.0230284, 0.02297806, 0.02298663, 0.02311296, 0.02327905", \
-            "0.02557782, 0.02546102, 0.02528821, 0.02517835, 0.0251077, 0.02515733, 0.02529632" \
+            "0.02128204, 0.02132469, 0.02147574, 0.02165483, 0.02188179, 0.02206823, 0.02216033", \
+            "0.02111825, 0.02115874, 0.0213014, 0.0214722, 0.02169794, 0.02189123, 0.02198829", \
+            "0.02097522, 0.02100502, 0.02112042, 0.02126709, 0.02148254, 0.02169196, 0.02180533", \
+            "0.02095179, 0.02095734, 0.02102026, 0.02112232, 0.02130533, 0.0215289, 0.0216719", \
+            "0.02155771, 0.02152038, 0.02149747, 0.02152613, 0.02163374, 0.02183299, 0.02200497", \
+            "0.02343115, 0.02334806, 0.02323746, 0.02318637, 0.02319535, 0.02332164, 0.02348827", \
+            "0.02585047, 0.02573141, 0.02555657, 0.02544592, 0.02537519, 0.02542523, 0.0255643" \
           ) ;
         }
         fall_power (vaskel_energy_7x7) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02919977, 0.02921169, 0.02937531, 0.02956107, 0.02976541, 0.02991521, 0.0299849", \
-            "0.02903987, 0.02904897, 0.02920709, 0.02939167, 0.02959884, 0.02975261, 0.02982446", \
-            "0.02892443, 0.02892225, 0.02905681, 0.02923189, 0.02944559, 0.02961516, 0.02969731", \
-            "0.02909539, 0.02906057, 0.02913763, 0.02928134, 0.02949574, 0.02969538, 0.02980174", \
-            "0.03036061, 0.03024896, 0.03020249, 0.03027222, 0.03044554, 0.03066207, 0.03080195", \
-            "0.03324461, 0.03302201, 0.03279346, 0.0327541, 0.03283656, 0.03301957, 0.03317124", \
-            "0.03644228, 0.03613245, 0.03573954, 0.03559969, 0.03559557, 0.03572703, 0.03587117" \
+            "0.02899545, 0.02901758, 0.02919814, 0.02938993, 0.02959356, 0.02973932, 0.02980627", \
+            "0.02883884, 0.02885755, 0.0290316, 0.02922234, 0.02942947, 0.02957981, 0.02964924", \
+            "0.02873595, 0.02874204, 0.02889073, 0.02907209, 0.02928718, 0.02945454, 0.02953481", \
+            "0.02893054, 0.02890239, 0.02899141, 0.02914108, 0.02935871, 0.02955705, 0.02966197", \
+            "0.03024144, 0.03013484, 0.03009923, 0.0301755, 0.03035343, 0.03057081, 0.03070951", \
+            "0.03319884, 0.03298128, 0.03276487, 0.03273348, 0.03282226, 0.03300804, 0.03315932", \
+            "0.03647058, 0.03616636, 0.03578745, 0.03565759, 0.03566163, 0.03579781, 0.03594237" \
           ) ;
         }
       }
