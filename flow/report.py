@@ -47,7 +47,7 @@ WHAT = {
     "lvs": "Netgen, with the kit's set-up, on the netlist Magic extracted from each cell's GDS against the cell's CDL; and the CDL's port order against the .mag's port indices",
     "rc1-check": "the rc1 netlist of each logic cell (extresist's resistors with each capacitor of the capacitance-only netlist once, flow/rc_once.py), read its own way by flow/rc1_check.py: sub-nodes joined into nets by the resistors and matched device terminal by device terminal; every net's and every net pair's capacitance within 1 % or 0.01 fF of the capacitance-only netlist's",
     "xor": "a KLayout XOR of diffusion, poly and met1 of each cell, in four orientations, against every cell of sky130_fd_sc_hd and sky130_fd_sc_hs",
-    "arc-check": "re-simulates one arc per logic cell with a separately written SPICE bench at every corner of the numbers file, at the datasheets' point, two points between grid points (the tables interpolated bilinearly) and the largest slew and load, and compares with the tables (5 % or 2 ps, the larger); a corner or a cell missing fails",
+    "arc-check": "re-simulates one arc per logic cell, and both arcs of each latch, with a separately written SPICE bench at every corner of the numbers file, at the datasheets' point, two points between grid points (the tables interpolated bilinearly) and the largest slew and load, and compares with the tables (5 % or 2 ps, the larger); for a latch also its latch group and each arc's timing type and sense against the bench's function, and its clock pin's energy with the output unchanged (5 % of the bench's clock cycle); a corner or a cell missing fails",
     "lib-check": "regenerates both Liberty files from ngspice runs on the extracted netlists and compares every figure with the committed ones (1 %, or 0.5 ps for times); every template's variables and indices and every table's own indices, in both files, against the numbers file",
     "verilog-check": "regenerates the Verilog models from the committed typical Liberty and compares; every specify delay against the Liberty at the stated point; iverilog in all four switch combinations",
     "sim-check": "the same vectors into iverilog on the Verilog model and into ngspice on the extracted netlist, at tt and ss, outputs compared at stated sample times; tap and filler get a DC test",
@@ -66,7 +66,8 @@ WHAT = {
 # a change to one of them does not make the report stale
 NOT_READ = [
     ("tests/*", "the tests of the gates; tests/run.py runs them, no gate reads them"),
-    ("reports/*", "reports written from the gates' output, this one among them"),
+    ("reports/signoff.md", "this report, written from the gates' output (reports/compare.md and "
+     "reports/write-margin.txt are read: check-datasheet quotes them in the latch's datasheet)"),
     (".ci/*", "CI's script: runs the README's test command"),
     ("tools/*", "set-up: installs packages"),
     ("*README.md", "prose"),
