@@ -88,14 +88,16 @@ def test_net_derate_dropped_caught_by_sdc_check(block_built, repo_copy, tmp_path
     fails(sdc_check(repo_copy.path, out), "sdc-check", "derate early net_delay")
 
 
+# the last chain (the latch paths come after it): the port the patches leave out
 LAST = len(N.l("block.chains")) + len(N.l("block.buffer_chains")) - 1
 
 
 @pytest.mark.parametrize("patch,side,port", [("74_block_sdc_output_delay_dropped.patch", "output", f"out{LAST}"),
                                              ("75_block_sdc_input_delay_dropped.patch", "input", f"in{LAST}")])
 def test_port_delay_dropped_caught_by_sdc_check(block_built, repo_copy, tmp_path, patch, side, port):
-    # the last port's delay left out by the SDC writer: OpenSTA holds no
-    # constraint for it, and the port's chain ends in no endpoint
+    # the last chain's port's delay left out by the SDC writer, every other
+    # port's kept: OpenSTA holds no constraint for it, and the port's chain
+    # ends in no endpoint; no other port is named
     repo_copy.patch(patch)
     out = str(tmp_path / "sta")
     assert sta_run(repo_copy.path, out).returncode == 0
@@ -103,6 +105,8 @@ def test_port_delay_dropped_caught_by_sdc_check(block_built, repo_copy, tmp_path
     res = fails(sdc_check(repo_copy.path, out), "sdc-check", rf"^port {port}: no set_{side}_delay \(the {side} is unconstrained\)$")
     for c in N.l("corners"):
         assert f"corner {c} setup: output out{LAST} is not an endpoint" in res
+    assert len(re.findall(r"no set_\w+_delay", res)) == 1, res
+    assert len(re.findall(r"is not an endpoint", res)) == 2 * len(N.l("corners")), res
 
 
 def test_input_late_for_the_latches_caught_by_sta(block_built, repo_copy, tmp_path):
