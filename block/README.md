@@ -307,6 +307,41 @@ With OpenRCX's SPEF in place of Magic's (the same runs of
 
 ## Figures of one run
 
+The block with its latches, run by `make -k -j3 prereqs` on commit
+`f177cc7` (no uncommitted changes; the latch's layout of branch `h-lay` and
+its Liberty of branch `h-char` merged), then each gate's target (`make -s
+block-sta-read` and so on); 8-core machine shared with other runs, flow on
+2 cores (33 s, `build/block/flow/wall.txt`):
+
+```
+block-sta-read: PASS 3 cells in each of tt vaskel_tt_025C_1v80, ss vaskel_ss_100C_1v60
+block-flow: PASS 9 rows of vaskel_site; cells vaskel_inv_x1 96 vaskel_buf_x2 36 vaskel_latch_x1 4 vaskel_tap 22 vaskel_fill1 762 (96 inverter, 16 buffer and 4 latch stages, 17 port buffers); clock tree 3 buffers in 2 levels to 4 latch enables, at most 2 sinks on a net of it; largest in-row tap distance 28.800 um (limit 28.8); router DRC 0, its log 0 (limit 0)
+block-drc: PASS Magic drc(full) 0 errors, Magic's count 0; KLayout 0 errors over 236 rules (limit 0)
+block-lvs: PASS vaskel_chains / vaskel_chains: 392 devices, 208 nets, 21 pins
+block-sta: PASS tt setup +4.4539 hold +2.5227 ns, slew and capacitance at most 7% and 10% of their limits, 4 latch paths, 4 borrowing (most 1.9808 ns), data at least 3.0276 ns before the closing edge; ss setup +3.8016 hold +2.7555 ns, slew and capacitance at most 7% and 10% of their limits, 4 latch paths, 4 borrowing (most 1.9626 ns), data at least 3.0419 ns before the closing edge; most load pins on a net 2 (limit 10)
+block-sdc-check: PASS clock clk 10.0 ns, io 2.0 ns on 9 inputs and 9 outputs of the routed netlist (the clock port clk aside), outputs against the endpoints of tt, ss; derates 0.95/1.05; tt: 1.8 V 25 C, nominal RC 0.05626 pF; ss: 1.6 V 100 C, maximum RC 0.06108 pF
+block-sim: PASS worst chain 3 tt rise->rise +2.48% (STA 1465.2 ps, sim 1429.8 ps; limit 5%); 36 cases, netlist rc1
+```
+
+The clock tree: CTS found `clk` with 4 sinks (CTS-0010) and created 3
+buffers (CTS-0018): `clkbuf_0_clk` on `clk`, and `clkbuf_1_0__f_clk` and
+`clkbuf_1_1__f_clk` on its output, each driving two latches' CLK; its
+latency at the latches 0.22 to 0.25 ns (rising) at tt.  Block-sim's latch
+paths (chains 5 to 8, D to Q with the latch open): OpenSTA 0.36 to 1.69 %
+above the simulation at tt, 0.44 to 1.84 % at ss (worst chain 7 ss fall,
+794.8 against 780.4 ps).
+
+block-sim's cost: its two ngspice runs (one per corner, in parallel, `rm
+-rf build/block/sim/rc1 && taskset -c 0,1 make -s -j2 block-sim`, twice
+each, alternating, on the same loaded machine) took 43 and 57 s on commit
+`618d3fd` (no latches; runs of 42.5 and 38.5 s, 54.0 and 55.6 s), and 87
+and 74 s with the 4 latch paths (runs of 81.3 and 85.8 s, 69.9 and 73.4 s):
+the flattened rc1 netlist grew from 310 devices, 9218 resistors and 4038
+capacitors to 464, 10431 and 5391 (the 4 latches, their 16 inverters, 8
+more port buffers and the tree's 3 buffers).  The whole gate from a removed
+`build/block/sim` (both extractions, the map, the runs, OpenSTA) took 2 min
+2 s with the latch paths.
+
 The figures of the latest sign-off, with the commit they ran on, are in
 `reports/signoff.md`; those below are of an earlier run, before the Liberty's
 input capacitance and leakage were re-measured (issue 5) and before
