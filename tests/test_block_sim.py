@@ -426,3 +426,18 @@ def test_simulation_holds_the_clock_high(sim_built, kind, corner):
     clk = N.s("block.clock")
     m = re.search(rf"^Vhold_{clk} {clk} 0 (\S+)$", deck, re.M)
     assert m and float(m.group(1)) == N.f(f"corner.{corner}.vdd"), deck[:2000]
+
+
+def test_rc_once_reads_a_capacitance_of_minus_zero():
+    """Magic's ext2spice wrote a coupling of the block with latches as "-0";
+    rc_once and rc1_check read it as 0, and still refuse a garbled value."""
+    sys.path.insert(0, os.path.join(ROOT, "flow"))
+    import rc1_check
+    import rc_once
+    assert rc_once.value("-0", "here") == 0.0 and rc1_check.to_ff("-0", "here") == 0.0
+    assert rc_once.value("0.5f", "here") == pytest.approx(0.5e-15) and rc1_check.to_ff("0.5f", "here") == pytest.approx(0.5)
+    for bad in ("--0", "0.1q2f", "-"):
+        with pytest.raises(rc_once.Fail):
+            rc_once.value(bad, "here")
+        with pytest.raises(rc1_check.Bad):
+            rc1_check.to_ff(bad, "here")
