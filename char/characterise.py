@@ -603,8 +603,8 @@ def latch_instances(roles, loads, pload):
            feedback's stack nodes, which float while CLK is high, hold what
            CLK's rise left on them, as in a running clock, not an operating
            point's value).
-    Circuits: a (dq, dd and the leakage states), b (cq), c (ck): no instance
-    idles through a window it does not use."""
+    Circuits: a (dq and dd), b (cq), c (ck): no instance idles through a
+    window it does not use (the leakage states are in no transient)."""
     en, din, q = roles
     out = []
     for j, c in enumerate(loads):
@@ -624,12 +624,12 @@ LATCH_CIRCUITS = ("a", "b", "c")
 
 
 def latch_deck(cell, ports, roles, states, insts, slews, cnr, N, netlist, inner, rec):
-    """The latch's session, one ngspice run: char.sp holds circuit a and the
-    leakage states (each by its own operating point, the stored value by
-    .nodeset); its control block runs their operating point, then for each
-    circuit (b and c sourced from <name>.cir, after a is done) one transient
-    per slew of the index, each written to tran_<circuit>_<slew index>.raw,
-    the sources' PWL set to that slew by `alter` before it.  Circuits stay
+    """The latch's session, one ngspice run: char.sp holds the leakage states
+    (each by its own operating point, the stored value by .nodeset); its
+    control block runs their operating point, then sources each circuit
+    (<name>.cir: a, b, c) and runs one transient of it per slew of the index,
+    each written to tran_<circuit>_<slew index>.raw, the sources' PWL set to
+    that slew by `alter` before it.  Circuits stay
     small and few on purpose: on the extracted latch a circuit of 70
     instances took 13 times the time of one of 14 (28: twice per instance),
     and each circuit sourced after the first took longer to load than the
@@ -677,8 +677,16 @@ def latch_deck(cell, ports, roles, states, insts, slews, cnr, N, netlist, inner,
             raise CharError("a source's edges overlap")
         return " ".join(f"{t:.9e} {v:.6g}" for t, v in pts)
 
-    files, runs, control, first = {}, [], [], None
-    for n, circ in enumerate(LATCH_CIRCUITS):
+    # char.sp: the leakage states alone, by their operating point; they are in
+    # no transient (static instances cost a transient as much as moving ones)
+    first = head("the latch's leakage states (operating point only)")
+    for m, st in enumerate(states):
+        k = f"st{m}"
+        conn = {din: f"p_{k}" if st[din] else "0", en: f"p_{k}" if st[en] else "0", q: f"out_{k}"}
+        first += [f"Vdd_{k} p_{k} 0 {vdd}", inst(k, conn, f"p_{k}"),
+                  f".nodeset v(x{k}.{node})={0.0 if st[q] else vdd}"]
+    files, runs, control = {}, [], ["op", "write op.raw"]
+    for circ in LATCH_CIRCUITS:
         group = [x for x in insts if x[7] == circ]
         nwin = {len(x[3]) for x in group}
         if len(nwin) != 1:
@@ -698,17 +706,8 @@ def latch_deck(cell, ports, roles, states, insts, slews, cnr, N, netlist, inner,
             if stored is not None:
                 lines.append(f".ic v(x{k}.{node})={0.0 if stored else vdd}")
             save += [f"v(in_{k})", f"v(out_{k})", f"i(vdd_{k})", f"i(vin_{k})"] + [f"v(x{k}.{m})" for m in inner]
-        if n == 0:
-            for m, st in enumerate(states):
-                k = f"st{m}"
-                conn = {din: f"p_{k}" if st[din] else "0", en: f"p_{k}" if st[en] else "0", q: f"out_{k}"}
-                lines += [f"Vdd_{k} p_{k} 0 {vdd}", inst(k, conn, f"p_{k}"),
-                          f".nodeset v(x{k}.{node})={0.0 if st[q] else vdd}"]
-            control += ["op", "write op.raw"]
-            first = lines
-        else:
-            files[f"{circ}.cir"] = "\n".join(lines + [".end", ""])
-            control += ["destroy all", f"source {circ}.cir"]
+        files[f"{circ}.cir"] = "\n".join(lines + [".end", ""])
+        control += ["destroy all", f"source {circ}.cir"]
         # `save` before the transients keeps only what is measured
         control += ["save " + " ".join(save)]
         for i, s in enumerate(slews):
