@@ -28,8 +28,9 @@ Makefile writes <cell>.outcome.json, the Liberty's input, and copies it to
   - area from the cell's LEF SIZE; pins from the LEF and the netlist.
 Tap and fill cells have no arc: they get area and pins only, no ngspice run.
 A latch (kind "latch": its latch entry names the enable, the data pin and the
-state) is measured by characterise_latch(), also in one ngspice session (of small
-circuits, one per set and slew: latch_groups()): the
+state) is measured by characterise_latch(), also in one ngspice session (the
+leakage states' operating point, then three small circuits, each run once per
+slew of the index: latch_instances(), latch_deck()): the
 arc from the data pin with the enable held high (combinational, its sense
 from the simulation), the rising_edge arc from the enable (its opening edge,
 the data pin steady from the start, the stored value set by .ic on the
