@@ -571,7 +571,7 @@ library (vaskel_ss_100C_1v60) {
           index_1 ("0.01, 0.03, 0.08, 0.2, 0.5, 1, 1.5") ;
           index_2 ("0.0005, 0.0015, 0.0045, 0.009, 0.02, 0.05, 0.12") ;
           values ( \
-            "0.02322513, 0.0232691, 0.02343025, 0.0235931, 0.02376869, 0.02389639, 0.02395447", \
+            "0.02322513, 0.0232691, 0.02343025, 0.0235931, 0.02376869, 0.02389638, 0.02395447", \
             "0.02311575, 0.02315843, 0.02331695, 0.02347945, 0.02365685, 0.02378674, 0.02384595", \
             "0.02301187, 0.02304891, 0.02319457, 0.02335187, 0.02353351, 0.0236727, 0.02373779", \
             "0.0229715, 0.02299372, 0.02310834, 0.02324877, 0.02343387, 0.02359494, 0.02367641", \

@@ -573,7 +573,7 @@ library (vaskel_tt_025C_1v80) {
           values ( \
             "0.02899545, 0.02901758, 0.02919814, 0.02938993, 0.02959356, 0.02973932, 0.02980627", \
             "0.02883884, 0.02885755, 0.0290316, 0.02922234, 0.02942947, 0.02957981, 0.02964924", \
-            "0.02873595, 0.02874204, 0.02889073, 0.02907209, 0.02928718, 0.02945454, 0.02953481", \
+            "0.02873595, 0.02874204, 0.02889073, 0.02907208, 0.02928718, 0.02945454, 0.02953481", \
             "0.02893054, 0.02890239, 0.02899141, 0.02914108, 0.02935871, 0.02955705, 0.02966197", \
             "0.03024144, 0.03013484, 0.03009923, 0.0301755, 0.03035343, 0.03057081, 0.03070951", \
             "0.03319884, 0.03298128, 0.03276487, 0.03273348, 0.03282226, 0.03300804, 0.03315932", \
