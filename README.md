@@ -26,8 +26,12 @@ missing.  `.ci/run` runs the second command.
 
 Cells `vaskel_inv_x1`, `vaskel_buf_x2`, `vaskel_tap`, `vaskel_fill1` (the
 spine of the first release; the buffer because the flow's resize step and CTS
-need one); Liberty at tt (25 C, 1.80 V) and ss (100 C, 1.60 V).  Everything
-else of the specification is a row of the unmet list.
+need one) and the first sequential cell, `vaskel_latch_x1` (the static
+transmission-gate latch with a clocked feedback inverter, transparent while
+CLK is high; 11 sites); Liberty at tt (25 C, 1.80 V) and ss (100 C, 1.60 V).
+The latch has no setup, hold or minimum pulse width arcs yet (a row of the
+unmet list).  Everything else of the specification is a row of the unmet
+list.
 
 ## Layout of the repository
 
@@ -69,6 +73,8 @@ it with the committed one.
 | `check-mag`, `check-lef`, `check-template`, `drc-magic`, `drc-klayout`, `lvs`, `xor` | the cell gates |
 | `rc1-check` | each logic cell's rc1 netlist (the one characterised) against its capacitance-only netlist, per net and per net pair |
 | `lib-check`, `arc-check` (char/char.mk); `verilog-check`, `sim-check` (sim/sim.mk); `check-datasheet` | the views' gates |
+| `write-margin` (sim/write_margin.mk) | the latch's write fight on its extracted netlist at every corner: the input path against the feedback with the feedback's clocked devices held on, each direction at least `limit write_margin` of VDD past the forward inverter's threshold; `make write-margin-update` copies its report to `reports/write-margin.txt` (clean tree only) |
+| `fo4`, `compare` (flow/compare.mk) | the fan-out-of-4 delay of `vaskel_inv_x1` on its extracted netlist; the comparison with the kit's nearest cells in `sky130_fd_sc_hd` and `sky130_fd_sc_hs` (area, delay, energy; the latch's D->Q in FO4); `make compare-update` writes `reports/compare.md` (clean tree only) |
 | `block-sta-read`, `block-flow`, `block-drc`, `block-lvs`, `block-sta`, `block-sdc-check`, `block-sim` (block/block.mk) | the routed block's gates; `block-sim` sets OpenSTA's port-to-port delay of every chain beside ngspice on the block's own extracted layout (rc1, flattened) at tt and ss |
 
 What each gate ran and its figure, with the commit it ran on: `reports/signoff.md`.
@@ -76,11 +82,11 @@ What each gate ran and its figure, with the commit it ran on: `reports/signoff.m
 ## Notes
 
 - The routed block (`block/`, see `block/README.md`) has chains of
-  `vaskel_inv_x1` and `vaskel_buf_x2` only: no flop is built yet, so the
-  specification's shift registers are missing and CTS finds no clock sink
-  (a row of the unmet list).  The flow's resize step and CTS run with
-  `vaskel_buf_x2`.  With no diode cell, the flow's antenna repair can only
-  warn; it found no violation.
+  `vaskel_inv_x1` and `vaskel_buf_x2` and a bank of `vaskel_latch_x1` on
+  `clk` between inverter chains, to whose CLK pins CTS builds a tree of
+  `vaskel_buf_x2`.  No flop is built yet, so the specification's shift
+  registers are missing (a row of the unmet list).  With no diode cell, the
+  flow's antenna repair can only warn; it found no violation.
 - The characterised netlist is rc1 (`char extraction` in `tech/vaskel.tcl`,
   reasons in `char/extraction.md`): extresist's resistors with each
   capacitor of Magic's capacitance-only netlist once, written by
