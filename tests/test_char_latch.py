@@ -21,6 +21,9 @@ maximum:
     halved, CLK's edge exchanged, a sense exchanged, the enable inverted, the
     clock energy's rise and fall exchanged) fail the arc-check by its own
     line for that entry; a halved table fails lib-check too;
+  - the arc-check's clock energy limit (limit arc_energy_rel) just past and
+    just inside on each side, at one corner, and a latch bench result
+    without one of its figures failing the line of the entry that reads it;
   - the rules behind them on unequal inputs in both orders (the mean of the
     clock pin's two states, the six consistent leakage states), the
     characteriser's refusals (no state node, an enable it does not measure)
@@ -570,3 +573,66 @@ def test_latch_figures_record_the_run(built, corner):
     assert [a["timing_type"] for a in d["arcs"]] == ["combinational", "rising_edge"]
     assert len(d["leakage"]) == 6 and d["cell_leakage_power_W"] == pytest.approx(
         sum(x["power_W"] for x in d["leakage"]) / 6, rel=1e-12)
+
+
+#---- the arc-check's latch entries: its limit and its input ------------------------------
+def latch_run_copies(tmp_path, edit):
+    runs = []
+    for c in CORNERS:
+        r = json.load(open(os.path.join(BUILD, "char", "arc", f"{c}.json")))
+        edit(c, r["cells"][LATCH], r["params"])
+        p = tmp_path / f"run_{c}.json"
+        p.write_text(json.dumps(r))
+        runs.append(str(p))
+    return runs
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [+1, -1])
+@pytest.mark.parametrize("past,fails", [(1.01, True), (0.99, False)])
+def test_arc_check_clock_energy_limit_each_side_one_corner(built, tmp_path, corner, edge, sign, past, fails):
+    """The bench's clock energy at the largest slew, at one corner, moved so
+    that it lies past * the allowance (limit arc_energy_rel of the bench's
+    cycle) from the committed table, on each side: just past fails on that
+    line, just inside passes."""
+    erel = N.f("limit.arc_energy_rel")
+    L = lib(corner, LIB)
+    ip = cell_group(L).sub("pin", "CLK")[0].sub("internal_power")[0]
+    _, vals = liberty.table_1d(ip, f"{edge}_power", L)
+    table = vals[H[0]] * 1e-12
+
+    def edit(c, m, par):
+        if c != corner:
+            return
+        vdd = par["vdd"]
+        e = arc_check.clock_energy(m, vdd, "h")
+        other = "fall" if edge == "rise" else "rise"
+        # the cycle is |rise| + |fall| of the bench: the moved edge's value b = table + sign * d
+        # with d = past * erel * (|b| + |e_other|), found by iterating (erel is small)
+        d = past * erel * (abs(table) + abs(e[other]))
+        for _ in range(100):
+            d = past * erel * (abs(table + sign * d) + abs(e[other]))
+        shift = table + sign * d - e[edge]
+        # move both states' supply charge alike, so that their mean moves by shift
+        for v in (0, 1):
+            m[f"qsup_k{v}_{edge}_h"] -= shift / vdd
+    rc, out = arc_verdict(LIB, latch_run_copies(tmp_path, edit))
+    line = [ln for ln in out.splitlines() if ln.startswith(f"arc-check: {LATCH} {corner} {edge}_power/CLK h at")]
+    assert len(line) == 1 and line[0].endswith(": FAIL" if fails else ": ok"), out
+    assert (rc == 1) == fails, out
+
+
+@pytest.mark.parametrize("missing,named", [("f_q_c", "latch"), ("cr_q_after_fall", "arc/CLK"),
+                                           ("dq_q_after_rise", "arc/D"), ("qsup_k0_rise_p", "energy/CLK p"),
+                                           ("cq_rise_delay_m1", "cell_rise/CLK m1"),
+                                           ("ileak_d1clk0q1", "energy/CLK p")])
+def test_arc_check_latch_result_missing_a_figure_fails_by_its_line(built, tmp_path, missing, named):
+    """A bench result of the latch without one of its figures, at one corner:
+    the line of the entry that reads it fails (not read), and the verdict."""
+    def edit(c, m, par):
+        if c == CORNERS[0]:
+            del m[missing]
+    rc, out = arc_verdict(LIB, latch_run_copies(tmp_path, edit))
+    assert rc == 1 and re.search(r"^arc-check: %s %s %s(:| at ).*FAIL" % (LATCH, CORNERS[0], re.escape(named)),
+                                 out, re.M), out
