@@ -134,8 +134,8 @@ module vaskel_latch_x1 (Q, CLK, D);
     buf buf0 (Q, IQ);
 `ifndef FUNCTIONAL
     specify
-        (posedge CLK => (Q +: D)) = (0.1838509, 0.2177544);
-        (D +=> Q) = (0.1970715, 0.2163975);
+        (posedge CLK => (Q +: D)) = (0.1806963, 0.2127558);
+        (D +=> Q) = (0.1944598, 0.2084419);
     endspecify
 `endif
 endmodule
