@@ -281,11 +281,11 @@ Figures.  The gate's own figures, with the commit they ran on, are in
 `reports/signoff.md` (its summary line) and in section 2 of
 `char/drive_report.txt` (every case, with the command `make
 char-drive-compare` and its commit): with the Liberty characterised on the
-cells' rc1 netlists with the driver's waveform, OpenSTA lies 0.62 to
-2.50 % above the simulation (worst chain 3 tt rise, 1472.4 against
-1436.5 ps), every case within the limit; with a Liberty of the same cells
-characterised with linear ramps, 0.99 to 6.69 % below it, 12 cases past
-the limit.
+cells' rc1 netlists with the driver's waveform, OpenSTA lies 0.36 to
+2.48 % above the simulation over the chains and latch paths (worst chain 3
+tt rise, 1465.2 against 1429.8 ps), every case within the limit; with a
+Liberty of the same cells characterised with linear ramps, 0.64 to 7.03 %
+below it, 12 cases past the limit (the report of commit d7b8abd).
 
 Before the characterisation was changed, the gate failed.  Run by `rm -rf
 build/block/sim && taskset -c 0,1 make -s -j2 BLOCK_SIM_NETLIST=sim
