@@ -315,7 +315,8 @@ def test_lvs_without_cdl_fails(repo_copy):
 def test_lvs_with_garbled_cdl_fails(repo_copy):
     repo_copy.take_build()
     cdl = repo_copy.file(f"cells/{CELL}/{CELL}.cdl")
-    open(cdl, "w").write(open(cdl).read()[:60])
+    text = open(cdl).read()          # read before the file is opened for writing, which empties it
+    open(cdl, "w").write(text[:60])
     fails(repo_copy.make("lvs"), "lvs", rf"^lvs {CELL}: FAIL ")
 
 

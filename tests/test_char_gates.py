@@ -467,7 +467,9 @@ def test_arc_check_missing_or_garbled_liberty_fails(built, tmp_path, corner, how
     if how == "missing":
         os.remove(p)
     else:
-        open(p, "w").write(open(p).read().replace("timing () {", "timing () {{", 1))
+        text = open(p).read()        # read before the file is opened for writing, which empties it
+        assert "timing () {" in text
+        open(p, "w").write(text.replace("timing () {", "timing () {{", 1))
     rc, out = arc_verdict(d, arc_runs())
     assert rc == 1 and "arc-check: FAIL" in out, out
 
