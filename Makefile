@@ -255,7 +255,12 @@ print-gates:
 PREREQS     += all $(ARRAYS:%=$(B)/drc/%.magic.rpt) $(ARRAYS:%=$(B)/drc/%.klayout.xml) \
                $(CELLS:%=$(B)/lvs/%.rpt) $(CELLS:%=$(B)/ext/%.sim.status) $(CELLS:%=$(B)/ext/%.rc.status) \
                $(CELLS:%=$(B)/ext/%.rc1.status)
-prereqs: $(PREREQS)
+# the longest jobs are named first, so that make -j starts them first and the
+# cores stay busy to the end: each sequential cell's characterisation (about
+# four minutes a corner for vaskel_latch_x1 on one core) and the arc-check's
+# benches; the rest fills in beside them
+PREREQS_FIRST := $(foreach c,$(CORNERS),$(SEQ:%=$(B)/char/$(c)/%.outcome.json)) $(ARC_RUNS)
+prereqs: $(PREREQS_FIRST) $(PREREQS)
 
 test:
 	-$(MAKE) -k -j$(NPROC) prereqs

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """char/arc_check.py -- the arc-check gate: an independent bench against the Liberty tables.
 
-What it is, in two steps:
+What it is, in three steps:
   run    for one corner, wraps each cell's separately written bench (char/bench/
          <cell>.sp, .meas statements) with the corner's lines (models,
          extracted netlist, temperature, supply, the five points, the
@@ -21,6 +21,11 @@ What it is, in two steps:
          failed (the Makefile's status file of the run that writes the
          netlist does not say ok) is not benched: the file names it under
          "failed", with the status line, and the check fails on it.
+  merge  puts the results of single cells at one corner (the Makefile runs
+         `run` once per cell, build/char/arc-cell/<corner>/<cell>.json, so
+         that a change to one cell reruns its bench only) into one file of
+         that corner; it fails on a result of another corner, Liberty,
+         extraction, parameters or drive file, and on a cell given twice.
   check  requires one such file per corner of tech/vaskel.tcl (no corner
          missing, none twice, none unknown), each holding every logic and
          latch cell of char/cells.json; for each, reads the committed Liberty of its
@@ -51,6 +56,7 @@ through the latch itself, by a pulse of CLK).
 What it is not: the lib-check (regenerated against committed Liberty).
 
 usage: arc_check.py run --corner C --out FILE [--build DIR] CELL...
+       arc_check.py merge --corner C --out FILE CELL_RESULT.json...
        arc_check.py check [--libdir DIR] RUN.json...
 """
 import argparse
@@ -271,6 +277,40 @@ def run(corner, cells, build, out):
         if not want or missing:
             raise ArcError(f"{cell} at {corner}: no result for {missing or 'any .meas'}")
         res["cells"][cell] = {w: meas[w] for w in want}
+    with open(out + ".tmp", "w") as f:
+        json.dump(res, f, indent=1, sort_keys=True)
+    os.replace(out + ".tmp", out)
+
+
+def merge(corner, parts, out):
+    """One corner's results from the results of single cells (run with one
+    cell each): their cells and failed cells put together.  Every part must be
+    of this corner, with the same Liberty, extraction, parameters and drive
+    file, and no cell may come twice."""
+    res = None
+    for path in parts:
+        try:
+            r = json.load(open(path))
+        except (OSError, ValueError) as e:
+            raise ArcError(f"{path}: not read ({e})")
+        if not isinstance(r, dict) or not isinstance(r.get("cells"), dict) or not isinstance(r.get("failed"), dict):
+            raise ArcError(f"{path}: not a result of arc_check.py run")
+        if r.get("corner") != corner:
+            raise ArcError(f"{path}: of corner {r.get('corner')!r}, not {corner}")
+        if res is None:
+            res = {k: v for k, v in r.items() if k not in ("cells", "failed")}
+            res["cells"], res["failed"] = {}, {}
+        else:
+            for k in ("lib", "extraction", "params", "drive"):
+                if r.get(k) != res.get(k):
+                    raise ArcError(f"{path}: its {k} differs from the other results' ({r.get(k)!r})")
+        for part in ("cells", "failed"):
+            for cell, v in r[part].items():
+                if cell in res["cells"] or cell in res["failed"]:
+                    raise ArcError(f"{path}: cell {cell} given twice")
+                res[part][cell] = v
+    if res is None:
+        raise ArcError("no result to merge")
     with open(out + ".tmp", "w") as f:
         json.dump(res, f, indent=1, sort_keys=True)
     os.replace(out + ".tmp", out)
@@ -595,10 +635,21 @@ def main(argv=None):
     r.add_argument("--out", required=True)
     r.add_argument("--build", default=os.path.join(ROOT, "build"))
     r.add_argument("cells", nargs="+")
+    m = sub.add_parser("merge")
+    m.add_argument("--corner", required=True)
+    m.add_argument("--out", required=True)
+    m.add_argument("parts", nargs="*")
     c = sub.add_parser("check")
     c.add_argument("--libdir", default=os.path.join(ROOT, "lib"))
     c.add_argument("runs", nargs="*")
     a = ap.parse_args(argv)
+    if a.cmd == "merge":
+        try:
+            merge(a.corner, a.parts, a.out)
+        except ArcError as e:
+            print(f"arc-check: FAIL results of {a.corner} not put together: {e}")
+            return 1
+        return 0
     if a.cmd == "run":
         try:
             run(a.corner, a.cells, os.path.abspath(a.build), a.out)

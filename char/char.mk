@@ -123,13 +123,24 @@ lib-check: $(CHAR_LIBS) $(CHAR_OUTCOMES) $(LIB_FILES) char/lib_check.py char/lib
            flow/vnumbers.py
 	@$(PYTHON) char/lib_check.py --ref $(B)/lib --got $(LIB_DIR) $(CHAR_OUTCOMES)
 
-# the bench's measurements at one corner, one ngspice session per cell; a
-# cell whose extraction failed (its status file) is named in the results, not benched
-$(B)/char/arc/%.json: $(ARC_CELLS:%=$(B)/ext/%.$(CHAR_NET).status) $(ARC_CELLS:%=char/bench/%.sp) \
-                      $(B)/char/%/drive.json \
-                      char/arc_check.py char/liberty.py char/common.py tech/vaskel.tcl flow/vnumbers.py
+# the bench's measurements of one cell at one corner (stem <corner>/<cell>),
+# one ngspice session; a cell whose extraction failed (its status file) is
+# named in the result, not benched.  One file per cell, so that a change to
+# one cell's layout reruns that cell's bench only.
+$(B)/char/arc-cell/%.json: $(B)/ext/$$(notdir $$*).$(CHAR_NET).status char/bench/$$(notdir $$*).sp \
+                           $(B)/char/$$(firstword $$(subst /, ,$$*))/drive.json \
+                           char/arc_check.py char/liberty.py char/common.py tech/vaskel.tcl flow/vnumbers.py
 	@mkdir -p $(@D)
-	@$(PYTHON) char/arc_check.py run --corner $* --build $(BA) --out $@ $(ARC_CELLS)
+	@$(PYTHON) char/arc_check.py run --corner $(firstword $(subst /, ,$*)) --build $(BA) --out $@ $(notdir $*)
+
+# the bench's measurements at one corner: the cells' results put together
+# (arc_check.py merge, which fails on results of another corner or set-up)
+define ARC_CORNER
+$(B)/char/arc/$(1).json: $(ARC_CELLS:%=$(B)/char/arc-cell/$(1)/%.json) char/arc_check.py
+	@mkdir -p $$(@D)
+	@$(PYTHON) char/arc_check.py merge --corner $(1) --out $$@ $(ARC_CELLS:%=$(B)/char/arc-cell/$(1)/%.json)
+endef
+$(foreach c,$(CORNERS),$(eval $(call ARC_CORNER,$(c))))
 
 arc-check: $(ARC_RUNS) $(LIB_FILES) char/arc_check.py char/liberty.py char/common.py char/cells.json \
            tech/vaskel.tcl flow/vnumbers.py

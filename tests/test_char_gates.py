@@ -1018,3 +1018,62 @@ def test_gates_graph_names_what_lib_check_and_arc_check_read(repo_copy):
     want.update({f: ["arc-check"] for f in ["char/arc_check.py"] + [f"char/bench/{c}.sp" for c in FIGURED_CELLS]})
     for f, g in want.items():
         assert [x for x in gates if f in seen[x]] == g, (f, g)
+
+
+#---- arc_check.py merge: one corner's results from the results of single cells -------------
+def _part(tmp_path, name, corner="tt", cells=None, failed=None, **over):
+    r = {"corner": corner, "lib": "vaskel_tt_025C_1v80", "extraction": "rc1", "params": {"vdd": 1.8},
+         "drive": "build/char/tt/drive.json", "cells": cells or {}, "failed": failed or {}}
+    r.update(over)
+    p = tmp_path / f"{name}.json"
+    p.write_text(json.dumps(r))
+    return str(p)
+
+
+def _merge(tmp_path, parts, corner="tt"):
+    out = tmp_path / "merged.json"
+    res = run([sys.executable, "char/arc_check.py", "merge", "--corner", corner, "--out", str(out)] + parts, cwd=ROOT)
+    return res, out
+
+
+def test_arc_merge_puts_the_cells_together(tmp_path):
+    a = _part(tmp_path, "a", cells={"vaskel_inv_x1": {"d": 1.0}})
+    b = _part(tmp_path, "b", failed={"vaskel_buf_x2": "FAIL vaskel_buf_x2: Magic's sim extraction exited 1"})
+    res, out = _merge(tmp_path, [a, b])
+    assert res.returncode == 0, res.stdout + res.stderr
+    d = json.load(open(out))
+    assert d["cells"] == {"vaskel_inv_x1": {"d": 1.0}} and list(d["failed"]) == ["vaskel_buf_x2"]
+    assert d["corner"] == "tt" and d["params"] == {"vdd": 1.8}
+
+
+@pytest.mark.parametrize("how", ["other_corner", "cell_twice", "cell_twice_failed", "params_differ", "drive_differs",
+                                 "garbled", "none"])
+def test_arc_merge_refuses_results_that_do_not_belong_together(tmp_path, how):
+    a = _part(tmp_path, "a", cells={"vaskel_inv_x1": {"d": 1.0}})
+    if how == "other_corner":
+        parts = [a, _part(tmp_path, "b", corner="ss", cells={"vaskel_buf_x2": {"d": 1.0}})]
+        why = "of corner 'ss', not tt"
+    elif how == "cell_twice":
+        parts = [a, _part(tmp_path, "b", cells={"vaskel_inv_x1": {"d": 2.0}})]
+        why = "cell vaskel_inv_x1 given twice"
+    elif how == "cell_twice_failed":
+        parts = [a, _part(tmp_path, "b", failed={"vaskel_inv_x1": "FAIL x"})]
+        why = "cell vaskel_inv_x1 given twice"
+    elif how == "params_differ":
+        parts = [a, _part(tmp_path, "b", cells={"vaskel_buf_x2": {}}, params={"vdd": 1.6})]
+        why = "its params differs"
+    elif how == "drive_differs":
+        parts = [a, _part(tmp_path, "b", cells={"vaskel_buf_x2": {}}, drive="build/char/ss/drive.json")]
+        why = "its drive differs"
+    elif how == "garbled":
+        g = tmp_path / "g.json"
+        g.write_text(open(a).read()[:40])
+        parts = [a, str(g)]
+        why = "not read"
+    else:
+        parts = []
+        why = "no result to merge"
+    res, out = _merge(tmp_path, parts)
+    assert res.returncode == 1 and not out.exists(), res.stdout + res.stderr
+    assert re.search(rf"^arc-check: FAIL results of tt not put together: .*{re.escape(why)}", res.stdout, re.M), \
+        res.stdout
