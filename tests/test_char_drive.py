@@ -398,10 +398,18 @@ def test_drive_report_names_its_run_and_its_chain_delays():
     for r in rows:
         assert r[6] == pytest.approx(r[4] - r[5], abs=0.011), r
     sec, chains = chain_rows(text)
-    n = len(N.l("block.chains")) + len(N.l("block.buffer_chains"))
+    # the block's chains, its buffer chains and its latch paths (block latches), numbered in that order
+    n = len(N.l("block.chains")) + len(N.l("block.buffer_chains")) + int(N.f("block.latches"))
     assert sorted(chains) == sorted((c, i, e) for c in ("tt", "ss") for i in range(n) for e in ("rise", "fall")), sec
     for k, (sim, a, da, b, db) in chains.items():
-        assert da == pytest.approx(100 * (a - sim) / sim, abs=0.011) and db == pytest.approx(100 * (b - sim) / sim, abs=0.011), k
+        # the report prints delays to 0.1 ps and differences to 0.01 %, each
+        # computed from the unrounded delays: a difference recomputed here from
+        # the printed delays is off by at most the delays' rounding (0.05 ps
+        # each) carried through, plus the difference's own (0.005 %)
+        def tol(x):
+            return 0.005 + 100 * (0.05 / sim + 0.05 * x / sim ** 2) + 1e-9
+        assert da == pytest.approx(100 * (a - sim) / sim, abs=tol(a)) and \
+            db == pytest.approx(100 * (b - sim) / sim, abs=tol(b)), k
     m = re.search(r"largest \|difference\|: driver (\d+\.\d+) %, ramp (\d+\.\d+) %", sec)
     assert m and float(m.group(1)) == pytest.approx(max(abs(v[2]) for v in chains.values()), abs=0.006) \
         and float(m.group(2)) == pytest.approx(max(abs(v[4]) for v in chains.values()), abs=0.006), sec
