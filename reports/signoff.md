@@ -127,3 +127,9 @@ Written by `make signoff` (`python3 flow/report.py gates --out reports/signoff.m
 - ran: ngspice on Magic's flattened extraction of the merged GDS with resistors and each capacitor once (rc1), one run per corner with the clock held high (every latch open) and every chain's and latch path's input driven by the driver's recorded edge of the SDC's input transition and every output loaded as the SDC says, at tt and ss, against OpenSTA's port-to-port delays with a SPEF of Magic's per-net capacitance and derates of 1; each chain and latch path (OpenSTA's two paths of a latch path joined at the latch's D), corner and edge within the numbers file's block_sim_rel
 - command: `make block-sim`, commit c981a54
 - figure: `block-sim: PASS worst chain 3 tt rise->rise +2.48% (STA 1465.2 ps, sim 1429.8 ps; limit 5%); 36 cases, netlist rc1`
+
+## CI
+
+Each line is one run, written by `make signoff-ci` (`python3 flow/report.py ci`) from that run's output; a run's line is dropped once a file a gate reads has changed since its commit.
+
+- `bash .ci/run` on a fresh clone of commit cedab55 with a copy of shared/ beside it and HOME an empty folder, bash .ci/run on a fresh clone of main with ../shared beside it, HOME empty, under taskset -c 0,1 (2 cores); 2 failed: the drive report test that did not count the latch paths (fixed in the tests since) and this check, which this report cannot pass before it holds the run line: closing line `1199 passed, 2 failed` (failed: tests/test_char_drive.py::test_drive_report_names_its_run_and_its_chain_delays, tests/test_signoff_report.py::test_committed_report_is_current), 2049 s wall time on 2 cores (as the run counted them); the unmet list is in CI's output.
