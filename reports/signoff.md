@@ -133,3 +133,4 @@ Written by `make signoff` (`python3 flow/report.py gates --out reports/signoff.m
 Each line is one run, written by `make signoff-ci` (`python3 flow/report.py ci`) from that run's output; a run's line is dropped once a file a gate reads has changed since its commit.
 
 - `bash .ci/run` on a fresh clone of commit cedab55 with a copy of shared/ beside it and HOME an empty folder, bash .ci/run on a fresh clone of main with ../shared beside it, HOME empty, under taskset -c 0,1 (2 cores); 2 failed: the drive report test that did not count the latch paths (fixed in the tests since) and this check, which this report cannot pass before it holds the run line: closing line `1199 passed, 2 failed` (failed: tests/test_char_drive.py::test_drive_report_names_its_run_and_its_chain_delays, tests/test_signoff_report.py::test_committed_report_is_current), 2049 s wall time on 2 cores (as the run counted them); the unmet list is in CI's output.
+- `bash .ci/run` on a fresh clone of commit ab32db2 with a copy of shared/ beside it and HOME an empty folder, bash .ci/run on a fresh clone of main with ../shared beside it, HOME empty, on all 8 cores: closing line `1201 passed, 0 failed`, 1254 s wall time on 8 cores (as the run counted them); the unmet list is in CI's output.
